@@ -1,7 +1,9 @@
 CELLS := bias dcc s2d dco_core dco_bank dco_dac sampler prescaler outbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/ilpll_cosim.so
-RTL := rtl/loop_filter.sv rtl/freq_counter.sv rtl/lock_detect.sv rtl/ilpll_ctrl.sv
+RTL := $(sort $(wildcard rtl/*.sv))
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
+COSIM_SHIM := build/cosim/shim/src/verilator_shim.cpp
 
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
@@ -20,6 +22,25 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@! grep -i 'symbol not found\|error' $(@D)/$*.log
 
 cosim: $(COSIM)
+
+# the stock shim shifts an int 1 into ports of up to 64 bits, which loses every
+# bit above 31 of the wrapper's vectors, so a copy with 64-bit shifts is built
+$(COSIM_SHIM): $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp
+	@mkdir -p $(@D)
+	sed 's/(1 << /(1ULL << /g' $< > $@
+	@grep -q '1ULL <<' $@ || { echo "shim patch did not apply to $<"; rm -f $@; exit 1; }
+	cp $(NGSPICE_SCRIPTS)/src/verilator_main.cpp $(@D)/
+	ln -sfn $(NGSPICE_SCRIPTS)/src/ngspice $(@D)/ngspice
+
+# vlnggen names its output after a .v source, so with .sv only it writes .so
+$(COSIM): $(RTL) cosim/ilpll_cosim.sv $(COSIM_SHIM)
+	rm -rf $(@D)/_obj_dir $(@D)/.so $@
+	printf 'set sourcepath = ( ./shim $$sourcepath )\n' > $(@D)/.spiceinit
+	cd $(@D) && ngspice vlnggen -- -j 2 --top-module ilpll_cosim \
+		$(addprefix $(CURDIR)/,$(RTL) cosim/ilpll_cosim.sv) > vlnggen.log 2>&1
+	@test -f $(@D)/.so || { cat $(@D)/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	@grep -q 'shim/src/verilator_shim.cpp' $(@D)/vlnggen.log || { echo "vlnggen did not use the patched shim"; exit 1; }
+	mv $(@D)/.so $@
 
 test:
 	python3 -m pytest -q tests

@@ -1,0 +1,29 @@
+#!/usr/bin/env python3
+"""Writes lock_transient.png from the phase.csv that the loop bench leaves in its run folder.
+
+usage: python3 doc/plots/plot_lock.py build/signoff/ilpll/spec/loop/typical/phase.csv
+"""
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+source = pathlib.Path(sys.argv[1])
+data = np.genfromtxt(source, delimiter=",", names=True)
+time_us = data["time_s"] * 1e6
+
+figure, (phase, flag) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), gridspec_kw={"height_ratios": [3, 1]})
+phase.plot(time_us, -data["phase_error_s"] * 1e12, ".", markersize=3)
+phase.set_ylabel("ring ahead of injection (ps)")
+phase.grid(True, alpha=0.3)
+flag.step(time_us, data["locked"], where="post")
+flag.set_ylabel("locked")
+flag.set_xlabel("time (us)")
+flag.set_yticks([0, 1])
+phase.set_title("closed loop on transistors, typical corner, N = 12 (schematic, loop bench)")
+figure.tight_layout()
+figure.savefig(pathlib.Path(__file__).with_name("lock_transient.png"), dpi=110)
