@@ -1,6 +1,3 @@
-"""Tuning range, gain and power of the DCO with its real loads, one corner a call."""
-
-import math
 import pathlib
 import sys
 
@@ -10,7 +7,7 @@ import spicerun  # noqa: E402
 BANDS = 32
 FINE_TOP = 1023
 SETTLE_PERIODS = 3
-MEASURE_PERIODS = 8
+MEASURE_PERIODS = 6
 STEPS_PER_PERIOD = 50
 INJECT_PERIOD = 20e-9
 
@@ -114,7 +111,7 @@ def crossings(path):
 def frequency(band, fine, inj_en=0, inject=False, periods=MEASURE_PERIODS):
     """Run the DCO at one code and return its figures (MHz, V, mW); raises SimulationError on a failed run."""
     period = predicted_period(band, fine)
-    tstop = (SETTLE_PERIODS + periods + 1.5) * period * 1.15 + 1e-9
+    tstop = (SETTLE_PERIODS + periods + 1.5) * period * 1.1 + 1e-9
     if inject or inj_en:
         tstop = max(tstop, 1.3 * INJECT_PERIOD)
     step = period / STEPS_PER_PERIOD
@@ -187,7 +184,7 @@ def main():
     high = [table[band, FINE_TOP]["f_mhz"] for band in range(BANDS)]
     fine_range = [100 * (high[band] / low[band] - 1) for band in range(BANDS)]
 
-    # adjacent bands in code order: band k+1 is slower, so its top must reach above band k's bottom
+    # band k+1 is the slower one, so its top must reach above the bottom of band k
     overlap = [100 * (high[band + 1] - low[band]) / max(high[band] - low[band], high[band + 1] - low[band + 1])
                for band in range(BANDS - 1)]
     step = [100 * (low[band] / low[band + 1] - 1) for band in range(BANDS - 1)]

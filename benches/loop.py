@@ -25,6 +25,7 @@ HELD_CYCLES = 20
 STEP = 30e-12
 FREE_SETTLE = 14e-9
 FREE_STOP = 30e-9
+EXTRA_SAVED = []
 BRIDGE_OHMS = 2000
 COSIM = spicerun.ROOT / "build" / "cosim" / "ilpll_cosim.so"
 
@@ -95,7 +96,7 @@ def deck(codes, ref_start, stop, record):
     lines += [".option klu", f".ic v({P1})=0 v({N1})={{vdd*0.6}}",
               f".tran {STEP:.3e} {stop:.6e}"]
     saved = [f"v({P1})", f"v({N1})", f"v({INJ})", f"v({INJB})", f"v({INJ_A})", f"v({INJB_B})",
-             "v(clk_out)", "v(l_locked)", "v(ref_in)", "v(fine_code)", "v(early_rise)"]
+             "v(clk_out)", "v(l_locked)", "v(ref_in)", "v(fine_code)", "v(early_rise)"] + EXTRA_SAVED
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved) + " vdd#branch", "run",
               f"meas tran supply avg i(vdd) from={max(0, stop - HELD_CYCLES * T_REF):.6e} to={stop:.6e}",
               f"wrdata {record} " + " ".join(saved), ".endc"]

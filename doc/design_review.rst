@@ -92,4 +92,47 @@ Cases from a second review
      - failing case
      - fix
      - covering test or run
-CASES_TABLE
+   * - S1
+     - high
+     - Injection is turned on after a search made with it off. Disconnecting the CSI middle nodes takes about a
+       quarter of stage 1's load away, so a search at 600 MHz leaves the ring 4 to 8% off once injection
+       reconnects them, far outside the lock range of about 1.3%.
+     - With inj_en = 0 each middle node stays on one ring node through a static hold switch, so both states load
+       the ring alike and inj keeps toggling the gates. The loop bench searches its codes with inj_en = 1.
+     - dco bench, inj_shift_pct (RESULTS_S1). The model's two frequency tables come with the model.
+   * - S2
+     - high
+     - Injection holds the ring at both crossings of p1 and n1, and the detector's sign is reversed at the falling
+       one, so about half of all starts walk fine the wrong way and DUTY_CAL drives the DCC code the wrong way.
+     - A second ring phase sampled at the reference edge picks the crossing before the loop closes, and both early
+       signals are inverted at the falling one.
+     - Not built yet and listed in signoff/pending (crossing_identification). The loop bench starts 150 ps from the
+       rising crossing, so it does not meet this case.
+   * - S3
+     - medium
+     - Band tracking in LOCKED with a window of the middle half of fine, while a band step moves fine by up to 67% of
+       its range: the preload lands outside the window and the band steps back and forth.
+     - The trigger window must be wider than the largest band step (the middle 80% of fine), and the logic bench
+       must show one band step for one drift.
+     - Not built yet and listed in signoff/pending (band_tracking).
+   * - S4
+     - medium
+     - A band step in LOCKED preloads fine from a step measured by 64-cycle counts, which can be one count (1%) wrong,
+       so the ring settles about 200 ps off before each injection until the loop walks 100 codes.
+     - Measure the band step in fine codes with injection on in two adjacent bands before LOCKED, and bound the phase
+       excursion in the drift case.
+     - Not built yet and listed in signoff/pending (band_tracking).
+   * - S5
+     - high
+     - Loss of lock is missed when the ring slips continuously by less than one count a window (0.9% at N = 12 reads
+       0 or 1 in every window), and the detector's decisions largely cancel.
+     - While locked, the count error is summed over windows without reset, and lock is lost once the sum exceeds one
+       count.
+     - RTL unit bench tb_slip (0.9% slip at N = 12, both signs, six start phases): lock is lost within four windows.
+   * - S6
+     - medium
+     - clk_logic rises on the falling reference edge, when sampler B decides, so early_fall changes at the edge that
+       captures it and duty_cal can take a corrupt value.
+     - early_fall is captured on the falling edge of clk_logic and passed on one edge later.
+     - RTL unit bench tb_ilpll_ctrl (a pulse of early_fall present only around the falling edge is captured). The
+       separate input constraints for the two samplers come with the flow, not yet run.

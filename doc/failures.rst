@@ -2,5 +2,124 @@ Design failures
 ===============
 
 Each entry is a failure met while the first closed loop was built, with its cause and the fix that was kept.
-Figures come from schematic simulations unless the entry says otherwise.
+Figures come from schematic simulations or logic simulation, as each entry says.
+
+Output buffer duty cycle
+------------------------
+
+The first output buffer biased its AC-coupled input inverter with a single NMOS feedback device. It rectified the
+full output swing and pulled the input bias down, so clk_out had 43.8% duty at typical (outbuf bench). A transmission
+gate of NMOS and PMOS in parallel, with the PMOS width matched, brought the duty to 50 ± 0.6% at every corner.
+
+Output buffer load on the ring
+------------------------------
+
+With a 1 um long feedback gate the output swing coupled back onto the input, which loaded p2 and n2 with 6 to 9 fF.
+A 6 um gate cut the load to 3 to 4 fF. An 8 um gate attenuated the signal so far that the buffer stopped toggling at
+the slow corner with a 0.6 V ring swing, so 6 um was kept (outbuf bench, hand runs at 0.6 V swing).
+
+Bias start-up detector
+----------------------
+
+The first start-up detector was too weak to pull its node low, because the core gate sits at only 0.25 to 0.3 V.
+The kick transistor stayed half on and added current, so iout moved by 12 to 15 uA unevenly over temperature. The
+detector became a copy of the core NMOS and the pull-up was lengthened to 20 um (bias bench, --at temp sweeps).
+
+Bias output resistance
+----------------------
+
+Without a cascode, iout rose by 17% as its node moved from 0.3 to 0.65 V, and into the real DAC it read 23.5 uA
+against 20.0 uA into a diode load. A cascode with its gate on the PMOS gate rail fixed it (bias bench with dco_dac as
+the load).
+
+Bias resistor mix
+-----------------
+
+Every share of rppd that was tried in the beta multiplier's resistor made the current rise further at the hot end, in
+moderate inversion as well as with other device ratios, so the resistor is rsil alone. The current still rises by
+12% from 27 to 125 °C at the slow corner, against the ±10% that the architecture aims for (bias bench).
+
+Verilator shim of ngspice
+-------------------------
+
+The verilator_shim.cpp installed with ngspice 45 sets and tests the bits of a d_cosim vector with an int shift
+(``1 << bit``), so every bit above 31 of the wrapper's vectors was lost or aliased onto a low bit. The first smoke run
+read trim_b as 9 instead of 41 and a garbled state. ``make cosim`` now builds from a copy of the installed shim with
+64-bit shifts and points vlnggen at it. With only .sv sources vlnggen also names its library ``.so``, which the make
+rule renames.
+
+Coincident clock edges in the smoke deck
+----------------------------------------
+
+With div8 started at 90°, its rising edges met those of clk_logic every 40 ns in the smoke deck. The order in which
+d_cosim took the two inputs then decided the sampled Gray count, and the deck never reached LOCKED within 4 us.
+Starting div8 at phase 0 keeps the edges at least 3.3 ns apart. On silicon the same phase relation can put the
+synchroniser in its aperture, so a window can read 8N ± 1. Because the summed count error telescopes, this can delay
+lock but cannot cause a false loss.
+
+Continuous slip below one count
+-------------------------------
+
+The lock detector as first written declared loss of lock when the count error of a window exceeded one count
+twice. A ring slipping by 0.9% at N = 12 reads 0 or 1 in every window and was never caught (RTL unit bench tb_slip).
+The error is now summed over windows while locked, and lock is lost once the sum exceeds one count.
+
+Preset codes in the closed loop
+-------------------------------
+
+The co-simulation wrapper first wrote the preset codes over APB with clk_logic as pclk, so the analog blocks ran on
+the registers' reset codes for the first 600 ns of the loop run (smoke deck: inj_en rose at 0.61 us). The wrapper now
+drives the preset codes from time zero until the controller has entered INJECT with the same codes, and writes the
+registers on a 500 MHz bench pclk.
+
+Sampler latch without pull-ups
+------------------------------
+
+The first sampler was a footer-clocked latch whose only pull-ups were the input PMOS devices. In triode they loaded
+the NMOS latch, both nodes settled at one level, small DC asymmetries decided, and the trim had no effect. The cell
+became a PMOS-input StrongARM without a tail, with the input sources on vdd, a PMOS and NMOS latch, and NMOS resets
+on the inverted clock (sampler bench).
+
+Sampler trim loading
+--------------------
+
+Trim capacitors with their source and drain on the trim lines still loaded their node when switched off, and with a
+reference that matched only the switched-on units early was stuck at one value for every code. A second reference
+device now matches bits 0 to 4 when they are off. The zero code then sat eight codes off centre, because the trim[5]
+capacitor is seen through the logic's 2 kOhm drive while the reference was tied straight to vdd, so the reference has
+29 units instead of 32. Trim capacitors on the internal PMOS source nodes had no effect, because those nodes barely
+move before the decision, so the trim sits on the latch outputs. With 0.15 um by 0.13 um units the trim range was
+about ±8 ps and the worst mismatch sample needed code 1 at every corner, so the unit length became 0.2 um (about
+0.5 ps a step, ±17 ps of range).
+
+Sampler sampling delay
+----------------------
+
+With a small clock inverter the sampler decided 33 ps after the clock's 50% point at typical, which adds directly to
+the sampler-to-injector skew. A 4 um NMOS in the inverter brought it to about 18 ps (sampler bench,
+sampling_delay_ps).
+
+DCC monotonicity
+----------------
+
+With 8 um NMOS legs on the switching side of the DCC's second stage, the step from code 31 to 32 was +22 ps instead of
+about −45 ps. The switching node kicked each leg's gate through its gate capacitance, and the gate recovered through
+the logic's 2 kOhm drive with a time constant that grew with the bit weight. The legs' sources moved to the static
+rail and the legs became 2 um long (frontend bench, dcc_step_min_ps).
+
+DCC spread over corners
+-----------------------
+
+A DCC that set its slopes with transistors alone varied 2.9:1 in range between corners, and its code-0 high time
+drifted by about 900 ps. rppd base resistors now set the slopes with the legs in parallel, which brought the range
+spread at the three corners to about 1.1:1. An always-on PMOS beside the rising chain's resistor brought the code-0
+duty error from +212 / −150 ps to −47 / −13 ps across corners.
+
+Injection clock crossing
+------------------------
+
+The pass-gate branch of the single-to-differential converter was fed from a node with 200 ps edges, so inj and injb
+crossed 20 to 30 ps apart. A third sharpening inverter before the split and a predriver on each phase brought the
+crossing error under 5 ps at every corner. A 30 um PMOS drawn with one finger gave only 55% of the current of six
+fingers in the kit's model, so every wide device uses fingers of at most 5 um.
 
