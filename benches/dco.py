@@ -161,23 +161,6 @@ def code_for(target_mhz, table):
     return best[1], best[2]
 
 
-def find_code(target_mhz, runs=2):
-    """Band and fine code for a target frequency at this corner by short runs (for the loop bench)."""
-    low = {band: frequency(band, 0)["f_mhz"] for band in (0, BANDS - 1)}
-    spacing = (1 / low[BANDS - 1] - 1 / low[0]) / (BANDS - 1)
-    band = min(BANDS - 1, max(0, round((1 / target_mhz / 1.06 - 1 / low[0]) / spacing)))
-    for _ in range(runs):
-        ends = [frequency(band, 0)["f_mhz"], frequency(band, FINE_TOP)["f_mhz"]]
-        if target_mhz < ends[0] and band < BANDS - 1:
-            band += 1
-        elif target_mhz > ends[1] and band > 0:
-            band -= 1
-        else:
-            break
-    fine = min(FINE_TOP, max(0, round(FINE_TOP * (target_mhz - ends[0]) / (ends[1] - ends[0]))))
-    return band, fine
-
-
 def main():
     table = sweep()
     low = [table[band, 0]["f_mhz"] for band in range(BANDS)]

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import pathlib
 import resource
 import sys
@@ -20,12 +19,11 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 TARGET = N * F_REF
 PHASE_ERROR = 150e-12
-STOP = float(os.environ.get("LOOP_STOP", 3.2e-6))
+STOP = 3.3e-6
 HELD_CYCLES = 20
 STEP = 30e-12
 FREE_SETTLE = 14e-9
 FREE_STOP = 30e-9
-EXTRA_SAVED = []
 BRIDGE_OHMS = 2000
 COSIM = spicerun.ROOT / "build" / "cosim" / "ilpll_cosim.so"
 
@@ -96,7 +94,7 @@ def deck(codes, ref_start, stop, record):
     lines += [".option klu", f".ic v({P1})=0 v({N1})={{vdd*0.6}}",
               f".tran {STEP:.3e} {stop:.6e}"]
     saved = [f"v({P1})", f"v({N1})", f"v({INJ})", f"v({INJB})", f"v({INJ_A})", f"v({INJB_B})",
-             "v(clk_out)", "v(l_locked)", "v(ref_in)", "v(fine_code)", "v(early_rise)"] + EXTRA_SAVED
+             "v(clk_out)", "v(l_locked)", "v(ref_in)", "v(fine_code)", "v(early_rise)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved) + " vdd#branch", "run",
               f"meas tran supply avg i(vdd) from={max(0, stop - HELD_CYCLES * T_REF):.6e} to={stop:.6e}",
               f"wrdata {record} " + " ".join(saved), ".endc"]

@@ -68,7 +68,7 @@ module ilpll_cosim (
     assign write_address[4] = 8'h14;
     assign write_data[4]    = {26'd0, from_spice[32:27]};
     assign write_address[5] = 8'h00;
-    assign write_data[5]    = {16'd0, 4'd15, 4'd3, n_div, 2'b00, preset_en, 1'b1};
+    assign write_data[5]    = {16'd0, 4'd15, 4'd1, n_div, 2'b00, preset_en, 1'b1};
 
     // APB writes after reset, on the bench's own pclk
     // the writes wait for the controller's own reset synchronisers to release

@@ -32,14 +32,14 @@ Findings on the architecture
        corner a constant-gm bias pushes the header into triode and the fine range collapses.
      - Fine legs add 20% of current with 10 bits, the bias mixes rsil and rppd for a flat current, and the header keeps
        0.1 V of saturation margin at the slow corner.
-     - dco bench, every corner: fine range per band, header margin and kdco (RESULTS_R2).
+     - dco bench, every corner: fine range per band, header margin and kdco at typical, slow and fast: smallest fine range 13.0, 12.4 and 13.5%, largest band step 4.9, 5.3 and 4.7%, header margin 0.23, 0.10 and 0.34 V, kdco 80, 78 and 78 kHz a code (schematic).
    * - R3
      - high
      - Band coverage. Binary units of 5% and off units that still load their node with about 16% of their value give a
        bank of 2.0 to 2.3:1, and an extracted ring runs well below its bare schematic.
      - Unit about 10% of the node load, off units held by a weak pull-up so they load the node by under 10%, and wire
        loads estimated in the schematic.
-     - dco bench, every corner: f_min, f_max, overlap and bank ratio (RESULTS_R3). The extracted core is not drawn yet.
+     - dco bench, every corner: f_min, f_max, overlap and bank ratio at typical, slow and fast: 265 to 737, 228 to 680 and 320 to 817 MHz, least overlap 61, 58 and 64%, bank ratio 2.43, 2.62 and 2.23 (schematic). The bank reaches 2.2 to 2.6:1 rather than 3:1, which the fine range's overlap covers. The extracted core is not drawn yet.
    * - R4
      - high
      - Reference duty error at the slow corner. With a static DCC code, 200 ps of duty error gives a spur of -28 to
@@ -99,7 +99,7 @@ Cases from a second review
        reconnects them, far outside the lock range of about 1.3%.
      - With inj_en = 0 each middle node stays on one ring node through a static hold switch, so both states load
        the ring alike and inj keeps toggling the gates. The loop bench searches its codes with inj_en = 1.
-     - dco bench, inj_shift_pct (RESULTS_S1). The model's two frequency tables come with the model.
+     - dco bench, inj_shift_pct at typical, slow and fast: 0.014, 0.21 and 0.044% (schematic). The model's two frequency tables come with the model.
    * - S2
      - high
      - Injection holds the ring at both crossings of p1 and n1, and the detector's sign is reversed at the falling

@@ -19,7 +19,35 @@ heartbeat-ilpll is the transmit clock of a serial-link PHY on IHP SG13G2 (1.2 V 
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic (leaf cells from xschem with estimated wire loads) in `signoff sim` runs at the three corners of the specification: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, slow passives) and fast (ff, 1.26 V, −40 °C, fast passives). The worst corner is given. Nothing is extracted yet, and no figure comes from the model, which is not built yet.
+
+| row | limit | figure | corner | run | status |
+|---|---|---|---|---|---|
+| lowest frequency (band 31, fine 0) | ≤ 400 MHz | 320.4 MHz | fast | schematic, dco bench | met |
+| highest frequency (band 0, fine 1023) | ≥ 600 MHz | 679.6 MHz | slow | schematic, dco bench | met |
+| band overlap | ≥ 10% | 57.5% | slow | schematic, dco bench | met |
+| realignment factor at 600 MHz | 0.3 to 0.7 | | | pdr bench not built | not yet run |
+| realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | | | pdr bench not built | not yet run |
+| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 2.20 ps | slow | schematic, sampler bench | met |
+| sampler offset before trim, worst of 10 samples | reported | 12.2 ps | slow | schematic, sampler bench | reported |
+| DCC range, shorten | ≥ 300 ps | 372.6 ps | slow | schematic, frontend bench | met |
+| DCC range, lengthen | ≥ 300 ps | 368.9 ps | fast | schematic, frontend bench | met |
+| DCC largest step | ≤ 20 ps | 11.9 ps | fast | schematic, frontend bench | met |
+| DCC smallest step (monotonic) | ≥ 0 ps | 3.2 ps | fast | schematic, frontend bench | met |
+| bias start-up | ≤ 2 us | 0.95 us | typical | schematic, bias bench | met |
+| prescaler highest input | ≥ 1500 MHz | 4000 MHz (top of sweep) | every corner | schematic, prescaler bench | met |
+| prescaler lowest input | ≤ 200 MHz | 25 MHz (bottom of sweep) | every corner | schematic, prescaler bench | met |
+| output duty (stretch) | 47 to 53% | 49.8 to 50.1% | every corner | schematic, outbuf bench | met |
+LOOP_ROWS
+| lock time from reset | ≤ 20 us | | | model bench not built | not yet run |
+| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | | | model and noise budget not built | not yet run |
+| integrated jitter (stretch) | ≤ 7 ps rms | | | model and noise budget not built | not yet run |
+| model against transistors, phase step | ≤ 20% | | | agreement bench not built | not yet run |
+| logic bench failures, cases, reset unknowns | 0, ≥ 6, 0 | | | logic bench not built | not yet run |
+| logic setup and hold slack, slow and fast | ≥ 0 ns | | | flow script not built | not yet run |
+| routed logic violations | 0 | | | flow script not built | not yet run |
+
+Rows not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Running it
 
