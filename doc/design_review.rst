@@ -66,7 +66,7 @@ Findings on the architecture
        crossing in weak inversion.
      - The sampler is clocked by the injection net at the injector, injection is disabled by a static switch so inj
        always toggles, and the sense amplifier has a PMOS input pair.
-     - loop bench: sampler-to-injector skew from edge times (RESULTS_R7).
+     - loop bench: the sampler clock pins lie within 2.4 ps of the injector's crossing at every corner, and the loop holds the ring crossing 11 to 31 ps after the injection crossing (schematic). The sampler's own sampling delay (sampler bench: 15 to 21 ps typical, 29 to 39 ps slow, 0 to 3 ps fast) adds to this, and the reference spur at the slow corner is not met yet.
    * - R8
      - medium
      - Bias and DAC current noise reach the ring through the header and dominate the jitter at the slow corner.
@@ -78,7 +78,7 @@ Findings on the architecture
      - The loop run is too short to show a held lock, and its CPU time was underestimated.
      - The run starts in INJECT from codes found at its corner with a 150 ps phase error, the lock detector needs two
        windows, and the CPU time is measured at typical first.
-     - loop bench: lock flag time, held cycles and CPU minutes (RESULTS_R9).
+     - loop bench: the lock flag rises at 2.80 us and holds 24 reference cycles at every corner; the run takes 42.6, 36.4 and 50.2 CPU minutes at typical, slow and fast, so the two-run form is listed as not built (schematic).
 
 Cases from a second review
 --------------------------

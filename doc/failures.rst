@@ -123,3 +123,72 @@ crossed 20 to 30 ps apart. A third sharpening inverter before the split and a pr
 crossing error under 5 ps at every corner. A 30 um PMOS drawn with one finger gave only 55% of the current of six
 fingers in the kit's model, so every wide device uses fingers of at most 5 um.
 
+Wide single-finger devices
+--------------------------
+
+The kit's models break down for single fingers wider than about 12 um: a 48 um PMOS gave 16 uA instead of 220 uA,
+and a 48 um NMOS about twice its current, so the DAC's largest legs carried almost nothing and the fine range fell to
+4.8%. Every device in the DCO is split into fingers of 4 um or less (dco bench).
+
+Ring channel length
+-------------------
+
+At twice the minimum length the ring reached only about 516 MHz at a vring of 0.8 V, even with the bank off and a
+near-zero injection capacitance, and a higher vring breaks the header's margin at the slow corner. The ring inverters
+and latches use the minimum length (0.13 um), which costs flicker noise (dco bench).
+
+DAC header in triode at the slow corner
+---------------------------------------
+
+With a 1/50 mirror the header's saturation voltage was 0.28 V against 0.26 V across it at the slow corner. The header
+became 720 devices of 4 um by 0.5 um on a 1/30 mirror, and the ring current was set so that vring stays at or below
+0.885 V at the slow corner, which leaves 0.10 V of margin (dco bench, header_margin_v).
+
+Injection enable switch on one side
+-----------------------------------
+
+The injection capacitor was first reached through one enable switch in one phase of inj and through two in the other.
+The enabled ring then ran 1.2% faster with inj low than with inj high, and toggling injection moved the free-running
+frequency by 1.29%, as much as the lock range. An enable switch on both sides of each path makes the two phases mirror
+images, and holders and ties give the disabled state the same on-channel area (dco bench, inj_shift_pct 0.014% at
+typical). An earlier closed-loop run on the first injector showed the ring period changing by 1.6% with the level of
+inj (1693 ps with inj high, 1666 ps with inj low).
+
+Slow charge transfer in the injector
+------------------------------------
+
+With a 52 fF MIM capacitor behind 2.5 um transmission gates the charge transfer took about 100 ps and the phase-domain
+response was strongly skewed. The injector uses 8 um NMOS gates alone, since the PMOS half is off at the 0.42 V
+crossing, and a 39 fF capacitor.
+
+Floating injector tail
+----------------------
+
+With injection disabled, the tail node of each path floated between inj edges and kicked the ring when it reconnected.
+Ties now hold the head and tail nodes on the same side as the middle node.
+
+Closed loop does not raise the lock flag
+----------------------------------------
+
+The transistor loop at N = 12 was run three times from INJECT with a 150 ps phase error (loop bench, schematic).
+
+1. On the first injector the ring slipped continuously, because its frequency depended on the level of inj (see the
+   enable switch above). lock_held = 0 at typical and slow, 43 and 36 CPU minutes.
+2. On the final cells with the register default integral gain (ki_shift 3, one eighth of a code a decision), the
+   injection held 12 ring cycles in every reference cycle at every corner, and the first injection took the phase
+   error from 150 ps to about 60 to 90 ps. The ring phase then drifted late by about 150 ps over 1.5 us while the
+   integral path slewed fine at its full rate, and the ring slipped near the end of the run at typical. The lock flag
+   never rose (typical 44 CPU minutes, slow 37). A free-running run of the DCO for 1.2 us showed the cause: the DAC
+   mirror gate, behind its 624 kOhm filter resistor and about 15 pF of header gate capacitance, settles from its
+   operating point with a time constant near 9 us, and the header runs in weak inversion, so 0.12 mV of gate drift
+   moved the ring by 0.22% in 1.1 us. A filter resistor five times smaller settled sooner but drifted faster at first.
+   The DAC's start-up bypass, an NMOS switch between nodes near 0.83 V with its gate at vdd, barely conducts, so it
+   cannot settle the gate either.
+3. The integral gain was raised to half a code a decision (ki_shift 1), which slews about 0.5% a microsecond against a
+   drift of about 0.2%. The loop then locked at every corner, with the lock flag at 2.80 us and 24 reference cycles
+   held to the end (CI run of the loop bench, schematic). At typical the phase wanders by 47 ps peak to peak once
+   locked, which is not understood yet.
+
+The lasting fix is in the DAC: a bypass that conducts at the mirror's gate level, and a header less sensitive to its
+gate, so that the filter can keep its low corner without a slow drift after start-up.
+

@@ -38,7 +38,11 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | prescaler highest input | ≥ 1500 MHz | 4000 MHz (top of sweep) | every corner | schematic, prescaler bench | met |
 | prescaler lowest input | ≤ 200 MHz | 25 MHz (bottom of sweep) | every corner | schematic, prescaler bench | met |
 | output duty (stretch) | 47 to 53% | 49.8 to 50.1% | every corner | schematic, outbuf bench | met |
-LOOP_ROWS
+| lock on transistors, typical | lock_held = 1 | 1 (flag at 2.80 us, held 24 reference cycles) | typical | schematic, loop bench | met |
+| lock on transistors, every corner | lock_held = 1 | 1 at typical, slow and fast (flag at 2.80 us each) | every corner | schematic, loop bench | met |
+| reference spur after offset trim | ≤ −32 dBc | −22.7 dBc (at twice the reference) | slow | schematic, loop bench | unmet, pending |
+| reference spur (stretch) | ≤ −35 dBc | −22.7 dBc | slow | schematic, loop bench | unmet |
+| power at 600 MHz, every analog block | ≤ 10 mW | 1.59 mW | typical | schematic, loop bench | met |
 | lock time from reset | ≤ 20 us | | | model bench not built | not yet run |
 | integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | | | model and noise budget not built | not yet run |
 | integrated jitter (stretch) | ≤ 7 ps rms | | | model and noise budget not built | not yet run |
@@ -47,7 +51,32 @@ LOOP_ROWS
 | logic setup and hold slack, slow and fast | ≥ 0 ns | | | flow script not built | not yet run |
 | routed logic violations | 0 | | | flow script not built | not yet run |
 
-Rows not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
+Rows not met or not built are listed with their reasons in `signoff/pending`, which CI prints. The bank ratio, fine range, header margin and injection-enable shift of the DCO, and the sampler's sampling delay, are design figures of the same benches; doc/design_review.rst quotes them.
+
+## The closed loop
+
+The loop bench (`benches/loop.py`) finds its codes at its corner by short runs inside the IP: the DCC code from the front end, the sampler trim with the inputs shorted, and the band and fine code for 600 MHz from free-running runs of the ring with the reference held low and injection enabled. It then times the first reference edge so that the first injection finds the ring 150 ps early, and runs every analog block as transistors for 3.3 us with ilpll_ctrl acting through d_cosim (Verilator), from INJECT on the preset codes. The wrapper writes ki_shift 1 (half a code a decision) because the DAC mirror gate drifts after the operating point (doc/failures.rst).
+
+| figure (loop bench, schematic) | typical | slow | fast |
+|---|---|---|---|
+| lock_held | 1 | 1 | 1 |
+| lock flag rose at | 2.80 us | 2.80 us | 2.80 us |
+| reference cycles held to the end | 24 | 24 | 24 |
+| initial phase error (ring early) | 149.9 ps | 149.3 ps | 150.2 ps |
+| ring crossing after the injection crossing, held cycles | 18.9 ps | 30.9 ps | 10.9 ps |
+| phase wander over the held cycles, peak to peak | 47.3 ps | 3.3 ps | 5.8 ps |
+| sampler clock pin against the injector's crossing (rising, falling edge) | 1.4, −0.6 ps | 2.4, −1.1 ps | 0.3, −1.0 ps |
+| largest reference spur | −28.7 dBc (2×) | −22.7 dBc (2×) | −36.2 dBc (2×) |
+| power of the analog blocks | 1.59 mW | 1.31 mW | 2.12 mW |
+| CPU minutes of the loop run | 42.6 | 36.4 | 50.2 |
+
+The loop run takes more than 30 CPU minutes at every corner (36 to 50 minutes, one thread). The full run therefore stays in CI at every corner for now, and the specification's two-run form (a behavioural settling run and ten reference cycles on transistors) is listed in `signoff/pending` as not built. A whole CI run on 8 cores took about 66 minutes, over the 60 minute aim, mostly in the three loop runs and their code searches.
+
+![lock transient](doc/plots/lock_transient.png)
+
+![DCO tuning](doc/plots/dco_tuning.png)
+
+The plots are written by doc/plots/plot_lock.py (from the loop bench's phase.csv at typical) and doc/plots/plot_dco.py (from the dco bench's log at typical), whose fine ends are joined by straight lines.
 
 ## Running it
 
