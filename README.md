@@ -80,11 +80,13 @@ The plots are written by doc/plots/plot_lock.py (from the loop bench's phase.csv
 
 ## Running it
 
-On a fresh machine with the tools of this repository's CI (ngspice 45, xschem, Verilator, Icarus, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`) and the sign-off command `signoff`:
+On a fresh machine with the tools that `.ci/run` checks for (ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`):
 
 ```
-make && python3 -m pytest -q tests                                  # build everything and run the tests
-signoff sim signoff/ilpll.toml loop --corner typical                # closed loop on transistors at typical, prints lock_held
+python3 -m pip install -r requirements.txt && python3 -m pytest -q tests        # the tests (they build the co-simulation library)
+make && signoff sim signoff/ilpll.toml loop --corner typical                    # the closed loop on transistors at typical, prints lock_held
 ```
+
+The loop run takes about 45 CPU minutes on one core.
 
 `signoff` is a tool this project needs: it runs every bench at every corner and holds each figure to the specification (`signoff run signoff/ilpll.toml`). Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
