@@ -187,8 +187,12 @@ The transistor loop at N = 12 was run three times from INJECT with a 150 ps phas
 3. The integral gain was raised to half a code a decision (ki_shift 1), which slews about 0.5% a microsecond against a
    drift of about 0.2%. The loop then locked at every corner, with the lock flag at 2.80 us and 24 reference cycles
    held to the end (CI run of the loop bench, schematic). At typical the phase wanders by 47 ps peak to peak once
-   locked, which is not understood yet.
+   locked, which is not understood yet. The lock is held while the loop tracks a steady drift: from 1.2 us to the
+   end fine rises by about 16 codes a microsecond at every corner (about 0.3% a microsecond of ring frequency), so at
+   that rate fine would reach its rail in some tens of microseconds. A further run at typical with the DAC filter
+   resistor cut to about 2 kOhm still drifted (the ring fell to 580 MHz within 3.3 us, though its loop filter did
+   not run in that run), so the DAC filter is not the only cause, and the cause is not found yet.
 
-The lasting fix is in the DAC: a bypass that conducts at the mirror's gate level, and a header less sensitive to its
-gate, so that the filter can keep its low corner without a slow drift after start-up.
+The DAC needs a bypass that conducts at the mirror's gate level and a header less sensitive to its gate, and the
+remaining drift must be traced to its node before the loop gain goes back to the register default.
 

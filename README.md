@@ -55,7 +55,7 @@ Rows not met or not built are listed with their reasons in `signoff/pending`, wh
 
 ## The closed loop
 
-The loop bench (`benches/loop.py`) finds its codes at its corner by short runs inside the IP: the DCC code from the front end, the sampler trim with the inputs shorted, and the band and fine code for 600 MHz from free-running runs of the ring with the reference held low and injection enabled. It then times the first reference edge so that the first injection finds the ring 150 ps early, and runs every analog block as transistors for 3.3 us with ilpll_ctrl acting through d_cosim (Verilator), from INJECT on the preset codes. The wrapper writes ki_shift 1 (half a code a decision) because the DAC mirror gate drifts after the operating point (doc/failures.rst).
+The loop bench (`benches/loop.py`) finds its codes at its corner by short runs inside the IP: the DCC code from the front end, the sampler trim with the inputs shorted, and the band and fine code for 600 MHz from free-running runs of the ring with the reference held low and injection enabled. It then times the first reference edge so that the first injection finds the ring 150 ps early, and runs every analog block as transistors for 3.3 us with ilpll_ctrl acting through d_cosim (Verilator), from INJECT on the preset codes. The wrapper writes ki_shift 1 (half a code a decision) because the ring's free-running frequency drifts down by about 0.3% a microsecond during the run, and the loop holds lock while it tracks that drift (fine rises about 16 codes a microsecond at every corner). The drift's cause is not found yet (doc/failures.rst, signoff/pending).
 
 | figure (loop bench, schematic) | typical | slow | fast |
 |---|---|---|---|
