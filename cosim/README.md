@@ -1,6 +1,6 @@
 # Co-simulation wrapper
 
-ilpll_cosim.sv places ilpll_ctrl behind one 45-bit input vector and one 48-bit output vector, which is the form that d_cosim takes from a Verilator model built by vlnggen. After rst_n is released the wrapper waits four cycles of the bench's pclk (input bit 44) for the controller's reset synchronisers, writes the preset pins into the registers over APB and then sets enable. Until the controller reaches INJECT the output vector carries the preset codes themselves (inj_en = preset_en, short, pd and dac_startup low), so the analog blocks run on the preset codes from time zero, as on a chip whose registers were written before the run. The controller then drives the same codes. The presets are written once, so a later change on those pins has no effect until the next reset. The wrapper writes ki_shift 1 and kp_shift 15 (no proportional path). The integral gain is four times the register default, because the DAC mirror gate settles slowly after the operating point (a drift of about 0.2% a microsecond at typical) and the loop must slew faster than that to hold the phase within the short loop run.
+ilpll_cosim.sv places ilpll_ctrl behind one 45-bit input vector and one 48-bit output vector, which is the form that d_cosim takes from a Verilator model built by vlnggen. After rst_n is released the wrapper waits four cycles of the bench's pclk (input bit 44) for the controller's reset synchronisers, writes the preset pins into the registers over APB and then sets enable. Until the controller reaches INJECT the output vector carries the preset codes themselves (inj_en = preset_en, short, pd and dac_startup low), so the analog blocks run on the preset codes from time zero, as on a chip whose registers were written before the run. The controller then drives the same codes. The presets are written once, so a later change on those pins has no effect until the next reset. The wrapper writes ki_shift 1 and kp_shift 15 (no proportional path). The integral gain is four times the register default, because the ring's free-running frequency drifts down by about 0.3% a microsecond during the loop run, and the integral path must slew faster than that to hold the phase.
 
 `make cosim` builds build/cosim/ilpll_cosim.so from rtl/*.sv and ilpll_cosim.sv. In the d_cosim instance the first pin of each vector is its top bit, so the pins are listed from bit 44 (input) or bit 47 (output) down to bit 0.
 
