@@ -14,12 +14,14 @@ all: netlist cosim
 
 netlist: $(NETLISTS)
 
-# xschem exits 0 on a missing symbol, so the netlist is checked for the cell's .subckt line
+# xschem exits 0 on a missing symbol, so the netlist is checked for the cell's .subckt line.
+# In an empty HOME, xschem runs started together race for fontconfig's cache and print
+# "Fontconfig error", so the cache folder is made first and only xschem's own lines are searched.
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
-	@mkdir -p $(@D) $(HOME)/.xschem
+	@mkdir -p $(@D) $(HOME)/.xschem $(HOME)/.cache/fontconfig
 	$(XSCHEM) -o $(@D) -N $*.spice $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; cat $(@D)/$*.log; rm -f $@; exit 1; }
-	@! grep -i 'symbol not found\|error' $(@D)/$*.log
+	@! grep -v '^Fontconfig' $(@D)/$*.log | grep -i 'symbol not found\|error'
 
 cosim: $(COSIM)
 
