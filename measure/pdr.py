@@ -164,3 +164,33 @@ def _points(points):
     if not np.all(np.isfinite(array)):
         raise ValueError("points hold a value that is not a finite number")
     return array[:, 0], array[:, 1]
+
+
+def settling_time(rises, switch, before, after):
+    """Time constant of a ring's frequency after a code change at `switch`, taken as first order.
+
+    rises are the ring's rising crossings; before and after are (start, stop) windows whose
+    crossings give the old and the settled new frequency.  Counting crossings, the new line
+    carried back to the switch lies (f_old - f_new) * tau cycles ahead of the count there.
+    """
+    rises = check_edges(rises, "rises")
+    switch = float(switch)
+    if not np.isfinite(switch):
+        raise ValueError(f"switch time {switch} is not finite")
+    if not before[1] <= switch <= after[0]:
+        raise ValueError("the switch must lie between the two windows")
+    lines = []
+    for name, (start, stop) in (("before", before), ("after", after)):
+        index = np.flatnonzero((rises >= start) & (rises <= stop))
+        if len(index) < 3:
+            raise ValueError(f"fewer than 3 rising crossings in the window {name} the switch ({start:.6g} s to {stop:.6g} s)")
+        lines.append(np.polyfit(index.astype(float), rises[index], 1))
+    (old_period, old_origin), (new_period, new_origin) = lines
+    change = 1 / old_period - 1 / new_period
+    if abs(change) * old_period < 1e-6:
+        raise ValueError("the frequency did not change at the switch")
+
+    # crossings counted at the switch on the old line, and the new line's time for that count
+    count = (switch - old_origin) / old_period
+    carried = new_origin + new_period * count
+    return float((switch - carried) / new_period / change)

@@ -12,7 +12,7 @@ for path in (ROOT, ROOT / "benches"):
 
 import spicerun  # noqa: E402
 from measure.edges import crossings, differential_crossings  # noqa: E402
-from measure.pdr import edge_response, lock_range, ring_period, slope  # noqa: E402
+from measure.pdr import edge_response, lock_range, ring_period, settling_time, slope  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 BANDS = 32
@@ -28,14 +28,16 @@ SETTLE_PERIODS = 6
 MEASURE_PERIODS = 6
 STEPS_PER_PERIOD = 50
 
-# phase-domain response runs, in ring periods
+# phase-domain response runs, in ring periods unless in seconds
 PDR_FIRST = 7
 PDR_SPACING = 5
 PDR_TAIL = 4.6
 PDR_GUESS_DELAY = 3.3e-9
 PDR_REACH = (0.0, -0.2, 0.2)
-PDR_NEAR = (0.0, 0.0, -0.03, 0.03)
-SLOPE_WINDOW = 0.05
+
+# the response is linear over tens of picoseconds at any rate, so the slope is taken in seconds
+PDR_NEAR = (0.0, 0.0, -25e-12, 25e-12)
+SLOPE_WINDOW = 40e-12
 
 RING_NODES = ("p1", "n1", "p2", "n2")
 VECTORS = ("p1", "n1", "p2", "n2", "inj", "injb", "inj_a", "clk_logic", "div8")
@@ -105,7 +107,7 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
 
 
-def fixture(band, fine, inj_en=1, reference=(), code_steps=()):
+def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, shorten=0):
     """The DCO alone, with no loop and no logic, fed by the bias cell and loaded as in the IP.
 
     inj and injb come from the front end, whose reference source lists (time, level) points
@@ -124,8 +126,8 @@ def fixture(band, fine, inj_en=1, reference=(), code_steps=()):
     levels = {"pd": 0, "dac_startup": 0, "short": 0, "inj_en": vdd * inj_en}
     for name in ("trim_a", "trim_b", "trim_c"):
         levels.update(_code_levels(name, 6, TRIM_MIDDLE, vdd))
-    for name in ("lengthen", "shorten"):
-        levels.update(_code_levels(name, 6, 0, vdd))
+    levels.update(_code_levels("lengthen", 6, lengthen, vdd))
+    levels.update(_code_levels("shorten", 6, shorten, vdd))
     codes = {**_code_levels("band", 5, band, vdd), **_code_levels("fine", 10, fine, vdd)}
     lines.append("")
     lines.append("* controls through the logic's drive")
@@ -267,11 +269,14 @@ def _guess_period(band, fine):
 
 
 @functools.lru_cache(maxsize=None)
-def free_ring(band, fine, step, inj_en=1, temp=None):
-    """The DCO free-running at a code with the reference held low, run with a given largest step."""
+def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS):
+    """The DCO free-running at a code with the reference held low, run with a given largest step.
+
+    Its frequency is taken over `measure` periods after `settle` periods from the start.
+    """
     if not (0 <= band < BANDS and 0 <= fine <= FINE_TOP):
         raise ValueError(f"code band {band}, fine {fine} is out of range")
-    cycles = SETTLE_PERIODS + MEASURE_PERIODS + 1
+    cycles = settle + measure + 1
     stop = cycles * _guess_period(band, fine) * 1.15
     name = f"ring_b{band}_f{fine}_s{step * 1e12:.1f}" + ("" if inj_en else "_off") + ("" if temp is None else f"_t{temp:g}")
     for _ in range(3):
@@ -282,7 +287,7 @@ def free_ring(band, fine, step, inj_en=1, temp=None):
         stop = cycles * ring_period(rises[1:]) * 1.1 if len(rises) >= 3 else 2 * stop
     else:
         raise FitError(f"{name}: the ring made {len(rises)} cycles in {stop:.3g} s")
-    hz = 1.0 / ring_period(rises[SETTLE_PERIODS:cycles])
+    hz = 1.0 / ring_period(rises[settle:cycles])
     if temp is None:
         _seen[band, fine] = 1.0 / hz
     return Ring(band, fine, hz, step, rises, falls, record)
@@ -393,10 +398,9 @@ def realignment(band, fine, hz):
     for index, target in enumerate(PDR_REACH):
         place(index, target * period, -target * period)
     for index, target in enumerate(PDR_NEAR, start=len(PDR_REACH)):
-        place(index, _zero(points["rise"]) + target * period, _zero(points["fall"]) - target * period)
+        place(index, _zero(points["rise"]) + target, _zero(points["fall"]) - target)
 
-    window = SLOPE_WINDOW * period
-    rise, fall = slope(points["rise"], window), slope(points["fall"], window)
+    rise, fall = slope(points["rise"], SLOPE_WINDOW), slope(points["fall"], SLOPE_WINDOW)
     lock = min(lock_range(points[edge], free.hz, REF_HZ) for edge in ("rise", "fall"))
     return Realignment(
         beta=(rise.beta + fall.beta) / 2, beta_rise=rise.beta, beta_fall=fall.beta, lock_range_hz=lock,
@@ -460,3 +464,229 @@ def prescaler_delay(hz):
         raise FitError(f"div8 made no rising edge after the ring's third cycle at band {code.band}, fine {code.fine}")
     delays = [edge - ring.rises[ring.rises < edge][-1] for edge in div8]
     return float(np.mean(delays))
+
+
+# sampler
+
+@dataclass(frozen=True)
+class Sampler:
+    offset_ps: float
+    trim_step_ps: float
+    instant_ps: float
+    output_delay_ps: float
+    aperture_ps: float
+    slope_v_per_ps: float
+    level_v: float
+
+
+SAMPLER_CLOCK_AT = 3e-9
+SAMPLER_SEARCH_PS = (-150.0, 250.0)
+SAMPLER_HALVINGS = 12
+SAMPLER_TRIM_STEP = 8
+APERTURE_LADDER_PS = (0.2, 0.5, 1.0, 2.0, 5.0, 10.0)
+
+
+def _ring_shape(ring, vdd):
+    """Crossing level of p1 and n1 and the slope of p1 - n1 there, over the measured cycles."""
+    time, positive, negative = ring.record["time"], ring.record["v(p1)"], ring.record["v(n1)"]
+    levels, slopes = [], []
+    for edge in ring.rises[SETTLE_PERIODS:]:
+        index = int(np.searchsorted(time, edge))
+        if 2 <= index < len(time) - 2:
+            levels.append(np.interp(edge, time, positive))
+            span = slice(index - 2, index + 2)
+            slopes.append(np.polyfit(time[span], (positive - negative)[span], 1)[0])
+    if len(levels) < 3:
+        raise FitError("too few settled ring crossings to take the sampler's input from")
+    return float(np.mean(levels)), float(np.mean(slopes))
+
+
+def _inj_a_edge(hz):
+    """20 to 80% rise time of the sampler clock pin in the IP, from one injection edge."""
+    code = find_code(hz)
+    record = _simulate(f"clock_b{code.band}_f{code.fine}",
+                       [fixture(code.band, code.fine, 1, _reference(1e-9, 50e-9, _vdd()))], 6e-9, time_step(hz),
+                       vectors=("p1", "n1", "inj_a"))
+    vdd = _vdd()
+    low = crossings(record["time"], record["v(inj_a)"], 0.2 * vdd, "rise")
+    high = crossings(record["time"], record["v(inj_a)"], 0.8 * vdd, "rise")
+    if not len(low) or not len(high):
+        raise FitError("the sampler clock did not rise within 5 ns of the reference edge")
+    return float(high[0] - low[0])
+
+
+def sampler(hz):
+    """Sampler A's cell alone at the corner, on a pair with the ring's crossing level and slope at hz.
+
+    The decision flips where the ring crossing lies offset_ps from the sampling instant, with
+    the sign that the model takes (positive makes early more likely); instant_ps is the
+    sampling instant after the clock pin crosses half the supply.
+    """
+    vdd = _vdd()
+    code = find_code(hz)
+    ring = free_ring(code.band, code.fine, time_step(hz))
+    level, slope_v_per_s = _ring_shape(ring, vdd)
+    amplitude = slope_v_per_s / (2 * 2 * np.pi * hz)
+    rise = _inj_a_edge(hz) / 0.6
+
+    lines = [spicerun.includes(), "", f"Vdd vdd 0 {vdd}",
+             ".param pol=1 code=32",
+             f".param tcross={{{SAMPLER_CLOCK_AT:.4e} + skew}}",
+             "", "* ring pair with the ring's crossing level and slope, p rising through n at tcross when pol = 1",
+             f"Vringp ringp 0 SIN({level:.5f} {{pol*{amplitude:.5f}}} {hz:.6e} 0 0 {{-360*{hz:.6e}*tcross}})",
+             f"Vringn ringn 0 SIN({level:.5f} {{-pol*{amplitude:.5f}}} {hz:.6e} 0 0 {{-360*{hz:.6e}*tcross}})",
+             "Rringp ringp inp 1k", "Rringn ringn inn 1k",
+             "", "* clock with the edge of the sampler clock pin in the IP",
+             f"Vclock clock_src 0 PULSE(0 {vdd} {SAMPLER_CLOCK_AT - rise / 2:.4e} {rise:.4e} {rise:.4e} 8n 20n)",
+             "Rclock clock_src clk 50", "Xw_clk clk 0 cparasitic c=3f",
+             "", "* trim code through the logic's drive"]
+    for bit in range(6):
+        lines += [f"Vtrim{bit} trim{bit}_drive 0 {{{vdd}*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))}}",
+                  f"Rtrim{bit} trim{bit}_drive trim[{bit}] {DRIVE_OHMS}"]
+    lines += ["Vshort short_drive 0 0", f"Rshort short_drive short {DRIVE_OHMS}",
+              "Xdut vdd 0 inp inn clk short " + " ".join(f"trim[{bit}]" for bit in reversed(range(6))) + " early sampler",
+              "Xw_early early 0 cparasitic c=10f"]
+
+    # flip searches, then the output delay and the aperture around the flip at the middle code
+    control = [".param skew=0", ".control", "set num_threads=1"]
+    for name, polarity, trim in (("rise", 1, TRIM_MIDDLE), ("fall", -1, TRIM_MIDDLE),
+                                 ("rise_trim", 1, TRIM_MIDDLE + SAMPLER_TRIM_STEP),
+                                 ("fall_trim", -1, TRIM_MIDDLE + SAMPLER_TRIM_STEP)):
+        control += [f"alterparam pol={polarity}", f"alterparam code={trim}",
+                    f"set low = {SAMPLER_SEARCH_PS[0]}", f"set high = {SAMPLER_SEARCH_PS[1]}",
+                    f"repeat {SAMPLER_HALVINGS}",
+                    "  let middle = ($low + $high)/2", "  let middle_s = middle*1e-12",
+                    '  set skewvalue = "$&middle_s"', "  alterparam skew = $skewvalue", "  reset",
+                    f"  tran 5p {SAMPLER_CLOCK_AT + 3e-9:.4e}",
+                    f"  let decided = v(early)[length(v(early)) - 1] gt {vdd / 2}",
+                    f"  if decided eq {1 if polarity > 0 else 0}", '    set low = "$&middle"', "  else",
+                    '    set high = "$&middle"', "  end", "  destroy all", "end",
+                    "let flip = ($low + $high)/2", f'echo "flip_{name}_ps = $&flip"',
+                    f'set flip_{name} = "$&flip"']
+    deadline = SAMPLER_CLOCK_AT + 0.5 / REF_HZ - 1e-9
+    control += ["alterparam pol=1", f"alterparam code={TRIM_MIDDLE}"]
+    for index, step in enumerate(APERTURE_LADDER_PS):
+        for side, shift in (("before", -step), ("after", step)):
+            control += [f"let probe_skew = ($flip_rise + {shift})*1e-12", 'set skewvalue = "$&probe_skew"',
+                        "alterparam skew = $skewvalue", "reset", f"tran 10p {deadline:.4e}",
+                        "let final = v(early)[length(v(early)) - 1]",
+                        f"let settled = (final gt {0.9 * vdd}) + 2*(final lt {0.1 * vdd})",
+                        f'echo "aperture_{index}_{side} = $&settled"', "destroy all"]
+    control += [".endc"]
+    values = spicerun.run("sampler_fit", "\n".join(lines + control))
+
+    needed = ["flip_rise_ps", "flip_fall_ps", "flip_rise_trim_ps", "flip_fall_trim_ps"]
+    if missing := [name for name in needed if name not in values]:
+        raise FitError(f"sampler fit printed no {', '.join(missing)}")
+    for name in needed:
+        if min(abs(values[name] - bound) for bound in SAMPLER_SEARCH_PS) < 1.0:
+            raise FitError(f"sampler fit: {name} = {values[name]:.1f} ps lies at the end of the search")
+    offset = (values["flip_rise_ps"] - values["flip_fall_ps"]) / 2
+    trimmed = (values["flip_rise_trim_ps"] - values["flip_fall_trim_ps"]) / 2
+
+    # output delay with the latch started low, since it holds its last decision
+    delay = spicerun.run("sampler_delay", "\n".join(
+        lines + [f".param skew={(values['flip_rise_ps'] - 30) * 1e-12:.4e}", f".ic v(early)=0 v(xdut.earlyb)={vdd}",
+                 ".control", "set num_threads=1", f"tran 5p {SAMPLER_CLOCK_AT + 3e-9:.4e}",
+                 f"meas tran clock_at when v(clk)={vdd / 2} rise=1",
+                 f"meas tran output_at when v(early)={vdd / 2} rise=1", ".endc"]))
+    aperture = None
+    for index, step in enumerate(APERTURE_LADDER_PS):
+        # 1 is a settled high, 2 a settled low: early before the flip, late after it
+        if values.get(f"aperture_{index}_before") == 1 and values.get(f"aperture_{index}_after") == 2:
+            aperture = 2 * step
+            break
+    if aperture is None:
+        raise FitError(f"the sampler does not settle within {deadline * 1e9:.1f} ns even "
+                       f"{APERTURE_LADDER_PS[-1]} ps from its flip")
+    return Sampler(offset_ps=offset, trim_step_ps=(trimmed - offset) / SAMPLER_TRIM_STEP,
+                   instant_ps=(values["flip_rise_ps"] + values["flip_fall_ps"]) / 2,
+                   output_delay_ps=1e12 * (delay["output_at"] - delay["clock_at"]), aperture_ps=aperture,
+                   slope_v_per_ps=slope_v_per_s * 1e-12, level_v=level)
+
+
+# band and fine tables
+
+@dataclass(frozen=True)
+class Table:
+    low_hz: tuple
+    high_hz: tuple
+    fine_codes: tuple
+    fine_shape: tuple
+    tune_tau: float
+
+
+TABLE_SETTLE = 4
+TABLE_MEASURE = 2
+SHAPE_CODES = (0, 256, 512, 768, FINE_TOP)
+
+
+def band_table(hz):
+    """Every band at both ends of fine, each code from its own operating point, and the shape of
+    the fine range at the band that holds hz.
+
+    A code reached by a change in the same run would carry the change's slow aftermath: the
+    DAC mirror gate keeps a kick from vring for microseconds, and a bank plate whose switch
+    opens floats back slowly.
+    """
+    low, high = [], []
+    for band in range(BANDS):
+        for fine, table in ((0, low), (FINE_TOP, high)):
+            step = time_step(1.0 / _nominal_period(band, fine))
+            table.append(free_ring(band, fine, step, settle=TABLE_SETTLE, measure=TABLE_MEASURE).hz)
+
+    code = find_code(hz)
+    step = time_step(hz)
+    points = [free_ring(code.band, fine, step).hz for fine in SHAPE_CODES]
+    shape = [(point - points[0]) / (points[-1] - points[0]) for point in points]
+    if any(later <= earlier for earlier, later in zip(shape, shape[1:])):
+        raise FitError(f"band {code.band}: the frequency does not rise with fine over {SHAPE_CODES}")
+    return Table(tuple(low), tuple(high), SHAPE_CODES, tuple(shape), _band_settling(code.band))
+
+
+def _band_settling(band):
+    """Settling time of the ring after its band code gains one more unit, which closes a switch."""
+    start, later = (band, band + 1) if band % 2 == 0 else (band - 1, band)
+    periods = [_nominal_period(start, FINE_MIDDLE), _nominal_period(later, FINE_MIDDLE)]
+    switch = (SETTLE_PERIODS + MEASURE_PERIODS) * periods[0]
+    stop = switch + 2 * (SETTLE_PERIODS + 1) * periods[1]
+    record = _simulate(f"settle_b{start}", [fixture(start, FINE_MIDDLE, 1, (), [(switch, later, FINE_MIDDLE)])], stop,
+                       time_step(1.0 / periods[0]), vectors=("p1", "n1"))
+    rises, _ = _ring_edges(record)
+    return settling_time(rises, switch, (SETTLE_PERIODS * periods[0], switch),
+                         (stop - (SETTLE_PERIODS + 1) * periods[1], stop))
+
+
+# front end, temperature and injection enable
+
+def dcc_step(hz, codes=16):
+    """Change of the injection clock's high time a DCC code, from `codes` of lengthen and of shorten."""
+    code = find_code(hz)
+    vdd = _vdd()
+    high = {}
+    for name, lengthen, shorten in (("lengthen", codes, 0), ("shorten", 0, codes)):
+        record = _simulate(f"dcc_{name}{codes}", [fixture(code.band, code.fine, 1, _reference(0.5e-9, 0.5e-9 + 0.5 / REF_HZ, vdd),
+                                                          lengthen=lengthen, shorten=shorten)],
+                           0.5e-9 + 0.5 / REF_HZ + 5e-9, time_step(hz), vectors=("p1", "n1", "inj", "injb"))
+        injections = _injections(record)
+        if len(injections) != 2:
+            raise FitError(f"dcc_{name}{codes}: {len(injections)} injection edges where the reference made 2")
+        high[name] = injections[1] - injections[0]
+    return (high["lengthen"] - high["shorten"]) / (2 * codes)
+
+
+def temperature_coefficient(hz, span=10.0):
+    """Relative change of the ring's frequency a kelvin at the code for hz, towards the middle of the range."""
+    code = find_code(hz)
+    here = spicerun.corner()["temp"]
+    there = here - span if here > 40 else here + span
+    step = time_step(hz)
+    moved = free_ring(code.band, code.fine, step, 1, there).hz
+    return (moved / free_ring(code.band, code.fine, step).hz - 1) / (there - here)
+
+
+def injection_enable_shift(hz):
+    """Relative change of the ring's frequency when injection is disabled, at the code for hz."""
+    code = find_code(hz)
+    step = time_step(hz)
+    return free_ring(code.band, code.fine, step, 0).hz / free_ring(code.band, code.fine, step).hz - 1

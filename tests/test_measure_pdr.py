@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.pdr import edge_response, furthest, lock_range, ring_period, slope
+from measure.pdr import edge_response, furthest, lock_range, ring_period, settling_time, slope
 
 PERIOD = 1.6e-9
 DUTY_SHIFT = 7e-12
@@ -183,3 +183,36 @@ def test_ring_period():
         ring_period([1e-9])
     with pytest.raises(ValueError):
         ring_period([2e-9, 1e-9])
+
+
+# settling after a code change
+
+def stepped_ring(tau, old_hz=600e6, new_hz=690e6, switch=10.37e-9):
+    # phase in cycles, first order from old_hz to new_hz after the switch, crossings at whole cycles
+    time = np.linspace(0, 40e-9, 400001)
+    after = np.clip(time - switch, 0, None)
+    phase = old_hz * time + (new_hz * after + (old_hz - new_hz) * tau * (1 - np.exp(-after / tau)) - old_hz * after)
+    whole = np.arange(1, int(phase[-1]))
+    return np.interp(whole, phase, time), switch
+
+
+def test_settling_time_known():
+    rises, switch = stepped_ring(1.2e-9)
+    assert settling_time(rises, switch, (2e-9, switch), (22e-9, 30e-9)) == pytest.approx(1.2e-9, rel=2e-3)
+    rises, switch = stepped_ring(2.4e-9)
+    assert settling_time(rises, switch, (2e-9, switch), (26e-9, 40e-9)) == pytest.approx(2.4e-9, rel=3e-3)
+
+
+def test_settling_time_either_way():
+    rises, switch = stepped_ring(1.5e-9, old_hz=690e6, new_hz=600e6)
+    assert settling_time(rises, switch, (2e-9, switch), (22e-9, 30e-9)) == pytest.approx(1.5e-9, rel=2e-3)
+
+
+def test_settling_time_garbled():
+    rises, switch = stepped_ring(1.2e-9)
+    with pytest.raises(ValueError, match="between"):
+        settling_time(rises, 25e-9, (2e-9, switch), (22e-9, 30e-9))
+    with pytest.raises(ValueError, match="fewer than 3"):
+        settling_time(rises, switch, (2e-9, 2.5e-9), (22e-9, 30e-9))
+    with pytest.raises(ValueError, match="did not change"):
+        settling_time(1e-9 + np.arange(40) / 600e6, switch, (2e-9, switch), (22e-9, 30e-9))
