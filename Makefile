@@ -49,3 +49,25 @@ test:
 
 clean:
 	rm -rf build
+
+# real-number model of the loop around ilpll_ctrl, one Verilator build for
+# every scenario (model/README.md)
+MODEL := build/model/harness
+MODEL_PACKAGES := model/model_parameters.sv model/model_random.sv
+MODEL_SOURCES := $(MODEL_PACKAGES) $(filter-out $(MODEL_PACKAGES),$(sort $(wildcard model/*.sv))) $(RTL)
+
+.PHONY: model logic-bench
+
+all: model
+
+model: $(MODEL)
+
+# the models' delays come from the parameter file, so ZERODLY is expected
+$(MODEL): $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing --assert -j 2 -Wno-ZERODLY --top-module harness \
+		-Mdir $(@D)/obj -o ../harness $(MODEL_SOURCES) > $(@D)/build.log 2>&1 \
+		|| { cat $(@D)/build.log; exit 1; }
+
+logic-bench: $(MODEL)
+	python3 benches/logic.py

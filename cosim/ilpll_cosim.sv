@@ -1,17 +1,18 @@
 // d_cosim with Verilator takes plain vectors, and vlnggen orders the ports
 // of the top module, so every pin goes through one input and one output
 module ilpll_cosim (
-    input  logic [44:0] from_spice,
-    output logic [47:0] to_spice
+    input  logic [52:0] from_spice,
+    output logic [54:0] to_spice
 );
 
-    localparam int WRITES = 6;
+    localparam int WRITES = 7;
 
     logic       clk_logic;
     logic       pclk;
     logic       handed_over;
     logic       rst_n;
     logic       preset_en;
+    logic       preset_falling;
     logic [3:0] n_div;
 
     logic        psel;
@@ -34,6 +35,7 @@ module ilpll_cosim (
     logic [9:0] fine;
     logic [5:0] trim_a;
     logic [5:0] trim_b;
+    logic [5:0] trim_c;
     logic       short_out;
     logic       inj_en;
     logic [5:0] lengthen;
@@ -48,13 +50,14 @@ module ilpll_cosim (
     logic       cal_fail;
     logic       band_fail;
     /* verilator lint_on UNUSEDSIGNAL */
-    logic [2:0] state;
+    logic [3:0] state;
 
     assign clk_logic = from_spice[0];
     assign pclk      = from_spice[44];
     assign rst_n     = from_spice[4];
     assign preset_en = from_spice[5];
     assign n_div     = from_spice[43:40];
+    assign preset_falling = from_spice[52];
 
     // presets, with enable written last
     assign write_address[0] = 8'h04;
@@ -67,8 +70,11 @@ module ilpll_cosim (
     assign write_data[3]    = {26'd0, from_spice[26:21]};
     assign write_address[4] = 8'h14;
     assign write_data[4]    = {26'd0, from_spice[32:27]};
-    assign write_address[5] = 8'h00;
-    assign write_data[5]    = {16'd0, 4'd15, 4'd1, n_div, 2'b00, preset_en, 1'b1};
+    assign write_address[5] = 8'h20;
+    assign write_data[5]    = {26'd0, from_spice[51:46]};
+    // the register default gains, no proportional path
+    assign write_address[6] = 8'h00;
+    assign write_data[6]    = {11'd0, preset_falling, 4'b0000, 4'd15, 4'd3, n_div, 2'b00, preset_en, 1'b1};
 
     // APB writes after reset, on the bench's own pclk
     // the writes wait for the controller's own reset synchronisers to release
@@ -100,6 +106,7 @@ module ilpll_cosim (
         .div8       (from_spice[1]),
         .early_rise (from_spice[2]),
         .early_fall (from_spice[3]),
+        .early_cross(from_spice[45]),
         .rst_n      (rst_n),
         .pclk       (pclk),
         .presetn    (rst_n),
@@ -115,6 +122,7 @@ module ilpll_cosim (
         .fine       (fine),
         .trim_a     (trim_a),
         .trim_b     (trim_b),
+        .trim_c     (trim_c),
         .short      (short_out),
         .inj_en     (inj_en),
         .lengthen   (lengthen),
@@ -135,7 +143,7 @@ module ilpll_cosim (
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n)
             handed_over <= 1'b0;
-        else if (state == 3'd5)
+        else if (state == 4'd5)
             handed_over <= 1'b1;
     end
 
@@ -144,10 +152,10 @@ module ilpll_cosim (
 
     always_comb begin
         if (handed_over)
-            to_spice = {state, lost_lock, locked, pd, dac_startup, shorten, lengthen,
+            to_spice = {trim_c, state, lost_lock, locked, pd, dac_startup, shorten, lengthen,
                         inj_en, short_out, trim_b, trim_a, fine, band};
         else
-            to_spice = {state, lost_lock, locked, 1'b0, 1'b0,
+            to_spice = {from_spice[51:46], state, lost_lock, locked, 1'b0, 1'b0,
                         preset_dcc == 7'd0 ? 6'd63 : preset_dcc < 7'd64 ? 6'(7'd64 - preset_dcc) : 6'd0,
                         preset_dcc > 7'd64 ? 6'(preset_dcc - 7'd64) : 6'd0,
                         preset_en, 1'b0, from_spice[32:27], from_spice[26:21],

@@ -1,6 +1,6 @@
 ilpll_ctrl smoke test through d_cosim
 
-* presets: band 19, fine 613, trim_a 27, trim_b 41, dcc 77, N = 12
+* presets: band 19, fine 613, trim_a 27, trim_b 41, trim_c 17, dcc 77, N = 12, rising crossing
 
 .model ctrl d_cosim simulation="../build/cosim/ilpll_cosim.so" delay=100p queue_size=256
 
@@ -36,8 +36,11 @@ apullup hi pullup
 apulldown lo pulldown
 .model pulldown d_pulldown(load=1p)
 
-* the first pin is the top bit of the vector
+* the first pin is the top bit of the vector, and sampler C reads the rising crossing
 actrl [
++ lo
++ lo hi lo lo lo hi
++ hi
 + pclk
 + hi hi lo lo
 + hi lo lo hi hi lo hi
@@ -46,7 +49,8 @@ actrl [
 + hi lo lo hi hi lo lo hi lo hi
 + hi lo lo hi hi
 + hi rst_n lo early_rise div8 clk_logic ] [
-+ state2 state1 state0 lost_lock locked pd dac_startup
++ trim_c5 trim_c4 trim_c3 trim_c2 trim_c1 trim_c0
++ state3 state2 state1 state0 lost_lock locked pd dac_startup
 + shorten5 shorten4 shorten3 shorten2 shorten1 shorten0
 + lengthen5 lengthen4 lengthen3 lengthen2 lengthen1 lengthen0
 + inj_en short
@@ -57,7 +61,8 @@ actrl [
 
 * outputs as 0 V / 1 V levels
 abridge [
-+ state2 state1 state0 lost_lock locked pd dac_startup
++ trim_c5 trim_c4 trim_c3 trim_c2 trim_c1 trim_c0
++ state3 state2 state1 state0 lost_lock locked pd dac_startup
 + shorten5 shorten4 shorten3 shorten2 shorten1 shorten0
 + lengthen5 lengthen4 lengthen3 lengthen2 lengthen1 lengthen0
 + inj_en short
@@ -65,7 +70,8 @@ abridge [
 + trim_a5 trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + band4 band3 band2 band1 band0 ] [
-+ v_state2 v_state1 v_state0 v_lost_lock v_locked v_pd v_dac_startup
++ v_trim_c5 v_trim_c4 v_trim_c3 v_trim_c2 v_trim_c1 v_trim_c0
++ v_state3 v_state2 v_state1 v_state0 v_lost_lock v_locked v_pd v_dac_startup
 + v_shorten5 v_shorten4 v_shorten3 v_shorten2 v_shorten1 v_shorten0
 + v_lengthen5 v_lengthen4 v_lengthen3 v_lengthen2 v_lengthen1 v_lengthen0
 + v_inj_en v_short
@@ -76,7 +82,7 @@ abridge [
 .model level dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1p t_rise=20p t_fall=20p)
 
 * codes as numbers
-bstate code_state 0 v = 4*v(v_state2) + 2*v(v_state1) + v(v_state0)
+bstate code_state 0 v = 8*v(v_state3) + 4*v(v_state2) + 2*v(v_state1) + v(v_state0)
 bband code_band 0 v = 16*v(v_band4) + 8*v(v_band3) + 4*v(v_band2) + 2*v(v_band1) + v(v_band0)
 bfine code_fine 0 v = 512*v(v_fine9) + 256*v(v_fine8) + 128*v(v_fine7) + 64*v(v_fine6)
 + + 32*v(v_fine5) + 16*v(v_fine4) + 8*v(v_fine3) + 4*v(v_fine2) + 2*v(v_fine1) + v(v_fine0)
@@ -84,6 +90,8 @@ btrima code_trim_a 0 v = 32*v(v_trim_a5) + 16*v(v_trim_a4) + 8*v(v_trim_a3) + 4*
 + + 2*v(v_trim_a1) + v(v_trim_a0)
 btrimb code_trim_b 0 v = 32*v(v_trim_b5) + 16*v(v_trim_b4) + 8*v(v_trim_b3) + 4*v(v_trim_b2)
 + + 2*v(v_trim_b1) + v(v_trim_b0)
+btrimc code_trim_c 0 v = 32*v(v_trim_c5) + 16*v(v_trim_c4) + 8*v(v_trim_c3) + 4*v(v_trim_c2)
++ + 2*v(v_trim_c1) + v(v_trim_c0)
 blengthen code_lengthen 0 v = 32*v(v_lengthen5) + 16*v(v_lengthen4) + 8*v(v_lengthen3)
 + + 4*v(v_lengthen2) + 2*v(v_lengthen1) + v(v_lengthen0)
 bshorten code_shorten 0 v = 32*v(v_shorten5) + 16*v(v_shorten4) + 8*v(v_shorten3)
@@ -102,6 +110,8 @@ meas tran band_early find v(code_band) at=1u
 meas tran fine_early find v(code_fine) at=1u
 meas tran trim_a_early find v(code_trim_a) at=1u
 meas tran trim_b_early find v(code_trim_b) at=1u
+meas tran trim_c_early find v(code_trim_c) at=1u
+meas tran trim_c_preset find v(code_trim_c) at=90n
 meas tran lengthen_early find v(code_lengthen) at=1u
 meas tran shorten_early find v(code_shorten) at=1u
 meas tran inj_en_early find v(v_inj_en) at=1u

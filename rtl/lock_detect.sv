@@ -1,20 +1,20 @@
-// lock is found when two consecutive count windows read a count error of
-// zero and early is live. early is live when the last 32 decisions contain no
-// run of 16 or more equal decisions, which is the same as no such run having
-// ended within the last 17 decisions. any 16 equal decisions form such a run,
-// so the rule also asks for a toggle in each 16-cycle half of the last 32.
-// the history before tracking starts counts as stuck.
+// lock is found when a count window reads 8N after one that was off by at
+// most one count, or two windows in a row are off by one count either way,
+// and early is live. at lock div8 keeps a fixed phase to clk_logic, so once a
+// div8 edge lies near the sampling edge any move of the ring's phase (the
+// band-step measurement, the duty calibration) reads as one count either way
+// in one window and back in a later one.
+// early is live when the last 32 decisions contain no run of 16 or more
+// equal decisions, which is the same as no such run having ended within the
+// last 17 decisions. a cycle in which the loop holds between two decisions
+// that disagree (balanced) counts as a change. the history before tracking
+// starts counts as stuck.
 //
 // once locked, lock is lost when the count error summed over every window
 // since lock exceeds 1 in magnitude, or when fine sits at 0 or 1023 with band
 // at 0 or 31 for a whole window. the sum is not cleared between windows
 // because a ring that slips by less than one count a window (0.9% at N = 12
 // reads 0 or 1 each window) would otherwise never be caught.
-//
-// band tracking in LOCKED is not built. it needs the band step measured by
-// the band search, and must follow two rules: the fine window that triggers a
-// band step is wider than the largest band step (the middle 80% of fine), and
-// one drift causes exactly one band step.
 module lock_detect #(
     parameter int ERROR_WIDTH = 11
 ) (
@@ -23,10 +23,12 @@ module lock_detect #(
     input  logic                          tracking,
     input  logic                          locked,
     input  logic                          early,
+    input  logic                          balanced,
     input  logic                          window_done,
     input  logic signed [ERROR_WIDTH-1:0] count_error,
     input  logic [9:0]                    fine,
     input  logic [4:0]                    band,
+    output logic                          live,
     output logic                          lock,
     output logic                          loss
 );
@@ -37,8 +39,10 @@ module lock_detect #(
     logic [4:0]                  run_length;
     logic [4:0]                  run_length_next;
     logic [4:0]                  quiet;
-    logic                        live;
-    logic [1:0]                  good_windows;
+    logic                        counted;
+    logic                        paired;
+    logic signed [ERROR_WIDTH-1:0] last_error;
+    logic                        within_one;
     logic signed [SUM_WIDTH-1:0] error_sum;
     logic signed [SUM_WIDTH-1:0] error_sum_next;
     logic                        at_rails;
@@ -48,7 +52,7 @@ module lock_detect #(
 
     // early activity
     always_comb begin
-        if (early != early_last)
+        if (early != early_last || balanced)
             run_length_next = 5'd1;
         else if (run_length < 5'd16)
             run_length_next = run_length + 1'b1;
@@ -83,30 +87,35 @@ module lock_detect #(
     assign error_sum_next = error_sum + SUM_WIDTH'(count_error);
     assign slipped = error_sum_next > 1 || error_sum_next < -1;
     assign railed = at_rails_window && at_rails;
+    assign within_one = count_error <= 1 && count_error >= -1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            good_windows    <= '0;
+            counted         <= 1'b0;
+            paired          <= 1'b0;
+            last_error      <= '0;
             error_sum       <= '0;
             at_rails_window <= 1'b1;
             loss            <= 1'b0;
         end else begin
             loss <= 1'b0;
             if (!tracking) begin
-                good_windows    <= '0;
+                counted         <= 1'b0;
+                paired          <= 1'b0;
                 error_sum       <= '0;
                 at_rails_window <= 1'b1;
             end else if (window_done) begin
                 at_rails_window <= 1'b1;
+                last_error      <= count_error;
                 if (locked && (slipped || railed)) begin
-                    good_windows <= '0;
-                    error_sum    <= '0;
-                    loss         <= 1'b1;
+                    counted   <= 1'b0;
+                    paired    <= 1'b0;
+                    error_sum <= '0;
+                    loss      <= 1'b1;
                 end else begin
-                    if (count_error != 0)
-                        good_windows <= '0;
-                    else if (good_windows != 2'd2)
-                        good_windows <= good_windows + 1'b1;
+                    counted   <= within_one;
+                    paired    <= within_one && counted
+                              && (count_error == 0 || count_error + last_error == 0);
                     error_sum <= locked ? error_sum_next : '0;
                 end
             end else begin
@@ -115,6 +124,6 @@ module lock_detect #(
         end
     end
 
-    assign lock = !locked && good_windows == 2'd2 && live;
+    assign lock = !locked && paired && live;
 
 endmodule

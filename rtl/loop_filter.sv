@@ -6,29 +6,55 @@ module loop_filter #(
     input  logic       load,
     input  logic [9:0] preset,
     input  logic       run,
+    input  logic       acquire,
+    input  logic       both,
     input  logic       early,
+    input  logic       early_fall,
     input  logic [3:0] ki_shift,
     input  logic [3:0] kp_shift,
-    output logic [9:0] fine
+    output logic [9:0] fine,
+    output logic       converged,
+    output logic       settled
 );
 
     localparam int WIDTH = 10 + FRACTION;
     localparam logic [WIDTH+1:0] ONE = (WIDTH + 2)'(1) << FRACTION;
+    localparam logic [WIDTH+1:0] FASTEST = ONE << 3;
     localparam logic [WIDTH-1:0] TOP = '1;
     localparam logic [FRACTION-1:0] HALF = FRACTION'(1) << (FRACTION - 1);
 
     logic        [WIDTH-1:0] integral;
     logic        [WIDTH-1:0] integral_next;
     logic        [9:0]       fine_next;
+    logic        [4:0]       gear;
+    logic        [4:0]       gear_final;
+    logic                    early_last;
+    logic                    agree;
+    logic [1:0]              held;
     logic signed [WIDTH+1:0] integral_step;
     logic signed [WIDTH+1:0] proportional_step;
     logic signed [WIDTH+1:0] integral_sum;
     logic signed [WIDTH+1:0] output_sum;
 
+    // acquisition starts at 8 codes a decision and halves the step at every
+    // change of sign, and after every four cycles held between disagreeing
+    // decisions, down to the register's integral gain. a single disagreement
+    // is left alone, since a band or code change makes one or two of them
+    // while the ring is still far off
+    assign gear_final = 5'(ki_shift) + 5'd3;
+    assign settled    = gear == gear_final;
+    assign converged  = gear >= 5'd4 || settled;
+
+    // with both set the falling edge's decision counts too, and two decisions
+    // that disagree cancel. the loop then centres the ring between the two
+    // injection edges, where a change of the duty code needs no change of
+    // frequency, rather than on the rising edge alone
+    assign agree = !both || early == early_fall;
+
     // a step is 2^-shift codes, and a shift above FRACTION gives zero
     always_comb begin
-        integral_step     = $signed(ONE >> ki_shift);
-        proportional_step = $signed(ONE >> kp_shift);
+        integral_step     = agree ? $signed(FASTEST >> gear) : '0;
+        proportional_step = agree ? $signed(ONE >> kp_shift) : '0;
 
         // early means the ring is fast, so fine goes down
         if (early) begin
@@ -65,6 +91,25 @@ module loop_filter #(
         end else if (run) begin
             integral <= integral_next;
             fine     <= fine_next;
+        end
+    end
+
+    // gear
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gear       <= 5'd6;
+            early_last <= 1'b0;
+            held       <= '0;
+        end else begin
+            if (agree)
+                early_last <= early;
+            held <= agree ? 2'd0 : held + 1'b1;
+            if (acquire)
+                gear <= '0;
+            else if (load || gear > gear_final)
+                gear <= gear_final;
+            else if (run && !settled && (agree ? early != early_last : &held))
+                gear <= gear + 1'b1;
         end
     end
 

@@ -13,6 +13,8 @@ EXPECTED = {
     "fine_early": (611, 615),
     "trim_a_early": (27, 27),
     "trim_b_early": (41, 41),
+    "trim_c_early": (17, 17),
+    "trim_c_preset": (17, 17),
     "lengthen_early": (13, 13),
     "shorten_early": (0, 0),
     "inj_en_early": (1, 1),

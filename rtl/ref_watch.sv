@@ -1,0 +1,61 @@
+// runs on div8, which keeps running when the reference stops. the reference
+// comes in divided by four, so each of its levels lasts 40 ns and is seen
+// even by the slowest ring (div8 near 28 MHz at the slow corner). a reference
+// divided by two was missed there and aliased into false losses. rising edges
+// come every four reference periods, N/2 div8 cycles at lock, and the limit
+// of N/2 + 6 also covers the fastest band (about 8 div8 cycles at N = 8)
+module ref_watch #(
+    parameter int RETURN_EDGES = 4
+) (
+    input  logic       div8,
+    input  logic       div8_rst_n,
+    input  logic       reference_quarter,
+    input  logic [3:0] n_div,
+    output logic       ref_lost
+);
+
+    logic       quarter_sync;
+    logic       quarter_last;
+    logic [3:0] n_sync;
+    logic [3:0] cycles;
+    logic [2:0] returned;
+    logic [3:0] limit;
+    logic       edge_seen;
+
+    sync2 quarter_synchroniser (.clk(div8), .rst_n(div8_rst_n), .d(reference_quarter), .q(quarter_sync));
+
+    // n_div changes only while the controller restarts
+    sync2 #(.WIDTH(4)) n_synchroniser (.clk(div8), .rst_n(div8_rst_n), .d(n_div), .q(n_sync));
+
+    assign limit     = (n_sync >> 1) + 4'd6;
+    assign edge_seen = quarter_sync && !quarter_last;
+
+    always_ff @(posedge div8 or negedge div8_rst_n) begin
+        if (!div8_rst_n) begin
+            quarter_last <= 1'b0;
+            cycles    <= '0;
+            returned  <= '0;
+            ref_lost  <= 1'b0;
+        end else begin
+            quarter_last <= quarter_sync;
+            if (edge_seen)
+                cycles <= '0;
+            else if (cycles != 4'hf)
+                cycles <= cycles + 1'b1;
+
+            // the flag clears only after a few edges, so that clk_logic has
+            // run long enough to drop injection and locked on its own
+            if (!ref_lost) begin
+                returned <= '0;
+                if (cycles > limit)
+                    ref_lost <= 1'b1;
+            end else if (edge_seen) begin
+                if (returned == 3'(RETURN_EDGES - 1))
+                    ref_lost <= 1'b0;
+                else
+                    returned <= returned + 1'b1;
+            end
+        end
+    end
+
+endmodule
