@@ -4,7 +4,8 @@
 // rises at whole cycles and falls at half cycles. between events the phase
 // advances by f dt, with f relaxing towards the code's frequency over
 // tune_tau_ns. each injection edge pulls theta towards the nearer crossing
-// by beta times the error, up to the correction that the lock range allows
+// by beta times the error, up to the correction that the lock range allows.
+// a change of kick moves the ring by kick_ui cycles at once, for benches
 module dco_model (
     input  logic       pd,
     input  logic       inj,
@@ -15,6 +16,8 @@ module dco_model (
     input  real        band_scale,
     input  real        frequency_offset,
     input  real        injection_gain,
+    input  real        kick_ui,
+    input  logic       kick,
     input  longint     seed,
     output logic       ring,
     output real        frequency,
@@ -77,6 +80,7 @@ module dco_model (
         real  edge_phase;
         bit   ring_edge;
         logic inj_last;
+        logic kick_last;
         bit   running;
 
         state = model_random::seeded(seed, 1);
@@ -87,6 +91,7 @@ module dco_model (
         sampled_period_ps = 1.0;
         frequency = 0.0;
         inj_last = inj;
+        kick_last = kick;
         running = 1'b0;
         #1;
 
@@ -113,7 +118,7 @@ module dco_model (
                     #(wait_ps);
                     ring_edge = 1'b1;
                 end
-                @(inj or pd or inj_en or band or fine);
+                @(inj or pd or inj_en or band or fine or kick);
             join_any
             disable fork;
 
@@ -123,10 +128,16 @@ module dco_model (
             end
             advance();
 
-            // edges is read again, so that a bench may move the ring by whole half cycles
             if (ring_edge) begin
                 edges++;
                 theta = real'(edges) / 2.0;
+                ring = edges % 2 == 0;
+            end
+
+            if (kick !== kick_last) begin
+                kick_last = kick;
+                theta = theta + kick_ui;
+                edges = longint'($floor(2.0 * theta));
                 ring = edges % 2 == 0;
             end
 

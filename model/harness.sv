@@ -39,6 +39,8 @@ module harness;
     real    lead_a = 0.0;
     real    lead_c = 0.0;
     logic   hold = 1'b0;
+    real    kick_ui = 0.0;
+    logic   kick = 1'b0;
     longint seed = 1;
     int     n = 12;
     bit     verbose = 0;
@@ -129,6 +131,8 @@ module harness;
         .band_scale       (band_scale),
         .frequency_offset (frequency_offset),
         .injection_gain   (injection_gain),
+        .kick_ui          (kick_ui),
+        .kick             (kick),
         .seed             (seed),
         .ring             (ring),
         .frequency        (frequency),
@@ -376,8 +380,10 @@ module harness;
         $display("half_lock_range_pct = %0.3f", lock_range_hz / (2.0 * real'(n) * ref_hz) * 100.0);
         check({name, ": fine search within half the lock range"},
               (fine_residual < 0.0 ? -fine_residual : fine_residual) <= lock_range_hz / (2.0 * real'(n) * ref_hz));
+        // at lock div8 keeps a fixed phase to clk_logic, and a div8 edge next to
+        // the sampling edge reads one count either way at random
         read(COUNT, data);
-        check({name, ": window count reads 8N"}, data == 32'(8 * n));
+        check({name, ": window count reads 8N within one count"}, data >= 32'(8 * n - 1) && data <= 32'(8 * n + 1));
     endtask
 
     // trims and dcc code against the model's own offsets and duty error
@@ -538,12 +544,12 @@ module harness;
     task automatic scenario_falling_start();
         logic [31:0] data;
         bit reached;
+        // right after the first injection edge, put the ring just past its falling crossing
         wait_state(CROSSING, 20.0, reached);
-        // move the ring half a cycle if injection would hold it at the rising crossing
-        if (!(sampled_phase - $floor(sampled_phase) > 0.25 && sampled_phase - $floor(sampled_phase) < 0.75)) begin
-            dco.theta = dco.theta + 0.5;
-            dco.edges = dco.edges + 1;
-        end
+        @(sample_rise);
+        #1;
+        kick_ui = 0.52 - (dco.theta - $floor(dco.theta));
+        kick = !kick;
         lock_checks("falling_start", 20.0);
         if (lock_at < 0.0) return;
         read(STATUS, data);
@@ -553,8 +559,8 @@ module harness;
         hold_checks("falling_start", 5.0);
 
         // a half-cycle slip moves the ring to the rising crossing
-        dco.theta = dco.theta + 0.5;
-        dco.edges = dco.edges + 1;
+        kick_ui = 0.5;
+        kick = !kick;
         wait_us(3.0);
         read(STATUS, data);
         check("falling_start: the sign follows a half-cycle slip", !data[10]);
@@ -613,7 +619,7 @@ module harness;
         $display("relock_us = %0.3f", ($realtime - change_at) / 1e6);
         wait_us(3.0);
         read(COUNT, data);
-        check("n_change: window count reads 80", data == 32'd80);
+        check("n_change: window count reads 80 within one count", data >= 32'd79 && data <= 32'd81);
         check("n_change: lost_lock not set by a change of N", !lost_lock);
         hold_checks("n_change", 5.0);
     endtask

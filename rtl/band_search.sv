@@ -7,7 +7,7 @@
 // (31 c0 c31) at a count c, so the step to the slower neighbour is about
 // (1 - u) times the step to the faster one. ratio gives u in 1/4096
 module band_search #(
-    parameter int SETTLE = 4
+    parameter int SETTLE = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -167,12 +167,13 @@ module band_search #(
                             count_other    <= count;
                         end
                         divide_start <= 1'b1;
+                        done         <= 1'b1;
                         step         <= RATIO;
                     end
+                    // the ratio is needed only after the fine search, so done comes first
                     RATIO: if (divide_done) begin
                         ratio <= quotient;
                         busy  <= 1'b0;
-                        done  <= 1'b1;
                         step  <= IDLE;
                     end
                     default: step <= IDLE;

@@ -16,7 +16,7 @@
 module duty_cal #(
     parameter int DECISIONS = 16,
     parameter int SETTLE    = 3,
-    parameter int TIMEOUT   = 64,
+    parameter int TIMEOUT   = 32,
     parameter int REVERSAL  = 32
 ) (
     input  logic       clk,

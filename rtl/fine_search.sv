@@ -5,8 +5,8 @@
 // count into an estimate of the band step in fine codes, which is ready a
 // division after done
 module fine_search #(
-    parameter int SETTLE        = 4,
-    parameter int FINAL_WINDOWS = 2
+    parameter int SETTLE        = 6,
+    parameter int FINAL_WINDOWS = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -30,6 +30,9 @@ module loop_filter #(
     logic        [4:0]       gear_final;
     logic                    early_last;
     logic                    agree;
+    logic                    shift;
+    logic                    fresh;
+    logic [4:0]              gear_now;
     logic [1:0]              held;
     logic signed [WIDTH+1:0] integral_step;
     logic signed [WIDTH+1:0] proportional_step;
@@ -51,9 +54,15 @@ module loop_filter #(
     // frequency, rather than on the rising edge alone
     assign agree = !both || early == early_fall;
 
+    // the step is halved on the decision that changes sign. the decisions
+    // after acquire are not compared until the first agreeing one, because
+    // the last one before it belongs to the old code
+    assign shift    = run && !settled && (agree ? !fresh && early != early_last : &held);
+    assign gear_now = shift ? gear + 1'b1 : gear;
+
     // a step is 2^-shift codes, and a shift above FRACTION gives zero
     always_comb begin
-        integral_step     = agree ? $signed(FASTEST >> gear) : '0;
+        integral_step     = agree ? $signed(FASTEST >> gear_now) : '0;
         proportional_step = agree ? $signed(ONE >> kp_shift) : '0;
 
         // early means the ring is fast, so fine goes down
@@ -100,16 +109,18 @@ module loop_filter #(
             gear       <= 5'd6;
             early_last <= 1'b0;
             held       <= '0;
+            fresh      <= 1'b0;
         end else begin
             if (agree)
                 early_last <= early;
-            held <= agree ? 2'd0 : held + 1'b1;
+            held  <= agree ? 2'd0 : held + 1'b1;
+            fresh <= acquire || (fresh && !agree);
             if (acquire)
                 gear <= '0;
             else if (load || gear > gear_final)
                 gear <= gear_final;
-            else if (run && !settled && (agree ? early != early_last : &held))
-                gear <= gear + 1'b1;
+            else
+                gear <= gear_now;
         end
     end
 

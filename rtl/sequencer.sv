@@ -1,7 +1,7 @@
 module sequencer #(
     parameter int BIAS_CYCLES  = 64,
     parameter int LOCK_TIMEOUT = 2048,
-    parameter int STEP_TIMEOUT = 256
+    parameter int STEP_TIMEOUT = 512
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -131,7 +131,8 @@ module sequencer #(
                      && !band_override) begin
             loop_load   = 1'b1;
             loop_preset = step_preload;
-        end else if (state == BAND_STEP && stepping && (converged || timer == 12'(STEP_TIMEOUT))) begin
+        end else if (state == BAND_STEP && stepping
+                     && (((!duty_pending || duty_done) && converged) || timer == 12'(STEP_TIMEOUT))) begin
             loop_load   = 1'b1;
             loop_preset = fine_home;
         end else if (track_request) begin
@@ -140,7 +141,8 @@ module sequencer #(
         end
     end
 
-    assign loop_acquire = (state == CROSSING && cross_done) || (state == DUTY_CAL && duty_stepped)
+    assign loop_acquire = (state == CROSSING && cross_done)
+                       || ((state == DUTY_CAL || state == BAND_STEP) && duty_stepped)
                        || (state == INJECT && !preset_mode && converged && other_valid
                            && !band_override);
 
@@ -223,7 +225,9 @@ module sequencer #(
                         n_active <= n_div;
                         timer    <= '0;
                         if (preset_en) begin
+                            // trims come from the registers in preset mode
                             preset_mode     <= 1'b1;
+                            calibrated      <= 1'b1;
                             band            <= band_preset;
                             step_load       <= 1'b1;
                             step_measured   <= band_step_preset;
@@ -274,11 +278,16 @@ module sequencer #(
                     CROSSING: if (cross_done)
                         state <= INJECT;
 
+                    // the duty calibration runs beside the band-step measurement, in
+                    // the neighbour band, since the loop holds the ring between both
+                    // edges there as well
                     INJECT: begin
                         if (preset_mode) begin
                             if (lock)
                                 state <= LOCKED;
                         end else if (converged) begin
+                            duty_start   <= !dcc_override;
+                            duty_pending <= !dcc_override;
                             if (other_valid && !band_override) begin
                                 band_home <= band;
                                 fine_home <= fine;
@@ -288,9 +297,7 @@ module sequencer #(
                                 timer     <= '0;
                                 state     <= BAND_STEP;
                             end else begin
-                                duty_start   <= !dcc_override;
-                                duty_pending <= !dcc_override;
-                                state        <= DUTY_CAL;
+                                state <= DUTY_CAL;
                             end
                         end
                         if (timer == 12'(LOCK_TIMEOUT)) begin
@@ -302,17 +309,23 @@ module sequencer #(
                         end
                     end
 
-                    BAND_STEP: if (converged || timer == 12'(STEP_TIMEOUT)) begin
-                        step_load       <= 1'b1;
-                        step_measured   <= timer == 12'(STEP_TIMEOUT) ? step_estimate
-                                         : fine > fine_home ? fine - fine_home : fine_home - fine;
-                        band_step_valid <= 1'b1;
-                        band            <= band_home;
-                        stepping        <= 1'b0;
-                        timer           <= '0;
-                        duty_start      <= !dcc_override;
-                        duty_pending    <= !dcc_override;
-                        state           <= DUTY_CAL;
+                    // a neighbour band that never settles leaves the estimate, and
+                    // the duty calibration is run again at home
+                    BAND_STEP: begin
+                        if (duty_done)
+                            duty_pending <= 1'b0;
+                        if (((!duty_pending || duty_done) && converged) || timer == 12'(STEP_TIMEOUT)) begin
+                            step_load       <= 1'b1;
+                            step_measured   <= timer == 12'(STEP_TIMEOUT) ? step_estimate
+                                             : fine > fine_home ? fine - fine_home : fine_home - fine;
+                            band_step_valid <= 1'b1;
+                            band            <= band_home;
+                            stepping        <= 1'b0;
+                            timer           <= '0;
+                            duty_start      <= !dcc_override && timer == 12'(STEP_TIMEOUT);
+                            duty_pending    <= !dcc_override && timer == 12'(STEP_TIMEOUT);
+                            state           <= DUTY_CAL;
+                        end
                     end
 
                     DUTY_CAL: begin

@@ -9,6 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCHES = ROOT / "tests" / "rtl"
 WRAPPER = ROOT / "cosim" / "ilpll_cosim.sv"
+RESET_BENCH = ROOT / "tests" / "logic" / "tb_reset.sv"
+HARNESS = ROOT / "build" / "model" / "harness"
+TYPICAL = ROOT / "tests" / "cases" / "model_typical.txt"
 
 
 def tool(name):
@@ -17,11 +20,12 @@ def tool(name):
     return path
 
 
-def run_bench(tmp_path, bench, *plusargs, minimum_checks=1):
+def run_bench(tmp_path, bench, *plusargs, minimum_checks=1, source=None):
     assert RTL, "no RTL under rtl/"
     binary = tmp_path / f"{bench}.vvp"
+    source = source or BENCHES / f"{bench}.sv"
     build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-o", str(binary), str(BENCHES / f"{bench}.sv"), *map(str, RTL)],
+        [tool("iverilog"), "-g2012", "-o", str(binary), str(source), *map(str, RTL)],
         capture_output=True, text=True)
     assert build.returncode == 0, f"{bench} did not compile:\n{build.stdout}{build.stderr}"
 
@@ -70,7 +74,32 @@ def test_loop_bandwidth(tmp_path, ki_shift, low_mhz, high_mhz):
 
 
 def test_ilpll_ctrl(tmp_path):
-    run_bench(tmp_path, "tb_ilpll_ctrl", minimum_checks=35)
+    run_bench(tmp_path, "tb_ilpll_ctrl", minimum_checks=45)
+
+
+def test_divider(tmp_path):
+    run_bench(tmp_path, "tb_divider", minimum_checks=2000)
+
+
+# the slowest ring at the slow corner gives div8 near 28 MHz, the fastest band
+# near 102 MHz at the fast corner
+@pytest.mark.parametrize("div8_mhz, n", [(28.5, 12), (28.5, 8), (50.0, 8), (75.0, 12), (102.0, 8)])
+def test_ref_watch(tmp_path, div8_mhz, n):
+    run_bench(tmp_path, "tb_ref_watch", f"+div8_mhz={div8_mhz}", f"+n={n}", minimum_checks=4)
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    binary = tmp_path / "tb_reset.vvp"
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), str(RESET_BENCH), *map(str, RTL)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True, timeout=600)
+    unknowns = re.search(r"^reset_unknowns = (\d+)$", run.stdout, re.M)
+    probes = re.search(r"^reset_probes = (\d+)$", run.stdout, re.M)
+    assert unknowns and probes, f"tb_reset printed no result:\n{run.stdout}{run.stderr}"
+    assert int(probes.group(1)) >= 40, run.stdout
+    assert int(unknowns.group(1)) == 0, run.stdout
+    assert "FAIL" not in run.stdout, run.stdout
 
 
 @pytest.mark.parametrize("top, sources", [
@@ -90,3 +119,83 @@ def test_synthesis_has_no_latch():
               "select -assert-min 200 t:$_DFF*")
     synth = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True, timeout=600)
     assert synth.returncode == 0, synth.stdout[-3000:] + synth.stderr[-3000:]
+
+
+@pytest.fixture(scope="module")
+def harness():
+    build = subprocess.run(["make", "model"], cwd=ROOT, capture_output=True, text=True, timeout=1200)
+    assert build.returncode == 0, f"make model failed:\n{build.stdout[-3000:]}{build.stderr[-3000:]}"
+    assert HARNESS.is_file(), f"make model did not leave {HARNESS}"
+    return HARNESS
+
+
+def run_harness(harness, *plusargs):
+    return subprocess.run([str(harness), *plusargs], capture_output=True, text=True, timeout=600)
+
+
+def test_harness_registers(harness):
+    run = run_harness(harness, f"+params={TYPICAL}", "+scenario=registers")
+    result = re.search(r"^RESULT checks=(\d+) failures=(\d+)", run.stdout, re.M)
+    assert run.returncode == 0 and result, run.stdout[-3000:] + run.stderr[-3000:]
+    assert int(result.group(1)) >= 25 and int(result.group(2)) == 0, run.stdout[-3000:]
+
+
+def test_harness_prints_the_lock_time(harness):
+    run = run_harness(harness, f"+params={TYPICAL}", "+scenario=cold_start", "+n=10", "+place=between")
+    lock = re.search(r"^lock_time_us = ([0-9.]+)$", run.stdout, re.M)
+    assert run.returncode == 0 and lock, run.stdout[-3000:] + run.stderr[-3000:]
+    assert 5.0 < float(lock.group(1)) < 20.0
+
+
+def without_entry(text, name):
+    """The parameter file without the entry of name, tables over several lines included."""
+    lines = text.splitlines(keepends=True)
+    kept = []
+    skipping = False
+    for line in lines:
+        if line.split("=")[0].strip() == name:
+            skipping = "[" in line and "]" not in line
+            continue
+        if skipping:
+            skipping = "]" not in line
+            continue
+        kept.append(line)
+    return "".join(kept)
+
+
+GARBLED = {
+    "missing_name": (lambda text: without_entry(text, "beta_rise"), "'beta_rise' is missing"),
+    "unknown_name": (lambda text: without_entry(text, "beta_rise") + "betta_rise = 0.5\n",
+                     "unknown name 'betta_rise'"),
+    "text_value": (lambda text: without_entry(text, "beta_rise") + "beta_rise = half\n",
+                   "'beta_rise' needs a number"),
+    "short_table": (lambda text: without_entry(text, "band_low_hz") + "band_low_hz = [1e8, 2e8]\n",
+                    "needs 32 bands, read 2"),
+    "open_table": (lambda text: without_entry(text, "fine_codes") + "fine_codes = [0, 1023\n",
+                   "has no closing bracket"),
+    "twice": (lambda text: text + "ref_hz = 50e6\n", "'ref_hz' is given twice"),
+    "no_equals": (lambda text: without_entry(text, "ref_hz") + "ref_hz 50e6\n", "expected name = value"),
+    "empty": (lambda text: "", "is missing"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_harness_refuses_a_garbled_parameter_file(harness, tmp_path, case):
+    garble, message = GARBLED[case]
+    path = tmp_path / "garbled.txt"
+    path.write_text(garble(TYPICAL.read_text()))
+    run = run_harness(harness, f"+params={path}", "+scenario=cold_start")
+    assert run.returncode != 0, f"{case}: the harness ran on a garbled file"
+    assert message in run.stdout + run.stderr, run.stdout[-2000:] + run.stderr[-2000:]
+
+
+def test_harness_refuses_a_missing_parameter_file(harness, tmp_path):
+    run = run_harness(harness, f"+params={tmp_path / 'none.txt'}", "+scenario=cold_start")
+    assert run.returncode != 0
+    assert "cannot open the file" in run.stdout + run.stderr
+
+
+def test_harness_refuses_an_unknown_scenario(harness):
+    run = run_harness(harness, f"+params={TYPICAL}", "+scenario=nothing")
+    assert run.returncode != 0
+    assert "unknown scenario nothing" in run.stdout + run.stderr

@@ -7,10 +7,12 @@ module tb_lock_detect;
     logic               tracking = 1'b0;
     logic               locked = 1'b0;
     logic               early = 1'b0;
+    logic               balanced = 1'b0;
     logic               window_done = 1'b0;
     logic signed [10:0] count_error = '0;
     logic [9:0]         fine = 10'd512;
     logic [4:0]         band = 5'd16;
+    logic               live;
     logic               lock;
     logic               loss;
 
@@ -90,9 +92,30 @@ module tb_lock_detect;
         restart(1);
         window(0);
         window(1);
+        repeat (3) @(negedge clk);
+        check("no lock on a window one count off", !locked);
         window(0);
         repeat (3) @(negedge clk);
-        check("a bad window restarts the count", !locked);
+        check("lock on a good window after one a count off", locked);
+
+        restart(1);
+        window(-1);
+        window(1);
+        repeat (3) @(negedge clk);
+        check("lock on two windows a count off either way", locked);
+
+        restart(1);
+        window(1);
+        window(1);
+        repeat (3) @(negedge clk);
+        check("no lock on two windows a count off the same way", !locked);
+
+        restart(1);
+        window(0);
+        window(2);
+        window(0);
+        repeat (3) @(negedge clk);
+        check("a window two counts off restarts the count", !locked);
         window(0);
         repeat (3) @(negedge clk);
         check("lock after two more good windows", locked);
@@ -108,6 +131,12 @@ module tb_lock_detect;
         repeat (2) window(0);
         repeat (3) @(negedge clk);
         check("lock with runs of 15", locked);
+        restart(0);
+        balanced = 1'b1;
+        repeat (2) window(0);
+        repeat (3) @(negedge clk);
+        check("lock while held between disagreeing decisions", locked);
+        balanced = 1'b0;
 
         // count error summed since lock
         restart(1);

@@ -7,10 +7,15 @@ module tb_loop_filter;
     logic       load = 1'b0;
     logic [9:0] preset = 10'd512;
     logic       run = 1'b0;
+    logic       acquire = 1'b0;
+    logic       both = 1'b0;
     logic       early = 1'b0;
+    logic       early_fall = 1'b0;
     logic [3:0] ki_shift = 4'd3;
     logic [3:0] kp_shift = 4'd15;
     logic [9:0] fine;
+    logic       converged;
+    logic       settled;
 
     int checks = 0;
     int failures = 0;
@@ -43,7 +48,24 @@ module tb_loop_filter;
 
     task automatic decide(input logic value, input int cycles);
         early = value;
+        early_fall = value;
         repeat (cycles) @(negedge clk);
+    endtask
+
+    task automatic decide_pair(input logic rise, input logic fall, input int cycles);
+        early = rise;
+        early_fall = fall;
+        repeat (cycles) @(negedge clk);
+    endtask
+
+    task automatic flag(input string name, input bit pass);
+        checks++;
+        if (!pass) begin
+            failures++;
+            $display("FAIL %s", name);
+        end else begin
+            $display("ok   %s", name);
+        end
     endtask
 
     initial begin
@@ -96,6 +118,49 @@ module tb_loop_filter;
         run = 1'b0;
         decide(1'b1, 10);
         check("held without run", fine, 300);
+
+        // acquisition at 8 codes, halved at each change of sign
+        start(512, 3, 15);
+        flag("a preset load leaves the gear settled", settled && converged);
+        decide(1'b0, 1);
+        acquire = 1'b1;
+        @(negedge clk);
+        acquire = 1'b0;
+        flag("acquire restarts the gear", !settled && !converged);
+        decide(1'b1, 3);
+        check("acquisition walks 8 codes a decision", fine, 488);
+        decide(1'b0, 1);
+        check("the first change of sign halves the step", fine, 492);
+        decide(1'b1, 1);
+        check("the second halves it again", fine, 490);
+        decide(1'b0, 1);
+        decide(1'b1, 1);
+        flag("converged at half a code", converged && !settled);
+        decide(1'b0, 1);
+        decide(1'b1, 1);
+        flag("settled at the register gain", settled);
+        decide(1'b0, 8);
+        check("then 1/8 code a decision", fine, 492);
+
+        // both edges: agreeing decisions step, disagreeing ones cancel
+        start(512, 0, 15);
+        both = 1'b1;
+        decide_pair(1'b1, 1'b1, 4);
+        check("both edges early walk fine down", fine, 508);
+        decide_pair(1'b1, 1'b0, 10);
+        check("disagreeing edges hold fine", fine, 508);
+        decide_pair(1'b0, 1'b0, 2);
+        check("both edges late walk fine up", fine, 510);
+        start(512, 3, 15);
+        both = 1'b1;
+        acquire = 1'b1;
+        @(negedge clk);
+        acquire = 1'b0;
+        decide_pair(1'b1, 1'b0, 3);
+        flag("three disagreeing cycles leave the gear", !converged);
+        decide_pair(1'b1, 1'b0, 16);
+        flag("every four disagreeing cycles halve the step", converged);
+        both = 1'b0;
 
         $display("RESULT checks=%0d failures=%0d", checks, failures);
         $finish;

@@ -11,6 +11,7 @@ module tb_slip;
     logic [9:0]         count;
     logic signed [10:0] count_error;
     logic               window_done;
+    logic               live;
     logic               lock;
     logic               loss;
 
@@ -43,10 +44,12 @@ module tb_slip;
         .tracking   (tracking),
         .locked     (locked),
         .early      (early),
+        .balanced   (1'b0),
         .window_done(window_done),
         .count_error(count_error),
         .fine       (10'd512),
         .band       (5'd16),
+        .live       (live),
         .lock       (lock),
         .loss       (loss)
     );
