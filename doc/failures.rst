@@ -196,3 +196,62 @@ The transistor loop at N = 12 was run three times from INJECT with a 150 ps phas
 The DAC needs a bypass that conducts at the mirror's gate level and a header less sensitive to its gate, and the
 remaining drift must be traced to its node before the loop gain goes back to the register default.
 
+
+Reference watch aliasing
+------------------------
+
+ref_watch first took the reference divided by two, whose levels last 20 ns, into the div8 domain. In the logic
+bench's band_fail case the halved band table put div8 near 22 MHz, the sampled levels aliased to a slow beat, and
+ref_lost rose with the reference running. At the slow corner's lowest band div8 runs near 28 MHz, where a 20 ns
+level can also fall between two of its edges. The reference now comes in divided by four (40 ns levels), and the
+limit is N/2 + 6 div8 cycles, above the count of the fastest band at N = 8 (unit bench tb_ref_watch at 28.5 to
+102 MHz, model).
+
+Duty calibration against a loop held on the rising edge
+-------------------------------------------------------
+
+With the loop held on the rising edge, a duty error d needs a frequency offset of beta d / (2 - beta) a half period,
+so each step of the successive approximation (192 ps for the first bits) asked the integral path for about 48 codes,
+which it walks at 1/8 code a cycle. The falling sampler then read the previous step's error, and with a 1% duty error
+the calibration ended at code 13 against 30.7 (logic bench, duty_plus case, model). During the calibration the loop
+now counts both edges' decisions and holds where they disagree, which needs no change of frequency for a change of
+the duty code, and a decision counts only in a cycle where the two samplers disagree, where the falling one has the
+sign of d. Each code step restarts the loop's acquisition. The code now ends within one code of the error in both
+duty cases.
+
+Lock detection with a div8 edge at the sampling edge
+----------------------------------------------------
+
+At lock div8 keeps a fixed phase to clk_logic. When one of its edges lies near the sampling edge, any move of the
+ring's phase (the band-step measurement, the duty calibration's code steps) makes one window read a count either way
+and a later one read it back. Lock needed two windows of zero error in a row, so it came one or two windows after the
+duty calibration had ended (lock at 18.3 us in a cold start at N = 12, model). Lock is now also found on a window of
+zero after one that was off by a count, or on two windows off by a count in opposite directions, while loss of lock
+still sums every window since lock.
+
+Fine search residual
+--------------------
+
+With two windows at the interpolated code, the fine search left up to 0.99% of residual at N = 8, against the 0.975%
+that half the lock range allows, in 2 of 150 starts with the band table scaled from 0.95 to 1.05 (model, typical set).
+The slope comes from single windows at mid fine and at one end, so a correction of half a count can be 40% off. Three
+windows at the interpolated code bring the largest residual to 0.66%, and the time is made up by running the duty
+calibration beside the band-step measurement.
+
+Band step to the neighbour not measured
+---------------------------------------
+
+The band step is measured in fine codes to one neighbour only. Since 1/f is linear in band, the step to the slower
+neighbour is smaller by the relative band step u, about 4% or 14 codes at 600 MHz, and a preload with the measured
+step left the ring up to 50 ps from the injection edge for about 3 us after a band step in the drift case (model).
+The band search now also gives u, and band tracking scales the step by 1 - u or 1 + u for the other direction and
+again after every step. The drift case's largest phase excursion is now 20 ps.
+
+Delayed assignments and static initialisers in the Verilator model
+------------------------------------------------------------------
+
+In Verilator 5.046 a nonblocking assignment with an intra-assignment delay taken from a package variable held up the
+whole process for that delay. The reference model's period came out 20.1 ns, and the search windows counted about 1%
+high. Each delayed edge of the models now runs in a process of its own (fork with join_none). In the sampler model a
+variable declared with an initialiser inside an always block was static, so it kept the value of time zero, every
+decision was random, and the offset calibration landed anywhere. Those variables are now assigned at every decision.

@@ -7,7 +7,7 @@ The model closes the loop around the real ilpll_ctrl (rtl/) in Verilator. The an
 | file | block | model |
 |---|---|---|
 | frontend_model.sv | reference, dcc, s2d | The reference at ref_hz with a duty error. The duty corrector moves the falling edge by (lengthen − shorten) × dcc_step_ps. inj follows the corrected reference, and clk_logic is its inverse, clk_logic_delay_ps later. A hold input stops the reference low. |
-| dco_model.sv | DCO with CSI | The ring phase θ in cycles, with p1 − n1 rising at whole cycles. Between events θ advances by f dt, and f relaxes towards the code's frequency with time constant tune_tau_ns. Each injection edge subtracts the realignment of that edge (below). White frequency noise is added at every injection edge. |
+| dco_model.sv | DCO with CSI | The ring phase θ in cycles, with p1 − n1 rising at whole cycles. Between events θ advances by f dt, and f relaxes towards the code's frequency with time constant tune_tau_ns. Each injection edge subtracts the realignment of that edge (below). White frequency noise is added at every injection edge. A change of the kick input moves θ by kick_ui at once, which the benches use to start at the falling crossing or to force a half-cycle slip. |
 | ssbbpd_model.sv | sampler (A, B, C) | Decides on the phase sampled sampler_skew_ps after each injection edge. Its input in picoseconds is (T / 2π) sin(2π(θ + lead)), which near a crossing is the time since that crossing, plus its offset, plus (trim − 32) × trim_step_ps, plus Gaussian noise. Inside ±aperture_ps / 2 the decision is random. With short = 1 the ring term is zero. Sampler C has lead = cross_lead_ui. |
 | prescaler_model.sv | prescaler | div8 is bit 2 of a count of ring cycles, prescaler_delay_ps after the ring edge. |
 | harness.sv | closed loop and scenarios | Instantiates the blocks, ilpll_ctrl, an APB master on a 97 MHz pclk, invariant assertions and the scenarios. |
@@ -53,6 +53,8 @@ Every line is `name = value`, or `name = [v, v, ...]` for a table, which may con
 | tune_tau_ns | ns | settling of the frequency after a code change | 20 |
 | clk_logic_delay_ps | ps | inj edge to clk_logic edge | 50 |
 
+The searches wait 6 cycles after each code change, of which the count synchroniser takes 2. For the largest code change of a search (about 70 counts a window) the settling then costs about 0.02 count with tune_tau_ns = 20 and 0.3 count with 40, so a DCO that settles more slowly needs a longer wait in rtl/band_search.sv and rtl/fine_search.sv.
+
 In the typical set the band tables follow 1/f linear in band between 652 MHz (band 0) and 265 MHz (band 31) at fine 0, with fine adding 13% in every band, which gives band steps of 2 to 4.7% and about 76 kHz a code at 600 MHz. The lock range of 7.8 MHz is 1.3% at 600 MHz.
 
 ## Running it
@@ -84,17 +86,19 @@ The cold_start scenario serves the lock-time measurement: it releases reset, wri
 
 ## Scenarios
 
+benches/logic.py (the logic bench, `signoff sim signoff/ilpll.toml logic`) runs 15 cases of these scenarios with the typical set and the Icarus reset test tests/logic/tb_reset.sv, and prints failures (failed checks and cases that did not finish), cases (cases run to the end) and reset_unknowns (output bits unknown after reset), with the lock time of each start case. Its logs go to the run folder.
+
 | scenario | what it does | checks |
 |---|---|---|
-| cold_start | reset, enable, lock | LOCKED within 20 us, fine residual within half the lock range, count 8N, offsets trimmed within 1.5 steps, duty code within 1.5 codes, no failure flag, lock held 10 us with the ring within 10 ps of the rising edge |
+| cold_start | reset, enable, lock | LOCKED within 20 us, fine residual within half the lock range, count 8N within one count, offsets trimmed within 1.5 steps, duty code within 1.5 codes, no failure flag, lock held 10 us with the ring within 10 ps of the rising edge and one duty code more of the falling one |
 | cal_fail | offset_a beyond the trim range by 18 ps | cal_fail raised and read in status, trim_a at its end code, loop still locks |
 | band_fail | band table halved, target above every band | band_fail raised and read in status, band at the fast end, no injection, no lock |
 | ref_stop | reference held low for 2 us while locked | ref_lost within 0.5 us, injection off and locked clear, status read with the reference stopped, codes held, ref_lost clears, lost_lock set, relock within 20 us |
-| drift | the ring runs 10% fast over 250 us after lock, from fine near 600 | one band step to the slower band, lock kept, fine back inside its window, phase within 30 ps |
-| falling_start | ring moved to the falling crossing as injection starts, 1% duty error | crossing read as falling, lock, duty code right, then a half-cycle slip is followed |
+| drift | the die cools until the ring runs 10% fast over 250 us after lock, from fine near 600 | one band step to the slower band, lock kept, fine back inside its window, phase within 30 ps |
+| falling_start | ring moved just past its falling crossing at the first injection edge, 1% duty error | crossing read as falling, lock, duty code right, then a half-cycle slip is followed by the sign |
 | duty_plus, duty_minus | ±1% reference duty error | duty code within 1.5 codes of the error, lock held, then a 3-code change tracked in the background |
 | slip | injection lost and the ring 0.9% fast while locked | lock dropped within 5 windows, search restarted |
-| n_change | N = 12 to 10 while locked | lock left at once, relock within 20 us at a count of 80, lost_lock not set |
+| n_change | N = 12 to 10 while locked | lock left at once, relock within 20 us at a count of 80 within one count, lost_lock not set |
 | registers | APB map | reset values, bus errors, overrides at the pins, readback of live codes and status, band steps, preset mode from the found codes |
 
 Invariants are asserted at every clk_logic edge in every scenario: locked implies injection, the inputs are never shorted with injection on, and nothing injects while powered down. ref_lost must have dropped injection and locked, and the band moves by one step at a time while watched.
