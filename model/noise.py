@@ -1,0 +1,478 @@
+"""Random jitter budget of the injection-locked ring at one corner.
+
+Every figure here is an estimate. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the ring's sensitivity is measured with
+charge kicks, the device noise is taken from .noise at bias points of the cycle,
+and the two are joined through the impulse sensitivity function. The locked
+output follows the linear model of the injection-locked PLL in the thesis on a
+subharmonically injection-locked sub-sampling all-digital PLL with dual-edge
+complementary switched injection (Chapter 3, noise analysis).
+"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+ESTIMATE = ("random jitter estimate: ngspice has no periodic noise analysis and its devices are silent "
+            "in transient, so sensitivities are simulated and device noise comes from .noise")
+
+LOW_HZ = 10e3
+HIGH_HZ = 25e6
+REFERENCE_FLOOR_DBC = -150.0
+SOURCES = ("reference", "front_end", "ring", "bias_dac", "quantisation")
+POINTS_PER_DECADE = 40
+FINE_FRACTION_BITS = 8
+DETECTOR_SPAN = (1e3, None)
+
+
+@dataclass
+class Fits:
+    """The loop's fitted figures at a corner, as budget() takes them.
+
+    band, fine: the DCO code for N times the reference at this corner.
+    beta: realignment factor of one injection edge (the slope of the phase-domain response).
+    kdco_hz_per_code: DCO gain of the fine DAC at that code.
+    n: multiplication ratio (even), ref_hz: reference frequency.
+    ki_shift, kp_shift: loop filter gains as register shifts (a step of 2^-shift codes a
+    decision, none above the accumulator's 8 fractional bits).
+    lengthen, shorten: duty-corrector code of the front end.
+    """
+    band: int
+    fine: int
+    beta: float
+    kdco_hz_per_code: float
+    n: int = 12
+    ref_hz: float = 50e6
+    ki_shift: int = 3
+    kp_shift: int = 15
+    lengthen: int = 0
+    shorten: int = 0
+
+    @classmethod
+    def take(cls, fits):
+        """A Fits from a Fits, a mapping, or any object with the same attribute names."""
+        if isinstance(fits, cls):
+            values = {name: getattr(fits, name) for name in cls.__dataclass_fields__}
+        else:
+            def read(name):
+                if isinstance(fits, dict):
+                    return fits[name] if name in fits else None
+                return getattr(fits, name, None)
+            values = {name: read(name) for name in cls.__dataclass_fields__}
+            missing = [name for name in ("band", "fine", "beta", "kdco_hz_per_code") if values[name] is None]
+            if missing:
+                raise ValueError(f"fits lack {', '.join(missing)}")
+            values = {name: value for name, value in values.items() if value is not None}
+        taken = cls(**values)
+        taken.check()
+        return taken
+
+    def check(self):
+        if not 0 < self.beta < 1:
+            raise ValueError(f"beta {self.beta} lies outside 0 to 1")
+        if not (math.isfinite(self.kdco_hz_per_code) and self.kdco_hz_per_code > 0):
+            raise ValueError(f"kdco {self.kdco_hz_per_code} Hz a code is not a positive number")
+        if self.n < 2 or self.n % 2:
+            raise ValueError(f"N = {self.n} must be even, so each reference half-period holds whole ring cycles")
+        if not self.ref_hz > 0:
+            raise ValueError(f"reference {self.ref_hz} Hz is not positive")
+        if not 0 <= self.band < 32 or not 0 <= self.fine < 1024:
+            raise ValueError(f"code band {self.band}, fine {self.fine} is out of range")
+
+    @property
+    def carrier_hz(self):
+        return self.n * self.ref_hz
+
+    @property
+    def injection_period(self):
+        return 0.5 / self.ref_hz
+
+
+# transfer functions
+
+def _frequency(frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size == 0 or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise ValueError("offset frequencies must be finite and above zero")
+    return frequency
+
+
+def _sinc(x):
+    return np.sinc(x / np.pi)
+
+
+def upconversion(frequency, beta, injection_period):
+    """Injection's low-pass from the injection edge to the ring, normalised to 1 at low offsets
+    (the thesis's H_U divided by the injection ratio)."""
+    frequency = _frequency(frequency)
+    if not 0 < beta < 1:
+        raise ValueError(f"beta {beta} lies outside 0 to 1")
+    angle = 2 * np.pi * frequency * injection_period
+    return beta * np.exp(-0.5j * angle) * _sinc(angle / 2) / (1 + (beta - 1) * np.exp(-1j * angle))
+
+
+def realignment(frequency, beta, injection_period):
+    """Injection's high-pass on the ring's own phase noise (the thesis's H_R)."""
+    return 1 - upconversion(frequency, beta, injection_period)
+
+
+def realignment_corner(beta, injection_period):
+    """Corner of the first-order high-pass that realignment approaches at low offsets."""
+    return beta / (np.pi * (2 - beta) * injection_period)
+
+
+def detector_gain(sigma_rad):
+    """Linear gain of a bang-bang detector (1/rad) for Gaussian phase error of sigma_rad rms."""
+    if not sigma_rad > 0:
+        raise ValueError(f"phase error {sigma_rad} rad rms must be above zero")
+    return math.sqrt(2 / math.pi) / sigma_rad
+
+
+def step_codes(shift):
+    """Loop filter step of a register shift, in codes: none above the fractional bits."""
+    return 2.0 ** -shift if shift <= FINE_FRACTION_BITS else 0.0
+
+
+def open_loop(frequency, fits, gain):
+    """Loop gain of the bang-bang PI loop through the injected ring: detector, filter at the
+    reference rate with one cycle of latency, DCO, and realignment."""
+    frequency = _frequency(frequency)
+    omega = 2 * np.pi * frequency
+    period = 1 / fits.ref_hz
+    proportional = step_codes(fits.kp_shift)
+    integral = step_codes(fits.ki_shift)
+    loop_filter = proportional + integral / (1 - np.exp(-1j * omega * period))
+    oscillator = 2 * np.pi * fits.kdco_hz_per_code / (1j * omega)
+    latency = np.exp(-1j * omega * period)
+    return gain * loop_filter * latency * oscillator * realignment(frequency, fits.beta, fits.injection_period)
+
+
+def oscillator_transfer(frequency, fits, gain):
+    """From the ring's free-running phase to the output."""
+    return realignment(frequency, fits.beta, fits.injection_period) / (1 + open_loop(frequency, fits, gain))
+
+
+def reference_transfer(frequency, fits, gain):
+    """From the injection edge's timing to the output's timing (1 at low offsets)."""
+    loop = open_loop(frequency, fits, gain)
+    return (loop + upconversion(frequency, fits.beta, fits.injection_period)) / (1 + loop)
+
+
+def detector_transfer(frequency, fits, gain):
+    """From the bang-bang detector's quantisation error to the output phase."""
+    loop = open_loop(frequency, fits, gain)
+    return loop / gain / (1 + loop)
+
+
+# integration
+
+def check_spectrum(frequency, psd, name="spectrum"):
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != psd.shape:
+        raise ValueError(f"{name}: {psd.shape} values for {frequency.shape} frequencies")
+    if len(frequency) < 2:
+        raise ValueError(f"{name}: fewer than 2 points")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(psd)):
+        raise ValueError(f"{name}: a value is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{name}: frequencies must be above zero and rise")
+    if np.any(psd < 0):
+        raise ValueError(f"{name}: a density is negative")
+    return frequency, psd
+
+
+def resample(frequency, psd, grid, name="spectrum"):
+    """Log-log interpolation of a density onto grid, which must lie inside its span."""
+    frequency, psd = check_spectrum(frequency, psd, name)
+    grid = _frequency(grid)
+    if grid[0] < frequency[0] * (1 - 1e-9) or grid[-1] > frequency[-1] * (1 + 1e-9):
+        raise ValueError(f"{name}: {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not span "
+                         f"{grid[0]:.4g} to {grid[-1]:.4g} Hz")
+    floor = np.finfo(float).tiny
+    values = np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(psd, floor)))
+    result = np.exp(values)
+    result[result <= floor * 1.0001] = 0.0
+    return result
+
+
+def integrate(frequency, psd, low=LOW_HZ, high=HIGH_HZ):
+    """Integral of a one-sided density from low to high, by log-log interpolation."""
+    if not 0 < low < high:
+        raise ValueError(f"band {low} to {high} Hz is empty")
+    decades = math.log10(high / low)
+    grid = np.logspace(math.log10(low), math.log10(high), max(int(decades * 400), 2) + 1)
+    values = resample(frequency, psd, grid)
+    return float(np.trapezoid(values, grid))
+
+
+def jitter(frequency, phase_psd, carrier_hz, low=LOW_HZ, high=HIGH_HZ):
+    """rms jitter in seconds of a one-sided phase density (rad^2/Hz) at carrier_hz."""
+    if not carrier_hz > 0:
+        raise ValueError(f"carrier {carrier_hz} Hz is not positive")
+    return math.sqrt(integrate(frequency, phase_psd, low, high)) / (2 * math.pi * carrier_hz)
+
+
+def ssb_dbc(phase_psd):
+    """Single-sideband phase noise in dBc/Hz of a one-sided phase density."""
+    return 10 * np.log10(np.maximum(np.asarray(phase_psd, dtype=float) / 2, 1e-300))
+
+
+# impulse sensitivity and device noise
+
+def fit_isf(phases, values, harmonics=3):
+    """Periodic least-squares fit of sensitivity samples against phase in cycles; returns a function."""
+    phases = np.asarray(phases, dtype=float) % 1.0
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1:
+        raise ValueError(f"{values.shape} sensitivities for {phases.shape} phases")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(phases)):
+        raise ValueError("a sensitivity or phase is not finite")
+    harmonics = min(harmonics, (len(phases) - 1) // 2)
+    if harmonics < 1:
+        raise ValueError(f"{len(phases)} sensitivity samples cannot describe a cycle")
+
+    def basis(x):
+        columns = [np.ones_like(x)]
+        for order in range(1, harmonics + 1):
+            columns += [np.cos(2 * np.pi * order * x), np.sin(2 * np.pi * order * x)]
+        return np.column_stack(columns)
+
+    coefficients, *_ = np.linalg.lstsq(basis(phases), values, rcond=None)
+    return lambda x: basis(np.atleast_1d(np.asarray(x, dtype=float)) % 1.0) @ coefficients
+
+
+def kick_shifts(times, quiet_times, kick_times, settle):
+    """Lasting shift of the crossings caused by each kick, from a kicked ring and a quiet copy that
+    shares its time steps (so drift and numerical error cancel in their difference).
+
+    times, quiet_times: matching crossing times of the two copies; kick_times: rising order;
+    settle: time after a kick whose crossings are left out while the ring's amplitude recovers.
+    Returns (shift of each kick in seconds, largest spread of the difference between two kicks).
+    """
+    times = np.asarray(times, dtype=float)
+    quiet_times = np.asarray(quiet_times, dtype=float)
+    kick_times = np.asarray(kick_times, dtype=float)
+    if times.ndim != 1 or times.shape != quiet_times.shape:
+        raise ValueError(f"{times.shape} kicked crossings against {quiet_times.shape} quiet ones")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(quiet_times)):
+        raise ValueError("a crossing time is not finite")
+    if len(kick_times) == 0 or np.any(np.diff(kick_times) <= 0):
+        raise ValueError("kick times must be given in rising order")
+    if not settle >= 0:
+        raise ValueError(f"settling time {settle} s is negative")
+    delay = times - quiet_times
+    segment = np.searchsorted(kick_times, quiet_times)
+    keep = np.ones(len(times), dtype=bool)
+    for kick in kick_times:
+        keep &= ~((quiet_times > kick) & (quiet_times < kick + settle))
+    means, spread = [], 0.0
+    for index in range(len(kick_times) + 1):
+        chosen = delay[keep & (segment == index)]
+        if len(chosen) < 2:
+            where = f"after kick {index - 1} at {kick_times[index - 1]:.4e} s" if index else "before the first kick"
+            raise ValueError(f"fewer than 2 settled crossings {where}")
+        means.append(np.mean(chosen))
+        spread = max(spread, float(np.std(chosen)))
+    return np.diff(means), spread
+
+
+def device_spectra(frequency, psd, grid):
+    """Noise densities [instant, frequency] moved onto grid: the white level (the top frequency) plus
+    the excess over it, interpolated log-log, so that white plus flicker is kept between points."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.atleast_2d(np.asarray(psd, dtype=float))
+    if psd.shape[1] != len(frequency):
+        raise ValueError(f"noise of shape {psd.shape} for {len(frequency)} frequencies")
+    if not np.all(np.isfinite(psd)) or np.any(psd < 0):
+        raise ValueError("a noise density is negative or not finite")
+    white = psd[:, -1]
+    excess = np.maximum(psd - white[:, None], 0.0)
+    moved = np.array([resample(frequency, row, grid, "device noise") for row in excess])
+    return white, white[:, None] + moved
+
+
+def fractional_frequency_noise(frequency, isf, node_psd, grid):
+    """One-sided density of the ring's fractional frequency (1/Hz) on grid, from the sensitivity of
+    each node (s/C at each bias instant, the instants evenly spread over a cycle) and its noise current
+    there (A^2/Hz, [instant, frequency]).
+
+    Noise near each offset moves the ring through the mean of isf * sqrt(psd); white noise folded down
+    from the harmonics adds the rest of its mean square.
+    """
+    total = np.zeros(len(grid))
+    if not isf:
+        raise ValueError("no node sensitivities")
+    for node, sensitivity in isf.items():
+        if node not in node_psd:
+            raise ValueError(f"no noise for node {node}")
+        sensitivity = np.asarray(sensitivity, dtype=float)
+        if not np.all(np.isfinite(sensitivity)):
+            raise ValueError(f"node {node}: a sensitivity is not finite")
+        white, psd = device_spectra(frequency, node_psd[node], grid)
+        if psd.shape[0] != len(sensitivity):
+            raise ValueError(f"node {node}: noise at {psd.shape[0]} instants for {len(sensitivity)} sensitivities")
+        baseband = np.mean(sensitivity[:, None] * np.sqrt(psd), axis=0) ** 2
+        folded = np.mean(sensitivity ** 2 * white) - np.mean(sensitivity * np.sqrt(white)) ** 2
+        total += baseband + max(folded, 0.0)
+    return total
+
+
+def edge_timing_noise(frequency, edges, grid, injection_hz):
+    """One-sided timing density (s^2/Hz) of the injection edges on grid.
+
+    edges: {direction: [(times in s, sensitivity in s/C at each time, noise [time, frequency] in A^2/Hz)]},
+    one entry for each net that switches in that edge. White noise makes each edge an independent sample
+    of variance integral(isf^2 * white / 2); slower noise shifts an edge by integral(isf * sqrt(excess)).
+    The rising and the falling edges are taken as independent, and at low offsets the injection follows
+    their mean.
+    """
+    if set(edges) != {"rise", "fall"}:
+        raise ValueError(f"edges {sorted(edges)} must be exactly rise and fall")
+    variance, slow = [], []
+    for direction in ("rise", "fall"):
+        if not edges[direction]:
+            raise ValueError(f"no switching net in the {direction} edge")
+        total_variance, total_slow = 0.0, np.zeros(len(grid))
+        for times, sensitivity, psd in edges[direction]:
+            times = np.asarray(times, dtype=float)
+            sensitivity = np.asarray(sensitivity, dtype=float)
+            if len(times) < 2 or np.any(np.diff(times) <= 0) or sensitivity.shape != times.shape:
+                raise ValueError(f"{direction} edge: times must rise and match the sensitivities")
+            white, moved = device_spectra(frequency, psd, grid)
+            if moved.shape[0] != len(times):
+                raise ValueError(f"{direction} edge: noise at {moved.shape[0]} times for {len(times)} sensitivities")
+            total_variance += np.trapezoid(sensitivity ** 2 * white / 2, times)
+            excess = np.sqrt(np.maximum(moved - white[:, None], 0.0))
+            total_slow += np.trapezoid(sensitivity[:, None] * excess, times, axis=0) ** 2
+        variance.append(total_variance)
+        slow.append(total_slow)
+    return 2 * np.mean(variance) / injection_hz + (slow[0] + slow[1]) / 4
+
+
+def frequency_to_phase(frequency, fractional_psd, carrier_hz):
+    """Phase density (rad^2/Hz) at carrier_hz from a fractional frequency density."""
+    frequency = _frequency(frequency)
+    return carrier_hz ** 2 * np.asarray(fractional_psd, dtype=float) / frequency ** 2
+
+
+def timing_to_phase(timing_psd, carrier_hz):
+    """Phase density (rad^2/Hz) at carrier_hz from a timing density (s^2/Hz)."""
+    return (2 * np.pi * carrier_hz) ** 2 * np.asarray(timing_psd, dtype=float)
+
+
+def reference_timing(frequency, fits, floor_dbc=REFERENCE_FLOOR_DBC):
+    """Timing density (s^2/Hz) of a reference with a flat phase noise floor."""
+    frequency = _frequency(frequency)
+    return np.full(frequency.shape, 2 * 10 ** (floor_dbc / 10) / (2 * np.pi * fits.ref_hz) ** 2)
+
+
+def code_quantisation(frequency, fits):
+    """Fractional frequency density (1/Hz) of the fine code's rounding, taken as white at the
+    reference rate because the bang-bang loop dithers the code."""
+    frequency = _frequency(frequency)
+    step = fits.kdco_hz_per_code / fits.carrier_hz
+    return np.full(frequency.shape, step ** 2 / 12 / (fits.ref_hz / 2)) * _sinc(np.pi * frequency / fits.ref_hz) ** 2
+
+
+# budget
+
+@dataclass
+class Budget:
+    """Integrated jitter by source (ps rms, LOW_HZ to HIGH_HZ at the carrier) and output phase
+    density by source (rad^2/Hz, one-sided) against offset."""
+    carrier_hz: float
+    offset_hz: np.ndarray
+    phase_psd: dict
+    jitter_ps: dict
+    total_ps: float
+    detector_rms_ps: float
+    details: dict = field(default_factory=dict)
+    note: str = ESTIMATE
+
+    def table(self):
+        lines = [f"# {self.note}",
+                 f"# integrated {LOW_HZ / 1e3:g} kHz to {HIGH_HZ / 1e6:g} MHz at {self.carrier_hz / 1e6:g} MHz"]
+        for source in SOURCES:
+            lines.append(f"jitter_{source}_ps = {self.jitter_ps[source]:.4g}")
+        lines.append(f"jitter_ps = {self.total_ps:.4g}")
+        return "\n".join(lines)
+
+
+def offsets(low=LOW_HZ, high=None, fits=None):
+    """Offset grid for the budget: a decade below LOW_HZ to half the injection rate."""
+    if high is None:
+        high = 0.5 / fits.injection_period if fits else 2 * HIGH_HZ
+    return np.logspace(math.log10(low / 10), math.log10(high), int(math.log10(high / low * 10) * POINTS_PER_DECADE) + 1)
+
+
+def combine(fits, offset, oscillator_phase, edge_timing, iterations=60):
+    """Output phase density by source through the locked loop.
+
+    oscillator_phase: {source: free-running ring phase density, rad^2/Hz at the carrier}.
+    edge_timing: {source: injection edge timing density, s^2/Hz}.
+    The bang-bang detector's gain depends on the rms phase error it sees, which depends on the
+    gain, so the two are found together; the detector's own quantisation joins the quantisation line.
+    """
+    carrier = fits.carrier_hz
+    span = (offset >= DETECTOR_SPAN[0])
+    sigma = 2 * np.pi * carrier * 1e-12
+    for _ in range(iterations):
+        gain = detector_gain(sigma)
+        oscillator = np.abs(oscillator_transfer(offset, fits, gain)) ** 2
+        reference = np.abs(reference_transfer(offset, fits, gain)) ** 2
+        residual = np.abs(reference_transfer(offset, fits, gain) - 1) ** 2
+        detector = np.abs(detector_transfer(offset, fits, gain)) ** 2
+        quantisation = 2 * (1 - 2 / np.pi) / fits.ref_hz
+
+        error = sum(oscillator * psd for psd in oscillator_phase.values())
+        error = error + sum(residual * timing_to_phase(psd, carrier) for psd in edge_timing.values())
+        error = error + detector * quantisation
+        updated = math.sqrt(np.trapezoid(error[span], offset[span]))
+        if abs(updated / sigma - 1) < 1e-4:
+            sigma = updated
+            break
+        sigma = math.sqrt(sigma * updated)
+
+    gain = detector_gain(sigma)
+    oscillator = np.abs(oscillator_transfer(offset, fits, gain)) ** 2
+    reference = np.abs(reference_transfer(offset, fits, gain)) ** 2
+    detector = np.abs(detector_transfer(offset, fits, gain)) ** 2
+    output = {source: oscillator * psd for source, psd in oscillator_phase.items()}
+    output.update({source: reference * timing_to_phase(psd, carrier) for source, psd in edge_timing.items()})
+    output["detector"] = detector * 2 * (1 - 2 / np.pi) / fits.ref_hz
+    return output, sigma
+
+
+def assemble(fits, offset, oscillator_phase, edge_timing, details=None):
+    """A Budget from free-running ring sources and edge timing sources, each named in SOURCES;
+    the detector's quantisation is added to the quantisation line."""
+    fits = Fits.take(fits)
+    output, sigma = combine(fits, offset, oscillator_phase, edge_timing)
+    detector = output.pop("detector")
+    output["quantisation"] = output.get("quantisation", 0 * offset) + detector
+    unknown = set(output) - set(SOURCES)
+    if unknown:
+        raise ValueError(f"sources {sorted(unknown)} are none of {', '.join(SOURCES)}")
+    for source in SOURCES:
+        output.setdefault(source, np.zeros_like(offset))
+    carrier = fits.carrier_hz
+    lines = {source: 1e12 * jitter(offset, output[source], carrier) for source in SOURCES}
+    total = math.sqrt(sum(value ** 2 for value in lines.values()))
+    return Budget(carrier, offset, output, lines, total, 1e12 * sigma / (2 * np.pi * carrier), details or {})
+
+
+def budget(fits):
+    """Jitter budget at the corner that signoff gives (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
+    SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP), from the loop's fitted figures.
+
+    fits is a Fits, a mapping or an object with its attribute names (band, fine, beta,
+    kdco_hz_per_code and optionally n, ref_hz, ki_shift, kp_shift, lengthen, shorten).
+    Runs its own short decks (ring kicks and bias points, front end, bias and DAC) and returns a
+    Budget. The result is an estimate, not a periodic noise analysis.
+    """
+    from model import noise_decks
+
+    fits = Fits.take(fits)
+    return noise_decks.measure_budget(fits)

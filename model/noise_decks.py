@@ -1,0 +1,609 @@
+"""ngspice decks of the noise budget, run in the folder and at the corner that signoff gives."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import spicerun  # noqa: E402
+from measure.edges import crossings, differential_crossings  # noqa: E402
+from measure.waveform import read_wrdata  # noqa: E402
+
+RING = ("p1", "n1", "p2", "n2", "p3", "n3")
+STAGES = (("p1", "n1"), ("p2", "n2"), ("p3", "n3"))
+QUIET_VRING = "xquiet_ring.xdco.vring"
+
+SETTLE_PERIODS = 10
+KICK_SPACING = 3
+KICKS_PER_STAGE = 8
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 10e-12
+SETTLE_AFTER_KICK = 2.5
+STEPS_PER_PERIOD = 40
+BIAS_INSTANTS = 32
+MAX_PHASE_GAP = 0.3
+NOISE_FREQUENCIES = "dec 1 1k 1g"
+DAC_FREQUENCIES = "dec 5 1k 1g"
+SOURCE_OHMS = 100
+FRONT_END_STEP = 500e-12
+FRONT_END_KICK = 0.5e-15
+FRONT_END_RELTOL = 1e-4
+SWITCHING_SWING = 0.6
+SHORTEST_TRANSITION = 150e-12
+FRONT_END_INSTANTS = 5
+FRONT_END_SETTLE = 1
+BIT_OHMS = 2000
+
+
+class NoiseRunError(RuntimeError):
+    pass
+
+
+def _bits(name, value, width, vdd):
+    lines = []
+    for bit in range(width):
+        level = vdd if value >> bit & 1 else 0
+        lines += [f"V{name}{bit} {name}_drive{bit} 0 {level}", f"R{name}{bit} {name}_drive{bit} {name}[{bit}] {BIT_OHMS}"]
+    return lines
+
+
+def _bus(name, width):
+    return " ".join(f"{name}[{bit}]" for bit in reversed(range(width)))
+
+
+def oscillator(band, fine):
+    """Subcircuit noise_ring: the DCO as placed in the IP, fed by the bias cell, reference held low,
+    injection enabled, and loaded by the three samplers, the output buffer with the serializer pin
+    and the prescaler. Its pins are vdd and the six ring nodes."""
+    vdd = spicerun.corner()["vdd"]
+    lines = [f".subckt noise_ring vdd {' '.join(RING)}",
+             "Vpd pd 0 0",
+             "Xbias vdd 0 pd iref bias", "Xw_iref iref 0 cparasitic c=8f",
+             "* injection clocks held as between reference edges",
+             "Vinj inj_drive 0 0", f"Rinj inj_drive inj {SOURCE_OHMS}",
+             f"Vinjb injb_drive 0 {vdd}", f"Rinjb injb_drive injb {SOURCE_OHMS}",
+             f"Ven inj_en_drive 0 {vdd}", f"Ren inj_en_drive inj_en {BIT_OHMS}",
+             "Vstartup startup_drive 0 0", f"Rstartup startup_drive startup {BIT_OHMS}",
+             "Vtrim trim_drive 0 0", f"Rtrim trim_drive trim {BIT_OHMS}"]
+    lines += _bits("band", band, 5, vdd) + _bits("fine", fine, 10, vdd)
+    lines += [f"Xdco vdd 0 iref pd inj injb inj_en {' '.join(RING)} {_bus('band', 5)} {_bus('fine', 10)} startup dco",
+              "* samplers a and b on p1/n1, c on p2/n2",
+              "Xsa vdd 0 p1 n1 inj 0 trim trim trim trim trim trim early_a sampler",
+              "Xsb vdd 0 p1 n1 injb 0 trim trim trim trim trim trim early_b sampler",
+              "Xsc vdd 0 p2 n2 inj 0 trim trim trim trim trim trim early_c sampler",
+              "Xw_early_a early_a 0 cparasitic c=10f",
+              "Xw_early_b early_b 0 cparasitic c=10f",
+              "Xw_early_c early_c 0 cparasitic c=10f",
+              "* output buffer, serializer pin and prescaler",
+              "Xob vdd 0 p2 n2 clk_out clk_div outbuf",
+              "Xload clk_out 0 cap_cmim w=11.55u l=11.55u",
+              "Xw_clk_div clk_div 0 cparasitic c=4f",
+              "Xps vdd 0 clk_div div8 prescaler",
+              "Xw_div8 div8 0 cparasitic c=10f",
+              ".ends noise_ring"]
+    return "\n".join([spicerun.includes("spice/dco.spice")] + lines + [f"Vdd vdd 0 {vdd}"])
+
+
+def _kick_sources(kicks):
+    """One PWL current source a ring node, a triangle of KICK_CHARGE for each kick."""
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    lines = []
+    for node in RING:
+        times = sorted(time for kick_node, time in kicks if kick_node == node)
+        if not times:
+            continue
+        points = ["0 0"]
+        for time in times:
+            points += [f"{time:.6e} 0", f"{time + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{time + KICK_WIDTH:.6e} 0"]
+        lines.append(f"Ikick_{node} 0 {node} PWL({' '.join(points)})")
+    return lines
+
+
+def _quiet(node):
+    return f"quiet_{node}"
+
+
+def _ring_deck(name, band, fine, stop, step, copies, kicks=()):
+    vdd = spicerun.corner()["vdd"]
+    start, vectors, lines = [], [], [oscillator(band, fine)]
+    for prefix in copies:
+        nodes = [prefix + node for node in RING]
+        lines.append(f"X{prefix or 'kicked_'}ring vdd {' '.join(nodes)} noise_ring")
+        start += [f"v({prefix}{node})={level:.3f}" for node, level in (("p1", 0), ("n1", 0.7 * vdd), ("p2", 0.7 * vdd), ("n2", 0))]
+        vectors += [f"v({node})" for node in nodes]
+    if "quiet_" in copies:
+        vectors.append(f"v({QUIET_VRING})")
+    return "\n".join(lines + ["* kicks"] + _kick_sources(kicks) + [
+        ".ic " + " ".join(start),
+        ".control",
+        "set wr_singlescale", "set wr_vecnames",
+        f"save {' '.join(vectors)}",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        f"wrdata {name}.txt {' '.join(vectors)}",
+        ".endc"])
+
+
+def ring_start(band, fine, period_guess):
+    """The ring alone from the start that the kicked run uses, to time the kicks.
+    Returns the period over its last cycles and the time of its last rising crossing."""
+    step = period_guess / STEPS_PER_PERIOD
+    spicerun.run("noise_ring_start", _ring_deck("noise_ring_start", band, fine, (SETTLE_PERIODS + 1) * period_guess, step, ["quiet_"]))
+    wave = read_wrdata(spicerun.folder() / "noise_ring_start.txt")
+    times, falling = ring_crossings(wave, "quiet_")
+    rising = times[~falling]
+    if len(rising) < 4:
+        raise NoiseRunError(f"the ring made only {len(rising)} cycles in {SETTLE_PERIODS + 1} expected periods")
+    return float(np.median(np.diff(rising[-4:]))), float(rising[-1])
+
+
+def kick_plan(period, start):
+    """Kick times: eight kicks a stage, p and n in turn, each 4 5/8 cycles after the last, so that the
+    n kicks, moved half a cycle onto their p node, fill the cycle in eighths."""
+    plan = []
+    for index in range(len(STAGES) * KICKS_PER_STAGE):
+        stage, slot = divmod(index, KICKS_PER_STAGE)
+        node = STAGES[stage][slot % 2]
+        plan.append((node, start + (1 + index * (KICK_SPACING + 0.625)) * period))
+    return plan
+
+
+def ring_twin(band, fine, period_guess):
+    """Two copies of the ring in one transient from the same start, one kicked and one quiet, so that
+    both share every time step and the quiet one gives the unkicked crossings and the bias points."""
+    period, start = ring_start(band, fine, period_guess)
+    plan = kick_plan(period, start)
+    stop = plan[-1][1] + (KICK_SPACING + 2) * period
+    spicerun.run("noise_ring_kicks", _ring_deck("noise_ring_kicks", band, fine, stop, period / STEPS_PER_PERIOD, ["", "quiet_"], plan))
+    return plan, read_wrdata(spicerun.folder() / "noise_ring_kicks.txt")
+
+
+def _column(wave, node):
+    for key in (f"v({node})", node):
+        if key in wave:
+            return wave[key]
+    raise NoiseRunError(f"no vector for {node} in the ring waveform (columns {sorted(wave)})")
+
+
+def ring_crossings(wave, prefix=""):
+    """Rising and falling crossings of p1 - n1, as (times, falling flags)."""
+    time = wave["time"]
+    positive, negative = _column(wave, prefix + "p1"), _column(wave, prefix + "n1")
+    rising = differential_crossings(time, positive, negative, "rise")
+    falling = differential_crossings(time, positive, negative, "fall")
+    times = np.concatenate([rising, falling])
+    flags = np.concatenate([np.zeros(len(rising), bool), np.ones(len(falling), bool)])
+    order = np.argsort(times)
+    return times[order], flags[order]
+
+
+def isf_kicks(band, fine, period_guess):
+    """The ring's impulse sensitivity from charge kicks.
+
+    Returns the period, a list of (node, phase in cycles from the rising crossing of p1 - n1,
+    lasting delay of the crossings per kick charge in s/C, time), the spread of the delay between kicks
+    (s), and the quiet copy's waveform for the bias points."""
+    plan, wave = ring_twin(band, fine, period_guess)
+    return kick_response(plan, wave)
+
+
+def kick_response(plan, wave):
+    """isf_kicks on a finished run."""
+    from model import noise
+
+    quiet_times, quiet_falling = ring_crossings(wave, "quiet_")
+    times, falling = ring_crossings(wave)
+
+    # the kicked copy may gain or lose the last crossing of the run
+    common = min(len(times), len(quiet_times))
+    times, falling, quiet_times, quiet_falling = times[:common], falling[:common], quiet_times[:common], quiet_falling[:common]
+    if np.any(falling != quiet_falling) or np.max(np.abs(times - quiet_times)) > 0.25 / (len(times) / (times[-1] - times[0])):
+        raise NoiseRunError("the kicked and the quiet ring do not cross together")
+    rising = quiet_times[~quiet_falling]
+    if len(rising) < SETTLE_PERIODS:
+        raise NoiseRunError(f"the ring made only {len(rising)} cycles")
+    period = float(np.median(np.diff(rising[SETTLE_PERIODS // 2:])))
+    kicked_rising = times[~falling]
+
+    kick_times = [time for _, time in plan]
+    try:
+        shifts, spread = noise.kick_shifts(times, quiet_times, kick_times, SETTLE_AFTER_KICK * period)
+    except ValueError as error:
+        raise NoiseRunError(f"ring kicks: {error}") from None
+
+    kicks = []
+    for index, (node, time) in enumerate(plan):
+        previous = kicked_rising[kicked_rising <= time]
+        if len(previous) == 0:
+            raise NoiseRunError(f"no rising crossing before the kick at {time:.4e} s")
+        phase = (time + KICK_WIDTH / 2 - previous[-1]) / period
+        kicks.append((node, phase % 1.0, float(shifts[index]) / KICK_CHARGE, time))
+    return period, kicks, spread, wave
+
+
+def bias_points(wave, period, before):
+    """Voltages of the quiet ring's nodes and vring at BIAS_INSTANTS instants of the last whole cycle
+    before the instant before, with their phases from its rising crossing of p1 - n1."""
+    times, falling = ring_crossings(wave, "quiet_")
+    rising = times[~falling]
+    rising = rising[rising <= before - period]
+    if len(rising) == 0:
+        raise NoiseRunError(f"no whole cycle of the ring before {before:.4e} s")
+    start = rising[-1]
+    phases = np.arange(BIAS_INSTANTS) / BIAS_INSTANTS
+    points = []
+    for instant in start + period * phases:
+        point = {node: float(np.interp(instant, wave["time"], _column(wave, _quiet(node)))) for node in RING}
+        point["vring"] = float(np.interp(instant, wave["time"], _column(wave, QUIET_VRING)))
+        points.append(point)
+    return phases, points
+
+
+def ring_node_noise(band, fine, points, nodes=RING):
+    """Short-circuit noise current into ring nodes with every ring node and vring held at each bias
+    point. Only the core and the bank are placed: the loads meet the ring at gates and plates, so
+    with every ring node held they add no noise current at the offsets of the budget.
+    Returns (frequency, {node: array [instant, frequency] in A^2/Hz})."""
+    vdd = spicerun.corner()["vdd"]
+    lines = [spicerun.includes(), "* ring held at a bias point of the cycle",
+             f"Vdd vdd 0 {vdd}", f"Vinj inj 0 0", f"Vinjb injb 0 {vdd}", f"Ven inj_en 0 {vdd}"]
+    lines += [f"Vband{bit} band[{bit}] 0 {vdd if band >> bit & 1 else 0}" for bit in range(5)]
+    lines += [f"Xcore vring 0 {' '.join(RING)} inj injb inj_en vdd dco_core",
+              f"Xbank vdd 0 {' '.join(RING)} {_bus('band', 5)} dco_bank"]
+    for node in RING:
+        lines += [f"Vhold_{node} hold_{node} 0 {points[0][node]:.6f}",
+                  f"Vsense_{node} hold_{node} {node} 0",
+                  f"Hsense_{node} sense_{node} 0 Vsense_{node} 1"]
+    lines += [f"Vhold_vring vring 0 {points[0]['vring']:.6f} ac 1"]
+
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, point in enumerate(points):
+        for node in RING:
+            control.append(f"alter Vhold_{node} = {point[node]:.6f}")
+        control.append(f"alter Vhold_vring = {point['vring']:.6f}")
+        for node in nodes:
+            control += [f"noise v(sense_{node}) Vhold_vring {NOISE_FREQUENCIES}",
+                        "setplot previous",
+                        f"wrdata noise_ring_{index}_{node}.txt onoise_spectrum",
+                        "destroy all"]
+    control.append(".endc")
+    spicerun.run("noise_ring_bias", "\n".join(lines + control))
+
+    spectra = {node: [] for node in nodes}
+    frequency = None
+    for index in range(len(points)):
+        for node in nodes:
+            table = read_wrdata(spicerun.folder() / f"noise_ring_{index}_{node}.txt")
+            if frequency is None:
+                frequency = table["frequency"]
+            elif not np.array_equal(frequency, table["frequency"]):
+                raise NoiseRunError(f"noise_ring_{index}_{node}.txt has other frequencies")
+            spectra[node].append(table["onoise_spectrum"] ** 2)
+    return frequency, {node: np.array(rows) for node, rows in spectra.items()}
+
+
+def dac_noise(fine, vring, codes=32):
+    """Noise of the DAC's output current into vring, held at its operating voltage, with the bias cell
+    feeding iref, and the DAC's current step a code at that point.
+    Returns (frequency, density in A^2/Hz, amperes a code)."""
+    vdd = spicerun.corner()["vdd"]
+    low, high = max(fine - codes, 0), min(fine + codes, 1023)
+
+    def levels(code):
+        return {bit: vdd if code >> bit & 1 else 0 for bit in range(10)}
+
+    lines = [spicerun.includes(), "* bias cell and DAC, vring held",
+             f"Vdd vdd 0 {vdd}", "Vpd pd 0 0", "Vstartup startup 0 0",
+             "Xbias vdd 0 pd iref bias", "Xw_iref iref 0 cparasitic c=8f"]
+    lines += [f"Vfine{bit} fine[{bit}] 0 {level}" for bit, level in levels(fine).items()]
+    lines += [f"Xdac vdd vring iref pd {_bus('fine', 10)} startup 0 dco_dac",
+              f"Vhold hold 0 {vring:.6f} ac 1", "Vsense vring hold 0", "Hsense sense 0 Vsense 1"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"noise v(sense) Vhold {DAC_FREQUENCIES}",
+               "setplot previous",
+               "wrdata noise_dac.txt onoise_spectrum",
+               "destroy all"]
+    for name, code in (("low", low), ("high", high)):
+        control += [f"alter Vfine{bit} = {level}" for bit, level in levels(code).items()]
+        control += ["op", f"let current_{name} = i(Vsense)", f"print current_{name}", "destroy all"]
+    control.append(".endc")
+    values = spicerun.run("noise_dac", "\n".join(lines + control))
+    table = read_wrdata(spicerun.folder() / "noise_dac.txt")
+    step = (values["current_high"] - values["current_low"]) / (high - low)
+    if not np.isfinite(step) or step == 0:
+        raise NoiseRunError(f"the DAC current does not move with the code ({step} A a code)")
+    return table["frequency"], table["onoise_spectrum"] ** 2, abs(step)
+
+
+def subcircuit_nets(cell):
+    """Ports and inner nets of a cell in the netlist that signoff gives."""
+    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    lines = text.replace("\n+", " ").splitlines()
+    ports, nets, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1].lower() == cell:
+            ports, inside = [word.lower() for word in words[2:]], True
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            break
+        if inside and words[0][0].lower() in "xrcmd":
+            terminals = [word.lower() for word in words[1:] if "=" not in word]
+            for net in terminals[:-1]:
+                if net not in nets:
+                    nets.append(net)
+    if ports is None:
+        raise NoiseRunError(f"no .subckt {cell} in {os.environ['SIGNOFF_NETLIST']}")
+    return ports, [net for net in nets if net not in ports]
+
+
+def front_end_cell(fits, point):
+    """Subcircuit noise_front_end: dcc and s2d on their codes, loaded by the injector and the three
+    samplers as in the IP, with the ring held as at the injection edge. Its pins are vdd and ref_in."""
+    vdd = spicerun.corner()["vdd"]
+    lines = [".subckt noise_front_end vdd ref_in"]
+    lines += _bits("lengthen", fits.lengthen, 6, vdd) + _bits("shorten", fits.shorten, 6, vdd)
+    lines += [f"Xdcc vdd 0 ref_in {_bus('lengthen', 6)} {_bus('shorten', 6)} ref_dc dcc",
+              "Xw_ref_dc ref_dc 0 cparasitic c=3f",
+              "Xs2d vdd 0 ref_dc inj injb clk_logic s2d",
+              "Xw_clk_logic clk_logic 0 cparasitic c=15f",
+              "Xw_inj inj 0 cparasitic c=12f", "Xw_injb injb 0 cparasitic c=12f",
+              "* injector and samplers, ring held as at the injection edge",
+              f"Ven inj_en_drive 0 {vdd}", f"Ren inj_en_drive inj_en {BIT_OHMS}",
+              "Vtrim trim_drive 0 0", f"Rtrim trim_drive trim {BIT_OHMS}",
+              f"Vring vring 0 {point['vring']:.4f}"]
+    lines += [f"Vring_{node} {node} 0 {point[node]:.4f}" for node in RING]
+    lines += [f"Xcore vring 0 {' '.join(RING)} inj injb inj_en vdd dco_core",
+              "Xsa vdd 0 p1 n1 inj 0 trim trim trim trim trim trim early_a sampler",
+              "Xsb vdd 0 p1 n1 injb 0 trim trim trim trim trim trim early_b sampler",
+              "Xsc vdd 0 p2 n2 inj 0 trim trim trim trim trim trim early_c sampler",
+              "Xw_early_a early_a 0 cparasitic c=10f",
+              "Xw_early_b early_b 0 cparasitic c=10f",
+              "Xw_early_c early_c 0 cparasitic c=10f",
+              ".ends noise_front_end"]
+    return "\n".join(lines)
+
+
+def front_end(fits, point, periods, copies, kicks=(), name="noise_front_end"):
+    """Reference source with 300 ps edges, behind 500 ohm into each copy of the front end."""
+    vdd = spicerun.corner()["vdd"]
+    period = 1 / fits.ref_hz
+    lines = [spicerun.includes(), front_end_cell(fits, point), f"Vdd vdd 0 {vdd}", f".options reltol={FRONT_END_RELTOL}",
+             f"Vref ref_source 0 PULSE(0 {vdd} {0.5 * period:.4e} 300p 300p {0.5 * period - 300e-12:.4e} {period:.4e})"]
+    vectors = []
+    for copy in copies:
+        lines += [f"Rref_{copy} ref_source {copy}_ref_in 500", f"X{copy}_front vdd {copy}_ref_in noise_front_end"]
+        vectors += [f"v({_front_net(copy, net)})" for net in ["ref_in"] + front_end_nets()]
+    lines += ["* kicks"] + _front_end_kicks(kicks)
+    stop = (periods + 0.5) * period
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"save {' '.join(vectors)}",
+               f"tran 2p {stop:.4e} 0 {FRONT_END_STEP:.4e}",
+               f"wrdata {name}.txt {' '.join(vectors)}",
+               ".endc"]
+    spicerun.run(name, "\n".join(lines + control))
+    return read_wrdata(spicerun.folder() / f"{name}.txt")
+
+
+def front_end_nets():
+    """Nets of dcc and s2d that can carry the injection edge, as named inside noise_front_end."""
+    nets = []
+    for cell, instance, outputs in (("dcc", "xdcc", ["ref_dc"]), ("s2d", "xs2d", ["inj", "injb"])):
+        _, inner = subcircuit_nets(cell)
+        nets += [f"{instance}.{net}" for net in inner] + outputs
+    return nets
+
+
+def _front_net(copy, net):
+    return f"{copy}_ref_in" if net == "ref_in" else f"x{copy}_front.{net}"
+
+
+def _front_end_kicks(kicks):
+    peak = 2 * FRONT_END_KICK / KICK_WIDTH
+    lines = []
+    for index, (node, time) in enumerate(kicks):
+        lines.append(f"Ikick{index} 0 {node} PWL(0 0 {time:.6e} 0 {time + KICK_WIDTH / 2:.6e} {peak:.6e} "
+                     f"{time + KICK_WIDTH:.6e} 0)")
+    return lines
+
+
+def _injection_instants(wave, vdd, copy):
+    """Injection instant of each edge: the mean of the crossings of inj and injb through vdd/2."""
+    time = wave["time"]
+    inj = crossings(time, _column(wave, _front_net(copy, "inj")), vdd / 2, "both")
+    injb = crossings(time, _column(wave, _front_net(copy, "injb")), vdd / 2, "both")
+    if len(inj) != len(injb) or len(inj) == 0:
+        raise NoiseRunError(f"inj crossed {len(inj)} times and injb {len(injb)} times")
+    return (inj + injb) / 2
+
+
+def reference_edge(fits, index):
+    """Time and direction of the reference's edge number index (0 is the first rising edge)."""
+    return (index + 1) * 0.5 / fits.ref_hz, "rise" if index % 2 == 0 else "fall"
+
+
+def front_end_edges(wave, fits, vdd, first, copy):
+    """For reference edges first and first + 1: the switching nets whose transition takes at least
+    SHORTEST_TRANSITION, each with the times from the edge where it passes 10% and 90% of its swing
+    (in order) and 50%. Faster nets are left out because a net's share of the jitter variance grows
+    with the cube of its transition time; at the slow corner the nets under 150 ps added under 2%."""
+    half = 0.5 / fits.ref_hz
+    time = wave["time"]
+    edges = {}
+    for index in (first, first + 1):
+        start, direction = reference_edge(fits, index)
+        window = (time >= start) & (time < start + half)
+        nets = {}
+        for net in front_end_nets():
+            values = _column(wave, _front_net(copy, net))[window]
+            low, high = float(values.min()), float(values.max())
+            if high - low < SWITCHING_SWING * vdd:
+                continue
+            marks = []
+            for share in (0.1, 0.5, 0.9):
+                found = crossings(time[window], values, low + share * (high - low), "both")
+                if len(found) != 1:
+                    break
+                marks.append(float(found[0]) - start)
+            if len(marks) == 3 and abs(marks[2] - marks[0]) >= SHORTEST_TRANSITION:
+                nets[net] = (min(marks[0], marks[2]), max(marks[0], marks[2]), marks[1])
+        if not nets:
+            raise NoiseRunError(f"no net of the front end switches after the reference {direction} edge at {start:.4e} s")
+        edges[direction] = nets
+    return edges
+
+
+def front_end_sensitivity(fits, point, vdd):
+    """Delay of the injection instant per kick charge (s/C) for each switching net of each edge,
+    kicked where the net passes half its swing, against a quiet copy in the same transient.
+    Returns (edges, sensitivities, largest difference of the copies at unkicked edges, quiet waveform)."""
+    first = FRONT_END_SETTLE
+    wave = front_end(fits, point, (first + 3) / 2, ["quiet"], name="noise_front_end")
+    edges = front_end_edges(wave, fits, vdd, first, "quiet")
+
+    plan, kicks = [], []
+    queues = {direction: list(edges[direction].items()) for direction in edges}
+    index = first + 1
+    while queues["rise"] or queues["fall"]:
+        start, direction = reference_edge(fits, index)
+        if queues[direction]:
+            net, (_, _, middle) = queues[direction].pop(0)
+            plan.append((direction, net, index))
+            kicks.append((_front_net("kicked", net), start + middle - KICK_WIDTH / 2))
+        index += 1
+    periods = (index + 3) / 2
+    twin = front_end(fits, point, periods, ["kicked", "quiet"], kicks, name="noise_front_end_kicks")
+    kicked = _injection_instants(twin, vdd, "kicked")
+    quiet = _injection_instants(twin, vdd, "quiet")
+    if len(kicked) != len(quiet):
+        raise NoiseRunError(f"{len(kicked)} injections with kicks against {len(quiet)} without")
+
+    def delay(edge):
+        start, _ = reference_edge(fits, edge)
+        after = quiet > start
+        if not np.any(after):
+            raise NoiseRunError(f"no injection after the reference edge at {start:.4e} s")
+        where = int(np.argmax(after))
+        return kicked[where] - quiet[where]
+
+    kicked_edges = {edge for _, _, edge in plan}
+    repeat = max(abs(delay(edge)) for edge in range(first, index + 2) if edge not in kicked_edges)
+    sensitivity = {(direction, net): delay(edge) / FRONT_END_KICK for direction, net, edge in plan}
+    return edges, sensitivity, repeat, wave
+
+
+def front_end_noise(fits, wave, edges, sensitivity, instants=FRONT_END_INSTANTS):
+    """Noise current into each switching net at instants across its transition (10% to 90% of its
+    swing), with every switching net held where the quiet copy had it. The sensitivity is taken as
+    the kicked value over that whole window.
+    Returns (frequency, {direction: [(times, sensitivities, density [instant, frequency]), ...]})."""
+    vdd = spicerun.corner()["vdd"]
+    nets = ["ref_in"] + [net for net in front_end_nets() if any(net in edges[direction] for direction in edges)]
+    lines = [spicerun.includes(), "* front end held at points of its edges", f"Vdd vdd 0 {vdd}"]
+    lines += _bits("lengthen", fits.lengthen, 6, vdd) + _bits("shorten", fits.shorten, 6, vdd)
+    lines += [f"Xdcc vdd 0 ref_in {_bus('lengthen', 6)} {_bus('shorten', 6)} ref_dc dcc",
+              "Xs2d vdd 0 ref_dc inj injb clk_logic s2d"]
+    names = {net: f"n{index}" for index, net in enumerate(nets)}
+    for net, name in names.items():
+        lines += [f"Vhold_{name} hold_{name} 0 0" + (" ac 1" if net == "ref_in" else ""),
+                  f"Vsense_{name} hold_{name} {net} 0", f"Hsense_{name} sense_{name} 0 Vsense_{name} 1"]
+
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    jobs = []
+    for direction in ("rise", "fall"):
+        start = next(reference_edge(fits, index)[0] for index in (FRONT_END_SETTLE, FRONT_END_SETTLE + 1)
+                     if reference_edge(fits, index)[1] == direction)
+        for net, (early, late, _) in edges[direction].items():
+            times = np.linspace(early, late, instants)
+            for step, time in enumerate(times):
+                for held, name in names.items():
+                    level = float(np.interp(start + time, wave["time"], _column(wave, _front_net("quiet", held))))
+                    control.append(f"alter Vhold_{name} = {level:.6f}")
+                control += [f"noise v(sense_{names[net]}) Vhold_{names['ref_in']} {NOISE_FREQUENCIES}",
+                            "setplot previous", f"wrdata noise_front_end_{direction}_{names[net]}_{step}.txt onoise_spectrum",
+                            "destroy all"]
+            jobs.append((direction, net, times))
+    control.append(".endc")
+    spicerun.run("noise_front_end_bias", "\n".join(lines + control))
+
+    frequency, result = None, {"rise": [], "fall": []}
+    for direction, net, times in jobs:
+        spectra = []
+        for step in range(len(times)):
+            table = read_wrdata(spicerun.folder() / f"noise_front_end_{direction}_{names[net]}_{step}.txt")
+            if frequency is None:
+                frequency = table["frequency"]
+            spectra.append(table["onoise_spectrum"] ** 2)
+        result[direction].append((times, np.full(len(times), sensitivity[direction, net]), np.array(spectra)))
+    return frequency, result
+
+
+def ring_isf(kicks, phases):
+    """Sensitivity of every ring node at the given phases, from a periodic fit to each stage's kicks
+    with its n kicks moved half a cycle onto the p node."""
+    from model import noise
+
+    isf, residual = {}, 0.0
+    for positive, negative in STAGES:
+        samples = [(phase if node == positive else phase + 0.5, value)
+                   for node, phase, value, _ in kicks if node in (positive, negative)]
+        if len(samples) < 5:
+            raise NoiseRunError(f"only {len(samples)} kicks on stage {positive}/{negative}")
+        where = np.array([phase for phase, _ in samples]) % 1.0
+        values = np.array([value for _, value in samples])
+        ordered = np.sort(where)
+        gap = max(np.max(np.diff(ordered)), ordered[0] + 1 - ordered[-1])
+        if gap > MAX_PHASE_GAP:
+            raise NoiseRunError(f"the kicks on stage {positive}/{negative} leave {gap:.2f} of the cycle unsampled")
+        function = noise.fit_isf(where, values)
+        residual = max(residual, float(np.sqrt(np.mean((function(where) - values) ** 2)) / np.max(np.abs(values))))
+        isf[positive] = function(phases)
+        isf[negative] = function(np.asarray(phases) - 0.5)
+    return isf, residual
+
+
+def measure_budget(fits):
+    """Every deck of the budget at the corner that signoff gives, joined by model.noise."""
+    import resource
+
+    from model import noise
+
+    vdd = spicerun.corner()["vdd"]
+    grid = noise.offsets(fits=fits)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # ring kicks and bias points
+    period, kicks, spread, wave = isf_kicks(fits.band, fits.fine, 1 / fits.carrier_hz)
+    ring_hz = 1 / period
+    phases, points = bias_points(wave, period, kicks[0][3])
+    isf, fit_error = ring_isf(kicks, phases)
+    frequency, spectra = ring_node_noise(fits.band, fits.fine, points)
+    ring = noise.fractional_frequency_noise(frequency, isf, spectra, grid)
+
+    # bias and DAC current
+    vring = float(np.mean([point["vring"] for point in points]))
+    frequency, current, step = dac_noise(fits.fine, vring)
+    gain = fits.kdco_hz_per_code / ring_hz / step
+    bias_dac = gain ** 2 * noise.resample(frequency, current, grid, "DAC current noise")
+
+    # front end at the injection edge
+    edges, sensitivity, repeat, front_wave = front_end_sensitivity(fits, points[0], vdd)
+    frequency, front = front_end_noise(fits, front_wave, edges, sensitivity)
+    front_end = noise.edge_timing_noise(frequency, front, grid, 2 * fits.ref_hz)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    details = {"ring_mhz": ring_hz / 1e6, "kick_spread_ps": spread * 1e12, "isf_fit_error": fit_error,
+               "kicks": kicks, "vring_v": vring, "dac_step_na": step * 1e9,
+               "front_end_repeat_ps": repeat * 1e12, "front_end_nets": {key: len(value) for key, value in edges.items()},
+               "cpu_minutes": (used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime) / 60}
+    oscillator = {"ring": noise.frequency_to_phase(grid, ring, fits.carrier_hz),
+                  "bias_dac": noise.frequency_to_phase(grid, bias_dac, fits.carrier_hz),
+                  "quantisation": noise.frequency_to_phase(grid, noise.code_quantisation(grid, fits), fits.carrier_hz)}
+    timing = {"reference": noise.reference_timing(grid, fits), "front_end": front_end}
+    return noise.assemble(fits, grid, oscillator, timing, details)

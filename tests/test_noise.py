@@ -1,0 +1,328 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import noise
+
+CARRIER = 600e6
+FITS = dict(band=3, fine=500, beta=0.6, kdco_hz_per_code=80e3)
+
+
+def fits(**changes):
+    return noise.Fits.take({**FITS, **changes})
+
+
+# integration
+
+def test_flat_phase_noise_integrates_to_known_jitter():
+    frequency = np.logspace(3, 8, 11)
+    density = np.full(frequency.shape, 1e-12)
+    expected = math.sqrt(1e-12 * (25e6 - 10e3)) / (2 * math.pi * CARRIER)
+    assert noise.jitter(frequency, density, CARRIER) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(1.3262e-12, rel=1e-3)
+
+
+def test_power_law_integrates_exactly_between_points():
+    frequency = np.logspace(3, 8, 6)
+    density = 1e-4 / frequency ** 2
+    assert noise.integrate(frequency, density) == pytest.approx(1e-4 * (1 / 10e3 - 1 / 25e6), rel=1e-3)
+
+
+def test_four_times_the_density_doubles_the_jitter():
+    frequency = np.logspace(3, 8, 11)
+    density = 1e-9 / frequency
+    assert noise.jitter(frequency, 4 * density, CARRIER) == pytest.approx(2 * noise.jitter(frequency, density, CARRIER))
+
+
+@pytest.mark.parametrize("frequency, density, message", [
+    ([1e3, 1e8], [1e-12], "values for"),
+    ([1e3, np.nan, 1e8], [1, 1, 1], "not finite"),
+    ([1e3, 1e8], [1e-12, np.inf], "not finite"),
+    ([1e8, 1e3], [1e-12, 1e-12], "rise"),
+    ([1e3, 1e8], [1e-12, -1e-12], "negative"),
+    ([1e5, 1e8], [1e-12, 1e-12], "does not span"),
+    ([1e3, 1e6], [1e-12, 1e-12], "does not span"),
+    ([1e3], [1e-12], "fewer than 2"),
+])
+def test_garbled_spectrum_fails(frequency, density, message):
+    with pytest.raises(ValueError, match=message):
+        noise.jitter(np.array(frequency), np.array(density), CARRIER)
+
+
+def test_empty_band_and_carrier_fail():
+    frequency = np.logspace(3, 8, 6)
+    with pytest.raises(ValueError, match="empty"):
+        noise.integrate(frequency, frequency * 0 + 1, 25e6, 10e3)
+    with pytest.raises(ValueError, match="carrier"):
+        noise.jitter(frequency, frequency * 0 + 1, 0)
+
+
+# injection-locked transfer functions
+
+def test_realignment_is_a_first_order_high_pass_at_its_corner():
+    period = 10e-9
+    corner = noise.realignment_corner(0.6, period)
+    assert corner == pytest.approx(0.6 / (math.pi * 1.4 * period))
+    low = np.array([corner / 100, corner / 30])
+    assert np.abs(noise.realignment(low, 0.6, period)) == pytest.approx(low / corner, rel=0.01)
+
+
+@pytest.mark.parametrize("beta, bandwidth", [(0.1, 0.017), (0.3, 0.056), (0.5, 0.102), (0.6, 0.129), (0.7, 0.157)])
+def test_realignment_bandwidth_matches_the_thesis_table(beta, bandwidth):
+    # normalised noise-filtering bandwidth against the realignment factor, thesis Chapter 2, Table 1
+    period = 10e-9
+    frequency = np.logspace(5, 8, 3001)
+    gain = np.abs(noise.realignment(frequency, beta, period))
+    half_power = frequency[np.argmin(np.abs(gain - 1 / math.sqrt(2)))]
+    assert half_power * period == pytest.approx(bandwidth, rel=0.05)
+
+
+def test_twice_beta_is_caught_by_the_corner():
+    period = 10e-9
+    frequency = np.array([1e5])
+    ratio = np.abs(noise.realignment(frequency, 0.6, period)) / np.abs(noise.realignment(frequency, 0.3, period))
+    assert ratio[0] == pytest.approx(noise.realignment_corner(0.3, period) / noise.realignment_corner(0.6, period), rel=0.01)
+    assert ratio[0] < 0.5
+
+
+def test_upconversion_passes_low_offsets_and_falls_past_the_corner():
+    period = 10e-9
+    gain = np.abs(noise.upconversion(np.array([1e3, 1e8 / 2]), 0.6, period))
+    assert gain[0] == pytest.approx(1, abs=1e-6)
+    assert gain[1] < 0.3
+
+
+def test_injection_period_is_half_the_reference_period():
+    assert fits().injection_period == pytest.approx(10e-9)
+    assert fits(ref_hz=25e6).injection_period == pytest.approx(20e-9)
+
+
+def test_reference_floor_is_raised_by_twenty_log_n():
+    frequency = np.array([1e3, 1e4])
+    for n in (8, 12):
+        taken = fits(n=n, ki_shift=15)
+        timing = noise.reference_timing(frequency, taken)
+        phase = noise.timing_to_phase(timing * np.abs(noise.reference_transfer(frequency, taken, 1.0)) ** 2, taken.carrier_hz)
+        assert noise.ssb_dbc(phase) == pytest.approx(-150 + 20 * math.log10(n), abs=0.01)
+
+
+def test_loop_gain_of_the_integral_path_at_low_offsets():
+    taken = fits(ki_shift=3)
+    gain = 300.0
+    frequency = np.array([2e3])
+    omega = 2 * math.pi * frequency
+    expected = gain * 2 ** -3 * 2 * math.pi * 80e3 * 10e-9 * (2 - 0.6) / (2 * 0.6) / (omega * 20e-9)
+    assert np.abs(noise.open_loop(frequency, taken, gain)) == pytest.approx(expected, rel=0.01)
+
+
+def test_loop_gain_steps():
+    assert noise.step_codes(3) == 0.125
+    assert noise.step_codes(8) == 2 ** -8
+    assert noise.step_codes(9) == 0
+    assert np.all(noise.open_loop(np.array([1e4, 1e6]), fits(ki_shift=15, kp_shift=15), 100.0) == 0)
+
+
+def test_loop_suppresses_ring_noise_below_its_crossover():
+    frequency = np.array([1e4])
+    open_ring = np.abs(noise.oscillator_transfer(frequency, fits(ki_shift=15), 100.0))
+    closed_ring = np.abs(noise.oscillator_transfer(frequency, fits(ki_shift=3), 100.0))
+    assert closed_ring[0] < open_ring[0] / 5
+
+
+def test_detector_gain():
+    assert noise.detector_gain(0.01) == pytest.approx(math.sqrt(2 / math.pi) / 0.01)
+    with pytest.raises(ValueError):
+        noise.detector_gain(0.0)
+
+
+# fits
+
+def test_fits_from_mapping_and_object():
+    class Found:
+        band, fine, beta, kdco_hz_per_code, n = 4, 600, 0.5, 70e3, 10
+
+    taken = noise.Fits.take(Found())
+    assert (taken.band, taken.n, taken.ref_hz, taken.carrier_hz) == (4, 10, 50e6, 500e6)
+    assert fits().carrier_hz == 600e6
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"beta": 1.2}, "beta"), ({"beta": 0.0}, "beta"), ({"kdco_hz_per_code": -1.0}, "kdco"),
+    ({"kdco_hz_per_code": float("nan")}, "kdco"), ({"n": 11}, "even"), ({"fine": 1024}, "range"),
+])
+def test_fits_out_of_range_fail(changes, message):
+    with pytest.raises(ValueError, match=message):
+        fits(**changes)
+
+
+def test_fits_without_beta_fail():
+    with pytest.raises(ValueError, match="beta"):
+        noise.Fits.take({"band": 1, "fine": 2, "kdco_hz_per_code": 1e5})
+
+
+# kicks and sensitivity
+
+def test_kick_shifts_recovered_from_a_drifting_ring():
+    period = 1.7e-9
+    count = np.arange(200)
+    quiet = count * period / 2 + 30e-12 * (1 - np.exp(-count / 40)) + 4e-12 * (count % 2)
+    kick_times = period * (10 + 4.625 * np.arange(12)) + 0.3e-9
+    expected = np.linspace(-3e-12, 2e-12, 12)
+    kicked = quiet.copy()
+    for kick, shift in zip(kick_times, expected):
+        after = quiet > kick
+        kicked[after] += shift * (1 - 0.5 * np.exp(-(quiet[after] - kick) / 0.3e-9))
+    shifts, spread = noise.kick_shifts(kicked, quiet, kick_times, 2.5 * period)
+    assert shifts == pytest.approx(expected, abs=0.01e-12)
+    assert spread < 0.01e-12
+
+
+def test_kick_shifts_keep_their_sign_and_order():
+    period = 1e-9
+    quiet = np.arange(80) * period / 2
+    kick_times = np.array([10.3, 20.3]) * period
+    kicked = quiet + np.where(quiet > kick_times[0], 2e-12, 0) + np.where(quiet > kick_times[1], -5e-12, 0)
+    shifts, _ = noise.kick_shifts(kicked, quiet, kick_times, 2 * period)
+    assert shifts == pytest.approx([2e-12, -5e-12], abs=1e-16)
+
+
+def test_kick_shifts_fail_on_garbled_input():
+    quiet = np.arange(40) * 1e-9
+    with pytest.raises(ValueError, match="quiet"):
+        noise.kick_shifts(quiet[:-1], quiet, [5e-9], 1e-9)
+    with pytest.raises(ValueError, match="rising order"):
+        noise.kick_shifts(quiet, quiet, [9e-9, 5e-9], 1e-9)
+    with pytest.raises(ValueError, match="fewer than 2"):
+        noise.kick_shifts(quiet, quiet, [5.5e-9, 6.5e-9], 1.2e-9)
+    with pytest.raises(ValueError, match="not finite"):
+        noise.kick_shifts(np.where(quiet > 3e-9, np.nan, quiet), quiet, [5e-9], 1e-9)
+
+
+def test_isf_fit_recovers_a_smooth_cycle_from_eight_samples():
+    phases = np.arange(8) / 8 + 0.01
+    shape = lambda x: -1.0 + 0.8 * np.cos(2 * np.pi * x) + 0.3 * np.sin(4 * np.pi * x)
+    function = noise.fit_isf(phases, shape(phases))
+    test = np.linspace(0, 1, 17)
+    assert function(test) == pytest.approx(shape(test), abs=1e-9)
+
+
+def test_isf_fit_fails_on_garbled_input():
+    with pytest.raises(ValueError):
+        noise.fit_isf([0.1, 0.2], [1.0])
+    with pytest.raises(ValueError):
+        noise.fit_isf([0.1, 0.2, 0.3], [1.0, np.nan, 2.0])
+    with pytest.raises(ValueError, match="cannot describe"):
+        noise.fit_isf([0.1, 0.2], [1.0, 2.0])
+
+
+# device noise through the sensitivity
+
+GRID = np.logspace(3, 7, 41)
+NOISE_FREQUENCY = np.logspace(3, 9, 7)
+
+
+def test_white_noise_with_a_flat_sensitivity():
+    white = 1e-22
+    psd = np.full((16, 7), white)
+    result = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": np.full(16, 2e3)}, {"p1": psd}, GRID)
+    assert result == pytest.approx(np.full(GRID.shape, 4e6 * white))
+
+
+def test_white_noise_folds_through_the_whole_sensitivity():
+    phases = np.arange(16) / 16
+    sensitivity = 2e3 * np.sin(2 * np.pi * phases)
+    psd = np.full((16, 7), 1e-22)
+    result = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": sensitivity}, {"p1": psd}, GRID)
+    assert result == pytest.approx(np.full(GRID.shape, 4e6 * 1e-22 / 2))
+    flipped = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": -sensitivity}, {"p1": psd}, GRID)
+    assert flipped == pytest.approx(result)
+
+
+def test_flicker_reaches_the_ring_only_through_the_mean_sensitivity():
+    phases = np.arange(16) / 16
+    flicker = 1e-18 * 1e3 / NOISE_FREQUENCY
+    psd = np.tile(1e-22 + flicker, (16, 1))
+    balanced = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": 2e3 * np.sin(2 * np.pi * phases)}, {"p1": psd}, GRID)
+    offset = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": np.full(16, 1e3)}, {"p1": psd}, GRID)
+    assert balanced == pytest.approx(np.full(GRID.shape, 2e-16), rel=1e-6)
+    assert offset == pytest.approx(1e6 * (1e-22 + 1e-15 / GRID), rel=1e-6)
+
+
+def test_two_nodes_add_in_power():
+    psd = {"p1": np.full((4, 7), 1e-22), "n1": np.full((4, 7), 3e-22)}
+    result = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": np.full(4, 1e3), "n1": np.full(4, 1e3)}, psd, GRID)
+    assert result == pytest.approx(np.full(GRID.shape, 4e-16))
+
+
+def test_ring_noise_fails_on_garbled_input():
+    with pytest.raises(ValueError, match="no noise"):
+        noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p2": np.ones(4)}, {"p1": np.ones((4, 7))}, GRID)
+    with pytest.raises(ValueError, match="instants"):
+        noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": np.ones(5)}, {"p1": np.ones((4, 7))}, GRID)
+    with pytest.raises(ValueError, match="negative"):
+        noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": np.ones(4)}, {"p1": -np.ones((4, 7))}, GRID)
+    with pytest.raises(ValueError, match="no node"):
+        noise.fractional_frequency_noise(NOISE_FREQUENCY, {}, {}, GRID)
+
+
+def _edge(sensitivity, white, flicker_at_1k=0.0, width=100e-12):
+    times = np.linspace(0, width, 5)
+    psd = np.tile(white + flicker_at_1k * 1e3 / NOISE_FREQUENCY, (5, 1))
+    return times, np.full(5, sensitivity), psd
+
+
+def test_edge_timing_of_white_noise():
+    edges = {"rise": [_edge(1e4, 1e-22)], "fall": [_edge(2e4, 1e-22)]}
+    result = noise.edge_timing_noise(NOISE_FREQUENCY, edges, GRID, 100e6)
+    variance = (1e8 * 1e-22 / 2 * 100e-12 + 4e8 * 1e-22 / 2 * 100e-12) / 2
+    assert result == pytest.approx(np.full(GRID.shape, 2 * variance / 100e6))
+
+
+def test_edge_timing_of_flicker_follows_the_mean_of_both_edges():
+    edges = {"rise": [_edge(1e4, 0.0, 1e-18)], "fall": [_edge(1e4, 0.0, 1e-18)]}
+    edges["rise"][0][2][:, -1] = 0.0
+    result = noise.edge_timing_noise(NOISE_FREQUENCY, edges, GRID, 100e6)
+    single = (1e4 * 100e-12) ** 2 * 1e-18 * 1e3 / GRID
+    assert result == pytest.approx(2 * single / 4, rel=1e-6)
+
+
+def test_edge_timing_fails_on_garbled_input():
+    with pytest.raises(ValueError, match="rise and fall"):
+        noise.edge_timing_noise(NOISE_FREQUENCY, {"rise": [_edge(1.0, 1e-22)]}, GRID, 100e6)
+    with pytest.raises(ValueError, match="no switching"):
+        noise.edge_timing_noise(NOISE_FREQUENCY, {"rise": [], "fall": [_edge(1.0, 1e-22)]}, GRID, 100e6)
+    times, sensitivity, psd = _edge(1.0, 1e-22)
+    with pytest.raises(ValueError, match="rise"):
+        noise.edge_timing_noise(NOISE_FREQUENCY, {"rise": [(times[::-1], sensitivity, psd)], "fall": [_edge(1.0, 1e-22)]}, GRID, 100e6)
+
+
+# the whole budget on synthetic sources
+
+def test_budget_lines_add_in_power_and_name_their_sources():
+    taken = fits()
+    grid = noise.offsets(fits=taken)
+    timing = {"reference": noise.reference_timing(grid, taken), "front_end": np.full(grid.shape, 1e-32)}
+    oscillator = {"ring": 1e-4 / grid ** 3, "bias_dac": 1e2 / grid ** 2, "quantisation": 0 * grid}
+    result = noise.assemble(taken, grid, oscillator, timing)
+    assert set(result.jitter_ps) == set(noise.SOURCES)
+    assert result.total_ps == pytest.approx(math.sqrt(sum(value ** 2 for value in result.jitter_ps.values())), rel=1e-6)
+    assert 0 < result.jitter_ps["quantisation"]
+    assert "estimate" in result.table()
+    assert "jitter_ps = " in result.table()
+
+
+def test_reference_line_at_low_offsets_follows_the_floor():
+    taken = fits()
+    grid = noise.offsets(fits=taken)
+    timing = {"reference": noise.reference_timing(grid, taken)}
+    result = noise.assemble(taken, grid, {"ring": 0 * grid}, timing)
+    low = noise.ssb_dbc(result.phase_psd["reference"][:5])
+    assert low == pytest.approx(np.full(5, -150 + 20 * math.log10(12)), abs=0.05)
+
+
+def test_unknown_source_fails():
+    taken = fits()
+    grid = noise.offsets(fits=taken)
+    with pytest.raises(ValueError, match="none of"):
+        noise.assemble(taken, grid, {"sampler": 1e-4 / grid ** 2}, {})
