@@ -23,7 +23,6 @@ REFERENCE_FLOOR_DBC = -150.0
 SOURCES = ("reference", "front_end", "ring", "bias_dac", "quantisation")
 POINTS_PER_DECADE = 40
 FINE_FRACTION_BITS = 8
-DETECTOR_SPAN = (1e3, None)
 
 
 @dataclass
@@ -408,40 +407,41 @@ def offsets(low=LOW_HZ, high=None, fits=None):
 
 
 def combine(fits, offset, oscillator_phase, edge_timing, iterations=60):
-    """Output phase density by source through the locked loop.
+    """Output phase density by source through the locked loop, and the detector's rms phase error.
 
     oscillator_phase: {source: free-running ring phase density, rad^2/Hz at the carrier}.
     edge_timing: {source: injection edge timing density, s^2/Hz}.
-    The bang-bang detector's gain depends on the rms phase error it sees, which depends on the
-    gain, so the two are found together; the detector's own quantisation joins the quantisation line.
+    The bang-bang detector's gain depends on the rms phase error that it sees, which depends on
+    the gain, so the two are found together over the whole offset grid. The detector's own
+    quantisation comes out as the source "detector".
     """
     carrier = fits.carrier_hz
-    span = (offset >= DETECTOR_SPAN[0])
-    sigma = 2 * np.pi * carrier * 1e-12
-    for _ in range(iterations):
+    quantisation = 2 * (1 - 2 / np.pi) / fits.ref_hz
+    edge_phase = {source: timing_to_phase(psd, carrier) for source, psd in edge_timing.items()}
+
+    def error(sigma):
         gain = detector_gain(sigma)
         oscillator = np.abs(oscillator_transfer(offset, fits, gain)) ** 2
-        reference = np.abs(reference_transfer(offset, fits, gain)) ** 2
         residual = np.abs(reference_transfer(offset, fits, gain) - 1) ** 2
         detector = np.abs(detector_transfer(offset, fits, gain)) ** 2
-        quantisation = 2 * (1 - 2 / np.pi) / fits.ref_hz
+        density = sum(oscillator * psd for psd in oscillator_phase.values()) + detector * quantisation
+        density = density + sum(residual * psd for psd in edge_phase.values())
+        return math.sqrt(np.trapezoid(density, offset))
 
-        error = sum(oscillator * psd for psd in oscillator_phase.values())
-        error = error + sum(residual * timing_to_phase(psd, carrier) for psd in edge_timing.values())
-        error = error + detector * quantisation
-        updated = math.sqrt(np.trapezoid(error[span], offset[span]))
-        if abs(updated / sigma - 1) < 1e-4:
-            sigma = updated
-            break
+    sigma = 2 * np.pi * carrier * 1e-12
+    for _ in range(iterations):
+        updated = error(sigma)
+        converged = abs(updated / sigma - 1) < 1e-4
         sigma = math.sqrt(sigma * updated)
+        if converged:
+            break
 
     gain = detector_gain(sigma)
     oscillator = np.abs(oscillator_transfer(offset, fits, gain)) ** 2
     reference = np.abs(reference_transfer(offset, fits, gain)) ** 2
-    detector = np.abs(detector_transfer(offset, fits, gain)) ** 2
     output = {source: oscillator * psd for source, psd in oscillator_phase.items()}
-    output.update({source: reference * timing_to_phase(psd, carrier) for source, psd in edge_timing.items()})
-    output["detector"] = detector * 2 * (1 - 2 / np.pi) / fits.ref_hz
+    output.update({source: reference * psd for source, psd in edge_phase.items()})
+    output["detector"] = np.abs(detector_transfer(offset, fits, gain)) ** 2 * quantisation
     return output, sigma
 
 

@@ -16,9 +16,11 @@ from measure.waveform import read_wrdata  # noqa: E402
 
 RING = ("p1", "n1", "p2", "n2", "p3", "n3")
 STAGES = (("p1", "n1"), ("p2", "n2"), ("p3", "n3"))
+KICKED = ("stage1_", "stage2_", "stage3_")
+QUIET = "quiet_"
 QUIET_VRING = "xquiet_ring.xdco.vring"
 
-SETTLE_PERIODS = 10
+SETTLE_PERIODS = 6
 KICK_SPACING = 3
 KICKS_PER_STAGE = 8
 KICK_CHARGE = 2e-15
@@ -90,15 +92,12 @@ def oscillator(band, fine):
 
 
 def _kick_sources(kicks):
-    """One PWL current source a ring node, a triangle of KICK_CHARGE for each kick."""
+    """One PWL current source a kicked node, a triangle of KICK_CHARGE for each kick."""
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     lines = []
-    for node in RING:
-        times = sorted(time for kick_node, time in kicks if kick_node == node)
-        if not times:
-            continue
+    for node in sorted({node for node, _ in kicks}):
         points = ["0 0"]
-        for time in times:
+        for time in sorted(time for kicked, time in kicks if kicked == node):
             points += [f"{time:.6e} 0", f"{time + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{time + KICK_WIDTH:.6e} 0"]
         lines.append(f"Ikick_{node} 0 {node} PWL({' '.join(points)})")
     return lines
@@ -113,15 +112,14 @@ def _ring_deck(name, band, fine, stop, step, copies, kicks=()):
     start, vectors, lines = [], [], [oscillator(band, fine)]
     for prefix in copies:
         nodes = [prefix + node for node in RING]
-        lines.append(f"X{prefix or 'kicked_'}ring vdd {' '.join(nodes)} noise_ring")
+        lines.append(f"X{prefix}ring vdd {' '.join(nodes)} noise_ring")
         start += [f"v({prefix}{node})={level:.3f}" for node, level in (("p1", 0), ("n1", 0.7 * vdd), ("p2", 0.7 * vdd), ("n2", 0))]
         vectors += [f"v({node})" for node in nodes]
-    if "quiet_" in copies:
-        vectors.append(f"v({QUIET_VRING})")
+    vectors.append(f"v({QUIET_VRING})")
     return "\n".join(lines + ["* kicks"] + _kick_sources(kicks) + [
         ".ic " + " ".join(start),
         ".control",
-        "set wr_singlescale", "set wr_vecnames",
+        "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"save {' '.join(vectors)}",
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
         f"wrdata {name}.txt {' '.join(vectors)}",
@@ -132,9 +130,9 @@ def ring_start(band, fine, period_guess):
     """The ring alone from the start that the kicked run uses, to time the kicks.
     Returns the period over its last cycles and the time of its last rising crossing."""
     step = period_guess / STEPS_PER_PERIOD
-    spicerun.run("noise_ring_start", _ring_deck("noise_ring_start", band, fine, (SETTLE_PERIODS + 1) * period_guess, step, ["quiet_"]))
+    spicerun.run("noise_ring_start", _ring_deck("noise_ring_start", band, fine, (SETTLE_PERIODS + 1) * period_guess, step, [QUIET]))
     wave = read_wrdata(spicerun.folder() / "noise_ring_start.txt")
-    times, falling = ring_crossings(wave, "quiet_")
+    times, falling = ring_crossings(wave, QUIET)
     rising = times[~falling]
     if len(rising) < 4:
         raise NoiseRunError(f"the ring made only {len(rising)} cycles in {SETTLE_PERIODS + 1} expected periods")
@@ -142,23 +140,26 @@ def ring_start(band, fine, period_guess):
 
 
 def kick_plan(period, start):
-    """Kick times: eight kicks a stage, p and n in turn, each 4 5/8 cycles after the last, so that the
-    n kicks, moved half a cycle onto their p node, fill the cycle in eighths."""
+    """Kick times: the copy of stage s has only its p and n nodes kicked, in turn, each kick
+    4 5/8 cycles after the last, so that the n kicks, moved half a cycle onto their p node,
+    fill the cycle in eighths. Returns (copy prefix, node, time) in time order."""
     plan = []
-    for index in range(len(STAGES) * KICKS_PER_STAGE):
-        stage, slot = divmod(index, KICKS_PER_STAGE)
-        node = STAGES[stage][slot % 2]
-        plan.append((node, start + (1 + index * (KICK_SPACING + 0.625)) * period))
+    for slot in range(KICKS_PER_STAGE):
+        time = start + (1 + slot * (KICK_SPACING + 0.625)) * period
+        for stage, nodes in enumerate(STAGES):
+            plan.append((KICKED[stage], nodes[slot % 2], time))
     return plan
 
 
-def ring_twin(band, fine, period_guess):
-    """Two copies of the ring in one transient from the same start, one kicked and one quiet, so that
-    both share every time step and the quiet one gives the unkicked crossings and the bias points."""
+def ring_kicked(band, fine, period_guess):
+    """A quiet copy of the ring and one kicked copy a stage, in one transient from the same start,
+    so that every copy shares every time step and the quiet one gives the unkicked crossings."""
     period, start = ring_start(band, fine, period_guess)
     plan = kick_plan(period, start)
-    stop = plan[-1][1] + (KICK_SPACING + 2) * period
-    spicerun.run("noise_ring_kicks", _ring_deck("noise_ring_kicks", band, fine, stop, period / STEPS_PER_PERIOD, ["", "quiet_"], plan))
+    stop = plan[-1][2] + (KICK_SPACING + 2) * period
+    sources = [(prefix + node, time) for prefix, node, time in plan]
+    deck = _ring_deck("noise_ring_kicks", band, fine, stop, period / STEPS_PER_PERIOD, list(KICKED) + [QUIET], sources)
+    spicerun.run("noise_ring_kicks", deck)
     return plan, read_wrdata(spicerun.folder() / "noise_ring_kicks.txt")
 
 
@@ -185,9 +186,9 @@ def isf_kicks(band, fine, period_guess):
     """The ring's impulse sensitivity from charge kicks.
 
     Returns the period, a list of (node, phase in cycles from the rising crossing of p1 - n1,
-    lasting delay of the crossings per kick charge in s/C, time), the spread of the delay between kicks
-    (s), and the quiet copy's waveform for the bias points."""
-    plan, wave = ring_twin(band, fine, period_guess)
+    lasting delay of the crossings per kick charge in s/C, time), the largest spread of the delay
+    between two kicks (s), and the waveform for the bias points."""
+    plan, wave = ring_kicked(band, fine, period_guess)
     return kick_response(plan, wave)
 
 
@@ -195,40 +196,46 @@ def kick_response(plan, wave):
     """isf_kicks on a finished run."""
     from model import noise
 
-    quiet_times, quiet_falling = ring_crossings(wave, "quiet_")
-    times, falling = ring_crossings(wave)
-
-    # the kicked copy may gain or lose the last crossing of the run
-    common = min(len(times), len(quiet_times))
-    times, falling, quiet_times, quiet_falling = times[:common], falling[:common], quiet_times[:common], quiet_falling[:common]
-    if np.any(falling != quiet_falling) or np.max(np.abs(times - quiet_times)) > 0.25 / (len(times) / (times[-1] - times[0])):
-        raise NoiseRunError("the kicked and the quiet ring do not cross together")
+    quiet_times, quiet_falling = ring_crossings(wave, QUIET)
     rising = quiet_times[~quiet_falling]
     if len(rising) < SETTLE_PERIODS:
         raise NoiseRunError(f"the ring made only {len(rising)} cycles")
     period = float(np.median(np.diff(rising[SETTLE_PERIODS // 2:])))
-    kicked_rising = times[~falling]
 
-    kick_times = [time for _, time in plan]
-    try:
-        shifts, spread = noise.kick_shifts(times, quiet_times, kick_times, SETTLE_AFTER_KICK * period)
-    except ValueError as error:
-        raise NoiseRunError(f"ring kicks: {error}") from None
+    kicks, spread = [], 0.0
+    for prefix in KICKED:
+        mine = [(node, time) for copy, node, time in plan if copy == prefix]
+        times, falling = ring_crossings(wave, prefix)
 
-    kicks = []
-    for index, (node, time) in enumerate(plan):
-        previous = kicked_rising[kicked_rising <= time]
-        if len(previous) == 0:
-            raise NoiseRunError(f"no rising crossing before the kick at {time:.4e} s")
-        phase = (time + KICK_WIDTH / 2 - previous[-1]) / period
-        kicks.append((node, phase % 1.0, float(shifts[index]) / KICK_CHARGE, time))
+        # a kicked copy may gain or lose the last crossing of the run
+        common = min(len(times), len(quiet_times))
+        if np.any(falling[:common] != quiet_falling[:common]) or np.max(np.abs(times[:common] - quiet_times[:common])) > period / 4:
+            raise NoiseRunError(f"the ring copy {prefix} and the quiet one do not cross together")
+        try:
+            shifts, copy_spread = noise.kick_shifts(times[:common], quiet_times[:common],
+                                                    [time for _, time in mine], SETTLE_AFTER_KICK * period)
+        except ValueError as error:
+            raise NoiseRunError(f"ring copy {prefix}: {error}") from None
+        spread = max(spread, copy_spread)
+
+        kicked_rising = times[~falling]
+        for (node, time), shift in zip(mine, shifts):
+            previous = kicked_rising[kicked_rising <= time]
+            if len(previous) == 0:
+                raise NoiseRunError(f"no rising crossing before the kick at {time:.4e} s")
+            phase = (time + KICK_WIDTH / 2 - previous[-1]) / period
+            kicks.append((node, phase % 1.0, float(shift) / KICK_CHARGE, time))
+    largest = max(abs(value) for _, _, value, _ in kicks) * KICK_CHARGE
+    if largest < 10 * spread:
+        raise NoiseRunError(f"the largest kick moved the ring by {largest * 1e12:.3f} ps, within ten times "
+                            f"the numerical spread of {spread * 1e12:.3f} ps")
     return period, kicks, spread, wave
 
 
 def bias_points(wave, period, before):
     """Voltages of the quiet ring's nodes and vring at BIAS_INSTANTS instants of the last whole cycle
     before the instant before, with their phases from its rising crossing of p1 - n1."""
-    times, falling = ring_crossings(wave, "quiet_")
+    times, falling = ring_crossings(wave, QUIET)
     rising = times[~falling]
     rising = rising[rising <= before - period]
     if len(rising) == 0:
@@ -260,7 +267,7 @@ def ring_node_noise(band, fine, points, nodes=RING):
                   f"Hsense_{node} sense_{node} 0 Vsense_{node} 1"]
     lines += [f"Vhold_vring vring 0 {points[0]['vring']:.6f} ac 1"]
 
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, point in enumerate(points):
         for node in RING:
             control.append(f"alter Vhold_{node} = {point[node]:.6f}")
@@ -302,7 +309,7 @@ def dac_noise(fine, vring, codes=32):
     lines += [f"Vfine{bit} fine[{bit}] 0 {level}" for bit, level in levels(fine).items()]
     lines += [f"Xdac vdd vring iref pd {_bus('fine', 10)} startup 0 dco_dac",
               f"Vhold hold 0 {vring:.6f} ac 1", "Vsense vring hold 0", "Hsense sense 0 Vsense 1"]
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"noise v(sense) Vhold {DAC_FREQUENCIES}",
                "setplot previous",
                "wrdata noise_dac.txt onoise_spectrum",
@@ -382,7 +389,7 @@ def front_end(fits, point, periods, copies, kicks=(), name="noise_front_end"):
         vectors += [f"v({_front_net(copy, net)})" for net in ["ref_in"] + front_end_nets()]
     lines += ["* kicks"] + _front_end_kicks(kicks)
     stop = (periods + 0.5) * period
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"save {' '.join(vectors)}",
                f"tran 2p {stop:.4e} 0 {FRONT_END_STEP:.4e}",
                f"wrdata {name}.txt {' '.join(vectors)}",
@@ -514,7 +521,7 @@ def front_end_noise(fits, wave, edges, sensitivity, instants=FRONT_END_INSTANTS)
         lines += [f"Vhold_{name} hold_{name} 0 0" + (" ac 1" if net == "ref_in" else ""),
                   f"Vsense_{name} hold_{name} {net} 0", f"Hsense_{name} sense_{name} 0 Vsense_{name} 1"]
 
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     jobs = []
     for direction in ("rise", "fall"):
         start = next(reference_edge(fits, index)[0] for index in (FRONT_END_SETTLE, FRONT_END_SETTLE + 1)
@@ -581,7 +588,7 @@ def measure_budget(fits):
     # ring kicks and bias points
     period, kicks, spread, wave = isf_kicks(fits.band, fits.fine, 1 / fits.carrier_hz)
     ring_hz = 1 / period
-    phases, points = bias_points(wave, period, kicks[0][3])
+    phases, points = bias_points(wave, period, min(kick[3] for kick in kicks))
     isf, fit_error = ring_isf(kicks, phases)
     frequency, spectra = ring_node_noise(fits.band, fits.fine, points)
     ring = noise.fractional_frequency_noise(frequency, isf, spectra, grid)

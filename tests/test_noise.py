@@ -303,7 +303,7 @@ def test_budget_lines_add_in_power_and_name_their_sources():
     taken = fits()
     grid = noise.offsets(fits=taken)
     timing = {"reference": noise.reference_timing(grid, taken), "front_end": np.full(grid.shape, 1e-32)}
-    oscillator = {"ring": 1e-4 / grid ** 3, "bias_dac": 1e2 / grid ** 2, "quantisation": 0 * grid}
+    oscillator = {"ring": 6e8 / grid ** 3, "bias_dac": 1e2 / grid ** 2, "quantisation": 0 * grid}
     result = noise.assemble(taken, grid, oscillator, timing)
     assert set(result.jitter_ps) == set(noise.SOURCES)
     assert result.total_ps == pytest.approx(math.sqrt(sum(value ** 2 for value in result.jitter_ps.values())), rel=1e-6)
@@ -326,3 +326,14 @@ def test_unknown_source_fails():
     grid = noise.offsets(fits=taken)
     with pytest.raises(ValueError, match="none of"):
         noise.assemble(taken, grid, {"sampler": 1e-4 / grid ** 2}, {})
+
+
+def test_bang_bang_gain_falls_as_ring_noise_grows():
+    # four times the ring's density would give twice its jitter at a fixed gain; the detector's
+    # gain falls as its error grows, so the loop suppresses less and the jitter more than doubles
+    taken = fits()
+    grid = noise.offsets(fits=taken)
+    quiet = noise.assemble(taken, grid, {"ring": 6e8 / grid ** 3}, {})
+    noisy = noise.assemble(taken, grid, {"ring": 2.4e9 / grid ** 3}, {})
+    assert 0 < quiet.detector_rms_ps < noisy.detector_rms_ps
+    assert 2.05 * quiet.jitter_ps["ring"] < noisy.jitter_ps["ring"] < 2.5 * quiet.jitter_ps["ring"]
