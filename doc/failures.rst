@@ -255,3 +255,31 @@ whole process for that delay. The reference model's period came out 20.1 ns, and
 high. Each delayed edge of the models now runs in a process of its own (fork with join_none). In the sampler model a
 variable declared with an initialiser inside an always block was static, so it kept the value of time zero, every
 decision was random, and the offset calibration landed anywhere. Those variables are now assigned at every decision.
+
+Code steps inside one DCO run
+-----------------------------
+
+The first band tables stepped the code through eight codes in one run, a few ring periods each. A fine step from 0
+to 1023 at band 0 read 794.8 MHz, where the same code started from its own operating point runs at 736.2 MHz, and
+band 3 read 702.4 MHz against 651.5 MHz. The step raises vring, and the header's drain overlap carries it onto the
+DAC mirror gate, which keeps it for microseconds (F1 of the review). A step of 32 codes at the 600 MHz code lands
+0.31% above the new code's own frequency, 1.7 times the static step. Band steps that open bank switches settle
+slowly as well: from band 15 to band 16 the period crept from 2331 to 2359 ps over six cycles, against 2390 ps from
+band 16's own operating point, while a step that only closes a switch (band 2 to 3) settles within three cycles.
+The plates of opened switches are left floating and are the likely cause; this was not checked further. The fits now
+run every table code from its own operating point (model/fit.py, hand runs at typical on the schematic). The DAC and
+the bank are not mended here, and the logic's searches count right after such steps.
+
+Injection instant and sampling instant
+--------------------------------------
+
+The phase-domain response corrects nothing when the ring's crossing of p1 − n1 lies 45 ps before the crossing of
+inj and injb, at 600 and at 400 MHz (pdr bench, typical, schematic). Sampler A flips when the ring crosses 16.7 ps
+after it (2.4 ps from the injector's crossing to its clock pin, 14.3 ps from the clock pin to its sampling instant),
+so the loop holds the ring about 62 ps from the injection's own lock point. There each edge pulls the ring about
+31 ps earlier, half the largest pull that the response shows, and the ring is held only if its own frequency lies
+0.31% below N times the reference, which the integral path then keeps it at. The spur follows from those uneven
+periods (F3). The switches that connect the
+injection capacitor to the ring probably close and open well before the crossing of their gate drives, because
+their sources sit near 0.37 V. This was not mended here: the sampler's instant has to be matched to the lock point of
+the response, not to the crossing of inj and injb.

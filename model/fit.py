@@ -439,15 +439,15 @@ def _clock_delays(record, injection, vdd):
             "clk_logic_delay": float(clk_logic[np.argmin(abs(clk_logic - injection))] - injection)}
 
 
-def _lead(rises, later, period):
-    """Mean delay of the `later` rising crossings after those of p1 - n1, in ring periods."""
+def _lead(rises, other, period):
+    """How far the `other` pair's rising crossings lead those of p1 - n1, in ring periods."""
     shares = []
-    for edge in rises[-4:]:
-        following = later[later > edge]
-        if len(following):
-            shares.append(((following[0] - edge) / period) % 1.0)
-    if not shares:
-        raise FitError("p2 - n2 made no crossing after those of p1 - n1")
+    for edge in rises:
+        before = other[other < edge]
+        if len(before):
+            shares.append(((edge - before[-1]) / period) % 1.0)
+    if len(shares) < 3:
+        raise FitError("p2 - n2 made too few rising crossings before those of p1 - n1")
     return float(np.mean(shares))
 
 
@@ -480,6 +480,7 @@ class Sampler:
 
 
 SAMPLER_CLOCK_AT = 3e-9
+SAMPLER_STEP = 5e-12
 SAMPLER_SEARCH_PS = (-150.0, 250.0)
 SAMPLER_HALVINGS = 12
 SAMPLER_TRIM_STEP = 8
@@ -557,7 +558,7 @@ def sampler(hz):
                     f"repeat {SAMPLER_HALVINGS}",
                     "  let middle = ($low + $high)/2", "  let middle_s = middle*1e-12",
                     '  set skewvalue = "$&middle_s"', "  alterparam skew = $skewvalue", "  reset",
-                    f"  tran 5p {SAMPLER_CLOCK_AT + 3e-9:.4e}",
+                    f"  tran {SAMPLER_STEP:.4e} {SAMPLER_CLOCK_AT + 3e-9:.4e}",
                     f"  let decided = v(early)[length(v(early)) - 1] gt {vdd / 2}",
                     f"  if decided eq {1 if polarity > 0 else 0}", '    set low = "$&middle"', "  else",
                     '    set high = "$&middle"', "  end", "  destroy all", "end",
@@ -568,7 +569,7 @@ def sampler(hz):
     for index, step in enumerate(APERTURE_LADDER_PS):
         for side, shift in (("before", -step), ("after", step)):
             control += [f"let probe_skew = ($flip_rise + {shift})*1e-12", 'set skewvalue = "$&probe_skew"',
-                        "alterparam skew = $skewvalue", "reset", f"tran 10p {deadline:.4e}",
+                        "alterparam skew = $skewvalue", "reset", f"tran {SAMPLER_STEP:.4e} {deadline:.4e}",
                         "let final = v(early)[length(v(early)) - 1]",
                         f"let settled = (final gt {0.9 * vdd}) + 2*(final lt {0.1 * vdd})",
                         f'echo "aperture_{index}_{side} = $&settled"', "destroy all"]
@@ -587,7 +588,7 @@ def sampler(hz):
     # output delay with the latch started low, since it holds its last decision
     delay = spicerun.run("sampler_delay", "\n".join(
         lines + [f".param skew={(values['flip_rise_ps'] - 30) * 1e-12:.4e}", f".ic v(early)=0 v(xdut.earlyb)={vdd}",
-                 ".control", "set num_threads=1", f"tran 5p {SAMPLER_CLOCK_AT + 3e-9:.4e}",
+                 ".control", "set num_threads=1", f"tran {SAMPLER_STEP:.4e} {SAMPLER_CLOCK_AT + 3e-9:.4e}",
                  f"meas tran clock_at when v(clk)={vdd / 2} rise=1",
                  f"meas tran output_at when v(early)={vdd / 2} rise=1", ".endc"]))
     aperture = None
@@ -618,22 +619,25 @@ class Table:
 
 TABLE_SETTLE = 4
 TABLE_MEASURE = 2
+TABLE_CODES = (0, 1, 2, 4, 8, 16, BANDS - 1)
 SHAPE_CODES = (0, 256, 512, 768, FINE_TOP)
+FINE_STEP = 32
 
 
 def band_table(hz):
-    """Every band at both ends of fine, each code from its own operating point, and the shape of
-    the fine range at the band that holds hz.
+    """Every band at both ends of fine, and the shape of the fine range at the band that holds hz.
 
-    A code reached by a change in the same run would carry the change's slow aftermath: the
-    DAC mirror gate keeps a kick from vring for microseconds, and a bank plate whose switch
-    opens floats back slowly.
+    1/f is linear in the switched capacitance, so each end is measured at no band, every single
+    bank bit and all bits, and every band follows from a least-squares fit of one capacitance a
+    bit.  Each code runs from its own operating point: reached by a change in the same run, it
+    would carry the DAC mirror gate's memory of vring and the slow return of a bank plate whose
+    switch opened.
     """
-    low, high = [], []
-    for band in range(BANDS):
-        for fine, table in ((0, low), (FINE_TOP, high)):
-            step = time_step(1.0 / _nominal_period(band, fine))
-            table.append(free_ring(band, fine, step, settle=TABLE_SETTLE, measure=TABLE_MEASURE).hz)
+    ends = []
+    for fine in (0, FINE_TOP):
+        measured = [free_ring(band, fine, time_step(1.0 / _nominal_period(band, fine)),
+                              settle=TABLE_SETTLE, measure=TABLE_MEASURE).hz for band in TABLE_CODES]
+        ends.append(tuple(1.0 / inverse for inverse in _bank_fit(TABLE_CODES, [1.0 / hz for hz in measured])))
 
     code = find_code(hz)
     step = time_step(hz)
@@ -641,20 +645,30 @@ def band_table(hz):
     shape = [(point - points[0]) / (points[-1] - points[0]) for point in points]
     if any(later <= earlier for earlier, later in zip(shape, shape[1:])):
         raise FitError(f"band {code.band}: the frequency does not rise with fine over {SHAPE_CODES}")
-    return Table(tuple(low), tuple(high), SHAPE_CODES, tuple(shape), _band_settling(code.band))
+    return Table(ends[0], ends[1], SHAPE_CODES, tuple(shape), _fine_settling(code))
 
 
-def _band_settling(band):
-    """Settling time of the ring after its band code gains one more unit, which closes a switch."""
-    start, later = (band, band + 1) if band % 2 == 0 else (band - 1, band)
-    periods = [_nominal_period(start, FINE_MIDDLE), _nominal_period(later, FINE_MIDDLE)]
-    switch = (SETTLE_PERIODS + MEASURE_PERIODS) * periods[0]
-    stop = switch + 2 * (SETTLE_PERIODS + 1) * periods[1]
-    record = _simulate(f"settle_b{start}", [fixture(start, FINE_MIDDLE, 1, (), [(switch, later, FINE_MIDDLE)])], stop,
-                       time_step(1.0 / periods[0]), vectors=("p1", "n1"))
+def _bank_fit(codes, periods):
+    """Period of every band from those of a few, as a fixed part and one part a bank bit."""
+    width = BANDS.bit_length() - 1
+    rows = np.array([[1.0] + [(band >> bit) & 1 for bit in range(width)] for band in codes])
+    solution, *_ = np.linalg.lstsq(rows, np.array(periods), rcond=None)
+    every = np.array([[1.0] + [(band >> bit) & 1 for bit in range(width)] for band in range(BANDS)]) @ solution
+    if not np.all(np.diff(every) > 0):
+        raise FitError("the bank fit does not slow the ring at every band step")
+    return every
+
+
+def _fine_settling(code):
+    """Settling time of the ring after a step of FINE_STEP codes up through the code, as first order."""
+    low, high = max(0, code.fine - FINE_STEP // 2), min(FINE_TOP, code.fine + FINE_STEP // 2)
+    period = 1.0 / code.hz
+    switch = (SETTLE_PERIODS + MEASURE_PERIODS) * period
+    stop = switch + 2 * (SETTLE_PERIODS + 1) * period
+    record = _simulate(f"settle_b{code.band}_f{low}", [fixture(code.band, low, 1, (), [(switch, code.band, high)])], stop,
+                       time_step(code.hz), vectors=("p1", "n1"))
     rises, _ = _ring_edges(record)
-    return settling_time(rises, switch, (SETTLE_PERIODS * periods[0], switch),
-                         (stop - (SETTLE_PERIODS + 1) * periods[1], stop))
+    return settling_time(rises, switch, (SETTLE_PERIODS * period, switch), (stop - (SETTLE_PERIODS + 1) * period, stop))
 
 
 # front end, temperature and injection enable
