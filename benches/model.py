@@ -14,6 +14,7 @@ from model.noise_decks import NoiseRunError  # noqa: E402
 HARNESS = ROOT / "build" / "model" / "harness"
 REF_HZ = 50e6
 FIT_HZ = 600e6
+FALLBACK_HZ = 500e6
 RATIOS = (8, 10, 12)
 PLACES = ("centre", "between")
 JITTER_CORNER = "slow"
@@ -48,7 +49,14 @@ def cold_start(params, n, place):
 def main():
     # fits at this corner, on the schematic
     start = cpu_minutes()
-    fits = parameters.fitted(FIT_HZ)
+    fit_hz = FIT_HZ
+    try:
+        fit.find_code(fit_hz)
+    except fit.FitError as error:
+        # the other ratios still show the logic's sequence on this corner's blocks
+        fit_hz = FALLBACK_HZ
+        print(f"model: {error}; the fits are made at {fit_hz / 1e6:.0f} MHz")
+    fits = parameters.fitted(fit_hz)
     fit_minutes = cpu_minutes() - start
     params = spicerun.folder() / "model_parameters.txt"
     corner = spicerun.corner()
@@ -88,7 +96,7 @@ def main():
     print(f"model_failed_checks = {failures}")
 
     # random jitter, an estimate from device noise and simulated sensitivities
-    if corner["name"] == JITTER_CORNER:
+    if corner["name"] == JITTER_CORNER and fit_hz == FIT_HZ:
         from model import noise
 
         budget = noise.budget(noise.Fits(band=fits.code.band, fine=fits.code.fine, beta=fits.response.beta,

@@ -19,7 +19,12 @@ def cpu_minutes():
 def main():
     figures = {}
     for label, target in TARGETS.items():
-        code = fit.find_code(target)
+        # a target out of the DCO's range leaves its figures unprinted, so their rows fail
+        try:
+            code = fit.find_code(target)
+        except fit.FitError as error:
+            print(f"pdr {label}: {error}")
+            continue
         response = fit.realignment(code.band, code.fine, code.hz)
         for edge, points in (("rise", response.points), ("fall", response.points_fall)):
             for offset, correction in sorted(points):

@@ -36,7 +36,7 @@ PDR_GUESS_DELAY = 3.3e-9
 PDR_REACH = (0.0, -0.2, 0.2)
 
 # the response is linear over tens of picoseconds at any rate, so the slope is taken in seconds
-PDR_NEAR = (0.0, 0.0, -25e-12, 25e-12)
+PDR_NEAR = (0.0, 0.0, 0.0, -25e-12, 25e-12)
 SLOPE_WINDOW = 40e-12
 
 RING_NODES = ("p1", "n1", "p2", "n2")
