@@ -283,3 +283,12 @@ periods (F3). The switches that connect the
 injection capacitor to the ring probably close and open well before the crossing of their gate drives, because
 their sources sit near 0.37 V. This was not mended here: the sampler's instant has to be matched to the lock point of
 the response, not to the crossing of inj and injb.
+
+DCO range with the bias cell at the slow corner
+-----------------------------------------------
+
+Fed by the bias cell and loaded as in the IP, the DCO reaches 584.2 MHz at most at the slow corner (band 0, fine
+1023), so no code gives 600 MHz there and the pdr and model benches find none (model/fit.py, slow, schematic). The
+bias cell delivers 16.4 uA into the DAC at the slow corner against 20.3 uA at typical, and with an ideal 20 uA in its
+place the same fixture reaches 675.1 MHz, close to the dco bench's 679.6 MHz. The dco bench still feeds the DAC from
+an ideal 20 uA, so its f_max row does not see this. Not mended here.

@@ -660,8 +660,13 @@ def _bank_fit(codes, periods):
 
 
 def _fine_settling(code):
-    """Settling time of the ring after a step of FINE_STEP codes up through the code, as first order."""
-    low, high = max(0, code.fine - FINE_STEP // 2), min(FINE_TOP, code.fine + FINE_STEP // 2)
+    """Settling time of the ring, as first order, after the five low fine bits turn on at the code.
+
+    A step across a larger carry switches legs at slightly different instants, and the ring's
+    phase then jumps, which no time constant describes.
+    """
+    low = code.fine & ~(FINE_STEP - 1)
+    high = low + FINE_STEP - 1
     period = 1.0 / code.hz
     switch = (SETTLE_PERIODS + MEASURE_PERIODS) * period
     stop = switch + 2 * (SETTLE_PERIODS + 1) * period

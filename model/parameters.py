@@ -35,6 +35,11 @@ def fitted(hz):
     if clk_logic < 0:
         notes.append(f"clk_logic falls {-clk_logic:.1f} ps before the injection instant; the model takes 0")
         clk_logic = 0.0
+    tau = table.tune_tau * 1e9
+    if tau < 0:
+        notes.append(f"the ring's phase after a fine step leads a first-order response ({tau:.2f} ns fitted); "
+                     "the model takes 0")
+        tau = 0.0
     notes.append("ring_jitter_ps and sampler_noise_ps are 0: the transistors are noiseless in transient, "
                  "and random jitter is estimated by model/noise.py")
 
@@ -61,7 +66,7 @@ def fitted(hz):
         "cross_lead_ui": response.cross_lead_ui,
         "prescaler_delay_ps": fit.prescaler_delay(hz) * 1e12,
         "dcc_step_ps": fit.dcc_step(hz) * 1e12,
-        "tune_tau_ns": table.tune_tau * 1e9,
+        "tune_tau_ns": tau,
         "clk_logic_delay_ps": clk_logic,
     }
     return Fitted(code, response, table, sampler, values, notes)
