@@ -1,11 +1,7 @@
 `timescale 1ps / 1fs
 
-// injection-locked ring in phase. theta counts ring cycles, and p1 - n1
-// rises at whole cycles and falls at half cycles. between events the phase
-// advances by f dt, with f relaxing towards the code's frequency over
-// tune_tau_ns. each injection edge pulls theta towards the nearer crossing
-// by beta times the error, up to the correction that the lock range allows.
-// a change of kick moves the ring by kick_ui cycles at once, for benches
+// theta counts ring cycles, with p1 - n1 rising at whole cycles and falling at
+// half cycles
 module dco_model (
     input  logic       pd,
     input  logic       inj,

@@ -1,9 +1,6 @@
 `timescale 1ps / 1fs
 
-// the reference with its duty error, the duty corrector's shift of the
-// falling edge and the injection clock. clk_logic is the inverse of inj.
-// with hold set the reference stops low at its next falling edge and starts
-// again on the reference grid when hold clears
+// with hold set the reference stops low at its next falling edge
 module frontend_model (
     input  real        duty_error_ps,
     input  real        period_error,

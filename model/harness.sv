@@ -1,9 +1,5 @@
 `timescale 1ps / 1fs
 
-// closed loop of the real ilpll_ctrl around the real-number models. one
-// scenario a run, chosen by +scenario=NAME, with +params=FILE, +seed=N, +n=N
-// and the target placed by +place=between|centre, +place_fine=CODE or
-// +band_scale=X
 module harness;
 
     import model_parameters::*;

@@ -1,11 +1,7 @@
 `timescale 1ps / 1fs
 
-// sense amplifier with an SR latch on a ring pair whose rising crossing lies
-// lead_ui after that of p1 - n1. the input is taken in picoseconds of ring
-// timing, (T / 2 pi) sin(2 pi phase), so that near a crossing it is the time
-// since that crossing. offset and trim add to it, a higher trim code making
-// early more likely, and inside the aperture the latch resolves at random.
-// with short = 1 the inputs see no ring signal at all
+// the input is in picoseconds of ring timing, (T / 2 pi) sin(2 pi phase), which
+// near a crossing is the time since that crossing
 module ssbbpd_model (
     input  logic       sample,
     input  real        phase,

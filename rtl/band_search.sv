@@ -1,11 +1,6 @@
-// 1/f is linear in the switched capacitance, so from the counts at the two
-// end bands the band for a target count t is 31 c31 (c0 - t) / (t (c0 - c31)).
-// that band and its neighbour towards the target are then counted, and the
-// nearer kept. the other one is reported for the band-step estimate.
-//
-// by the same law a band step changes f by the ratio u = c (c0 - c31) /
-// (31 c0 c31) at a count c, so the step to the slower neighbour is about
-// (1 - u) times the step to the faster one. ratio gives u in 1/4096
+// 1/f is linear in the switched capacitance, so the band for a target count t is
+// 31 c31 (c0 - t) / (t (c0 - c31)), and a band step at a count c changes f by
+// u = c (c0 - c31) / (31 c0 c31), given as ratio in 1/4096
 module band_search #(
     parameter int SETTLE = 6
 ) (

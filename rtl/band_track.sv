@@ -1,13 +1,6 @@
-// while locked, fine leaving its middle 80% steps the band one towards the
-// middle and preloads fine by the band step in fine codes. the window is
-// wider than the largest band step, so the preload lands inside it and one
-// drift gives one band step. HOLD_OFF cycles pass between steps for the
-// integral path to settle.
-//
-// a step is measured to one neighbour only. the other one is about (1 - u)
-// as large going to the slower band, or (1 + u) going to the faster, with u
-// (ratio, in 1/4096) from the band search. after each step the step back is
-// the one just taken, and the next step on is scaled again by u
+// the window is wider than the largest band step, so the preload lands inside it.
+// the step was measured to one neighbour only, and the other differs from it by
+// the relative band step u, so steps are scaled by 1 - u or 1 + u
 module band_track #(
     parameter logic [9:0] LOW      = 10'd102,
     parameter logic [9:0] HIGH     = 10'd921,

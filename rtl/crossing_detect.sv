@@ -1,10 +1,8 @@
-// injection holds the ring at either crossing of p1 - n1, and at the falling
-// one samplers A and B read the opposite sign. sampler C on p2/n2 reads 1 at
-// the rising crossing, because p2 - n2 leads p1 - n1 by a third of a cycle.
-// C is trusted only after injection has held the ring for HOLD cycles, since
-// a free-running ring turns by up to 22 degrees a reference cycle. the vote
-// (or a preset) gives the first sign, and from then on C signs every edge so
-// that a later half-cycle slip leaves no stale sign
+// at the falling crossing of p1 - n1 samplers A and B read the opposite sign.
+// sampler C reads 1 at the rising crossing, since p2 - n2 leads p1 - n1 by a
+// third of a cycle, but it is trusted only after injection has held the ring
+// for HOLD cycles, because a free-running ring turns by up to 22 degrees a
+// reference cycle
 module crossing_detect #(
     parameter int HOLD      = 8,
     parameter int DECISIONS = 16

@@ -1,18 +1,8 @@
-// early on the falling edge means that edge comes late, so a majority of
-// early decisions lowers the code (64 is no correction, lower shortens the
-// high time). during the successive approximation the loop holds the ring
-// between both edges, and a decision counts only in a cycle where the two
-// samplers disagree. there the ring's errors at the two edges differ by
-// 2 d / (2 - beta) for a duty error d, so the falling one has the sign of d
-// whatever the ring's frequency. each code change restarts the loop's
-// acquisition (stepped) so that it is back between the edges within a few
-// cycles, and a bit is decided on what was collected after TIMEOUT cycles.
-//
-// afterwards the code follows drift by one step a period of 256 decisions
-// when three quarters of them agree. a step back against the last one waits
-// REVERSAL periods that all ask for it, because the best setting usually lies
-// between two codes and the code would otherwise swing between them every few
-// microseconds, inside the jitter band
+// a decision counts only where the two edges' samplers disagree, since there
+// the falling one has the sign of the duty error whatever the ring's frequency.
+// a step back waits REVERSAL periods, because the best setting usually lies
+// between two codes and the code would otherwise swing between them inside the
+// jitter band
 module duty_cal #(
     parameter int DECISIONS = 16,
     parameter int SETTLE    = 3,

@@ -1,9 +1,5 @@
-// the band search's count at mid fine is one point, and the end of the fine
-// range on the target's side is counted for the other. fine is interpolated
-// between them, counted over FINAL_WINDOWS windows at that code and corrected
-// along the same slope. the slope also turns the band search's neighbour
-// count into an estimate of the band step in fine codes, which is ready a
-// division after done
+// step_estimate is ready a division after done, long before the band-step
+// measurement needs it
 module fine_search #(
     parameter int SETTLE        = 6,
     parameter int FINAL_WINDOWS = 3

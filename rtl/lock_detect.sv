@@ -1,20 +1,11 @@
-// lock is found when a count window reads 8N after one that was off by at
-// most one count, or two windows in a row are off by one count either way,
-// and early is live. at lock div8 keeps a fixed phase to clk_logic, so once a
-// div8 edge lies near the sampling edge any move of the ring's phase (the
-// band-step measurement, the duty calibration) reads as one count either way
-// in one window and back in a later one.
-// early is live when the last 32 decisions contain no run of 16 or more
-// equal decisions, which is the same as no such run having ended within the
-// last 17 decisions. a cycle in which the loop holds between two decisions
-// that disagree (balanced) counts as a change. the history before tracking
-// starts counts as stuck.
+// at lock div8 keeps a fixed phase to clk_logic, so when a div8 edge lies near
+// the sampling edge any move of the ring's phase reads as one count either way
+// in one window and back in a later one. lock therefore also takes a window of
+// zero after one a count off, or two a count off in opposite directions.
 //
-// once locked, lock is lost when the count error summed over every window
-// since lock exceeds 1 in magnitude, or when fine sits at 0 or 1023 with band
-// at 0 or 31 for a whole window. the sum is not cleared between windows
-// because a ring that slips by less than one count a window (0.9% at N = 12
-// reads 0 or 1 each window) would otherwise never be caught.
+// the error is summed over every window since lock and not cleared, because a
+// ring that slips by less than one count a window (0.9% at N = 12 reads 0 or 1
+// each window) would otherwise never be caught
 module lock_detect #(
     parameter int ERROR_WIDTH = 11
 ) (

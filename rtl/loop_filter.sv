@@ -39,24 +39,20 @@ module loop_filter #(
     logic signed [WIDTH+1:0] integral_sum;
     logic signed [WIDTH+1:0] output_sum;
 
-    // acquisition starts at 8 codes a decision and halves the step at every
-    // change of sign, and after every four cycles held between disagreeing
-    // decisions, down to the register's integral gain. a single disagreement
-    // is left alone, since a band or code change makes one or two of them
-    // while the ring is still far off
+    // gear
+    // four cycles held between disagreeing decisions count as a change of
+    // sign, but one alone does not, since a band or code change makes one or
+    // two while the ring is still far off
     assign gear_final = 5'(ki_shift) + 5'd3;
     assign settled    = gear == gear_final;
     assign converged  = gear >= 5'd4 || settled;
 
-    // with both set the falling edge's decision counts too, and two decisions
-    // that disagree cancel. the loop then centres the ring between the two
-    // injection edges, where a change of the duty code needs no change of
-    // frequency, rather than on the rising edge alone
+    // with both set disagreeing decisions cancel, so the loop centres the ring
+    // between the two injection edges, where a new duty code needs no new
+    // frequency
     assign agree = !both || early == early_fall;
 
-    // the step is halved on the decision that changes sign. the decisions
-    // after acquire are not compared until the first agreeing one, because
-    // the last one before it belongs to the old code
+    // the last decision before acquire belongs to the old code and is not compared
     assign shift    = run && !settled && (agree ? !fresh && early != early_last : &held);
     assign gear_now = shift ? gear + 1'b1 : gear;
 
@@ -103,7 +99,6 @@ module loop_filter #(
         end
     end
 
-    // gear
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gear       <= 5'd6;

@@ -1,6 +1,5 @@
-// the three samplers are trimmed side by side, one successive-approximation
-// bit at a time, with the inputs shorted. a higher trim code makes early more
-// likely, so a majority of early decisions clears the bit under trial
+// a higher trim code makes early more likely, so a majority of early decisions
+// clears the bit under trial
 module offset_cal #(
     parameter int DECISIONS = 16,
     parameter int SETTLE    = 2

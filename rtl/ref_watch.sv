@@ -1,9 +1,7 @@
-// runs on div8, which keeps running when the reference stops. the reference
-// comes in divided by four, so each of its levels lasts 40 ns and is seen
-// even by the slowest ring (div8 near 28 MHz at the slow corner). a reference
-// divided by two was missed there and aliased into false losses. rising edges
-// come every four reference periods, N/2 div8 cycles at lock, and the limit
-// of N/2 + 6 also covers the fastest band (about 8 div8 cycles at N = 8)
+// the reference comes in divided by four, because its levels of 20 ns divided
+// by two were missed by the slowest ring (div8 near 28 MHz) and aliased into
+// false losses. the limit of N/2 + 6 div8 cycles also covers the fastest band
+// at N = 8
 module ref_watch #(
     parameter int RETURN_EDGES = 4
 ) (

@@ -1,7 +1,5 @@
 `timescale 1ps / 1fs
 
-// every output of ilpll_ctrl must be known from the moment reset is asserted,
-// with or without clocks, through the release and after a reset in mid-run.
 // Icarus starts every flop at x, so a flop that reset misses shows up here
 module tb_reset;
 
