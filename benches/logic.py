@@ -32,6 +32,7 @@ CASES = [
     ("slip", "slip", ["+n=12", "+place=between"]),
     ("n_change", "n_change", ["+n=12", "+place=between"]),
     ("registers", "registers", ["+n=12"]),
+    ("overrides", "overrides", ["+n=10", "+place=between"]),
 ]
 
 

@@ -728,6 +728,38 @@ module harness;
         if (reached) hold_checks("registers: preset mode", 5.0);
     endtask
 
+    // the band and the trims from their registers: no band search, no offset
+    // calibration, no band-step measurement and no band tracking
+    task automatic scenario_overrides();
+        logic [31:0] data;
+        bit          reached;
+        int          home;
+        home = nearest_band(real'(n) * ref_hz / band_scale, 512);
+        rst_n = 1'b0;
+        presetn = 1'b0;
+        #(100_000);
+        rst_n = 1'b1;
+        presetn = 1'b1;
+        reset_release = $realtime;
+        repeat (3) @(posedge pclk);
+        write(BAND, 32'(home));
+        write(TRIM_A, 32'(32 - int'($floor(offset_a / trim_step_ps + 0.5))));
+        write(TRIM_B, 32'(32 - int'($floor(offset_b / trim_step_ps + 0.5))));
+        write(TRIM_C, 32'(32 - int'($floor(offset_c / trim_step_ps + 0.5))));
+        write(CONTROL, control(n, 0, 0, 4'b0101));
+        wait_state(LOCKED, 20.0, reached);
+        check("overrides: LOCKED within 20 us", reached);
+        if (!reached) return;
+        $display("lock_time_us = %0.3f", (lock_at - reset_release) / 1e6);
+        wait_us(2.0);
+        check("overrides: band and trims from the registers",
+              band == 5'(home) && trim_a == 6'(32 - int'($floor(offset_a / trim_step_ps + 0.5))));
+        read(STATUS, data);
+        check("overrides: no band step, no failure flag", !data[11] && !data[3] && !data[4]);
+        calibration_checks("overrides");
+        hold_checks("overrides", 5.0);
+    endtask
+
     // watchdog
     initial begin
         real limit_us;
@@ -771,7 +803,7 @@ module harness;
             default: ;
         endcase
 
-        if (scenario != "registers") cold_start(n);
+        if (scenario != "registers" && scenario != "overrides") cold_start(n);
 
         case (scenario)
             "cold_start":    scenario_cold_start();
@@ -785,6 +817,7 @@ module harness;
             "slip":          scenario_slip();
             "n_change":      scenario_n_change();
             "registers":     scenario_registers();
+            "overrides":     scenario_overrides();
             default: $fatal(1, "unknown scenario %s", scenario);
         endcase
 

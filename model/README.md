@@ -86,7 +86,7 @@ The cold_start scenario serves the lock-time measurement: it releases reset, wri
 
 ## Scenarios
 
-benches/logic.py (the logic bench, `signoff sim signoff/ilpll.toml logic`) runs 15 cases of these scenarios with the typical set and the Icarus reset test tests/logic/tb_reset.sv, and prints failures (failed checks and cases that did not finish), cases (cases run to the end) and reset_unknowns (output bits unknown after reset), with the lock time of each start case. Its logs go to the run folder.
+benches/logic.py (the logic bench, `signoff sim signoff/ilpll.toml logic`) runs 16 cases of these scenarios with the typical set and the Icarus reset test tests/logic/tb_reset.sv, and prints failures (failed checks and cases that did not finish), cases (cases run to the end) and reset_unknowns (output bits unknown after reset), with the lock time of each start case. Its logs go to the run folder.
 
 | scenario | what it does | checks |
 |---|---|---|
@@ -99,6 +99,7 @@ benches/logic.py (the logic bench, `signoff sim signoff/ilpll.toml logic`) runs 
 | duty_plus, duty_minus | ±1% reference duty error | duty code within 1.5 codes of the error, lock held, then a 3-code change tracked in the background |
 | slip | injection lost and the ring 0.9% fast while locked | lock dropped within 5 windows, search restarted |
 | n_change | N = 12 to 10 while locked | lock left at once, relock within 20 us at a count of 80 within one count, lost_lock not set |
+| overrides | band and trims from their registers | lock within 20 us on them, no band step measured, calibration and hold checks as cold_start |
 | registers | APB map | reset values, bus errors, overrides at the pins, readback of live codes and status, band steps, preset mode from the found codes |
 
 Invariants are asserted at every clk_logic edge in every scenario: locked implies injection, the inputs are never shorted with injection on, and nothing injects while powered down. ref_lost must have dropped injection and locked, and the band moves by one step at a time while watched.
