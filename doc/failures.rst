@@ -235,8 +235,8 @@ Fine search residual
 With two windows at the interpolated code, the fine search left up to 0.99% of residual at N = 8, against the 0.975%
 that half the lock range allows, in 2 of 150 starts with the band table scaled from 0.95 to 1.05 (model, typical set).
 The slope comes from single windows at mid fine and at one end, so a correction of half a count can be 40% off. Three
-windows at the interpolated code bring the largest residual to 0.66%, and the time is made up by running the duty
-calibration beside the band-step measurement.
+windows at the interpolated code bring the largest residual to 0.66%, and the time is made up by starting the duty
+calibration with the acquisition in INJECT.
 
 Band step to the neighbour not measured
 ---------------------------------------
@@ -255,3 +255,15 @@ whole process for that delay. The reference model's period came out 20.1 ns, and
 high. Each delayed edge of the models now runs in a process of its own (fork with join_none). In the sampler model a
 variable declared with an initialiser inside an always block was static, so it kept the value of time zero, every
 decision was random, and the offset calibration landed anywhere. Those variables are now assigned at every decision.
+
+Duty calibration in a neighbour band that does not lock
+-------------------------------------------------------
+
+For a while the duty calibration ran beside the band-step measurement, in the neighbour band. The neighbour's fine
+code is preloaded from a slope measured on single count windows, which can be 40% of a band step off. With a
+parameter set made to probe the fast side (lock range 5 MHz, beta 0.35, not a fitted corner), the ring did not lock
+in the neighbour band at N = 8, the samplers' decisions came from a slipping ring, and the duty code ended at 127
+for an ideal 97 (duty_minus case, model). The duty calibration now runs at home, starting with the acquisition in
+INJECT and counting decisions only once the loop steps by a code or less, and the band step is measured after it. A
+neighbour that does not lock then costs only the step's accuracy. With the same set the logic bench's cases pass
+except the drift case, where that table leaves about 30 codes of margin for a single band step.

@@ -480,13 +480,15 @@ module harness;
         lock_checks("ref_stop", 20.0);
         if (lock_at < 0.0) return;
         wait_us(3.0);
-        band_before = band;
-        fine_before = fine;
-        // the reference stops low at its next falling edge
+        // the reference stops low at its next falling edge, and the codes are
+        // taken once clk_logic has stopped
         hold = 1'b1;
         wait (!inj);
         stop_at = $realtime;
-        wait_us(0.5);
+        wait_us(0.1);
+        band_before = band;
+        fine_before = fine;
+        wait_us(0.4);
         check("ref_stop: ref_lost within 0.5 us", ref_lost);
         check("ref_stop: injection off and locked clear", !inj_en && !locked);
         read(STATUS, data);

@@ -1,5 +1,7 @@
 // a decision counts only where the two edges' samplers disagree, since there
-// the falling one has the sign of the duty error whatever the ring's frequency.
+// the falling one has the sign of the duty error whatever the ring's frequency,
+// and only while the loop steps by a code or less (ready), since an acquiring
+// ring can slip through a disagreement.
 // a step back waits REVERSAL periods, because the best setting usually lies
 // between two codes and the code would otherwise swing between them inside the
 // jitter band
@@ -17,6 +19,7 @@ module duty_cal #(
     input  logic       track,
     input  logic       early,
     input  logic       balanced,
+    input  logic       ready,
     output logic [6:0] dcc,
     output logic       busy,
     output logic       stepped,
@@ -48,7 +51,7 @@ module duty_cal #(
     logic                   reverse;
 
     assign trial              = 7'd1 << bit_index;
-    assign counting           = cycle >= CYCLE_WIDTH'(SETTLE) && balanced;
+    assign counting           = cycle >= CYCLE_WIDTH'(SETTLE) && balanced && ready;
     assign votes_final        = votes + VOTE_WIDTH'(counting && early);
     assign taken_final        = taken + VOTE_WIDTH'(counting);
     assign decide             = taken_final == VOTE_WIDTH'(DECISIONS) || cycle == CYCLE_WIDTH'(TIMEOUT);

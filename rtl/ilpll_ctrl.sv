@@ -170,6 +170,7 @@ module ilpll_ctrl (
     logic        settled;
     /* verilator lint_on UNUSEDSIGNAL */
     logic        converged;
+    logic        coarse;
     logic [6:0]  dcc;
     logic        duty_done;
     logic        duty_stepped;
@@ -340,7 +341,6 @@ module ilpll_ctrl (
         .lock            (lock),
         .loss            (loss),
         .duty_done       (duty_done),
-        .duty_stepped    (duty_stepped),
         .track_request   (track_request),
         .track_band      (track_band),
         .track_fine      (track_fine),
@@ -467,12 +467,14 @@ module ilpll_ctrl (
         .preset  (loop_preset),
         .run     (loop_run),
         .acquire (loop_acquire),
+        .nudge   (duty_stepped),
         .both    (loop_both),
         .early   (rise_early),
         .early_fall(fall_early),
         .ki_shift(ki_shift),
         .kp_shift(kp_shift),
         .fine     (fine),
+        .coarse   (coarse),
         .converged(converged),
         .settled  (settled)
     );
@@ -486,6 +488,7 @@ module ilpll_ctrl (
         .track (duty_track),
         .early   (fall_early),
         .balanced(rise_early != fall_early),
+        .ready   (!coarse),
         .dcc     (dcc),
         .busy    (duty_busy),
         .stepped (duty_stepped),

@@ -7,12 +7,14 @@ module loop_filter #(
     input  logic [9:0] preset,
     input  logic       run,
     input  logic       acquire,
+    input  logic       nudge,
     input  logic       both,
     input  logic       early,
     input  logic       early_fall,
     input  logic [3:0] ki_shift,
     input  logic [3:0] kp_shift,
     output logic [9:0] fine,
+    output logic       coarse,
     output logic       converged,
     output logic       settled
 );
@@ -46,6 +48,7 @@ module loop_filter #(
     assign gear_final = 5'(ki_shift) + 5'd3;
     assign settled    = gear == gear_final;
     assign converged  = gear >= 5'd4 || settled;
+    assign coarse     = gear < 5'd3 && !settled;
 
     // with both set disagreeing decisions cancel, so the loop centres the ring
     // between the two injection edges, where a new duty code needs no new
@@ -110,8 +113,11 @@ module loop_filter #(
                 early_last <= early;
             held  <= agree ? 2'd0 : held + 1'b1;
             fresh <= acquire || (fresh && !agree);
+            // nudge brings the step back to one code at most
             if (acquire)
                 gear <= '0;
+            else if (nudge && gear > 5'd3)
+                gear <= 5'd3;
             else if (load || gear > gear_final)
                 gear <= gear_final;
             else

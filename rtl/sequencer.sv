@@ -1,7 +1,7 @@
 module sequencer #(
     parameter int BIAS_CYCLES  = 64,
     parameter int LOCK_TIMEOUT = 2048,
-    parameter int STEP_TIMEOUT = 512
+    parameter int STEP_TIMEOUT = 256
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -31,7 +31,6 @@ module sequencer #(
     input  logic       lock,
     input  logic       loss,
     input  logic       duty_done,
-    input  logic       duty_stepped,
     input  logic       track_request,
     input  logic [4:0] track_band,
     input  logic [9:0] track_fine,
@@ -90,6 +89,10 @@ module sequencer #(
     logic        restart;
     logic        offset_running;
     logic        band_running;
+    logic        duty_finished;
+    logic        start_step;
+    logic        end_step;
+    logic        step_taken;
 
     assign injecting = state == CROSSING || state == INJECT || state == BAND_STEP
                     || state == DUTY_CAL || state == LOCKED;
@@ -107,6 +110,12 @@ module sequencer #(
     assign step_preload = step_down ? (step_estimate > fine ? 10'd0 : fine - step_estimate)
                                     : (step_estimate > 10'd1023 - fine ? 10'd1023 : fine + step_estimate);
 
+    // the band step is measured once the duty code is found at home, so that
+    // a neighbour band that does not lock costs only the step's accuracy
+    assign duty_finished  = !duty_pending || duty_done;
+    assign start_step     = state == DUTY_CAL && duty_finished && converged && !step_taken
+                         && other_valid && !band_override;
+    assign end_step       = state == BAND_STEP && stepping && (converged || timer == 12'(STEP_TIMEOUT));
     assign restart        = n_div != n_active;
     assign offset_running = offset_pending && !offset_done;
     assign band_running   = band_pending && !band_done;
@@ -127,12 +136,10 @@ module sequencer #(
         end else if (state == RESET && enable && preset_en) begin
             loop_load   = 1'b1;
             loop_preset = fine_preset;
-        end else if (state == INJECT && !preset_mode && converged && other_valid
-                     && !band_override) begin
+        end else if (start_step) begin
             loop_load   = 1'b1;
             loop_preset = step_preload;
-        end else if (state == BAND_STEP && stepping
-                     && (((!duty_pending || duty_done) && converged) || timer == 12'(STEP_TIMEOUT))) begin
+        end else if (end_step) begin
             loop_load   = 1'b1;
             loop_preset = fine_home;
         end else if (track_request) begin
@@ -141,10 +148,7 @@ module sequencer #(
         end
     end
 
-    assign loop_acquire = (state == CROSSING && cross_done)
-                       || ((state == DUTY_CAL || state == BAND_STEP) && duty_stepped)
-                       || (state == INJECT && !preset_mode && converged && other_valid
-                           && !band_override);
+    assign loop_acquire = (state == CROSSING && cross_done) || start_step;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -156,6 +160,7 @@ module sequencer #(
             band_pending    <= 1'b0;
             duty_pending    <= 1'b0;
             stepping        <= 1'b0;
+            step_taken      <= 1'b0;
             timer           <= '0;
             band            <= 5'd16;
             band_home       <= 5'd16;
@@ -275,30 +280,21 @@ module sequencer #(
                         timer       <= '0;
                     end
 
-                    CROSSING: if (cross_done)
-                        state <= INJECT;
+                    CROSSING: if (cross_done) begin
+                        duty_start   <= !dcc_override;
+                        duty_pending <= !dcc_override;
+                        step_taken   <= 1'b0;
+                        state        <= INJECT;
+                    end
 
-                    // the duty calibration runs beside the band-step measurement, in
-                    // the neighbour band, since the loop holds the ring between both
-                    // edges there as well
+                    // the duty calibration starts with the acquisition and counts
+                    // its decisions once the loop steps by a code or less
                     INJECT: begin
                         if (preset_mode) begin
                             if (lock)
                                 state <= LOCKED;
                         end else if (converged) begin
-                            duty_start   <= !dcc_override;
-                            duty_pending <= !dcc_override;
-                            if (other_valid && !band_override) begin
-                                band_home <= band;
-                                fine_home <= fine;
-                                band      <= step_down ? band - 1'b1 : band + 1'b1;
-                                step_measured_faster <= step_down;
-                                stepping  <= 1'b1;
-                                timer     <= '0;
-                                state     <= BAND_STEP;
-                            end else begin
-                                state <= DUTY_CAL;
-                            end
+                            state <= DUTY_CAL;
                         end
                         if (timer == 12'(LOCK_TIMEOUT)) begin
                             state        <= BAND_SEARCH;
@@ -309,35 +305,39 @@ module sequencer #(
                         end
                     end
 
-                    // a neighbour band that never settles leaves the estimate, and
-                    // the duty calibration is run again at home
-                    BAND_STEP: begin
-                        if (duty_done)
-                            duty_pending <= 1'b0;
-                        if (((!duty_pending || duty_done) && converged) || timer == 12'(STEP_TIMEOUT)) begin
-                            step_load       <= 1'b1;
-                            step_measured   <= timer == 12'(STEP_TIMEOUT) ? step_estimate
-                                             : fine > fine_home ? fine - fine_home : fine_home - fine;
-                            band_step_valid <= 1'b1;
-                            band            <= band_home;
-                            stepping        <= 1'b0;
-                            timer           <= '0;
-                            duty_start      <= !dcc_override && timer == 12'(STEP_TIMEOUT);
-                            duty_pending    <= !dcc_override && timer == 12'(STEP_TIMEOUT);
-                            state           <= DUTY_CAL;
-                        end
-                    end
-
                     DUTY_CAL: begin
                         if (duty_done)
                             duty_pending <= 1'b0;
-                        if ((!duty_pending || duty_done) && lock)
+                        if (start_step) begin
+                            band_home <= band;
+                            fine_home <= fine;
+                            band      <= step_down ? band - 1'b1 : band + 1'b1;
+                            step_measured_faster <= step_down;
+                            stepping  <= 1'b1;
+                            timer     <= '0;
+                            state     <= BAND_STEP;
+                        end else if (duty_finished && lock && (step_taken || !other_valid || band_override)) begin
                             state <= LOCKED;
-                        else if (timer == 12'(LOCK_TIMEOUT)) begin
+                        end else if (timer == 12'(LOCK_TIMEOUT)) begin
                             state        <= BAND_SEARCH;
                             band_start   <= !band_override;
                             band_pending <= !band_override;
                             cross_clear  <= 1'b1;
+                        end
+                    end
+
+                    // a neighbour band that never settles leaves the estimate
+                    BAND_STEP: begin
+                        if (end_step) begin
+                            step_load       <= 1'b1;
+                            step_measured   <= timer == 12'(STEP_TIMEOUT) ? step_estimate
+                                             : fine > fine_home ? fine - fine_home : fine_home - fine;
+                            band_step_valid <= 1'b1;
+                            step_taken      <= 1'b1;
+                            band            <= band_home;
+                            stepping        <= 1'b0;
+                            timer           <= '0;
+                            state           <= DUTY_CAL;
                         end
                     end
 

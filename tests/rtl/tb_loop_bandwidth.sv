@@ -14,12 +14,14 @@ module tb_loop_bandwidth;
     logic [9:0] preset = 10'd512;
     logic       run = 1'b0;
     logic       acquire = 1'b0;
+    logic       nudge = 1'b0;
     logic       both = 1'b0;
     logic       early = 1'b0;
     logic       early_fall = 1'b0;
     logic [3:0] ki_shift;
     logic [3:0] kp_shift;
     logic [9:0] fine;
+    logic       coarse;
     logic       converged;
     logic       settled;
 

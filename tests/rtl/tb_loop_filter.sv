@@ -8,12 +8,14 @@ module tb_loop_filter;
     logic [9:0] preset = 10'd512;
     logic       run = 1'b0;
     logic       acquire = 1'b0;
+    logic       nudge = 1'b0;
     logic       both = 1'b0;
     logic       early = 1'b0;
     logic       early_fall = 1'b0;
     logic [3:0] ki_shift = 4'd3;
     logic [3:0] kp_shift = 4'd15;
     logic [9:0] fine;
+    logic       coarse;
     logic       converged;
     logic       settled;
 
@@ -161,6 +163,19 @@ module tb_loop_filter;
         decide_pair(1'b1, 1'b0, 16);
         flag("every four disagreeing cycles halve the step", converged);
         both = 1'b0;
+
+        // nudge brings the step back to one code, no further
+        start(512, 3, 15);
+        nudge = 1'b1;
+        @(negedge clk);
+        nudge = 1'b0;
+        flag("nudge from settled leaves one code a decision", !coarse && !converged && !settled);
+        decide(1'b1, 2);
+        check("then one code a decision", fine, 510);
+        acquire = 1'b1;
+        @(negedge clk);
+        acquire = 1'b0;
+        flag("acquisition is coarse", coarse);
 
         $display("RESULT checks=%0d failures=%0d", checks, failures);
         $finish;

@@ -36,13 +36,13 @@ All analog controls come from flops. inj_en and locked are gated by ref_lost, wh
 | BAND_SEARCH | 3 | band search alone | band found; stays here with band_fail set if the target lies outside the bands |
 | FINE_SEARCH | 4 | fine search | fine found |
 | CROSSING | 8 | injection on, loop held 8 cycles, then 16 decisions of sampler C | vote taken |
-| INJECT | 5 | loop acquires, centring the ring between both edges | loop converged to half a code (preset mode: lock found) |
-| BAND_STEP | 9 | neighbour band with fine preloaded, duty calibration beside it | duty calibration done and loop converged |
-| DUTY_CAL | 6 | back in the found band; the duty calibration runs here when no band step is measured | lock found |
+| INJECT | 5 | loop acquires, centring the ring between both edges; the duty calibration starts | loop converged to half a code (preset mode: lock found) |
+| DUTY_CAL | 6 | duty calibration, counting decisions once the loop steps by a code or less; after the band step, waits for lock | calibration done: to BAND_STEP, or to LOCKED on lock when no band step is measured; after the band step, to LOCKED on lock |
+| BAND_STEP | 9 | neighbour band with fine preloaded from the searches' estimate; the step in fine codes is read once the loop converges | back to the found band and fine, to DUTY_CAL |
 | LOCKED | 7 | loop on early_rise, band tracking, background duty tracking | loss of lock |
 | REF_HOLD | 10 | codes held, injection off | ref_lost clears, then to BAND_SEARCH |
 
-A change of N returns to BAND_SEARCH (to RESET in preset mode, which reloads the presets), loss of lock returns to BAND_SEARCH with lost_lock set, and clearing enable returns to RESET from any state. INJECT and DUTY_CAL return to BAND_SEARCH if lock is not found within 2048 cycles, and BAND_STEP gives up after 512 cycles, keeps the estimated step and runs the duty calibration again at home.
+A change of N returns to BAND_SEARCH (to RESET in preset mode, which reloads the presets), loss of lock returns to BAND_SEARCH with lost_lock set, and clearing enable returns to RESET from any state. INJECT and DUTY_CAL return to BAND_SEARCH if lock is not found within 2048 cycles. BAND_STEP gives up after 256 cycles and keeps the estimated step. The duty calibration runs in the found band and the band step is measured after it, so that a neighbour band that does not lock costs only the accuracy of the step.
 
 In preset mode (control bit 1) the controller goes from RESET to INJECT on the preset band, fine, trims, duty code and crossing, and from INJECT to LOCKED on lock, with the register gains from the first edge. The trims then follow their registers. A non-zero BAND_STEP register enables band tracking in preset mode with that step in both directions.
 
@@ -57,7 +57,7 @@ In preset mode (control bit 1) the controller goes from RESET to INJECT on the p
 | fine_search.sv | uses the band search's mid-fine count and counts the end of the fine range on the target's side, interpolates, counts three windows at that code and corrects along the same slope |
 | crossing_detect.sv | vote of sampler C, then C's decision at every edge signs early_rise and early_fall (C reads 1 at the rising crossing of p1 − n1) |
 | loop_filter.sv | integral path at 2^−ki_shift codes a decision and proportional path at 2^−kp_shift codes, clamped at the rails. Acquisition starts at 8 codes and halves at each change of sign. Until the duty code is found the falling edge's decision counts too, and disagreeing decisions cancel. |
-| duty_cal.sv | successive approximation of the 7-bit duty code, 16 decisions a bit counted only where the two edges' decisions disagree, then ±1 code per 256 cycles when three quarters of them agree, a step back waiting 32 such periods |
+| duty_cal.sv | successive approximation of the 7-bit duty code, 16 decisions a bit counted only where the two edges' decisions disagree and the loop steps by a code or less, then ±1 code per 256 cycles when three quarters of them agree, a step back waiting 32 such periods. Each code step brings the loop's step back to one code. |
 | lock_detect.sv | lock from the count windows and early's activity, loss from the count error summed since lock or from band and fine both at an end |
 | band_track.sv | band step towards the middle when fine leaves 102 to 921, with fine preloaded by the measured step |
 | ref_watch.sv | in the div8 domain, ref_lost when no edge of the reference divided by four comes within N/2 + 6 div8 cycles |
@@ -119,10 +119,11 @@ The model (model/README.md, typical set, target midway between two bands, N = 12
 | fine search | 5.96 us |
 | CROSSING | 0.52 us |
 | INJECT | 0.56 us |
-| BAND_STEP with the duty calibration beside it | 3.52 us |
-| lock found | 0.02 us |
-| total | 18.0 us |
+| DUTY_CAL (the calibration started in INJECT) | 2.42 us |
+| BAND_STEP | 0.62 us |
+| back home until lock | 0.02 us |
+| total | 17.5 us |
 
-Over 150 starts at each of N = 8, 10 and 12 with the band table scaled by 0.95 to 1.05 and two seeds, the longest was 18.3 us and the largest fine-search residual 0.66% (model, typical set). The logic bench (benches/logic.py) prints the lock time of each of its start cases.
+Over 150 starts (N = 8, 10 and 12, the band table scaled from 0.95 to 1.05 in 25 steps, two seeds), the longest took 18.6 us and the largest fine-search residual was 0.66% (model, typical set). The logic bench (benches/logic.py) prints the lock time of each of its start cases.
 
 Setup constraints that the flow must carry: the Gray count needs a maximum skew below one div8 period into its synchroniser, early_rise and early_cross are sampled on the rising edge of clk_logic a half period after they change, and early_fall is taken on the falling edge of clk_logic because sampler B decides on the rising one.
