@@ -1,9 +1,5 @@
 `timescale 1ps / 1fs
 
-// closed loop of the real ilpll_ctrl around the real-number models. one
-// scenario a run, chosen by +scenario=NAME, with +params=FILE, +seed=N, +n=N
-// and the target placed by +place=between|centre, +place_fine=CODE or
-// +band_scale=X
 module harness;
 
     import model_parameters::*;
@@ -484,13 +480,15 @@ module harness;
         lock_checks("ref_stop", 20.0);
         if (lock_at < 0.0) return;
         wait_us(3.0);
-        band_before = band;
-        fine_before = fine;
-        // the reference stops low at its next falling edge
+        // the reference stops low at its next falling edge, and the codes are
+        // taken once clk_logic has stopped
         hold = 1'b1;
         wait (!inj);
         stop_at = $realtime;
-        wait_us(0.5);
+        wait_us(0.1);
+        band_before = band;
+        fine_before = fine;
+        wait_us(0.4);
         check("ref_stop: ref_lost within 0.5 us", ref_lost);
         check("ref_stop: injection off and locked clear", !inj_en && !locked);
         read(STATUS, data);
@@ -732,6 +730,38 @@ module harness;
         if (reached) hold_checks("registers: preset mode", 5.0);
     endtask
 
+    // the band and the trims from their registers: no band search, no offset
+    // calibration, no band-step measurement and no band tracking
+    task automatic scenario_overrides();
+        logic [31:0] data;
+        bit          reached;
+        int          home;
+        home = nearest_band(real'(n) * ref_hz / band_scale, 512);
+        rst_n = 1'b0;
+        presetn = 1'b0;
+        #(100_000);
+        rst_n = 1'b1;
+        presetn = 1'b1;
+        reset_release = $realtime;
+        repeat (3) @(posedge pclk);
+        write(BAND, 32'(home));
+        write(TRIM_A, 32'(32 - int'($floor(offset_a / trim_step_ps + 0.5))));
+        write(TRIM_B, 32'(32 - int'($floor(offset_b / trim_step_ps + 0.5))));
+        write(TRIM_C, 32'(32 - int'($floor(offset_c / trim_step_ps + 0.5))));
+        write(CONTROL, control(n, 0, 0, 4'b0101));
+        wait_state(LOCKED, 20.0, reached);
+        check("overrides: LOCKED within 20 us", reached);
+        if (!reached) return;
+        $display("lock_time_us = %0.3f", (lock_at - reset_release) / 1e6);
+        wait_us(2.0);
+        check("overrides: band and trims from the registers",
+              band == 5'(home) && trim_a == 6'(32 - int'($floor(offset_a / trim_step_ps + 0.5))));
+        read(STATUS, data);
+        check("overrides: no band step, no failure flag", !data[11] && !data[3] && !data[4]);
+        calibration_checks("overrides");
+        hold_checks("overrides", 5.0);
+    endtask
+
     // watchdog
     initial begin
         real limit_us;
@@ -775,7 +805,7 @@ module harness;
             default: ;
         endcase
 
-        if (scenario != "registers") cold_start(n);
+        if (scenario != "registers" && scenario != "overrides") cold_start(n);
 
         case (scenario)
             "cold_start":    scenario_cold_start();
@@ -789,6 +819,7 @@ module harness;
             "slip":          scenario_slip();
             "n_change":      scenario_n_change();
             "registers":     scenario_registers();
+            "overrides":     scenario_overrides();
             default: $fatal(1, "unknown scenario %s", scenario);
         endcase
 

@@ -7,12 +7,14 @@ module loop_filter #(
     input  logic [9:0] preset,
     input  logic       run,
     input  logic       acquire,
+    input  logic       nudge,
     input  logic       both,
     input  logic       early,
     input  logic       early_fall,
     input  logic [3:0] ki_shift,
     input  logic [3:0] kp_shift,
     output logic [9:0] fine,
+    output logic       coarse,
     output logic       converged,
     output logic       settled
 );
@@ -39,24 +41,21 @@ module loop_filter #(
     logic signed [WIDTH+1:0] integral_sum;
     logic signed [WIDTH+1:0] output_sum;
 
-    // acquisition starts at 8 codes a decision and halves the step at every
-    // change of sign, and after every four cycles held between disagreeing
-    // decisions, down to the register's integral gain. a single disagreement
-    // is left alone, since a band or code change makes one or two of them
-    // while the ring is still far off
+    // gear
+    // four cycles held between disagreeing decisions count as a change of
+    // sign, but one alone does not, since a band or code change makes one or
+    // two while the ring is still far off
     assign gear_final = 5'(ki_shift) + 5'd3;
     assign settled    = gear == gear_final;
     assign converged  = gear >= 5'd4 || settled;
+    assign coarse     = gear < 5'd3 && !settled;
 
-    // with both set the falling edge's decision counts too, and two decisions
-    // that disagree cancel. the loop then centres the ring between the two
-    // injection edges, where a change of the duty code needs no change of
-    // frequency, rather than on the rising edge alone
+    // with both set disagreeing decisions cancel, so the loop centres the ring
+    // between the two injection edges, where a new duty code needs no new
+    // frequency
     assign agree = !both || early == early_fall;
 
-    // the step is halved on the decision that changes sign. the decisions
-    // after acquire are not compared until the first agreeing one, because
-    // the last one before it belongs to the old code
+    // the last decision before acquire belongs to the old code and is not compared
     assign shift    = run && !settled && (agree ? !fresh && early != early_last : &held);
     assign gear_now = shift ? gear + 1'b1 : gear;
 
@@ -103,7 +102,6 @@ module loop_filter #(
         end
     end
 
-    // gear
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gear       <= 5'd6;
@@ -115,8 +113,11 @@ module loop_filter #(
                 early_last <= early;
             held  <= agree ? 2'd0 : held + 1'b1;
             fresh <= acquire || (fresh && !agree);
+            // nudge brings the step back to one code at most
             if (acquire)
                 gear <= '0;
+            else if (nudge && gear > 5'd3)
+                gear <= 5'd3;
             else if (load || gear > gear_final)
                 gear <= gear_final;
             else
