@@ -196,3 +196,12 @@ The transistor loop at N = 12 was run three times from INJECT with a 150 ps phas
 The DAC needs a bypass that conducts at the mirror's gate level and a header less sensitive to its gate, and the
 remaining drift must be traced to its node before the loop gain goes back to the register default.
 
+
+DCO top at the slow corner with the bias cell
+---------------------------------------------
+
+Fed by the bias cell and loaded as in the IP, the DCO runs at only 584.4 MHz on band 0 at fine 1023 at the slow
+corner, so no code reaches 600 MHz there. The bias cell delivers 16.4 uA into the DAC's diode at the slow corner
+against the 20 uA that the dco bench feeds from an ideal source, and 680 MHz from that bench shrinks to 584 MHz
+(noise budget's ring runs and model/fit.py dco_frequency at the slow corner, schematic). The DCO must reach
+600 MHz from the bias cell's own current before the slow-corner rows can use codes found at that corner.

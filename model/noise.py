@@ -135,13 +135,15 @@ def step_codes(shift):
 
 def open_loop(frequency, fits, gain):
     """Loop gain of the bang-bang PI loop through the injected ring: detector, filter at the
-    reference rate with one cycle of latency, DCO, and realignment."""
+    reference rate with one cycle of latency, DCO, and realignment. The filter is taken in its
+    continuous form, as in the thesis, because the sampled one has a pole at the reference rate
+    that lies inside the offsets of the detector's error."""
     frequency = _frequency(frequency)
     omega = 2 * np.pi * frequency
     period = 1 / fits.ref_hz
     proportional = step_codes(fits.kp_shift)
     integral = step_codes(fits.ki_shift)
-    loop_filter = proportional + integral / (1 - np.exp(-1j * omega * period))
+    loop_filter = proportional + integral / (1j * omega * period)
     oscillator = 2 * np.pi * fits.kdco_hz_per_code / (1j * omega)
     latency = np.exp(-1j * omega * period)
     return gain * loop_filter * latency * oscillator * realignment(frequency, fits.beta, fits.injection_period)

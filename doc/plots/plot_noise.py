@@ -33,6 +33,8 @@ for edge in (10e3, 25e6):
     axes.axvline(edge, color="grey", linestyle=":", linewidth=0.8)
 axes.set_xlabel("offset from 600 MHz (Hz)")
 axes.set_ylabel("phase noise (dBc/Hz)")
+axes.set_xlim(offset[0], offset[-1])
+axes.set_ylim(-170, -80)
 axes.set_title(sys.argv[2], fontsize=9)
 axes.grid(True, which="both", alpha=0.3)
 axes.legend(fontsize=8, loc="lower left")
