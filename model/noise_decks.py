@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -250,6 +251,16 @@ def bias_points(wave, period, before):
     return phases, points
 
 
+def _run_noise(name, body):
+    """spicerun.run for a deck with .noise, which fails if ngspice solved it with KLU: KLU gives wrong
+    noise densities, so a configuration that turns it on must not pass unnoticed."""
+    values = spicerun.run(name, body)
+    log = (spicerun.folder() / f"{name}.log").read_text()
+    if re.search(r"Using KLU", log, re.I):
+        raise NoiseRunError(f"{name}: ngspice used KLU, which gives wrong .noise results")
+    return values
+
+
 def ring_node_noise(band, fine, points, nodes=RING):
     """Short-circuit noise current into ring nodes with every ring node and vring held at each bias
     point. Only the core and the bank are placed: the loads meet the ring at gates and plates, so
@@ -278,7 +289,7 @@ def ring_node_noise(band, fine, points, nodes=RING):
                         f"wrdata noise_ring_{index}_{node}.txt onoise_spectrum",
                         "destroy all"]
     control.append(".endc")
-    spicerun.run("noise_ring_bias", "\n".join(lines + control))
+    _run_noise("noise_ring_bias", "\n".join(lines + control))
 
     spectra = {node: [] for node in nodes}
     frequency = None
@@ -318,7 +329,7 @@ def dac_noise(fine, vring, codes=32):
         control += [f"alter Vfine{bit} = {level}" for bit, level in levels(code).items()]
         control += ["op", f"let current_{name} = i(Vsense)", f"print current_{name}", "destroy all"]
     control.append(".endc")
-    values = spicerun.run("noise_dac", "\n".join(lines + control))
+    values = _run_noise("noise_dac", "\n".join(lines + control))
     table = read_wrdata(spicerun.folder() / "noise_dac.txt")
     step = (values["current_high"] - values["current_low"]) / (high - low)
     if not np.isfinite(step) or step == 0:
@@ -537,7 +548,7 @@ def front_end_noise(fits, wave, edges, sensitivity, instants=FRONT_END_INSTANTS)
                             "destroy all"]
             jobs.append((direction, net, times))
     control.append(".endc")
-    spicerun.run("noise_front_end_bias", "\n".join(lines + control))
+    _run_noise("noise_front_end_bias", "\n".join(lines + control))
 
     frequency, result = None, {"rise": [], "fall": []}
     for direction, net, times in jobs:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import noise
+from model import noise, noise_decks
 
 CARRIER = 600e6
 FITS = dict(band=3, fine=500, beta=0.6, kdco_hz_per_code=80e3)
@@ -337,3 +337,56 @@ def test_bang_bang_gain_falls_as_ring_noise_grows():
     noisy = noise.assemble(taken, grid, {"ring": 2.4e9 / grid ** 3}, {})
     assert 0 < quiet.detector_rms_ps < noisy.detector_rms_ps
     assert 2.05 * quiet.jitter_ps["ring"] < noisy.jitter_ps["ring"] < 2.5 * quiet.jitter_ps["ring"]
+
+
+# deck helpers
+
+
+def test_kick_plan_fills_each_stage_in_eighths():
+    period = 1.7e-9
+    plan = noise_decks.kick_plan(period, 10e-9)
+    assert len(plan) == 3 * noise_decks.KICKS_PER_STAGE
+    for stage, (positive, negative) in zip(noise_decks.KICKED, noise_decks.STAGES):
+        phases = sorted(((time - 10e-9) / period + (0.5 if node == negative else 0.0)) % 1.0
+                        for copy, node, time in plan if copy == stage)
+        assert phases == pytest.approx(np.arange(8) / 8, abs=1e-9)
+        assert {node for copy, node, _ in plan if copy == stage} == {positive, negative}
+
+
+def test_kick_sources_carry_the_kick_charge():
+    lines = noise_decks._kick_sources([("p1", 1e-9), ("n1", 2e-9), ("p1", 3e-9)])
+    assert len(lines) == 2
+    source = next(line for line in lines if line.startswith("Ikick_p1 0 p1 "))
+    values = [float(value) for value in source.split("PWL(")[1].rstrip(")").split()]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    assert np.trapezoid(currents, times) == pytest.approx(2 * noise_decks.KICK_CHARGE, rel=1e-6)
+
+
+def test_ring_isf_refuses_kicks_that_leave_a_gap():
+    phases = np.arange(32) / 32
+    kicks = [("p1", phase, -1e3, 0.0) for phase in (0.0, 0.05, 0.1, 0.15, 0.2, 0.25)]
+    kicks += [(node, phase, -1e3, 0.0) for node in ("p2", "p3") for phase in np.arange(8) / 8]
+    with pytest.raises(noise_decks.NoiseRunError, match="unsampled"):
+        noise_decks.ring_isf(kicks, phases)
+
+
+def test_ring_isf_moves_n_kicks_half_a_cycle():
+    phases = np.arange(32) / 32
+    shape = lambda x: -1e3 + 8e2 * np.cos(2 * np.pi * x)
+    kicks = []
+    for positive, negative in noise_decks.STAGES:
+        kicks += [(positive, phase, shape(phase), 0.0) for phase in np.arange(4) / 4]
+        kicks += [(negative, phase, shape(phase - 0.5), 0.0) for phase in np.arange(4) / 4 + 0.125]
+    isf, error = noise_decks.ring_isf(kicks, phases)
+    assert error < 1e-9
+    assert isf["p2"] == pytest.approx(shape(phases))
+    assert isf["n2"] == pytest.approx(shape(phases - 0.5))
+
+
+def test_subcircuit_nets(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(noise_decks.ROOT / "tests" / "cases" / "noise_cells.spice"))
+    ports, inner = noise_decks.subcircuit_nets("inverter_pair")
+    assert ports == ["vdd", "vss", "a", "y"]
+    assert inner == ["mid"]
+    with pytest.raises(noise_decks.NoiseRunError, match="no .subckt"):
+        noise_decks.subcircuit_nets("nocell")
