@@ -294,27 +294,27 @@ def device_spectra(frequency, psd, grid):
     return white, white[:, None] + moved
 
 
-def fractional_frequency_noise(frequency, isf, node_psd, grid):
-    """One-sided density of the ring's fractional frequency (1/Hz) on grid, from the sensitivity of
-    each node (s/C at each bias instant, the instants evenly spread over a cycle) and its noise current
-    there (A^2/Hz, [instant, frequency]).
+def fractional_frequency_noise(frequency, sources, grid):
+    """One-sided density of the ring's fractional frequency (1/Hz) on grid.
 
-    Noise near each offset moves the ring through the mean of isf * sqrt(psd); white noise folded down
-    from the harmonics adds the rest of its mean square.
+    sources: (sensitivity, density) pairs, one for each independent noise source (a device at a
+    node): the sensitivity of its node in s/C at bias instants evenly spread over a cycle, and its
+    noise current there in A^2/Hz, [instant, frequency]. Noise near each offset moves the ring
+    through the mean of isf * sqrt(density); white noise folded down from the harmonics adds the
+    rest of its mean square.
     """
     total = np.zeros(len(grid))
-    if not isf:
-        raise ValueError("no node sensitivities")
-    for node, sensitivity in isf.items():
-        if node not in node_psd:
-            raise ValueError(f"no noise for node {node}")
+    sources = list(sources)
+    if not sources:
+        raise ValueError("no noise sources")
+    for index, (sensitivity, psd) in enumerate(sources):
         sensitivity = np.asarray(sensitivity, dtype=float)
-        if not np.all(np.isfinite(sensitivity)):
-            raise ValueError(f"node {node}: a sensitivity is not finite")
-        white, psd = device_spectra(frequency, node_psd[node], grid)
-        if psd.shape[0] != len(sensitivity):
-            raise ValueError(f"node {node}: noise at {psd.shape[0]} instants for {len(sensitivity)} sensitivities")
-        baseband = np.mean(sensitivity[:, None] * np.sqrt(psd), axis=0) ** 2
+        if sensitivity.ndim != 1 or not np.all(np.isfinite(sensitivity)):
+            raise ValueError(f"source {index}: the sensitivities are not a row of finite numbers")
+        white, moved = device_spectra(frequency, psd, grid)
+        if moved.shape[0] != len(sensitivity):
+            raise ValueError(f"source {index}: noise at {moved.shape[0]} instants for {len(sensitivity)} sensitivities")
+        baseband = np.mean(sensitivity[:, None] * np.sqrt(moved), axis=0) ** 2
         folded = np.mean(sensitivity ** 2 * white) - np.mean(sensitivity * np.sqrt(white)) ** 2
         total += baseband + max(folded, 0.0)
     return total

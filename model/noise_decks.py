@@ -28,7 +28,7 @@ KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 SETTLE_AFTER_KICK = 2.5
 STEPS_PER_PERIOD = 40
-BIAS_INSTANTS = 32
+BIAS_INSTANTS = 24
 MAX_PHASE_GAP = 0.3
 NOISE_FREQUENCIES = "dec 1 1k 1g"
 DAC_FREQUENCIES = "dec 5 1k 1g"
@@ -59,10 +59,10 @@ def _bus(name, width):
     return " ".join(f"{name}[{bit}]" for bit in reversed(range(width)))
 
 
-def oscillator(band, fine):
-    """Subcircuit noise_ring: the DCO as placed in the IP, fed by the bias cell, reference held low,
-    injection enabled, and loaded by the three samplers, the output buffer with the serializer pin
-    and the prescaler. Its pins are vdd and the six ring nodes."""
+def ring_cell(band, fine):
+    """Subcircuit noise_ring, with the supply: the DCO as placed in the IP, fed by the bias cell,
+    reference held low, injection enabled, and loaded by the three samplers, the output buffer with
+    the serializer pin and the prescaler. Its pins are vdd and the six ring nodes."""
     vdd = spicerun.corner()["vdd"]
     lines = [f".subckt noise_ring vdd {' '.join(RING)}",
              "Vpd pd 0 0",
@@ -104,13 +104,9 @@ def _kick_sources(kicks):
     return lines
 
 
-def _quiet(node):
-    return f"quiet_{node}"
-
-
 def _ring_deck(name, band, fine, stop, step, copies, kicks=()):
     vdd = spicerun.corner()["vdd"]
-    start, vectors, lines = [], [], [oscillator(band, fine)]
+    start, vectors, lines = [], [], [ring_cell(band, fine)]
     for prefix in copies:
         nodes = [prefix + node for node in RING]
         lines.append(f"X{prefix}ring vdd {' '.join(nodes)} noise_ring")
@@ -245,7 +241,7 @@ def bias_points(wave, period, before):
     phases = np.arange(BIAS_INSTANTS) / BIAS_INSTANTS
     points = []
     for instant in start + period * phases:
-        point = {node: float(np.interp(instant, wave["time"], _column(wave, _quiet(node)))) for node in RING}
+        point = {node: float(np.interp(instant, wave["time"], _column(wave, QUIET + node))) for node in RING}
         point["vring"] = float(np.interp(instant, wave["time"], _column(wave, QUIET_VRING)))
         points.append(point)
     return phases, points
@@ -261,47 +257,106 @@ def _run_noise(name, body):
     return values
 
 
-def ring_node_noise(band, fine, points, nodes=RING):
-    """Short-circuit noise current into ring nodes with every ring node and vring held at each bias
-    point. Only the core and the bank are placed: the loads meet the ring at gates and plates, so
-    with every ring node held they add no noise current at the offsets of the budget.
-    Returns (frequency, {node: array [instant, frequency] in A^2/Hz})."""
+def _noise_table(path):
+    """Columns of a wrdata file of a noise plot, by name (the first of any repeated name)."""
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise NoiseRunError(f"{path}: no noise spectrum")
+    # some models name their noise sources with spaces ("body 1/f noise"), so a word that does not
+    # start a vector name belongs to the one before it
+    names = []
+    for word in lines[0].split():
+        if word.startswith(("frequency", "onoise_", "inoise_")) or not names:
+            names.append(word)
+        else:
+            names[-1] += " " + word
+    table = np.loadtxt(lines[1:], ndmin=2)
+    if table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise NoiseRunError(f"{path}: {table.shape[1]} columns under {len(names)} names")
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name, table[:, index])
+    return columns
+
+
+def element_totals(names):
+    """Names of the noise vectors that hold one element's whole noise: every onoise_ vector that is
+    not a part (NAME_part) of another in the list."""
+    candidates = [name for name in names if name.startswith("onoise_") and name not in ("onoise_spectrum", "onoise_total")]
+    parents = set(candidates)
+    return [name for name in dict.fromkeys(candidates)
+            if not any(name.startswith(parent + "_") for parent in parents if parent != name)]
+
+
+def held_noise(name, circuit, jobs):
+    """Noise of every element, one job at a time, into a sensed net with the circuit held at a bias
+    point. jobs: (label, {hold source: level}, sensed output, input source) tuples.
+    A first deck runs the first job once to name the elements.
+    Returns (frequency, {label: {element: density in A^2/Hz}})."""
+    def setup(levels, output, source):
+        return [f"alter {hold} = {level:.6f}" for hold, level in levels.items()] + [
+            f"noise v({output}) {source} {NOISE_FREQUENCIES} 1", "setplot previous"]
+
+    head = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    _, levels, output, source = jobs[0]
+    _run_noise(f"{name}_elements", "\n".join(circuit + head + setup(levels, output, source) + [f"wrdata {name}_elements.txt all", ".endc"]))
+    elements = element_totals(_noise_table(spicerun.folder() / f"{name}_elements.txt"))
+    if not elements:
+        raise NoiseRunError(f"{name}: ngspice named no noise source")
+
+    control = list(head)
+    for index, (_, levels, output, source) in enumerate(jobs):
+        control += setup(levels, output, source)
+        control += [f"wrdata {name}_{index}.txt onoise_spectrum {' '.join(elements)}", "destroy all"]
+    _run_noise(name, "\n".join(circuit + control + [".endc"]))
+
+    frequency, result = None, {}
+    for index, (label, _, _, _) in enumerate(jobs):
+        columns = _noise_table(spicerun.folder() / f"{name}_{index}.txt")
+        if frequency is None:
+            frequency = columns["frequency"]
+        elif not np.array_equal(frequency, columns["frequency"]):
+            raise NoiseRunError(f"{name}_{index}.txt has other frequencies")
+        parts = {element.removeprefix("onoise_"): columns[element] ** 2 for element in elements}
+        total = columns["onoise_spectrum"] ** 2
+        if not np.allclose(sum(parts.values()), total, rtol=0.02, atol=1e-40):
+            raise NoiseRunError(f"{name}_{index}.txt: the elements do not add up to the total noise")
+        result[label] = parts
+    return frequency, result
+
+
+def ring_node_noise(band, fine, points):
+    """Noise current of every device into each ring node, with every ring node and vring held at
+    each bias point. Only the core and the bank are placed: the loads meet the ring at gates and
+    plates, so with every ring node held they add no noise current at the offsets of the budget.
+    Returns (frequency, {node: {device: array [instant, frequency] in A^2/Hz}})."""
     vdd = spicerun.corner()["vdd"]
-    lines = [spicerun.includes(), "* ring held at a bias point of the cycle",
-             f"Vdd vdd 0 {vdd}", f"Vinj inj 0 0", f"Vinjb injb 0 {vdd}", f"Ven inj_en 0 {vdd}"]
-    lines += [f"Vband{bit} band[{bit}] 0 {vdd if band >> bit & 1 else 0}" for bit in range(5)]
-    lines += [f"Xcore vring 0 {' '.join(RING)} inj injb inj_en vdd dco_core",
-              f"Xbank vdd 0 {' '.join(RING)} {_bus('band', 5)} dco_bank"]
+    circuit = [spicerun.includes(), "* ring held at a bias point of the cycle",
+               f"Vdd vdd 0 {vdd}", "Vinj inj 0 0", f"Vinjb injb 0 {vdd}", f"Ven inj_en 0 {vdd}"]
+    circuit += [f"Vband{bit} band[{bit}] 0 {vdd if band >> bit & 1 else 0}" for bit in range(5)]
+    circuit += [f"Xcore vring 0 {' '.join(RING)} inj injb inj_en vdd dco_core",
+                f"Xbank vdd 0 {' '.join(RING)} {_bus('band', 5)} dco_bank"]
     for node in RING:
-        lines += [f"Vhold_{node} hold_{node} 0 {points[0][node]:.6f}",
-                  f"Vsense_{node} hold_{node} {node} 0",
-                  f"Hsense_{node} sense_{node} 0 Vsense_{node} 1"]
-    lines += [f"Vhold_vring vring 0 {points[0]['vring']:.6f} ac 1"]
+        circuit += [f"Vhold_{node} hold_{node} 0 {points[0][node]:.6f}",
+                    f"Vsense_{node} hold_{node} {node} 0",
+                    f"Hsense_{node} sense_{node} 0 Vsense_{node} 1"]
+    circuit += [f"Vhold_vring vring 0 {points[0]['vring']:.6f} ac 1"]
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    jobs = []
     for index, point in enumerate(points):
-        for node in RING:
-            control.append(f"alter Vhold_{node} = {point[node]:.6f}")
-        control.append(f"alter Vhold_vring = {point['vring']:.6f}")
-        for node in nodes:
-            control += [f"noise v(sense_{node}) Vhold_vring {NOISE_FREQUENCIES}",
-                        "setplot previous",
-                        f"wrdata noise_ring_{index}_{node}.txt onoise_spectrum",
-                        "destroy all"]
-    control.append(".endc")
-    _run_noise("noise_ring_bias", "\n".join(lines + control))
+        levels = {f"Vhold_{node}": point[node] for node in RING}
+        levels["Vhold_vring"] = point["vring"]
+        jobs += [((index, node), levels, f"sense_{node}", "Vhold_vring") for node in RING]
+    frequency, found = held_noise("noise_ring_bias", circuit, jobs)
 
-    spectra = {node: [] for node in nodes}
-    frequency = None
-    for index in range(len(points)):
-        for node in nodes:
-            table = read_wrdata(spicerun.folder() / f"noise_ring_{index}_{node}.txt")
-            if frequency is None:
-                frequency = table["frequency"]
-            elif not np.array_equal(frequency, table["frequency"]):
-                raise NoiseRunError(f"noise_ring_{index}_{node}.txt has other frequencies")
-            spectra[node].append(table["onoise_spectrum"] ** 2)
-    return frequency, {node: np.array(rows) for node, rows in spectra.items()}
+    spectra = {}
+    for node in RING:
+        devices = found[0, node].keys()
+        spectra[node] = {device: np.array([found[index, node][device] for index in range(len(points))])
+                         for device in devices}
+        spectra[node] = {device: psd for device, psd in spectra[node].items()
+                         if np.any(psd > 0) and device.startswith(("n.xcore.", "n.xbank.", "r.xcore.", "r.xbank."))}
+    return frequency, spectra
 
 
 def dac_noise(fine, vring, codes=32):
@@ -517,48 +572,42 @@ def front_end_sensitivity(fits, point, vdd):
 
 
 def front_end_noise(fits, wave, edges, sensitivity, instants=FRONT_END_INSTANTS):
-    """Noise current into each switching net at instants across its transition (10% to 90% of its
-    swing), with every switching net held where the quiet copy had it. The sensitivity is taken as
-    the kicked value over that whole window.
-    Returns (frequency, {direction: [(times, sensitivities, density [instant, frequency]), ...]})."""
+    """Noise current of every device into each switching net at instants across its transition
+    (10% to 90% of its swing), with every switching net held where the quiet copy had it. The
+    sensitivity is taken as the kicked value over that whole window.
+    Returns (frequency, {direction: [(times, sensitivities, density [instant, frequency]), ...]}),
+    one entry for each net and device."""
     vdd = spicerun.corner()["vdd"]
     nets = ["ref_in"] + [net for net in front_end_nets() if any(net in edges[direction] for direction in edges)]
-    lines = [spicerun.includes(), "* front end held at points of its edges", f"Vdd vdd 0 {vdd}"]
-    lines += _bits("lengthen", fits.lengthen, 6, vdd) + _bits("shorten", fits.shorten, 6, vdd)
-    lines += [f"Xdcc vdd 0 ref_in {_bus('lengthen', 6)} {_bus('shorten', 6)} ref_dc dcc",
-              "Xs2d vdd 0 ref_dc inj injb clk_logic s2d"]
+    circuit = [spicerun.includes(), "* front end held at points of its edges", f"Vdd vdd 0 {vdd}"]
+    circuit += _bits("lengthen", fits.lengthen, 6, vdd) + _bits("shorten", fits.shorten, 6, vdd)
+    circuit += [f"Xdcc vdd 0 ref_in {_bus('lengthen', 6)} {_bus('shorten', 6)} ref_dc dcc",
+                "Xs2d vdd 0 ref_dc inj injb clk_logic s2d"]
     names = {net: f"n{index}" for index, net in enumerate(nets)}
     for net, name in names.items():
-        lines += [f"Vhold_{name} hold_{name} 0 0" + (" ac 1" if net == "ref_in" else ""),
-                  f"Vsense_{name} hold_{name} {net} 0", f"Hsense_{name} sense_{name} 0 Vsense_{name} 1"]
+        circuit += [f"Vhold_{name} hold_{name} 0 0" + (" ac 1" if net == "ref_in" else ""),
+                    f"Vsense_{name} hold_{name} {net} 0", f"Hsense_{name} sense_{name} 0 Vsense_{name} 1"]
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    jobs = []
+    jobs, windows = [], []
     for direction in ("rise", "fall"):
         start = next(reference_edge(fits, index)[0] for index in (FRONT_END_SETTLE, FRONT_END_SETTLE + 1)
                      if reference_edge(fits, index)[1] == direction)
         for net, (early, late, _) in edges[direction].items():
             times = np.linspace(early, late, instants)
             for step, time in enumerate(times):
-                for held, name in names.items():
-                    level = float(np.interp(start + time, wave["time"], _column(wave, _front_net("quiet", held))))
-                    control.append(f"alter Vhold_{name} = {level:.6f}")
-                control += [f"noise v(sense_{names[net]}) Vhold_{names['ref_in']} {NOISE_FREQUENCIES}",
-                            "setplot previous", f"wrdata noise_front_end_{direction}_{names[net]}_{step}.txt onoise_spectrum",
-                            "destroy all"]
-            jobs.append((direction, net, times))
-    control.append(".endc")
-    _run_noise("noise_front_end_bias", "\n".join(lines + control))
+                levels = {f"Vhold_{name}": float(np.interp(start + time, wave["time"], _column(wave, _front_net("quiet", held))))
+                          for held, name in names.items()}
+                jobs.append(((direction, net, step), levels, f"sense_{names[net]}", f"Vhold_{names['ref_in']}"))
+            windows.append((direction, net, times))
+    frequency, found = held_noise("noise_front_end_bias", circuit, jobs)
 
-    frequency, result = None, {"rise": [], "fall": []}
-    for direction, net, times in jobs:
-        spectra = []
-        for step in range(len(times)):
-            table = read_wrdata(spicerun.folder() / f"noise_front_end_{direction}_{names[net]}_{step}.txt")
-            if frequency is None:
-                frequency = table["frequency"]
-            spectra.append(table["onoise_spectrum"] ** 2)
-        result[direction].append((times, np.full(len(times), sensitivity[direction, net]), np.array(spectra)))
+    result = {"rise": [], "fall": []}
+    for direction, net, times in windows:
+        devices = found[direction, net, 0].keys()
+        for device in devices:
+            psd = np.array([found[direction, net, step][device] for step in range(len(times))])
+            if np.any(psd > 0) and (".xdcc." in device or ".xs2d." in device):
+                result[direction].append((times, np.full(len(times), sensitivity[direction, net]), psd))
     return frequency, result
 
 
@@ -602,7 +651,8 @@ def measure_budget(fits):
     phases, points = bias_points(wave, period, min(kick[3] for kick in kicks))
     isf, fit_error = ring_isf(kicks, phases)
     frequency, spectra = ring_node_noise(fits.band, fits.fine, points)
-    ring = noise.fractional_frequency_noise(frequency, isf, spectra, grid)
+    sources = [(isf[node], psd) for node in RING for psd in spectra[node].values()]
+    ring = noise.fractional_frequency_noise(frequency, sources, grid)
 
     # bias and DAC current
     vring = float(np.mean([point["vring"] for point in points]))

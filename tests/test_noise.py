@@ -225,7 +225,7 @@ NOISE_FREQUENCY = np.logspace(3, 9, 7)
 def test_white_noise_with_a_flat_sensitivity():
     white = 1e-22
     psd = np.full((16, 7), white)
-    result = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": np.full(16, 2e3)}, {"p1": psd}, GRID)
+    result = noise.fractional_frequency_noise(NOISE_FREQUENCY, [(np.full(16, 2e3), psd)], GRID)
     assert result == pytest.approx(np.full(GRID.shape, 4e6 * white))
 
 
@@ -233,9 +233,9 @@ def test_white_noise_folds_through_the_whole_sensitivity():
     phases = np.arange(16) / 16
     sensitivity = 2e3 * np.sin(2 * np.pi * phases)
     psd = np.full((16, 7), 1e-22)
-    result = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": sensitivity}, {"p1": psd}, GRID)
+    result = noise.fractional_frequency_noise(NOISE_FREQUENCY, [(sensitivity, psd)], GRID)
     assert result == pytest.approx(np.full(GRID.shape, 4e6 * 1e-22 / 2))
-    flipped = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": -sensitivity}, {"p1": psd}, GRID)
+    flipped = noise.fractional_frequency_noise(NOISE_FREQUENCY, [(-sensitivity, psd)], GRID)
     assert flipped == pytest.approx(result)
 
 
@@ -243,27 +243,43 @@ def test_flicker_reaches_the_ring_only_through_the_mean_sensitivity():
     phases = np.arange(16) / 16
     flicker = 1e-18 * 1e3 / NOISE_FREQUENCY
     psd = np.tile(1e-22 + flicker, (16, 1))
-    balanced = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": 2e3 * np.sin(2 * np.pi * phases)}, {"p1": psd}, GRID)
-    offset = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": np.full(16, 1e3)}, {"p1": psd}, GRID)
+    balanced = noise.fractional_frequency_noise(NOISE_FREQUENCY, [(2e3 * np.sin(2 * np.pi * phases), psd)], GRID)
+    offset = noise.fractional_frequency_noise(NOISE_FREQUENCY, [(np.full(16, 1e3), psd)], GRID)
     assert balanced == pytest.approx(np.full(GRID.shape, 2e-16), rel=1e-6)
     assert offset == pytest.approx(1e6 * (1e-22 + 1e-15 / GRID), rel=1e-6)
 
 
-def test_two_nodes_add_in_power():
-    psd = {"p1": np.full((4, 7), 1e-22), "n1": np.full((4, 7), 3e-22)}
-    result = noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": np.full(4, 1e3), "n1": np.full(4, 1e3)}, psd, GRID)
+def test_devices_noisy_in_opposite_lobes_do_not_cancel():
+    # a pull-up noisy while the sensitivity is negative and a pull-down noisy while it is positive
+    phases = np.arange(16) / 16
+    sensitivity = np.where(phases < 0.5, -1e3, 1e3)
+    flicker = 1e-18 * 1e3 / NOISE_FREQUENCY
+    pull_up = np.outer(phases < 0.5, flicker)
+    pull_down = np.outer(phases >= 0.5, flicker)
+    low = GRID <= 1e6
+    apart = noise.fractional_frequency_noise(NOISE_FREQUENCY, [(sensitivity, pull_up), (sensitivity, pull_down)], GRID)
+    assert apart[low] == pytest.approx(2 * (1e3 / 2) ** 2 * 1e-15 / GRID[low], rel=1e-3)
+    lumped = noise.fractional_frequency_noise(NOISE_FREQUENCY, [(sensitivity, pull_up + pull_down)], GRID)
+    assert np.all(lumped[low] < 0.01 * apart[low])
+
+
+def test_two_sources_add_in_power():
+    sources = [(np.full(4, 1e3), np.full((4, 7), 1e-22)), (np.full(4, 1e3), np.full((4, 7), 3e-22))]
+    result = noise.fractional_frequency_noise(NOISE_FREQUENCY, sources, GRID)
     assert result == pytest.approx(np.full(GRID.shape, 4e-16))
 
 
 def test_ring_noise_fails_on_garbled_input():
-    with pytest.raises(ValueError, match="no noise"):
-        noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p2": np.ones(4)}, {"p1": np.ones((4, 7))}, GRID)
     with pytest.raises(ValueError, match="instants"):
-        noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": np.ones(5)}, {"p1": np.ones((4, 7))}, GRID)
+        noise.fractional_frequency_noise(NOISE_FREQUENCY, [(np.ones(5), np.ones((4, 7)))], GRID)
     with pytest.raises(ValueError, match="negative"):
-        noise.fractional_frequency_noise(NOISE_FREQUENCY, {"p1": np.ones(4)}, {"p1": -np.ones((4, 7))}, GRID)
-    with pytest.raises(ValueError, match="no node"):
-        noise.fractional_frequency_noise(NOISE_FREQUENCY, {}, {}, GRID)
+        noise.fractional_frequency_noise(NOISE_FREQUENCY, [(np.ones(4), -np.ones((4, 7)))], GRID)
+    with pytest.raises(ValueError, match="finite"):
+        noise.fractional_frequency_noise(NOISE_FREQUENCY, [(np.array([1.0, np.nan, 1.0, 1.0]), np.ones((4, 7)))], GRID)
+    with pytest.raises(ValueError, match="no noise sources"):
+        noise.fractional_frequency_noise(NOISE_FREQUENCY, [], GRID)
+    with pytest.raises(ValueError, match="frequencies"):
+        noise.fractional_frequency_noise(NOISE_FREQUENCY[:5], [(np.ones(4), np.ones((4, 7)))], GRID)
 
 
 def _edge(sensitivity, white, flicker_at_1k=0.0, width=100e-12):
@@ -390,3 +406,26 @@ def test_subcircuit_nets(monkeypatch):
     assert inner == ["mid"]
     with pytest.raises(noise_decks.NoiseRunError, match="no .subckt"):
         noise_decks.subcircuit_nets("nocell")
+
+
+def test_element_totals_leave_out_the_parts():
+    names = ["frequency", "frequency", "inoise_spectrum", "onoise_spectrum",
+             "onoise_n.xm1.nsg13_lv_nmos", "onoise_n.xm1.nsg13_lv_nmos_flicker", "onoise_n.xm1.nsg13_lv_nmos_flicker",
+             "onoise_n.xm1.nsg13_lv_nmos_idid", "onoise_n.xm12.nsg13_lv_pmos", "onoise_n.xm12.nsg13_lv_pmos_idid",
+             "onoise_r.xr1.rrppd"]
+    assert noise_decks.element_totals(names) == ["onoise_n.xm1.nsg13_lv_nmos", "onoise_n.xm12.nsg13_lv_pmos",
+                                                 "onoise_r.xr1.rrppd"]
+
+
+def test_noise_table_joins_source_names_with_spaces():
+    columns = noise_decks._noise_table(noise_decks.ROOT / "tests" / "cases" / "noise_elements.txt")
+    assert "onoise_n.xm1.nr1_body 1/f noise" in columns
+    assert columns["onoise_n.xm2.nsg13_lv_nmos"] == pytest.approx([4e-12, 4e-13])
+    assert noise_decks.element_totals(list(columns)) == ["onoise_n.xm1.nr1", "onoise_n.xm2.nsg13_lv_nmos"]
+
+
+def test_noise_table_fails_on_a_short_file(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text(" frequency onoise_spectrum\n 1e3 1e-12\n")
+    with pytest.raises(noise_decks.NoiseRunError, match="no noise spectrum"):
+        noise_decks._noise_table(path)
