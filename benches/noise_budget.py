@@ -2,6 +2,7 @@
 """Jitter budget at the corner that signoff gives, with its phase noise by source in phase_noise.csv."""
 
 import argparse
+import dataclasses
 import pathlib
 import sys
 
@@ -48,6 +49,12 @@ def main():
     for name in ("ring_mhz", "vring_v", "dac_step_na", "kick_spread_ps", "isf_fit_error", "front_end_repeat_ps", "cpu_minutes"):
         print(f"{name} = {result.details[name]:.4g}")
     print(f"detector_rms_ps = {result.detector_rms_ps:.4g}")
+
+    # the same sources under other integral gains of the loop
+    for shift in (1, 2, 4, 5):
+        other = noise.assemble(dataclasses.replace(fits, ki_shift=shift), result.offset_hz,
+                               result.details["oscillator_phase"], result.details["edge_timing"])
+        print(f"jitter_ki_shift{shift}_ps = {other.total_ps:.4g}")
 
     table = np.column_stack([result.offset_hz] + [noise.ssb_dbc(result.phase_psd[source]) for source in noise.SOURCES])
     header = "offset_hz," + ",".join(f"{source}_dbc_hz" for source in noise.SOURCES)

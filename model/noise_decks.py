@@ -674,4 +674,5 @@ def measure_budget(fits):
                   "bias_dac": noise.frequency_to_phase(grid, bias_dac, fits.carrier_hz),
                   "quantisation": noise.frequency_to_phase(grid, noise.code_quantisation(grid, fits), fits.carrier_hz)}
     timing = {"reference": noise.reference_timing(grid, fits), "front_end": front_end}
+    details.update(oscillator_phase=oscillator, edge_timing=timing)
     return noise.assemble(fits, grid, oscillator, timing, details)
