@@ -8,53 +8,53 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=pd}
 C {opin.sym} -200 120 0 0 {name=p4 lab=iout}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=1u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l0D sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 180 0 0 0 {name=l0G sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 220 30 0 1 {name=l0S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l0B sig_type=std_logic lab=vss}
-T {w/l 8 sets the temperature balance} 140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=M2 l=1u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {w/l 8 sets the temperature balance, four in parallel for 80 ua} 140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 0 0 0 {name=M2 l=1u w=8u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 1 {name=l1D sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 440 0 0 0 {name=l1G sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 480 30 0 1 {name=l1S sig_type=std_logic lab=source}
 C {lab_pin.sym} 480 0 0 1 {name=l1B sig_type=std_logic lab=vss}
 T {four times m1} 400 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=M3 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=M3 l=1u w=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 30 0 1 {name=l2D sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 700 0 0 0 {name=l2G sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 740 -30 0 1 {name=l2S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 0 0 1 {name=l2B sig_type=std_logic lab=vdd}
 T {1:1 mirror, long channel} 660 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 0 0 0 {name=M4 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 0 0 0 {name=M4 l=1u w=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 30 0 1 {name=l3D sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 960 0 0 0 {name=l3G sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1000 -30 0 1 {name=l3S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 0 0 1 {name=l3B sig_type=std_logic lab=vdd}
 T {1:1 mirror, long channel} 920 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M5 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M5 l=1u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 1 {name=l4D sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1220 0 0 0 {name=l4G sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1260 30 0 1 {name=l4S sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 0 0 1 {name=l4B sig_type=std_logic lab=vss}
-T {copy of m1, 20 ua out} 1180 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M6 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of m1, 80 ua out, quiet enough for the dac} 1180 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M6 l=0.5u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l5D sig_type=std_logic lab=iout}
 C {lab_pin.sym} 180 200 0 0 {name=l5G sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 220 230 0 1 {name=l5S sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 220 200 0 1 {name=l5B sig_type=std_logic lab=vss}
 T {cascode, holds m5 near the drain of m1} 140 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 460 200 0 0 {name=R1 w=0.5u l=295u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 460 200 0 0 {name=R1 w=0.5u l=73.75u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 170 0 0 {name=l6P sig_type=std_logic lab=source}
 C {lab_pin.sym} 460 230 0 0 {name=l6M sig_type=std_logic lab=vss}
-T {about 4.2 kohm, rsil alone is flattest} 400 250 0 0 0.2 0.2 {}
+T {about 1 kohm, rsil alone is flattest} 400 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 200 0 0 {name=M7 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 230 0 1 {name=l7D sig_type=std_logic lab=start}
 C {lab_pin.sym} 700 200 0 0 {name=l7G sig_type=std_logic lab=pd}
 C {lab_pin.sym} 740 170 0 1 {name=l7S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 200 0 1 {name=l7B sig_type=std_logic lab=vdd}
 T {weak pull-up, under 1 ua} 660 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 200 0 0 {name=M8 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 200 0 0 {name=M8 l=1u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 170 0 1 {name=l8D sig_type=std_logic lab=start}
 C {lab_pin.sym} 960 200 0 0 {name=l8G sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1000 230 0 1 {name=l8S sig_type=std_logic lab=vss}

@@ -13,11 +13,11 @@ C {iopin.sym} -200 200 0 0 {name=p6 lab=n2}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=p3}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=n3}
 C {ipin.sym} -200 320 0 0 {name=p9 lab=band[4:0]}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cp1_0 model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Cp1_0 model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l0p sig_type=std_logic lab=p1}
 C {lab_pin.sym} 200 30 0 0 {name=l0m sig_type=std_logic lab=plate_p1_0}
 T {1 units} 230 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNp1_0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNp1_0 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l1d sig_type=std_logic lab=plate_p1_0}
 C {lab_pin.sym} 480 0 0 1 {name=l1g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 520 30 0 0 {name=l1s sig_type=std_logic lab=vss}
@@ -29,11 +29,11 @@ C {lab_pin.sym} 780 0 0 1 {name=l2g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 820 -30 0 0 {name=l2s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l2b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=Cp1_1 model=cap_cmim w=2.4u l=2.4u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=Cp1_1 model=cap_cmim w=3.4u l=3.4u m=2 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l3p sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1100 30 0 0 {name=l3m sig_type=std_logic lab=plate_p1_1}
 T {2 units} 1130 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNp1_1 l=0.13u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNp1_1 l=0.13u w=0.84u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l4d sig_type=std_logic lab=plate_p1_1}
 C {lab_pin.sym} 1380 0 0 1 {name=l4g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 1420 30 0 0 {name=l4s sig_type=std_logic lab=vss}
@@ -45,11 +45,11 @@ C {lab_pin.sym} 1680 0 0 1 {name=l5g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 1720 -30 0 0 {name=l5s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 0 0 0 {name=l5b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=Cp1_2 model=cap_cmim w=2.4u l=2.4u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=Cp1_2 model=cap_cmim w=3.4u l=3.4u m=4 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l6p sig_type=std_logic lab=p1}
 C {lab_pin.sym} 200 230 0 0 {name=l6m sig_type=std_logic lab=plate_p1_2}
 T {4 units} 230 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MNp1_2 l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MNp1_2 l=0.13u w=0.84u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l7d sig_type=std_logic lab=plate_p1_2}
 C {lab_pin.sym} 480 200 0 1 {name=l7g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 520 230 0 0 {name=l7s sig_type=std_logic lab=vss}
@@ -61,11 +61,11 @@ C {lab_pin.sym} 780 200 0 1 {name=l8g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 820 170 0 0 {name=l8s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 200 0 0 {name=l8b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 200 0 0 {name=Cp1_3 model=cap_cmim w=2.4u l=2.4u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 200 0 0 {name=Cp1_3 model=cap_cmim w=3.4u l=3.4u m=8 spiceprefix=X}
 C {lab_pin.sym} 1100 170 0 0 {name=l9p sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1100 230 0 0 {name=l9m sig_type=std_logic lab=plate_p1_3}
 T {8 units} 1130 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MNp1_3 l=0.13u w=0.6u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MNp1_3 l=0.13u w=0.84u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l10d sig_type=std_logic lab=plate_p1_3}
 C {lab_pin.sym} 1380 200 0 1 {name=l10g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 1420 230 0 0 {name=l10s sig_type=std_logic lab=vss}
@@ -77,11 +77,11 @@ C {lab_pin.sym} 1680 200 0 1 {name=l11g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 1720 170 0 0 {name=l11s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 200 0 0 {name=l11b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=Cp1_4 model=cap_cmim w=2.4u l=2.4u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=Cp1_4 model=cap_cmim w=3.4u l=3.4u m=16 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=l12p sig_type=std_logic lab=p1}
 C {lab_pin.sym} 200 430 0 0 {name=l12m sig_type=std_logic lab=plate_p1_4}
 T {16 units} 230 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MNp1_4 l=0.13u w=0.6u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MNp1_4 l=0.13u w=0.84u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l13d sig_type=std_logic lab=plate_p1_4}
 C {lab_pin.sym} 480 400 0 1 {name=l13g sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 520 430 0 0 {name=l13s sig_type=std_logic lab=vss}
@@ -93,11 +93,11 @@ C {lab_pin.sym} 780 400 0 1 {name=l14g sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 820 370 0 0 {name=l14s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 400 0 0 {name=l14b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 400 0 0 {name=Cn1_0 model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 400 0 0 {name=Cn1_0 model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 370 0 0 {name=l15p sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1100 430 0 0 {name=l15m sig_type=std_logic lab=plate_n1_0}
 T {1 units} 1130 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNn1_0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNn1_0 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=l16d sig_type=std_logic lab=plate_n1_0}
 C {lab_pin.sym} 1380 400 0 1 {name=l16g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 1420 430 0 0 {name=l16s sig_type=std_logic lab=vss}
@@ -109,11 +109,11 @@ C {lab_pin.sym} 1680 400 0 1 {name=l17g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 1720 370 0 0 {name=l17s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 400 0 0 {name=l17b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=Cn1_1 model=cap_cmim w=2.4u l=2.4u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=Cn1_1 model=cap_cmim w=3.4u l=3.4u m=2 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 0 {name=l18p sig_type=std_logic lab=n1}
 C {lab_pin.sym} 200 630 0 0 {name=l18m sig_type=std_logic lab=plate_n1_1}
 T {2 units} 230 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MNn1_1 l=0.13u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MNn1_1 l=0.13u w=0.84u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l19d sig_type=std_logic lab=plate_n1_1}
 C {lab_pin.sym} 480 600 0 1 {name=l19g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 520 630 0 0 {name=l19s sig_type=std_logic lab=vss}
@@ -125,11 +125,11 @@ C {lab_pin.sym} 780 600 0 1 {name=l20g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 820 570 0 0 {name=l20s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 600 0 0 {name=l20b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 600 0 0 {name=Cn1_2 model=cap_cmim w=2.4u l=2.4u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 600 0 0 {name=Cn1_2 model=cap_cmim w=3.4u l=3.4u m=4 spiceprefix=X}
 C {lab_pin.sym} 1100 570 0 0 {name=l21p sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1100 630 0 0 {name=l21m sig_type=std_logic lab=plate_n1_2}
 T {4 units} 1130 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MNn1_2 l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MNn1_2 l=0.13u w=0.84u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l22d sig_type=std_logic lab=plate_n1_2}
 C {lab_pin.sym} 1380 600 0 1 {name=l22g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 1420 630 0 0 {name=l22s sig_type=std_logic lab=vss}
@@ -141,11 +141,11 @@ C {lab_pin.sym} 1680 600 0 1 {name=l23g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 1720 570 0 0 {name=l23s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 600 0 0 {name=l23b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=Cn1_3 model=cap_cmim w=2.4u l=2.4u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=Cn1_3 model=cap_cmim w=3.4u l=3.4u m=8 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l24p sig_type=std_logic lab=n1}
 C {lab_pin.sym} 200 830 0 0 {name=l24m sig_type=std_logic lab=plate_n1_3}
 T {8 units} 230 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=MNn1_3 l=0.13u w=0.6u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=MNn1_3 l=0.13u w=0.84u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 770 0 0 {name=l25d sig_type=std_logic lab=plate_n1_3}
 C {lab_pin.sym} 480 800 0 1 {name=l25g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 520 830 0 0 {name=l25s sig_type=std_logic lab=vss}
@@ -157,11 +157,11 @@ C {lab_pin.sym} 780 800 0 1 {name=l26g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 820 770 0 0 {name=l26s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 800 0 0 {name=l26b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=Cn1_4 model=cap_cmim w=2.4u l=2.4u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=Cn1_4 model=cap_cmim w=3.4u l=3.4u m=16 spiceprefix=X}
 C {lab_pin.sym} 1100 770 0 0 {name=l27p sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1100 830 0 0 {name=l27m sig_type=std_logic lab=plate_n1_4}
 T {16 units} 1130 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MNn1_4 l=0.13u w=0.6u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MNn1_4 l=0.13u w=0.84u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 0 {name=l28d sig_type=std_logic lab=plate_n1_4}
 C {lab_pin.sym} 1380 800 0 1 {name=l28g sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 1420 830 0 0 {name=l28s sig_type=std_logic lab=vss}
@@ -173,11 +173,11 @@ C {lab_pin.sym} 1680 800 0 1 {name=l29g sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 1720 770 0 0 {name=l29s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 800 0 0 {name=l29b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=Cp2_0 model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=Cp2_0 model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 970 0 0 {name=l30p sig_type=std_logic lab=p2}
 C {lab_pin.sym} 200 1030 0 0 {name=l30m sig_type=std_logic lab=plate_p2_0}
 T {1 units} 230 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MNp2_0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MNp2_0 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 970 0 0 {name=l31d sig_type=std_logic lab=plate_p2_0}
 C {lab_pin.sym} 480 1000 0 1 {name=l31g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 520 1030 0 0 {name=l31s sig_type=std_logic lab=vss}
@@ -189,11 +189,11 @@ C {lab_pin.sym} 780 1000 0 1 {name=l32g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 820 970 0 0 {name=l32s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1000 0 0 {name=l32b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1000 0 0 {name=Cp2_1 model=cap_cmim w=2.4u l=2.4u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1000 0 0 {name=Cp2_1 model=cap_cmim w=3.4u l=3.4u m=2 spiceprefix=X}
 C {lab_pin.sym} 1100 970 0 0 {name=l33p sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1100 1030 0 0 {name=l33m sig_type=std_logic lab=plate_p2_1}
 T {2 units} 1130 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=MNp2_1 l=0.13u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=MNp2_1 l=0.13u w=0.84u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 0 {name=l34d sig_type=std_logic lab=plate_p2_1}
 C {lab_pin.sym} 1380 1000 0 1 {name=l34g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 1420 1030 0 0 {name=l34s sig_type=std_logic lab=vss}
@@ -205,11 +205,11 @@ C {lab_pin.sym} 1680 1000 0 1 {name=l35g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 1720 970 0 0 {name=l35s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 1000 0 0 {name=l35b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=Cp2_2 model=cap_cmim w=2.4u l=2.4u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=Cp2_2 model=cap_cmim w=3.4u l=3.4u m=4 spiceprefix=X}
 C {lab_pin.sym} 200 1170 0 0 {name=l36p sig_type=std_logic lab=p2}
 C {lab_pin.sym} 200 1230 0 0 {name=l36m sig_type=std_logic lab=plate_p2_2}
 T {4 units} 230 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MNp2_2 l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MNp2_2 l=0.13u w=0.84u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 0 {name=l37d sig_type=std_logic lab=plate_p2_2}
 C {lab_pin.sym} 480 1200 0 1 {name=l37g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 520 1230 0 0 {name=l37s sig_type=std_logic lab=vss}
@@ -221,11 +221,11 @@ C {lab_pin.sym} 780 1200 0 1 {name=l38g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 820 1170 0 0 {name=l38s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1200 0 0 {name=l38b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1200 0 0 {name=Cp2_3 model=cap_cmim w=2.4u l=2.4u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1200 0 0 {name=Cp2_3 model=cap_cmim w=3.4u l=3.4u m=8 spiceprefix=X}
 C {lab_pin.sym} 1100 1170 0 0 {name=l39p sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1100 1230 0 0 {name=l39m sig_type=std_logic lab=plate_p2_3}
 T {8 units} 1130 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MNp2_3 l=0.13u w=0.6u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MNp2_3 l=0.13u w=0.84u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 0 {name=l40d sig_type=std_logic lab=plate_p2_3}
 C {lab_pin.sym} 1380 1200 0 1 {name=l40g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 1420 1230 0 0 {name=l40s sig_type=std_logic lab=vss}
@@ -237,11 +237,11 @@ C {lab_pin.sym} 1680 1200 0 1 {name=l41g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 1720 1170 0 0 {name=l41s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 1200 0 0 {name=l41b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=Cp2_4 model=cap_cmim w=2.4u l=2.4u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=Cp2_4 model=cap_cmim w=3.4u l=3.4u m=16 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l42p sig_type=std_logic lab=p2}
 C {lab_pin.sym} 200 1430 0 0 {name=l42m sig_type=std_logic lab=plate_p2_4}
 T {16 units} 230 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1400 0 0 {name=MNp2_4 l=0.13u w=0.6u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1400 0 0 {name=MNp2_4 l=0.13u w=0.84u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1370 0 0 {name=l43d sig_type=std_logic lab=plate_p2_4}
 C {lab_pin.sym} 480 1400 0 1 {name=l43g sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 520 1430 0 0 {name=l43s sig_type=std_logic lab=vss}
@@ -253,11 +253,11 @@ C {lab_pin.sym} 780 1400 0 1 {name=l44g sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 820 1370 0 0 {name=l44s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1400 0 0 {name=l44b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1400 0 0 {name=Cn2_0 model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1400 0 0 {name=Cn2_0 model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1370 0 0 {name=l45p sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1100 1430 0 0 {name=l45m sig_type=std_logic lab=plate_n2_0}
 T {1 units} 1130 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1400 0 0 {name=MNn2_0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1400 0 0 {name=MNn2_0 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1370 0 0 {name=l46d sig_type=std_logic lab=plate_n2_0}
 C {lab_pin.sym} 1380 1400 0 1 {name=l46g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 1420 1430 0 0 {name=l46s sig_type=std_logic lab=vss}
@@ -269,11 +269,11 @@ C {lab_pin.sym} 1680 1400 0 1 {name=l47g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 1720 1370 0 0 {name=l47s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 1400 0 0 {name=l47b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1600 0 0 {name=Cn2_1 model=cap_cmim w=2.4u l=2.4u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1600 0 0 {name=Cn2_1 model=cap_cmim w=3.4u l=3.4u m=2 spiceprefix=X}
 C {lab_pin.sym} 200 1570 0 0 {name=l48p sig_type=std_logic lab=n2}
 C {lab_pin.sym} 200 1630 0 0 {name=l48m sig_type=std_logic lab=plate_n2_1}
 T {2 units} 230 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=MNn2_1 l=0.13u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=MNn2_1 l=0.13u w=0.84u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 0 {name=l49d sig_type=std_logic lab=plate_n2_1}
 C {lab_pin.sym} 480 1600 0 1 {name=l49g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 520 1630 0 0 {name=l49s sig_type=std_logic lab=vss}
@@ -285,11 +285,11 @@ C {lab_pin.sym} 780 1600 0 1 {name=l50g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 820 1570 0 0 {name=l50s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1600 0 0 {name=l50b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1600 0 0 {name=Cn2_2 model=cap_cmim w=2.4u l=2.4u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1600 0 0 {name=Cn2_2 model=cap_cmim w=3.4u l=3.4u m=4 spiceprefix=X}
 C {lab_pin.sym} 1100 1570 0 0 {name=l51p sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1100 1630 0 0 {name=l51m sig_type=std_logic lab=plate_n2_2}
 T {4 units} 1130 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MNn2_2 l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1600 0 0 {name=MNn2_2 l=0.13u w=0.84u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1570 0 0 {name=l52d sig_type=std_logic lab=plate_n2_2}
 C {lab_pin.sym} 1380 1600 0 1 {name=l52g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 1420 1630 0 0 {name=l52s sig_type=std_logic lab=vss}
@@ -301,11 +301,11 @@ C {lab_pin.sym} 1680 1600 0 1 {name=l53g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 1720 1570 0 0 {name=l53s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 1600 0 0 {name=l53b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1800 0 0 {name=Cn2_3 model=cap_cmim w=2.4u l=2.4u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 1800 0 0 {name=Cn2_3 model=cap_cmim w=3.4u l=3.4u m=8 spiceprefix=X}
 C {lab_pin.sym} 200 1770 0 0 {name=l54p sig_type=std_logic lab=n2}
 C {lab_pin.sym} 200 1830 0 0 {name=l54m sig_type=std_logic lab=plate_n2_3}
 T {8 units} 230 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MNn2_3 l=0.13u w=0.6u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=MNn2_3 l=0.13u w=0.84u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1770 0 0 {name=l55d sig_type=std_logic lab=plate_n2_3}
 C {lab_pin.sym} 480 1800 0 1 {name=l55g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 520 1830 0 0 {name=l55s sig_type=std_logic lab=vss}
@@ -317,11 +317,11 @@ C {lab_pin.sym} 780 1800 0 1 {name=l56g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 820 1770 0 0 {name=l56s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1800 0 0 {name=l56b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1800 0 0 {name=Cn2_4 model=cap_cmim w=2.4u l=2.4u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1800 0 0 {name=Cn2_4 model=cap_cmim w=3.4u l=3.4u m=16 spiceprefix=X}
 C {lab_pin.sym} 1100 1770 0 0 {name=l57p sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1100 1830 0 0 {name=l57m sig_type=std_logic lab=plate_n2_4}
 T {16 units} 1130 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MNn2_4 l=0.13u w=0.6u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MNn2_4 l=0.13u w=0.84u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 0 {name=l58d sig_type=std_logic lab=plate_n2_4}
 C {lab_pin.sym} 1380 1800 0 1 {name=l58g sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 1420 1830 0 0 {name=l58s sig_type=std_logic lab=vss}
@@ -333,11 +333,11 @@ C {lab_pin.sym} 1680 1800 0 1 {name=l59g sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 1720 1770 0 0 {name=l59s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 1800 0 0 {name=l59b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2000 0 0 {name=Cp3_0 model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2000 0 0 {name=Cp3_0 model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1970 0 0 {name=l60p sig_type=std_logic lab=p3}
 C {lab_pin.sym} 200 2030 0 0 {name=l60m sig_type=std_logic lab=plate_p3_0}
 T {1 units} 230 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2000 0 0 {name=MNp3_0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2000 0 0 {name=MNp3_0 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1970 0 0 {name=l61d sig_type=std_logic lab=plate_p3_0}
 C {lab_pin.sym} 480 2000 0 1 {name=l61g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 520 2030 0 0 {name=l61s sig_type=std_logic lab=vss}
@@ -349,11 +349,11 @@ C {lab_pin.sym} 780 2000 0 1 {name=l62g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 820 1970 0 0 {name=l62s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 2000 0 0 {name=l62b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 2000 0 0 {name=Cp3_1 model=cap_cmim w=2.4u l=2.4u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 2000 0 0 {name=Cp3_1 model=cap_cmim w=3.4u l=3.4u m=2 spiceprefix=X}
 C {lab_pin.sym} 1100 1970 0 0 {name=l63p sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1100 2030 0 0 {name=l63m sig_type=std_logic lab=plate_p3_1}
 T {2 units} 1130 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MNp3_1 l=0.13u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MNp3_1 l=0.13u w=0.84u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1970 0 0 {name=l64d sig_type=std_logic lab=plate_p3_1}
 C {lab_pin.sym} 1380 2000 0 1 {name=l64g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 1420 2030 0 0 {name=l64s sig_type=std_logic lab=vss}
@@ -365,11 +365,11 @@ C {lab_pin.sym} 1680 2000 0 1 {name=l65g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 1720 1970 0 0 {name=l65s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 2000 0 0 {name=l65b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2200 0 0 {name=Cp3_2 model=cap_cmim w=2.4u l=2.4u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2200 0 0 {name=Cp3_2 model=cap_cmim w=3.4u l=3.4u m=4 spiceprefix=X}
 C {lab_pin.sym} 200 2170 0 0 {name=l66p sig_type=std_logic lab=p3}
 C {lab_pin.sym} 200 2230 0 0 {name=l66m sig_type=std_logic lab=plate_p3_2}
 T {4 units} 230 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2200 0 0 {name=MNp3_2 l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2200 0 0 {name=MNp3_2 l=0.13u w=0.84u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2170 0 0 {name=l67d sig_type=std_logic lab=plate_p3_2}
 C {lab_pin.sym} 480 2200 0 1 {name=l67g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 520 2230 0 0 {name=l67s sig_type=std_logic lab=vss}
@@ -381,11 +381,11 @@ C {lab_pin.sym} 780 2200 0 1 {name=l68g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 820 2170 0 0 {name=l68s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 2200 0 0 {name=l68b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 2200 0 0 {name=Cp3_3 model=cap_cmim w=2.4u l=2.4u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 2200 0 0 {name=Cp3_3 model=cap_cmim w=3.4u l=3.4u m=8 spiceprefix=X}
 C {lab_pin.sym} 1100 2170 0 0 {name=l69p sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1100 2230 0 0 {name=l69m sig_type=std_logic lab=plate_p3_3}
 T {8 units} 1130 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2200 0 0 {name=MNp3_3 l=0.13u w=0.6u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2200 0 0 {name=MNp3_3 l=0.13u w=0.84u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2170 0 0 {name=l70d sig_type=std_logic lab=plate_p3_3}
 C {lab_pin.sym} 1380 2200 0 1 {name=l70g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 1420 2230 0 0 {name=l70s sig_type=std_logic lab=vss}
@@ -397,11 +397,11 @@ C {lab_pin.sym} 1680 2200 0 1 {name=l71g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 1720 2170 0 0 {name=l71s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 2200 0 0 {name=l71b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=Cp3_4 model=cap_cmim w=2.4u l=2.4u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=Cp3_4 model=cap_cmim w=3.4u l=3.4u m=16 spiceprefix=X}
 C {lab_pin.sym} 200 2370 0 0 {name=l72p sig_type=std_logic lab=p3}
 C {lab_pin.sym} 200 2430 0 0 {name=l72m sig_type=std_logic lab=plate_p3_4}
 T {16 units} 230 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2400 0 0 {name=MNp3_4 l=0.13u w=0.6u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2400 0 0 {name=MNp3_4 l=0.13u w=0.84u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2370 0 0 {name=l73d sig_type=std_logic lab=plate_p3_4}
 C {lab_pin.sym} 480 2400 0 1 {name=l73g sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 520 2430 0 0 {name=l73s sig_type=std_logic lab=vss}
@@ -413,11 +413,11 @@ C {lab_pin.sym} 780 2400 0 1 {name=l74g sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 820 2370 0 0 {name=l74s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 2400 0 0 {name=l74b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 2400 0 0 {name=Cn3_0 model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 2400 0 0 {name=Cn3_0 model=cap_cmim w=3.4u l=3.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 2370 0 0 {name=l75p sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1100 2430 0 0 {name=l75m sig_type=std_logic lab=plate_n3_0}
 T {1 units} 1130 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2400 0 0 {name=MNn3_0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2400 0 0 {name=MNn3_0 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2370 0 0 {name=l76d sig_type=std_logic lab=plate_n3_0}
 C {lab_pin.sym} 1380 2400 0 1 {name=l76g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 1420 2430 0 0 {name=l76s sig_type=std_logic lab=vss}
@@ -429,11 +429,11 @@ C {lab_pin.sym} 1680 2400 0 1 {name=l77g sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 1720 2370 0 0 {name=l77s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 2400 0 0 {name=l77b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2600 0 0 {name=Cn3_1 model=cap_cmim w=2.4u l=2.4u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2600 0 0 {name=Cn3_1 model=cap_cmim w=3.4u l=3.4u m=2 spiceprefix=X}
 C {lab_pin.sym} 200 2570 0 0 {name=l78p sig_type=std_logic lab=n3}
 C {lab_pin.sym} 200 2630 0 0 {name=l78m sig_type=std_logic lab=plate_n3_1}
 T {2 units} 230 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2600 0 0 {name=MNn3_1 l=0.13u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2600 0 0 {name=MNn3_1 l=0.13u w=0.84u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2570 0 0 {name=l79d sig_type=std_logic lab=plate_n3_1}
 C {lab_pin.sym} 480 2600 0 1 {name=l79g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 520 2630 0 0 {name=l79s sig_type=std_logic lab=vss}
@@ -445,11 +445,11 @@ C {lab_pin.sym} 780 2600 0 1 {name=l80g sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 820 2570 0 0 {name=l80s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 2600 0 0 {name=l80b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 2600 0 0 {name=Cn3_2 model=cap_cmim w=2.4u l=2.4u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 2600 0 0 {name=Cn3_2 model=cap_cmim w=3.4u l=3.4u m=4 spiceprefix=X}
 C {lab_pin.sym} 1100 2570 0 0 {name=l81p sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1100 2630 0 0 {name=l81m sig_type=std_logic lab=plate_n3_2}
 T {4 units} 1130 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2600 0 0 {name=MNn3_2 l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2600 0 0 {name=MNn3_2 l=0.13u w=0.84u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2570 0 0 {name=l82d sig_type=std_logic lab=plate_n3_2}
 C {lab_pin.sym} 1380 2600 0 1 {name=l82g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 1420 2630 0 0 {name=l82s sig_type=std_logic lab=vss}
@@ -461,11 +461,11 @@ C {lab_pin.sym} 1680 2600 0 1 {name=l83g sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 1720 2570 0 0 {name=l83s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 2600 0 0 {name=l83b sig_type=std_logic lab=vdd}
 T {weak plate hold} 1730 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2800 0 0 {name=Cn3_3 model=cap_cmim w=2.4u l=2.4u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 2800 0 0 {name=Cn3_3 model=cap_cmim w=3.4u l=3.4u m=8 spiceprefix=X}
 C {lab_pin.sym} 200 2770 0 0 {name=l84p sig_type=std_logic lab=n3}
 C {lab_pin.sym} 200 2830 0 0 {name=l84m sig_type=std_logic lab=plate_n3_3}
 T {8 units} 230 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2800 0 0 {name=MNn3_3 l=0.13u w=0.6u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2800 0 0 {name=MNn3_3 l=0.13u w=0.84u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2770 0 0 {name=l85d sig_type=std_logic lab=plate_n3_3}
 C {lab_pin.sym} 480 2800 0 1 {name=l85g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 520 2830 0 0 {name=l85s sig_type=std_logic lab=vss}
@@ -477,11 +477,11 @@ C {lab_pin.sym} 780 2800 0 1 {name=l86g sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 820 2770 0 0 {name=l86s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 2800 0 0 {name=l86b sig_type=std_logic lab=vdd}
 T {weak plate hold} 830 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 2800 0 0 {name=Cn3_4 model=cap_cmim w=2.4u l=2.4u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 2800 0 0 {name=Cn3_4 model=cap_cmim w=3.4u l=3.4u m=16 spiceprefix=X}
 C {lab_pin.sym} 1100 2770 0 0 {name=l87p sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1100 2830 0 0 {name=l87m sig_type=std_logic lab=plate_n3_4}
 T {16 units} 1130 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2800 0 0 {name=MNn3_4 l=0.13u w=0.6u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2800 0 0 {name=MNn3_4 l=0.13u w=0.84u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2770 0 0 {name=l88d sig_type=std_logic lab=plate_n3_4}
 C {lab_pin.sym} 1380 2800 0 1 {name=l88g sig_type=std_logic lab=band[4]}
 C {lab_pin.sym} 1420 2830 0 0 {name=l88s sig_type=std_logic lab=vss}
