@@ -204,4 +204,6 @@ Fed by the bias cell and loaded as in the IP, the DCO runs at only 584.4 MHz on 
 corner, so no code reaches 600 MHz there. The bias cell delivers 16.4 uA into the DAC's diode at the slow corner
 against the 20 uA that the dco bench feeds from an ideal source, and 680 MHz from that bench shrinks to 584 MHz
 (noise budget's ring runs and model/fit.py dco_frequency at the slow corner, schematic). The DCO must reach
-600 MHz from the bias cell's own current before the slow-corner rows can use codes found at that corner.
+600 MHz from the bias cell's own current before the slow-corner rows can use codes found at that corner. The
+reworked DCO cells (wider ring and bank, quieter bias) reach it: model/fit.py finds band 2, fine 719 at 600.4 MHz at
+the slow corner (noise budget run on the merged cells, schematic).
