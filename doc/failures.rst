@@ -284,15 +284,6 @@ injection capacitor to the ring probably close and open well before the crossing
 their sources sit near 0.37 V. This was not mended here: the sampler's instant has to be matched to the lock point of
 the response, not to the crossing of inj and injb.
 
-DCO range with the bias cell at the slow corner
------------------------------------------------
-
-Fed by the bias cell and loaded as in the IP, the DCO reaches 584.2 MHz at most at the slow corner (band 0, fine
-1023), so no code gives 600 MHz there and the pdr and model benches find none (model/fit.py, slow, schematic). The
-bias cell delivers 16.4 uA into the DAC at the slow corner against 20.3 uA at typical, and with an ideal 20 uA in its
-place the same fixture reaches 675.1 MHz, close to the dco bench's 679.6 MHz. The dco bench still feeds the DAC from
-an ideal 20 uA, so its f_max row does not see this. Not mended here.
-
 Duty calibration in a neighbour band that does not lock
 -------------------------------------------------------
 
@@ -304,3 +295,14 @@ for an ideal 97 (duty_minus case, model). The duty calibration now runs at home,
 INJECT and counting decisions only once the loop steps by a code or less, and the band step is measured after it. A
 neighbour that does not lock then costs only the step's accuracy. With the same set the logic bench's cases pass
 except the drift case, where that table leaves about 30 codes of margin for a single band step.
+
+DCO top at the slow corner with the bias cell
+---------------------------------------------
+
+Fed by the bias cell and loaded as in the IP, the DCO runs at only 584.4 MHz on band 0 at fine 1023 at the slow
+corner, so no code reaches 600 MHz there. The bias cell delivers 16.4 uA into the DAC's diode at the slow corner
+against the 20 uA that the dco bench feeds from an ideal source, and 680 MHz from that bench shrinks to 584 MHz
+(noise budget's ring runs and model/fit.py dco_frequency at the slow corner, schematic). The DCO must reach
+600 MHz from the bias cell's own current before the slow-corner rows can use codes found at that corner. The
+reworked DCO cells (wider ring and bank, quieter bias) reach it: model/fit.py finds band 2, fine 719 at 600.4 MHz at
+the slow corner (noise budget run on the merged cells, schematic).
