@@ -101,8 +101,10 @@ def main():
 
         budget = noise.budget(noise.Fits(band=fits.code.band, fine=fits.code.fine, beta=fits.response.beta,
                                          kdco_hz_per_code=fits.code.kdco_hz_per_code, n=12, ref_hz=REF_HZ))
-        print(budget.table())
-        print(f"jitter_ps = {budget.total_ps:.4g}")
+        table = budget.table()
+        print(table)
+        if not re.search(r"(?m)^jitter_ps =", table):
+            print(f"jitter_ps = {budget.total_ps:.4g}")
 
     print(f"fit_cpu_minutes = {fit_minutes:.3g}")
     print(f"cpu_minutes = {cpu_minutes():.3g}")
