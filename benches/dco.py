@@ -1,204 +1,348 @@
+#!/usr/bin/env python3
+import math
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+import dac  # noqa: E402
 import spicerun  # noqa: E402
+from measure.tuning import band_table, frequency, linearity, segment_frequencies, sensitivity  # noqa: E402
+from measure.waveform import read_wrdata  # noqa: E402
 
 BANDS = 32
 FINE_TOP = 1023
-SETTLE_PERIODS = 3
-MEASURE_PERIODS = 6
-STEPS_PER_PERIOD = 50
+TARGET_MHZ = 600.0
+KDCO_SPAN = 64
+DRIVE_OHMS = 2000
+
+# injection clocks as s2d drives them: 50 MHz, 40 ps edges behind 200 ohm
 INJECT_PERIOD = 20e-9
+INJECT_EDGE = 40e-12
+INJECT_OHMS = 200
 
-# first guess of the period (s) from band and fine, refined as runs come in
-guess = {"base": 1.1e-9, "per_band": 0.09e-9}
+# band sweeps: one cycle to settle after each band change, one measured, in groups of eight bands
+SETTLE_PERIODS = 1
+MEASURED_PERIODS = 1
+SEGMENT_PERIODS = 3
+FIRST_SEGMENT_EXTRA = 2e-9
+GROUP = 8
+
+# 25 steps a cycle read the frequency about 0.25% low against 50, which the coverage figures can afford
+STEPS_PER_PERIOD = 25
+
+# first guesses, replaced by measurements as the runs come in
+VRING_DROP_GUESS = 0.42
+BANK_RATIO_GUESS = 3.0
+FINE_RATIO_GUESS = 1.1
+FINE_VRING_RISE = 0.02
+
+# ring start at the 600 MHz code, replayed on the DAC with the bypass open, and with it closed for the
+# start-up wait as in the start-up sequence
+START_STOP = 40e-9
+START_WINDOW = (20e-9, 40e-9)
+BIAS_WAIT = 1.28e-6
+DRIFT_WINDOW = 20e-9
+DRIFT_SPAN = 1e-6
+SHORT_STOP = 16e-9
+SHORT_WINDOW = (6e-9, 16e-9)
 
 
-def predicted_period(band, fine):
-    return (guess["base"] + guess["per_band"] * band) * (1.0 - 0.13 * fine / FINE_TOP)
-
-
-def learn(band, fine, period):
-    if fine == 0 and band == 0:
-        guess["base"] = period
-    elif fine == 0 and band > 0:
-        guess["per_band"] = max((period - guess["base"]) / band, 0.0)
-
-
-def bits(name, value, width, vdd):
-    lines = []
-    for bit in range(width):
-        level = vdd if value >> bit & 1 else 0
-        lines.append(f'V{name}{bit} {name}_drive{bit} 0 {level}')
-        lines.append(f'R{name}{bit} {name}_drive{bit} {name}[{bit}] 2k')
-    return "\n".join(lines)
-
-
-def bus(name, width):
+def pins(name, width):
     return " ".join(f"{name}[{bit}]" for bit in reversed(range(width)))
 
 
-def deck(band, fine, tstop, step, inj_en=0, inject=False):
-    vdd = spicerun.corner()["vdd"]
-    if inject:
-        inj = f"PULSE(0 {vdd} {tstop - 0.6 * INJECT_PERIOD:.4g} 20p 20p {INJECT_PERIOD / 2 - 20e-12:.4g} {INJECT_PERIOD:.4g})"
-        injb = f"PULSE({vdd} 0 {tstop - 0.6 * INJECT_PERIOD:.4g} 20p 20p {INJECT_PERIOD / 2 - 20e-12:.4g} {INJECT_PERIOD:.4g})"
+def code_sources(name, width, steps, vdd):
+    """Bits of a code that takes steps[k] = (time, value) in turn, each behind the logic's drive."""
+    lines = []
+    for bit in range(width):
+        levels = [vdd * ((value >> bit) & 1) for _, value in steps]
+        if len(set(levels)) == 1:
+            source = f"{levels[0]}"
+        else:
+            points = [f"0 {levels[0]}"]
+            for (time, _), before, after in zip(steps[1:], levels, levels[1:]):
+                if before != after:
+                    points.append(f"{time:.6e} {before} {time + 20e-12:.6e} {after}")
+            source = "PWL(" + " ".join(points) + ")"
+        lines.append(f"V{name}{bit} {name}_drive{bit} 0 {source}")
+        lines.append(f"R{name}{bit} {name}_drive{bit} {name}[{bit}] {DRIVE_OHMS}")
+    return "\n".join(lines)
+
+
+def injection_sources(vdd, toggling):
+    if toggling:
+        high = INJECT_PERIOD / 2 - INJECT_EDGE
+        inj = f"PULSE(0 {vdd} 5n {INJECT_EDGE:.3e} {INJECT_EDGE:.3e} {high:.4e} {INJECT_PERIOD:.4e})"
+        injb = f"PULSE({vdd} 0 5n {INJECT_EDGE:.3e} {INJECT_EDGE:.3e} {high:.4e} {INJECT_PERIOD:.4e})"
     else:
         inj, injb = "0", f"{vdd}"
+    return f"""Vinj inj_drive 0 {inj}
+Rinj inj_drive inj {INJECT_OHMS}
+Vinjb injb_drive 0 {injb}
+Rinjb injb_drive injb {INJECT_OHMS}
+Xw_inj inj 0 cparasitic c=9f
+Xw_injb injb 0 cparasitic c=9f
+Xr_inj_a inj inj_a Rparasitic r=4
+Xr_injb_b injb injb_b Rparasitic r=4
+Xw_inj_a inj_a 0 cparasitic c=3f
+Xw_injb_b injb_b 0 cparasitic c=3f"""
+
+
+def fixture(bands, fines, inj_en=0, toggling=False):
+    """The DCO fed by the bias cell and loaded as in the IP: three samplers, output buffer, prescaler."""
+    vdd = spicerun.corner()["vdd"]
     return f"""{spicerun.includes("spice/dco.spice")}
 
-* supplies and bias
+Vdd vdd 0 {vdd}
 Vdco vdd_dco 0 {vdd}
-Vload vdd 0 {vdd}
-Iref iref 0 20u
 Vpd pd 0 0
-Vstartup startup 0 0
-Ven inj_en_drive 0 {vdd if inj_en else 0}
-Ren inj_en_drive inj_en 2k
-Vinj inj 0 {inj}
-Vinjb injb 0 {injb}
-Xw_inj inj 0 cparasitic c=120f
-Xw_injb injb 0 cparasitic c=120f
-{bits("band", band, 5, vdd)}
-{bits("fine", fine, 10, vdd)}
+Xbias vdd 0 pd iref bias
+Xw_iref iref 0 cparasitic c=8f
+Vstartup startup_drive 0 0
+Rstartup startup_drive startup {DRIVE_OHMS}
+Ven inj_en_drive 0 {vdd * inj_en}
+Ren inj_en_drive inj_en {DRIVE_OHMS}
+{injection_sources(vdd, toggling)}
+{code_sources("band", 5, bands, vdd)}
+{code_sources("fine", 10, fines, vdd)}
+Xdut vdd_dco 0 iref pd inj injb inj_en p1 n1 p2 n2 p3 n3 {pins("band", 5)} {pins("fine", 10)} startup dco
 
-Xdut vdd_dco 0 iref pd inj injb inj_en p1 n1 p2 n2 p3 n3 {bus("band", 5)} {bus("fine", 10)} startup dco
-
-* samplers a and b on the injected pair, clocks held low
+* samplers at the injector and on p2/n2, trims at zero offset, inputs not shorted
 Vtrim trim_high 0 {vdd}
-Xsa vdd 0 p1 n1 0 0 trim_high 0 0 0 0 0 early_a sampler
-Xsb vdd 0 p1 n1 0 0 trim_high 0 0 0 0 0 early_b sampler
+Vshort short_drive 0 0
+Rshort short_drive short {DRIVE_OHMS}
+Xsa vdd 0 p1 n1 inj_a short trim_high 0 0 0 0 0 early_a sampler
+Xsb vdd 0 p1 n1 injb_b short trim_high 0 0 0 0 0 early_b sampler
+Xsc vdd 0 p2 n2 inj_a short trim_high 0 0 0 0 0 early_c sampler
 Xw_early_a early_a 0 cparasitic c=10f
 Xw_early_b early_b 0 cparasitic c=10f
+Xw_early_c early_c 0 cparasitic c=10f
 
-* output buffer with the serializer pin and the prescaler wire
+* output buffer with the serializer pin, prescaler on its divider output
 Xob vdd 0 p2 n2 clk_out clk_div outbuf
-Xload clk_out 0 cap_cmim w=11.3u l=11.3u
-Xw_clk_div clk_div 0 cparasitic c=10f
-
-.ic v(p1)=0 v(n1)={0.7 * vdd:.3f} v(p2)={0.7 * vdd:.3f} v(n2)=0
-.control
-set num_threads=1
-save v(p1) v(n1) v(xdut.vring) v(xdut.xdac.leg9) i(vdco)
-tran {step:.4g} {tstop:.4g} 0 {step:.4g}
-wrdata crossing.txt v(p1)-v(n1)
-let settle = {tstop * 0.3:.4g}
-meas tran vring_avg avg v(xdut.vring) from=settle to={tstop:.4g}
-meas tran leg_avg avg v(xdut.xdac.leg9) from=settle to={tstop:.4g}
-meas tran idco avg i(vdco) from=settle to={tstop:.4g}
-meas tran swing_max max v(p1) from=settle to={tstop:.4g}
-meas tran swing_min min v(p1) from=settle to={tstop:.4g}
-let header_vdss = @n.xdut.xdac.xmh.nsg13_lv_pmos[vdss]
-let leg_vdss = @n.xdut.xdac.xml9.nsg13_lv_pmos[vdss]
-print header_vdss leg_vdss
-.endc
+Xw_clk_out clk_out 0 cparasitic c=10f
+Xload clk_out 0 cap_cmim w=11.55u l=11.55u
+Xw_clk_div clk_div 0 cparasitic c=4f
+Xps vdd 0 clk_div div8 prescaler
+Xw_div8 div8 0 cparasitic c=10f
 """
 
 
-def crossings(path):
-    """Times where p1 rises through n1, interpolated."""
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    times, values = [float(row[0]) for row in rows], [float(row[1]) for row in rows]
-    found = []
-    for index in range(1, len(times)):
-        if values[index - 1] < 0 <= values[index]:
-            share = -values[index - 1] / (values[index] - values[index - 1])
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
-
-def frequency(band, fine, inj_en=0, inject=False, periods=MEASURE_PERIODS):
-    """Run the DCO at one code and return its figures (MHz, V, mW); raises SimulationError on a failed run."""
-    period = predicted_period(band, fine)
-    tstop = (SETTLE_PERIODS + periods + 1.5) * period * 1.1 + 1e-9
-    if inject or inj_en:
-        tstop = max(tstop, 1.3 * INJECT_PERIOD)
-    step = period / STEPS_PER_PERIOD
-    name = f"dco_b{band}_f{fine}" + ("_inj" if inject else "") + ("_en" if inj_en else "")
-    for attempt in range(2):
-        values = spicerun.run(name, deck(band, fine, tstop, step, inj_en, inject))
-        edges = [time for time in crossings(spicerun.folder() / "crossing.txt") if time > 0.5e-9]
-        if len(edges) >= SETTLE_PERIODS + periods // 2:
-            break
-        tstop *= 2
-    else:
-        raise spicerun.SimulationError(f"{name}: the ring made only {len(edges)} cycles")
-    edges = edges[SETTLE_PERIODS:]
-    measured = (edges[-1] - edges[0]) / (len(edges) - 1)
-    learn(band, fine, measured)
+def ring_start(vring=None):
+    """Ring held at one static state, with vring held where it will run, or left where the static ring puts it."""
     vdd = spicerun.corner()["vdd"]
-    return {
-        "f_mhz": 1e-6 / measured,
-        "vring": values["vring_avg"],
-        "swing": values["swing_max"] - values["swing_min"],
-        "power_mw": -values["idco"] * vdd * 1e3,
-        "margin_v": min(vdd - values["vring_avg"] - values["header_vdss"],
-                        vdd - values["leg_avg"] - values["leg_vdss"] if fine >> 9 else 1.0),
-    }
+    held = "" if vring is None else f" v(xdut.vring)={vring:.4f}"
+    return f".ic v(p1)=0 v(n1)={0.7 * vdd:.3f} v(p2)={0.7 * vdd:.3f} v(n2)=0" + held
 
 
-def sweep():
-    """Every band at both ends of the fine range."""
-    table = {}
-    for band in [0, BANDS - 1] + list(range(1, BANDS - 1)):
-        for fine in (0, FINE_TOP):
-            table[band, fine] = frequency(band, fine)
-    return table
+class Runs:
+    """Transients that start from the state at the end of the first one.
+
+    The fixture's operating point needs about 1500 Newton iterations through gmin stepping,
+    and .nodeset does not help a transient that also has .ic lines, so only the first run
+    finds it.  Later runs hold the saved state while their first point is found, except the
+    code inputs, the DAC legs and decoder and the bank, which start free so that they match
+    each run's codes and do not kick the DAC gate.  vring is held at each run's own estimate,
+    and the ring either carries on from the saved cycle or starts again from a static state
+    with vring where that state puts it, as the ring start of a static operating point.
+    """
+
+    FREE = ("band", "fine", "xdut.xbank.", "xdut.xdac.")
+    HELD = ("xdut.xdac.gate",)
+    RING = ("p1", "n1", "p2", "n2", "p3", "n3")
+
+    def __init__(self):
+        self.saved = False
+
+    def transient(self, name, body, vring, stop, step, vectors, finish="", restart=False):
+        if not self.saved:
+            start = ring_start(vring)
+            finish += f"\nwrnodev {name}.ic"
+        else:
+            start = ".include fixture_state.ic\n" + (ring_start() if restart else f".include fixture_ring.ic\n.ic v(xdut.vring)={vring:.4f}")
+        lines = [body, start, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                 f"tran {step:.6e} {stop:.6e} 0 {step:.6e}", f"wrdata {name}.txt " + " ".join(vectors), finish, ".endc"]
+        values = spicerun.run(name, "\n".join(lines))
+        if not self.saved:
+            self.keep(spicerun.folder() / f"{name}.ic")
+        return read_wrdata(spicerun.folder() / f"{name}.txt"), values
+
+    def keep(self, saved):
+        if not saved.is_file():
+            raise spicerun.SimulationError(f"{saved}: the state at the end of the first run was not written")
+        state, ring = [], []
+        for line in saved.read_text().splitlines():
+            node = line.split()[1][2:-1] if line.startswith(".ic ") else None
+            if node in self.RING:
+                ring.append(line)
+            elif node and node != "xdut.vring" and (node in self.HELD or not node.startswith(self.FREE)):
+                state.append(line)
+        if len(state) < 50 or len(ring) != len(self.RING):
+            raise spicerun.SimulationError(f"{saved}: {len(state)} node voltages and {len(ring)} ring nodes")
+        (spicerun.folder() / "fixture_state.ic").write_text("\n".join(state) + "\n")
+        (spicerun.folder() / "fixture_ring.ic").write_text("\n".join(ring) + "\n")
+        self.saved = True
 
 
-def code_for(target_mhz, table):
+def differential(record):
+    return record["v(p1)"] - record["v(n1)"]
+
+
+def mean_over(record, vector, start, stop):
+    time = record["time"]
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise ValueError(f"no samples of {vector} between {start:.6g} and {stop:.6g} s")
+    return float(np.trapezoid(record[vector][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def sweep_group(runs, name, fine, bands, periods, vring):
+    """Frequency and mean vring of each band in turn at one fine code, in one run."""
+    lengths = [SEGMENT_PERIODS * period for period in periods]
+    lengths[0] += FIRST_SEGMENT_EXTRA
+    bounds = np.concatenate([[0.0], np.cumsum(lengths)])
+    step = min(periods) / (1.1 * STEPS_PER_PERIOD)
+    finish = "\n".join([
+        "let header_vdss = @n.xdut.xdac.xmh.nsg13_lv_pmos[vdss]",
+        "let leg_vdss = @n.xdut.xdac.xmt6.nsg13_lv_pmos[vdss]",
+        "print header_vdss leg_vdss"])
+    record, values = runs.transient(name, fixture(list(zip(bounds[:-1], bands)), [(0, fine)]), vring, bounds[-1] + step, step,
+                                    ["v(p1)", "v(n1)", "v(xdut.vring)", "v(xdut.xdac.seg6)"], finish)
+    found = segment_frequencies(record["time"], differential(record), bounds, SETTLE_PERIODS, MEASURED_PERIODS)
+    rings = [mean_over(record, "v(xdut.vring)", start + (stop - start) / 3, stop) for start, stop in zip(bounds[:-1], bounds[1:])]
+    last = (bounds[-2] + (bounds[-1] - bounds[-2]) / 3, bounds[-1])
+    leg = mean_over(record, "v(xdut.xdac.seg6)", *last)
+    return found, rings, {"leg": leg, "header_vdss": values["header_vdss"], "leg_vdss": values["leg_vdss"]}
+
+
+def sweep(runs, name, fine, periods, vring):
+    """Every band at one fine code, slowest band first, in groups that each get their own time step.
+
+    periods holds a first guess for every band.  Once two groups are measured, the
+    next group's periods come from a straight line through the measured ones, since
+    the period grows about linearly with the switched capacitance.
+    """
+    found, rings = {}, {}
+    order = list(reversed(range(BANDS)))
+    for first in range(0, BANDS, GROUP):
+        bands = order[first:first + GROUP]
+        guess = [periods[band] for band in bands]
+        if len(found) >= 2 * GROUP:
+            measured = sorted(found)
+            slope, offset = np.polyfit(measured, [1 / found[band] for band in measured], 1)
+            guess = [1.05 * (offset + slope * band) for band in bands]
+        group, ring, end = sweep_group(runs, f"{name}_{bands[0]}", fine, bands, guess, vring)
+        found.update(zip(bands, group))
+        rings.update(zip(bands, ring))
+        vring = ring[-1]
+    return np.array([found[band] for band in range(BANDS)]), np.array([rings[band] for band in range(BANDS)]), end
+
+
+def code_for(target_hz, low, high):
     """Band whose fine range holds the target nearest its middle, and the fine code by interpolation."""
     best = None
-    for band in range(BANDS):
-        low, high = table[band, 0]["f_mhz"], table[band, FINE_TOP]["f_mhz"]
-        if low <= target_mhz <= high:
-            distance = abs((target_mhz - low) / (high - low) - 0.5)
-            if best is None or distance < best[0]:
-                best = (distance, band, round(FINE_TOP * (target_mhz - low) / (high - low)))
+    for band in range(len(low)):
+        if low[band] <= target_hz <= high[band]:
+            share = (target_hz - low[band]) / (high[band] - low[band])
+            if best is None or abs(share - 0.5) < best[0]:
+                best = (abs(share - 0.5), band, share)
     if best is None:
-        raise ValueError(f"{target_mhz} MHz lies outside every band")
-    return best[1], best[2]
+        raise ValueError(f"{target_hz / 1e6:.1f} MHz lies outside every band")
+    fine = min(max(round(FINE_TOP * best[2]), KDCO_SPAN), FINE_TOP - KDCO_SPAN)
+    return best[1], fine
 
 
 def main():
-    table = sweep()
-    low = [table[band, 0]["f_mhz"] for band in range(BANDS)]
-    high = [table[band, FINE_TOP]["f_mhz"] for band in range(BANDS)]
-    fine_range = [100 * (high[band] / low[band] - 1) for band in range(BANDS)]
+    vdd = spicerun.corner()["vdd"]
+    runs = Runs()
 
-    # band k+1 is the slower one, so its top must reach above the bottom of band k
-    overlap = [100 * (high[band + 1] - low[band]) / max(high[band] - low[band], high[band + 1] - low[band + 1])
-               for band in range(BANDS - 1)]
-    step = [100 * (low[band] / low[band + 1] - 1) for band in range(BANDS - 1)]
+    # slowest band first, for the lengths of the sweep segments
+    record, _ = runs.transient("dco_slowest", fixture([(0, BANDS - 1)], [(0, 0)]), vdd - VRING_DROP_GUESS, 25e-9, 80e-12,
+                               ["v(p1)", "v(n1)", "v(xdut.vring)"])
+    slowest = frequency(record["time"], differential(record), 8e-9, 25e-9)
+    vring_slowest = mean_over(record, "v(xdut.vring)", 8e-9, 25e-9)
+    guess = [1 / slowest * (1 + (BANK_RATIO_GUESS - 1) * band / (BANDS - 1)) / BANK_RATIO_GUESS for band in range(BANDS)]
 
-    band, fine = code_for(600.0, table)
-    below = frequency(band, max(fine - 32, 0))
-    above = frequency(band, min(fine + 32, FINE_TOP))
-    kdco = 1e3 * (above["f_mhz"] - below["f_mhz"]) / (min(fine + 32, FINE_TOP) - max(fine - 32, 0))
-    centre = frequency(band, fine)
-    disabled = frequency(band, fine, inj_en=0, inject=True)
-    enabled = frequency(band, fine, inj_en=1)
+    # every band at both ends of the fine range
+    low, vring_low, _ = sweep(runs, "dco_low", 0, guess, vring_slowest)
+    periods = [1 / (low[band] * FINE_RATIO_GUESS) for band in range(BANDS)]
+    high, vring_high, end = sweep(runs, "dco_high", FINE_TOP, periods, vring_slowest + FINE_VRING_RISE)
+    table = band_table(low, high)
+    for band in range(BANDS):
+        print(f"band {band:2d}: {low[band] / 1e6:7.1f} to {high[band] / 1e6:7.1f} MHz, fine range {table.fine_range_pct[band]:5.1f}%")
 
-    for band_index in range(BANDS):
-        print(f"band {band_index:2d}: {low[band_index]:7.1f} to {high[band_index]:7.1f} MHz, "
-              f"fine range {fine_range[band_index]:5.1f}%")
+    # headroom of the header and of the largest leg at the highest current
+    header_margin = vdd - vring_high[0] - end["header_vdss"]
+    leg_margin = vdd - end["leg"] - end["leg_vdss"]
+
+    # the 600 MHz code: start, injection enabled without edges, and the fine gain
+    band, fine = code_for(TARGET_MHZ * 1e6, low, high)
+    share = fine / FINE_TOP
+    vring = vring_low[band] + share * (vring_high[band] - vring_low[band])
+    period = 1 / (TARGET_MHZ * 1e6)
+    step = period / STEPS_PER_PERIOD
+    vectors = ["v(p1)", "v(n1)", "v(xdut.vring)", "i(vdco)"]
+    start, _ = runs.transient("dco_600", fixture([(0, band)], [(0, fine)], toggling=True), vring, START_STOP, step, vectors, restart=True)
+    f_600 = frequency(start["time"], differential(start), *START_WINDOW)
+    enabled, _ = runs.transient("dco_600_enabled", fixture([(0, band)], [(0, fine)], inj_en=1), vring, SHORT_STOP, step, vectors)
+    f_enabled = frequency(enabled["time"], differential(enabled), *SHORT_WINDOW)
+
+    # the two fine codes either side, injection disabled and no edges, also stand for the code between them
+    gain = {}
+    for offset in (-KDCO_SPAN, KDCO_SPAN):
+        record, _ = runs.transient(f"dco_600_fine{offset:+d}", fixture([(0, band)], [(0, fine + offset)]), vring, SHORT_STOP, step, vectors)
+        gain[offset] = frequency(record["time"], differential(record), *SHORT_WINDOW)
+    kdco = (gain[KDCO_SPAN] - gain[-KDCO_SPAN]) / (2 * KDCO_SPAN)
+    current = -mean_over(start, "i(vdco)", *START_WINDOW)
+    p1 = start["v(p1)"][start["time"] >= START_WINDOW[0]]
+
+    # DAC alone at the 600 MHz vring: linearity, settling, and the ring start replayed
+    dac_current = dac.sweep(vring)
+    linear = linearity(dac_current)
+    settle = dac.settling(vring, linear.lsb)
+    slope = sensitivity(gain[-KDCO_SPAN], gain[KDCO_SPAN], dac_current[fine - KDCO_SPAN], dac_current[fine + KDCO_SPAN])
+    drift = {}
+    for name, opened in (("start", 0.0), ("searches", BIAS_WAIT)):
+        begin = max(opened, START_WINDOW[0])
+        time, ring_current = dac.replay(start["time"], start["v(xdut.vring)"], opened, begin + DRIFT_SPAN + DRIFT_WINDOW, f"dac_replay_{name}")
+        replayed = {"time": time, "i": ring_current}
+        early = mean_over(replayed, "i", begin, begin + DRIFT_WINDOW)
+        late = mean_over(replayed, "i", begin + DRIFT_SPAN, begin + DRIFT_SPAN + DRIFT_WINDOW)
+        drift[name] = 100 * (math.exp(slope * math.log(late / early)) - 1)
+
     figures = {
-        "f_min_mhz": low[BANDS - 1],
-        "f_max_mhz": high[0],
-        "overlap_min_pct": min(overlap),
-        "fine_range_min_pct": min(fine_range),
-        "band_step_max_pct": max(step),
-        "bank_ratio": low[0] / low[BANDS - 1],
-        "header_margin_v": min(entry["margin_v"] for entry in table.values()),
+        "f_min_mhz": table.f_min / 1e6,
+        "f_max_mhz": table.f_max / 1e6,
+        "overlap_min_pct": table.overlap_min_pct,
+        "fine_range_min_pct": table.fine_range_min_pct,
+        "band_step_max_pct": table.band_step_max_pct,
+        "fine_over_step": table.fine_over_step,
+        "bank_ratio": table.bank_ratio,
+        "slowest_band": table.slowest_band,
+        "header_margin_v": min(header_margin, leg_margin),
         "code_600_band": band,
         "code_600_fine": fine,
-        "f_600_mhz": centre["f_mhz"],
-        "kdco_khz_per_code": kdco,
-        "power_mw": centre["power_mw"],
-        "vring_600_v": centre["vring"],
-        "swing_600_v": centre["swing"],
-        "inj_shift_pct": abs(100 * (disabled["f_mhz"] / enabled["f_mhz"] - 1)),
+        "f_600_mhz": f_600 / 1e6,
+        "kdco_khz_per_code": kdco / 1e3,
+        "dco_current_ma": current * 1e3,
+        "dco_power_mw": current * vdd * 1e3,
+        "vring_600_v": vring,
+        "swing_600_v": float(p1.max() - p1.min()),
+        "inj_shift_pct": abs(100 * (2 * f_enabled / (gain[KDCO_SPAN] + gain[-KDCO_SPAN]) - 1)),
+        "dnl_max_lsb": abs(linear.worst_dnl),
+        "dnl_step_min_lsb": linear.min_step_lsb,
+        "monotonic": int(linear.monotonic),
+        "lsb_na": linear.lsb * 1e9,
+        "gate_settle_us": settle["ring"] * 1e6,
+        "bypass_settle_us": settle["bypass"] * 1e6,
+        "fine_settle_us": settle["fine"] * 1e6,
+        "frequency_per_current": slope,
+        "start_drift_pct": abs(drift["start"]),
+        "ring_drift_pct": abs(drift["searches"]),
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
@@ -207,6 +351,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, ValueError) as error:
+    except (spicerun.SimulationError, ValueError, KeyError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)
