@@ -11,16 +11,16 @@ Xdac vdd vring iref pd fine[9] fine[8] fine[7] fine[6] fine[5] fine[4] fine[3] f
 + startup vss dco_dac
 
 * ring nodes
-* about 40 um inside the core and 60 um down a bank column, with coupling to the neighbouring node
-Xw_p3 p3 vss cparasitic c=12f
-Xw_n3 n3 vss cparasitic c=12f
-* 20 um more to the output buffer
-Xw_p2 p2 vss cparasitic c=14f
-Xw_n2 n2 vss cparasitic c=14f
+* about 55 um inside the core and 85 um down a bank column, with coupling to the neighbouring node
+Xw_p3 p3 vss cparasitic c=17f
+Xw_n3 n3 vss cparasitic c=17f
+* 20 um more to the output buffer and sampler C
+Xw_p2 p2 vss cparasitic c=19f
+Xw_n2 n2 vss cparasitic c=19f
 * 20 um more to the two samplers beside the injector
-Xw_p1 p1 vss cparasitic c=14f
-Xw_n1 n1 vss cparasitic c=14f
+Xw_p1 p1 vss cparasitic c=19f
+Xw_n1 n1 vss cparasitic c=19f
 
-* ring supply strap over the three stages and the header drains
-Xw_vring vring vss cparasitic c=30f
+* ring supply strap over the three stages, the header drains and the leg switches
+Xw_vring vring vss cparasitic c=45f
 .ends dco
