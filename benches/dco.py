@@ -34,6 +34,10 @@ GROUP = 8
 # 25 steps a cycle read the frequency about 0.25% low against 50, which the coverage figures can afford
 STEPS_PER_PERIOD = 25
 
+# the slowest band alone, long enough for three cycles at ss and -40 C
+SLOWEST_STOP = 40e-9
+SLOWEST_SETTLE = 10e-9
+
 # first guesses, replaced by measurements as the runs come in
 VRING_DROP_GUESS = 0.42
 BANK_RATIO_GUESS = 3.0
@@ -96,6 +100,9 @@ def fixture(bands, fines, inj_en=0, toggling=False):
     """The DCO fed by the bias cell and loaded as in the IP: three samplers, output buffer, prescaler."""
     vdd = spicerun.corner()["vdd"]
     return f"""{spicerun.includes("spice/dco.spice")}
+
+* a 1 Tohm shunt on every node, because without it the operating point fails to converge at ss and -40 C
+.option rshunt=1e12
 
 Vdd vdd 0 {vdd}
 Vdco vdd_dco 0 {vdd}
@@ -261,10 +268,10 @@ def main():
     runs = Runs()
 
     # slowest band first, for the lengths of the sweep segments
-    record, _ = runs.transient("dco_slowest", fixture([(0, BANDS - 1)], [(0, 0)]), vdd - VRING_DROP_GUESS, 25e-9, 80e-12,
+    record, _ = runs.transient("dco_slowest", fixture([(0, BANDS - 1)], [(0, 0)]), vdd - VRING_DROP_GUESS, SLOWEST_STOP, 80e-12,
                                ["v(p1)", "v(n1)", "v(xdut.vring)"])
-    slowest = frequency(record["time"], differential(record), 8e-9, 25e-9)
-    vring_slowest = mean_over(record, "v(xdut.vring)", 8e-9, 25e-9)
+    slowest = frequency(record["time"], differential(record), SLOWEST_SETTLE, SLOWEST_STOP)
+    vring_slowest = mean_over(record, "v(xdut.vring)", SLOWEST_SETTLE, SLOWEST_STOP)
     guess = [1 / slowest * (1 + (BANK_RATIO_GUESS - 1) * band / (BANDS - 1)) / BANK_RATIO_GUESS for band in range(BANDS)]
 
     # every band at both ends of the fine range
