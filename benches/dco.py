@@ -30,6 +30,7 @@ MEASURED_PERIODS = 1
 SEGMENT_PERIODS = 3
 FIRST_SEGMENT_EXTRA = 2e-9
 GROUP = 8
+RETRY_STRETCH = 1.5
 
 # 25 steps a cycle read the frequency about 0.25% low against 50, which the coverage figures can afford
 STEPS_PER_PERIOD = 25
@@ -242,7 +243,11 @@ def sweep(runs, name, fine, periods, vring):
             measured = sorted(found)
             slope, offset = np.polyfit(measured, [1 / found[band] for band in measured], 1)
             guess = [1.05 * (offset + slope * band) for band in bands]
-        group, ring, end = sweep_group(runs, f"{name}_{bands[0]}", fine, bands, guess, vring)
+        try:
+            group, ring, end = sweep_group(runs, f"{name}_{bands[0]}", fine, bands, guess, vring)
+        except ValueError:
+            # a segment of exactly three cycles can hold two crossings, so such a group runs again with longer ones
+            group, ring, end = sweep_group(runs, f"{name}_{bands[0]}_again", fine, bands, [RETRY_STRETCH * period for period in guess], vring)
         found.update(zip(bands, group))
         rings.update(zip(bands, ring))
         vring = ring[-1]

@@ -196,3 +196,88 @@ The transistor loop at N = 12 was run three times from INJECT with a 150 ps phas
 The DAC needs a bypass that conducts at the mirror's gate level and a header less sensitive to its gate, and the
 remaining drift must be traced to its node before the loop gain goes back to the register default.
 
+
+DCO range with the bias cell and every load
+-------------------------------------------
+
+Fed from the bias cell instead of an ideal 20 uA, and loaded with all three samplers on their clocks and the prescaler
+behind the output buffer, the first DCO reached only 583 MHz at the slow corner (band 0, top fine code), against
+680 MHz on the old bench. The bias gives 16.4 uA at the slow corner and 28 uA at the fast one, so the ring's current
+spreads 1.7:1 across corners and the band 31 bottom sat at 391 MHz at the fast corner (hand runs of the old cells).
+The injector and its matched dummies are about half of every node's load, and removing them is not an option because
+beta follows their share. The inverters and latches doubled in width, so that the ring runs at a lower vring for the
+same current, the injector and dummy capacitors grew by 1.3 in area to keep their share of the node load, the bank
+units doubled, and the header current rose to about
+48 times the old reference current.
+
+Beta with bank units on the injected pair
+-----------------------------------------
+
+With the larger bank on every node, the phase-domain response at the fast corner, where 600 MHz sits in band 15, gave
+beta = 0.28 against the specification's 0.3 (the pdr bench of the model fits, run on a copy of the project with this
+DCO; the first DCO gave 0.32 there). The bank loads p1 and n1 like every other node, and beta = 2Cp/(CL + Cp) falls
+as the band adds to CL. The bank units now sit on p2, n2, p3 and n3 only, half as large again, so p1 and n1 keep one
+load in every band. The same bench then gave 0.52 at the slow corner, and the slope of its 600 MHz points at the fast
+corner is 0.43 (its 400 MHz search at band 31 did not find the lock point, so the bench itself stopped there).
+
+DAC legs switched at the drain
+------------------------------
+
+With the moderate-inversion header and 4 um long unit legs, a leg whose drain switch opens is pulled into triode by
+its own current, and its channel charge returns to the mirror gate when the switch closes. A step of 256 fine codes
+kicked the gate by 8 mV (DAC alone at typical). Each leg now steers its current either to vring or to a dump switch, so
+it stays saturated. With a minimum-length dump switch the leg drain sat 0.14 to 0.16 V below vring and the same step
+still kicked the gate by 0.3 mV. A 4 um long dump switch holds the drain within a few tens of millivolts of vring at
+every corner, and the step settles within one LSB in 0.02 to 0.3 us (dco bench, fine_settle_us).
+
+DAC current under trapezoidal integration
+-----------------------------------------
+
+Read through the voltage source that holds vring, the DAC current after a fine step seemed to creep by 20% of a
+segment's current over 3 us at the fast corner, although every device's channel current was steady. The current of a
+source that drives a capacitive node rings from step to step under trapezoidal integration, and the samples that were
+written fell on one phase of the ringing. The DAC-only benches now use gear integration, under which the same step
+settles in 0.01 us. The ring benches keep trapezoidal integration and read frequencies, not source currents.
+
+DAC filter noise and bias current
+---------------------------------
+
+A gate filter fast enough to settle within 1 us, with its corner near 200 kHz, passes the bias cell's white noise
+between that corner and the injection bandwidth. At 16 uA the bias cell's output noise was about 4.4e-7 of its
+current per root hertz at 1 MHz, about three times shot noise, and gave 1.5 ps of the 1.8 ps that the bias and DAC
+line came to at beta 0.5 (estimate from .noise of the DAC output current at the slow corner). Larger devices in the bias cell cut its
+noise only at low frequency, because the floor is thermal. The bias now runs four devices in parallel for each one
+before, with a quarter of the resistor, at 64 to 110 uA over corners, which halves its relative noise. Its start-up
+stays under 1 us (bias bench).
+
+Ring start from a static operating point
+----------------------------------------
+
+A transient that starts the ring from an operating point with its nodes held static finds vring 39 mV above where the
+running ring holds it (typical). With the filter in circuit the header's drain overlap kicks the mirror gate by about
+0.6 mV, which relaxes with a time constant near 0.5 us, and the ring drifts by about 0.4% over the first microsecond
+(dco bench, start_drift_pct). On the chip the ring starts during the start-up wait with the bypass closed, and the
+gate then follows the mirror input within about 0.2 us; over the microsecond after the bypass opens the ring moves
+by 0.005 to 0.026% at the three corners (ring_drift_pct), and by up to 0.064% with fast transistors at 125 °C,
+where the header's gate leakage through the filter resistor sets the gate 0.2 mV off the mirror input. A bench that starts in lock from preset codes should keep dac_startup high for the
+first 0.5 us, or hold vring at the running value in its initial conditions.
+
+Saved states for the DCO runs
+-----------------------------
+
+The fixture's operating point needs about 1500 Newton iterations through gmin stepping (10 s), and .nodeset is
+ignored in a transient that also has .ic lines. The DCO bench therefore finds it once and starts every later run from
+the saved state. When every node was held, the first band of each run read a fine range up to 6% too wide, because
+the code inputs, the DAC legs and the bank started at the saved run's codes and the change at the first step kicked
+the mirror gate. Those nodes now start free and settle to each run's codes during the operating point.
+
+DCO at the crossings
+--------------------
+
+The dco bench was run once at each crossing of the specification's ranges (schematic). No locked row is missed, but
+three of the DCO's own goals, which hold at the three corners, are missed at a crossing. At ss, 1.14 V and −40 °C the
+bias gives 15% less current than at 125 °C and f_max falls to 652 MHz, against the 690 MHz kept at the slow corner
+for the extracted ring, so this crossing has the least room for extraction. With slow transistors and fast passives at
+125 °C the bias current is highest against the weakest devices, and the header keeps only 0.04 V of saturation margin
+at band 0 and the top fine code (960 MHz), although the 600 MHz code sits in band 7 with more. With fast transistors
+at 125 °C the drift after the bypass opens is 0.062 to 0.064% (see the ring start above).
