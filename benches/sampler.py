@@ -1,0 +1,304 @@
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+import spicerun  # noqa: E402
+from measure import read_wrdata  # noqa: E402
+from measure.offset import flip_point, read_trials, ring_crossing, worst  # noqa: E402
+
+TARGET_HZ = 600e6
+RING_BAND = 4
+RING_FINE = 512
+RING_STOP = 12e-9
+RING_SETTLE = 5e-9
+
+# searches in ps of input crossing against the injection clock's crossing
+RAW_SPAN = 48.0
+RAW_STEPS = 5
+TRIMMED_SPAN = 12.0
+TRIMMED_STEPS = 5
+RESOLVE_TIME = 1.5e-9
+STEP = "20p"
+
+
+def bits(name, value, width, vdd, drive="2k"):
+    lines = []
+    for bit in range(width):
+        level = vdd if value >> bit & 1 else 0
+        lines.append(f"V{name}{bit} {name}_drive{bit} 0 {level}")
+        lines.append(f"R{name}{bit} {name}_drive{bit} {name}[{bit}] {drive}")
+    return "\n".join(lines)
+
+
+def bus(name, width):
+    return " ".join(f"{name}[{bit}]" for bit in reversed(range(width)))
+
+
+def ring_deck(vdd):
+    return f"""{spicerun.includes("spice/dco.spice")}
+
+Vsupply vdd 0 {vdd}
+Vpd pd 0 0
+Vstartup startup 0 0
+Xbias vdd 0 pd iref bias
+Xw_iref iref 0 cparasitic c=8f
+{bits("band", RING_BAND, 5, vdd)}
+{bits("fine", RING_FINE, 10, vdd)}
+
+* reference held low, injection enabled
+Vinj inj 0 0
+Vinjb injb 0 {vdd}
+Ven inj_en_drive 0 {vdd}
+Ren inj_en_drive inj_en 2k
+Xdco vdd 0 iref pd inj injb inj_en p1 n1 p2 n2 p3 n3 {bus("band", 5)} {bus("fine", 10)} startup dco
+
+* loads as in the top
+Vtrim trim_mid 0 {vdd}
+Xsa vdd 0 p1 n1 inj 0 trim_mid 0 0 0 0 0 early_rise sampler
+Xsb vdd 0 p1 n1 injb 0 trim_mid 0 0 0 0 0 early_fall sampler
+Xsc vdd 0 p2 n2 inj 0 trim_mid 0 0 0 0 0 early_cross sampler
+Xob vdd 0 p2 n2 clk_out clk_div outbuf
+Xload clk_out 0 cap_cmim w=11.55u l=11.55u
+Xw_clk_div clk_div 0 cparasitic c=4f
+Xps vdd 0 clk_div div8 prescaler
+Xw_div8 div8 0 cparasitic c=10f
+
+.ic v(p1)=0 v(n1)={0.7 * vdd:.3f} v(p2)={0.7 * vdd:.3f} v(n2)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(p1) v(n1) v(xdco.vring)
+tran 2p {RING_STOP:.4g} 0 2p
+linearize v(p1) v(n1) v(xdco.vring)
+wrdata ring.txt v(p1) v(n1) v(xdco.vring)
+.endc
+"""
+
+
+def ring_reference(vdd):
+    """Free-running ring at one code: its frequency, crossing level, swing, and slope scaled to 600 MHz."""
+    spicerun.run("ring", ring_deck(vdd))
+    waves = read_wrdata(spicerun.folder() / "ring.txt")
+    time = waves["time"]
+    keep = time > RING_SETTLE
+    crossing = ring_crossing(time[keep], waves["v(p1)"][keep], waves["v(n1)"][keep])
+    return {
+        "frequency": crossing.frequency,
+        "level": crossing.level,
+        "swing": crossing.swing,
+        "slope": crossing.slope * TARGET_HZ / crossing.frequency,
+        "vring": float(waves["v(xdco.vring)"][keep].mean()),
+    }
+
+
+def decision(vdd):
+    """One run from the operating point; decided is 2 when the latch nodes have not parted."""
+    return f"""reset
+tran {STEP} $tstop
+let sa_end = v(xsa.sa)[length(time) - 1]
+let sb_end = v(xsa.sb)[length(time) - 1]
+let decided = v(early_rise)[length(time) - 1] gt {0.5 * vdd:.4g}
+if abs(sa_end - sb_end) lt {0.5 * vdd:.4g}
+  echo "unresolved decision"
+  let decided = 2
+end"""
+
+
+def trial(name, vdd):
+    return f"""let skew_value = ($low + $high)/2
+set middle = "$&skew_value"
+let skew_value = ($middle + $offset)*1e-12
+set skew_text = "$&skew_value"
+alterparam skew = $skew_text
+{decision(vdd)}
+meas tran input_cross when v(ringp)=v(ringn) cross=1 from=$window_from
+meas tran clock_at when v(inj)=v(injb) rise=1
+let trial_ps = (input_cross - clock_at)*1e12
+echo "{name} = $&trial_ps $&decided"
+"""
+
+
+def search(name, polarity, span, steps, vdd, centre="0"):
+    """Bisection over the input crossing, each trial printed as 'NAME = PS DECISION'.
+
+    A flip outside the span leaves every trial on one side, which the extraction rejects.
+    """
+    direction = 1 if polarity > 0 else 0
+    lines = [f"alterparam pol = {polarity}",
+             f"let edge_value = {centre} - {span}", 'set low = "$&edge_value"',
+             f"let edge_value = {centre} + {span}", 'set high = "$&edge_value"']
+    for _ in range(steps):
+        lines += [trial(name, vdd),
+                  f"if decided eq {direction}", '  set low = "$middle"', "else", '  set high = "$middle"', "end",
+                  "destroy all"]
+    return "\n".join(lines)
+
+
+def sampler_deck(vdd, ring):
+    amplitude = ring["swing"] / 2
+    # a sine of this frequency has the ring's swing and its crossing slope at 600 MHz
+    frequency = ring["slope"] / 2 / (6.283185 * amplitude)
+    phase = f"6.283185*{frequency:.6g}*(time - tcenter - skew)"
+    return f"""{spicerun.includes()}
+
+.param skew=0 pol=1 tcenter=4n code=32 shorted=0
+.func bit(value, k) {{floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}}
+Vsupply vdd 0 {vdd}
+
+* reference, 300 ps edges behind 500 ohm, duty code zero
+Vreference source 0 pulse(0 {vdd} 0.2n 300p 300p 9.7n 20n)
+Rreference source ref_in 500
+{bits("lengthen", 0, 6, vdd)}
+{bits("shorten", 0, 6, vdd)}
+Xdcc vdd 0 ref_in {bus("lengthen", 6)} {bus("shorten", 6)} ref_dc dcc
+Xw_ref_dc ref_dc 0 cparasitic c=3f
+Xs2d vdd 0 ref_dc inj injb clk_logic s2d
+Xw_clk_logic clk_logic 0 cparasitic c=15f
+
+* injection clocks as wired in the top, with the injector at their far end
+Xw_inj inj 0 cparasitic c=9f
+Xw_injb injb 0 cparasitic c=9f
+Xr_inj_a inj inj_a Rparasitic r=4
+Xr_injb_b injb injb_b Rparasitic r=4
+Xw_inj_a inj_a 0 cparasitic c=3f
+Xw_injb_b injb_b 0 cparasitic c=3f
+Ven inj_en 0 {vdd}
+Vring vring 0 0
+Xcore vring 0 p1 n1 p2 n2 p3 n3 inj injb inj_en vdd dco_core
+
+* ring-like pair, the ring's crossing level and swing, behind a ring stage's drive
+* the sine runs for two periods before the sampling edge so that the hold nodes have a ring's history
+Bringp sourcep 0 V = {ring["level"]:.4f} + pol*{amplitude:.4f}*sin(max(-12.566, {phase}))
+Bringn sourcen 0 V = {ring["level"]:.4f} - pol*{amplitude:.4f}*sin(max(-12.566, {phase}))
+Rringp sourcep ringp 400
+Rringn sourcen ringn 400
+Xw_ringp ringp 0 cparasitic c=60f
+Xw_ringn ringn 0 cparasitic c=60f
+
+* the logic's drive on the static controls
+Vshort short_drive 0 {{shorted*{vdd}}}
+Rshort short_drive short 2k
+Vtrim5 trim_drive5 0 {{{vdd}*bit(code, 5)}}
+Vtrim4 trim_drive4 0 {{{vdd}*bit(code, 4)}}
+Vtrim3 trim_drive3 0 {{{vdd}*bit(code, 3)}}
+Vtrim2 trim_drive2 0 {{{vdd}*bit(code, 2)}}
+Vtrim1 trim_drive1 0 {{{vdd}*bit(code, 1)}}
+Vtrim0 trim_drive0 0 {{{vdd}*bit(code, 0)}}
+Rtrim5 trim_drive5 trim[5] 2k
+Rtrim4 trim_drive4 trim[4] 2k
+Rtrim3 trim_drive3 trim[3] 2k
+Rtrim2 trim_drive2 trim[2] 2k
+Rtrim1 trim_drive1 trim[1] 2k
+Rtrim0 trim_drive0 trim[0] 2k
+{bits("trim_b", 32, 6, vdd)}
+{bits("trim_c", 32, 6, vdd)}
+
+* sampler A under test, B and C as the injection clocks' other loads
+Xsa vdd 0 ringp ringn inj_a short {bus("trim", 6)} early_rise sampler
+Xsb vdd 0 ringp ringn injb_b short {bus("trim_b", 6)} early_fall sampler
+Xsc vdd 0 ringn ringp inj_a short {bus("trim_c", 6)} early_cross sampler
+Xw_early_rise early_rise 0 cparasitic c=10f
+Xw_early_fall early_fall 0 cparasitic c=10f
+Xw_early_cross early_cross 0 cparasitic c=10f
+
+.control
+set num_threads=1
+option reltol=1e-4 trtol=1
+
+* injection clock crossing, and the delay from the source to the sampler pins
+tran {STEP} 12n
+meas tran clock_cross when v(inj)=v(injb) rise=1
+meas tran pin_cross when v(ringp)=v(ringn) cross=1 from=3.8n
+let stop_time = clock_cross + {RESOLVE_TIME:.4g}
+set tstop = "$&stop_time"
+let window = clock_cross - 0.4n
+set window_from = "$&window"
+set centre_text = "$&clock_cross"
+let delay_ps = (pin_cross - 4n)*1e12
+let offset_value = -delay_ps
+set offset = "$&offset_value"
+echo "clock_cross_ns = $&clock_cross"
+echo "pin_delay_ps = $&delay_ps"
+destroy all
+alterparam tcenter = $centre_text
+
+* offset trim with the inputs shorted, msb first, as the calibration does it
+alterparam shorted = 1
+set trim_code = 0
+foreach weight 32 16 8 4 2 1
+  let trial_code = $trim_code + $weight
+  set code_text = "$&trial_code"
+  alterparam code = $code_text
+  {decision(vdd)}
+  echo "trim_trial = $code_text $&decided"
+  if decided eq 0
+    set trim_code = "$code_text"
+  end
+  destroy all
+end
+alterparam shorted = 0
+echo "trim_code = $trim_code"
+
+* flips before and after the trim, the ring rising and falling through the sampling edge
+alterparam code = 32
+{search("trial_rise_raw", 1, RAW_SPAN, RAW_STEPS, vdd)}
+set rise_raw_mid = "$middle"
+{search("trial_fall_raw", -1, RAW_SPAN, RAW_STEPS, vdd)}
+let guess_value = ($rise_raw_mid + $middle)/2
+set centre_guess = "$&guess_value"
+alterparam code = $trim_code
+{search("trial_rise_trimmed", 1, TRIMMED_SPAN, TRIMMED_STEPS, vdd, "$centre_guess")}
+{search("trial_fall_trimmed", -1, TRIMMED_SPAN, TRIMMED_STEPS, vdd, "$centre_guess")}
+.endc
+"""
+
+
+def main():
+    corner = spicerun.corner()
+    vdd = corner["vdd"]
+    ring = ring_reference(vdd)
+    values = spicerun.run("sampler", sampler_deck(vdd, ring), may_fail=["input_cross"])
+    text = (spicerun.folder() / "sampler.log").read_text()
+    if "unresolved decision" in text:
+        raise spicerun.SimulationError("the sampler left a decision unresolved")
+    if "trim_code" not in values:
+        raise spicerun.SimulationError("the trim search printed no code")
+    trim = int(values["trim_code"])
+
+    flips = {}
+    for name, before in (("rise", 1), ("fall", 0)):
+        for stage in ("raw", "trimmed"):
+            flips[name, stage] = flip_point(read_trials(text, f"trial_{name}_{stage}"), before).time
+    raw = worst([flips["rise", "raw"], flips["fall", "raw"]])
+    trimmed = worst([flips["rise", "trimmed"], flips["fall", "trimmed"]])
+
+    figures = {
+        "ring_f_mhz": ring["frequency"] / 1e6,
+        "ring_cross_v": ring["level"],
+        "ring_swing_v": ring["swing"],
+        "ring_slope_mv_per_ps_600": ring["slope"] * 1e-9,
+        "trim_code": trim,
+        "flip_rise_raw_ps": flips["rise", "raw"],
+        "flip_fall_raw_ps": flips["fall", "raw"],
+        "flip_rise_trimmed_ps": flips["rise", "trimmed"],
+        "flip_fall_trimmed_ps": flips["fall", "trimmed"],
+        "sampling_instant_ps": (flips["rise", "trimmed"] + flips["fall", "trimmed"]) / 2,
+        "offset_raw_ps": abs(raw),
+        "offset_trimmed_ps": abs(trimmed),
+    }
+    if abs(trim - 32) >= 4:
+        figures["trim_step_ps"] = abs(flips["rise", "trimmed"] - flips["rise", "raw"]) / abs(trim - 32)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, ValueError, FileNotFoundError, KeyError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
