@@ -30,10 +30,10 @@ C {sg13g2_pr/rppd.sym} 980 0 0 0 {name=R2 w=0.5u l=3u model=rppd body=vss spicep
 C {lab_pin.sym} 980 -30 0 1 {name=lR2P sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 980 30 0 1 {name=lR2M sig_type=std_logic lab=pulldown}
 T {balances the two chains at code 0} 920 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 0 0 0 {name=C1 model=cap_cmim w=13.66u l=13.66u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 0 0 0 {name=C1 model=cap_cmim w=16.45u l=16.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 1240 -30 0 1 {name=lC1PLUS sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1240 30 0 1 {name=lC1MINUS sig_type=std_logic lab=vss}
-T {280 ff, lengthen range} 1180 50 0 0 0.2 0.2 {}
+T {400 ff, 300 ps of lengthen range hot with fast passives} 1180 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M10 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 1 {name=lM10D sig_type=std_logic lab=header}
 C {lab_pin.sym} 1480 0 0 0 {name=lM10G sig_type=std_logic lab=lengthen[0]}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 1220 200 0 0 {name=lM15G sig_type=std_logic lab=lengthen[5]}
 C {lab_pin.sym} 1260 170 0 1 {name=lM15S sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 200 0 1 {name=lM15B sig_type=std_logic lab=vdd}
 T {unit leg, m = 2^5} 1180 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=R3 w=0.5u l=1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=R3 w=0.5u l=0.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 170 0 1 {name=lR3P sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 230 0 1 {name=lR3M sig_type=std_logic lab=pullup}
 T {balances the two chains at code 0} 1440 250 0 0 0.2 0.2 {}
@@ -96,10 +96,10 @@ C {sg13g2_pr/rppd.sym} 980 400 0 0 {name=R4 w=0.5u l=0.7u model=rppd body=vss sp
 C {lab_pin.sym} 980 370 0 1 {name=lR4P sig_type=std_logic lab=footer}
 C {lab_pin.sym} 980 430 0 1 {name=lR4M sig_type=std_logic lab=vss}
 T {footer base, about 500 ohm} 920 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 400 0 0 {name=C2 model=cap_cmim w=31.62u l=31.62u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1240 400 0 0 {name=C2 model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 1240 370 0 1 {name=lC2PLUS sig_type=std_logic lab=ref_dc}
 C {lab_pin.sym} 1240 430 0 1 {name=lC2MINUS sig_type=std_logic lab=vss}
-T {1.5 pf, shorten range} 1180 450 0 0 0.2 0.2 {}
+T {2.4 pf, 300 ps of shorten range hot with fast passives} 1180 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M20 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=lM20D sig_type=std_logic lab=footer}
 C {lab_pin.sym} 1480 400 0 0 {name=lM20G sig_type=std_logic lab=shorten[0]}

@@ -1,0 +1,159 @@
+import pathlib
+import re
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import spicerun  # noqa: E402
+
+PERIOD = 20e-9
+FIRST_RISE = 11e-9
+# codes change 8 ns after each falling reference edge, once both injection edges of the period are done
+CHANGE = 28e-9
+EDGE = 20e-12
+
+# corners whose step and monotonicity rows need every code; elsewhere the range alone is judged
+FULL_SWEEP = {"typical": (1.2, 27), "slow": (1.14, 125), "fast": (1.26, -40)}
+
+
+def code_order(full):
+    """(shorten, lengthen) for each reference period, code 0 at index 63 of a full sweep."""
+    if full:
+        return [(code, 0) for code in range(63, 0, -1)] + [(0, 0)] + [(0, code) for code in range(1, 64)]
+    return [(63, 0), (0, 0), (0, 63)]
+
+
+def bit_source(name, codes, bit, vdd):
+    points = [(0.0, vdd * (codes[0] >> bit & 1))]
+    for index in range(1, len(codes)):
+        level = vdd * (codes[index] >> bit & 1)
+        if level != points[-1][1]:
+            change = CHANGE + (index - 1) * PERIOD
+            points += [(change, points[-1][1]), (change + EDGE, level)]
+    pairs = " ".join(f"{time:.6g} {level:.4g}" for time, level in points)
+    return f"V{name}{bit} {name}_source{bit} 0 PWL({pairs})\nR{name}{bit} {name}_source{bit} {name}[{bit}] 2k"
+
+
+def deck(vdd, order):
+    shorten = [pair[0] for pair in order]
+    lengthen = [pair[1] for pair in order]
+    stop = FIRST_RISE + len(order) * PERIOD
+    sources = "\n".join([bit_source("lengthen", lengthen, bit, vdd) for bit in range(6)]
+                        + [bit_source("shorten", shorten, bit, vdd) for bit in range(6)])
+    return f"""{spicerun.includes()}
+
+Vsupply vdd 0 {vdd}
+
+* reference, 300 ps edges behind 500 ohm, 10 ns high at the source's mid level
+* it starts high, so the first measured rising edge at 11 ns follows a full falling edge
+Vreference source 0 pulse({vdd} 0 1n 300p 300p 9.7n 20n)
+Rreference source ref_in 500
+
+* codes through the logic's drive
+{sources}
+
+Xdcc vdd 0 ref_in lengthen[5] lengthen[4] lengthen[3] lengthen[2] lengthen[1] lengthen[0]
++ shorten[5] shorten[4] shorten[3] shorten[2] shorten[1] shorten[0] ref_dc dcc
+Xw_ref_dc ref_dc 0 cparasitic c=3f
+Xs2d vdd 0 ref_dc inj injb clk_logic s2d
+Xw_clk_logic clk_logic 0 cparasitic c=15f
+Xclock_load clk_logic 0 cparasitic c=10f
+
+* next stages as wired in the top: the injector, and the three samplers' clock pins
+* the ring is held stopped, which moves the injection clocks' crossing by under a picosecond
+Xw_inj inj 0 cparasitic c=9f
+Xw_injb injb 0 cparasitic c=9f
+Xr_inj_a inj inj_a Rparasitic r=4
+Xr_injb_b injb injb_b Rparasitic r=4
+Xr_inj_c inj inj_c Rparasitic r=4
+Xw_inj_a inj_a 0 cparasitic c=3f
+Xw_injb_b injb_b 0 cparasitic c=3f
+Xw_inj_c inj_c 0 cparasitic c=3f
+Ven inj_en 0 {vdd}
+Vring vring 0 0
+Xcore vring 0 p1 n1 p2 n2 p3 n3 inj injb inj_en vdd dco_core
+
+* sampler inputs 20 mV apart, so that every decision resolves at once
+Vlevel_p level_p 0 {vdd / 3 + 0.01:.4f}
+Vlevel_n level_n 0 {vdd / 3 - 0.01:.4f}
+Vtrim trim_mid 0 {vdd}
+Xsa vdd 0 level_p level_n inj_a 0 trim_mid 0 0 0 0 0 early_rise sampler
+Xsb vdd 0 level_p level_n injb_b 0 trim_mid 0 0 0 0 0 early_fall sampler
+Xsc vdd 0 level_p level_n inj_c 0 trim_mid 0 0 0 0 0 early_cross sampler
+
+.control
+set num_threads=1
+option reltol=1e-4 trtol=1
+* the slow duty corrector allows long steps between edges; 500 ps keeps the step errors under 0.1 ps
+tran 500p {stop:.6g}
+let half = {vdd / 2:.4f}
+
+* supply power over the period at code 0
+let supply_power = -v(vdd)*i(vsupply)
+let code_zero = {order.index((0, 0))}
+let power_from = {FIRST_RISE - 1e-9:.4g} + code_zero*{PERIOD:.4g}
+let power_to = power_from + {PERIOD:.4g}
+meas tran power_avg avg supply_power from=$&power_from to=$&power_to
+let power_uw = power_avg*1e6
+print power_uw
+
+* high time of inj between its vdd/2 crossings, and its crossing error against injb, period by period
+* inj starts high, so the falling edge of period k is its (k + 2)th
+let k = 0
+while k lt {len(order)}
+  let edge = k + 1
+  let next_edge = k + 2
+  meas tran inj_rise when v(inj)=$&half rise=$&edge
+  meas tran inj_fall when v(inj)=$&half fall=$&next_edge
+  meas tran injb_fall when v(injb)=$&half fall=$&edge
+  meas tran injb_rise when v(injb)=$&half rise=$&next_edge
+  let high_ps = (inj_fall - inj_rise)*1e12
+  let cross_ps = max(abs(inj_rise - injb_fall), abs(inj_fall - injb_rise))*1e12
+  echo "period $&k high $&high_ps cross $&cross_ps"
+  let k = k + 1
+end
+.endc
+"""
+
+
+def full_sweep():
+    corner = spicerun.corner()
+    nominal = FULL_SWEEP.get(corner["name"])
+    return nominal is not None and abs(corner["vdd"] - nominal[0]) < 1e-6 and abs(corner["temp"] - nominal[1]) < 1e-6
+
+
+def main():
+    vdd = spicerun.corner()["vdd"]
+    full = full_sweep()
+    order = code_order(full)
+    values = spicerun.run("frontend", deck(vdd, order))
+    text = (spicerun.folder() / "frontend.log").read_text()
+    rows = re.findall(rf"(?m)^period\s+(\d+)\s+high\s+({spicerun.NUMBER})\s+cross\s+({spicerun.NUMBER})\s*$", text)
+    if [int(row[0]) for row in rows] != list(range(len(order))):
+        raise spicerun.SimulationError(f"{len(rows)} of {len(order)} periods measured")
+    high = [float(row[1]) for row in rows]
+    crossing = [float(row[2]) for row in rows]
+
+    zero = order.index((0, 0))
+    figures = {
+        "dcc_shorten_ps": high[zero] - min(high[:zero]),
+        "dcc_lengthen_ps": max(high[zero + 1:]) - high[zero],
+        "inj_high_code0_ps": high[zero],
+        "inj_cross_skew_ps": max(crossing),
+        "power_uw": values["power_uw"],
+        "codes_run": len(order),
+    }
+    if full:
+        steps = [later - earlier for earlier, later in zip(high, high[1:])]
+        figures["dcc_step_max_ps"] = max(abs(step) for step in steps)
+        figures["dcc_step_min_ps"] = min(steps)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, ValueError, KeyError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
