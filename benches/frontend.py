@@ -99,6 +99,7 @@ print power_uw
 
 * high time of inj between its vdd/2 crossings, and its crossing error against injb, period by period
 * inj starts high, so the falling edge of period k is its (k + 2)th
+* the high time is printed against 10 ns, since echo keeps five digits
 let k = 0
 while k lt {len(order)}
   let edge = k + 1
@@ -107,7 +108,7 @@ while k lt {len(order)}
   meas tran inj_fall when v(inj)=$&half fall=$&next_edge
   meas tran injb_fall when v(injb)=$&half fall=$&edge
   meas tran injb_rise when v(injb)=$&half rise=$&next_edge
-  let high_ps = (inj_fall - inj_rise)*1e12
+  let high_ps = (inj_fall - inj_rise - {PERIOD / 2:.4g})*1e12
   let cross_ps = max(abs(inj_rise - injb_fall), abs(inj_fall - injb_rise))*1e12
   echo "period $&k high $&high_ps cross $&cross_ps"
   let k = k + 1
@@ -131,7 +132,7 @@ def main():
     rows = re.findall(rf"(?m)^period\s+(\d+)\s+high\s+({spicerun.NUMBER})\s+cross\s+({spicerun.NUMBER})\s*$", text)
     if [int(row[0]) for row in rows] != list(range(len(order))):
         raise spicerun.SimulationError(f"{len(rows)} of {len(order)} periods measured")
-    high = [float(row[1]) for row in rows]
+    high = [float(row[1]) + PERIOD / 2 * 1e12 for row in rows]
     crossing = [float(row[2]) for row in rows]
 
     zero = order.index((0, 0))

@@ -96,7 +96,10 @@ def ring_reference(vdd):
 
 
 def decision(vdd):
-    """One run from the operating point; decided is 2 when the latch nodes have not parted."""
+    """One run from the operating point; decided is 2 when the latch nodes have not parted.
+
+    An unresolved latch means an input at the flip itself; the search carries on as if it were late.
+    """
     return f"""reset
 tran {STEP} $tstop
 let sa_end = v(xsa.sa)[length(time) - 1]
@@ -263,8 +266,6 @@ def main():
     ring = ring_reference(vdd)
     values = spicerun.run("sampler", sampler_deck(vdd, ring), may_fail=["input_cross"])
     text = (spicerun.folder() / "sampler.log").read_text()
-    if "unresolved decision" in text:
-        raise spicerun.SimulationError("the sampler left a decision unresolved")
     if "trim_code" not in values:
         raise spicerun.SimulationError("the trim search printed no code")
     trim = int(values["trim_code"])
@@ -289,6 +290,7 @@ def main():
         "sampling_instant_ps": (flips["rise", "trimmed"] + flips["fall", "trimmed"]) / 2,
         "offset_raw_ps": abs(raw),
         "offset_trimmed_ps": abs(trimmed),
+        "unresolved_trials": text.count("unresolved decision"),
     }
     if abs(trim - 32) >= 4:
         figures["trim_step_ps"] = abs(flips["rise", "trimmed"] - flips["rise", "raw"]) / abs(trim - 32)

@@ -196,3 +196,61 @@ The transistor loop at N = 12 was run three times from INJECT with a 150 ps phas
 The DAC needs a bypass that conducts at the mirror's gate level and a header less sensitive to its gate, and the
 remaining drift must be traced to its node before the loop gain goes back to the register default.
 
+
+Sampler decision late against the injector
+------------------------------------------
+
+The first closed loop held the ring crossing where sampler A flipped, 11 to 31 ps after the injection crossing, because
+the sense amplifier decided 15 to 39 ps after its clock. Its bench reported (flip_rise - flip_fall)/2, which cancels
+that common delay. The decision instant was then measured from the crossing of inj and injb (hand runs of the sense
+amplifier alone with 33 ps clock edges, and of the present sampler bench, no mismatch), and four structures were tried.
+
+1. The tail-less PMOS sense amplifier with its resets on the clock and no inverter decided at 8 ps (typical), 10.6 ps
+   (slow) and -9.3 ps (fast), and did not resolve at ss, 1.14 V, -40 C.
+2. A latch equalised at its trip point by a switch on the clock followed its input through the equaliser with a long
+   lag and decided 40 to 100 ps before the clock. The equaliser's clock feedthrough also pushed the nodes far below the
+   trip point at the slow corners.
+3. With a stronger clock inverter and a wider input pair the amplifier decided at 0 to 8 ps at most corners but at
+   17.5 ps at ss, -40 C, where the NMOS thresholds set the integration time. No inverter delay tracks that.
+4. A track and hold whose NMOS switches open on one inverter of clk, resolved later by the sense amplifier. The hold's
+   lag and early turn-off move the instant earlier as the inverter's delay moves it later, and a weak inverter also
+   keeps the cold corners from lagging the hot ones. This structure was kept.
+
+The first sizing of the track and hold (4 um series switches, 1 um sampling switches) loaded each ring node with 18 fF
+against 6.8 fF for the first sampler, and the DCO at band 4 fell from 584 to 555 MHz (hand runs at typical). The
+switches and the input pair were made smaller and the inverter weaker, which gave 6.8 fF and an instant of -3.1 to
+-1.0 ps at the typical, slow, fast and ss -40 C corners without mismatch.
+
+Sampler bench decisions read too early
+--------------------------------------
+
+The first form of the new sampler bench read early 0.7 ns after the clock. At the slow corners the latch had not
+resolved by then, so the previous state was read as a decision, and the flip moved by up to 30 ps with the history of
+the input pair. The bench waits 1.5 ns and checks that the latch nodes have parted. A latch still balanced then is an
+input at the flip itself, which the extraction takes as the flip (first seen on typical sample 1, twice in 22 trials).
+
+Output buffer common mode
+-------------------------
+
+A PMOS pair with resistive loads followed by the self-biased inverters on each side still moved clk_out by 32 ps for a
+60 mV common-mode kick on both inputs (outbuf bench, typical), because each inverter sees one output of the pair
+alone. A first mirror-loaded design that set a NOR latch from two amplifiers gave 55.4% duty. One mirror-loaded pair
+before the self-biased inverter gave 50.7% duty and 3.1 ps, but loaded p2 with 2.7 fF and n2 with 4.8 fF because the
+output side of the pair carries Miller charge. A second pair with swapped inputs, which drives clk_div, balances the
+two loads.
+
+DCC range at the hot fast crossings
+-----------------------------------
+
+At ff, 1.14 V, 125 C the corrector reached 230 ps (shorten) and 244 ps (lengthen), and with ss transistors against
+fast passives at 125 C 238 and 260 ps (hand runs of the end codes with the front end's real loads). The slopes there
+are set by the rppd resistors and the cap_cmim loads, which are both at their low end. The stage-one capacitor grew
+by 1.45 times and the stage-two one by 1.6 times, which gave 343 and 359 ps, and 353 and 406 ps. The larger loads
+moved the code-zero high time by up to -390 ps, and a shorter stage-two pull-up resistor (0.85 um) brought it back
+to within 200 ps of 10 ns.
+
+Front-end bench print precision
+-------------------------------
+
+ngspice's echo prints five digits, so the first long-transient front-end bench reported the high times in whole
+picoseconds and its steps were quantised to 1 ps. The high time is now printed against 10 ns.

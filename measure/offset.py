@@ -26,7 +26,10 @@ def flip_point(trials, before):
     """Flip from (crossing time, decision) trials, where decision `before` is expected for early crossings.
 
     The flip lies midway between the latest crossing that gave `before` and the
-    earliest that gave the other decision. Every trial on one side must agree.
+    earliest that gave the other decision, and every trial on one side must agree.
+    A decision of 2 marks a trial whose latch had not resolved, which happens only
+    at the flip itself, so such trials must lie between the two sides and give
+    the flip as their mean.
     """
     if before not in (0, 1):
         raise ValueError(f"decision before the flip must be 0 or 1, not {before!r}")
@@ -34,12 +37,20 @@ def flip_point(trials, before):
     if not trials:
         raise ValueError("no trials")
     early = [time for time, decision in trials if decision == before]
-    late = [time for time, decision in trials if decision != before]
-    if not early or not late:
-        seen = "only early decisions" if late == [] else "only late decisions"
-        raise ValueError(f"flip not bracketed: {seen} from {min(t for t, _ in trials):.4g} to {max(t for t, _ in trials):.4g}")
-    if max(early) >= min(late):
+    late = [time for time, decision in trials if decision == 1 - before]
+    unresolved = [time for time, decision in trials if decision == 2]
+    if early and late and max(early) >= min(late):
         raise ValueError(f"decisions are not monotonic in time: {before} at {max(early):.4g} after the other at {min(late):.4g}")
+    if unresolved:
+        lowest = max(early) if early else -math.inf
+        highest = min(late) if late else math.inf
+        if min(unresolved) < lowest or max(unresolved) > highest:
+            raise ValueError(f"decisions are not monotonic in time: unresolved trials outside {lowest:.4g} to {highest:.4g}")
+        time = sum(unresolved) / len(unresolved)
+        return Flip(time=time, before=max(early) if early else time, after=min(late) if late else time)
+    if not early or not late:
+        seen = "only early decisions" if not late else "only late decisions"
+        raise ValueError(f"flip not bracketed: {seen} from {min(t for t, _ in trials):.4g} to {max(t for t, _ in trials):.4g}")
     return Flip(time=(max(early) + min(late)) / 2, before=max(early), after=min(late))
 
 
@@ -50,15 +61,15 @@ def check_trial(trial):
         raise ValueError(f"trial {trial!r} is not a (time, decision) pair") from None
     if not isinstance(time, (int, float)) or not math.isfinite(time):
         raise ValueError(f"trial time {time!r} is not a finite number")
-    if decision not in (0, 1):
-        raise ValueError(f"trial decision {decision!r} is not 0 or 1")
+    if decision not in (0, 1, 2):
+        raise ValueError(f"trial decision {decision!r} is not 0, 1 or 2 (unresolved)")
     return float(time), int(decision)
 
 
 def read_trials(text, name):
     """Trials printed by a bench as lines 'NAME = TIME DECISION'.
 
-    A line that names the search but does not hold a number and a 0 or 1 is an error.
+    A line that names the search but does not hold a number and a decision of 0, 1 or 2 is an error.
     """
     trials = []
     for line in text.splitlines():
@@ -66,7 +77,7 @@ def read_trials(text, name):
         if not match:
             continue
         fields = match.group(1).split()
-        if len(fields) != 2 or not re.fullmatch(NUMBER, fields[0]) or fields[1] not in ("0", "1"):
+        if len(fields) != 2 or not re.fullmatch(NUMBER, fields[0]) or fields[1] not in ("0", "1", "2"):
             raise ValueError(f"garbled trial line for {name}: {line.strip()!r}")
         trials.append((float(fields[0]), int(fields[1])))
     if not trials:

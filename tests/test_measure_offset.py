@@ -57,14 +57,36 @@ def test_contradicting_trials():
 def test_missing_and_garbled_trials():
     with pytest.raises(ValueError, match="no trials"):
         flip_point([], before=1)
-    with pytest.raises(ValueError, match="not 0 or 1"):
-        flip_point([(-1.0, 1), (1.0, 2)], before=1)
+    with pytest.raises(ValueError, match="not 0, 1 or 2"):
+        flip_point([(-1.0, 1), (1.0, 3)], before=1)
     with pytest.raises(ValueError, match="finite"):
         flip_point([(-1.0, 1), (math.nan, 0)], before=1)
     with pytest.raises(ValueError, match="pair"):
         flip_point([(-1.0, 1), (1.0,)], before=1)
     with pytest.raises(ValueError, match="0 or 1"):
         flip_point([(-1.0, 1), (1.0, 0)], before=2)
+
+
+def test_unresolved_trial_gives_the_flip():
+    trials = [(-16.0, 1), (8.0, 0), (-4.0, 1), (2.0, 0), (-1.0, 1), (0.5, 2), (-0.25, 1)]
+    flip = flip_point(trials, before=1)
+    assert flip.time == pytest.approx(0.5)
+    assert (flip.before, flip.after) == (-0.25, 2.0)
+
+
+def test_unresolved_trials_in_both_orders_and_senses():
+    trials = [(5.0, 0), (-3.0, 1), (1.2, 2), (1.4, 2), (2.0, 0)]
+    assert flip_point(trials, before=1).time == pytest.approx(1.3)
+    assert flip_point(list(reversed(trials)), before=1).time == pytest.approx(1.3)
+    mirrored = [(time, decision if decision == 2 else 1 - decision) for time, decision in trials]
+    assert flip_point(mirrored, before=0).time == pytest.approx(1.3)
+
+
+def test_unresolved_trial_outside_the_bracket():
+    with pytest.raises(ValueError, match="unresolved"):
+        flip_point([(-3.0, 1), (2.0, 0), (4.0, 2)], before=1)
+    with pytest.raises(ValueError, match="unresolved"):
+        flip_point([(-3.0, 1), (2.0, 0), (-5.0, 2)], before=1)
 
 
 # bench output
@@ -76,8 +98,9 @@ def test_read_trials():
         "trial_fall = 4.0 0",
         "trial_rise = 15.9 0",
         "  trial_rise =  -0.3  1",
+        "trial_rise = 0.1 2",
     ])
-    assert read_trials(text, "trial_rise") == [(-16.2, 1), (15.9, 0), (-0.3, 1)]
+    assert read_trials(text, "trial_rise") == [(-16.2, 1), (15.9, 0), (-0.3, 1), (0.1, 2)]
     assert read_trials(text, "trial_fall") == [(4.0, 0)]
 
 
@@ -86,6 +109,8 @@ def test_read_trials_garbled():
         read_trials("trial_rise = 3.0\n", "trial_rise")
     with pytest.raises(ValueError, match="garbled"):
         read_trials("trial_rise = 3.0 0.5\n", "trial_rise")
+    with pytest.raises(ValueError, match="garbled"):
+        read_trials("trial_rise = 3.0 3\n", "trial_rise")
     with pytest.raises(ValueError, match="garbled"):
         read_trials("trial_rise = fast 1\n", "trial_rise")
     with pytest.raises(ValueError, match="no trials"):
