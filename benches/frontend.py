@@ -99,17 +99,16 @@ print power_uw
 
 * high time of inj between its vdd/2 crossings, and its crossing error against injb, period by period
 * inj starts high, so the falling edge of period k is its (k + 2)th
-* the high time is printed against 10 ns, since echo keeps five digits
+* trig and targ keep the differences exact, since a measured time keeps seven digits
 let k = 0
 while k lt {len(order)}
   let edge = k + 1
   let next_edge = k + 2
-  meas tran inj_rise when v(inj)=$&half rise=$&edge
-  meas tran inj_fall when v(inj)=$&half fall=$&next_edge
-  meas tran injb_fall when v(injb)=$&half fall=$&edge
-  meas tran injb_rise when v(injb)=$&half rise=$&next_edge
-  let high_ps = (inj_fall - inj_rise - {PERIOD / 2:.4g})*1e12
-  let cross_ps = max(abs(inj_rise - injb_fall), abs(inj_fall - injb_rise))*1e12
+  meas tran high TRIG v(inj) VAL=$&half RISE=$&edge TARG v(inj) VAL=$&half FALL=$&next_edge
+  meas tran rise_error TRIG v(inj) VAL=$&half RISE=$&edge TARG v(injb) VAL=$&half FALL=$&edge
+  meas tran fall_error TRIG v(inj) VAL=$&half FALL=$&next_edge TARG v(injb) VAL=$&half RISE=$&next_edge
+  let high_ps = (high - {PERIOD / 2:.4g})*1e12
+  let cross_ps = max(abs(rise_error), abs(fall_error))*1e12
   echo "period $&k high $&high_ps cross $&cross_ps"
   let k = k + 1
 end
