@@ -1,4 +1,6 @@
+import os
 import pathlib
+import re
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -36,8 +38,19 @@ def bus(name, width):
     return " ".join(f"{name}[{bit}]" for bit in reversed(range(width)))
 
 
+def nominal_header():
+    """The run's header with the corner's plain models, so that every sample sees the same ring."""
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    path = spicerun.folder() / "ring_header.spice"
+    path.write_text(re.sub(r"(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", header))
+    return path
+
+
 def ring_deck(vdd):
-    return f"""{spicerun.includes("spice/dco.spice")}
+    parents = "\n".join(f'.include "{HERE.parent / parent}"' for parent in ("spice/dco.spice",))
+    return f""".include "{nominal_header()}"
+.include "{os.environ["SIGNOFF_NETLIST"]}"
+{parents}
 
 Vsupply vdd 0 {vdd}
 Vpd pd 0 0
@@ -80,7 +93,10 @@ wrdata ring.txt v(p1) v(n1) v(xdco.vring)
 
 
 def ring_reference(vdd):
-    """Free-running ring at one code: its frequency, crossing level, swing, and slope scaled to 600 MHz."""
+    """Free-running ring at one code: its frequency, crossing level, swing, and slope scaled to 600 MHz.
+
+    The ring runs without mismatch, so that only the sampler's own mismatch differs between samples.
+    """
     spicerun.run("ring", ring_deck(vdd))
     waves = read_wrdata(spicerun.folder() / "ring.txt")
     time = waves["time"]
