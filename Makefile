@@ -49,3 +49,9 @@ test:
 
 clean:
 	rm -rf build
+
+# closed loop: planted measurement bugs
+.PHONY: fault-tests
+
+fault-tests:
+	tests/faults/pytest_faults.sh

@@ -1,16 +1,24 @@
-from measure.edges import Skew, crossings, differential_crossings, skew
-from measure.lock import Lock, lock_held
-from measure.spur import Spur, SpurResult, reference_spur
+from measure.edges import Skew, crossings, differential_crossings, high_time_error, skew
+from measure.lock import Lock, correction_sign, lock_held, lock_offset, period_pattern, phase_offsets
+from measure.power import average_power
+from measure.spur import SPUR_PERIODS, Spur, SpurResult, reference_spur
 from measure.waveform import read_wrdata
 
 __all__ = [
+    "SPUR_PERIODS",
     "Lock",
     "Skew",
     "Spur",
     "SpurResult",
+    "average_power",
+    "correction_sign",
     "crossings",
     "differential_crossings",
+    "high_time_error",
     "lock_held",
+    "lock_offset",
+    "period_pattern",
+    "phase_offsets",
     "read_wrdata",
     "reference_spur",
     "skew",

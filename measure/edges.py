@@ -98,6 +98,31 @@ def skew(early, late, period=None):
     return Skew(float(np.mean(difference)), float(worst), len(difference))
 
 
+def high_time_error(rises, falls, period):
+    """Mean high time of a clock minus half its period, in seconds.
+
+    Each rising edge is paired with the first falling edge after it and before
+    the next rising edge; a rising edge without one (the last, usually) is left
+    out.  A positive error means that the clock stays high too long.
+    """
+    rises = check_edges(rises, "rises")
+    falls = check_edges(falls, "falls")
+    period = float(period)
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError(f"period {period} must be positive")
+
+    # first fall after each rise, before the next rise
+    index = np.searchsorted(falls, rises, side="right")
+    limit = np.r_[rises[1:], np.inf]
+    paired = (index < len(falls)) & (falls[np.minimum(index, len(falls) - 1)] < limit)
+    if not np.any(paired):
+        raise ValueError("no falling edge follows a rising edge within its period")
+    highs = falls[index[paired]] - rises[paired]
+    if np.any(highs > period):
+        raise ValueError(f"a high time of {np.max(highs):.6g} s is longer than the period {period:.6g} s")
+    return float(np.mean(highs) - period / 2)
+
+
 def check_samples(values, name):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or len(array) == 0:

@@ -67,3 +67,113 @@ def lock_held(ref_edges, ring_edges, flag_times, flag_values, n, cycles=20, leve
             reason = f"{count} ring cycles in the reference cycle from {window[index]:.6g} s, {n} expected"
             return Lock(0, reason, rise_time, held_cycles, counts)
     return Lock(1, f"locked for {held_cycles} reference cycles", rise_time, held_cycles, counts)
+
+
+def phase_offsets(injection_edges, ring_edges, ring_period=None):
+    """Ring crossing minus injection crossing at each injection edge, in seconds.
+
+    Each injection edge is paired with the nearest ring crossing, so a positive
+    offset means that the ring crossed after the injection.  Pass the ring's
+    crossings of both directions where either may be the one held.  An edge with
+    no ring crossing within a quarter of the ring period (the median spacing of
+    ring_edges unless given) raises, because its pairing would be a guess.
+    """
+    injection = check_edges(injection_edges, "injection_edges")
+    ring = check_edges(ring_edges, "ring_edges")
+    if ring_period is None:
+        if len(ring) < 2:
+            raise ValueError("the ring period cannot be taken from fewer than 2 ring edges")
+        ring_period = float(np.median(np.diff(ring)))
+    ring_period = float(ring_period)
+    if not np.isfinite(ring_period) or ring_period <= 0:
+        raise ValueError(f"ring period {ring_period} must be positive")
+
+    after = np.clip(np.searchsorted(ring, injection), 0, len(ring) - 1)
+    before = np.clip(after - 1, 0, len(ring) - 1)
+    nearest = np.where(np.abs(ring[before] - injection) <= np.abs(ring[after] - injection), before, after)
+    offsets = ring[nearest] - injection
+    far = np.flatnonzero(np.abs(offsets) > ring_period / 4)
+    if len(far):
+        raise ValueError(f"no ring crossing within a quarter period of the injection edge at {injection[far[0]]:.6g} s")
+    return offsets
+
+
+def lock_offset(injection_edges, ring_edges, edges=None, ring_period=None):
+    """Mean of phase_offsets over the last `edges` injection edges (all by default), in seconds."""
+    offsets = phase_offsets(injection_edges, ring_edges, ring_period)
+    if edges is not None:
+        if isinstance(edges, bool) or int(edges) != edges or edges < 1:
+            raise ValueError(f"edges = {edges} must be a whole number of at least 1")
+        if edges > len(offsets):
+            raise ValueError(f"{edges} injection edges asked for, {len(offsets)} given")
+        offsets = offsets[-int(edges):]
+    return float(np.mean(offsets))
+
+
+def period_pattern(ref_edges, ring_edges, n, cycles):
+    """The ring's n periods within a reference cycle, averaged over the last `cycles` reference cycles.
+
+    Each cycle starts at the ring edge nearest its reference edge, so element 0
+    is the period that begins at the injection.  A cycle that does not hold
+    exactly n ring periods raises, since a slipping ring has no pattern.
+    """
+    ref = check_edges(ref_edges, "ref_edges")
+    ring = check_edges(ring_edges, "ring_edges")
+    if isinstance(n, bool) or int(n) != n or n < 1:
+        raise ValueError(f"n = {n} must be a whole number of at least 1")
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles = {cycles} must be a whole number of at least 1")
+    n, cycles = int(n), int(cycles)
+    if len(ref) < cycles + 1:
+        raise ValueError(f"{len(ref)} reference edges hold fewer than {cycles} cycles")
+    if len(ring) < 2:
+        raise ValueError("fewer than 2 ring edges")
+
+    # ring edge nearest each reference edge
+    ref = ref[-cycles - 1:]
+    half = float(np.median(np.diff(ring))) / 2
+    if ref[0] < ring[0] - half or ref[-1] > ring[-1] + half:
+        raise ValueError("the ring edges do not span the last reference cycles")
+    after = np.clip(np.searchsorted(ring, ref), 0, len(ring) - 1)
+    before = np.clip(after - 1, 0, len(ring) - 1)
+    nearest = np.where(np.abs(ring[before] - ref) <= np.abs(ring[after] - ref), before, after)
+
+    periods = []
+    for cycle in range(cycles):
+        held = nearest[cycle + 1] - nearest[cycle]
+        if held != n:
+            raise ValueError(f"{held} ring periods in the reference cycle from {ref[cycle]:.6g} s, {n} expected")
+        periods.append(np.diff(ring[nearest[cycle]:nearest[cycle + 1] + 1]))
+    return np.mean(periods, axis=0)
+
+
+def correction_sign(offsets, decisions, threshold):
+    """Whether the loop answered a phase error the right way: +1 right, -1 wrong, 0 not shown.
+
+    offsets holds the ring-minus-injection offset at successive injection edges
+    (negative: the ring crossed first) and decisions the detector's output after
+    each (1: early).  Only edges whose offset exceeds threshold in magnitude are
+    judged, so the detector's own offset and the noise near zero are left out.
+    The answer is right when every judged decision calls the ring early when it
+    led and late when it lagged, and the offset that follows the last judged
+    edge is smaller than that of the first.
+    """
+    offsets = check_samples(offsets, "offsets")
+    decisions = check_samples(decisions, "decisions")
+    if len(decisions) != len(offsets):
+        raise ValueError(f"{len(decisions)} decisions for {len(offsets)} offsets")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("decisions must be 0 or 1")
+    threshold = float(threshold)
+    if not np.isfinite(threshold) or threshold <= 0:
+        raise ValueError(f"threshold {threshold} must be positive")
+
+    judged = np.flatnonzero(np.abs(offsets) > threshold)
+    if len(judged) == 0:
+        return 0
+    if np.any(decisions[judged] != (offsets[judged] < 0)):
+        return -1
+    first, last = offsets[judged[0]], offsets[min(len(offsets) - 1, judged[-1] + 1)]
+    if abs(last) >= abs(first):
+        return -1
+    return 1

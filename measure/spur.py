@@ -4,6 +4,12 @@ import numpy as np
 
 from measure.edges import check_edges
 
+# the spur is judged on the last ten reference periods of a settled run
+SPUR_PERIODS = 10
+
+# a fitted carrier further than this from n * f_ref is not locked
+CARRIER_TOLERANCE = 1e-3
+
 
 @dataclass(frozen=True)
 class Spur:
@@ -22,14 +28,15 @@ class SpurResult:
     spurs: tuple[Spur, ...]
 
 
-def reference_spur(edges, f_ref, periods=None):
+def reference_spur(edges, f_ref, periods=SPUR_PERIODS):
     """Reference spurs of a clock from the times of its rising edges.
 
     The carrier must make a whole number n of cycles per reference period.  The
-    last `periods` reference periods are used, all whole ones by default.  Every
-    multiple m of f_ref below half the carrier frequency f0 gives a Spur, whose
-    amplitude is the peak time error in seconds at m * f_ref and whose dbc is the
-    level of one sideband, 20 log10(pi * f0 * amplitude).
+    last `periods` reference periods are used (None takes every whole one).
+    Every multiple m of f_ref up to half the carrier frequency f0 gives a Spur,
+    whose amplitude is the peak time error in seconds at m * f_ref and whose dbc
+    is the level of one sideband, 20 log10(pi * f0 * amplitude).  For even n
+    this includes m = n / 2, an edge error that alternates in sign.
     """
     times = check_edges(edges, "edges")
     f_ref = float(f_ref)
@@ -64,23 +71,25 @@ def reference_spur(edges, f_ref, periods=None):
     window = times[-count:] - times[-count]
 
     # The line is fitted together with the harmonics, because a line fitted alone
-    # absorbs part of a slow sinusoid over a short window.
+    # absorbs part of a slow sinusoid over a short window.  At m = n / 2 the sine
+    # column is zero on every edge, so only its cosine enters the fit.
     index = np.arange(count)
-    multiples = np.arange(1, (n + 1) // 2)
+    multiples = np.arange(1, n // 2 + 1)
     phase = 2 * np.pi * np.outer(index, multiples) / n
-    basis = np.column_stack([np.ones(count), index, np.cos(phase), np.sin(phase)])
+    sines = np.sin(phase[:, 2 * multiples < n])
+    basis = np.column_stack([np.ones(count), index, np.cos(phase), sines])
     solution = np.linalg.lstsq(basis, window / rough, rcond=None)[0]
     start, period = solution[0] * rough, solution[1] * rough
     carrier = 1 / period
 
-    # A carrier more than 0.1% off n * f_ref is not locked, and its spurs would
-    # not fall on the reference multiples.
-    if abs(carrier / f_ref - n) > 1e-3 * n:
+    if abs(carrier / f_ref - n) > CARRIER_TOLERANCE * n:
         raise ValueError(f"fitted carrier {carrier * 1e-6:.6g} MHz is not {n} times the {f_ref * 1e-6:.6g} MHz reference")
 
     # time error and its DFT at the reference multiples
+    # The alternating line at m = n / 2 has no partner at -m, so it takes no factor 2.
     error = window - (start + index * period)
-    amplitude = 2 * np.abs(np.exp(-1j * phase).T @ error) / count
+    amplitude = np.abs(np.exp(-1j * phase).T @ error) / count
+    amplitude *= np.where(2 * multiples == n, 1.0, 2.0)
 
     # Amplitudes are floored at the rounding of the edge times, so a clean carrier
     # gives a finite level.

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import crossings, differential_crossings, skew
+from measure import crossings, differential_crossings, high_time_error, skew
 
 PERIOD = 1e-6
 
@@ -208,3 +208,53 @@ def test_garbled_inputs():
         skew([0, 1e-9], [1e-9, 0])
     with pytest.raises(ValueError, match="no late edge lies within half a period"):
         skew(np.arange(4) * 1e-9, [10e-9, 11e-9])
+
+
+# high time of a clock
+
+def clock(high, period=20e-9, cycles=10, start=3e-9):
+    rises = start + period * np.arange(cycles)
+    return rises, rises + high
+
+
+@pytest.mark.parametrize("error", [20e-12, -20e-12, 0.0, 150e-12])
+def test_high_time_error(error):
+    rises, falls = clock(10e-9 + error)
+    assert high_time_error(rises, falls, 20e-9) == pytest.approx(error, abs=1e-18)
+
+
+def test_high_time_starting_high():
+    # the run opens on a falling edge, which has no rising edge before it
+    rises, falls = clock(10.03e-9)
+    assert high_time_error(rises, np.r_[1e-9, falls], 20e-9) == pytest.approx(30e-12, abs=1e-18)
+
+
+def test_high_time_last_rise_unpaired():
+    rises, falls = clock(9.96e-9)
+    assert high_time_error(rises, falls[:-1], 20e-9) == pytest.approx(-40e-12, abs=1e-18)
+
+
+def test_high_time_swapped_edges():
+    # rises and falls given the wrong way round read the low time
+    rises, falls = clock(10.05e-9)
+    assert high_time_error(falls, rises, 20e-9) == pytest.approx(-50e-12, abs=1e-15)
+
+
+def test_high_time_mean_of_unequal():
+    rises, falls = clock(10e-9)
+    falls = falls + np.resize([30e-12, -10e-12], len(falls))
+    assert high_time_error(rises, falls, 20e-9) == pytest.approx(10e-12, abs=1e-18)
+
+
+def test_high_time_bad_inputs():
+    rises, falls = clock(10e-9)
+    with pytest.raises(ValueError, match="rises must be a non-empty list of numbers"):
+        high_time_error([], falls, 20e-9)
+    with pytest.raises(ValueError, match="falls holds nan at sample 2"):
+        high_time_error(rises, np.where(np.arange(10) == 2, np.nan, falls), 20e-9)
+    with pytest.raises(ValueError, match="period -2e-08 must be positive"):
+        high_time_error(rises, falls, -20e-9)
+    with pytest.raises(ValueError, match="no falling edge follows a rising edge"):
+        high_time_error(rises, [1e-9], 20e-9)
+    with pytest.raises(ValueError, match="longer than the period"):
+        high_time_error(rises, falls, 5e-9)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import lock_held
+from measure import correction_sign, lock_held, lock_offset, period_pattern, phase_offsets
 
 T_REF = 20e-9
 N = 12
@@ -147,3 +147,169 @@ def test_bad_inputs():
         lock_held(reference(), ring(), times[::-1], values, N)
     with pytest.raises(ValueError, match=f"{len(values) - 1} flag_values for {len(times)} flag_times"):
         lock_held(reference(), ring(), times, values[:-1], N)
+
+
+# phase offsets of the ring from the injection
+
+def injection_edges():
+    return 1e-9 + T_REF / 2 * np.arange(40)
+
+
+def ring_edges(offset, ring_period=T_REF / N):
+    # rising and falling ring crossings, the held one offset from every injection edge
+    return np.sort(injection_edges()[0] + offset + ring_period / 2 * np.arange(-2, 40 * N + 2))
+
+
+@pytest.mark.parametrize("offset", [7e-12, -7e-12, 31e-12, -0.4e-12])
+def test_offset_sign(offset):
+    offsets = phase_offsets(injection_edges(), ring_edges(offset))
+    assert len(offsets) == 40
+    assert offsets == pytest.approx(np.full(40, offset), abs=1e-18)
+    assert lock_offset(injection_edges(), ring_edges(offset)) == pytest.approx(offset, abs=1e-18)
+
+
+def test_offset_ring_late_is_positive():
+    injection = injection_edges()
+    late = phase_offsets(injection, np.sort(np.r_[injection + 12e-12, injection + 0.4e-9]))
+    assert np.all(late > 0)
+    assert late == pytest.approx(np.full(40, 12e-12), abs=1e-18)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_of_last_edges(order):
+    # the offset settles from 40 ps to 5 ps or from 5 ps to 40 ps
+    injection = injection_edges()
+    settling = np.where(np.arange(40) < 30, 40e-12, 5e-12)[::order]
+    ring = injection + settling
+    assert lock_offset(injection, ring, edges=10) == pytest.approx(settling[-1], abs=1e-18)
+    assert lock_offset(injection, ring) == pytest.approx(np.mean(settling), abs=1e-18)
+
+
+def test_offset_nearest_crossing_either_side():
+    injection = injection_edges()
+    ring = np.sort(np.r_[injection - 20e-12, injection + 300e-12])
+    assert phase_offsets(injection, ring, ring_period=T_REF / N) == pytest.approx(np.full(40, -20e-12), abs=1e-18)
+
+
+def test_offset_bad_inputs():
+    injection = injection_edges()
+    with pytest.raises(ValueError, match="injection_edges must be a non-empty list of numbers"):
+        phase_offsets([], ring_edges(0))
+    with pytest.raises(ValueError, match="ring_edges holds nan at sample 1"):
+        phase_offsets(injection, [0, np.nan, 1])
+    with pytest.raises(ValueError, match="ring_edges edge times must be strictly increasing"):
+        phase_offsets(injection, ring_edges(0)[::-1])
+    with pytest.raises(ValueError, match="no ring crossing within a quarter period of the injection edge at 1.1e-08 s"):
+        phase_offsets(injection, ring_edges(0)[ring_edges(0) < 10.5e-9], ring_period=T_REF / N)
+    with pytest.raises(ValueError, match="fewer than 2 ring edges"):
+        phase_offsets(injection, [1e-9])
+    with pytest.raises(ValueError, match="41 injection edges asked for, 40 given"):
+        lock_offset(injection, ring_edges(0), edges=41)
+    with pytest.raises(ValueError, match="edges = 0 must be a whole number"):
+        lock_offset(injection, ring_edges(0), edges=0)
+
+
+# period pattern within a reference cycle
+
+def patterned_ring(pattern, cycles=30, start=1e-9):
+    edges = start + np.r_[0, np.cumsum(np.tile(pattern, cycles))]
+    return edges, start + np.sum(pattern) * np.arange(cycles + 1)
+
+
+def test_pattern_of_cut_first_period():
+    # the injection cuts 57 ps from the period that begins at it, the rest run long
+    pattern = np.r_[T_REF / N - 57e-12, np.full(N - 1, T_REF / N + 57e-12 / (N - 1))]
+    ring, ref = patterned_ring(pattern)
+    found = period_pattern(ref + 3e-12, ring, N, cycles=10)
+    assert found == pytest.approx(pattern, abs=1e-18)
+    assert np.argmin(found) == 0
+
+
+@pytest.mark.parametrize("position", [1, N - 1])
+def test_pattern_position(position):
+    pattern = np.full(N, T_REF / N)
+    pattern[position] += 20e-12
+    pattern[(position + 1) % N] -= 20e-12
+    ring, ref = patterned_ring(pattern)
+    found = period_pattern(ref, ring, N, cycles=20)
+    assert np.argmax(found) == position
+    assert found[position] - T_REF / N == pytest.approx(20e-12, abs=1e-18)
+
+
+def test_pattern_averages_cycles():
+    pattern = np.full(N, T_REF / N)
+    ring, ref = patterned_ring(pattern, cycles=20)
+    # alternate cycles carry +-4 ps on the first period
+    for cycle in range(20):
+        shift = 4e-12 if cycle % 2 else -4e-12
+        ring[cycle * N + 1:] += shift
+        ring[cycle * N + 2:] -= shift
+    found = period_pattern(ref, ring, N, cycles=10)
+    assert found == pytest.approx(pattern, abs=1e-18)
+
+
+def test_pattern_slip_raises():
+    pattern = np.full(N, T_REF / N)
+    ring, ref = patterned_ring(pattern)
+    ring = np.sort(np.r_[ring, ring[-20] + 1e-12])
+    with pytest.raises(ValueError, match=f"{N + 1} ring periods in the reference cycle from"):
+        period_pattern(ref, ring, N, cycles=10)
+
+
+def test_pattern_bad_inputs():
+    ring, ref = patterned_ring(np.full(N, T_REF / N))
+    with pytest.raises(ValueError, match="ref_edges must be a non-empty list of numbers"):
+        period_pattern([], ring, N, 10)
+    with pytest.raises(ValueError, match="31 reference edges hold fewer than 40 cycles"):
+        period_pattern(ref, ring, N, 40)
+    with pytest.raises(ValueError, match="the ring edges do not span the last reference cycles"):
+        period_pattern(ref, ring[:-30], N, 10)
+    with pytest.raises(ValueError, match="n = 0 must be a whole number"):
+        period_pattern(ref, ring, 0, 10)
+    with pytest.raises(ValueError, match="cycles = 1.5 must be a whole number"):
+        period_pattern(ref, ring, N, 1.5)
+    with pytest.raises(ValueError, match="ring_edges holds inf at sample 0"):
+        period_pattern(ref, np.r_[np.inf, ring[1:]], N, 10)
+
+
+# sign of the loop's correction
+
+def test_correction_right_when_early():
+    offsets = np.array([-50e-12, -25e-12, -12e-12, -3e-12, 2e-12])
+    assert correction_sign(offsets, [1, 1, 1, 0, 1], threshold=10e-12) == 1
+
+
+def test_correction_right_when_late():
+    offsets = np.array([50e-12, 25e-12, 12e-12, 3e-12, -2e-12])
+    assert correction_sign(offsets, [0, 0, 0, 1, 0], threshold=10e-12) == 1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_detector_swapped(sign):
+    offsets = sign * np.array([-50e-12, -25e-12, -12e-12, -3e-12])
+    right = (offsets < 0).astype(int)
+    assert correction_sign(offsets, right, threshold=10e-12) == 1
+    assert correction_sign(offsets, 1 - right, threshold=10e-12) == -1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_error_grows(sign):
+    offsets = sign * np.array([-12e-12, -25e-12, -50e-12, -80e-12])
+    assert correction_sign(offsets, (offsets < 0).astype(int), threshold=10e-12) == -1
+
+
+def test_correction_not_shown():
+    assert correction_sign([-4e-12, 3e-12, -2e-12], [1, 0, 1], threshold=10e-12) == 0
+
+
+def test_correction_bad_inputs():
+    with pytest.raises(ValueError, match="offsets must be a non-empty list of numbers"):
+        correction_sign([], [], 10e-12)
+    with pytest.raises(ValueError, match="2 decisions for 3 offsets"):
+        correction_sign([1e-12, 2e-12, 3e-12], [1, 0], 10e-12)
+    with pytest.raises(ValueError, match="decisions must be 0 or 1"):
+        correction_sign([1e-12, 2e-12], [1, 0.5], 10e-12)
+    with pytest.raises(ValueError, match="threshold 0.0 must be positive"):
+        correction_sign([1e-12, 2e-12], [1, 0], 0)
+    with pytest.raises(ValueError, match="decisions holds nan at sample 1"):
+        correction_sign([1e-12, 2e-12], [1, np.nan], 10e-12)

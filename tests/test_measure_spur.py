@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import reference_spur
+from measure import SPUR_PERIODS, reference_spur
 
 F_REF = 50e6
 
@@ -24,9 +24,9 @@ def test_one_picosecond_at_reference():
     assert result.worst_dbc == pytest.approx(level(1e-12), abs=0.01)
     assert result.worst_multiple == 1
     assert result.carrier == pytest.approx(600e6, rel=1e-9)
-    assert result.periods == 40
-    assert [spur.multiple for spur in result.spurs] == [1, 2, 3, 4, 5]
-    assert [spur.frequency for spur in result.spurs] == pytest.approx([50e6, 100e6, 150e6, 200e6, 250e6])
+    assert result.periods == 10
+    assert [spur.multiple for spur in result.spurs] == [1, 2, 3, 4, 5, 6]
+    assert [spur.frequency for spur in result.spurs] == pytest.approx([50e6, 100e6, 150e6, 200e6, 250e6, 300e6])
     assert result.spurs[0].amplitude == pytest.approx(1e-12, rel=1e-4)
     assert all(spur.dbc < -150 for spur in result.spurs[1:])
 
@@ -36,6 +36,31 @@ def test_one_picosecond_at_twice_reference():
     assert result.worst_multiple == 2
     assert result.worst_dbc == pytest.approx(level(1e-12), abs=0.01)
     assert result.spurs[0].dbc < -150
+
+
+# an edge error of +-2 ps alternating from edge to edge, at 300 MHz from 600 MHz
+@pytest.mark.parametrize("sign", [1, -1])
+def test_alternating_error_at_half_the_carrier(sign):
+    edges = carrier()
+    edges[::2] += sign * 2e-12
+    edges[1::2] -= sign * 2e-12
+    result = reference_spur(edges, F_REF)
+    assert result.worst_multiple == 6
+    assert result.worst_dbc == pytest.approx(-48.47, abs=0.02)
+    assert result.spurs[5].frequency == pytest.approx(300e6)
+    assert result.spurs[5].amplitude == pytest.approx(2e-12, rel=1e-6)
+    assert all(spur.dbc < -150 for spur in result.spurs[:5])
+
+
+@pytest.mark.parametrize("first, second, worst", [(1e-12, 0.6e-12, 5), (0.6e-12, 1e-12, 6)])
+def test_half_carrier_against_its_neighbour(first, second, worst):
+    edges = carrier(modulation=[(5, first, 0.4)])
+    edges[::2] += second
+    edges[1::2] -= second
+    result = reference_spur(edges, F_REF)
+    assert result.worst_multiple == worst
+    assert result.spurs[4].dbc == pytest.approx(level(first), abs=0.01)
+    assert result.spurs[5].dbc == pytest.approx(level(second), abs=0.01)
 
 
 @pytest.mark.parametrize("m", [3, 5])
@@ -60,7 +85,7 @@ def test_clean_carrier():
     assert np.isfinite(result.worst_dbc)
 
 
-@pytest.mark.parametrize("f0, multiples", [(400e6, [1, 2, 3]), (500e6, [1, 2, 3, 4])])
+@pytest.mark.parametrize("f0, multiples", [(400e6, [1, 2, 3, 4]), (500e6, [1, 2, 3, 4, 5])])
 def test_other_carriers(f0, multiples):
     result = reference_spur(carrier(f0, modulation=[(1, 1e-12, 0.0)]), F_REF)
     assert [spur.multiple for spur in result.spurs] == multiples
@@ -69,7 +94,7 @@ def test_other_carriers(f0, multiples):
 
 
 def test_two_periods_only():
-    result = reference_spur(carrier(periods=2, modulation=[(1, 1e-12, 0.3)]), F_REF)
+    result = reference_spur(carrier(periods=2, modulation=[(1, 1e-12, 0.3)]), F_REF, periods=2)
     assert result.periods == 2
     assert result.worst_dbc == pytest.approx(level(1e-12), abs=0.01)
 
@@ -79,14 +104,45 @@ def test_last_periods():
     settled = carrier(periods=20, modulation=[(1, 1e-12, 0.0)], start=123.456e-9 + 240 / 600e6)
     edges = np.concatenate([settling, settled])
     assert reference_spur(edges, F_REF, periods=20).worst_dbc == pytest.approx(level(1e-12), abs=0.01)
-    assert reference_spur(edges, F_REF).worst_dbc > level(4e-12)
+    assert reference_spur(edges, F_REF, periods=None).worst_dbc > level(4e-12)
+    assert reference_spur(edges, F_REF, periods=None).periods == 40
+
+
+# the window is ten periods: a spur held in the five before the last five counts
+def test_default_window_is_ten_periods():
+    assert SPUR_PERIODS == 10
+    edges = carrier(periods=30)
+    burst = np.arange(20 * 12, 25 * 12)
+    edges[burst] += 2e-12 * np.sin(2 * np.pi * np.arange(len(burst)) / 12)
+    result = reference_spur(edges, F_REF)
+    assert result.periods == 10
+    assert result.worst_multiple == 1
+    assert result.worst_dbc == pytest.approx(level(1e-12), abs=0.5)
+    assert reference_spur(edges, F_REF, periods=5).worst_dbc < -150
+
+
+def test_fewer_periods_than_the_window():
+    with pytest.raises(ValueError, match="10 reference periods asked for, the edges hold 9"):
+        reference_spur(carrier(periods=9), F_REF)
 
 
 def test_partial_period_at_start_dropped():
     edges = carrier(modulation=[(1, 1e-12, 0.3)])
-    result = reference_spur(edges[5:], F_REF)
+    result = reference_spur(edges[5:], F_REF, periods=None)
     assert result.periods == 39
     assert result.worst_dbc == pytest.approx(level(1e-12), abs=0.01)
+
+
+# the fitted carrier may sit 0.1% from n * f_ref at most
+@pytest.mark.parametrize("f0", [599.7e6, 600.3e6])
+def test_carrier_just_inside_tolerance(f0):
+    assert reference_spur(carrier(f0), F_REF).carrier == pytest.approx(f0, rel=1e-9)
+
+
+@pytest.mark.parametrize("f0", [598.8e6, 601.2e6])
+def test_carrier_two_permille_off(f0):
+    with pytest.raises(ValueError, match=f"fitted carrier {f0 * 1e-6:.6g} MHz is not 12 times the 50 MHz reference"):
+        reference_spur(carrier(f0), F_REF)
 
 
 def test_bad_inputs():
