@@ -50,8 +50,17 @@ test:
 clean:
 	rm -rf build
 
-# closed loop: planted measurement bugs
-.PHONY: fault-tests
+# closed loop: planted measurement bugs, and the full transistor loop at typical
+.PHONY: fault-tests loop-full
 
 fault-tests:
 	tests/faults/pytest_faults.sh
+
+# about 45 CPU minutes on one core; the figures of the last run are kept in doc/
+loop-full: all
+	@mkdir -p build
+	LOOP_FORM=full signoff sim signoff/ilpll.toml loop --corner typical > build/loop_full.log 2>&1; \
+	status=$$?; cat build/loop_full.log; \
+	{ echo "Written by make loop-full (LOOP_FORM=full signoff sim signoff/ilpll.toml loop --corner typical), exit $$status."; \
+	  echo; cat build/loop_full.log; } > doc/loop_full_typical.txt; \
+	exit $$status

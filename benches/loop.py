@@ -1,36 +1,60 @@
 #!/usr/bin/env python3
 import math
+import os
 import pathlib
+import re
 import resource
 import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-import spicerun
-from measure.edges import crossings, differential_crossings
-from measure.lock import lock_held
-from measure.spur import reference_spur
-from measure.waveform import read_wrdata
+import spicerun  # noqa: E402
+from measure import (SPUR_PERIODS, average_power, correction_sign, crossings, cycle_counts,  # noqa: E402
+                     differential_crossings, high_time_error, lock_held, lock_offset, period_pattern,
+                     phase_offsets, read_wrdata, reference_spur, skew)
+from measure.pdr import slope  # noqa: E402
+from model import fit  # noqa: E402
 
 N = 12
 F_REF = 50e6
 T_REF = 1 / F_REF
 TARGET = N * F_REF
-PHASE_ERROR = 150e-12
-STOP = 3.3e-6
-HELD_CYCLES = 20
+REF_EDGE = 300e-12
 STEP = 30e-12
-FREE_SETTLE = 14e-9
-FREE_STOP = 30e-9
 BRIDGE_OHMS = 2000
-COSIM = spicerun.ROOT / "build" / "cosim" / "ilpll_cosim.so"
+COSIM = ROOT / "build" / "cosim" / "ilpll_cosim.so"
 
-# sampler A and B clock pins, injector pins and ring nodes inside the top
-P1, N1 = "xtop.p1", "xtop.n1"
-INJ, INJB = "xtop.inj", "xtop.injb"
-INJ_A, INJB_B = "xtop.inj_a", "xtop.injb_b"
+# settling run: behavioural ring from INJECT with the ring 150 ps early
+SETTLE_ERROR = -150e-12
+SETTLE_REF_START = 20e-9
+SETTLE_STOP = 3.3e-6
+SETTLE_MAX_STEP = 80e-12
+HELD_CYCLES = 20
+
+# full transistor loop, a make target: as the settling run, on transistors
+FULL_STOP = 3.3e-6
+
+# transistor run: from the settled lock with the ring early, ten cycles judged (more at slow for the spur)
+TRANSISTOR_ERROR = -40e-12
+TRANSISTOR_CYCLES = {"slow": 50}
+JUDGED_CYCLES = 10
+PROBE = 24e-9
+RING_START = 8e-9
+
+# the detector's sign is judged only beyond the sampler's offset budget
+DECISION_THRESHOLD = 10e-12
+
+# state encoding of ilpll_ctrl
+INJECT = 5
+
+TOPS = {"ilpll": ("spice/dco.spice", "spice/ilpll.spice"), "ilpll_settle": ("benches/loop_settle.spice",)}
+
+
+# port lists of the analog top and of the co-simulation wrapper
 
 def bus(name, width):
     return [f"{name}{bit}" for bit in reversed(range(width))]
@@ -46,7 +70,14 @@ def top_ports():
     return ports + ["early_rise", "early_fall", "clk_logic", "div8", "clk_out"]
 
 
-def control_outputs():
+def wrapper_inputs(codes):
+    """The wrapper's input vector, top bit first."""
+    inputs = ["d_pclk"] + bits(N, 4) + bits(codes["dcc"], 7) + bits(codes["trim_b"], 6) + bits(codes["trim_a"], 6)
+    inputs += bits(codes["fine"], 10) + bits(codes["band"], 5)
+    return inputs + ["hi", "d_rst_n", "d_early_fall", "d_early_rise", "d_div8", "d_clk_logic"]
+
+
+def wrapper_outputs():
     """The wrapper's output vector, top bit first, as (name, drives an analog pin)."""
     observed = ["state2", "state1", "state0", "lost_lock", "locked"]
     driven = ["pd", "dac_startup"] + bus("shorten", 6) + bus("lengthen", 6) + ["inj_en", "short"]
@@ -54,61 +85,120 @@ def control_outputs():
     return [(name, False) for name in observed] + [(name, True) for name in driven]
 
 
-def deck(codes, ref_start, stop, record):
-    """The closed loop: every analog block as transistors, ilpll_ctrl through d_cosim."""
-    vdd = spicerun.corner()["vdd"]
-    lines = [spicerun.includes("spice/dco.spice", "spice/ilpll.spice")]
+def dcc_controls(code):
+    """lengthen and shorten for a DCC code, 64 being no correction."""
+    lengthen = code - 64 if code > 64 else 0
+    shorten = min(63, 64 - code) if code < 64 else 0
+    return {"lengthen": lengthen, "shorten": shorten}
 
-    lines += ["* supplies and reference, 300 ps edges behind 500 ohm",
-              "Vdd vdd 0 {vdd}", "Vss vss 0 0",
-              f"Vref ref_src 0 PULSE(0 {{vdd}} {ref_start:.6e} 300p 300p {T_REF / 2 - 300e-12:.6e} {T_REF:.6e})",
-              "Rref ref_src ref_in 500",
-              "Xtop " + " ".join(top_ports()) + " ilpll",
+
+# decks
+
+def header(top, parameters=None):
+    lines = [spicerun.includes(*TOPS[top])]
+    if parameters:
+        lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
+    if top == "ilpll_settle":
+        lines += injector_load(parameters["ring_vcm"])
+    return lines
+
+
+def injector_load(level):
+    """The devices of dco_core whose gates are inj or injb, as a load with their channels held at the ring's level.
+
+    They are taken from the netlist of the run, so the load follows the injector as drawn.
+    """
+    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+dco_core\s+(.*?)$(.*?)^\.ends", text)
+    if not body:
+        raise spicerun.SimulationError("no dco_core in the netlist, so the injector's load is unknown")
+    lines = [".subckt injector_load vdd vss inj injb", f"Vlevel level vss {level:.4f}"]
+    for line in body.group(2).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "Xx" and "mos" in fields[5] and fields[2] in ("inj", "injb"):
+            bulk = fields[4] if fields[4] in ("vss", "vdd") else "vss"
+            lines.append(" ".join([fields[0], "level", fields[2], "level", bulk, *fields[5:]]))
+    if len(lines) < 4:
+        raise spicerun.SimulationError("no device of dco_core has inj or injb on its gate")
+    return lines + [".ends injector_load"]
+
+
+def reference(ref_start, vdd):
+    return ["* reference, 300 ps edges behind 500 ohm",
+            f"Vref ref_src 0 PULSE(0 {vdd} {ref_start:.6e} {REF_EDGE:.0e} {REF_EDGE:.0e} "
+            f"{T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})",
+            "Rref ref_src ref_in 500"]
+
+
+def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initial=(), max_step=STEP):
+    """The analog top with ilpll_ctrl acting through d_cosim from preset codes."""
+    vdd = spicerun.corner()["vdd"]
+    lines = header(top, parameters)
+    lines += ["Vdd vdd 0 {vdd}", "Vss vss 0 0", *reference(ref_start, vdd),
+              "Xtop " + " ".join(top_ports()) + f" {top}",
               "* serializer clock pin",
               "XCload clk_out vss cap_cmim w=11.55u l=11.55u"]
 
     lines += ["* logic inputs",
-              "Asense [clk_logic div8 early_rise early_fall rst_a pclk_a] [d_clk_logic d_div8 d_early_rise d_early_fall d_rst_n d_pclk] sense",
-              f".model sense adc_bridge(in_low={0.5 * vdd - 0.01:.4f} in_high={0.5 * vdd + 0.01:.4f} rise_delay=1p fall_delay=1p)",
+              "Asense [clk_logic div8 early_rise early_fall rst_a pclk_a] "
+              "[d_clk_logic d_div8 d_early_rise d_early_fall d_rst_n d_pclk] sense",
+              f".model sense adc_bridge(in_low={0.5 * vdd - 0.01:.4f} in_high={0.5 * vdd + 0.01:.4f} "
+              "rise_delay=1p fall_delay=1p)",
               "Vrst rst_a 0 PWL(0 0 1n 0 1.02n {vdd})",
-              "Vpclk pclk_a 0 PWL(" + " ".join(_pclk_points(vdd)) + ")",
+              "Vpclk pclk_a 0 PWL(" + " ".join(pclk_points(vdd)) + ")",
               "Ahi hi pullup", ".model pullup d_pullup(load=1f)",
               "Alo lo pulldown", ".model pulldown d_pulldown(load=1f)"]
 
-    inputs = ["d_pclk"] + bits(N, 4) + bits(codes["dcc"], 7) + bits(codes["trim_b"], 6) + bits(codes["trim_a"], 6)
-    inputs += bits(codes["fine"], 10) + bits(codes["band"], 5) + ["hi", "d_rst_n", "d_early_fall", "d_early_rise", "d_div8", "d_clk_logic"]
-    outputs = control_outputs()
+    outputs = wrapper_outputs()
     lines += ["* ilpll_ctrl",
               f'.model ctrl d_cosim simulation="{COSIM}" delay=100p queue_size=256',
-              "Actrl [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name, _ in outputs) + "] ctrl"]
+              "Actrl [" + " ".join(wrapper_inputs(codes)) + "] [" + " ".join(f"d_{name}" for name, _ in outputs) + "] ctrl"]
 
     # controls reach the analog inputs through the drive of a kit buffer
     lines += ["* logic outputs, 20 ps edges",
-              "Adrive [" + " ".join(f"d_{name}" for name, _ in outputs) + "] [" + " ".join(f"l_{name}" for name, _ in outputs) + "] drive",
+              "Adrive [" + " ".join(f"d_{name}" for name, _ in outputs) + "] ["
+              + " ".join(f"l_{name}" for name, _ in outputs) + "] drive",
               ".model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p)"]
     lines += [f"Rb_{name} l_{name} {name} {BRIDGE_OHMS}" for name, driven in outputs if driven]
     fine_sum = " + ".join(f"{1 << bit}*v(l_fine{bit})" for bit in range(10))
-    lines += [f"Bfine fine_code 0 V=({fine_sum})/{{vdd}}"]
+    state_sum = " + ".join(f"{1 << bit}*v(l_state{bit})" for bit in range(3))
+    lines += [f"Bfine fine_code 0 V=({fine_sum})/{{vdd}}", f"Bstate state 0 V=({state_sum})/{{vdd}}"]
 
-    # KLU takes a sixth off the run time of this deck
-    lines += [".option klu", f".ic v({P1})=0 v({N1})={{vdd*0.6}}",
-              f".tran {STEP:.3e} {stop:.6e}"]
-    saved = [f"v({P1})", f"v({N1})", f"v({INJ})", f"v({INJB})", f"v({INJ_A})", f"v({INJB_B})",
-             "v(clk_out)", "v(l_locked)", "v(ref_in)", "v(fine_code)", "v(early_rise)"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved) + " vdd#branch", "run",
-              f"meas tran supply avg i(vdd) from={max(0, stop - HELD_CYCLES * T_REF):.6e} to={stop:.6e}",
+    # KLU takes a sixth off the run time of the transistor deck
+    lines += [".option klu"]
+    if initial:
+        lines += [".ic " + " ".join(f"v({node})={value}" for node, value in initial)]
+    lines += [f".tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e}"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved), "run",
               f"wrdata {record} " + " ".join(saved), ".endc"]
     return "\n".join(lines)
 
 
-def _pclk_points(vdd):
+def pclk_points(vdd):
     """A 500 MHz APB clock for the wrapper's preset writes, stopped after 200 ns to spare time steps."""
     points = ["0", "0"]
     for cycle in range(100):
         start = 2e-9 + cycle * 2e-9
-        points += [f"{start:.4e}", "0", f"{start + 20e-12:.4e}", f"{vdd}", f"{start + 1e-9:.4e}", f"{vdd}", f"{start + 1.02e-9:.4e}", "0"]
+        points += [f"{start:.4e}", "0", f"{start + 20e-12:.4e}", f"{vdd}", f"{start + 1e-9:.4e}", f"{vdd}",
+                   f"{start + 1.02e-9:.4e}", "0"]
     return points
 
+
+def static_controls(codes, vdd):
+    """Bench sources behind the logic's drive for every code pin, as the controller would hold them."""
+    values = dict(codes, **dcc_controls(codes["dcc"]), inj_en=1, short=0, pd=0, dac_startup=0)
+    widths = {"band": 5, "fine": 10, "trim_a": 6, "trim_b": 6, "lengthen": 6, "shorten": 6}
+    lines = []
+    for name, width in widths.items():
+        for bit in range(width):
+            lines += [f"V{name}{bit} {name}{bit}_src 0 {vdd * ((values[name] >> bit) & 1)}",
+                      f"R{name}{bit} {name}{bit}_src {name}{bit} {BRIDGE_OHMS}"]
+    for name in ("inj_en", "short", "pd", "dac_startup"):
+        lines += [f"V{name} {name}_src 0 {vdd * values[name]}", f"R{name} {name}_src {name} {BRIDGE_OHMS}"]
+    return lines
+
+
+# codes at the corner
 
 def find_trim():
     """Successive approximation of the sampler's trim with its inputs shorted, as the offset calibration does it."""
@@ -136,205 +226,388 @@ def find_trim():
     return code
 
 
-def inj_duty(code):
-    """High time of the injection clock, from the crossings of inj and injb, at one DCC code."""
-    lengthen = code - 64 if code > 64 else 0
-    shorten = min(63, 64 - code) if code < 64 else 0
-    controls = []
-    for name, value in (("lengthen", lengthen), ("shorten", shorten)):
-        for bit in range(6):
-            controls.append(f"V{name}{bit} {name}{bit}_src 0 {{vdd*{(value >> bit) & 1}}}\nR{name}{bit} {name}{bit}_src {name}{bit} 2k")
-    body = "\n".join([
-        spicerun.includes(),
-        "Vdd vdd 0 {vdd}",
-        f"Vref ref_src 0 PULSE(0 {{vdd}} 2n 300p 300p {T_REF / 2 - 300e-12:.6e} {T_REF:.6e})",
-        "Rref ref_src ref_in 500",
-        *controls,
-        "Xdcc vdd 0 ref_in " + " ".join(bus("lengthen", 6) + bus("shorten", 6)) + " ref_dc dcc",
-        "Xs2d vdd 0 ref_dc inj injb clk_logic s2d",
-        "Xw_inj inj 0 cparasitic c=150f", "Xw_injb injb 0 cparasitic c=150f", "Xw_logic clk_logic 0 cparasitic c=10f",
-        ".tran 10p 45n",
-        ".control", "run",
-        "meas tran rise_at when v(inj)=v(injb) rise=2",
-        "meas tran fall_at when v(inj)=v(injb) fall=2",
-        "meas tran ref_at when v(ref_in)={vdd/2} rise=2",
-        ".endc"])
-    values = spicerun.run(f"dcc_{code}", body)
-    return values["fall_at"] - values["rise_at"], values["rise_at"] - values["ref_at"]
+def injection_high_time(codes, parameters):
+    """High time of the injection clock at the injector, with s2d loaded by the injector and samplers as in the IP."""
+    vdd = spicerun.corner()["vdd"]
+    name = f"dcc_{codes['dcc']}"
+    record = f"{name}.txt"
+    lines = header("ilpll_settle", parameters)
+    lines += ["Vdd vdd 0 {vdd}", "Vss vss 0 0", *reference(2e-9, vdd), *static_controls(codes, vdd),
+              "Xtop " + " ".join(top_ports()) + " ilpll_settle",
+              "XCload clk_out vss cap_cmim w=11.55u l=11.55u",
+              "Xw_early_rise_pin early_rise vss cparasitic c=2f", "Xw_early_fall_pin early_fall vss cparasitic c=2f",
+              "Xw_div8_pin div8 vss cparasitic c=2f",
+              f".tran 10p {2e-9 + 2.3 * T_REF:.6e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "save v(xtop.inj) v(xtop.injb)", "run",
+              f"wrdata {record} v(xtop.inj) v(xtop.injb)", ".endc"]
+    values = spicerun.run(name, "\n".join(lines))
+    data = read_wrdata(spicerun.folder() / record)
+    rises = differential_crossings(data["time"], data["v(xtop.inj)"], data["v(xtop.injb)"], "rise")
+    falls = differential_crossings(data["time"], data["v(xtop.inj)"], data["v(xtop.injb)"], "fall")
+    rises = rises[rises > 2e-9 + T_REF / 2]
+    return high_time_error(rises, falls, T_REF), values.cpu_seconds
 
 
-def find_dcc():
-    """The DCC code that brings the injection clock's high time to half the reference period."""
-    centre, delay = inj_duty(64)
-    upper, _ = inj_duty(80)
-    lower, _ = inj_duty(48)
-    slope = (upper - lower) / 32
-    if slope <= 0:
-        raise spicerun.SimulationError(f"the DCC moves the high time by {slope * 1e12:.2f} ps a code, the wrong way")
-    code = int(round(64 + (T_REF / 2 - centre) / slope))
-    return min(127, max(0, code)), centre - T_REF / 2
+def find_dcc(codes, parameters):
+    """The DCC code that brings the injection clock's high time to half the reference period.
 
-
-def free_running(codes, band, fine):
-    """Free-running frequency of the ring inside the IP, with the reference held low, at one band and fine code."""
-    record = spicerun.folder() / f"free_b{band}_f{fine}.txt"
-    spicerun.run(record.stem, deck(dict(codes, band=band, fine=fine), 1.0, FREE_STOP, record.name))
-    data = read_wrdata(record)
-    edges = ring_crossings(data)
-    edges = edges[edges > FREE_SETTLE]
-    if len(edges) < 3:
-        raise spicerun.SimulationError(f"{record.stem}: the ring made {len(edges)} cycles")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
-def find_ring_code(codes):
-    """Band by 1/f interpolation between the end bands, then fine by interpolation and a check run."""
-    ends = {band: free_running(codes, band, 512) for band in (0, 31)}
-    slope = (1 / ends[31] - 1 / ends[0]) / 31
-    band = min(31, max(0, round((1 / TARGET - 1 / ends[0]) / slope)))
-    tried = {}
-    for _ in range(3):
-        tried[band] = free_running(codes, band, 512)
-        if abs(tried[band] / TARGET - 1) < 0.035:
-            break
-        band = min(31, max(0, band + (1 if tried[band] > TARGET else -1)))
-        if band in tried:
-            break
-    band = min(tried, key=lambda key: abs(tried[key] - TARGET))
-    low, high = free_running(codes, band, 256), free_running(codes, band, 768)
-    fine = round(256 + 512 * (TARGET - low) / (high - low))
-    fine = min(1023, max(0, fine))
-    for _ in range(2):
-        measured = free_running(codes, band, fine)
-        step = round((TARGET - measured) / ((high - low) / 512))
-        if step == 0:
-            break
-        fine = min(1023, max(0, fine + step))
-    return band, fine, measured, (high - low) / 512
-
-
-def find_codes():
-    dcc, duty_error = find_dcc()
-    trim = find_trim()
-    codes = {"band": 0, "fine": 512, "trim_a": trim, "trim_b": trim, "dcc": dcc}
-    band, fine, measured, kdco = find_ring_code(codes)
-    codes.update(band=band, fine=fine)
-    print(f"free_running_found_mhz = {measured / 1e6:.4f}")
-    print(f"kdco_khz_per_code = {kdco / 1e3:.3f}")
-    return codes, duty_error
-
-
-def ring_crossings(data):
-    return differential_crossings(data["time"], data[f"v({P1})"], data[f"v({N1})"], "rise")
-
-
-def plan_reference(codes):
-    """Time the first reference edge so that the first injection finds the ring PHASE_ERROR early.
-
-    The loop deck runs with the reference held low until a probe edge late in the run: up to that
-    edge it is the loop run itself, so its free-running ring crossings are those of the loop run.
+    The corrector is steeper on its shortening side, so the code is interpolated
+    between two codes either side of the answer and checked once.
     """
-    probe = 24e-9
-    record = spicerun.folder() / "plan.txt"
-    spicerun.run("plan", deck(codes, probe, probe + 8e-9, record.name))
+    errors = {}
+
+    def error(code):
+        if code not in errors:
+            errors[code] = injection_high_time(dict(codes, dcc=code), parameters)[0]
+        return errors[code]
+
+    low, high = 64, 64
+    for _ in range(4):
+        if error(low) > 0:
+            low = max(0, low - 16)
+        elif error(high) < 0:
+            high = min(127, high + 16)
+        else:
+            break
+    if not (error(low) <= 0 <= error(high)):
+        raise spicerun.SimulationError(f"the DCC range does not reach the half period (high time error "
+                                       f"{error(low) * 1e12:.1f} ps at code {low}, {error(high) * 1e12:.1f} ps at {high})")
+    for _ in range(2):
+        if high - low <= 1:
+            break
+        code = round(low + (high - low) * -error(low) / (error(high) - error(low))) if error(high) > error(low) else low
+        code = min(high - 1, max(low + 1, code))
+        low, high = (code, high) if error(code) <= 0 else (low, code)
+    code = min((low, high), key=lambda key: abs(error(key)))
+    step = (error(high) - error(low)) / max(1, high - low)
+    return code, errors[64], step
+
+
+# behavioural ring
+
+def injection_model(realignment):
+    """Realignment factor and lock offset (the ring's offset at which an edge corrects nothing) of each edge."""
+    window = fit.SLOPE_WINDOW / realignment.hz
+    rise, fall = slope(realignment.points, window), slope(realignment.points_fall, window)
+    return {"beta_rise": rise.beta, "beta_fall": fall.beta, "instant_rise": rise.lock_offset, "instant_fall": fall.lock_offset}
+
+
+def ring_parameters(code, injection, shape, divider_delay, divider_start, phi=0.0):
+    return {"ring_f0": TARGET, "ring_fcode": code.hz, "ring_kdco": code.kdco_hz_per_code, "ring_finecode": code.fine,
+            "ring_pull_rise": -math.log(1 - injection["beta_rise"]), "ring_pull_fall": -math.log(1 - injection["beta_fall"]),
+            "ring_instant_rise": injection["instant_rise"], "ring_instant_fall": injection["instant_fall"],
+            "ring_window": 0.2 * spicerun.corner()["vdd"],
+            "ring_vcm": shape["vcm"], "ring_amp": shape["amplitude"], "ring_shape": shape["sharpness"],
+            "ring_p2": shape["p2_lag"], "divider_delay": divider_delay, "divider_start": divider_start,
+            "ring_phi": phi}
+
+
+def nominal_shape(vdd):
+    return {"vcm": 0.35 * vdd, "amplitude": 0.35 * vdd, "sharpness": 1.5, "p2_lag": 1 / 6}
+
+
+def sharpness(slope, amplitude, frequency):
+    """a in tanh(a sin(2 pi theta)) / tanh(a) that gives the ring's differential slope at its crossing."""
+    target = slope / (2 * amplitude * 2 * math.pi * frequency)
+    if target <= 1:
+        return 0.05
+    low, high = 1e-3, 50.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if middle / math.tanh(middle) < target else (low, middle)
+    return (low + high) / 2
+
+
+# transistor runs
+
+TRANSISTOR_SAVED = ["v(xtop.p1)", "v(xtop.n1)", "v(xtop.p2)", "v(xtop.n2)", "v(xtop.inj)", "v(xtop.injb)",
+                    "v(xtop.inj_a)", "v(xtop.injb_b)", "v(clk_out)", "v(clk_logic)", "v(l_locked)",
+                    "v(fine_code)", "v(state)", "v(early_rise)", "vdd#branch"]
+RING_INITIAL = (("xtop.p1", 0), ("xtop.n1", "{vdd*0.6}"))
+
+
+def plan(codes, name="plan"):
+    """Free-running ring in the transistor top with the reference held low, then one probe edge.
+
+    Up to the probe edge this is the transistor run itself, so its crossings are
+    those that the first injection of that run will find.
+    """
+    stop = PROBE + T_REF / 2 + 6e-9
+    record = spicerun.folder() / f"{name}.txt"
+    values = spicerun.run(name, loop_deck("ilpll", codes, PROBE, stop, record.name, TRANSISTOR_SAVED,
+                                            initial=RING_INITIAL))
     data = read_wrdata(record)
-    ring = ring_crossings(data)
-    inj = differential_crossings(data["time"], data[f"v({INJ})"], data[f"v({INJB})"], "rise")
-    injections = inj[inj > probe]
+    time = data["time"]
+    vdd = spicerun.corner()["vdd"]
+    p1, n1, p2, n2 = (data[f"v(xtop.{node})"] for node in ("p1", "n1", "p2", "n2"))
+
+    ring = differential_crossings(time, p1, n1, "rise")
+    free = ring[(ring > RING_START) & (ring < PROBE)]
+    if len(free) < 6:
+        raise spicerun.SimulationError(f"the ring made {len(free)} cycles before the probe edge")
+    period = float(np.median(np.diff(free)))
+    injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "rise")
+    injections = injections[injections > PROBE]
     if not len(injections):
         raise spicerun.SimulationError("the probe edge of the reference never reached the injector")
-    delay = injections[0] - (probe + 150e-12)
-    free = ring[(ring > 8e-9) & (ring < probe)]
-    if len(free) < 4:
-        raise spicerun.SimulationError(f"the ring made {len(free)} crossings before the probe edge")
-    period = float(np.median(np.diff(free)))
-    crossing = free[np.argmin(abs(free - 14e-9))]
-    start = crossing + PHASE_ERROR - delay - 150e-12
-    return start, delay, period
+    delay = injections[0] - (PROBE + REF_EDGE / 2)
+    clock = crossings(time, data["v(clk_logic)"], vdd / 2, "rise")
+    clock = clock[clock > injections[0]]
+    if not len(clock):
+        raise spicerun.SimulationError("clk_logic did not rise after the probe edge")
+
+    # ring waveform between start-up and the probe edge
+    settled = (time > free[1]) & (time < free[-1])
+    amplitude = float(np.ptp(p1[settled])) / 2
+    vcm = float(np.mean(np.interp(free, time, p1)))
+    slope = float(np.median(np.interp(free, time, np.gradient(p1 - n1, time))))
+    falls = differential_crossings(time, p2, n2, "fall")
+    lags = [(falls[np.searchsorted(falls, edge)] - edge) / period for edge in free[1:-1] if np.searchsorted(falls, edge) < len(falls)]
+    shape = {"vcm": vcm, "amplitude": amplitude, "sharpness": sharpness(slope, amplitude, 1 / period),
+             "p2_lag": float(np.median(lags))}
+    return {"free": free, "period": period, "delay": delay, "clock_after_injection": clock[0] - injections[0],
+            "shape": shape, "slope": slope, "cpu": values.cpu_seconds}
 
 
-def phase_errors(data):
-    """Ring crossing minus injection crossing at each rising injection edge, in seconds."""
-    ring = ring_crossings(data)
-    inj = differential_crossings(data["time"], data[f"v({INJ})"], data[f"v({INJB})"], "rise")
-    times, errors = [], []
-    for edge in inj:
-        nearest = ring[np.argmin(abs(ring - edge))] if len(ring) else math.nan
-        times.append(edge)
-        errors.append(nearest - edge)
-    return np.array(times), np.array(errors), inj
+def divider_start(clock_after_injection, divider_delay):
+    """Start state of the behavioural divider that keeps div8 furthest from clk_logic's rising edges.
+
+    A TSPC divider starts in any of its states; the bench picks one so that no
+    div8 edge meets a clk_logic edge in the wrapper's synchronisers.
+    """
+    best, distance = 0, -1.0
+    for start in range(4):
+        edges = (start + np.array([0, 8, 16])) / TARGET + divider_delay
+        gaps = np.abs((edges - clock_after_injection + T_REF / 2) % T_REF - T_REF / 2)
+        if gaps.min() > distance:
+            best, distance = start, float(gaps.min())
+    return best
 
 
-def analyse(data, supply_amps, vdd):
+def settle_run(codes, parameters, plan_figures):
+    """Behavioural ring and divider, transistor front end, bias and samplers, from INJECT with the ring early."""
+    first = SETTLE_REF_START + REF_EDGE / 2 + plan_figures["delay"]
+    crossing = first + parameters["ring_instant_rise"] + SETTLE_ERROR
+    phi = (-parameters["ring_fcode"] * crossing + 0.5) % 1 - 0.5
+    parameters = dict(parameters, ring_phi=phi)
+    saved = ["v(xtop.p1)", "v(xtop.n1)", "v(xtop.inj)", "v(xtop.injb)", "v(l_locked)", "v(fine_code)",
+             "v(state)", "v(early_rise)", "v(xtop.xring.phi)"]
+    record = spicerun.folder() / "settle.txt"
+    values = spicerun.run("settle", loop_deck("ilpll_settle", codes, SETTLE_REF_START, SETTLE_STOP, record.name, saved,
+                                              parameters, initial=(("xtop.xring.phi", f"{phi:.9g}"),),
+                                              max_step=SETTLE_MAX_STEP))
+    return read_wrdata(record), values.cpu_seconds
+
+
+def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor"):
+    """Every analog block as transistors, from INJECT with the ring start_offset from the first rising injection."""
+    free = plan_figures["free"]
+    crossing = free[np.argmin(abs(free - 16e-9))]
+    ref_start = crossing - start_offset - plan_figures["delay"] - REF_EDGE / 2
+    stop = ref_start + (cycles + 0.6) * T_REF
+    record = spicerun.folder() / f"{name}.txt"
+    values = spicerun.run(name, loop_deck("ilpll", codes, ref_start, stop, record.name, TRANSISTOR_SAVED,
+                                                  initial=RING_INITIAL))
+    return read_wrdata(record), values.cpu_seconds
+
+
+# figures
+
+def injection_edges(data):
+    time, inj, injb = data["time"], data["v(xtop.inj)"], data["v(xtop.injb)"]
+    return differential_crossings(time, inj, injb, "rise"), differential_crossings(time, inj, injb, "fall")
+
+
+def state_time(data, state):
+    entered = np.flatnonzero(np.round(data["v(state)"]) == state)
+    return float(data["time"][entered[0]]) if len(entered) else math.nan
+
+
+def settle_figures(data, run="settle"):
+    """Lock from the flag and the ring's count, and the phase held, for a run from INJECT with a large error."""
+    vdd = spicerun.corner()["vdd"]
     time = data["time"]
-    figures = {}
-    times, errors, inj_rise = phase_errors(data)
-    inj_fall = differential_crossings(time, data[f"v({INJ})"], data[f"v({INJB})"], "fall")
-    out_rise = crossings(time, data["v(clk_out)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    rises, falls = injection_edges(data)
+    ring_rise = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
+    ring_both = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "both")
+    injections = np.sort(np.concatenate([rises, falls]))
 
-    figures["initial_phase_error_ps"] = -errors[0] * 1e12
-    period = float(np.median(np.diff(out_rise[-4 * N:])))
-    phase = np.median([(edge - inj_rise[np.searchsorted(inj_rise, edge) - 1]) % period for edge in out_rise[-4 * N:]])
-    lock = lock_held(inj_rise, out_rise, time, data["v(l_locked)"], N, cycles=HELD_CYCLES, level=vdd / 2,
-                     offset=float(phase - period / 2))
-    figures["lock_held"] = lock.held
-    figures["lock_time_us"] = lock.rise_time * 1e6 if lock.rise_time is not None else math.nan
-    figures["held_cycles"] = lock.held_cycles
+    lock = lock_held(rises, ring_rise, time, data["v(l_locked)"], N, cycles=HELD_CYCLES, level=vdd / 2,
+                     offset=-T_REF / N / 2)
     if not lock.held:
-        print(f"loop: not locked: {lock.reason}; ring cycles a reference period {lock.counts}")
+        print(f"{run}: not locked: {lock.reason}; ring cycles a reference period {lock.counts}")
+    offsets = phase_offsets(injections, ring_both)
+    rising = phase_offsets(rises, ring_both)
+    figures = {
+        "lock_held": lock.held,
+        "lock_time_us": lock.rise_time * 1e6 if lock.rise_time is not None else math.nan,
+        "held_cycles": lock.held_cycles,
+        "inject_us": state_time(data, INJECT) * 1e6,
+        "initial_offset_ps": offsets[0] * 1e12,
+        "held_offset_ps": lock_offset(injections, ring_both, edges=2 * HELD_CYCLES) * 1e12,
+        "phase_wander_ps": float(np.ptp(offsets[-2 * HELD_CYCLES:])) * 1e12,
+        "fine_end": float(data["v(fine_code)"][-1]),
+        "inj_high_time_error_ps": high_time_error(rises, falls, T_REF) * 1e12,
+    }
+    return {f"{run}_{name}": value for name, value in figures.items()}, (rises, rising)
 
-    settled = errors[-HELD_CYCLES:]
-    figures["lock_offset_ps"] = float(np.mean(settled)) * 1e12
-    figures["phase_wander_ps"] = float(np.ptp(settled)) * 1e12
 
-    # sampler clock pins against the injector's crossing
-    at_a = crossings(time, data[f"v({INJ_A})"], vdd / 2, "rise")
-    at_b = crossings(time, data[f"v({INJB_B})"], vdd / 2, "rise")
-    skew_rise = [at_a[np.argmin(abs(at_a - edge))] - edge for edge in inj_rise[-HELD_CYCLES:]]
-    skew_fall = [at_b[np.argmin(abs(at_b - edge))] - edge for edge in inj_fall[-HELD_CYCLES:]]
-    figures["skew_rise_ps"] = float(np.mean(skew_rise)) * 1e12
-    figures["skew_fall_ps"] = float(np.mean(skew_fall)) * 1e12
-    figures["skew_ps"] = max(abs(figures["skew_rise_ps"]), abs(figures["skew_fall_ps"]))
+def transistor_figures(data, cycles, lock_point, run="transistor"):
+    vdd = spicerun.corner()["vdd"]
+    time = data["time"]
+    p1, n1, p2, n2 = (data[f"v(xtop.{node})"] for node in ("p1", "n1", "p2", "n2"))
+    rises, falls = injection_edges(data)
+    injections = np.sort(np.concatenate([rises, falls]))
+    ring_rise = differential_crossings(time, p1, n1, "rise")
+    ring_both = differential_crossings(time, p1, n1, "both")
+    stage_two = differential_crossings(time, p2, n2, "rise")
+    out_rise = crossings(time, data["v(clk_out)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    figures = {}
 
-    try:
-        spur = reference_spur(out_rise[out_rise > inj_rise[-HELD_CYCLES - 1]], F_REF)
-        figures["spur_dbc"] = spur.worst_dbc
-        figures["spur_multiple"] = spur.worst_multiple
-    except ValueError as error:
-        print(f"loop: no spur: {error}")
-        figures["spur_dbc"] = math.nan
+    # count and correction
+    counts = cycle_counts(rises, ring_rise, JUDGED_CYCLES, offset=-T_REF / N / 2)
+    figures["count_ok"] = int(all(count == N for count in counts))
+    if not figures["count_ok"]:
+        print(f"{run}: ring cycles a reference period {counts}")
+    offsets = phase_offsets(rises, ring_both)
+    decided = np.interp(rises + T_REF / 4, time, data["v(early_rise)"]) > vdd / 2
+    fine = np.interp(rises + T_REF / 4, time, data["v(fine_code)"])
+    figures["correction_sign"] = correction_sign(offsets, decided.astype(int), lock_point, DECISION_THRESHOLD)
+    figures["initial_offset_ps"] = offsets[0] * 1e12
+    figures["inject_us"] = state_time(data, INJECT) * 1e6
+    figures["early_decisions"] = int(np.sum(decided))
+    figures["fine_start"] = float(fine[0])
+    figures["fine_end"] = float(fine[-1])
 
-    figures["power_mw"] = -supply_amps * vdd * 1e3
-    return figures, (times, errors)
+    # static offset and the pattern that it leaves
+    last = 2 * JUDGED_CYCLES
+    figures["static_offset_ps"] = lock_offset(injections, ring_both, edges=last) * 1e12
+    figures["static_offset_rise_ps"] = lock_offset(rises, ring_both, edges=JUDGED_CYCLES) * 1e12
+    figures["static_offset_fall_ps"] = lock_offset(falls, ring_both, edges=JUDGED_CYCLES) * 1e12
+    pattern = period_pattern(rises, ring_rise, N, JUDGED_CYCLES)
+    for index, period in enumerate(pattern):
+        figures[f"period_{index}_ps"] = period * 1e12
+    figures["period_spread_ps"] = float(np.ptp(pattern)) * 1e12
+
+    # injection clock and sampler clocks
+    figures["inj_high_time_error_ps"] = high_time_error(rises, falls, T_REF) * 1e12
+    pin_a = crossings(time, data["v(xtop.inj_a)"], vdd / 2, "rise")
+    pin_b = crossings(time, data["v(xtop.injb_b)"], vdd / 2, "rise")
+    figures["skew_a_ps"] = skew(rises[-JUDGED_CYCLES:], pin_a, period=T_REF).mean * 1e12
+    figures["skew_b_ps"] = skew(falls[-JUDGED_CYCLES:], pin_b, period=T_REF).mean * 1e12
+
+    # spurs by stage over the last ten reference periods
+    for name, edges in (("clk_out", out_rise), ("p1n1", ring_rise), ("p2n2", stage_two)):
+        try:
+            spur = reference_spur(edges, F_REF, SPUR_PERIODS)
+            figures[f"spur_{name}_dbc"] = spur.worst_dbc
+            figures[f"spur_{name}_multiple"] = spur.worst_multiple
+        except ValueError as error:
+            print(f"{run}: no spur at {name}: {error}")
+            figures[f"spur_{name}_dbc"] = math.nan
+
+    stop = float(time[-1])
+    figures["power_mw"] = average_power(time, data["vdd#branch"], vdd, stop - JUDGED_CYCLES * T_REF, stop) * 1e3
+    figures["cycles"] = cycles
+    return {f"{run}_{name}": value for name, value in figures.items()}
+
+
+def cpu_minutes():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
+
+
+def corner_codes(figures):
+    """Trim, band, fine and DCC codes and the fitted ring at the corner, then the plan of the transistor runs."""
+    vdd = spicerun.corner()["vdd"]
+    trim = find_trim()
+    code = fit.find_code(TARGET)
+    realignment = fit.realignment(code.band, code.fine, code.hz)
+    injection = injection_model(realignment)
+    divider_delay = fit.prescaler_delay(code.hz)
+    codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "dcc": 64}
+    nominal = ring_parameters(code, injection, nominal_shape(vdd), divider_delay, 0)
+    codes["dcc"], duty_error, dcc_step = find_dcc(codes, nominal)
+    figures.update(band_code=code.band, fine_code=code.fine, trim_code=trim, dcc_code=codes["dcc"],
+                   fit_mhz=code.hz / 1e6, kdco_khz_per_code=code.kdco_hz_per_code / 1e3,
+                   beta_rise=injection["beta_rise"], beta_fall=injection["beta_fall"],
+                   injection_lock_offset_rise_ps=injection["instant_rise"] * 1e12,
+                   injection_lock_offset_fall_ps=injection["instant_fall"] * 1e12,
+                   lock_range_pct=100 * realignment.lock_range_hz / code.hz, divider_delay_ps=divider_delay * 1e12,
+                   duty_error_uncorrected_ps=duty_error * 1e12, dcc_step_ps=dcc_step * 1e12)
+
+    plan_figures = plan(codes)
+    figures.update(free_running_mhz=1e-6 / plan_figures["period"], frontend_delay_ps=plan_figures["delay"] * 1e12,
+                   ring_swing_v=2 * plan_figures["shape"]["amplitude"], ring_crossing_v=plan_figures["shape"]["vcm"],
+                   ring_slope_v_per_ns=plan_figures["slope"] * 1e-9, ring_p2_lag=plan_figures["shape"]["p2_lag"])
+    figures["codes_cpu_minutes"] = cpu_minutes()
+    start = divider_start(plan_figures["clock_after_injection"], divider_delay)
+    parameters = ring_parameters(code, injection, plan_figures["shape"], divider_delay, start)
+    return codes, parameters, plan_figures
+
+
+def two_runs(codes, parameters, plan_figures, figures):
+    """The settling run, then a transistor run from the lock that it reached."""
+    settle_data, settle_cpu = settle_run(codes, parameters, plan_figures)
+    settle, phase = settle_figures(settle_data)
+    figures.update(settle, settle_cpu_minutes=settle_cpu / 60)
+
+    # the settled fine code and the offset at which the rising edges held the ring
+    edges, offsets = phase
+    held = edges > edges[-1] - HELD_CYCLES * T_REF
+    fine = int(round(float(np.mean(np.interp(edges[held], settle_data["time"], settle_data["v(fine_code)"])))))
+    lock_point = float(np.mean(offsets[held]))
+    figures.update(settle_fine_held=fine, settle_held_offset_rise_ps=lock_point * 1e12)
+
+    cycles = TRANSISTOR_CYCLES.get(spicerun.corner()["name"], JUDGED_CYCLES + 4)
+    held_codes = dict(codes, fine=fine)
+    transistor_plan = plan(held_codes, "transistor_plan")
+    data, cpu = transistor_run(held_codes, transistor_plan, cycles, lock_point + TRANSISTOR_ERROR)
+    figures.update(transistor_figures(data, cycles, lock_point),
+                   transistor_cpu_minutes=(cpu + transistor_plan["cpu"]) / 60)
+    figures["lock_held"] = int(settle["settle_lock_held"] == 1 and figures["transistor_count_ok"] == 1
+                               and figures["transistor_correction_sign"] == 1)
+    figures["spur_dbc"] = figures["transistor_spur_clk_out_dbc"]
+    figures["power_mw"] = figures["transistor_power_mw"]
+    return settle_data, phase
+
+
+def full_run(codes, parameters, plan_figures, figures):
+    """Every analog block as transistors from INJECT with the settling run's error, until lock is held."""
+    cycles = int(FULL_STOP / T_REF)
+    null = parameters["ring_instant_rise"]
+    data, cpu = transistor_run(codes, plan_figures, cycles, null + SETTLE_ERROR, "full")
+    held, phase = settle_figures(data, "full")
+    figures.update(held, **transistor_figures(data, cycles, held["full_held_offset_ps"] * 1e-12, "full"),
+                   full_cpu_minutes=cpu / 60)
+    figures["lock_held"] = held["full_lock_held"]
+    figures["spur_dbc"] = figures["full_spur_clk_out_dbc"]
+    figures["power_mw"] = figures["full_power_mw"]
+    return data, phase
 
 
 def main():
-    codes, duty_error = find_codes()
-    for name, value in codes.items():
-        print(f"{name}_code = {value}")
-    print(f"duty_error_uncorrected_ps = {duty_error * 1e12:.2f}")
-
-    start, delay, period = plan_reference(codes)
-    print(f"frontend_delay_ps = {delay * 1e12:.1f}")
-    print(f"free_running_mhz = {1e-6 / period:.3f}")
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    record = spicerun.folder() / "loop.txt"
-    values = spicerun.run("loop", deck(codes, start, STOP, record.name))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    figures = {}
+    setup = corner_codes(figures)
+    form = os.environ.get("LOOP_FORM", "two-run")
+    if form not in ("two-run", "full"):
+        raise ValueError(f"LOOP_FORM {form!r} is neither two-run nor full")
+    data, (edges, offsets) = (full_run if form == "full" else two_runs)(*setup, figures)
+    figures["cpu_minutes"] = cpu_minutes()
 
     vdd = spicerun.corner()["vdd"]
-    data = read_wrdata(record)
-    figures, (times, errors) = analyse(data, values["supply"], vdd)
-    figures["cpu_minutes"] = cpu
-    flag = np.interp(times, data["time"], data["v(l_locked)"]) > vdd / 2
-    fine = np.interp(times, data["time"], data["v(fine_code)"])
-    np.savetxt(spicerun.folder() / "phase.csv", np.column_stack([times, errors, flag, fine]), delimiter=",",
-               header="time_s,phase_error_s,locked,fine", comments="", fmt="%.6e")
+    flag = np.interp(edges, data["time"], data["v(l_locked)"]) > vdd / 2
+    fine = np.interp(edges, data["time"], data["v(fine_code)"])
+    np.savetxt(spicerun.folder() / "phase.csv", np.column_stack([edges, offsets, flag, fine]),
+               delimiter=",", header="time_s,phase_error_s,locked,fine", comments="", fmt="%.6e")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spicerun.SimulationError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -14,6 +14,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+class Figures(dict):
+    """Printed figures of one run, with the CPU seconds that its ngspice took."""
+
+    cpu_seconds = 0.0
+
+
 def folder():
     return pathlib.Path(os.environ["SIGNOFF_DIR"])
 
@@ -32,17 +38,22 @@ def run(name, body, may_fail=()):
     deck = folder() / f"{name}.sp"
     log = folder() / f"{name}.log"
     deck.write_text(f"* {name}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
+
+    # wait4 gives this run's own CPU time, also when other runs go on beside it
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder(), stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
     failed = set(re.findall(r"(?im)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!", text))
     failed |= set(name.lower() for name in re.findall(r"(?im)^error: measure\s+(\w+)", text))
     errors = [line for line in text.splitlines() if ERRORS.search(line) and not re.search(r"measure", line, re.I)]
-    if done.returncode != 0 or errors:
-        raise SimulationError(f"{deck}: {errors[:2] or 'exit code ' + str(done.returncode)}")
+    if process.returncode != 0 or errors:
+        raise SimulationError(f"{deck}: {errors[:2] or 'exit code ' + str(process.returncode)}")
     if unexpected := failed - {name.lower() for name in may_fail}:
         raise SimulationError(f"{deck}: measure {sorted(unexpected)} failed")
-    values = {}
+    values = Figures()
+    values.cpu_seconds = usage.ru_utime + usage.ru_stime
     for key, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\b", text):
         if key.lower() not in failed:
             values[key.lower()] = float(value)

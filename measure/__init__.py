@@ -1,5 +1,5 @@
 from measure.edges import Skew, crossings, differential_crossings, high_time_error, skew
-from measure.lock import Lock, correction_sign, lock_held, lock_offset, period_pattern, phase_offsets
+from measure.lock import Lock, correction_sign, cycle_counts, lock_held, lock_offset, period_pattern, phase_offsets
 from measure.power import average_power
 from measure.spur import SPUR_PERIODS, Spur, SpurResult, reference_spur
 from measure.waveform import read_wrdata
@@ -13,6 +13,7 @@ __all__ = [
     "average_power",
     "correction_sign",
     "crossings",
+    "cycle_counts",
     "differential_crossings",
     "high_time_error",
     "lock_held",

@@ -44,11 +44,8 @@ def lock_held(ref_edges, ring_edges, flag_times, flag_values, n, cycles=20, leve
     rises = crossings(flag_times, flag_values, level, "rise")
     falls = crossings(flag_times, flag_values, level, "fall")
 
-    # ring edges per reference period
-    boundaries = ref + offset
-    window = boundaries[-min(cycles, len(ref) - 1) - 1:]
-    starts = np.searchsorted(ring, window)
-    counts = tuple(int(count) for count in np.diff(starts))
+    counts = cycle_counts(ref, ring, min(cycles, len(ref) - 1), offset) if len(ref) > 1 else ()
+    window = ref[-len(counts) - 1:] + offset
 
     if len(rises) == 0:
         return Lock(0, "the lock flag never rose", None, 0, counts)
@@ -67,6 +64,26 @@ def lock_held(ref_edges, ring_edges, flag_times, flag_values, n, cycles=20, leve
             reason = f"{count} ring cycles in the reference cycle from {window[index]:.6g} s, {n} expected"
             return Lock(0, reason, rise_time, held_cycles, counts)
     return Lock(1, f"locked for {held_cycles} reference cycles", rise_time, held_cycles, counts)
+
+
+def cycle_counts(ref_edges, ring_edges, cycles, offset=0.0):
+    """Ring edges in each of the last `cycles` reference periods, oldest first.
+
+    A period runs from ref_k + offset up to ref_k+1 + offset, so an offset of
+    minus half a ring period keeps ring edges that sit on the reference edges
+    away from the boundaries.
+    """
+    ref = check_edges(ref_edges, "ref_edges")
+    ring = check_edges(ring_edges, "ring_edges")
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles = {cycles} must be a whole number of at least 1")
+    if len(ref) < int(cycles) + 1:
+        raise ValueError(f"{len(ref)} reference edges hold fewer than {int(cycles)} periods")
+    offset = float(offset)
+    if not np.isfinite(offset):
+        raise ValueError(f"offset {offset} must be finite")
+    boundaries = ref[-int(cycles) - 1:] + offset
+    return tuple(int(count) for count in np.diff(np.searchsorted(ring, boundaries)))
 
 
 def phase_offsets(injection_edges, ring_edges, ring_period=None):
@@ -147,16 +164,17 @@ def period_pattern(ref_edges, ring_edges, n, cycles):
     return np.mean(periods, axis=0)
 
 
-def correction_sign(offsets, decisions, threshold):
-    """Whether the loop answered a phase error the right way: +1 right, -1 wrong, 0 not shown.
+def correction_sign(offsets, decisions, lock_offset, threshold):
+    """Whether the loop corrected a phase error the right way: +1 right, -1 wrong, 0 not shown.
 
     offsets holds the ring-minus-injection offset at successive injection edges
-    (negative: the ring crossed first) and decisions the detector's output after
-    each (1: early).  Only edges whose offset exceeds threshold in magnitude are
-    judged, so the detector's own offset and the noise near zero are left out.
-    The answer is right when every judged decision calls the ring early when it
-    led and late when it lagged, and the offset that follows the last judged
-    edge is smaller than that of the first.
+    and decisions the detector's output after each (1: early).  The error is
+    the offset less lock_offset, where the locked loop holds the ring, so a
+    negative error means that the ring led.  The detector is judged only where
+    the error exceeds threshold in magnitude, so its own offset and the noise
+    near lock are left out, and it must call the ring early there exactly when
+    it led.  The error at the last edge must then be smaller than at the first
+    judged edge.  Without a judged edge nothing is shown.
     """
     offsets = check_samples(offsets, "offsets")
     decisions = check_samples(decisions, "decisions")
@@ -164,16 +182,17 @@ def correction_sign(offsets, decisions, threshold):
         raise ValueError(f"{len(decisions)} decisions for {len(offsets)} offsets")
     if not np.all((decisions == 0) | (decisions == 1)):
         raise ValueError("decisions must be 0 or 1")
+    lock_offset = float(lock_offset)
+    if not np.isfinite(lock_offset):
+        raise ValueError(f"lock offset {lock_offset} must be finite")
     threshold = float(threshold)
     if not np.isfinite(threshold) or threshold <= 0:
         raise ValueError(f"threshold {threshold} must be positive")
 
-    judged = np.flatnonzero(np.abs(offsets) > threshold)
+    errors = offsets - lock_offset
+    judged = np.flatnonzero(np.abs(errors) > threshold)
     if len(judged) == 0:
         return 0
-    if np.any(decisions[judged] != (offsets[judged] < 0)):
+    if np.any(decisions[judged] != (errors[judged] < 0)):
         return -1
-    first, last = offsets[judged[0]], offsets[min(len(offsets) - 1, judged[-1] + 1)]
-    if abs(last) >= abs(first):
-        return -1
-    return 1
+    return 1 if abs(errors[-1]) < abs(errors[judged[0]]) else -1

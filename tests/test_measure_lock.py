@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import correction_sign, lock_held, lock_offset, period_pattern, phase_offsets
+from measure import correction_sign, cycle_counts, lock_held, lock_offset, period_pattern, phase_offsets
 
 T_REF = 20e-9
 N = 12
@@ -274,42 +274,82 @@ def test_pattern_bad_inputs():
 
 # sign of the loop's correction
 
-def test_correction_right_when_early():
-    offsets = np.array([-50e-12, -25e-12, -12e-12, -3e-12, 2e-12])
-    assert correction_sign(offsets, [1, 1, 1, 0, 1], threshold=10e-12) == 1
+SETTLING = np.array([-50e-12, -25e-12, -12e-12, -4e-12, 2e-12])
 
 
-def test_correction_right_when_late():
-    offsets = np.array([50e-12, 25e-12, 12e-12, 3e-12, -2e-12])
-    assert correction_sign(offsets, [0, 0, 0, 1, 0], threshold=10e-12) == 1
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_right(sign):
+    errors = sign * SETTLING
+    assert correction_sign(errors, (errors < 0).astype(int), 0.0, threshold=10e-12) == 1
+
+
+@pytest.mark.parametrize("lock", [13e-12, -55e-12])
+def test_correction_about_the_lock_offset(lock):
+    # the ring starts 50 ps early of where the loop holds it
+    offsets = lock + SETTLING
+    decisions = [1, 1, 1, 0, 1]
+    assert correction_sign(offsets, decisions, lock, threshold=10e-12) == 1
+    assert correction_sign(offsets, decisions, lock - 60e-12, threshold=10e-12) == -1
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_correction_detector_swapped(sign):
-    offsets = sign * np.array([-50e-12, -25e-12, -12e-12, -3e-12])
-    right = (offsets < 0).astype(int)
-    assert correction_sign(offsets, right, threshold=10e-12) == 1
-    assert correction_sign(offsets, 1 - right, threshold=10e-12) == -1
+    errors = sign * SETTLING
+    right = (errors < 0).astype(int)
+    assert correction_sign(errors, 1 - right, 0.0, threshold=10e-12) == -1
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_correction_error_grows(sign):
-    offsets = sign * np.array([-12e-12, -25e-12, -50e-12, -80e-12])
-    assert correction_sign(offsets, (offsets < 0).astype(int), threshold=10e-12) == -1
+    errors = sign * SETTLING[::-1]
+    assert correction_sign(errors, (errors < 0).astype(int), 0.0, threshold=10e-12) == -1
+
+
+def test_correction_decisions_near_lock_not_judged():
+    # the detector's own offset may call a ring 4 ps early late
+    offsets = np.array([-40e-12, -20e-12, -4e-12, -4e-12, -4e-12])
+    assert correction_sign(offsets, [1, 1, 0, 0, 1], 0.0, threshold=10e-12) == 1
+    assert correction_sign(offsets, [1, 0, 0, 0, 1], 0.0, threshold=10e-12) == -1
 
 
 def test_correction_not_shown():
-    assert correction_sign([-4e-12, 3e-12, -2e-12], [1, 0, 1], threshold=10e-12) == 0
+    assert correction_sign([-4e-12, 3e-12, -2e-12], [1, 0, 1], 0.0, threshold=10e-12) == 0
 
 
 def test_correction_bad_inputs():
     with pytest.raises(ValueError, match="offsets must be a non-empty list of numbers"):
-        correction_sign([], [], 10e-12)
+        correction_sign([], [], 0.0, 10e-12)
     with pytest.raises(ValueError, match="2 decisions for 3 offsets"):
-        correction_sign([1e-12, 2e-12, 3e-12], [1, 0], 10e-12)
+        correction_sign([1e-12, 2e-12, 3e-12], [1, 0], 0.0, 10e-12)
     with pytest.raises(ValueError, match="decisions must be 0 or 1"):
-        correction_sign([1e-12, 2e-12], [1, 0.5], 10e-12)
+        correction_sign([1e-12, 2e-12], [1, 0.5], 0.0, 10e-12)
     with pytest.raises(ValueError, match="threshold 0.0 must be positive"):
-        correction_sign([1e-12, 2e-12], [1, 0], 0)
+        correction_sign([1e-12, 2e-12], [1, 0], 0.0, 0)
+    with pytest.raises(ValueError, match="lock offset nan must be finite"):
+        correction_sign([1e-12, 2e-12], [1, 0], np.nan, 10e-12)
     with pytest.raises(ValueError, match="decisions holds nan at sample 1"):
-        correction_sign([1e-12, 2e-12], [1, np.nan], 10e-12)
+        correction_sign([1e-12, 2e-12], [1, np.nan], 0.0, 10e-12)
+
+
+# ring edges per reference period
+
+def test_counts_of_last_periods():
+    assert cycle_counts(reference(), ring(), 10) == (N,) * 10
+    assert cycle_counts(reference(), ring(extra=[2807e-9]), 3, offset=-0.1e-9) == (N, N, N)
+    assert cycle_counts(reference(), ring(extra=[2947e-9]), 3) == (N, N + 1, N)
+
+
+@pytest.mark.parametrize("index, counts", [(149 * N - 1, (N, N - 1)), (148 * N - 1, (N - 1, N))])
+def test_counts_missing_edge_either_period(index, counts):
+    assert cycle_counts(reference(), ring(missing=[index]), 2) == counts
+
+
+def test_counts_bad_inputs():
+    with pytest.raises(ValueError, match="ref_edges must be a non-empty list of numbers"):
+        cycle_counts([], ring(), 10)
+    with pytest.raises(ValueError, match="150 reference edges hold fewer than 150 periods"):
+        cycle_counts(reference(), ring(), 150)
+    with pytest.raises(ValueError, match="cycles = 0 must be a whole number"):
+        cycle_counts(reference(), ring(), 0)
+    with pytest.raises(ValueError, match="offset nan must be finite"):
+        cycle_counts(reference(), ring(), 10, offset=np.nan)
