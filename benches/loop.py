@@ -38,10 +38,13 @@ HELD_CYCLES = 20
 # full transistor loop, a make target: as the settling run, on transistors
 FULL_STOP = 3.3e-6
 
-# transistor run: from the settled lock with the ring early, ten cycles judged (more at slow for the spur)
+# transistor run: from the settled lock with the ring early, the last ten cycles judged
+# The controller reaches INJECT about nine cycles after the first reference edge, so
+# the run holds ten more, and at slow enough to settle before the spur's ten.
 TRANSISTOR_ERROR = -40e-12
 TRANSISTOR_CYCLES = {"slow": 50}
 JUDGED_CYCLES = 10
+PRESET_CYCLES = 10
 PROBE = 24e-9
 RING_START = 8e-9
 
@@ -306,9 +309,9 @@ def nominal_shape(vdd):
     return {"vcm": 0.35 * vdd, "amplitude": 0.35 * vdd, "sharpness": 1.5, "p2_lag": 1 / 6}
 
 
-def sharpness(slope, amplitude, frequency):
+def sharpness(gradient, amplitude, frequency):
     """a in tanh(a sin(2 pi theta)) / tanh(a) that gives the ring's differential slope at its crossing."""
-    target = slope / (2 * amplitude * 2 * math.pi * frequency)
+    target = gradient / (2 * amplitude * 2 * math.pi * frequency)
     if target <= 1:
         return 0.05
     low, high = 1e-3, 50.0
@@ -360,13 +363,14 @@ def plan(codes, name="plan"):
     settled = (time > free[1]) & (time < free[-1])
     amplitude = float(np.ptp(p1[settled])) / 2
     vcm = float(np.mean(np.interp(free, time, p1)))
-    slope = float(np.median(np.interp(free, time, np.gradient(p1 - n1, time))))
+    gradient = float(np.median(np.interp(free, time, np.gradient(p1 - n1, time))))
     falls = differential_crossings(time, p2, n2, "fall")
-    lags = [(falls[np.searchsorted(falls, edge)] - edge) / period for edge in free[1:-1] if np.searchsorted(falls, edge) < len(falls)]
-    shape = {"vcm": vcm, "amplitude": amplitude, "sharpness": sharpness(slope, amplitude, 1 / period),
+    following = np.searchsorted(falls, free[1:-1])
+    lags = (falls[following[following < len(falls)]] - free[1:-1][following < len(falls)]) / period
+    shape = {"vcm": vcm, "amplitude": amplitude, "sharpness": sharpness(gradient, amplitude, 1 / period),
              "p2_lag": float(np.median(lags))}
     return {"free": free, "period": period, "delay": delay, "clock_after_injection": clock[0] - injections[0],
-            "shape": shape, "slope": slope, "cpu": values.cpu_seconds}
+            "shape": shape, "slope": gradient, "cpu": values.cpu_seconds}
 
 
 def divider_start(clock_after_injection, divider_delay):
@@ -445,7 +449,7 @@ def settle_figures(data, run="settle"):
         "inject_us": state_time(data, INJECT) * 1e6,
         "initial_offset_ps": offsets[0] * 1e12,
         "held_offset_ps": lock_offset(injections, ring_both, edges=2 * HELD_CYCLES) * 1e12,
-        "phase_wander_ps": float(np.ptp(offsets[-2 * HELD_CYCLES:])) * 1e12,
+        "phase_wander_ps": float(np.ptp(rising[-HELD_CYCLES:])) * 1e12,
         "fine_end": float(data["v(fine_code)"][-1]),
         "inj_high_time_error_ps": high_time_error(rises, falls, T_REF) * 1e12,
     }
@@ -475,6 +479,7 @@ def transistor_figures(data, cycles, lock_point, run="transistor"):
     figures["correction_sign"] = correction_sign(offsets, decided.astype(int), lock_point, DECISION_THRESHOLD)
     figures["initial_offset_ps"] = offsets[0] * 1e12
     figures["inject_us"] = state_time(data, INJECT) * 1e6
+    figures["cycles_after_inject"] = int(np.sum(rises > state_time(data, INJECT)))
     figures["early_decisions"] = int(np.sum(decided))
     figures["fine_start"] = float(fine[0])
     figures["fine_end"] = float(fine[-1])
@@ -529,18 +534,19 @@ def corner_codes(figures):
     codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "dcc": 64}
     nominal = ring_parameters(code, injection, nominal_shape(vdd), divider_delay, 0)
     codes["dcc"], duty_error, dcc_step = find_dcc(codes, nominal)
-    figures.update(band_code=code.band, fine_code=code.fine, trim_code=trim, dcc_code=codes["dcc"],
-                   fit_mhz=code.hz / 1e6, kdco_khz_per_code=code.kdco_hz_per_code / 1e3,
-                   beta_rise=injection["beta_rise"], beta_fall=injection["beta_fall"],
-                   injection_lock_offset_rise_ps=injection["instant_rise"] * 1e12,
-                   injection_lock_offset_fall_ps=injection["instant_fall"] * 1e12,
-                   lock_range_pct=100 * realignment.lock_range_hz / code.hz, divider_delay_ps=divider_delay * 1e12,
-                   duty_error_uncorrected_ps=duty_error * 1e12, dcc_step_ps=dcc_step * 1e12)
+    figures.update(codes_band=code.band, codes_fine=code.fine, codes_trim=trim, codes_dcc=codes["dcc"],
+                   codes_fit_mhz=code.hz / 1e6, codes_kdco_khz_per_code=code.kdco_hz_per_code / 1e3,
+                   codes_beta_rise=injection["beta_rise"], codes_beta_fall=injection["beta_fall"],
+                   codes_injection_lock_offset_rise_ps=injection["instant_rise"] * 1e12,
+                   codes_injection_lock_offset_fall_ps=injection["instant_fall"] * 1e12,
+                   codes_lock_range_pct=100 * realignment.lock_range_hz / code.hz,
+                   codes_divider_delay_ps=divider_delay * 1e12,
+                   codes_high_time_error_dcc64_ps=duty_error * 1e12, codes_dcc_step_ps=dcc_step * 1e12)
 
     plan_figures = plan(codes)
-    figures.update(free_running_mhz=1e-6 / plan_figures["period"], frontend_delay_ps=plan_figures["delay"] * 1e12,
-                   ring_swing_v=2 * plan_figures["shape"]["amplitude"], ring_crossing_v=plan_figures["shape"]["vcm"],
-                   ring_slope_v_per_ns=plan_figures["slope"] * 1e-9, ring_p2_lag=plan_figures["shape"]["p2_lag"])
+    figures.update(plan_free_running_mhz=1e-6 / plan_figures["period"], plan_frontend_delay_ps=plan_figures["delay"] * 1e12,
+                   plan_ring_swing_v=2 * plan_figures["shape"]["amplitude"], plan_ring_crossing_v=plan_figures["shape"]["vcm"],
+                   plan_ring_slope_v_per_ns=plan_figures["slope"] * 1e-9, plan_ring_p2_lag=plan_figures["shape"]["p2_lag"])
     figures["codes_cpu_minutes"] = cpu_minutes()
     start = divider_start(plan_figures["clock_after_injection"], divider_delay)
     parameters = ring_parameters(code, injection, plan_figures["shape"], divider_delay, start)
@@ -560,7 +566,7 @@ def two_runs(codes, parameters, plan_figures, figures):
     lock_point = float(np.mean(offsets[held]))
     figures.update(settle_fine_held=fine, settle_held_offset_rise_ps=lock_point * 1e12)
 
-    cycles = TRANSISTOR_CYCLES.get(spicerun.corner()["name"], JUDGED_CYCLES + 4)
+    cycles = TRANSISTOR_CYCLES.get(spicerun.corner()["name"], PRESET_CYCLES + JUDGED_CYCLES)
     held_codes = dict(codes, fine=fine)
     transistor_plan = plan(held_codes, "transistor_plan")
     data, cpu = transistor_run(held_codes, transistor_plan, cycles, lock_point + TRANSISTOR_ERROR)
