@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -15,8 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spicerun  # noqa: E402
 from measure import (SPUR_PERIODS, average_power, correction_sign, crossings, cycle_counts,  # noqa: E402
                      differential_crossings, high_time_error, lock_held, lock_offset, period_pattern,
-                     phase_offsets, read_wrdata, reference_spur, skew)
-from measure.pdr import slope  # noqa: E402
+                     phase_offsets, pulse_areas, read_wrdata, reference_spur, skew)
 from model import fit  # noqa: E402
 
 N = 12
@@ -24,19 +24,21 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 TARGET = N * F_REF
 REF_EDGE = 300e-12
-STEP = 30e-12
 BRIDGE_OHMS = 2000
 COSIM = ROOT / "build" / "cosim" / "ilpll_cosim.so"
 
 # settling run: behavioural ring from INJECT with the ring 150 ps early
 SETTLE_ERROR = -150e-12
 SETTLE_REF_START = 20e-9
-SETTLE_STOP = 3.3e-6
+SETTLE_STOP = 5e-6
 SETTLE_MAX_STEP = 80e-12
+# width of the injection window's step in inj - injb, a share of vdd
+WINDOW_SHARE = 0.5
+WINDOW_SPAN = 0.3e-9
 HELD_CYCLES = 20
 
 # full transistor loop, a make target: as the settling run, on transistors
-FULL_STOP = 3.3e-6
+FULL_STOP = 4e-6
 
 # transistor run: from the settled lock with the ring early, the last ten cycles judged
 # The controller reaches INJECT about nine cycles after the first reference edge, so
@@ -53,6 +55,7 @@ DECISION_THRESHOLD = 10e-12
 
 # state encoding of ilpll_ctrl
 INJECT = 5
+FINE_MIDDLE = 512
 
 TOPS = {"ilpll": ("spice/dco.spice", "spice/ilpll.spice"), "ilpll_settle": ("benches/loop_settle.spice",)}
 
@@ -133,8 +136,11 @@ def reference(ref_start, vdd):
             "Rref ref_src ref_in 500"]
 
 
-def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initial=(), max_step=STEP):
-    """The analog top with ilpll_ctrl acting through d_cosim from preset codes."""
+def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initial=(), max_step=None, hold=None):
+    """The analog top with ilpll_ctrl acting through d_cosim from preset codes.
+
+    With hold given, the run ends that long after the lock flag first rises, or at stop.
+    """
     vdd = spicerun.corner()["vdd"]
     lines = header(top, parameters)
     lines += ["Vdd vdd 0 {vdd}", "Vss vss 0 0", *reference(ref_start, vdd),
@@ -167,13 +173,25 @@ def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initi
     state_sum = " + ".join(f"{1 << bit}*v(l_state{bit})" for bit in range(3))
     lines += [f"Bfine fine_code 0 V=({fine_sum})/{{vdd}}", f"Bstate state 0 V=({state_sum})/{{vdd}}"]
 
+    # The bridges hold every code pin low at the operating point, and the DAC's mirror
+    # gate remembers that for microseconds, so the pins start on the preset codes.
+    initial = list(initial) + [(pin, f"{level:.4f}") for pin, level in preset_levels(codes, vdd).items()]
+
     # KLU takes a sixth off the run time of the transistor deck
-    lines += [".option klu"]
-    if initial:
-        lines += [".ic " + " ".join(f"v({node})={value}" for node, value in initial)]
-    lines += [f".tran {STEP:.3e} {stop:.6e} 0 {max_step:.3e}"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved), "run",
-              f"wrdata {record} " + " ".join(saved), ".endc"]
+    lines += [".option klu", ".ic " + " ".join(f"v({node})={value}" for node, value in initial)]
+    # the fits found the codes at this step, and the ring's frequency moves with it
+    step = fit.time_step(TARGET)
+    lines += [f".tran {step:.4e} {stop:.6e} 0 {max_step or step:.4e}"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
+    if hold:
+        lines += [f"stop when v(l_locked) > {vdd / 2:.4f}", "run",
+                  "let flagged = time[length(time) - 1]",
+                  f"if flagged < {stop - hold:.6e}",
+                  "  delete all", f"  let until = flagged + {hold:.6e}", "  stop when time > $&until", "  resume",
+                  "end"]
+    else:
+        lines += ["run"]
+    lines += [f"wrdata {record} " + " ".join(saved), ".endc"]
     return "\n".join(lines)
 
 
@@ -187,17 +205,19 @@ def pclk_points(vdd):
     return points
 
 
-def static_controls(codes, vdd):
-    """Bench sources behind the logic's drive for every code pin, as the controller would hold them."""
+def preset_levels(codes, vdd):
+    """Level of every code pin of the top as the controller holds it in preset mode."""
     values = dict(codes, **dcc_controls(codes["dcc"]), inj_en=1, short=0, pd=0, dac_startup=0)
     widths = {"band": 5, "fine": 10, "trim_a": 6, "trim_b": 6, "lengthen": 6, "shorten": 6}
+    levels = {f"{name}{bit}": vdd * ((values[name] >> bit) & 1) for name, width in widths.items() for bit in range(width)}
+    return levels | {name: vdd * values[name] for name in ("inj_en", "short", "pd", "dac_startup")}
+
+
+def static_controls(codes, vdd):
+    """Bench sources behind the logic's drive for every code pin, as the controller would hold them."""
     lines = []
-    for name, width in widths.items():
-        for bit in range(width):
-            lines += [f"V{name}{bit} {name}{bit}_src 0 {vdd * ((values[name] >> bit) & 1)}",
-                      f"R{name}{bit} {name}{bit}_src {name}{bit} {BRIDGE_OHMS}"]
-    for name in ("inj_en", "short", "pd", "dac_startup"):
-        lines += [f"V{name} {name}_src 0 {vdd * values[name]}", f"R{name} {name}_src {name} {BRIDGE_OHMS}"]
+    for pin, level in preset_levels(codes, vdd).items():
+        lines += [f"V{pin} {pin}_src 0 {level}", f"R{pin} {pin}_src {pin} {BRIDGE_OHMS}"]
     return lines
 
 
@@ -290,23 +310,26 @@ def find_dcc(codes, parameters):
 
 def injection_model(realignment):
     """Realignment factor and lock offset (the ring's offset at which an edge corrects nothing) of each edge."""
-    window = fit.SLOPE_WINDOW / realignment.hz
-    rise, fall = slope(realignment.points, window), slope(realignment.points_fall, window)
-    return {"beta_rise": rise.beta, "beta_fall": fall.beta, "instant_rise": rise.lock_offset, "instant_fall": fall.lock_offset}
+    return {"beta_rise": realignment.beta_rise, "beta_fall": realignment.beta_fall,
+            "instant_rise": realignment.lock_offset_rise, "instant_fall": realignment.lock_offset_fall}
 
 
 def ring_parameters(code, injection, shape, divider_delay, divider_start, phi=0.0):
     return {"ring_f0": TARGET, "ring_fcode": code.hz, "ring_kdco": code.kdco_hz_per_code, "ring_finecode": code.fine,
             "ring_pull_rise": -math.log(1 - injection["beta_rise"]), "ring_pull_fall": -math.log(1 - injection["beta_fall"]),
             "ring_instant_rise": injection["instant_rise"], "ring_instant_fall": injection["instant_fall"],
-            "ring_window": 0.2 * spicerun.corner()["vdd"],
+            "ring_window": WINDOW_SHARE * spicerun.corner()["vdd"],
             "ring_vcm": shape["vcm"], "ring_amp": shape["amplitude"], "ring_shape": shape["sharpness"],
             "ring_p2": shape["p2_lag"], "divider_delay": divider_delay, "divider_start": divider_start,
             "ring_phi": phi}
 
 
-def nominal_shape(vdd):
-    return {"vcm": 0.35 * vdd, "amplitude": 0.35 * vdd, "sharpness": 1.5, "p2_lag": 1 / 6}
+def nominal_parameters(vdd):
+    """A ring at the target for runs in which only the front end and its loads matter."""
+    return {"ring_f0": TARGET, "ring_fcode": TARGET, "ring_kdco": 0.0, "ring_finecode": FINE_MIDDLE,
+            "ring_pull_rise": 0.7, "ring_pull_fall": 0.7, "ring_instant_rise": 0.0, "ring_instant_fall": 0.0,
+            "ring_window": WINDOW_SHARE * vdd, "ring_vcm": 0.35 * vdd, "ring_amp": 0.35 * vdd, "ring_shape": 1.5,
+            "ring_p2": 1 / 6, "divider_delay": 0.0, "divider_start": 0, "ring_phi": 0.0}
 
 
 def sharpness(gradient, amplitude, frequency):
@@ -326,7 +349,7 @@ def sharpness(gradient, amplitude, frequency):
 TRANSISTOR_SAVED = ["v(xtop.p1)", "v(xtop.n1)", "v(xtop.p2)", "v(xtop.n2)", "v(xtop.inj)", "v(xtop.injb)",
                     "v(xtop.inj_a)", "v(xtop.injb_b)", "v(clk_out)", "v(clk_logic)", "v(l_locked)",
                     "v(fine_code)", "v(state)", "v(early_rise)", "vdd#branch"]
-RING_INITIAL = (("xtop.p1", 0), ("xtop.n1", "{vdd*0.6}"))
+RING_INITIAL = (("xtop.p1", "0"), ("xtop.n1", "{0.7*vdd}"), ("xtop.p2", "{0.7*vdd}"), ("xtop.n2", "0"))
 
 
 def plan(codes, name="plan"):
@@ -395,15 +418,15 @@ def settle_run(codes, parameters, plan_figures):
     phi = (-parameters["ring_fcode"] * crossing + 0.5) % 1 - 0.5
     parameters = dict(parameters, ring_phi=phi)
     saved = ["v(xtop.p1)", "v(xtop.n1)", "v(xtop.inj)", "v(xtop.injb)", "v(l_locked)", "v(fine_code)",
-             "v(state)", "v(early_rise)", "v(xtop.xring.phi)"]
+             "v(state)", "v(early_rise)", "v(xtop.xring.phi)", "v(xtop.xring.rise)", "v(xtop.xring.fall)"]
     record = spicerun.folder() / "settle.txt"
     values = spicerun.run("settle", loop_deck("ilpll_settle", codes, SETTLE_REF_START, SETTLE_STOP, record.name, saved,
                                               parameters, initial=(("xtop.xring.phi", f"{phi:.9g}"),),
-                                              max_step=SETTLE_MAX_STEP))
+                                              max_step=SETTLE_MAX_STEP, hold=(HELD_CYCLES + 1.5) * T_REF))
     return read_wrdata(record), values.cpu_seconds
 
 
-def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor"):
+def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor", hold=None):
     """Every analog block as transistors, from INJECT with the ring start_offset from the first rising injection."""
     free = plan_figures["free"]
     crossing = free[np.argmin(abs(free - 16e-9))]
@@ -411,7 +434,7 @@ def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor")
     stop = ref_start + (cycles + 0.6) * T_REF
     record = spicerun.folder() / f"{name}.txt"
     values = spicerun.run(name, loop_deck("ilpll", codes, ref_start, stop, record.name, TRANSISTOR_SAVED,
-                                                  initial=RING_INITIAL))
+                                          initial=RING_INITIAL, hold=hold))
     return read_wrdata(record), values.cpu_seconds
 
 
@@ -453,10 +476,17 @@ def settle_figures(data, run="settle"):
         "fine_end": float(data["v(fine_code)"][-1]),
         "inj_high_time_error_ps": high_time_error(rises, falls, T_REF) * 1e12,
     }
+
+    # the behavioural injection's windows, each of which must integrate to one
+    if "v(xtop.xring.rise)" in data:
+        inside = (rises > time[0] + WINDOW_SPAN) & (rises < time[-1] - WINDOW_SPAN)
+        figures["window_rise"] = float(np.mean(pulse_areas(time, data["v(xtop.xring.rise)"], rises[inside], WINDOW_SPAN)))
+        inside = (falls > time[0] + WINDOW_SPAN) & (falls < time[-1] - WINDOW_SPAN)
+        figures["window_fall"] = float(np.mean(pulse_areas(time, data["v(xtop.xring.fall)"], falls[inside], WINDOW_SPAN)))
     return {f"{run}_{name}": value for name, value in figures.items()}, (rises, rising)
 
 
-def transistor_figures(data, cycles, lock_point, run="transistor"):
+def transistor_figures(data, lock_point, run="transistor"):
     vdd = spicerun.corner()["vdd"]
     time = data["time"]
     p1, n1, p2, n2 = (data[f"v(xtop.{node})"] for node in ("p1", "n1", "p2", "n2"))
@@ -513,7 +543,7 @@ def transistor_figures(data, cycles, lock_point, run="transistor"):
 
     stop = float(time[-1])
     figures["power_mw"] = average_power(time, data["vdd#branch"], vdd, stop - JUDGED_CYCLES * T_REF, stop) * 1e3
-    figures["cycles"] = cycles
+    figures["cycles"] = len(rises)
     return {f"{run}_{name}": value for name, value in figures.items()}
 
 
@@ -526,15 +556,26 @@ def cpu_minutes():
 def corner_codes(figures):
     """Trim, band, fine and DCC codes and the fitted ring at the corner, then the plan of the transistor runs."""
     vdd = spicerun.corner()["vdd"]
-    trim = find_trim()
-    code = fit.find_code(TARGET)
-    realignment = fit.realignment(code.band, code.fine, code.hz)
+
+    # The front-end searches do not depend on the ring's code, so they run beside the fits.
+    def front_end():
+        trim = find_trim()
+        codes = {"band": 0, "fine": FINE_MIDDLE, "trim_a": trim, "trim_b": trim, "dcc": 64}
+        return trim, find_dcc(codes, nominal_parameters(vdd))
+
+    def ring():
+        code = fit.find_code(TARGET)
+        realignment = fit.realignment(code.band, code.fine, code.hz)
+        return code, realignment, fit.prescaler_delay(TARGET)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        searches = pool.submit(front_end)
+        fits = pool.submit(ring)
+        trim, (dcc, duty_error, dcc_step) = searches.result()
+        code, realignment, divider_delay = fits.result()
     injection = injection_model(realignment)
-    divider_delay = fit.prescaler_delay(code.hz)
-    codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "dcc": 64}
-    nominal = ring_parameters(code, injection, nominal_shape(vdd), divider_delay, 0)
-    codes["dcc"], duty_error, dcc_step = find_dcc(codes, nominal)
-    figures.update(codes_band=code.band, codes_fine=code.fine, codes_trim=trim, codes_dcc=codes["dcc"],
+    codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "dcc": dcc}
+    figures.update(codes_band=code.band, codes_fine=code.fine, codes_trim=trim, codes_dcc=dcc,
                    codes_fit_mhz=code.hz / 1e6, codes_kdco_khz_per_code=code.kdco_hz_per_code / 1e3,
                    codes_beta_rise=injection["beta_rise"], codes_beta_fall=injection["beta_fall"],
                    codes_injection_lock_offset_rise_ps=injection["instant_rise"] * 1e12,
@@ -570,7 +611,7 @@ def two_runs(codes, parameters, plan_figures, figures):
     held_codes = dict(codes, fine=fine)
     transistor_plan = plan(held_codes, "transistor_plan")
     data, cpu = transistor_run(held_codes, transistor_plan, cycles, lock_point + TRANSISTOR_ERROR)
-    figures.update(transistor_figures(data, cycles, lock_point),
+    figures.update(transistor_figures(data, lock_point),
                    transistor_cpu_minutes=(cpu + transistor_plan["cpu"]) / 60)
     figures["lock_held"] = int(settle["settle_lock_held"] == 1 and figures["transistor_count_ok"] == 1
                                and figures["transistor_correction_sign"] == 1)
@@ -583,9 +624,9 @@ def full_run(codes, parameters, plan_figures, figures):
     """Every analog block as transistors from INJECT with the settling run's error, until lock is held."""
     cycles = int(FULL_STOP / T_REF)
     null = parameters["ring_instant_rise"]
-    data, cpu = transistor_run(codes, plan_figures, cycles, null + SETTLE_ERROR, "full")
+    data, cpu = transistor_run(codes, plan_figures, cycles, null + SETTLE_ERROR, "full", (HELD_CYCLES + 1.5) * T_REF)
     held, phase = settle_figures(data, "full")
-    figures.update(held, **transistor_figures(data, cycles, held["full_held_offset_ps"] * 1e-12, "full"),
+    figures.update(held, **transistor_figures(data, held["full_held_offset_ps"] * 1e-12, "full"),
                    full_cpu_minutes=cpu / 60)
     figures["lock_held"] = held["full_lock_held"]
     figures["spur_dbc"] = figures["full_spur_clk_out_dbc"]

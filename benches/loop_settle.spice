@@ -57,10 +57,11 @@ Xw_div8 div8 vss cparasitic c=10f
 
 * Ring phase theta = ring_f0 * time + phi, in cycles. Only the deviation phi is
 * integrated, because a node near 1800 cycles would lose the picoseconds to reltol.
-* Each crossing of inj and injb opens a window whose time integral is exactly one,
-* so Adler-type pulling of strength ring_pull_rise (ring_pull_fall) takes a fraction
-* 1 - exp(-pull) = beta of a small phase error at every rising (falling) injection
-* edge. The pulling is nil with the ring crossing ring_instant_* after the injection.
+* The injection window is the time derivative of a smooth step in inj - injb, so
+* its integral over an edge is one, as the simulator integrates it, whatever the
+* steps. Adler-type pulling of strength ring_pull_rise (ring_pull_fall) therefore
+* takes a fraction 1 - exp(-pull) = beta of a small phase error at every rising
+* (falling) injection edge, and nothing with the ring crossing ring_instant_* after it.
 .subckt ring_model vdd vss inj injb inj_en
 + fine[9] fine[8] fine[7] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0]
 + p1 n1 p2 n2 div8
@@ -71,9 +72,9 @@ Bcode code 0 V=(512*v(fine[9]) + 256*v(fine[8]) + 128*v(fine[7]) + 64*v(fine[6])
 
 * injection windows, rising and falling edge of inj - injb
 Benable enable 0 V=0.5*(1 + tanh(20*(v(inj_en, vss)/v(vdd, vss) - 0.5)))
-Bbump bump 0 V=exp(-(v(inj, injb)/ring_window)^2) / (sqrt(pi)*ring_window)
-Brise rise 0 V=v(enable) * v(bump) * max(ddt(v(inj, injb)), 0)
-Bfall fall 0 V=v(enable) * v(bump) * max(-ddt(v(inj, injb)), 0)
+Bstep step 0 V=0.5*(1 + tanh(v(inj, injb)/ring_window)/tanh(v(vdd, vss)/ring_window))
+Brise rise 0 V=v(enable) * max(ddt(v(step)), 0)
+Bfall fall 0 V=v(enable) * max(-ddt(v(step)), 0)
 
 * phase deviation, 1 nF a cycle
 * The source is off at the operating point, where the deck's .ic sets phi, and the

@@ -1,4 +1,4 @@
-from measure.edges import Skew, crossings, differential_crossings, high_time_error, skew
+from measure.edges import Skew, crossings, differential_crossings, high_time_error, pulse_areas, skew
 from measure.lock import Lock, correction_sign, cycle_counts, lock_held, lock_offset, period_pattern, phase_offsets
 from measure.power import average_power
 from measure.spur import SPUR_PERIODS, Spur, SpurResult, reference_spur
@@ -20,6 +20,7 @@ __all__ = [
     "lock_offset",
     "period_pattern",
     "phase_offsets",
+    "pulse_areas",
     "read_wrdata",
     "reference_spur",
     "skew",

@@ -123,6 +123,35 @@ def high_time_error(rises, falls, period):
     return float(np.mean(highs) - period / 2)
 
 
+def pulse_areas(time, values, centres, half_width):
+    """Time integral of values over centre +- half_width for each centre, by the trapezoid rule.
+
+    The samples are taken as the simulator's own points, so the areas are what
+    a capacitor fed by the same waveform integrated.
+    """
+    time = check_samples(time, "time")
+    values = check_samples(values, "values")
+    if len(values) != len(time):
+        raise ValueError(f"{len(values)} values for {len(time)} time points")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must be strictly increasing")
+    centres = check_samples(centres, "centres")
+    half_width = float(half_width)
+    if not np.isfinite(half_width) or half_width <= 0:
+        raise ValueError(f"half width {half_width} must be positive")
+    if centres.min() - half_width < time[0] or centres.max() + half_width > time[-1]:
+        raise ValueError("a window reaches beyond the samples")
+
+    areas = []
+    for centre in centres:
+        start, stop = centre - half_width, centre + half_width
+        inside = (time > start) & (time < stop)
+        points = np.r_[start, time[inside], stop]
+        levels = np.r_[np.interp(start, time, values), values[inside], np.interp(stop, time, values)]
+        areas.append(np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2))
+    return np.array(areas)
+
+
 def check_samples(values, name):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or len(array) == 0:

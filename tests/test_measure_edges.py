@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import crossings, differential_crossings, high_time_error, skew
+from measure import crossings, differential_crossings, high_time_error, pulse_areas, skew
 
 PERIOD = 1e-6
 
@@ -258,3 +258,52 @@ def test_high_time_bad_inputs():
         high_time_error(rises, [1e-9], 20e-9)
     with pytest.raises(ValueError, match="longer than the period"):
         high_time_error(rises, falls, 5e-9)
+
+
+# areas of pulses
+
+def pulses(heights, width=20e-12, spacing=1e-9, points=2001):
+    # triangles of base 2 * width at 1, 2, ... ns
+    time = np.linspace(0, spacing * (len(heights) + 1), points)
+    values = np.zeros(points)
+    for index, height in enumerate(heights, start=1):
+        values += height * np.clip(1 - np.abs(time - index * spacing) / width, 0, None)
+    return time, values
+
+
+@pytest.mark.parametrize("heights", [(1.0, 2.0), (2.0, 1.0)])
+def test_pulse_areas(heights):
+    time = np.sort(np.r_[np.linspace(0, 3e-9, 3001), 1e-9 + np.linspace(-20e-12, 20e-12, 41), 2e-9 + np.linspace(-20e-12, 20e-12, 41)])
+    time = np.unique(time)
+    values = sum(height * np.clip(1 - np.abs(time - index * 1e-9) / 20e-12, 0, None) for index, height in enumerate(heights, start=1))
+    areas = pulse_areas(time, values, [1e-9, 2e-9], 0.1e-9)
+    assert areas == pytest.approx(np.array(heights) * 20e-12, rel=1e-9)
+
+
+def test_pulse_areas_uneven_steps():
+    # a 1 ns step of height 1 sampled densely in its first half only
+    time = np.r_[np.linspace(0, 0.5e-9, 501), [0.75e-9, 1e-9]]
+    area = pulse_areas(time, np.ones(len(time)), [0.5e-9], 0.5e-9)
+    assert area == pytest.approx([1e-9], rel=1e-12)
+
+
+def test_pulse_areas_window_edges_interpolated():
+    time = np.array([0, 1e-9, 2e-9])
+    values = np.array([0.0, 1.0, 0.0])
+    assert pulse_areas(time, values, [1e-9], 0.5e-9) == pytest.approx([0.75e-9], rel=1e-12)
+
+
+def test_pulse_areas_bad_inputs():
+    time, values = pulses([1.0])
+    with pytest.raises(ValueError, match="time must be a non-empty list of numbers"):
+        pulse_areas([], [], [1e-9], 1e-10)
+    with pytest.raises(ValueError, match="centres must be a non-empty list of numbers"):
+        pulse_areas(time, values, [], 1e-10)
+    with pytest.raises(ValueError, match="3 values for 2001 time points"):
+        pulse_areas(time, values[:3], [1e-9], 1e-10)
+    with pytest.raises(ValueError, match="time must be strictly increasing"):
+        pulse_areas(time[::-1], values, [1e-9], 1e-10)
+    with pytest.raises(ValueError, match="half width 0.0 must be positive"):
+        pulse_areas(time, values, [1e-9], 0)
+    with pytest.raises(ValueError, match="a window reaches beyond the samples"):
+        pulse_areas(time, values, [1.95e-9], 1e-10)
