@@ -44,7 +44,7 @@ FULL_STOP = 4e-6
 # The controller reaches INJECT about nine cycles after the first reference edge, so
 # the run holds ten more, and at slow enough to settle before the spur's ten.
 TRANSISTOR_ERROR = -40e-12
-TRANSISTOR_CYCLES = {"slow": 50}
+TRANSISTOR_CYCLES = {"slow": 40}
 JUDGED_CYCLES = 10
 PRESET_CYCLES = 10
 PROBE = 24e-9
@@ -56,6 +56,7 @@ DECISION_THRESHOLD = 10e-12
 # state encoding of ilpll_ctrl
 INJECT = 5
 FINE_MIDDLE = 512
+FINE_TOP = 1023
 
 TOPS = {"ilpll": ("spice/dco.spice", "spice/ilpll.spice"), "ilpll_settle": ("benches/loop_settle.spice",)}
 
@@ -314,14 +315,14 @@ def injection_model(realignment):
             "instant_rise": realignment.lock_offset_rise, "instant_fall": realignment.lock_offset_fall}
 
 
-def ring_parameters(code, injection, shape, divider_delay, divider_start, phi=0.0):
-    return {"ring_f0": TARGET, "ring_fcode": code.hz, "ring_kdco": code.kdco_hz_per_code, "ring_finecode": code.fine,
+def ring_parameters(code, anchor_hz, injection, shape, divider_delay, divider_start):
+    """The behavioural ring runs at anchor_hz on the fitted fine code, with the fitted gain about it."""
+    return {"ring_f0": TARGET, "ring_fcode": anchor_hz, "ring_kdco": code.kdco_hz_per_code, "ring_finecode": code.fine,
             "ring_pull_rise": -math.log(1 - injection["beta_rise"]), "ring_pull_fall": -math.log(1 - injection["beta_fall"]),
             "ring_instant_rise": injection["instant_rise"], "ring_instant_fall": injection["instant_fall"],
             "ring_window": WINDOW_SHARE * spicerun.corner()["vdd"],
             "ring_vcm": shape["vcm"], "ring_amp": shape["amplitude"], "ring_shape": shape["sharpness"],
-            "ring_p2": shape["p2_lag"], "divider_delay": divider_delay, "divider_start": divider_start,
-            "ring_phi": phi}
+            "ring_p2": shape["p2_lag"], "divider_delay": divider_delay, "divider_start": divider_start}
 
 
 def nominal_parameters(vdd):
@@ -329,7 +330,7 @@ def nominal_parameters(vdd):
     return {"ring_f0": TARGET, "ring_fcode": TARGET, "ring_kdco": 0.0, "ring_finecode": FINE_MIDDLE,
             "ring_pull_rise": 0.7, "ring_pull_fall": 0.7, "ring_instant_rise": 0.0, "ring_instant_fall": 0.0,
             "ring_window": WINDOW_SHARE * vdd, "ring_vcm": 0.35 * vdd, "ring_amp": 0.35 * vdd, "ring_shape": 1.5,
-            "ring_p2": 1 / 6, "divider_delay": 0.0, "divider_start": 0, "ring_phi": 0.0}
+            "ring_p2": 1 / 6, "divider_delay": 0.0, "divider_start": 0}
 
 
 def sharpness(gradient, amplitude, frequency):
@@ -415,8 +416,8 @@ def settle_run(codes, parameters, plan_figures):
     """Behavioural ring and divider, transistor front end, bias and samplers, from INJECT with the ring early."""
     first = SETTLE_REF_START + REF_EDGE / 2 + plan_figures["delay"]
     crossing = first + parameters["ring_instant_rise"] + SETTLE_ERROR
-    phi = (-parameters["ring_fcode"] * crossing + 0.5) % 1 - 0.5
-    parameters = dict(parameters, ring_phi=phi)
+    free = parameters["ring_fcode"] + parameters["ring_kdco"] * (codes["fine"] - parameters["ring_finecode"])
+    phi = (-free * crossing + 0.5) % 1 - 0.5
     saved = ["v(xtop.p1)", "v(xtop.n1)", "v(xtop.inj)", "v(xtop.injb)", "v(l_locked)", "v(fine_code)",
              "v(state)", "v(early_rise)", "v(xtop.xring.phi)", "v(xtop.xring.rise)", "v(xtop.xring.fall)"]
     record = spicerun.folder() / "settle.txt"
@@ -584,13 +585,18 @@ def corner_codes(figures):
                    codes_divider_delay_ps=divider_delay * 1e12,
                    codes_high_time_error_dcc64_ps=duty_error * 1e12, codes_dcc_step_ps=dcc_step * 1e12)
 
+    # The ring in the top can differ from the DCO alone (loads, start), so the fitted code
+    # is run in the top once, and the fine code and the behavioural ring follow that run.
     plan_figures = plan(codes)
-    figures.update(plan_free_running_mhz=1e-6 / plan_figures["period"], plan_frontend_delay_ps=plan_figures["delay"] * 1e12,
+    anchor = 1 / plan_figures["period"]
+    codes["fine"] = min(FINE_TOP, max(0, code.fine + round((TARGET - anchor) / code.kdco_hz_per_code)))
+    figures.update(plan_free_running_mhz=anchor / 1e6, plan_fine=codes["fine"],
+                   plan_frontend_delay_ps=plan_figures["delay"] * 1e12,
                    plan_ring_swing_v=2 * plan_figures["shape"]["amplitude"], plan_ring_crossing_v=plan_figures["shape"]["vcm"],
                    plan_ring_slope_v_per_ns=plan_figures["slope"] * 1e-9, plan_ring_p2_lag=plan_figures["shape"]["p2_lag"])
     figures["codes_cpu_minutes"] = cpu_minutes()
     start = divider_start(plan_figures["clock_after_injection"], divider_delay)
-    parameters = ring_parameters(code, injection, plan_figures["shape"], divider_delay, start)
+    parameters = ring_parameters(code, anchor, injection, plan_figures["shape"], divider_delay, start)
     return codes, parameters, plan_figures
 
 
@@ -624,7 +630,8 @@ def full_run(codes, parameters, plan_figures, figures):
     """Every analog block as transistors from INJECT with the settling run's error, until lock is held."""
     cycles = int(FULL_STOP / T_REF)
     null = parameters["ring_instant_rise"]
-    data, cpu = transistor_run(codes, plan_figures, cycles, null + SETTLE_ERROR, "full", (HELD_CYCLES + 1.5) * T_REF)
+    full_plan = plan(codes, "full_plan")
+    data, cpu = transistor_run(codes, full_plan, cycles, null + SETTLE_ERROR, "full", (HELD_CYCLES + 1.5) * T_REF)
     held, phase = settle_figures(data, "full")
     figures.update(held, **transistor_figures(data, held["full_held_offset_ps"] * 1e-12, "full"),
                    full_cpu_minutes=cpu / 60)
@@ -655,6 +662,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, ValueError) as error:
+    except (spicerun.SimulationError, fit.FitError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -196,3 +196,39 @@ The transistor loop at N = 12 was run three times from INJECT with a 150 ps phas
 The DAC needs a bypass that conducts at the mirror's gate level and a header less sensitive to its gate, and the
 remaining drift must be traced to its node before the loop gain goes back to the register default.
 
+
+Loop codes from the DCO alone
+-----------------------------
+
+The first transistor run of the two-run loop bench took band 3, fine 356 from the DCO alone (model/fit.py, 600.0 MHz
+at typical) and slipped a cycle every few reference periods, because the ring in the analog top ran at 612.6 MHz on
+the same code. There were two causes. The logic's bridges hold every code pin low at the operating point, so the DAC's
+mirror gate starts from the state of fine code 0 and keeps it for microseconds. The transistor decks now start every
+code pin at its preset level with .ic, which brought the top to 606 MHz (plan run, typical). The fits also load p2 and
+n2 with sampler C, which spice/ilpll.spice does not carry yet, and that load is worth 1% of frequency. With sampler C
+added to a local copy of the top, the ring ran at 600.2 MHz and the two-run form locked (loop bench, typical,
+schematic). Until sampler C is in the top, the transistor runs start about 1% off the fitted frequency.
+
+Injection window of the behavioural ring
+----------------------------------------
+
+The settling run's behavioural ring first took its injection window as a Gaussian in inj - injb, normalised by the
+time derivative of inj - injb. The window was about 4 ps wide, so the simulator's steps did not resolve it, and the
+windows integrated to 0.84 and 0.91 instead of 1. The ring then realigned by about 0.4 where the fits give 0.5,
+and the settling run held the ring at +13 ps on a fine code that put the transistor ring at -2 ps. The window is now the
+time derivative of a smooth step in inj - injb, which the simulator integrates to the step's height whatever its steps.
+It integrates to 0.95 and 0.97, and the settling run and the transistor run then agree on the held offset within
+2 ps (+14.9 and +16.5 ps, loop bench, typical, schematic). The bench prints the window integrals as
+settle_window_rise and settle_window_fall.
+
+Slow corner below 600 MHz
+-------------------------
+
+At the slow corner the loop bench stops in its code search: fed by the bias cell, the DCO alone reaches only 584.1 MHz
+at band 0, fine 1023 (model/fit.py through the loop bench, schematic), because the bias delivers 16.4 uA there against
+20.3 uA at typical (bias bench). The dco bench fed an ideal 20 uA and printed 679.6 MHz. In the analog top the same code
+gave 584.2 MHz with the code pins started at their levels, and 618.3 MHz with the pins held low at the operating point,
+as the first loop bench started them (plan runs at slow, schematic, with sampler C added to a local copy of the top).
+The first loop's lock at slow therefore rested on the DAC's mirror gate relaxing from a wrong starting state, which
+also fits the ring drift of about 0.3% a microsecond that every first-loop run showed. The DCO's range at slow must
+be restored before the loop can run there.
