@@ -184,10 +184,11 @@ def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initi
     step = fit.time_step(TARGET)
     lines += [f".tran {step:.4e} {stop:.6e} 0 {max_step or step:.4e}"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
+    # resume only after the flag stopped the run: after an aborted run it would start again from zero
     if hold:
         lines += [f"stop when v(l_locked) > {vdd / 2:.4f}", "run",
-                  "let flagged = time[length(time) - 1]",
-                  f"if flagged < {stop - hold:.6e}",
+                  "let last = length(time) - 1", "let flagged = time[last]", "let flag = v(l_locked)",
+                  f"if flag[last] > {vdd / 2:.4f} and flagged < {stop - hold:.6e}",
                   "  delete all", f"  let until = flagged + {hold:.6e}", "  stop when time > $&until", "  resume",
                   "end"]
     else:
