@@ -23,6 +23,7 @@ N = 12
 F_REF = 50e6
 T_REF = 1 / F_REF
 TARGET = N * F_REF
+RING_PERIOD = 1 / TARGET
 REF_EDGE = 300e-12
 BRIDGE_OHMS = 2000
 COSIM = ROOT / "build" / "cosim" / "ilpll_cosim.so"
@@ -32,8 +33,8 @@ SETTLE_ERROR = -150e-12
 SETTLE_REF_START = 20e-9
 SETTLE_STOP = 5e-6
 SETTLE_MAX_STEP = 80e-12
-# width of the injection window's step in inj - injb, a share of vdd
-WINDOW_SHARE = 0.5
+# the behavioural injection acts over a window of this width after each crossing of inj and injb
+WINDOW_WIDTH = 30e-12
 WINDOW_SPAN = 0.3e-9
 HELD_CYCLES = 20
 
@@ -321,7 +322,7 @@ def ring_parameters(code, anchor_hz, injection, shape, divider_delay, divider_st
     return {"ring_f0": TARGET, "ring_fcode": anchor_hz, "ring_kdco": code.kdco_hz_per_code, "ring_finecode": code.fine,
             "ring_pull_rise": -math.log(1 - injection["beta_rise"]), "ring_pull_fall": -math.log(1 - injection["beta_fall"]),
             "ring_instant_rise": injection["instant_rise"], "ring_instant_fall": injection["instant_fall"],
-            "ring_window": WINDOW_SHARE * spicerun.corner()["vdd"],
+            "ring_width": WINDOW_WIDTH,
             "ring_vcm": shape["vcm"], "ring_amp": shape["amplitude"], "ring_shape": shape["sharpness"],
             "ring_p2": shape["p2_lag"], "divider_delay": divider_delay, "divider_start": divider_start}
 
@@ -330,7 +331,7 @@ def nominal_parameters(vdd):
     """A ring at the target for runs in which only the front end and its loads matter."""
     return {"ring_f0": TARGET, "ring_fcode": TARGET, "ring_kdco": 0.0, "ring_finecode": FINE_MIDDLE,
             "ring_pull_rise": 0.7, "ring_pull_fall": 0.7, "ring_instant_rise": 0.0, "ring_instant_fall": 0.0,
-            "ring_window": WINDOW_SHARE * vdd, "ring_vcm": 0.35 * vdd, "ring_amp": 0.35 * vdd, "ring_shape": 1.5,
+            "ring_width": WINDOW_WIDTH, "ring_vcm": 0.35 * vdd, "ring_amp": 0.35 * vdd, "ring_shape": 1.5,
             "ring_p2": 1 / 6, "divider_delay": 0.0, "divider_start": 0}
 
 
@@ -465,26 +466,26 @@ def settle_figures(data, run="settle"):
                      offset=-T_REF / N / 2)
     if not lock.held:
         print(f"{run}: not locked: {lock.reason}; ring cycles a reference period {lock.counts}")
-    offsets = phase_offsets(injections, ring_both)
-    rising = phase_offsets(rises, ring_both)
+    offsets = phase_offsets(injections, ring_both, RING_PERIOD)
+    rising = phase_offsets(rises, ring_both, RING_PERIOD)
     figures = {
         "lock_held": lock.held,
         "lock_time_us": lock.rise_time * 1e6 if lock.rise_time is not None else math.nan,
         "held_cycles": lock.held_cycles,
         "inject_us": state_time(data, INJECT) * 1e6,
         "initial_offset_ps": offsets[0] * 1e12,
-        "held_offset_ps": lock_offset(injections, ring_both, edges=2 * HELD_CYCLES) * 1e12,
+        "held_offset_ps": lock_offset(injections, ring_both, 2 * HELD_CYCLES, RING_PERIOD) * 1e12,
         "phase_wander_ps": float(np.ptp(rising[-HELD_CYCLES:])) * 1e12,
         "fine_end": float(data["v(fine_code)"][-1]),
         "inj_high_time_error_ps": high_time_error(rises, falls, T_REF) * 1e12,
     }
 
-    # the behavioural injection's windows, each of which must integrate to one
+    # the behavioural injection's windows, as a share of their nominal width
     if "v(xtop.xring.rise)" in data:
-        inside = (rises > time[0] + WINDOW_SPAN) & (rises < time[-1] - WINDOW_SPAN)
-        figures["window_rise"] = float(np.mean(pulse_areas(time, data["v(xtop.xring.rise)"], rises[inside], WINDOW_SPAN)))
-        inside = (falls > time[0] + WINDOW_SPAN) & (falls < time[-1] - WINDOW_SPAN)
-        figures["window_fall"] = float(np.mean(pulse_areas(time, data["v(xtop.xring.fall)"], falls[inside], WINDOW_SPAN)))
+        for name, edges in (("rise", rises), ("fall", falls)):
+            inside = (edges > time[0] + WINDOW_SPAN) & (edges < time[-1] - WINDOW_SPAN)
+            areas = pulse_areas(time, data[f"v(xtop.xring.{name})"], edges[inside], WINDOW_SPAN)
+            figures[f"window_{name}"] = float(np.mean(areas)) / WINDOW_WIDTH
     return {f"{run}_{name}": value for name, value in figures.items()}, (rises, rising)
 
 
@@ -505,7 +506,7 @@ def transistor_figures(data, lock_point, run="transistor"):
     figures["count_ok"] = int(all(count == N for count in counts))
     if not figures["count_ok"]:
         print(f"{run}: ring cycles a reference period {counts}")
-    offsets = phase_offsets(rises, ring_both)
+    offsets = phase_offsets(rises, ring_both, RING_PERIOD)
     decided = np.interp(rises + T_REF / 4, time, data["v(early_rise)"]) > vdd / 2
     fine = np.interp(rises + T_REF / 4, time, data["v(fine_code)"])
     figures["correction_sign"] = correction_sign(offsets, decided.astype(int), lock_point, DECISION_THRESHOLD)
@@ -518,9 +519,9 @@ def transistor_figures(data, lock_point, run="transistor"):
 
     # static offset and the pattern that it leaves
     last = 2 * JUDGED_CYCLES
-    figures["static_offset_ps"] = lock_offset(injections, ring_both, edges=last) * 1e12
-    figures["static_offset_rise_ps"] = lock_offset(rises, ring_both, edges=JUDGED_CYCLES) * 1e12
-    figures["static_offset_fall_ps"] = lock_offset(falls, ring_both, edges=JUDGED_CYCLES) * 1e12
+    figures["static_offset_ps"] = lock_offset(injections, ring_both, last, RING_PERIOD) * 1e12
+    figures["static_offset_rise_ps"] = lock_offset(rises, ring_both, JUDGED_CYCLES, RING_PERIOD) * 1e12
+    figures["static_offset_fall_ps"] = lock_offset(falls, ring_both, JUDGED_CYCLES, RING_PERIOD) * 1e12
     pattern = period_pattern(rises, ring_rise, N, JUDGED_CYCLES)
     for index, period in enumerate(pattern):
         figures[f"period_{index}_ps"] = period * 1e12

@@ -57,11 +57,12 @@ Xw_div8 div8 vss cparasitic c=10f
 
 * Ring phase theta = ring_f0 * time + phi, in cycles. Only the deviation phi is
 * integrated, because a node near 1800 cycles would lose the picoseconds to reltol.
-* The injection window is the time derivative of a smooth step in inj - injb, so
-* its integral over an edge is one, as the simulator integrates it, whatever the
-* steps. Adler-type pulling of strength ring_pull_rise (ring_pull_fall) therefore
-* takes a fraction 1 - exp(-pull) = beta of a small phase error at every rising
-* (falling) injection edge, and nothing with the ring crossing ring_instant_* after it.
+* Each crossing of inj and injb opens a window of exactly ring_width, made by
+* logic gates so that its edges are breakpoints of the run. Adler-type pulling of
+* strength ring_pull_rise (ring_pull_fall) over the window takes a fraction
+* 1 - exp(-pull) = beta of a small phase error at every rising (falling) injection
+* edge, and nothing with the ring crossing ring_instant_* after it. The window
+* opens at the crossing, so the pulling aims half a window later.
 .subckt ring_model vdd vss inj injb inj_en
 + fine[9] fine[8] fine[7] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0]
 + p1 n1 p2 n2 div8
@@ -70,11 +71,21 @@ Xw_div8 div8 vss cparasitic c=10f
 Bcode code 0 V=(512*v(fine[9]) + 256*v(fine[8]) + 128*v(fine[7]) + 64*v(fine[6]) + 32*v(fine[5])
 + + 16*v(fine[4]) + 8*v(fine[3]) + 4*v(fine[2]) + 2*v(fine[1]) + v(fine[0])) / v(vdd, vss)
 
-* injection windows, rising and falling edge of inj - injb
+* injection windows after the rising and the falling crossing of inj - injb
 Benable enable 0 V=0.5*(1 + tanh(20*(v(inj_en, vss)/v(vdd, vss) - 0.5)))
-Bstep step 0 V=0.5*(1 + tanh(v(inj, injb)/ring_window)/tanh(v(vdd, vss)/ring_window))
-Brise rise 0 V=v(enable) * max(ddt(v(step)), 0)
-Bfall fall 0 V=v(enable) * max(-ddt(v(step)), 0)
+Bdiff diff 0 V=v(inj, injb)
+Aedge [diff] [d_inj] edge
+.model edge adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1e-15 fall_delay=1e-15)
+Alate d_inj d_late late
+.model late d_buffer(rise_delay={ring_width} fall_delay={ring_width} input_load=1e-15)
+Ainj_n d_inj d_inj_n invert
+Alate_n d_late d_late_n invert
+.model invert d_inverter(rise_delay=1e-15 fall_delay=1e-15 input_load=1e-15)
+Arising [d_inj d_late_n] d_rise both
+Afalling [d_inj_n d_late] d_fall both
+.model both d_and(rise_delay=1e-15 fall_delay=1e-15 input_load=1e-15)
+Awindow [d_rise d_fall] [rise fall] window
+.model window dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1e-15 t_rise=8p t_fall=8p)
 
 * phase deviation, 1 nF a cycle
 * The source is off at the operating point, where the deck's .ic sets phi, and the
@@ -82,8 +93,8 @@ Bfall fall 0 V=v(enable) * max(-ddt(v(step)), 0)
 Cphi phi 0 1n
 Rphi phi 0 1e12
 Bphi 0 phi I=(time > 0) * 1n*(ring_fcode + ring_kdco*(v(code) - ring_finecode) - ring_f0
-+ - ring_pull_rise*v(rise)*sin(4*pi*(ring_f0*(time + ring_instant_rise) + v(phi)))/(4*pi)
-+ - ring_pull_fall*v(fall)*sin(4*pi*(ring_f0*(time + ring_instant_fall) + v(phi)))/(4*pi))
++ - v(enable)*ring_pull_rise/ring_width*v(rise)*sin(4*pi*(ring_f0*(time + ring_instant_rise - ring_width/2) + v(phi)))/(4*pi)
++ - v(enable)*ring_pull_fall/ring_width*v(fall)*sin(4*pi*(ring_f0*(time + ring_instant_fall - ring_width/2) + v(phi)))/(4*pi))
 
 * ring nodes behind a low source resistance, p2 - n2 falling ring_p2 cycles after p1 - n1 rises
 Bp1 p1_src vss V=ring_vcm + ring_amp*tanh(ring_shape*sin(2*pi*(ring_f0*time + v(phi))))/tanh(ring_shape)

@@ -91,9 +91,10 @@ def phase_offsets(injection_edges, ring_edges, ring_period=None):
 
     Each injection edge is paired with the nearest ring crossing, so a positive
     offset means that the ring crossed after the injection.  Pass the ring's
-    crossings of both directions where either may be the one held.  An edge with
-    no ring crossing within a quarter of the ring period (the median spacing of
-    ring_edges unless given) raises, because its pairing would be a guess.
+    crossings of both directions where either may be the one held, and then
+    the ring period too, since it defaults to the median spacing of ring_edges.
+    An edge with no ring crossing within a quarter of the ring period raises,
+    because its pairing would be a guess.
     """
     injection = check_edges(injection_edges, "injection_edges")
     ring = check_edges(ring_edges, "ring_edges")
