@@ -212,14 +212,20 @@ schematic). Until sampler C is in the top, the transistor runs start about 1% of
 Injection window of the behavioural ring
 ----------------------------------------
 
-The settling run's behavioural ring first took its injection window as a Gaussian in inj - injb, normalised by the
-time derivative of inj - injb. The window was about 4 ps wide, so the simulator's steps did not resolve it, and the
-windows integrated to 0.84 and 0.91 instead of 1. The ring then realigned by about 0.4 where the fits give 0.5,
-and the settling run held the ring at +13 ps on a fine code that put the transistor ring at -2 ps. The window is now the
-time derivative of a smooth step in inj - injb, which the simulator integrates to the step's height whatever its steps.
-It integrates to 0.95 and 0.97, and the settling run and the transistor run then agree on the held offset within
-2 ps (+14.9 and +16.5 ps, loop bench, typical, schematic). The bench prints the window integrals as
-settle_window_rise and settle_window_fall.
+The settling run's behavioural ring was tried with three injection windows (loop bench, schematic).
+
+1. A Gaussian in inj - injb, normalised by the time derivative of inj - injb. It was about 4 ps wide, the simulator's
+   steps did not resolve it, and the windows integrated to 0.84 and 0.91 instead of 1 at typical. The ring realigned
+   by about 0.4 where the fits give 0.5, and the settling run held the ring at +13 ps on a fine code that put the
+   transistor ring at -2 ps.
+2. The time derivative of a smooth step in inj - injb, which trapezoidal integration returns as the step's height.
+   It integrated to 0.95 and 0.97 at typical, and the two runs agreed within 2 ps. At slow, on a merge with the
+   repaired DCO, the derivative spiked where the simulator cut its step, the pulling moved the ring by half a cycle
+   within 2 ps at 0.85 us, and the loop then ran fine the wrong way, because the detector's sign is reversed at the
+   other crossing.
+3. A window of fixed width (30 ps) made by logic gates from the crossing of inj and injb. It integrates to 1.04 and
+   0.97 of its width at typical (settle_window_rise and settle_window_fall), cannot spike, and the settling run then
+   held the ring at +20.4 ps where the transistor run held it at +20.6 ps.
 
 Slow corner below 600 MHz
 -------------------------
