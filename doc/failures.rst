@@ -447,3 +447,44 @@ Front-end bench print precision
 
 ngspice's echo prints five digits, so the first long-transient front-end bench reported the high times in whole
 picoseconds and its steps were quantised to 1 ps. The high time is now printed against 10 ns.
+Loop codes from the DCO alone
+-----------------------------
+
+The first transistor run of the two-run loop bench took band 3, fine 356 from the DCO alone (model/fit.py, 600.0 MHz
+at typical) and slipped a cycle every few reference periods, because the ring in the analog top ran at 612.6 MHz on
+the same code. There were two causes. The logic's bridges hold every code pin low at the operating point, so the DAC's
+mirror gate starts from the state of fine code 0 and keeps it for microseconds. The transistor decks now start every
+code pin at its preset level with .ic, which brought the top to 606 MHz (plan run, typical). The fits also load p2 and
+n2 with sampler C, which spice/ilpll.spice does not carry yet, and that load is worth 1% of frequency. With sampler C
+added to a local copy of the top, the ring ran at 600.2 MHz and the two-run form locked (loop bench, typical,
+schematic). Until sampler C is in the top, the transistor runs start about 1% off the fitted frequency.
+
+Injection window of the behavioural ring
+----------------------------------------
+
+The settling run's behavioural ring was tried with three injection windows (loop bench, schematic).
+
+1. A Gaussian in inj - injb, normalised by the time derivative of inj - injb. It was about 4 ps wide, the simulator's
+   steps did not resolve it, and the windows integrated to 0.84 and 0.91 instead of 1 at typical. The ring realigned
+   by about 0.4 where the fits give 0.5, and the settling run held the ring at +13 ps on a fine code that put the
+   transistor ring at -2 ps.
+2. The time derivative of a smooth step in inj - injb, which trapezoidal integration returns as the step's height.
+   It integrated to 0.95 and 0.97 at typical, and the two runs agreed within 2 ps. At slow, on a merge with the
+   repaired DCO, the derivative spiked where the simulator cut its step, the pulling moved the ring by half a cycle
+   within 2 ps at 0.85 us, and the loop then ran fine the wrong way, because the detector's sign is reversed at the
+   other crossing.
+3. A window of fixed width (30 ps) made by logic gates from the crossing of inj and injb. It integrates to 1.04 and
+   0.97 of its width at typical (settle_window_rise and settle_window_fall), cannot spike, and the settling run then
+   held the ring at +20.4 ps where the transistor run held it at +20.6 ps.
+
+Slow corner below 600 MHz
+-------------------------
+
+At the slow corner the loop bench stops in its code search: fed by the bias cell, the DCO alone reaches only 584.1 MHz
+at band 0, fine 1023 (model/fit.py through the loop bench, schematic), because the bias delivers 16.4 uA there against
+20.3 uA at typical (bias bench). The dco bench fed an ideal 20 uA and printed 679.6 MHz. In the analog top the same code
+gave 584.2 MHz with the code pins started at their levels, and 618.3 MHz with the pins held low at the operating point,
+as the first loop bench started them (plan runs at slow, schematic, with sampler C added to a local copy of the top).
+The first loop's lock at slow therefore rested on the DAC's mirror gate relaxing from a wrong starting state, which
+also fits the ring drift of about 0.3% a microsecond that every first-loop run showed. The DCO's range at slow must
+be restored before the loop can run there.
