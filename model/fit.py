@@ -383,7 +383,9 @@ def realignment(band, fine, hz):
             - second_offset
         rise_at, fall_at = first_at - delays["rise"], second_at - delays["fall"]
         name = f"pdr_b{band}_f{fine}_{index}"
-        record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at, fall_at, vdd))], stop, free.step)
+        # the first run's edges wait on a guessed front-end delay, which is longest at the slow corner
+        length = stop if index else stop + PDR_GUESS_DELAY
+        record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at, fall_at, vdd))], length, free.step)
         injections = _injections(record)
         if len(injections) != 2:
             raise FitError(f"{name}: {len(injections)} injection edges where the reference made 2")
