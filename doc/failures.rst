@@ -196,7 +196,6 @@ The transistor loop at N = 12 was run three times from INJECT with a 150 ps phas
 The DAC needs a bypass that conducts at the mirror's gate level and a header less sensitive to its gate, and the
 remaining drift must be traced to its node before the loop gain goes back to the register default.
 
-
 Reference watch aliasing
 ------------------------
 
@@ -306,6 +305,7 @@ against the 20 uA that the dco bench feeds from an ideal source, and 680 MHz fro
 600 MHz from the bias cell's own current before the slow-corner rows can use codes found at that corner. The
 reworked DCO cells (wider ring and bank, quieter bias) reach it: model/fit.py finds band 2, fine 719 at 600.4 MHz at
 the slow corner (noise budget run on the merged cells, schematic).
+
 DCO range with the bias cell and every load
 -------------------------------------------
 
@@ -390,6 +390,7 @@ for the extracted ring, so this crossing has the least room for extraction. With
 125 °C the bias current is highest against the weakest devices, and the header keeps only 0.04 V of saturation margin
 at band 0 and the top fine code (960 MHz), although the 600 MHz code sits in band 7 with more. With fast transistors
 at 125 °C the drift after the bypass opens is 0.062 to 0.064% (see the ring start above).
+
 Sampler decision late against the injector
 ------------------------------------------
 
@@ -447,6 +448,7 @@ Front-end bench print precision
 
 ngspice's echo prints five digits, so the first long-transient front-end bench reported the high times in whole
 picoseconds and its steps were quantised to 1 ps. The high time is now printed against 10 ns.
+
 Loop codes from the DCO alone
 -----------------------------
 
