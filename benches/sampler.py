@@ -13,15 +13,17 @@ from measure.offset import flip_point, read_trials, ring_crossing, worst  # noqa
 TARGET_HZ = 600e6
 RING_BAND = 4
 RING_FINE = 512
-RING_STOP = 12e-9
-RING_SETTLE = 5e-9
+RING_STOP = 7e-9
+RING_SETTLE = 2.5e-9
+RING_STEP = 5e-12
 
 # searches in ps of input crossing against the injection clock's crossing
 RAW_SPAN = 48.0
 RAW_STEPS = 5
 TRIMMED_SPAN = 12.0
 TRIMMED_STEPS = 5
-RESOLVE_TIME = 1.5e-9
+RESOLVE_TIME = 3e-9
+FIRST_STOP = 10e-9
 STEP = "20p"
 
 
@@ -85,7 +87,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(p1) v(n1) v(xdco.vring)
-tran 2p {RING_STOP:.4g} 0 2p
+tran {RING_STEP:.4g} {RING_STOP:.4g} 0 {RING_STEP:.4g}
 linearize v(p1) v(n1) v(xdco.vring)
 wrdata ring.txt v(p1) v(n1) v(xdco.vring)
 .endc
@@ -114,13 +116,15 @@ def ring_reference(vdd):
 def decision(vdd):
     """One run from the operating point; decided is 2 when the latch nodes have not parted.
 
-    An unresolved latch means an input at the flip itself; the search carries on as if it were late.
+    The run stops once either latch node is near vdd, or at $tstop. The decision is read
+    from the latch nodes (early_rise follows sb), because the output stage may not have
+    switched by the stop. An unresolved latch means an input at the flip itself; the
+    search carries on as if it were late.
     """
-    return f"""reset
-tran {STEP} $tstop
+    return f"""tran {STEP} $tstop
 let sa_end = v(xsa.sa)[length(time) - 1]
 let sb_end = v(xsa.sb)[length(time) - 1]
-let decided = v(early_rise)[length(time) - 1] gt {0.5 * vdd:.4g}
+let decided = sb_end gt sa_end
 if abs(sa_end - sb_end) lt {0.5 * vdd:.4g}
   echo "unresolved decision"
   let decided = 2
@@ -130,9 +134,9 @@ end"""
 def trial(name, vdd):
     return f"""let skew_value = ($low + $high)/2
 set middle = "$&skew_value"
-let skew_value = ($middle + $offset)*1e-12
+let skew_value = $centre_ns + ($middle + $offset)*1e-3
 set skew_text = "$&skew_value"
-alterparam skew = $skew_text
+alter vcentre dc = $skew_text
 {decision(vdd)}
 meas tran input_cross when v(ringp)=v(ringn) cross=1 from=$window_from
 meas tran clock_at when v(inj)=v(injb) rise=1
@@ -147,7 +151,7 @@ def search(name, polarity, span, steps, vdd, centre="0"):
     A flip outside the span leaves every trial on one side, which the extraction rejects.
     """
     direction = 1 if polarity > 0 else 0
-    lines = [f"alterparam pol = {polarity}",
+    lines = [f"alter vpolarity dc = {polarity}",
              f"let edge_value = {centre} - {span}", 'set low = "$&edge_value"',
              f"let edge_value = {centre} + {span}", 'set high = "$&edge_value"']
     for _ in range(steps):
@@ -157,15 +161,23 @@ def search(name, polarity, span, steps, vdd, centre="0"):
     return "\n".join(lines)
 
 
+def trim_code(text, vdd):
+    """Lines that set the trim sources of sampler A to the code held in the variable TEXT."""
+    lines = []
+    for bit in range(6):
+        lines += [f"let bit_value = {vdd}*(floor(${text}/{2 ** bit}) - 2*floor(${text}/{2 ** (bit + 1)}))",
+                  'set bit_text = "$&bit_value"',
+                  f"alter vtrim{bit} dc = $bit_text"]
+    return "\n".join(lines)
+
+
 def sampler_deck(vdd, ring):
     amplitude = ring["swing"] / 2
     # a sine of this frequency has the ring's swing and its crossing slope at 600 MHz
     frequency = ring["slope"] / 2 / (6.283185 * amplitude)
-    phase = f"6.283185*{frequency:.6g}*(time - tcenter - skew)"
+    phase = f"6.283185*{frequency:.6g}*(time - v(centre)*1e-9)"
     return f"""{spicerun.includes()}
 
-.param skew=0 pol=1 tcenter=4n code=32 shorted=0
-.func bit(value, k) {{floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}}
 Vsupply vdd 0 {vdd}
 
 * reference, 300 ps edges behind 500 ohm, duty code zero
@@ -191,28 +203,20 @@ Xcore vring 0 p1 n1 p2 n2 p3 n3 inj injb inj_en vdd dco_core
 
 * ring-like pair, the ring's crossing level and swing, behind a ring stage's drive
 * the sine runs for two periods before the sampling edge so that the hold nodes have a ring's history
-Bringp sourcep 0 V = {ring["level"]:.4f} + pol*{amplitude:.4f}*sin(max(-12.566, {phase}))
-Bringn sourcen 0 V = {ring["level"]:.4f} - pol*{amplitude:.4f}*sin(max(-12.566, {phase}))
+* its centre (ns) and sense are node voltages, so that a trial alters a source and needs no reset
+Vcentre centre 0 4
+Vpolarity polarity 0 1
+Bringp sourcep 0 V = {ring["level"]:.4f} + v(polarity)*{amplitude:.4f}*sin(max(-12.566, {phase}))
+Bringn sourcen 0 V = {ring["level"]:.4f} - v(polarity)*{amplitude:.4f}*sin(max(-12.566, {phase}))
 Rringp sourcep ringp 400
 Rringn sourcen ringn 400
 Xw_ringp ringp 0 cparasitic c=60f
 Xw_ringn ringn 0 cparasitic c=60f
 
-* the logic's drive on the static controls
-Vshort short_drive 0 {{shorted*{vdd}}}
+* the logic's drive on the static controls, sampler A at code 32
+Vshort short_drive 0 0
 Rshort short_drive short 2k
-Vtrim5 trim_drive5 0 {{{vdd}*bit(code, 5)}}
-Vtrim4 trim_drive4 0 {{{vdd}*bit(code, 4)}}
-Vtrim3 trim_drive3 0 {{{vdd}*bit(code, 3)}}
-Vtrim2 trim_drive2 0 {{{vdd}*bit(code, 2)}}
-Vtrim1 trim_drive1 0 {{{vdd}*bit(code, 1)}}
-Vtrim0 trim_drive0 0 {{{vdd}*bit(code, 0)}}
-Rtrim5 trim_drive5 trim[5] 2k
-Rtrim4 trim_drive4 trim[4] 2k
-Rtrim3 trim_drive3 trim[3] 2k
-Rtrim2 trim_drive2 trim[2] 2k
-Rtrim1 trim_drive1 trim[1] 2k
-Rtrim0 trim_drive0 trim[0] 2k
+{bits("trim", 32, 6, vdd)}
 {bits("trim_b", 32, 6, vdd)}
 {bits("trim_c", 32, 6, vdd)}
 
@@ -226,32 +230,37 @@ Xw_early_cross early_cross 0 cparasitic c=10f
 
 .control
 set num_threads=1
-option reltol=1e-4 trtol=1
+option reltol=1e-4 trtol=1 noopiter
+
+* every run ends once sampler A has decided
+stop when v(xsa.sa) > {0.9 * vdd:.4g}
+stop when v(xsa.sb) > {0.9 * vdd:.4g}
 
 * injection clock crossing, and the delay from the source to the sampler pins
-tran {STEP} 12n
+tran {STEP} {FIRST_STOP:.4g}
 meas tran clock_cross when v(inj)=v(injb) rise=1
 meas tran pin_cross when v(ringp)=v(ringn) cross=1 from=3.8n
 let stop_time = clock_cross + {RESOLVE_TIME:.4g}
 set tstop = "$&stop_time"
 let window = clock_cross - 0.4n
 set window_from = "$&window"
-set centre_text = "$&clock_cross"
+let centre_value = clock_cross*1e9
+set centre_ns = "$&centre_value"
 let delay_ps = (pin_cross - 4n)*1e12
 let offset_value = -delay_ps
 set offset = "$&offset_value"
 echo "clock_cross_ns = $&clock_cross"
 echo "pin_delay_ps = $&delay_ps"
 destroy all
-alterparam tcenter = $centre_text
+alter vcentre dc = $centre_ns
 
 * offset trim with the inputs shorted, msb first, as the calibration does it
-alterparam shorted = 1
+alter vshort dc = {vdd}
 set trim_code = 0
 foreach weight 32 16 8 4 2 1
   let trial_code = $trim_code + $weight
   set code_text = "$&trial_code"
-  alterparam code = $code_text
+{trim_code("code_text", vdd)}
   {decision(vdd)}
   echo "trim_trial = $code_text $&decided"
   if decided eq 0
@@ -259,17 +268,18 @@ foreach weight 32 16 8 4 2 1
   end
   destroy all
 end
-alterparam shorted = 0
+alter vshort dc = 0
 echo "trim_code = $trim_code"
 
 * flips before and after the trim, the ring rising and falling through the sampling edge
-alterparam code = 32
+set raw_code = 32
+{trim_code("raw_code", vdd)}
 {search("trial_rise_raw", 1, RAW_SPAN, RAW_STEPS, vdd)}
 set rise_raw_mid = "$middle"
 {search("trial_fall_raw", -1, RAW_SPAN, RAW_STEPS, vdd)}
 let guess_value = ($rise_raw_mid + $middle)/2
 set centre_guess = "$&guess_value"
-alterparam code = $trim_code
+{trim_code("trim_code", vdd)}
 {search("trial_rise_trimmed", 1, TRIMMED_SPAN, TRIMMED_STEPS, vdd, "$centre_guess")}
 {search("trial_fall_trimmed", -1, TRIMMED_SPAN, TRIMMED_STEPS, vdd, "$centre_guess")}
 .endc
