@@ -1,3 +1,4 @@
+import math
 import os
 import pathlib
 import re
@@ -13,17 +14,22 @@ from measure.offset import flip_point, read_trials, ring_crossing, worst  # noqa
 TARGET_HZ = 600e6
 RING_BAND = 4
 RING_FINE = 512
-RING_STOP = 7e-9
-RING_SETTLE = 2.5e-9
-RING_STEP = 5e-12
+RING_STOP = 6e-9
+RING_SETTLE = 1.2e-9
+RING_STEP = 20e-12
 
 # searches in ps of input crossing against the injection clock's crossing
-RAW_SPAN = 48.0
-RAW_STEPS = 5
-TRIMMED_SPAN = 12.0
-TRIMMED_STEPS = 5
+RAW_SPAN = 24.0
+RAW_STEPS = 4
+TRIMMED_SPAN = 6.0
+TRIMMED_STEPS = 4
+HISTORY = 1
 RESOLVE_TIME = 3e-9
 FIRST_STOP = 10e-9
+START_MARGIN = 0.15e-9
+RESTART_TOLERANCE = 0.1
+FRONT_END = ("xdcc.", "xs2d.")
+FRONT_END_NETS = ("ref_in", "ref_dc", "clk_logic", "inj", "injb", "inj_a", "injb_b")
 STEP = "20p"
 
 
@@ -171,17 +177,21 @@ def trim_code(text, vdd):
     return "\n".join(lines)
 
 
-def sampler_deck(vdd, ring):
+def sine_frequency(ring):
+    """A sine of this frequency has the ring's swing and its crossing slope at 600 MHz."""
+    return ring["slope"] / 2 / (6.283185 * ring["swing"] / 2)
+
+
+def sampler_circuit(vdd, ring, reference):
     amplitude = ring["swing"] / 2
-    # a sine of this frequency has the ring's swing and its crossing slope at 600 MHz
-    frequency = ring["slope"] / 2 / (6.283185 * amplitude)
+    frequency = sine_frequency(ring)
     phase = f"6.283185*{frequency:.6g}*(time - v(centre)*1e-9)"
     return f"""{spicerun.includes()}
 
 Vsupply vdd 0 {vdd}
 
 * reference, 300 ps edges behind 500 ohm, duty code zero
-Vreference source 0 pulse(0 {vdd} 0.2n 300p 300p 9.7n 20n)
+Vreference source 0 {reference}
 Rreference source ref_in 500
 {bits("lengthen", 0, 6, vdd)}
 {bits("shorten", 0, 6, vdd)}
@@ -202,12 +212,12 @@ Vring vring 0 0
 Xcore vring 0 p1 n1 p2 n2 p3 n3 inj injb inj_en vdd dco_core
 
 * ring-like pair, the ring's crossing level and swing, behind a ring stage's drive
-* the sine runs for two periods before the sampling edge so that the hold nodes have a ring's history
+* the sine runs for a period before the sampling edge so that the hold nodes have a ring's history
 * its centre (ns) and sense are node voltages, so that a trial alters a source and needs no reset
 Vcentre centre 0 4
 Vpolarity polarity 0 1
-Bringp sourcep 0 V = {ring["level"]:.4f} + v(polarity)*{amplitude:.4f}*sin(max(-12.566, {phase}))
-Bringn sourcen 0 V = {ring["level"]:.4f} - v(polarity)*{amplitude:.4f}*sin(max(-12.566, {phase}))
+Bringp sourcep 0 V = {ring["level"]:.4f} + v(polarity)*{amplitude:.4f}*sin(max({-6.283185 * HISTORY:.6g}, {phase}))
+Bringn sourcen 0 V = {ring["level"]:.4f} - v(polarity)*{amplitude:.4f}*sin(max({-6.283185 * HISTORY:.6g}, {phase}))
 Rringp sourcep ringp 400
 Rringn sourcen ringn 400
 Xw_ringp ringp 0 cparasitic c=60f
@@ -227,32 +237,93 @@ Xsc vdd 0 ringn ringp inj_a short {bus("trim_c", 6)} early_cross sampler
 Xw_early_rise early_rise 0 cparasitic c=10f
 Xw_early_fall early_fall 0 cparasitic c=10f
 Xw_early_cross early_cross 0 cparasitic c=10f
+"""
 
+
+def edge_deck(vdd, ring):
+    """The injection clock's crossing, the delay to the sampler pins, and every node at every step before it."""
+    return f"""{sampler_circuit(vdd, ring, f"pulse(0 {vdd} 0.2n 300p 300p 9.7n 20n)")}
 .control
 set num_threads=1
-option reltol=1e-4 trtol=1 noopiter
-
-* every run ends once sampler A has decided
-stop when v(xsa.sa) > {0.9 * vdd:.4g}
-stop when v(xsa.sb) > {0.9 * vdd:.4g}
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-4 trtol=1 noopiter numdgt=12
+stop when v(inj) > {0.9 * vdd:.4g}
 
 * injection clock crossing, and the delay from the source to the sampler pins
 tran {STEP} {FIRST_STOP:.4g}
 meas tran clock_cross when v(inj)=v(injb) rise=1
 meas tran pin_cross when v(ringp)=v(ringn) cross=1 from=3.8n
-let stop_time = clock_cross + {RESOLVE_TIME:.4g}
-set tstop = "$&stop_time"
-let window = clock_cross - 0.4n
-set window_from = "$&window"
 let centre_value = clock_cross*1e9
-set centre_ns = "$&centre_value"
 let delay_ps = (pin_cross - 4n)*1e12
-let offset_value = -delay_ps
-set offset = "$&offset_value"
-echo "clock_cross_ns = $&clock_cross"
+echo "clock_cross_ns = $&centre_value"
 echo "pin_delay_ps = $&delay_ps"
-destroy all
+wrdata state.txt all
+.endc
+"""
+
+
+def read_state(path, before):
+    """Every node's voltage at the last step no later than BEFORE (s) in a wrdata file written with 'all'.
+
+    Returns the step's time and {node: voltage}; branch currents and device-internal nodes are left out.
+    """
+    lines = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no state written")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise ValueError(f"{path}, line {number}: {len(fields)} values for {len(names)} names")
+        rows.append(fields)
+    if names[0] != "time":
+        raise ValueError(f"{path}: the first column is {names[0]}, not time")
+    times = [float(fields[0]) for fields in rows]
+    earlier = [index for index, time in enumerate(times) if time <= before]
+    if not earlier:
+        raise ValueError(f"{path}: no step before {before:.4g} s")
+    state = {}
+    for name, text in zip(names, rows[earlier[-1]]):
+        value = float(text)
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} is {text}")
+        if name != "time" and "#" not in name:
+            state[name.lower()] = value
+    return times[earlier[-1]], state
+
+
+def start_lines(state):
+    """.ic lines that hold the front end where the edge run left it, and .nodeset lines for the rest."""
+    held, guessed = [], []
+    for node, value in state.items():
+        line = f"v({node})={value:.9g}"
+        if node.startswith(FRONT_END) or node in FRONT_END_NETS:
+            held.append(line)
+        else:
+            guessed.append(line)
+    if not held:
+        raise ValueError("the edge run's state holds no front-end node")
+    return "\n".join([f".ic {line}" for line in held] + [f".nodeset {line}" for line in guessed])
+
+
+def trial_deck(vdd, ring, edge, start, state):
+    """Trim and flip searches, every run started from the front end's state at START (s) of the edge run."""
+    clock = edge["clock_cross_ns"] - start * 1e9
+    return f"""{sampler_circuit(vdd, ring, vdd)}
+{start_lines(state)}
+
+.control
+set num_threads=1
+option reltol=1e-4 trtol=1 noopiter
+stop when v(xsa.sa) > {0.9 * vdd:.4g}
+stop when v(xsa.sb) > {0.9 * vdd:.4g}
+set tstop = "{(clock + RESOLVE_TIME * 1e9):.6f}n"
+set window_from = "{(clock - 0.4):.6f}n"
+set centre_ns = "{clock:.6f}"
+set offset = "{-edge["pin_delay_ps"]:.4f}"
 alter vcentre dc = $centre_ns
+echo "restart_clock_ns = {clock:.6f}"
 
 * offset trim with the inputs shorted, msb first, as the calibration does it
 alter vshort dc = {vdd}
@@ -262,7 +333,10 @@ foreach weight 32 16 8 4 2 1
   set code_text = "$&trial_code"
 {trim_code("code_text", vdd)}
   {decision(vdd)}
+  meas tran clock_at when v(inj)=v(injb) rise=1
+  let clock_ns = clock_at*1e9
   echo "trim_trial = $code_text $&decided"
+  echo "trim_clock_ns = $&clock_ns"
   if decided eq 0
     set trim_code = "$code_text"
   end
@@ -290,8 +364,22 @@ def main():
     corner = spicerun.corner()
     vdd = corner["vdd"]
     ring = ring_reference(vdd)
-    values = spicerun.run("sampler", sampler_deck(vdd, ring), may_fail=["input_cross"])
+    edge = spicerun.run("edge", edge_deck(vdd, ring))
+    for key in ("clock_cross_ns", "pin_delay_ps"):
+        if key not in edge:
+            raise spicerun.SimulationError(f"the edge run printed no {key}")
+
+    # trials start before the sine does, with the reference edge well on its way through the front end
+    lead = HISTORY / sine_frequency(ring) + START_MARGIN
+    start, state = read_state(spicerun.folder() / "state.txt", edge["clock_cross_ns"] * 1e-9 - lead)
+    values = spicerun.run("sampler", trial_deck(vdd, ring, edge, start, state), may_fail=["input_cross"])
     text = (spicerun.folder() / "sampler.log").read_text()
+    restart = re.findall(rf"(?m)^trim_clock_ns = ({spicerun.NUMBER})", text)
+    if not restart:
+        raise spicerun.SimulationError("the trim search printed no clock crossing")
+    moved = abs(float(restart[0]) - (edge["clock_cross_ns"] - start * 1e9)) * 1e3
+    if moved > RESTART_TOLERANCE:
+        raise spicerun.SimulationError(f"started from the edge run's state, the clock crossed {moved:.3g} ps away from the edge run's crossing")
     if "trim_code" not in values:
         raise spicerun.SimulationError("the trim search printed no code")
     trim = int(values["trim_code"])

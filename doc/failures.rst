@@ -488,3 +488,15 @@ as the first loop bench started them (plan runs at slow, schematic, with sampler
 The first loop's lock at slow therefore rested on the DAC's mirror gate relaxing from a wrong starting state, which
 also fits the ring drift of about 0.3% a microsecond that every first-loop run showed. The DCO's range at slow must
 be restored before the loop can run there.
+
+Sampler bench tolerances after a reset
+--------------------------------------
+
+The sampler bench set reltol = 1e-4 and trtol = 1 with an option command in its control section, and every trial
+then changed its parameters with alterparam and a reset. The reset drops such options, so only the first run used
+them and every trial ran at the default tolerances. In the trials the input pair crossed at the sampler pins 2.2 ps
+earlier than the first run's pin delay predicted (sampler bench, typical, mismatch sample 1, schematic). At the slow
+corner the trim search ended at code 11 instead of 19, the trimmed flips moved to -7.3 and +7.0 ps, and trials up to
+5.6 ps from a flip had not decided 1.5 ns after the clock, so the bench stopped with unresolved trials outside the
+flip's bracket (slow, samples 1 and 2). The trials now alter source values in place and need no reset. With the
+tolerances kept, the same slow sample trims to code 19 and leaves 0.37 ps of offset with no unresolved trial.
