@@ -23,14 +23,18 @@ RAW_SPAN = 24.0
 RAW_STEPS = 4
 TRIMMED_SPAN = 6.0
 TRIMMED_STEPS = 4
-HISTORY = 1
-RESOLVE_TIME = 3e-9
+
+# runs
+STEP = "20p"
 FIRST_STOP = 10e-9
+RESOLVE_TIME = 3e-9
+HISTORY_PERIODS = 1
 START_MARGIN = 0.15e-9
 RESTART_TOLERANCE = 0.1
+
+# nodes held at the edge run's state when a trial starts
 FRONT_END = ("xdcc.", "xs2d.")
 FRONT_END_NETS = ("ref_in", "ref_dc", "clk_logic", "inj", "injb", "inj_a", "injb_b")
-STEP = "20p"
 
 
 def bits(name, value, width, vdd, drive="2k"):
@@ -216,8 +220,8 @@ Xcore vring 0 p1 n1 p2 n2 p3 n3 inj injb inj_en vdd dco_core
 * its centre (ns) and sense are node voltages, so that a trial alters a source and needs no reset
 Vcentre centre 0 4
 Vpolarity polarity 0 1
-Bringp sourcep 0 V = {ring["level"]:.4f} + v(polarity)*{amplitude:.4f}*sin(max({-6.283185 * HISTORY:.6g}, {phase}))
-Bringn sourcen 0 V = {ring["level"]:.4f} - v(polarity)*{amplitude:.4f}*sin(max({-6.283185 * HISTORY:.6g}, {phase}))
+Bringp sourcep 0 V = {ring["level"]:.4f} + v(polarity)*{amplitude:.4f}*sin(max({-6.283185 * HISTORY_PERIODS:.6g}, {phase}))
+Bringn sourcen 0 V = {ring["level"]:.4f} - v(polarity)*{amplitude:.4f}*sin(max({-6.283185 * HISTORY_PERIODS:.6g}, {phase}))
 Rringp sourcep ringp 400
 Rringn sourcen ringn 400
 Xw_ringp ringp 0 cparasitic c=60f
@@ -308,9 +312,14 @@ def start_lines(state):
 
 
 def trial_deck(vdd, ring, edge, start, state):
-    """Trim and flip searches, every run started from the front end's state at START (s) of the edge run."""
+    """Trim and flip searches, every run started from the front end's state at START (s) of the edge run.
+
+    The reference has long finished its edge by then, so it is held at vdd, and the deck's time runs from START.
+    """
     clock = edge["clock_cross_ns"] - start * 1e9
     return f"""{sampler_circuit(vdd, ring, vdd)}
+
+* front end where the edge run left it, every other node from there as a first guess
 {start_lines(state)}
 
 .control
@@ -369,8 +378,8 @@ def main():
         if key not in edge:
             raise spicerun.SimulationError(f"the edge run printed no {key}")
 
-    # trials start before the sine does, with the reference edge well on its way through the front end
-    lead = HISTORY / sine_frequency(ring) + START_MARGIN
+    # the duty corrector's ramp takes most of a run, so the trials start close to the clock edge
+    lead = HISTORY_PERIODS / sine_frequency(ring) + START_MARGIN
     start, state = read_state(spicerun.folder() / "state.txt", edge["clock_cross_ns"] * 1e-9 - lead)
     values = spicerun.run("sampler", trial_deck(vdd, ring, edge, start, state), may_fail=["input_cross"])
     text = (spicerun.folder() / "sampler.log").read_text()

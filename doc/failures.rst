@@ -489,14 +489,28 @@ The first loop's lock at slow therefore rested on the DAC's mirror gate relaxing
 also fits the ring drift of about 0.3% a microsecond that every first-loop run showed. The DCO's range at slow must
 be restored before the loop can run there.
 
-Sampler bench tolerances after a reset
---------------------------------------
+Sampler bench decisions at the slow corner
+------------------------------------------
 
-The sampler bench set reltol = 1e-4 and trtol = 1 with an option command in its control section, and every trial
-then changed its parameters with alterparam and a reset. The reset drops such options, so only the first run used
-them and every trial ran at the default tolerances. In the trials the input pair crossed at the sampler pins 2.2 ps
-earlier than the first run's pin delay predicted (sampler bench, typical, mismatch sample 1, schematic). At the slow
-corner the trim search ended at code 11 instead of 19, the trimmed flips moved to -7.3 and +7.0 ps, and trials up to
-5.6 ps from a flip had not decided 1.5 ns after the clock, so the bench stopped with unresolved trials outside the
-flip's bracket (slow, samples 1 and 2). The trials now alter source values in place and need no reset. With the
-tolerances kept, the same slow sample trims to code 19 and leaves 0.37 ps of offset with no unresolved trial.
+The sampler bench read each decision from early_rise 1.5 ns after the injection clock's crossing. At the slow corner
+the latch parts about 1.0 ns after the crossing, but early_rise follows only 1.64 ns after it, so a trial that ended
+with the latch decided low still read high (hand run of the trim trial at code 16, slow, mismatch sample 1,
+schematic). The trim search then ended at code 11 instead of 19, the trimmed flips came out at -7.3 and +7.0 ps, and
+the bench stopped with unresolved trials outside a flip's bracket in both samples run (slow, samples 1 and 2). The
+bench also set reltol = 1e-4 and trtol = 1 with an option command and changed its trials with alterparam and a
+reset, which drops such options. Every trial after the first ran at the default tolerances, and the input pair
+crossed at the sampler pins 2.2 ps earlier than the first run's pin delay predicted (typical, sample 1).
+Each trial now alters source values in place without a reset, reads the decision from the latch nodes, and ends
+once a latch node passes 0.9 vdd or 3 ns after the clock's crossing. Slow sample 1 then trims to code 19 and leaves
+0.36 ps of offset, with no unresolved trial.
+
+Sampler bench ring at the slow cold crossing
+--------------------------------------------
+
+At ss, 1.14 V and -40 C the sampler bench stops in its reference ring run, before any sampler trial. The ring deck
+(the DCO at band 4, fine 512 with the bias cell and every load, nominal models) has no operating point there: gmin
+stepping, source stepping and the transient operating point all fail, with the ring's initial conditions and without
+them (sampler bench, slow corner at -40 C, samples 1 to 10, schematic). Started from zero instead, the ring makes one
+crossing and stops, with vring settling at 0.53 V against 0.79 V at typical (hand run of the same deck with uic). The
+deck at the bench's earlier 12 ns, 2 ps settings fails in the same way, so the row sampler_offset_trimmed_slow_cold
+could not be measured by either form of the bench. The DCO's code and bias at that crossing were not examined here.
