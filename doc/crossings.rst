@@ -1,0 +1,279 @@
+Crossings
+=========
+
+The three sign-off corners tie each end of the transistor process to one end of supply, temperature and passives.
+The slow corner is ss at 1.14 V and 125 °C with slow resistors and cap_cmim (wcs), and the fast corner is ff at
+1.26 V and −40 °C with fast ones (bcs). The specification allows any supply from 1.14 to 1.26 V and any temperature
+from −40 to 125 °C at every process, and the passives do not track the transistors. A crossing is a setting that
+breaks one of these ties. The limits file adds two corners that skew the passives against the transistors
+(slow_fast_passives is ss at 1.14 V with bcs passives, fast_slow_passives is ff at 1.26 V with wcs passives).
+
+Each block's shortest bench was run once at every crossing below, outside CI, on the schematic (the xschem netlists
+with estimated wire loads), from the project root with::
+
+   signoff sim signoff/ilpll.toml BENCH --corner CORNER --at NAME=VALUE
+
+Every figure in this page comes from such a run unless its row says it is a hand run. The crossings that the limits
+file already holds as rows (the sampler at ss, 1.14 V, −40 °C, and the DCC range at ff, 1.14 V, 125 °C and with
+skewed passives) are judged by signoff on every run and are only quoted here.
+
+.. list-table:: Crossings and the options that select them
+   :header-rows: 1
+   :widths: 14 12 9 10 12 43
+
+   * - crossing
+     - transistors
+     - supply
+     - temperature
+     - passives
+     - options
+   * - ss cold
+     - ss
+     - 1.14 V
+     - −40 °C
+     - wcs
+     - ``--corner slow --at temp=-40``
+   * - ff hot low
+     - ff
+     - 1.14 V
+     - 125 °C
+     - bcs
+     - ``--corner fast --at vdd=1.14 --at temp=125``
+   * - ff hot
+     - ff
+     - 1.26 V
+     - 125 °C
+     - bcs
+     - ``--corner fast --at temp=125``
+   * - sf cold
+     - ss
+     - 1.14 V
+     - −40 °C
+     - bcs
+     - ``--corner slow_fast_passives --at temp=-40``
+   * - sf hot
+     - ss
+     - 1.14 V
+     - 125 °C
+     - bcs
+     - ``--corner slow_fast_passives --at temp=125``
+   * - fs cold
+     - ff
+     - 1.26 V
+     - −40 °C
+     - wcs
+     - ``--corner fast_slow_passives --at temp=-40``
+   * - fs hot
+     - ff
+     - 1.26 V
+     - 125 °C
+     - wcs
+     - ``--corner fast_slow_passives --at temp=125``
+   * - tt cold
+     - tt
+     - 1.2 V
+     - −40 °C
+     - typical
+     - ``--corner typical --at temp=-40``
+   * - tt hot
+     - tt
+     - 1.2 V
+     - 125 °C
+     - typical
+     - ``--corner typical --at temp=125``
+
+Note that ``--at`` takes one setting each time it is given, and a comma makes a sweep of that setting, so the supply
+and the temperature of the ff hot low crossing need two options.
+
+Bias
+----
+
+The bias bench ramps the supply into the DCO's current DAC and reports the start-up time against the
+specification's 2 us (row bias_startup). The reference current is given for the DAC and DCO results below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 14 42
+
+   * - crossing
+     - figure
+     - met
+     - action
+   * - ss cold
+     - startup_us 0.967 (iout 54.8 uA)
+     - met
+     - none
+   * - ff hot low
+     - startup_us 0.937 (iout 104.1 uA)
+     - met
+     - none
+   * - ff hot
+     - startup_us 0.933 (iout 113.0 uA)
+     - met
+     - none
+   * - sf cold
+     - startup_us 0.985 (iout 72.2 uA)
+     - met
+     - none
+   * - sf hot
+     - startup_us 0.967 (iout 85.3 uA)
+     - met
+     - none
+   * - fs cold
+     - startup_us 0.951 (iout 80.5 uA)
+     - met
+     - none
+   * - fs hot
+     - startup_us 0.931 (iout 84.5 uA)
+     - met
+     - none
+   * - tt cold
+     - startup_us 0.957 (iout 78.5 uA)
+     - met
+     - none
+   * - tt hot
+     - startup_us 0.941 (iout 85.5 uA)
+     - met
+     - none
+
+The reference current spans 54.8 to 113.0 uA (2.1:1), against 64.3 to 109.8 uA at the three sign-off corners (bias
+bench, ``--corner typical,slow,fast``). The low end is ss cold, where the current is 15% below the slow corner's. With power-down asserted the output leaks 2.2 to 2.3 uA
+at ff and 125 °C (iout_off_na), which no row limits.
+
+Prescaler
+---------
+
+The prescaler bench sweeps the input from 25 MHz to 4 GHz and reports the highest and lowest frequencies that are
+divided by exactly 8 (rows prescaler_fastest, at least 1500 MHz, and prescaler_slowest, at most 200 MHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 14 42
+
+   * - crossing
+     - figure
+     - met
+     - action
+   * - every crossing
+     - f_max_mhz 4000, f_min_mhz 25
+     - met
+     - none
+
+Both figures are the ends of the sweep at all nine crossings, so the prescaler divides correctly over the whole swept
+range.
+
+Fine DAC
+--------
+
+The DAC bench sweeps all 1024 fine codes with vring held 0.42 V below the supply and the DAC fed by the bias cell. It
+was run with ``--samples 0``, so the figures are for the nominal devices and the mismatch row (dac_monotonic, at least
+0 LSB, typical with 10 samples) was left out. The smallest step is given against that row's limit, and the largest
+differential nonlinearity against the 0.5 LSB goal that the DCO bench holds (dac_dnl).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 10 34
+
+   * - crossing
+     - figure
+     - met
+     - action
+   * - ss cold
+     - step_min_lsb 0.9996, dnl_max_lsb 0.0004, full scale 128.7 uA
+     - met
+     - none
+   * - ff hot low
+     - step_min_lsb 0.9998, dnl_max_lsb 0.0004, full scale 269.3 uA
+     - met
+     - none
+   * - ff hot
+     - step_min_lsb 0.9998, dnl_max_lsb 0.0003, full scale 291.0 uA
+     - met
+     - none
+   * - sf cold
+     - step_min_lsb 0.9997, dnl_max_lsb 0.0003, full scale 169.9 uA
+     - met
+     - none
+   * - sf hot
+     - step_min_lsb 0.9990, dnl_max_lsb 0.0010, full scale 193.4 uA
+     - met
+     - none
+   * - fs cold
+     - step_min_lsb 0.9997, dnl_max_lsb 0.0004, full scale 230.7 uA
+     - met
+     - none
+   * - fs hot
+     - step_min_lsb 0.9997, dnl_max_lsb 0.0005, full scale 220.8 uA
+     - met
+     - none
+   * - tt cold
+     - step_min_lsb 0.9995, dnl_max_lsb 0.0005, full scale 200.5 uA
+     - met
+     - none
+   * - tt hot
+     - step_min_lsb 0.9997, dnl_max_lsb 0.0004, full scale 205.3 uA
+     - met
+     - none
+
+The full scale follows the bias current, 2.3:1 over the crossings.
+
+Output buffer
+-------------
+
+The output-buffer bench drives the buffer from a 600 MHz ring-like pair through 400 Ohm and loads it with the
+serializer's clock pin and the prescaler. Its figure is the duty cycle of clk_out (row output_duty, 47 to 53%, a
+stretch row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 12 42
+
+   * - crossing
+     - figure
+     - met
+     - action
+   * - ss cold
+     - not measured by the bench; duty_pct 51.01 in a hand run with a 1 Tohm shunt
+     - not measured
+     - not mended (see below)
+   * - ff hot low
+     - duty_pct 50.86
+     - met
+     - none
+   * - ff hot
+     - duty_pct 50.88
+     - met
+     - none
+   * - sf cold
+     - not measured by the bench; duty_pct 51.31 in a hand run with a 1 Tohm shunt
+     - not measured
+     - not mended (see below)
+   * - sf hot
+     - duty_pct 50.69
+     - met
+     - none
+   * - fs cold
+     - duty_pct 50.51
+     - met
+     - none
+   * - fs hot
+     - duty_pct 50.75
+     - met
+     - none
+   * - tt cold
+     - not measured by the bench; duty_pct 50.89 in a hand run with a 1 Tohm shunt
+     - not measured
+     - not mended (see below)
+   * - tt hot
+     - duty_pct 50.63
+     - met
+     - none
+
+At −40 °C with ss or tt transistors the bench stops before its transient, because ngspice finds no operating point
+(gmin and source stepping both fail and every node reads NaN). The fast corner, at −40 °C with ff transistors, is not
+affected. A plain ``op`` of the same deck converges by source stepping, and fails once the bench's ``reltol=1e-4`` is
+set, so the failure is one of convergence and not of the circuit. The self-biased inverters and the prescaler start
+from a static input there, the case that the DCO bench meets at ss and −40 °C and settles with a 1 Tohm shunt on every
+node (``.option rshunt=1e12``). The hand runs above are the bench's own deck at each crossing with that option added,
+run in ngspice outside signoff. The output-buffer bench needs the same start before its row can be judged at the
+cold crossings.
