@@ -277,3 +277,63 @@ from a static input there, the case that the DCO bench meets at ss and −40 °C
 node (``.option rshunt=1e12``). The hand runs above are the bench's own deck at each crossing with that option added,
 run in ngspice outside signoff. The output-buffer bench needs the same start before its row can be judged at the
 cold crossings.
+
+Sampler
+-------
+
+The sampler bench takes about 20 minutes a corner, and only its locked crossing was run. The row
+sampler_offset_trimmed_slow_cold (at most 10 ps after trim, ss cold, 10 mismatch samples) is judged by signoff on
+every run. The failure record gives the decision instant of the kept track-and-hold sampler as −3.1 to −1.0 ps from
+the injector's crossing at the typical, slow and fast corners and at ss cold, without mismatch (hand runs of the
+sampler bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 12 32
+
+   * - crossing
+     - figure
+     - met
+     - action
+   * - ss cold
+     - locked row, judged by signoff
+     - see signoff
+     - redesigned as a track and hold (failure record)
+   * - every other crossing
+     - not run
+     - not run
+     - none
+
+Reference front end
+-------------------
+
+The front-end bench takes about 40 minutes a corner and was not run here. The DCC range rows at ff hot low and with
+skewed passives at both ends of temperature are locked crossing rows, judged by signoff on every run. The failure
+record gives hand runs of the end codes with the front end's real loads (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 12 32
+
+   * - crossing
+     - figure
+     - met
+     - action
+   * - ff hot low
+     - shorten 343 ps, lengthen 359 ps (at least 300 ps each), hand runs
+     - met in hand runs
+     - both DCC capacitors enlarged and the stage-two pull-up resistor shortened; locked rows
+   * - sf hot
+     - shorten 353 ps, lengthen 406 ps (at least 300 ps each), hand runs
+     - met in hand runs
+     - as above; locked rows
+   * - sf cold, fs cold, fs hot
+     - locked rows, judged by signoff
+     - see signoff
+     - none here
+   * - ss cold, ff hot, tt cold, tt hot
+     - not run
+     - not run
+     - none
+
+The DCC step rows (dcc_step_max, dcc_monotonic) were not run at any crossing.
