@@ -275,8 +275,83 @@ affected. A plain ``op`` of the same deck converges by source stepping, and fail
 set, so the failure is one of convergence and not of the circuit. The self-biased inverters and the prescaler start
 from a static input there, the case that the DCO bench meets at ss and −40 °C and settles with a 1 Tohm shunt on every
 node (``.option rshunt=1e12``). The hand runs above are the bench's own deck at each crossing with that option added,
-run in ngspice outside signoff. The output-buffer bench needs the same start before its row can be judged at the
+run in ngspice outside signoff. The same deck with the shunt gives 50.633% at tt hot, as the bench does without it. The output-buffer bench needs the same start before its row can be judged at the
 cold crossings.
+
+Oscillator
+----------
+
+The DCO bench runs the ring fed by the bias cell, with its samplers, output buffer and prescaler as loads, over every
+band at both ends of the fine range, then at the 600 MHz code. The rows of the limits file are dco_low_end (lowest
+band at fine 0, at most 400 MHz), dco_high_end (highest band at the top code, at least 600 MHz) and dco_band_overlap
+(at least 10%). The same run prints the DCO's goals, which hold at the three sign-off corners: f_max_mhz at least
+690 MHz for the slowdown after extraction, fine_over_step at least 1.5, header_margin_v at least 0.1 V, the three
+settling times at most 1 us, ring_drift_pct at most 0.05% and inj_shift_pct at most 0.3%. A goal is named below only
+where it is missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 22 26
+
+   * - crossing
+     - figure
+     - met
+     - action
+   * - ss cold
+     - f_min 156.1 MHz, f_max 658.9 MHz, overlap 43.8%, 600 MHz at band 0
+     - rows met, f_max goal (690 MHz) missed
+     - not mended (see below)
+   * - ff hot low
+     - f_min 377.3 MHz, f_max 1256.9 MHz, overlap 57.6%, ring_drift_pct 0.066
+     - rows met, drift goal (0.05%) missed
+     - not mended (see below)
+   * - ff hot
+     - f_min 402.4 MHz, f_max 1305.6 MHz, overlap 56.8%, ring_drift_pct 0.065
+     - dco_low_end missed, drift goal missed
+     - not mended, needs a row (see below)
+   * - sf cold
+     - f_min 228.1 MHz, f_max 865.7 MHz, overlap 50.2%, header_margin_v 0.112
+     - met
+     - none
+   * - sf hot
+     - f_min 272.3 MHz, f_max 973.1 MHz, overlap 49.7%, header_margin_v 0.038
+     - rows met, header goal (0.1 V) missed
+     - not mended (see below)
+   * - fs cold
+     - f_min 250.8 MHz, f_max 961.8 MHz, overlap 56.5%
+     - met
+     - none
+   * - fs hot
+     - f_min 282.7 MHz, f_max 1011.9 MHz, overlap 50.2%, ring_drift_pct 0.063
+     - rows met, drift goal missed
+     - not mended (see below)
+   * - tt cold
+     - f_min 242.0 MHz, f_max 930.9 MHz, overlap 53.0%
+     - met
+     - none
+   * - tt hot
+     - f_min 276.2 MHz, f_max 984.5 MHz, overlap 51.6%
+     - met
+     - none
+
+At ff hot the lowest band starts at 402.4 MHz, so no code reaches the 400 MHz of N = 8 there. The bias current is at
+its highest (113.0 uA, against 109.8 uA at the fast corner) while the supply stays at 1.26 V, and the fast corner's
+369 MHz at −40 °C hides it. The DCO cells are not mended here. The margin needed is small, and an extracted ring will
+run slower than its schematic, but the row is judged on the schematic until the core is drawn, so this crossing needs
+a row of its own. At ff hot low the same band starts at 377.3 MHz, because the lower supply cuts the current.
+
+At ss cold the bias gives 54.8 uA, 15% less than at the slow corner, and f_max falls to 658.9 MHz, below the 690 MHz
+that the slow corner keeps for extraction. 600 MHz still falls in band 0. The locked row dco_high_end is met, and the
+goal is held at the slow corner alone. This crossing leaves the least room for the extracted ring and must be run on
+the extracted core once it is drawn.
+
+With ss transistors against fast passives at 125 °C the bias current is high against the weakest devices, and the
+DAC header keeps only 0.038 V of saturation margin at band 0 and the top fine code (973 MHz). The 600 MHz code sits
+in band 7, where the header has more room, so the goal is missed only far above the band that the loop uses.
+
+With ff transistors at 125 °C the ring moves by 0.063 to 0.066% over the microsecond after the start-up bypass opens.
+The failure record traces this to the header's gate leakage through the DAC filter resistor. The drift is a goal and
+the loop's integral path tracks it.
 
 Sampler
 -------
