@@ -335,23 +335,61 @@ where it is missed.
      - none
 
 At ff hot the lowest band starts at 402.4 MHz, so no code reaches the 400 MHz of N = 8 there. The bias current is at
-its highest (113.0 uA, against 109.8 uA at the fast corner) while the supply stays at 1.26 V, and the fast corner's
-369 MHz at −40 °C hides it. The DCO cells are not mended here. The margin needed is small, and an extracted ring will
-run slower than its schematic, but the row is judged on the schematic until the core is drawn, so this crossing needs
-a row of its own. At ff hot low the same band starts at 377.3 MHz, because the lower supply cuts the current.
+its highest (113.0 uA, against 109.8 uA at the fast corner) while the supply stays at 1.26 V. The fast corner itself
+gives 369.0 MHz at −40 °C (dco bench, ``--corner fast``), so its row does not show the case. The DCO cells are not
+mended here. The margin needed is small, and an extracted ring will run slower than its schematic, but the row is
+judged on the schematic until the core is drawn, so this crossing needs a row of its own. At ff hot low the same band
+starts at 377.3 MHz, because the lower supply cuts the current.
 
 At ss cold the bias gives 54.8 uA, 15% less than at the slow corner, and f_max falls to 658.9 MHz, below the 690 MHz
-that the slow corner keeps for extraction. 600 MHz still falls in band 0. The locked row dco_high_end is met, and the
-goal is held at the slow corner alone. This crossing leaves the least room for the extracted ring and must be run on
+that the slow corner keeps for extraction. 600 MHz still falls in band 0, although the bench's run at its 600 MHz code (band 0, fine 387) read 585.4 MHz, so
+the figures taken at that code are for a ring 2.4% slow. The locked row dco_high_end is met, and the goal is held at
+the slow corner alone. This crossing leaves the least room for the extracted ring and must be run on
 the extracted core once it is drawn.
 
 With ss transistors against fast passives at 125 °C the bias current is high against the weakest devices, and the
 DAC header keeps only 0.038 V of saturation margin at band 0 and the top fine code (973 MHz). The 600 MHz code sits
-in band 7, where the header has more room, so the goal is missed only far above the band that the loop uses.
+in band 7, where the DAC carries less current, so the goal is missed only at codes well above 600 MHz.
 
 With ff transistors at 125 °C the ring moves by 0.063 to 0.066% over the microsecond after the start-up bypass opens.
 The failure record traces this to the header's gate leakage through the DAC filter resistor. The drift is a goal and
-the loop's integral path tracks it.
+no row limits it.
+
+Phase-domain response
+---------------------
+
+The pdr bench finds the codes for 600 and 400 MHz on the DCO fed by the bias cell and maps the correction of one
+rising and one falling injection against the ring's phase. Its row at 600 MHz is realignment_600 (0.3 to 0.7, each
+edge), and it was run at ss cold only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 16 32
+
+   * - crossing
+     - figure
+     - met
+     - action
+   * - ss cold
+     - beta_600 rising edge 0.62 in a hand run, falling edge not found
+     - not measured
+     - not mended, needs a row (see below)
+
+Through signoff the bench stops at its first deck, because the fixture's operating point does not converge at ss
+cold. This is the failure that the DCO bench avoids with a 1 Tohm shunt, and the fixture in model/fit.py has none.
+Two hand runs were made with ``signoff sim`` from a copy of the project whose model/fit.py had the shunt added.
+
+1. The 600 MHz code was found at band 0, fine 473, and the bench stopped after its first response. At ss cold the
+   front end delays the injection by 6.1 to 6.7 ns after the reference edge, against the 3.3 ns that the bench
+   guesses for its first run, so the falling injection fell at the end of the run.
+2. With the guess raised to 6.5 ns all eight responses ran. The rising edge gives beta 0.62 with its lock point
+   63 ps before the ring's crossing (four points within 40 ps of it, taken from the run's records with the bench's
+   own slope function). The falling injection never landed within 40 ps of its lock point (85 to 381 ps after it
+   from the third run on), so the falling edge, and with it the row, were not measured. The bench stopped there and
+   the 400 MHz target was not run.
+
+The bench needs the shunt, a first run long enough for the front end's delay at ss cold, and a falling-edge search
+that reaches the lock point there, before realignment_600 can be judged at this crossing.
 
 Sampler
 -------
@@ -412,3 +450,41 @@ record gives hand runs of the end codes with the front end's real loads (schemat
      - none
 
 The DCC step rows (dcc_step_max, dcc_monotonic) were not run at any crossing.
+
+Open items
+----------
+
+The crossings leave these items. None of them is a locked crossing row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 30 44
+
+   * - block
+     - crossing
+     - row or goal
+     - state
+   * - DCO
+     - ff hot
+     - dco_low_end, 402.4 MHz (at most 400)
+     - missed on the schematic, needs a crossing row
+   * - phase-domain response
+     - ss cold
+     - realignment_600 (0.3 to 0.7)
+     - not measured, the bench fails at this crossing, needs a crossing row
+   * - output buffer
+     - ss cold, sf cold, tt cold
+     - output_duty (47 to 53%, stretch)
+     - not measured by the bench, 50.9 to 51.3% in hand runs
+   * - DCO
+     - ss cold
+     - f_max goal, 658.9 MHz (at least 690)
+     - missed on the schematic, to be run on the extracted core
+   * - DCO
+     - sf hot
+     - header_margin_v goal, 0.038 V (at least 0.1)
+     - missed at band 0 only, the 600 MHz code is in band 7
+   * - DCO
+     - ff hot low, ff hot, fs hot
+     - ring_drift_pct goal, 0.063 to 0.066% (at most 0.05)
+     - missed, tracked by the loop's integral path
