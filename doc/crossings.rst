@@ -137,8 +137,8 @@ specification's 2 us (row bias_startup). The reference current is given for the 
      - none
 
 The reference current spans 54.8 to 113.0 uA (2.1:1), against 64.3 to 109.8 uA at the three sign-off corners (bias
-bench, ``--corner typical,slow,fast``). The low end is ss cold, where the current is 15% below the slow corner's. With power-down asserted the output leaks 2.2 to 2.3 uA
-at ff and 125 °C (iout_off_na), which no row limits.
+bench, ``--corner typical,slow,fast``). The low end is ss cold, where the current is 15% below the slow corner's.
+With power-down asserted the output leaks 2.2 to 2.3 uA at ff and 125 °C (iout_off_na), which no row limits.
 
 Prescaler
 ---------
@@ -275,8 +275,8 @@ affected. A plain ``op`` of the same deck converges by source stepping, and fail
 set, so the failure is one of convergence and not of the circuit. The self-biased inverters and the prescaler start
 from a static input there, the case that the DCO bench meets at ss and −40 °C and settles with a 1 Tohm shunt on every
 node (``.option rshunt=1e12``). The hand runs above are the bench's own deck at each crossing with that option added,
-run in ngspice outside signoff. The same deck with the shunt gives 50.633% at tt hot, as the bench does without it. The output-buffer bench needs the same start before its row can be judged at the
-cold crossings.
+run in ngspice outside signoff. The same deck with the shunt gives 50.633% at tt hot, exactly as the bench does
+without it. The output-buffer bench needs the same start before its row can be judged at the cold crossings.
 
 Oscillator
 ----------
@@ -342,10 +342,10 @@ judged on the schematic until the core is drawn, so this crossing needs a row of
 starts at 377.3 MHz, because the lower supply cuts the current.
 
 At ss cold the bias gives 54.8 uA, 15% less than at the slow corner, and f_max falls to 658.9 MHz, below the 690 MHz
-that the slow corner keeps for extraction. 600 MHz still falls in band 0, although the bench's run at its 600 MHz code (band 0, fine 387) read 585.4 MHz, so
-the figures taken at that code are for a ring 2.4% slow. The locked row dco_high_end is met, and the goal is held at
-the slow corner alone. This crossing leaves the least room for the extracted ring and must be run on
-the extracted core once it is drawn.
+that the slow corner keeps for extraction. The locked row dco_high_end is met, and the goal is held at the slow corner
+alone. This crossing leaves the least room for the extracted ring and must be run on the extracted core once it is
+drawn. 600 MHz still falls in band 0, although the bench's run at its 600 MHz code (band 0, fine 387) read 585.4 MHz,
+so the figures taken at that code are for a ring 2.4% slow.
 
 With ss transistors against fast passives at 125 °C the bias current is high against the weakest devices, and the
 DAC header keeps only 0.038 V of saturation margin at band 0 and the top fine code (973 MHz). The 600 MHz code sits
