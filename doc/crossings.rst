@@ -394,15 +394,17 @@ that reaches the lock point there, before realignment_600 can be judged at this 
 Sampler
 -------
 
-The sampler bench takes about 20 minutes a corner, and only its locked crossing was run. The row
-sampler_offset_trimmed_slow_cold (at most 10 ps after trim, ss cold, 10 mismatch samples) is judged by signoff on
-every run. The failure record gives the decision instant of the kept track-and-hold sampler as −3.1 to −1.0 ps from
-the injector's crossing at the typical, slow and fast corners and at ss cold, without mismatch (hand runs of the
-sampler bench, schematic).
+The sampler bench runs a ring fed by the bias cell with the IP's loads, finds the trim code with the inputs shorted,
+and searches for the ring crossing at which the decision flips, measured from the injector's crossing. It was run
+with ``--samples 0``, so each figure is for the nominal devices and the rows, which take the worst of 10 mismatch
+samples, were left out. offset_trimmed_ps is given against the 10 ps of sampler_offset_trimmed and offset_raw_ps
+is reported. The ss cold crossing is the locked row sampler_offset_trimmed_slow_cold and was not run here. The failure
+record gives the kept track-and-hold sampler's decision instant there as −3.1 to −1.0 ps from the injector's crossing
+at the typical, slow and fast corners and at ss cold, without mismatch (hand runs of the sampler bench, schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 40 12 32
+   :widths: 12 40 16 32
 
    * - crossing
      - figure
@@ -411,11 +413,50 @@ sampler bench, schematic).
    * - ss cold
      - locked row, judged by signoff
      - see signoff
-     - redesigned as a track and hold (failure record)
-   * - every other crossing
-     - not run
-     - not run
+     - not run here
+   * - ff hot low
+     - offset_trimmed_ps 2.21, offset_raw_ps 4.08, trim code 30
+     - met
      - none
+   * - ff hot
+     - offset_trimmed_ps 1.56, offset_raw_ps 1.78, trim code 29
+     - met
+     - none
+   * - sf cold
+     - not measured, the ring deck finds no operating point
+     - not measured
+     - not mended, needs a row (see below)
+   * - sf hot
+     - not measured, a decision left unresolved away from the flip
+     - not measured
+     - not mended, needs a row (see below)
+   * - fs cold
+     - offset_trimmed_ps 0.61, offset_raw_ps 2.00, trim code 30
+     - met
+     - none
+   * - fs hot
+     - offset_trimmed_ps 0.03, offset_raw_ps 1.89, trim code 30
+     - met
+     - none
+   * - tt cold
+     - offset_trimmed_ps 1.09, offset_raw_ps 2.58, trim code 30
+     - met
+     - none
+   * - tt hot
+     - offset_trimmed_ps 1.24, offset_raw_ps 2.36, trim code 30
+     - met
+     - none
+
+At sf cold the bench stops at its first deck (ring.sp), where gmin and source stepping fail. That deck carries the
+output buffer and prescaler on a static ring with no shunt, as the output-buffer bench does, and it is the same
+failure. The ss cold row runs the same deck, and its result was not checked here.
+
+At sf hot the trimmed search of the rising edge put the flip between −7.03 and −6.28 ps, but its first trial, at −4.03
+ps, left the latch unresolved after 1.5 ns. The bench takes an unresolved latch as the flip itself, so it stops with
+"decisions are not monotonic in time". An input 2.3 ps past the flip is 11 to 14 mV at the ring slope of 5 to 6 mV/ps
+that the other crossings print, so the latch resolves slowly with ss transistors at 125 °C and fast passives. In the
+untrimmed searches of both edges the first trial, at −1.03 ps, was also unresolved and was taken as the flip. This was
+not traced further.
 
 Reference front end
 -------------------
@@ -472,6 +513,10 @@ The crossings leave these items. None of them is a locked crossing row.
      - ss cold
      - realignment_600 (0.3 to 0.7)
      - not measured, the bench fails at this crossing, needs a crossing row
+   * - sampler
+     - sf cold, sf hot
+     - sampler_offset_trimmed (at most 10 ps)
+     - not measured, the bench fails at both crossings, needs crossing rows
    * - output buffer
      - ss cold, sf cold, tt cold
      - output_duty (47 to 53%, stretch)
