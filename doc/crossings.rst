@@ -8,12 +8,13 @@ from −40 to 125 °C at every process, and the passives do not track the transi
 breaks one of these ties. The limits file adds two corners that skew the passives against the transistors
 (slow_fast_passives is ss at 1.14 V with bcs passives, fast_slow_passives is ff at 1.26 V with wcs passives).
 
-Each block's shortest bench was run once at every crossing below, outside CI, on the schematic (the xschem netlists
+Each block's shortest bench was run once at the crossings below, outside CI, on the schematic (the xschem netlists
 with estimated wire loads), from the project root with::
 
    signoff sim signoff/ilpll.toml BENCH --corner CORNER --at NAME=VALUE
 
-Every figure in this page comes from such a run unless its row says it is a hand run. The crossings that the limits
+Every figure in this page comes from such a run unless it is named as a hand run or as taken from the failure
+record. The front-end bench was not run, and the phase-domain-response bench was run at ss cold alone. The crossings that the limits
 file already holds as rows (the sampler at ss, 1.14 V, −40 °C, and the DCC range at ff, 1.14 V, 125 °C and with
 skewed passives) are judged by signoff on every run and are only quoted here.
 
