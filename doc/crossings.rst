@@ -14,9 +14,9 @@ with estimated wire loads), from the project root with::
    signoff sim signoff/ilpll.toml BENCH --corner CORNER --at NAME=VALUE
 
 Every figure in this page comes from such a run unless it is named as a hand run or as taken from the failure
-record. The front-end bench was not run, and the phase-domain-response bench was run at ss cold alone. The crossings that the limits
-file already holds as rows (the sampler at ss, 1.14 V, −40 °C, and the DCC range at ff, 1.14 V, 125 °C and with
-skewed passives) are judged by signoff on every run and are only quoted here.
+record. The front-end bench was not run, and the phase-domain-response bench was run at ss cold alone. The crossings
+that the limits file already holds as rows (the sampler at ss, 1.14 V, −40 °C, and the DCC range at ff, 1.14 V,
+125 °C and with skewed passives) are judged by signoff on every run and are only quoted here.
 
 .. list-table:: Crossings and the options that select them
    :header-rows: 1
