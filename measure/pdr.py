@@ -28,7 +28,7 @@ def ring_period(edges):
     return float((edges[-1] - edges[0]) / (len(edges) - 1))
 
 
-def edge_response(rises, falls, injection, before=3, skip=1.5, after=3):
+def edge_response(rises, falls, injection, before=3, skip=1.5, after=3, crossing=None):
     """Phase response of a ring to one injection edge, from its crossing times.
 
     rises and falls are the times at which the ring's differential pair crosses
@@ -39,7 +39,8 @@ def edge_response(rises, falls, injection, before=3, skip=1.5, after=3):
     nearest the injection gives the offset (its time minus the injection's,
     positive when the ring is late) and the correction (the second line's time
     for the same crossing minus the first's, negative when the ring is pulled
-    earlier).
+    earlier).  With crossing set to "rise" or "fall", that crossing is taken
+    whichever is nearer, and the offset then lies within half a period.
     """
     rises = check_edges(rises, "rises")
     falls = check_edges(falls, "falls")
@@ -49,6 +50,8 @@ def edge_response(rises, falls, injection, before=3, skip=1.5, after=3):
     for name, value in (("before", before), ("skip", skip), ("after", after)):
         if not (np.isfinite(value) and value > 0):
             raise ValueError(f"{name} = {value} must be a positive number of periods")
+    if crossing not in (None, "rise", "fall"):
+        raise ValueError(f"crossing {crossing!r} must be rise, fall or None")
 
     early = rises[rises < injection]
     if len(early) < 2:
@@ -60,12 +63,12 @@ def edge_response(rises, falls, injection, before=3, skip=1.5, after=3):
     window = (injection + skip * guess, injection + (skip + after) * guess)
     second = _fit(rises, falls, window, guess, "after the injection")
 
-    # nearest crossing on the first line
+    # nearest crossing on the first line, of the kind asked for if any
     candidates = []
-    for crossing in ("rise", "fall"):
-        origin = first[crossing]
+    for kind in ("rise", "fall") if crossing is None else (crossing,):
+        origin = first[kind]
         index = round((injection - origin) / first["period"])
-        candidates.append((abs(origin + index * first["period"] - injection), crossing, index))
+        candidates.append((abs(origin + index * first["period"] - injection), kind, index))
     _, crossing, index = min(candidates)
     predicted = first[crossing] + index * first["period"]
 

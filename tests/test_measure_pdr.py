@@ -79,6 +79,29 @@ def test_garbled_crossings():
         edge_response(rises, falls, float("nan"))
     with pytest.raises(ValueError, match="skip"):
         edge_response(rises, falls, 20e-9, skip=0)
+    with pytest.raises(ValueError, match="crossing"):
+        edge_response(rises, falls, 20e-9, crossing="both")
+
+
+def test_named_rise_taken_when_a_fall_is_nearer():
+    # an edge placed on a rising crossing but landed 0.3 period early must not be read from the falling one
+    rises, falls = ring(20e-9, 0.3 * PERIOD, -20e-12)
+    result = edge_response(rises, falls, 20e-9, crossing="rise")
+    assert result.crossing == "rise"
+    assert result.offset == pytest.approx(0.3 * PERIOD, abs=1e-16)
+    assert result.correction == pytest.approx(-20e-12, abs=1e-16)
+    nearest = edge_response(rises, falls, 20e-9)
+    assert nearest.crossing == "fall"
+    assert nearest.offset == pytest.approx(-0.2 * PERIOD + DUTY_SHIFT, abs=1e-16)
+
+
+def test_named_fall_taken_when_a_rise_is_nearer():
+    rises, falls = ring(20e-9, -0.35 * PERIOD, 15e-12, crossing="fall")
+    result = edge_response(rises, falls, 20e-9, crossing="fall")
+    assert result.crossing == "fall"
+    assert result.offset == pytest.approx(-0.35 * PERIOD, abs=1e-16)
+    assert result.correction == pytest.approx(15e-12, abs=1e-16)
+    assert edge_response(rises, falls, 20e-9).crossing == "rise"
 
 
 # slope
