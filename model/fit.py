@@ -34,9 +34,13 @@ PDR_SPACING = 5
 PDR_TAIL = 4.6
 PDR_GUESS_DELAY = 3.3e-9
 PDR_REACH = (0.0, -0.2, 0.2)
+PDR_REACH_SLACK = 0.1
+PDR_ATTEMPTS = 3
+PDR_HIGH_SPREAD = 50e-12
 
 # the response is linear over tens of picoseconds at any rate, so the slope is taken in seconds
 PDR_NEAR = (0.0, 0.0, 0.0, -25e-12, 25e-12)
+PDR_NEAR_SLACK = 15e-12
 SLOPE_WINDOW = 40e-12
 
 RING_NODES = ("p1", "n1", "p2", "n2")
@@ -361,46 +365,63 @@ def _reference(rise_at, fall_at, vdd):
 def realignment(band, fine, hz):
     """Phase-domain response of the DCO at a code to one rising and one falling reference edge.
 
-    Each run places its rising injection at a chosen offset from a crossing of the free-running
-    ring, whose deck is the same up to that edge, and its falling one at a chosen offset from
-    where the ring will be after the first correction.  The first run takes a guessed front-end
-    delay and gives the true ones, the next two reach out for the largest corrections, and the
-    rest close in on the lock point, which is found again from every point before each run.
+    Each run places its rising injection at a chosen offset from a rising crossing of p1 - n1
+    in the free-running ring, whose deck is the same up to that edge, and its falling one at a
+    chosen offset from the rising crossing where the ring will be after the first correction.
+    The first run takes a guessed front-end delay and gives the true ones, the next two reach
+    out for the largest corrections, and the rest close in on the lock point, which is found
+    again from every point before each run.  A run whose edge lands too far from its place is
+    run again with the delays it measured, and its points are dropped.
     """
     vdd = _vdd()
     free = free_ring(band, fine, time_step(hz))
     period = 1.0 / free.hz
     anchor = free.rises[np.argmin(abs(free.rises - PDR_FIRST * period))]
     stop = anchor + (PDR_SPACING + PDR_TAIL) * period
-    delays = {"rise": PDR_GUESS_DELAY, "fall": PDR_GUESS_DELAY}
+    rise_delays, fall_delays = [], []
     points = {"rise": [], "fall": []}
     extras = {}
 
-    def place(index, first_offset, second_offset):
-        nonlocal delays, extras
-        first_at = anchor - first_offset
-        second_at = anchor + PDR_SPACING * period + _expected(points["rise"], first_offset, 0.04 * period) \
-            - second_offset
-        rise_at, fall_at = first_at - delays["rise"], second_at - delays["fall"]
-        name = f"pdr_b{band}_f{fine}_{index}"
-        # the first run's edges wait on a guessed front-end delay, which is longest at the slow corner
-        length = stop if index else stop + PDR_GUESS_DELAY
-        record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at, fall_at, vdd))], length, free.step)
-        injections = _injections(record)
-        if len(injections) != 2:
-            raise FitError(f"{name}: {len(injections)} injection edges where the reference made 2")
-        rises, falls = _ring_edges(record)
-        for edge, injection in zip(("rise", "fall"), injections):
-            response = edge_response(rises, falls, injection)
-            points[edge].append((response.offset, response.correction))
-        if index == 0:
-            delays = {"rise": injections[0] - rise_at, "fall": injections[1] - fall_at}
-            extras = _clock_delays(record, injections[0], vdd)
+    def place(index, first_offset, second_offset, slack):
+        nonlocal extras
+        for attempt in range(PDR_ATTEMPTS):
+            first_at = anchor - first_offset
+            second_at = anchor + PDR_SPACING * period + _expected(points["rise"], first_offset, 0.04 * period) \
+                - second_offset
+            rise_at = first_at - (float(np.mean(rise_delays)) if rise_delays else PDR_GUESS_DELAY)
+            fall_at = rise_at + _high_time(fall_delays, second_at - rise_at)
+            name = f"pdr_b{band}_f{fine}_{index}" + (f"_{attempt}" if attempt else "")
+
+            # the first run's edges wait on a guessed front-end delay, which is longest at the slow corner
+            length = stop if rise_delays else stop + PDR_GUESS_DELAY
+            record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at, fall_at, vdd))], length, free.step)
+            injections = _injections(record)
+            if len(injections) != 2:
+                raise FitError(f"{name}: {len(injections)} injection edges where the reference made 2")
+            if not extras:
+                extras = _clock_delays(record, injections[0], vdd)
+            rise_delays.append(injections[0] - rise_at)
+            fall_delays.append((fall_at - rise_at, injections[1] - fall_at))
+
+            # both edges are read from the rising crossing they were placed on
+            rises, falls = _ring_edges(record)
+            responses = {edge: edge_response(rises, falls, injection, crossing="rise")
+                         for edge, injection in zip(("rise", "fall"), injections)}
+            planned = {"rise": first_offset, "fall": second_offset}
+            misses = {edge: response.offset - planned[edge] for edge, response in responses.items()
+                      if abs(response.offset - planned[edge]) > slack}
+            if not misses:
+                for edge, response in responses.items():
+                    points[edge].append((response.offset, response.correction))
+                return
+        edge, miss = next(iter(misses.items()))
+        raise FitError(f"{name}: the {edge} injection landed {miss * 1e12:.1f} ps from its place after "
+                       f"{PDR_ATTEMPTS} runs")
 
     for index, target in enumerate(PDR_REACH):
-        place(index, target * period, -target * period)
+        place(index, target * period, target * period, PDR_REACH_SLACK * period)
     for index, target in enumerate(PDR_NEAR, start=len(PDR_REACH)):
-        place(index, _zero(points["rise"]) + target, _zero(points["fall"]) - target)
+        place(index, _zero(points["rise"]) + target, _zero(points["fall"]) - target, PDR_NEAR_SLACK)
 
     rise, fall = slope(points["rise"], SLOPE_WINDOW), slope(points["fall"], SLOPE_WINDOW)
     lock = min(lock_range(points[edge], free.hz, REF_HZ) for edge in ("rise", "fall"))
@@ -408,9 +429,30 @@ def realignment(band, fine, hz):
         beta=(rise.beta + fall.beta) / 2, beta_rise=rise.beta, beta_fall=fall.beta, lock_range_hz=lock,
         points=tuple(points["rise"]), points_fall=tuple(points["fall"]), hz=free.hz,
         lock_offset_rise=rise.lock_offset, lock_offset_fall=fall.lock_offset,
-        delay_rise=delays["rise"], delay_fall=delays["fall"],
+        delay_rise=float(np.mean(rise_delays)), delay_fall=fall_delays[-1][1],
         cross_lead_ui=_lead(free.rises[SETTLE_PERIODS:], _ring_edges(free.record, "p2", "n2")[0], period),
         **extras)
+
+
+def _high_time(known, span):
+    """Reference high time that puts the falling injection `span` after the reference's rising edge.
+
+    known holds (high time, falling front-end delay) of the runs so far.  At the slow corner the
+    front end has not settled 8 to 10 ns after a rising edge, and its falling delay grows by
+    about 0.3 ns for every nanosecond of high time, so the delay is taken along the line through
+    the nearest two runs whose high times differ, and the high time is found by iteration.
+    """
+    if not known:
+        return span - PDR_GUESS_DELAY
+    high = span - known[-1][1]
+    for _ in range(20):
+        ordered = sorted(known, key=lambda pair: abs(pair[0] - high))
+        nearest = ordered[0]
+        other = next((pair for pair in ordered[1:] if abs(pair[0] - nearest[0]) > PDR_HIGH_SPREAD), None)
+        gradient = 0.0 if other is None else (other[1] - nearest[1]) / (other[0] - nearest[0])
+        gradient = float(np.clip(gradient, -0.8, 0.8))
+        high = span - (nearest[1] + gradient * (high - nearest[0]))
+    return high
 
 
 def _expected(points, offset, largest):
