@@ -34,14 +34,15 @@ PDR_SPACING = 5
 PDR_TAIL = 4.6
 PDR_GUESS_DELAY = 3.3e-9
 PDR_REACH = (0.0, -0.2, 0.2)
-PDR_REACH_SLACK = 0.1
+PDR_REACH_SLACK = 0.15
+PDR_SIDE = 0.25
 PDR_ATTEMPTS = 3
 PDR_HIGH_SPREAD = 50e-12
 
 # the response is linear over tens of picoseconds at any rate, so the slope is taken in seconds
 PDR_NEAR = (0.0, 0.0, 0.0, -25e-12, 25e-12)
-PDR_NEAR_SLACK = 15e-12
 SLOPE_WINDOW = 40e-12
+PDR_NEAR_SLACK = SLOPE_WINDOW
 
 RING_NODES = ("p1", "n1", "p2", "n2")
 VECTORS = ("p1", "n1", "p2", "n2", "inj", "injb", "inj_a", "clk_logic", "div8")
@@ -370,8 +371,9 @@ def realignment(band, fine, hz):
     chosen offset from the rising crossing where the ring will be after the first correction.
     The first run takes a guessed front-end delay and gives the true ones, the next two reach
     out for the largest corrections, and the rest close in on the lock point, which is found
-    again from every point before each run.  A run whose edge lands too far from its place is
-    run again with the delays it measured, and its points are dropped.
+    again from every point before each run.  A run whose edge lands too far from its place, or
+    nearer a falling crossing, is run again with the delays it measured, and its points are
+    dropped.
     """
     vdd = _vdd()
     free = free_ring(band, fine, time_step(hz))
@@ -409,7 +411,7 @@ def realignment(band, fine, hz):
                          for edge, injection in zip(("rise", "fall"), injections)}
             planned = {"rise": first_offset, "fall": second_offset}
             misses = {edge: response.offset - planned[edge] for edge, response in responses.items()
-                      if abs(response.offset - planned[edge]) > slack}
+                      if abs(response.offset - planned[edge]) > slack or abs(response.offset) > PDR_SIDE * period}
             if not misses:
                 for edge, response in responses.items():
                     points[edge].append((response.offset, response.correction))
@@ -419,7 +421,7 @@ def realignment(band, fine, hz):
                        f"{PDR_ATTEMPTS} runs")
 
     for index, target in enumerate(PDR_REACH):
-        place(index, target * period, target * period, PDR_REACH_SLACK * period)
+        place(index, target * period, -target * period, PDR_REACH_SLACK * period)
     for index, target in enumerate(PDR_NEAR, start=len(PDR_REACH)):
         place(index, _zero(points["rise"]) + target, _zero(points["fall"]) - target, PDR_NEAR_SLACK)
 
