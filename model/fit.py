@@ -37,6 +37,7 @@ PDR_REACH = (0.0, -0.2, 0.2)
 PDR_REACH_SLACK = 0.15
 PDR_SIDE = 0.25
 PDR_ATTEMPTS = 3
+PDR_PROBES = 2
 PDR_HIGH_SPREAD = 50e-12
 
 # the response is linear over tens of picoseconds at any rate, so the slope is taken in seconds
@@ -382,13 +383,14 @@ def realignment(band, fine, hz):
     stop = anchor + (PDR_SPACING + PDR_TAIL) * period
     rise_delays, fall_delays = [], []
     points = {"rise": [], "fall": []}
+    seen = {}
     extras = {}
 
     def place(index, first_offset, second_offset, slack):
         nonlocal extras
         for attempt in range(PDR_ATTEMPTS):
             first_at = anchor - first_offset
-            second_at = anchor + PDR_SPACING * period + _expected(points["rise"], first_offset, 0.04 * period) \
+            second_at = anchor + PDR_SPACING * period + _expected(seen.items(), first_offset, 0.04 * period) \
                 - second_offset
             rise_at = first_at - (float(np.mean(rise_delays)) if rise_delays else PDR_GUESS_DELAY)
             fall_at = rise_at + _high_time(fall_delays, second_at - rise_at)
@@ -409,6 +411,7 @@ def realignment(band, fine, hz):
             rises, falls = _ring_edges(record)
             responses = {edge: edge_response(rises, falls, injection, crossing="rise")
                          for edge, injection in zip(("rise", "fall"), injections)}
+            seen[responses["rise"].offset] = responses["rise"].correction
             planned = {"rise": first_offset, "fall": second_offset}
             misses = {edge: response.offset - planned[edge] for edge, response in responses.items()
                       if abs(response.offset - planned[edge]) > slack or abs(response.offset) > PDR_SIDE * period}
@@ -422,8 +425,21 @@ def realignment(band, fine, hz):
 
     for index, target in enumerate(PDR_REACH):
         place(index, target * period, -target * period, PDR_REACH_SLACK * period)
-    for index, target in enumerate(PDR_NEAR, start=len(PDR_REACH)):
+
+    # a response that turns back up before the end of the reach hides its lock point between two points
+    index = len(PDR_REACH)
+    for _ in range(PDR_PROBES):
+        probes = {edge: _probe(points[edge]) for edge in points}
+        if all(probe is None for probe in probes.values()):
+            break
+        rise = _zero(points["rise"]) if probes["rise"] is None else probes["rise"]
+        fall = _zero(points["fall"]) if probes["fall"] is None else probes["fall"]
+        place(index, rise, fall, PDR_REACH_SLACK * period)
+        index += 1
+
+    for target in PDR_NEAR:
         place(index, _zero(points["rise"]) + target, _zero(points["fall"]) - target, PDR_NEAR_SLACK)
+        index += 1
 
     rise, fall = slope(points["rise"], SLOPE_WINDOW), slope(points["fall"], SLOPE_WINDOW)
     lock = min(lock_range(points[edge], free.hz, REF_HZ) for edge in ("rise", "fall"))
@@ -463,6 +479,15 @@ def _expected(points, offset, largest):
     if len(known) >= 2 and known[0][0] <= offset <= known[-1][0]:
         return float(np.interp(offset, [point[0] for point in known], [point[1] for point in known]))
     return float(np.clip(-0.5 * offset, -largest, largest))
+
+
+def _probe(points):
+    """Middle of the steepest fall between neighbouring points, or None once the correction falls through zero."""
+    known = sorted(points)
+    if any(above > 0 >= below for (_, above), (_, below) in zip(known, known[1:])):
+        return None
+    drops = [(above - below, (left + right) / 2) for (left, above), (right, below) in zip(known, known[1:])]
+    return max(drops)[1]
 
 
 def _zero(points):
