@@ -34,7 +34,6 @@ PDR_SPACING = 5
 PDR_TAIL = 4.6
 PDR_GUESS_DELAY = 3.3e-9
 PDR_REACH = (0.0, -0.2, 0.2)
-PDR_REACH_SLACK = 0.15
 PDR_SIDE = 0.25
 PDR_ATTEMPTS = 3
 PDR_PROBES = 2
@@ -372,9 +371,9 @@ def realignment(band, fine, hz):
     chosen offset from the rising crossing where the ring will be after the first correction.
     The first run takes a guessed front-end delay and gives the true ones, the next two reach
     out for the largest corrections, and the rest close in on the lock point, which is found
-    again from every point before each run.  A run whose edge lands too far from its place, or
-    nearer a falling crossing, is run again with the delays it measured, and its points are
-    dropped.
+    again from every point before each run.  A run whose edge lands nearer a falling crossing,
+    or a near run's edge outside the slope window around its place, is run again with the
+    delays it measured, and its points are dropped.
     """
     vdd = _vdd()
     free = free_ring(band, fine, time_step(hz))
@@ -386,7 +385,7 @@ def realignment(band, fine, hz):
     seen = {}
     extras = {}
 
-    def place(index, first_offset, second_offset, slack):
+    def place(index, first_offset, second_offset, slack=np.inf):
         nonlocal extras
         for attempt in range(PDR_ATTEMPTS):
             first_at = anchor - first_offset
@@ -424,7 +423,7 @@ def realignment(band, fine, hz):
                        f"{PDR_ATTEMPTS} runs")
 
     for index, target in enumerate(PDR_REACH):
-        place(index, target * period, -target * period, PDR_REACH_SLACK * period)
+        place(index, target * period, -target * period)
 
     # a response that turns back up before the end of the reach hides its lock point between two points
     index = len(PDR_REACH)
@@ -434,7 +433,7 @@ def realignment(band, fine, hz):
             break
         rise = _zero(points["rise"]) if probes["rise"] is None else probes["rise"]
         fall = _zero(points["fall"]) if probes["fall"] is None else probes["fall"]
-        place(index, rise, fall, PDR_REACH_SLACK * period)
+        place(index, rise, fall)
         index += 1
 
     for target in PDR_NEAR:
