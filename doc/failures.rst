@@ -488,3 +488,48 @@ as the first loop bench started them (plan runs at slow, schematic, with sampler
 The first loop's lock at slow therefore rested on the DAC's mirror gate relaxing from a wrong starting state, which
 also fits the ring drift of about 0.3% a microsecond that every first-loop run showed. The DCO's range at slow must
 be restored before the loop can run there.
+
+Phase-domain response at the slow corner
+----------------------------------------
+
+At the slow corner the pdr bench stopped at 600 MHz with "the first corrections [-34.7, -61.7, -71.2] ps never fall
+through zero", and the model and loop benches, which take the same fits, stopped with it (pdr bench at slow,
+schematic). The front end delays a rising reference edge by 6.49 ns there, against 4.78 ns at typical, 3.52 ns at fast
+and the 3.3 ns that the first run guesses. Its falling delay also grows with the time the reference has been high,
+because the front end has not settled 8 to 10 ns after a rising edge. At slow it was 5.74, 5.80 and 6.15 ns after
+8.33, 8.49 and 9.69 ns high (about 0.3 ns for every nanosecond), against about 0.13 ns at typical and 0.02 ns at fast.
+The fits carried the first run's falling delay into every later run, although the reach runs move the high time by
+0.4 of a ring period either way, so two of the three falling injections landed beside a falling crossing of p1 - n1.
+Each edge was read from the nearest crossing, so points about two different crossings were mixed in one response,
+which then never fell through zero. The first run at typical 400 MHz had the same fault without stopping the bench:
+both its edges lay 0.41 of a period from the rising crossing and were read from the falling one, and the lock range
+and both betas at 400 MHz rested on that point. At the fast corner the 400 MHz response turned back up within a fifth
+of a period (+9.4 ps at +498 ps), so its three reach points never fell through zero either.
+
+The fits now work as follows:
+
+- The falling delay is taken along the line through the two runs nearest in high time, and the high time that places
+  the falling injection is found by iteration.
+- Both edges are read from the rising crossing on which they were placed.
+- A run with an edge more than a quarter period from that crossing, or a near run with an edge outside the slope
+  window around its place, is run again with the delays it measured (three runs at most), and its points are dropped.
+- The reach also places points at a tenth of a period either side, and a response that has still not fallen through
+  zero is probed between its points.
+
+With these changes the bench completes at the three corners (pdr bench, schematic).
+
+======= ============ ============ ============= ============ ============ ============= ===========
+corner  beta_600     beta_600     lock range    beta_400     beta_400     lock range    CPU minutes
+        rising       falling      600 MHz       rising       falling      400 MHz
+======= ============ ============ ============= ============ ============ ============= ===========
+slow    0.517        0.529        0.371%        0.480        0.504        0.504%        13.7
+typical 0.526        0.504        0.370%        0.469        0.434        0.421%        15.1
+fast    0.425        0.445        0.289%        0.429        0.357        0.311%        13.9
+======= ============ ============ ============= ============ ============ ============= ===========
+
+Some figures at typical and fast moved although nothing in the cells changed. The response is curved within the
+±40 ps slope window, so beta depends on where the near points land. At fast 600 MHz the falling response gives 0.537
+over ±25 ps and 0.445 over ±40 ps from the same points, and the points of the earlier bench, which lay mostly on the
+flat side of the lock point, gave 0.413. The lock range is taken from the largest corrections sampled, so it is a
+lower bound that moves with the points. The earlier bench at typical gave 0.532 and 0.537 at 600 MHz with a lock range
+of 0.319%, and 0.422 and 0.454 at 400 MHz (with the point read from the falling crossing) with 0.423%.
