@@ -20,6 +20,9 @@ xw_clk_div clk_div 0 cparasitic c=4f
 xdivider vdd_div 0 clk_div div8 prescaler
 xw_div8 div8 0 cparasitic c=10f
 
+* a 1 Tohm shunt on every node, because without it the operating point fails to converge at -40 C with ss or tt devices
+.option rshunt=1e12
+
 .control
 set num_threads=1
 option reltol=1e-4

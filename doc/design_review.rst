@@ -25,41 +25,47 @@ Findings on the architecture
        microseconds against the 20 us lock-time limit.
      - A count-based fine search after the band search brings the residual inside half the injection lock range,
        and injection is turned on before the bang-bang loop closes.
-     - Not yet run: the model bench (lock time at every corner and N, target between bands) and the logic bench.
+     - logic bench (model, typical set): cold starts at N = 8, 10 and 12 with the target between bands and at band
+       centres lock in 17.4 to 18.0 us, fine residual at most 0.16%. The model bench runs the same starts on the
+       model fitted at each corner (lock_time row).
    * - R2
      - high
      - Tuning range. A DAC adding 8% of current moves the frequency only 4 to 6%, short of a band step, and at the slow
        corner a constant-gm bias pushes the header into triode and the fine range collapses.
      - Fine legs add 20% of current with 10 bits, the bias mixes rsil and rppd for a flat current, and the header keeps
        0.1 V of saturation margin at the slow corner.
-     - dco bench, every corner: fine range per band, header margin and kdco at typical, slow and fast: smallest fine range 13.0, 12.4 and 13.5%, largest band step 4.9, 5.3 and 4.7%, header margin 0.23, 0.10 and 0.34 V, kdco 80, 78 and 78 kHz a code (schematic).
+     - dco bench, every corner (schematic, the DCO fed by the bias cell): smallest fine range 16.0, 14.4 and 17.6% at
+       typical, slow and fast, largest band step 7.3, 8.1 and 6.5%, header margin 0.19, 0.11 and 0.23 V, kdco 89, 81
+       and 97 kHz a code.
    * - R3
      - high
      - Band coverage. Binary units of 5% and off units that still load their node with about 16% of their value give a
        bank of 2.0 to 2.3:1, and an extracted ring runs well below its bare schematic.
      - Unit about 10% of the node load, off units held by a weak pull-up so they load the node by under 10%, and wire
        loads estimated in the schematic.
-     - dco bench, every corner: f_min, f_max, overlap and bank ratio at typical, slow and fast: 265 to 737, 228 to 680 and 320 to 817 MHz, least overlap 61, 58 and 64%, bank ratio 2.43, 2.62 and 2.23 (schematic). The bank reaches 2.2 to 2.6:1 rather than 3:1, which the fine range's overlap covers. The extracted core is not drawn yet.
+     - dco bench, every corner (schematic): f_min to f_max 250 to 935, 188 to 744 and 369 to 1288 MHz at typical,
+       slow and fast, least overlap 53, 44 and 61%, bank ratio 3.19, 3.41 and 2.93. The extracted core is not drawn
+       yet.
    * - R4
      - high
      - Reference duty error at the slow corner. With a static DCC code, 200 ps of duty error gives a spur of -28 to
        -18 dBc.
      - Sampler B on the falling edge and a duty calibration of the DCC code.
-     - Sampler B is built and in the loop. The duty calibration is not built yet, so this is not yet run; the loop
-       bench sets the DCC code from a front-end run at its corner.
+     - logic bench cases duty_plus and duty_minus (a 1% reference duty error each way): the duty code ends within
+       one code of the error (model). The loop bench still sets the DCC code from a front-end run at its corner.
    * - R5
      - high
      - The reference stops while locked and the controller, clocked by it, freezes with locked = 1.
      - ref_watch in the div8 domain, status synchronised into pclk.
-     - Not yet run: ref_watch and the logic bench are not built. Status is synchronised into pclk in the register
-       block already.
+     - logic bench case ref_stop: the reference stops for 2 us while locked, ref_lost rises and the loop locks again
+       16.4 us after it returns (model); unit bench tb_ref_watch from 28.5 to 102 MHz of div8.
    * - R6
      - high
      - The die warms after lock, fine reaches its rail and the loop loses lock with a full band search.
      - Band steps in LOCKED with a fine preload, loss of lock only with band and fine at their ends, clamped
        integrator, and a flat bias current.
-     - The clamp is covered by the RTL unit bench of loop_filter. Band tracking is not built yet, so the drift cases
-       are not yet run.
+     - logic bench case drift: a 10% drift after lock gives exactly one band step and keeps lock, with a largest
+       phase excursion of 11 ps (model). The clamp is covered by the RTL unit bench of loop_filter.
    * - R7
      - medium
      - The sampler clock and the injection clock differ in load and delay, and an NMOS input pair samples a 0.45 V
@@ -72,7 +78,8 @@ Findings on the architecture
      - Bias and DAC current noise reach the ring through the header and dominate the jitter at the slow corner.
      - RC low-pass below 100 kHz on the DAC mirror gate with a start-up bypass, and the bias and DAC noise as a line of
        the noise budget.
-     - The filter is in dco_dac. The noise budget is not built yet, so this is not yet run.
+     - The filter is in dco_dac, and model/noise.py carries the bias and DAC current as a line of the budget at the
+       slow corner (model bench, jitter row).
    * - R9
      - medium
      - The loop run is too short to show a held lock, and its CPU time was underestimated.
@@ -106,22 +113,23 @@ Cases from a second review
        one, so about half of all starts walk fine the wrong way and DUTY_CAL drives the DCC code the wrong way.
      - A second ring phase sampled at the reference edge picks the crossing before the loop closes, and both early
        signals are inverted at the falling one.
-     - Not built yet and listed in signoff/pending (crossing_identification). The loop bench starts 150 ps from the
-       rising crossing, so it does not meet this case.
+     - Sampler C on p2/n2 and crossing_detect (F4 below): logic bench case falling_start locks with the right sign
+       (model).
    * - S3
      - medium
      - Band tracking in LOCKED with a window of the middle half of fine, while a band step moves fine by up to 67% of
        its range: the preload lands outside the window and the band steps back and forth.
      - The trigger window must be wider than the largest band step (the middle 80% of fine), and the logic bench
        must show one band step for one drift.
-     - Not built yet and listed in signoff/pending (band_tracking).
+     - logic bench case drift: one band step for one drift (model).
    * - S4
      - medium
      - A band step in LOCKED preloads fine from a step measured by 64-cycle counts, which can be one count (1%) wrong,
        so the ring settles about 200 ps off before each injection until the loop walks 100 codes.
      - Measure the band step in fine codes with injection on in two adjacent bands before LOCKED, and bound the phase
        excursion in the drift case.
-     - Not built yet and listed in signoff/pending (band_tracking).
+     - The band step is measured in fine codes in both directions before LOCKED. logic bench case drift: largest
+       phase excursion 11 ps after the band step (model).
    * - S5
      - high
      - Loss of lock is missed when the ring slips continuously by less than one count a window (0.9% at N = 12 reads
