@@ -234,9 +234,9 @@ stretch row).
      - met
      - action
    * - ss cold
-     - not measured by the bench; duty_pct 51.01 in a hand run with a 1 Tohm shunt
-     - not measured
-     - not mended (see below)
+     - duty_pct 51.01
+     - met
+     - 1 Tohm shunt on every node of the bench (see below)
    * - ff hot low
      - duty_pct 50.86
      - met
@@ -246,9 +246,9 @@ stretch row).
      - met
      - none
    * - sf cold
-     - not measured by the bench; duty_pct 51.31 in a hand run with a 1 Tohm shunt
-     - not measured
-     - not mended (see below)
+     - duty_pct 51.31
+     - met
+     - 1 Tohm shunt on every node of the bench (see below)
    * - sf hot
      - duty_pct 50.69
      - met
@@ -262,22 +262,20 @@ stretch row).
      - met
      - none
    * - tt cold
-     - not measured by the bench; duty_pct 50.89 in a hand run with a 1 Tohm shunt
-     - not measured
-     - not mended (see below)
+     - duty_pct 50.89
+     - met
+     - 1 Tohm shunt on every node of the bench (see below)
    * - tt hot
      - duty_pct 50.63
      - met
      - none
 
-At −40 °C with ss or tt transistors the bench stops before its transient, because ngspice finds no operating point
-(gmin and source stepping both fail and every node reads NaN). The fast corner, at −40 °C with ff transistors, is not
-affected. A plain ``op`` of the same deck converges by source stepping, and fails once the bench's ``reltol=1e-4`` is
-set, so the failure is one of convergence and not of the circuit. The self-biased inverters and the prescaler start
-from a static input there, the case that the DCO bench meets at ss and −40 °C and settles with a 1 Tohm shunt on every
-node (``.option rshunt=1e12``). The hand runs above are the bench's own deck at each crossing with that option added,
-run in ngspice outside signoff. The same deck with the shunt gives 50.633% at tt hot, exactly as the bench does
-without it. The output-buffer bench needs the same start before its row can be judged at the cold crossings.
+At −40 °C with ss or tt transistors the bench first stopped before its transient, because ngspice found no operating
+point (gmin and source stepping both failed and every node read NaN). A plain ``op`` of the same deck converged by
+source stepping and failed once the bench's ``reltol=1e-4`` was set, so the failure was one of convergence and not of
+the circuit. The self-biased inverters and the prescaler start from a static input there, the case that the DCO bench
+meets at ss and −40 °C. The bench now puts a 1 Tohm shunt on every node (``.option rshunt=1e12``) as the DCO bench
+does, and the figures at the three cold crossings above come from the bench so changed. At typical it gives 50.61%.
 
 Oscillator
 ----------
