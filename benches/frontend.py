@@ -15,6 +15,10 @@ EDGE = 20e-12
 # corners whose step and monotonicity rows need every code; elsewhere the range alone is judged
 FULL_SWEEP = {"typical": (1.2, 27), "slow": (1.14, 125), "fast": (1.26, -40)}
 
+# the first periods after the start read up to 36 ps long at the slow corner, so the first code runs this many
+# extra periods before the measured ones
+WARMUP = 2
+
 
 def code_order(full):
     """(shorten, lengthen) for each reference period, code 0 at index 63 of a full sweep."""
@@ -126,11 +130,12 @@ def main():
     vdd = spicerun.corner()["vdd"]
     full = full_sweep()
     order = code_order(full)
-    values = spicerun.run("frontend", deck(vdd, order))
+    values = spicerun.run("frontend", deck(vdd, order[:1] * WARMUP + order))
     text = (spicerun.folder() / "frontend.log").read_text()
     rows = re.findall(rf"(?m)^period\s+(\d+)\s+high\s+({spicerun.NUMBER})\s+cross\s+({spicerun.NUMBER})\s*$", text)
-    if [int(row[0]) for row in rows] != list(range(len(order))):
-        raise spicerun.SimulationError(f"{len(rows)} of {len(order)} periods measured")
+    if [int(row[0]) for row in rows] != list(range(WARMUP + len(order))):
+        raise spicerun.SimulationError(f"{len(rows)} of {WARMUP + len(order)} periods measured")
+    rows = rows[WARMUP:]
     high = [float(row[1]) + PERIOD / 2 * 1e12 for row in rows]
     crossing = [float(row[2]) for row in rows]
 
