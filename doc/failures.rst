@@ -561,3 +561,12 @@ over ±25 ps and 0.445 over ±40 ps from the same points, and the points of the 
 flat side of the lock point, gave 0.413. The lock range is taken from the largest corrections sampled, so it is a
 lower bound that moves with the points. The earlier bench at typical gave 0.532 and 0.537 at 600 MHz with a lock range
 of 0.319%, and 0.422 and 0.454 at 400 MHz (with the point read from the falling crossing) with 0.423%.
+
+Front-end bench start at the slow corner
+----------------------------------------
+
+The front-end bench at the slow corner read a step of -35.8 ps from shorten code 63 to 62, against steps of +6 to
++8 ps around it, and failed the DCC step and monotonicity rows (whole signoff run on the merged tree, schematic). The
+step was the bench's own: the first reference period after the start read 36 to 42 ps long, because the corrector's
+slow nodes had not settled, and the second read within 0.5 ps of the third (a short sweep of the same bench at slow).
+The first code now runs two extra periods that are not measured.
