@@ -64,6 +64,9 @@ def ring_deck(vdd):
 .include "{os.environ["SIGNOFF_NETLIST"]}"
 {parents}
 
+* a 1 Tohm shunt on every node, because without it the operating point fails to converge at ss and -40 C
+.option rshunt=1e12
+
 Vsupply vdd 0 {vdd}
 Vpd pd 0 0
 Vstartup startup 0 0
