@@ -320,6 +320,10 @@ def trial_deck(vdd, ring, edge, start, state):
     The reference has long finished its edge by then, so it is held at vdd, and the deck's time runs from START.
     """
     clock = edge["clock_cross_ns"] - start * 1e9
+
+    # the search window opens a quarter sine period before the clock, since at ss and -40 C a fixed
+    # 0.4 ns took in the previous crossing of the faster sine
+    window = 0.25e9 / sine_frequency(ring)
     return f"""{sampler_circuit(vdd, ring, vdd)}
 
 * front end where the edge run left it, every other node from there as a first guess
@@ -331,7 +335,7 @@ option reltol=1e-4 trtol=1 noopiter
 stop when v(xsa.sa) > {0.9 * vdd:.4g}
 stop when v(xsa.sb) > {0.9 * vdd:.4g}
 set tstop = "{(clock + RESOLVE_TIME * 1e9):.6f}n"
-set window_from = "{(clock - 0.4):.6f}n"
+set window_from = "{(clock - window):.6f}n"
 set centre_ns = "{clock:.6f}"
 set offset = "{-edge["pin_delay_ps"]:.4f}"
 alter vcentre dc = $centre_ns
