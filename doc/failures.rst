@@ -509,10 +509,22 @@ once a latch node passes 0.9 vdd or 3 ns after the clock's crossing. Slow sample
 Sampler bench ring at the slow cold crossing
 --------------------------------------------
 
-At ss, 1.14 V and -40 C the sampler bench stops in its reference ring run, before any sampler trial. The ring deck
-(the DCO at band 4, fine 512 with the bias cell and every load, nominal models) has no operating point there: gmin
-stepping, source stepping and the transient operating point all fail, with the ring's initial conditions and without
-them (sampler bench, slow corner at -40 C, samples 1 to 10, schematic). Started from zero instead, the ring makes one
-crossing and stops, with vring settling at 0.53 V against 0.79 V at typical (hand run of the same deck with uic). The
-deck at the bench's earlier 12 ns, 2 ps settings fails in the same way, so the row sampler_offset_trimmed_slow_cold
-could not be measured by either form of the bench. The DCO's code and bias at that crossing were not examined here.
+At ss, 1.14 V and -40 C the sampler bench stopped in its reference ring run, before any sampler trial. The ring deck
+(the DCO at band 4, fine 512 with the bias cell and every load, nominal models) had no operating point there: gmin
+stepping, source stepping and the transient operating point all failed, the last at the bias cell's gate_n, with the
+ring's initial conditions and without them (sampler bench, slow corner at -40 C, samples 1 to 10, schematic). Started
+from zero instead, the ring made one crossing and stopped, with vring at 0.53 V against 0.79 V at typical (hand run of
+the same deck with uic). That run holds the supply from the first instant and lasts 6 ns, far shorter than the bias
+cell's start-up, so it does not show whether the DCO starts.
+
+The DCO bench converges at the same crossing only because it shunts every node to ground with 1 Tohm
+(.option rshunt=1e12). The ring deck now carries the same shunt. It then finds its operating point by dynamic gmin
+stepping, and the ring runs at 452.0 MHz with vring at 0.813 V (sampler bench, slow at -40 C, schematic). At typical
+the shunt moved the ring's crossing slope by 1.4 ppm, and every offset figure at typical and at slow (samples 1 and 2)
+stayed exactly as before.
+
+The trials then ran, but sample 1 stopped on a trial whose input crossing was read 395.8 ps before the clock. The
+ring's crossing slope scaled to 600 MHz is 6.39 mV/ps at this crossing against 5.56 at typical, so the sine that
+stands in for the ring runs near 1.23 GHz. Its previous crossing at the sampler pins then fell inside the 0.4 ns
+window in which the bench looked for the input crossing. The window now opens a quarter of the sine's period before
+the clock.
