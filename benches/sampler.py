@@ -195,6 +195,9 @@ def sampler_circuit(vdd, ring, reference):
     phase = f"6.283185*{frequency:.6g}*(time - v(centre)*1e-9)"
     return f"""{spicerun.includes()}
 
+* the same shunt as in the ring deck, since at ss and -40 C the edge and trial runs failed their operating points too
+.option rshunt=1e12
+
 Vsupply vdd 0 {vdd}
 
 * reference, 300 ps edges behind 500 ohm, duty code zero
