@@ -519,12 +519,22 @@ cell's start-up, so it does not show whether the DCO starts.
 
 The DCO bench converges at the same crossing only because it shunts every node to ground with 1 Tohm
 (.option rshunt=1e12). The ring deck now carries the same shunt. It then finds its operating point by dynamic gmin
-stepping, and the ring runs at 452.0 MHz with vring at 0.813 V (sampler bench, slow at -40 C, schematic). At typical
-the shunt moved the ring's crossing slope by 1.4 ppm, and every offset figure at typical and at slow (samples 1 and 2)
-stayed exactly as before.
+stepping, and the ring runs at 452.0 MHz with vring at 0.813 V (sampler bench, slow at -40 C, schematic). Over ten
+samples the edge run then failed its operating point once and the trial run twice (once at the duty corrector's
+lengthen[0]), so the edge and trial decks carry the shunt as well. With the shunt in every deck the offset figures at
+typical and at slow moved by at most 0.02 ps (samples 1 and 2 of each).
+
+A chip start-up at this crossing (1 us supply ramp, dac_startup high for 64 reference cycles after it, then low) was
+run once by hand for 2.8 us from zero and finished without a convergence failure, but its waveforms were not kept, so
+whether the ring runs after the chip's own sequence is not shown.
 
 The trials then ran, but sample 1 stopped on a trial whose input crossing was read 395.8 ps before the clock. The
 ring's crossing slope scaled to 600 MHz is 6.39 mV/ps at this crossing against 5.56 at typical, so the sine that
 stands in for the ring runs near 1.23 GHz. Its previous crossing at the sampler pins then fell inside the 0.4 ns
 window in which the bench looked for the input crossing. The window now opens a quarter of the sine's period before
 the clock.
+
+With both changes, nine of ten samples ran at this crossing (sampler bench, slow at -40 C, samples 1 to 10,
+schematic). The worst offset_trimmed_ps was 5.67 ps (sample 7), and three trials were unresolved (one each in samples
+4, 7 and 8). Sample 6 stopped in the last trial of its trimmed falling search, whose transient returned a single point.
+That failure was not examined.
