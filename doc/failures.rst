@@ -570,3 +570,33 @@ The front-end bench at the slow corner read a step of -35.8 ps from shorten code
 step was the bench's own: the first reference period after the start read 36 to 42 ps long, because the corrector's
 slow nodes had not settled, and the second read within 0.5 ps of the third (a short sweep of the same bench at slow).
 The first code now runs two extra periods that are not measured.
+
+At ss, 1.14 V and -40 C the sampler bench stopped in its reference ring run, before any sampler trial. The ring deck
+(the DCO at band 4, fine 512 with the bias cell and every load, nominal models) had no operating point there: gmin
+stepping, source stepping and the transient operating point all failed, the last at the bias cell's gate_n, with the
+ring's initial conditions and without them (sampler bench, slow corner at -40 C, samples 1 to 10, schematic). Started
+from zero instead, the ring made one crossing and stopped, with vring at 0.53 V against 0.79 V at typical (hand run of
+the same deck with uic). That run holds the supply from the first instant and lasts 6 ns, far shorter than the bias
+cell's start-up, so it does not show whether the DCO starts.
+
+The DCO bench converges at the same crossing only because it shunts every node to ground with 1 Tohm
+(.option rshunt=1e12). The ring deck now carries the same shunt. It then finds its operating point by dynamic gmin
+stepping, and the ring runs at 452.0 MHz with vring at 0.813 V (sampler bench, slow at -40 C, schematic). Over ten
+samples the edge run then failed its operating point once and the trial run twice (once at the duty corrector's
+lengthen[0]), so the edge and trial decks carry the shunt as well. With the shunt in every deck the offset figures at
+typical and at slow moved by at most 0.02 ps (samples 1 and 2 of each).
+
+A chip start-up at this crossing (1 us supply ramp, dac_startup high for 64 reference cycles after it, then low) was
+run once by hand for 2.8 us from zero and finished without a convergence failure, but its waveforms were not kept, so
+whether the ring runs after the chip's own sequence is not shown.
+
+The trials then ran, but sample 1 stopped on a trial whose input crossing was read 395.8 ps before the clock. The
+ring's crossing slope scaled to 600 MHz is 6.39 mV/ps at this crossing against 5.56 at typical, so the sine that
+stands in for the ring runs near 1.23 GHz. Its previous crossing at the sampler pins then fell inside the 0.4 ns
+window in which the bench looked for the input crossing. The window now opens a quarter of the sine's period before
+the clock.
+
+With both changes, nine of ten samples ran at this crossing (sampler bench, slow at -40 C, samples 1 to 10,
+schematic). The worst offset_trimmed_ps was 5.67 ps (sample 7), and three trials were unresolved (one each in samples
+4, 7 and 8). Sample 6 stopped in the last trial of its trimmed falling search, whose transient returned a single point.
+That failure was not examined.

@@ -8,10 +8,11 @@ heartbeat-ilpll is the transmit clock of a serial-link PHY on IHP SG13G2 (1.2 V 
  ref_in ──► dcc ──► s2d ──┬── inj / injb ──► dco_core (ring + CSI on p1/n1, inj_en)
  (500 Ω)     ▲             │                    ▲ vring          │ p1/n1        │ p2/n2
              │             │                 dco_dac ◄─ iref ─ bias             ▼
-   lengthen/shorten        │                    ▲ fine<9:0>     │          outbuf ──► clk_out (200 fF)
+   lengthen/shorten        │                    ▲ fine<9:0>     │          outbuf (p2 − n2) ──► clk_out (200 fF)
              │             ├── inj  ──► sampler A (rising edge) ◄┘               │ clk_div
              │             ├── injb ──► sampler B (falling edge) ◄┘              ▼
-             │             └── clk_logic        │ early_rise, early_fall     prescaler ÷8
+             │             ├── inj  ──► sampler C (p2/n2, crossing sign)   prescaler ÷8
+             │             └── clk_logic        │ early_rise, early_fall, early_cross
              │                    │             ▼                              │ div8
              └──────────────── ilpll_ctrl (SystemVerilog) ◄────────────────────┘
                    band<4:0> to dco_bank, fine<9:0>, trims, short, inj_en, status, APB
@@ -19,64 +20,37 @@ heartbeat-ilpll is the transmit clock of a serial-link PHY on IHP SG13G2 (1.2 V 
 
 ## Results
 
-Figures come from the schematic (leaf cells from xschem with estimated wire loads) in `signoff sim` runs at the three corners of the specification: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, slow passives) and fast (ff, 1.26 V, −40 °C, fast passives). The worst corner is given. Nothing is extracted yet, and no figure comes from the model, which is not built yet.
+Figures come from the schematic (leaf cells from xschem with estimated wire loads) or from the real-number model fitted at a corner, as the run column says. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, slow passives) and fast (ff, 1.26 V, −40 °C, fast passives), and the crossings that the limits hold as rows of their own. The worst corner is given. "signoff run" is a whole `signoff run signoff/ilpll.toml` on the merged tree (all benches at every corner), and a bench name alone is a `signoff sim` of that bench. Nothing is extracted yet. CI's own run prints every figure again, and `signoff/pending` gives each open row's reason.
 
 | row | limit | figure | corner | run | status |
 |---|---|---|---|---|---|
-| lowest frequency (band 31, fine 0) | ≤ 400 MHz | 320.4 MHz | fast | schematic, dco bench | met |
-| highest frequency (band 0, fine 1023) | ≥ 600 MHz | 679.6 MHz | slow | schematic, dco bench | met |
-| band overlap | ≥ 10% | 57.5% | slow | schematic, dco bench | met |
-| realignment factor at 600 MHz | 0.3 to 0.7 | | | pdr bench not built | not yet run |
-| realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | | | pdr bench not built | not yet run |
-| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 2.20 ps | slow | schematic, sampler bench | met |
-| sampler offset before trim, worst of 10 samples | reported | 12.2 ps | slow | schematic, sampler bench | reported |
-| DCC range, shorten | ≥ 300 ps | 372.6 ps | slow | schematic, frontend bench | met |
-| DCC range, lengthen | ≥ 300 ps | 368.9 ps | fast | schematic, frontend bench | met |
-| DCC largest step | ≤ 20 ps | 11.9 ps | fast | schematic, frontend bench | met |
-| DCC smallest step (monotonic) | ≥ 0 ps | 3.2 ps | fast | schematic, frontend bench | met |
-| bias start-up | ≤ 2 us | 0.95 us | typical | schematic, bias bench | met |
-| prescaler highest input | ≥ 1500 MHz | 4000 MHz (top of sweep) | every corner | schematic, prescaler bench | met |
-| prescaler lowest input | ≤ 200 MHz | 25 MHz (bottom of sweep) | every corner | schematic, prescaler bench | met |
-| output duty (stretch) | 47 to 53% | 49.8 to 50.1% | every corner | schematic, outbuf bench | met |
-| lock on transistors, typical | lock_held = 1 | 1 (flag at 2.80 us, held 24 reference cycles) | typical | schematic, loop bench | met |
-| lock on transistors, every corner | lock_held = 1 | 1 at typical, slow and fast (flag at 2.80 us each) | every corner | schematic, loop bench | met |
-| reference spur after offset trim | ≤ −32 dBc | −22.7 dBc (at twice the reference) | slow | schematic, loop bench | unmet, pending |
-| reference spur (stretch) | ≤ −35 dBc | −22.7 dBc | slow | schematic, loop bench | unmet |
-| power at 600 MHz, every analog block | ≤ 10 mW | 1.59 mW | typical | schematic, loop bench | met |
-| lock time from reset | ≤ 20 us | | | model bench not built | not yet run |
-| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | | | model and noise budget not built | not yet run |
-| integrated jitter (stretch) | ≤ 7 ps rms | | | model and noise budget not built | not yet run |
+| lowest frequency (band 31, fine 0) | ≤ 400 MHz | 369.0 MHz | fast | schematic, dco bench, signoff run | met |
+| highest frequency (band 0, fine 1023) | ≥ 600 MHz | 744.4 MHz | slow | schematic, dco bench, signoff run | met |
+| band overlap | ≥ 10% | 44.2% | slow | schematic, dco bench, signoff run | met |
+| realignment factor at 600 MHz | 0.3 to 0.7 | 0.425 (rising), 0.445 (falling); 0.52 to 0.53 at slow | fast | schematic, pdr bench at each corner | met |
+| realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | 0.357 (falling) | fast | schematic, pdr bench at each corner | met |
+| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 5.65 ps | slow | schematic, sampler bench (10 samples at slow) | @SAMPSTATUS@ |
+| sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | @COLDFIG@ | crossing | schematic, sampler bench | @COLDSTATUS@ |
+| DCC range, shorten | ≥ 300 ps | 633.6 ps | fast | schematic, frontend bench, signoff run | met |
+| DCC range, lengthen | ≥ 300 ps | 524.8 ps | fast | schematic, frontend bench, signoff run | met |
+| DCC range at ff, 1.14 V, 125 °C (shorten, lengthen) | ≥ 300 ps | 345.0, 357.5 ps | crossing | schematic, frontend bench, signoff run | met |
+| DCC range with skewed passives, −40 and 125 °C | ≥ 300 ps | 357.5 ps (shorten, ss with fast passives, 125 °C) | crossing | schematic, frontend bench, signoff run | met |
+| DCC largest step | ≤ 20 ps | 18.4 ps at fast; slow not yet run since the bench's start was mended | fast | schematic, frontend bench, signoff run | met at typical and fast |
+| DCC smallest step (monotonic) | ≥ 0 ps | 4.9 ps at fast; slow as above | fast | schematic, frontend bench, signoff run | met at typical and fast |
+| bias start-up | ≤ 2 us | 0.95 us | every corner | schematic, bias bench, signoff run | met |
+| prescaler highest input | ≥ 1500 MHz | 4000 MHz (top of sweep) | every corner | schematic, prescaler bench, signoff run | met |
+| prescaler lowest input | ≤ 200 MHz | 25 MHz (bottom of sweep) | every corner | schematic, prescaler bench, signoff run | met |
+| output duty (stretch) | 47 to 53% | 50.45 to 50.63% | every corner | schematic, outbuf bench, signoff run | met |
+@LOOPROWS@
+| lock time from reset | ≤ 20 us | 18.33 us at typical; no lock within 20 us at fast for N = 8 and for N = 10 between bands | fast | model fitted at each corner, model bench, signoff run | unmet, pending |
+| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.68 ps (an estimate) | slow | model/noise.py on fits of the schematic, noise budget run | @JITSTATUS@ |
+| integrated jitter (stretch) | ≤ 7 ps rms | 3.68 ps (an estimate) | slow | as above | @JITSTATUS@ |
 | model against transistors, phase step | ≤ 20% | | | agreement bench not built | not yet run |
-| logic bench failures, cases, reset unknowns | 0, ≥ 6, 0 | | | logic bench not built | not yet run |
+| logic bench failures, cases, reset unknowns | 0, ≥ 6, 0 | 0, 16, 0 | none | model (Verilator) and Icarus, logic bench, signoff run | met |
 | logic setup and hold slack, slow and fast | ≥ 0 ns | | | flow script not built | not yet run |
 | routed logic violations | 0 | | | flow script not built | not yet run |
 
-Rows not met or not built are listed with their reasons in `signoff/pending`, which CI prints. The bank ratio, fine range, header margin and injection-enable shift of the DCO, and the sampler's sampling delay, are design figures of the same benches; doc/design_review.rst quotes them.
-
-## The closed loop
-
-The loop bench (`benches/loop.py`) finds its codes at its corner by short runs inside the IP: the DCC code from the front end, the sampler trim with the inputs shorted, and the band and fine code for 600 MHz from free-running runs of the ring with the reference held low and injection enabled. It then times the first reference edge so that the first injection finds the ring 150 ps early, and runs every analog block as transistors for 3.3 us with ilpll_ctrl acting through d_cosim (Verilator), from INJECT on the preset codes. The wrapper writes ki_shift 1 (half a code a decision) because the ring's free-running frequency drifts down by about 0.3% a microsecond during the run, and the loop holds lock while it tracks that drift (fine rises about 16 codes a microsecond at every corner). The drift's cause is not found yet (doc/failures.rst, signoff/pending).
-
-| figure (loop bench, schematic) | typical | slow | fast |
-|---|---|---|---|
-| lock_held | 1 | 1 | 1 |
-| lock flag rose at | 2.80 us | 2.80 us | 2.80 us |
-| reference cycles held to the end | 24 | 24 | 24 |
-| initial phase error (ring early) | 149.9 ps | 149.3 ps | 150.2 ps |
-| ring crossing after the injection crossing, held cycles | 18.9 ps | 30.9 ps | 10.9 ps |
-| phase wander over the held cycles, peak to peak | 47.3 ps | 3.3 ps | 5.8 ps |
-| sampler clock pin against the injector's crossing (rising, falling edge) | 1.4, −0.6 ps | 2.4, −1.1 ps | 0.3, −1.0 ps |
-| largest reference spur | −28.7 dBc (2×) | −22.7 dBc (2×) | −36.2 dBc (2×) |
-| power of the analog blocks | 1.59 mW | 1.31 mW | 2.12 mW |
-| CPU minutes of the loop run | 42.6 | 36.4 | 50.2 |
-
-The loop run takes more than 30 CPU minutes at every corner (36 to 50 minutes, one thread). The full run therefore stays in CI at every corner for now, and the specification's two-run form (a behavioural settling run and ten reference cycles on transistors) is listed in `signoff/pending` as not built. A whole CI run on 8 cores took about 66 minutes, over the 60 minute aim, mostly in the three loop runs and their code searches.
-
-![lock transient](doc/plots/lock_transient.png)
-
-![DCO tuning](doc/plots/dco_tuning.png)
-
-The plots are written by doc/plots/plot_lock.py (from the loop bench's phase.csv at typical) and doc/plots/plot_dco.py (from the dco bench's log at typical), whose fine ends are joined by straight lines.
+The DCO bench also holds its own goals at every corner (signoff run): DNL at most 0.0011 LSB over all 1024 codes, the DAC gate settling within 0.68 to 0.86 us after a vring step, and a ring drift of 0.005 to 0.027% over the first microsecond, so the F1 and F2 repairs hold at the corners. On 10 mismatch samples at typical the DAC stays monotonic with a smallest step of 0.45 LSB and a worst DNL of 0.66 LSB (dac bench, signoff run). doc/crossings.rst gives each block's figures at the crossings of the specification's ranges, and doc/design_review.rst the findings with their covering runs.
 
 ## Running it
 
