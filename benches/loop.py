@@ -10,8 +10,9 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# the model package, not benches/model.py
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import spicerun  # noqa: E402
 from measure import (SPUR_PERIODS, average_power, correction_sign, crossings, cycle_counts,  # noqa: E402
@@ -48,6 +49,10 @@ TRANSISTOR_ERROR = -40e-12
 TRANSISTOR_CYCLES = {"slow": 40}
 JUDGED_CYCLES = 10
 PRESET_CYCLES = 10
+# The controller skips BIAS_WAIT in preset mode, so the bench holds the DAC bypass closed over the
+# preset cycles. The mirror gate then leaves the static operating point, which sits 39 mV off the
+# running ring, before the loop is judged.
+STARTUP_WAIT = PRESET_CYCLES * T_REF
 PROBE = 24e-9
 RING_START = 8e-9
 
@@ -73,24 +78,27 @@ def bits(value, width):
 
 
 def top_ports():
-    ports = ["vdd", "vss", "ref_in"] + bus("band", 5) + bus("fine", 10) + bus("trim_a", 6) + bus("trim_b", 6)
+    ports = ["vdd", "vss", "ref_in"] + bus("band", 5) + bus("fine", 10)
+    ports += bus("trim_a", 6) + bus("trim_b", 6) + bus("trim_c", 6)
     ports += ["short", "inj_en"] + bus("lengthen", 6) + bus("shorten", 6) + ["dac_startup", "pd"]
-    return ports + ["early_rise", "early_fall", "clk_logic", "div8", "clk_out"]
+    return ports + ["early_rise", "early_fall", "early_cross", "clk_logic", "div8", "clk_out"]
 
 
 def wrapper_inputs(codes):
     """The wrapper's input vector, top bit first."""
-    inputs = ["d_pclk"] + bits(N, 4) + bits(codes["dcc"], 7) + bits(codes["trim_b"], 6) + bits(codes["trim_a"], 6)
+    inputs = bits(codes["crossing"], 1) + bits(codes["trim_c"], 6) + ["d_early_cross", "d_pclk"]
+    inputs += bits(N, 4) + bits(codes["dcc"], 7) + bits(codes["trim_b"], 6) + bits(codes["trim_a"], 6)
     inputs += bits(codes["fine"], 10) + bits(codes["band"], 5)
     return inputs + ["hi", "d_rst_n", "d_early_fall", "d_early_rise", "d_div8", "d_clk_logic"]
 
 
 def wrapper_outputs():
     """The wrapper's output vector, top bit first, as (name, drives an analog pin)."""
-    observed = ["state2", "state1", "state0", "lost_lock", "locked"]
+    observed = ["state3", "state2", "state1", "state0", "lost_lock", "locked"]
     driven = ["pd", "dac_startup"] + bus("shorten", 6) + bus("lengthen", 6) + ["inj_en", "short"]
     driven += bus("trim_b", 6) + bus("trim_a", 6) + bus("fine", 10) + bus("band", 5)
-    return [(name, False) for name in observed] + [(name, True) for name in driven]
+    return ([(name, True) for name in bus("trim_c", 6)] + [(name, False) for name in observed]
+            + [(name, True) for name in driven])
 
 
 def dcc_controls(code):
@@ -138,10 +146,12 @@ def reference(ref_start, vdd):
             "Rref ref_src ref_in 500"]
 
 
-def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initial=(), max_step=None, hold=None):
+def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initial=(), max_step=None, hold=None,
+              startup=0.0):
     """The analog top with ilpll_ctrl acting through d_cosim from preset codes.
 
     With hold given, the run ends that long after the lock flag first rises, or at stop.
+    dac_startup is held high until startup.
     """
     vdd = spicerun.corner()["vdd"]
     lines = header(top, parameters)
@@ -151,19 +161,25 @@ def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initi
               "XCload clk_out vss cap_cmim w=11.55u l=11.55u"]
 
     lines += ["* logic inputs",
-              "Asense [clk_logic div8 early_rise early_fall rst_a pclk_a] "
-              "[d_clk_logic d_div8 d_early_rise d_early_fall d_rst_n d_pclk] sense",
+              "Asense [clk_logic div8 early_rise early_fall early_cross rst_a pclk_a] "
+              "[d_clk_logic d_div8 d_early_rise d_early_fall d_early_cross d_rst_n d_pclk] sense",
               f".model sense adc_bridge(in_low={0.5 * vdd - 0.01:.4f} in_high={0.5 * vdd + 0.01:.4f} "
               "rise_delay=1p fall_delay=1p)",
               "Vrst rst_a 0 PWL(0 0 1n 0 1.02n {vdd})",
               "Vpclk pclk_a 0 PWL(" + " ".join(pclk_points(vdd)) + ")",
+              f"Vwait wait_a 0 PWL(0 {vdd if startup > 0 else 0} {max(startup, 1e-12):.6e} {vdd if startup > 0 else 0} "
+              f"{max(startup, 1e-12) + 20e-12:.6e} 0)",
+              "Await [wait_a] [d_startup_wait] sense",
+              "Aor [d_startup_logic d_startup_wait] d_dac_startup either",
+              ".model either d_or(rise_delay=1p fall_delay=1p input_load=1f)",
               "Ahi hi pullup", ".model pullup d_pullup(load=1f)",
               "Alo lo pulldown", ".model pulldown d_pulldown(load=1f)"]
 
     outputs = wrapper_outputs()
     lines += ["* ilpll_ctrl",
               f'.model ctrl d_cosim simulation="{COSIM}" delay=100p queue_size=256',
-              "Actrl [" + " ".join(wrapper_inputs(codes)) + "] [" + " ".join(f"d_{name}" for name, _ in outputs) + "] ctrl"]
+              "Actrl [" + " ".join(wrapper_inputs(codes)) + "] ["
+              + " ".join("d_startup_logic" if name == "dac_startup" else f"d_{name}" for name, _ in outputs) + "] ctrl"]
 
     # controls reach the analog inputs through the drive of a kit buffer
     lines += ["* logic outputs, 20 ps edges",
@@ -172,19 +188,20 @@ def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initi
               ".model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p)"]
     lines += [f"Rb_{name} l_{name} {name} {BRIDGE_OHMS}" for name, driven in outputs if driven]
     fine_sum = " + ".join(f"{1 << bit}*v(l_fine{bit})" for bit in range(10))
-    state_sum = " + ".join(f"{1 << bit}*v(l_state{bit})" for bit in range(3))
+    state_sum = " + ".join(f"{1 << bit}*v(l_state{bit})" for bit in range(4))
     lines += [f"Bfine fine_code 0 V=({fine_sum})/{{vdd}}", f"Bstate state 0 V=({state_sum})/{{vdd}}"]
 
     # The bridges hold every code pin low at the operating point, and the DAC's mirror
     # gate remembers that for microseconds, so the pins start on the preset codes.
-    initial = list(initial) + [(pin, f"{level:.4f}") for pin, level in preset_levels(codes, vdd).items()]
+    levels = preset_levels(codes, vdd) | {"dac_startup": vdd if startup > 0 else 0.0}
+    initial = list(initial) + [(pin, f"{level:.4f}") for pin, level in levels.items()]
 
     # KLU takes a sixth off the run time of the transistor deck
     lines += [".option klu", ".ic " + " ".join(f"v({node})={value}" for node, value in initial)]
     # the fits found the codes at this step, and the ring's frequency moves with it
     step = fit.time_step(TARGET)
     lines += [f".tran {step:.4e} {stop:.6e} 0 {max_step or step:.4e}"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
     # resume only after the flag stopped the run: after an aborted run it would start again from zero
     if hold:
         lines += [f"stop when v(l_locked) > {vdd / 2:.4f}", "run",
@@ -211,7 +228,7 @@ def pclk_points(vdd):
 def preset_levels(codes, vdd):
     """Level of every code pin of the top as the controller holds it in preset mode."""
     values = dict(codes, **dcc_controls(codes["dcc"]), inj_en=1, short=0, pd=0, dac_startup=0)
-    widths = {"band": 5, "fine": 10, "trim_a": 6, "trim_b": 6, "lengthen": 6, "shorten": 6}
+    widths = {"band": 5, "fine": 10, "trim_a": 6, "trim_b": 6, "trim_c": 6, "lengthen": 6, "shorten": 6}
     levels = {f"{name}{bit}": vdd * ((values[name] >> bit) & 1) for name, width in widths.items() for bit in range(width)}
     return levels | {name: vdd * values[name] for name in ("inj_en", "short", "pd", "dac_startup")}
 
@@ -245,7 +262,7 @@ def find_trim():
             "Xdut vdd 0 inp inn clk short t5 t4 t3 t2 t1 t0 early sampler",
             "Xw early 0 cparasitic c=10f",
             ".tran 10p 6n",
-            ".control", "run", "meas tran early_end find v(early) at=5.9n", ".endc"])
+            ".control", "set num_threads=1", "run", "meas tran early_end find v(early) at=5.9n", ".endc"])
         values = spicerun.run(f"trim_{trial}", body)
         if values["early_end"] < 0.5 * spicerun.corner()["vdd"]:
             code = trial
@@ -262,9 +279,11 @@ def injection_high_time(codes, parameters):
               "Xtop " + " ".join(top_ports()) + " ilpll_settle",
               "XCload clk_out vss cap_cmim w=11.55u l=11.55u",
               "Xw_early_rise_pin early_rise vss cparasitic c=2f", "Xw_early_fall_pin early_fall vss cparasitic c=2f",
+              "Xw_early_cross_pin early_cross vss cparasitic c=2f",
               "Xw_div8_pin div8 vss cparasitic c=2f",
               f".tran 10p {2e-9 + 2.3 * T_REF:.6e}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "save v(xtop.inj) v(xtop.injb)", "run",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(xtop.inj) v(xtop.injb)",
+              "run",
               f"wrdata {record} v(xtop.inj) v(xtop.injb)", ".endc"]
     values = spicerun.run(name, "\n".join(lines))
     data = read_wrdata(spicerun.folder() / record)
@@ -364,7 +383,7 @@ def plan(codes, name="plan"):
     stop = PROBE + T_REF / 2 + 6e-9
     record = spicerun.folder() / f"{name}.txt"
     values = spicerun.run(name, loop_deck("ilpll", codes, PROBE, stop, record.name, TRANSISTOR_SAVED,
-                                            initial=RING_INITIAL))
+                                            initial=RING_INITIAL, startup=PROBE + STARTUP_WAIT))
     data = read_wrdata(record)
     time = data["time"]
     vdd = spicerun.corner()["vdd"]
@@ -437,7 +456,7 @@ def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor",
     stop = ref_start + (cycles + 0.6) * T_REF
     record = spicerun.folder() / f"{name}.txt"
     values = spicerun.run(name, loop_deck("ilpll", codes, ref_start, stop, record.name, TRANSISTOR_SAVED,
-                                          initial=RING_INITIAL, hold=hold))
+                                          initial=RING_INITIAL, hold=hold, startup=ref_start + STARTUP_WAIT))
     return read_wrdata(record), values.cpu_seconds
 
 
@@ -563,7 +582,7 @@ def corner_codes(figures):
     # The front-end searches do not depend on the ring's code, so they run beside the fits.
     def front_end():
         trim = find_trim()
-        codes = {"band": 0, "fine": FINE_MIDDLE, "trim_a": trim, "trim_b": trim, "dcc": 64}
+        codes = {"band": 0, "fine": FINE_MIDDLE, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": 64, "crossing": 0}
         return trim, find_dcc(codes, nominal_parameters(vdd))
 
     def ring():
@@ -577,7 +596,8 @@ def corner_codes(figures):
         trim, (dcc, duty_error, dcc_step) = searches.result()
         code, realignment, divider_delay = fits.result()
     injection = injection_model(realignment)
-    codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "dcc": dcc}
+    codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": dcc,
+             "crossing": 0}
     figures.update(codes_band=code.band, codes_fine=code.fine, codes_trim=trim, codes_dcc=dcc,
                    codes_fit_mhz=code.hz / 1e6, codes_kdco_khz_per_code=code.kdco_hz_per_code / 1e3,
                    codes_beta_rise=injection["beta_rise"], codes_beta_fall=injection["beta_fall"],

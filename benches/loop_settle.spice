@@ -7,16 +7,17 @@
 + fine[9] fine[8] fine[7] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0]
 + trim_a[5] trim_a[4] trim_a[3] trim_a[2] trim_a[1] trim_a[0]
 + trim_b[5] trim_b[4] trim_b[3] trim_b[2] trim_b[1] trim_b[0]
++ trim_c[5] trim_c[4] trim_c[3] trim_c[2] trim_c[1] trim_c[0]
 + short inj_en
 + lengthen[5] lengthen[4] lengthen[3] lengthen[2] lengthen[1] lengthen[0]
 + shorten[5] shorten[4] shorten[3] shorten[2] shorten[1] shorten[0]
 + dac_startup pd
-+ early_rise early_fall clk_logic div8 clk_out
++ early_rise early_fall early_cross clk_logic div8 clk_out
 
 * bias, loaded by a copy of the DAC's mirror input
 Xbias vdd vss pd iref bias
 Xw_iref iref vss cparasitic c=8f
-XMmirror iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=24
+XMmirror iref iref vdd vdd sg13_lv_pmos w=100u l=2u ng=25 m=1
 
 * reference front end
 Xdcc vdd vss ref_in lengthen[5] lengthen[4] lengthen[3] lengthen[2] lengthen[1] lengthen[0]
@@ -30,8 +31,10 @@ Xw_inj inj vss cparasitic c=9f
 Xw_injb injb vss cparasitic c=9f
 Xr_inj_a inj inj_a Rparasitic r=4
 Xr_injb_b injb injb_b Rparasitic r=4
+Xr_inj_c inj inj_c Rparasitic r=4
 Xw_inj_a inj_a vss cparasitic c=3f
 Xw_injb_b injb_b vss cparasitic c=3f
+Xw_inj_c inj_c vss cparasitic c=3f
 
 * the injector's switch gates, copied from dco_core by the deck, with channels at the ring's level
 Xinjector vdd vss inj injb injector_load
@@ -44,11 +47,13 @@ Xw_n1 n1 vss cparasitic c=14f
 Xw_p2 p2 vss cparasitic c=14f
 Xw_n2 n2 vss cparasitic c=14f
 
-* samplers at the injector
+* samplers at the injector, C on p2 and n2
 Xsa vdd vss p1 n1 inj_a short trim_a[5] trim_a[4] trim_a[3] trim_a[2] trim_a[1] trim_a[0] early_rise sampler
 Xsb vdd vss p1 n1 injb_b short trim_b[5] trim_b[4] trim_b[3] trim_b[2] trim_b[1] trim_b[0] early_fall sampler
+Xsc vdd vss p2 n2 inj_c short trim_c[5] trim_c[4] trim_c[3] trim_c[2] trim_c[1] trim_c[0] early_cross sampler
 Xw_early_rise early_rise vss cparasitic c=10f
 Xw_early_fall early_fall vss cparasitic c=10f
+Xw_early_cross early_cross vss cparasitic c=10f
 
 * no output buffer in this run
 Rclk_out clk_out vss 100k
