@@ -73,7 +73,7 @@ logic-bench: $(MODEL)
 	python3 benches/logic.py
 
 # closed loop: planted measurement bugs, and the full transistor loop at typical
-.PHONY: fault-tests loop-full
+.PHONY: fault-tests loop-full loop-falling
 
 fault-tests:
 	tests/faults/pytest_faults.sh
@@ -86,3 +86,7 @@ loop-full: all
 	{ echo "Written by make loop-full (LOOP_FORM=full signoff sim signoff/ilpll.toml loop --corner typical), exit $$status."; \
 	  echo; cat build/loop_full.log; } > doc/loop_full_typical.txt; \
 	exit $$status
+
+# the two-run form at typical with the ring started at the falling crossing of p1 - n1 (preset crossing 1)
+loop-falling: all
+	LOOP_CROSSING=falling signoff sim signoff/ilpll.toml loop --corner typical

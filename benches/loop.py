@@ -59,6 +59,10 @@ RING_START = 8e-9
 # the detector's sign is judged only beyond the sampler's offset budget
 DECISION_THRESHOLD = 10e-12
 
+# ring crossing that the first injection meets, and the controller's preset crossing for it
+CROSSINGS = {"rising": 0, "falling": 1}
+CROSSING = os.environ.get("LOOP_CROSSING", "rising")
+
 # state encoding of ilpll_ctrl
 INJECT = 5
 FINE_MIDDLE = 512
@@ -436,7 +440,7 @@ def divider_start(clock_after_injection, divider_delay):
 def settle_run(codes, parameters, plan_figures):
     """Behavioural ring and divider, transistor front end, bias and samplers, from INJECT with the ring early."""
     first = SETTLE_REF_START + REF_EDGE / 2 + plan_figures["delay"]
-    crossing = first + parameters["ring_instant_rise"] + SETTLE_ERROR
+    crossing = first + parameters["ring_instant_rise"] + SETTLE_ERROR + CROSSINGS[CROSSING] * RING_PERIOD / 2
     free = parameters["ring_fcode"] + parameters["ring_kdco"] * (codes["fine"] - parameters["ring_finecode"])
     phi = (-free * crossing + 0.5) % 1 - 0.5
     saved = ["v(xtop.p1)", "v(xtop.n1)", "v(xtop.inj)", "v(xtop.injb)", "v(l_locked)", "v(fine_code)",
@@ -451,7 +455,7 @@ def settle_run(codes, parameters, plan_figures):
 def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor", hold=None):
     """Every analog block as transistors, from INJECT with the ring start_offset from the first rising injection."""
     free = plan_figures["free"]
-    crossing = free[np.argmin(abs(free - 16e-9))]
+    crossing = free[np.argmin(abs(free - 16e-9))] + CROSSINGS[CROSSING] * plan_figures["period"] / 2
     ref_start = crossing - start_offset - plan_figures["delay"] - REF_EDGE / 2
     stop = ref_start + (cycles + 0.6) * T_REF
     record = spicerun.folder() / f"{name}.txt"
@@ -465,6 +469,11 @@ def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor",
 def injection_edges(data):
     time, inj, injb = data["time"], data["v(xtop.inj)"], data["v(xtop.injb)"]
     return differential_crossings(time, inj, injb, "rise"), differential_crossings(time, inj, injb, "fall")
+
+
+def count_offset():
+    """Start of each count window from its injection edge, half a ring period from the held crossings."""
+    return -RING_PERIOD / 2 if CROSSINGS[CROSSING] == 0 else 0.0
 
 
 def state_time(data, state):
@@ -482,7 +491,7 @@ def settle_figures(data, run="settle"):
     injections = np.sort(np.concatenate([rises, falls]))
 
     lock = lock_held(rises, ring_rise, time, data["v(l_locked)"], N, cycles=HELD_CYCLES, level=vdd / 2,
-                     offset=-T_REF / N / 2)
+                     offset=count_offset())
     if not lock.held:
         print(f"{run}: not locked: {lock.reason}; ring cycles a reference period {lock.counts}")
     offsets = phase_offsets(injections, ring_both, RING_PERIOD)
@@ -521,12 +530,13 @@ def transistor_figures(data, lock_point, run="transistor"):
     figures = {}
 
     # count and correction
-    counts = cycle_counts(rises, ring_rise, JUDGED_CYCLES, offset=-T_REF / N / 2)
+    counts = cycle_counts(rises, ring_rise, JUDGED_CYCLES, offset=count_offset())
     figures["count_ok"] = int(all(count == N for count in counts))
     if not figures["count_ok"]:
         print(f"{run}: ring cycles a reference period {counts}")
     offsets = phase_offsets(rises, ring_both, RING_PERIOD)
-    decided = np.interp(rises + T_REF / 4, time, data["v(early_rise)"]) > vdd / 2
+    # at the falling crossing a ring that leads reads low
+    decided = (np.interp(rises + T_REF / 4, time, data["v(early_rise)"]) > vdd / 2) != bool(CROSSINGS[CROSSING])
     fine = np.interp(rises + T_REF / 4, time, data["v(fine_code)"])
     figures["correction_sign"] = correction_sign(offsets, decided.astype(int), lock_point, DECISION_THRESHOLD)
     figures["initial_offset_ps"] = offsets[0] * 1e12
@@ -582,7 +592,8 @@ def corner_codes(figures):
     # The front-end searches do not depend on the ring's code, so they run beside the fits.
     def front_end():
         trim = find_trim()
-        codes = {"band": 0, "fine": FINE_MIDDLE, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": 64, "crossing": 0}
+        codes = {"band": 0, "fine": FINE_MIDDLE, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": 64,
+                 "crossing": CROSSINGS[CROSSING]}
         return trim, find_dcc(codes, nominal_parameters(vdd))
 
     def ring():
@@ -597,7 +608,7 @@ def corner_codes(figures):
         code, realignment, divider_delay = fits.result()
     injection = injection_model(realignment)
     codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": dcc,
-             "crossing": 0}
+             "crossing": CROSSINGS[CROSSING]}
     figures.update(codes_band=code.band, codes_fine=code.fine, codes_trim=trim, codes_dcc=dcc,
                    codes_fit_mhz=code.hz / 1e6, codes_kdco_khz_per_code=code.kdco_hz_per_code / 1e3,
                    codes_beta_rise=injection["beta_rise"], codes_beta_fall=injection["beta_fall"],
@@ -664,6 +675,8 @@ def full_run(codes, parameters, plan_figures, figures):
 
 
 def main():
+    if CROSSING not in CROSSINGS:
+        raise ValueError(f"LOOP_CROSSING {CROSSING!r} is neither rising nor falling")
     figures = {}
     setup = corner_codes(figures)
     form = os.environ.get("LOOP_FORM", "two-run")
