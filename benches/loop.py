@@ -601,7 +601,7 @@ def corner_codes(figures):
         realignment = fit.realignment(code.band, code.fine, code.hz)
         return code, realignment, fit.prescaler_delay(TARGET)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_SEARCH_PROCESSES", "2"))) as pool:
         searches = pool.submit(front_end)
         fits = pool.submit(ring)
         trim, (dcc, duty_error, dcc_step) = searches.result()
