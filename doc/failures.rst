@@ -488,3 +488,27 @@ as the first loop bench started them (plan runs at slow, schematic, with sampler
 The first loop's lock at slow therefore rested on the DAC's mirror gate relaxing from a wrong starting state, which
 also fits the ring drift of about 0.3% a microsecond that every first-loop run showed. The DCO's range at slow must
 be restored before the loop can run there.
+
+Transistor ring slower than the settling run's ring
+---------------------------------------------------
+
+On the merged cells with the register default gains (ki_shift 3), the settling run at typical raised the lock flag at
+2.81 us and held the behavioural ring 1.9 ps after the injection crossing on fine 455, but the transistor run started
+from that code did not stay there. Its ring moved from 37 ps before the injection crossing to 47 ps after it within
+the 20 reference cycles, and transistor_correction_sign came out -1, because the decisions are judged against the
+settling run's lock point (loop bench, typical, schematic). The run with the ring started at the falling crossing
+did the same (fine 456, +39 ps at the end).
+
+Over the first 0.3 us of the transistor run, the ring's periods between injection edges lengthened from 1669.4 to
+1674.8 ps. Corrected to one fine code, the ring fell from 599.4 to 597.0 MHz with a time constant near 0.1 us and
+then stayed within 0.02%, while the supply current fell by 8 uA. The plan run at the same code, without injection,
+ran at 598.6 to 599.1 MHz over its 24 ns, and the behavioural ring is anchored to that run, so the settled fine code
+lies about 26 codes (0.4%) below the code that the transistor ring needs. At 1/8 code a decision the loop moved fine
+by one code in the twelve decisions of the run. A ring 0.4% slow is pulled to where two injections a reference cycle
+make up 100 ps, which at beta 0.53 and a lock offset of -48.7 ps is +46 ps, as observed. The fall did not change
+when the DAC bypass opened at 0.21 us. Whether a slow node (the DAC mirror gate or iref averaging the injection's
+disturbance of vring) or the injection itself at the new offset lengthens the periods was not separated.
+
+The behavioural ring must be anchored on a transistor run with the injection on that lasts past this fall (about
+0.3 us at typical), so that the settled fine code holds the transistor ring. This costs about 7 CPU minutes a corner
+and was not done here.
