@@ -1,5 +1,6 @@
 from measure.edges import Skew, crossings, differential_crossings, high_time_error, pulse_areas, skew
-from measure.lock import Lock, correction_sign, cycle_counts, lock_held, lock_offset, period_pattern, phase_offsets
+from measure.lock import (Lock, correction_sign, cycle_counts, free_periods, lock_held, lock_offset, period_pattern,
+                          phase_offsets)
 from measure.power import average_power
 from measure.spur import SPUR_PERIODS, Spur, SpurResult, reference_spur
 from measure.waveform import read_wrdata
@@ -15,6 +16,7 @@ __all__ = [
     "crossings",
     "cycle_counts",
     "differential_crossings",
+    "free_periods",
     "high_time_error",
     "lock_held",
     "lock_offset",

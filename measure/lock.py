@@ -165,6 +165,28 @@ def period_pattern(ref_edges, ring_edges, n, cycles):
     return np.mean(periods, axis=0)
 
 
+def free_periods(ring_edges, injection_edges, guard):
+    """The ring's periods that hold no injection edge within guard of either end, as (midpoints, periods).
+
+    These are the periods that the injection does not pull, so their mean gives the
+    ring's own frequency while it is injected.
+    """
+    ring = check_edges(ring_edges, "ring_edges")
+    injections = check_edges(injection_edges, "injection_edges")
+    guard = float(guard)
+    if not np.isfinite(guard) or guard < 0:
+        raise ValueError(f"guard {guard} must be zero or positive")
+    if len(ring) < 2:
+        raise ValueError("fewer than 2 ring edges")
+    starts, ends = ring[:-1], ring[1:]
+    first = np.searchsorted(injections, starts - guard)
+    last = np.searchsorted(injections, ends + guard, side="right")
+    free = first == last
+    if not np.any(free):
+        raise ValueError("every ring period holds an injection edge")
+    return (starts[free] + ends[free]) / 2, ends[free] - starts[free]
+
+
 def correction_sign(offsets, decisions, lock_offset, threshold):
     """Whether the loop corrected a phase error the right way: +1 right, -1 wrong, 0 not shown.
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import correction_sign, cycle_counts, lock_held, lock_offset, period_pattern, phase_offsets
+from measure import correction_sign, cycle_counts, free_periods, lock_held, lock_offset, period_pattern, phase_offsets
 
 T_REF = 20e-9
 N = 12
@@ -353,3 +353,46 @@ def test_counts_bad_inputs():
         cycle_counts(reference(), ring(), 0)
     with pytest.raises(ValueError, match="offset nan must be finite"):
         cycle_counts(reference(), ring(), 10, offset=np.nan)
+
+
+# free periods: a 1675 ps ring whose two periods around each injection edge are pulled by 22 ps each
+
+def pulled_ring():
+    injections = 2e-9 + 10e-9 * np.arange(8)
+    edges = [0.0]
+    while edges[-1] < 82e-9:
+        period = 1675e-12
+        if np.any((injections > edges[-1]) & (injections <= edges[-1] + period)):
+            period -= 44e-12
+        edges.append(edges[-1] + period)
+    return np.array(edges), injections
+
+
+def test_free_periods_leave_out_pulled():
+    edges, injections = pulled_ring()
+    middles, periods = free_periods(edges, injections, 0.2e-9)
+    assert np.allclose(periods, 1675e-12)
+    assert len(periods) >= len(edges) - 1 - 3 * len(injections)
+    assert np.all(np.diff(middles) > 0)
+
+
+def test_free_periods_guard_widens():
+    edges, injections = pulled_ring()
+    narrow = free_periods(edges, injections, 0.0)[1]
+    wide = free_periods(edges, injections, 1.0e-9)[1]
+    assert len(wide) < len(narrow)
+
+
+def test_free_periods_every_period_pulled():
+    edges = 1e-9 * np.arange(5)
+    with pytest.raises(ValueError, match="every ring period"):
+        free_periods(edges, edges + 0.5e-9, 0.1e-9)
+
+
+def test_free_periods_garbled():
+    with pytest.raises(ValueError):
+        free_periods([], [1e-9], 0.1e-9)
+    with pytest.raises(ValueError):
+        free_periods([2e-9, 1e-9], [1e-9], 0.1e-9)
+    with pytest.raises(ValueError, match="guard"):
+        free_periods([1e-9, 2e-9], [1e-9], -1e-12)
