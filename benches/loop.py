@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 import spicerun  # noqa: E402
 from measure import (SPUR_PERIODS, average_power, correction_sign, crossings, cycle_counts,  # noqa: E402
-                     differential_crossings, high_time_error, lock_held, lock_offset, period_pattern,
+                     differential_crossings, free_periods, high_time_error, lock_held, lock_offset, period_pattern,
                      phase_offsets, pulse_areas, read_wrdata, reference_spur, skew)
 from model import fit  # noqa: E402
 
@@ -55,6 +55,11 @@ PRESET_CYCLES = 10
 STARTUP_WAIT = PRESET_CYCLES * T_REF
 PROBE = 24e-9
 RING_START = 8e-9
+
+# anchor run: the injected ring settles over about 0.3 us at typical
+ANCHOR_CYCLES = 16
+ANCHOR_WINDOW = 4 * T_REF
+ANCHOR_GUARD = 0.2e-9
 
 # the detector's sign is judged only beyond the sampler's offset budget
 DECISION_THRESHOLD = 10e-12
@@ -464,6 +469,24 @@ def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor",
     return read_wrdata(record), values.cpu_seconds
 
 
+def injected_frequency(codes, plan_figures, lock_offset, kdco):
+    """The transistor ring's own frequency at codes["fine"] while injected, from its unpulled periods late in a run.
+
+    The run starts at the injection's lock offset. The loop may step fine meanwhile,
+    so each period is brought back to the planned code with the fitted gain.
+    """
+    data, cpu = transistor_run(codes, plan_figures, ANCHOR_CYCLES, lock_offset, name="anchor")
+    time = data["time"]
+    ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
+    injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "both")
+    middles, periods = free_periods(ring, injections, ANCHOR_GUARD)
+    late = middles > time[-1] - ANCHOR_WINDOW
+    if np.sum(late) < N:
+        raise spicerun.SimulationError(f"the anchor run left {int(np.sum(late))} unpulled ring periods in its window")
+    fine = np.interp(middles[late], time, data["v(fine_code)"])
+    return float(np.mean(1 / periods[late] - kdco * (fine - codes["fine"]))), cpu
+
+
 # figures
 
 def injection_edges(data):
@@ -621,12 +644,19 @@ def corner_codes(figures):
     # The ring in the top can differ from the DCO alone (loads, start), so the fitted code
     # is run in the top once, and the fine code and the behavioural ring follow that run.
     plan_figures = plan(codes)
-    anchor = 1 / plan_figures["period"]
-    codes["fine"] = min(FINE_TOP, max(0, code.fine + round((TARGET - anchor) / code.kdco_hz_per_code)))
-    figures.update(plan_free_running_mhz=anchor / 1e6, plan_fine=codes["fine"],
+    free = 1 / plan_figures["period"]
+    codes["fine"] = min(FINE_TOP, max(0, code.fine + round((TARGET - free) / code.kdco_hz_per_code)))
+    figures.update(plan_free_running_mhz=free / 1e6, plan_fine=codes["fine"],
                    plan_frontend_delay_ps=plan_figures["delay"] * 1e12,
                    plan_ring_swing_v=2 * plan_figures["shape"]["amplitude"], plan_ring_crossing_v=plan_figures["shape"]["vcm"],
                    plan_ring_slope_v_per_ns=plan_figures["slope"] * 1e-9, plan_ring_p2_lag=plan_figures["shape"]["p2_lag"])
+
+    # Injected, the transistor ring runs slower than it does free, so the behavioural ring
+    # takes its frequency from an injected run at the planned code.
+    injected, anchor_cpu = injected_frequency(codes, plan_figures, injection["instant_rise"], code.kdco_hz_per_code)
+    anchor = injected + code.kdco_hz_per_code * (code.fine - codes["fine"])
+    codes["fine"] = min(FINE_TOP, max(0, code.fine + round((TARGET - anchor) / code.kdco_hz_per_code)))
+    figures.update(anchor_injected_mhz=injected / 1e6, anchor_fine=codes["fine"], anchor_cpu_minutes=anchor_cpu / 60)
     figures["codes_cpu_minutes"] = cpu_minutes()
     start = divider_start(plan_figures["clock_after_injection"], divider_delay)
     parameters = ring_parameters(code, anchor, injection, plan_figures["shape"], divider_delay, start)
