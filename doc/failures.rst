@@ -534,9 +534,11 @@ ran at 598.6 to 599.1 MHz over its 24 ns, and the behavioural ring is anchored t
 lies about 26 codes (0.4%) below the code that the transistor ring needs. At 1/8 code a decision the loop moved fine
 by one code in the twelve decisions of the run. A ring 0.4% slow is pulled to where two injections a reference cycle
 make up 100 ps, which at beta 0.53 and a lock offset of -48.7 ps is +46 ps, as observed. The fall did not change
-when the DAC bypass opened at 0.21 us. Whether a slow node (the DAC mirror gate or iref averaging the injection's
-disturbance of vring) or the injection itself at the new offset lengthens the periods was not separated.
+when the DAC bypass opened at 0.21 us. An injected run at fine 467 that started at the injection's lock offset fell
+in the same way, from 600.4 to 598.1 MHz, while its ring moved only from -46 to +12 ps, so the fall follows the time
+since the injection started rather than the ring's offset. The node that carries it (the DAC mirror gate or iref
+averaging the injection's disturbance of vring are the likely ones) was not traced.
 
-The behavioural ring must be anchored on a transistor run with the injection on that lasts past this fall (about
-0.3 us at typical), so that the settled fine code holds the transistor ring. This costs about 7 CPU minutes a corner
-and was not done here.
+The bench now anchors the behavioural ring on an injected transistor run of 16 reference cycles at the planned code,
+from the mean of the periods that no injection edge pulls over its last four cycles (anchor_injected_mhz), which
+costs about 7 CPU minutes a corner.
