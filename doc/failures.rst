@@ -541,4 +541,6 @@ averaging the injection's disturbance of vring are the likely ones) was not trac
 
 The bench now anchors the behavioural ring on an injected transistor run of 16 reference cycles at the planned code,
 from the mean of the periods that no injection edge pulls over its last four cycles (anchor_injected_mhz), which
-costs about 7 CPU minutes a corner.
+costs about 8 CPU minutes a corner. At typical it read 598.1 MHz at fine 467, the settling run then held the ring at
++2.1 ps on fine 476, and the transistor run from there gave lock_held = 1, a static offset of -11.0 ps and a spur of
+-38.0 dBc at clk_out (loop bench with the code search results of the typical run above reused, schematic).
