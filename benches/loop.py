@@ -10,12 +10,13 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# the model package, not benches/model.py
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import spicerun  # noqa: E402
 from measure import (SPUR_PERIODS, average_power, correction_sign, crossings, cycle_counts,  # noqa: E402
-                     differential_crossings, high_time_error, lock_held, lock_offset, period_pattern,
+                     differential_crossings, free_periods, high_time_error, lock_held, lock_offset, period_pattern,
                      phase_offsets, pulse_areas, read_wrdata, reference_spur, skew)
 from model import fit  # noqa: E402
 
@@ -48,11 +49,24 @@ TRANSISTOR_ERROR = -40e-12
 TRANSISTOR_CYCLES = {"slow": 40}
 JUDGED_CYCLES = 10
 PRESET_CYCLES = 10
+# The controller skips BIAS_WAIT in preset mode, so the bench holds the DAC bypass closed over the
+# preset cycles. The mirror gate then leaves the static operating point, which sits 39 mV off the
+# running ring, before the loop is judged.
+STARTUP_WAIT = PRESET_CYCLES * T_REF
 PROBE = 24e-9
 RING_START = 8e-9
 
+# anchor run: the injected ring settles over about 0.3 us at typical
+ANCHOR_CYCLES = 16
+ANCHOR_WINDOW = 4 * T_REF
+ANCHOR_GUARD = 0.2e-9
+
 # the detector's sign is judged only beyond the sampler's offset budget
 DECISION_THRESHOLD = 10e-12
+
+# ring crossing that the first injection meets, and the controller's preset crossing for it
+CROSSINGS = {"rising": 0, "falling": 1}
+CROSSING = os.environ.get("LOOP_CROSSING", "rising")
 
 # state encoding of ilpll_ctrl
 INJECT = 5
@@ -73,24 +87,27 @@ def bits(value, width):
 
 
 def top_ports():
-    ports = ["vdd", "vss", "ref_in"] + bus("band", 5) + bus("fine", 10) + bus("trim_a", 6) + bus("trim_b", 6)
+    ports = ["vdd", "vss", "ref_in"] + bus("band", 5) + bus("fine", 10)
+    ports += bus("trim_a", 6) + bus("trim_b", 6) + bus("trim_c", 6)
     ports += ["short", "inj_en"] + bus("lengthen", 6) + bus("shorten", 6) + ["dac_startup", "pd"]
-    return ports + ["early_rise", "early_fall", "clk_logic", "div8", "clk_out"]
+    return ports + ["early_rise", "early_fall", "early_cross", "clk_logic", "div8", "clk_out"]
 
 
 def wrapper_inputs(codes):
     """The wrapper's input vector, top bit first."""
-    inputs = ["d_pclk"] + bits(N, 4) + bits(codes["dcc"], 7) + bits(codes["trim_b"], 6) + bits(codes["trim_a"], 6)
+    inputs = bits(codes["crossing"], 1) + bits(codes["trim_c"], 6) + ["d_early_cross", "d_pclk"]
+    inputs += bits(N, 4) + bits(codes["dcc"], 7) + bits(codes["trim_b"], 6) + bits(codes["trim_a"], 6)
     inputs += bits(codes["fine"], 10) + bits(codes["band"], 5)
     return inputs + ["hi", "d_rst_n", "d_early_fall", "d_early_rise", "d_div8", "d_clk_logic"]
 
 
 def wrapper_outputs():
     """The wrapper's output vector, top bit first, as (name, drives an analog pin)."""
-    observed = ["state2", "state1", "state0", "lost_lock", "locked"]
+    observed = ["state3", "state2", "state1", "state0", "lost_lock", "locked"]
     driven = ["pd", "dac_startup"] + bus("shorten", 6) + bus("lengthen", 6) + ["inj_en", "short"]
     driven += bus("trim_b", 6) + bus("trim_a", 6) + bus("fine", 10) + bus("band", 5)
-    return [(name, False) for name in observed] + [(name, True) for name in driven]
+    return ([(name, True) for name in bus("trim_c", 6)] + [(name, False) for name in observed]
+            + [(name, True) for name in driven])
 
 
 def dcc_controls(code):
@@ -138,10 +155,12 @@ def reference(ref_start, vdd):
             "Rref ref_src ref_in 500"]
 
 
-def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initial=(), max_step=None, hold=None):
+def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initial=(), max_step=None, hold=None,
+              startup=0.0):
     """The analog top with ilpll_ctrl acting through d_cosim from preset codes.
 
     With hold given, the run ends that long after the lock flag first rises, or at stop.
+    dac_startup is held high until startup.
     """
     vdd = spicerun.corner()["vdd"]
     lines = header(top, parameters)
@@ -151,19 +170,25 @@ def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initi
               "XCload clk_out vss cap_cmim w=11.55u l=11.55u"]
 
     lines += ["* logic inputs",
-              "Asense [clk_logic div8 early_rise early_fall rst_a pclk_a] "
-              "[d_clk_logic d_div8 d_early_rise d_early_fall d_rst_n d_pclk] sense",
+              "Asense [clk_logic div8 early_rise early_fall early_cross rst_a pclk_a] "
+              "[d_clk_logic d_div8 d_early_rise d_early_fall d_early_cross d_rst_n d_pclk] sense",
               f".model sense adc_bridge(in_low={0.5 * vdd - 0.01:.4f} in_high={0.5 * vdd + 0.01:.4f} "
               "rise_delay=1p fall_delay=1p)",
               "Vrst rst_a 0 PWL(0 0 1n 0 1.02n {vdd})",
               "Vpclk pclk_a 0 PWL(" + " ".join(pclk_points(vdd)) + ")",
+              f"Vwait wait_a 0 PWL(0 {vdd if startup > 0 else 0} {max(startup, 1e-12):.6e} {vdd if startup > 0 else 0} "
+              f"{max(startup, 1e-12) + 20e-12:.6e} 0)",
+              "Await [wait_a] [d_startup_wait] sense",
+              "Aor [d_startup_logic d_startup_wait] d_dac_startup either",
+              ".model either d_or(rise_delay=1p fall_delay=1p input_load=1f)",
               "Ahi hi pullup", ".model pullup d_pullup(load=1f)",
               "Alo lo pulldown", ".model pulldown d_pulldown(load=1f)"]
 
     outputs = wrapper_outputs()
     lines += ["* ilpll_ctrl",
               f'.model ctrl d_cosim simulation="{COSIM}" delay=100p queue_size=256',
-              "Actrl [" + " ".join(wrapper_inputs(codes)) + "] [" + " ".join(f"d_{name}" for name, _ in outputs) + "] ctrl"]
+              "Actrl [" + " ".join(wrapper_inputs(codes)) + "] ["
+              + " ".join("d_startup_logic" if name == "dac_startup" else f"d_{name}" for name, _ in outputs) + "] ctrl"]
 
     # controls reach the analog inputs through the drive of a kit buffer
     lines += ["* logic outputs, 20 ps edges",
@@ -172,19 +197,20 @@ def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initi
               ".model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p)"]
     lines += [f"Rb_{name} l_{name} {name} {BRIDGE_OHMS}" for name, driven in outputs if driven]
     fine_sum = " + ".join(f"{1 << bit}*v(l_fine{bit})" for bit in range(10))
-    state_sum = " + ".join(f"{1 << bit}*v(l_state{bit})" for bit in range(3))
+    state_sum = " + ".join(f"{1 << bit}*v(l_state{bit})" for bit in range(4))
     lines += [f"Bfine fine_code 0 V=({fine_sum})/{{vdd}}", f"Bstate state 0 V=({state_sum})/{{vdd}}"]
 
     # The bridges hold every code pin low at the operating point, and the DAC's mirror
     # gate remembers that for microseconds, so the pins start on the preset codes.
-    initial = list(initial) + [(pin, f"{level:.4f}") for pin, level in preset_levels(codes, vdd).items()]
+    levels = preset_levels(codes, vdd) | {"dac_startup": vdd if startup > 0 else 0.0}
+    initial = list(initial) + [(pin, f"{level:.4f}") for pin, level in levels.items()]
 
     # KLU takes a sixth off the run time of the transistor deck
     lines += [".option klu", ".ic " + " ".join(f"v({node})={value}" for node, value in initial)]
     # the fits found the codes at this step, and the ring's frequency moves with it
     step = fit.time_step(TARGET)
     lines += [f".tran {step:.4e} {stop:.6e} 0 {max_step or step:.4e}"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved)]
     # resume only after the flag stopped the run: after an aborted run it would start again from zero
     if hold:
         lines += [f"stop when v(l_locked) > {vdd / 2:.4f}", "run",
@@ -211,7 +237,7 @@ def pclk_points(vdd):
 def preset_levels(codes, vdd):
     """Level of every code pin of the top as the controller holds it in preset mode."""
     values = dict(codes, **dcc_controls(codes["dcc"]), inj_en=1, short=0, pd=0, dac_startup=0)
-    widths = {"band": 5, "fine": 10, "trim_a": 6, "trim_b": 6, "lengthen": 6, "shorten": 6}
+    widths = {"band": 5, "fine": 10, "trim_a": 6, "trim_b": 6, "trim_c": 6, "lengthen": 6, "shorten": 6}
     levels = {f"{name}{bit}": vdd * ((values[name] >> bit) & 1) for name, width in widths.items() for bit in range(width)}
     return levels | {name: vdd * values[name] for name in ("inj_en", "short", "pd", "dac_startup")}
 
@@ -245,7 +271,7 @@ def find_trim():
             "Xdut vdd 0 inp inn clk short t5 t4 t3 t2 t1 t0 early sampler",
             "Xw early 0 cparasitic c=10f",
             ".tran 10p 6n",
-            ".control", "run", "meas tran early_end find v(early) at=5.9n", ".endc"])
+            ".control", "set num_threads=1", "run", "meas tran early_end find v(early) at=5.9n", ".endc"])
         values = spicerun.run(f"trim_{trial}", body)
         if values["early_end"] < 0.5 * spicerun.corner()["vdd"]:
             code = trial
@@ -262,9 +288,11 @@ def injection_high_time(codes, parameters):
               "Xtop " + " ".join(top_ports()) + " ilpll_settle",
               "XCload clk_out vss cap_cmim w=11.55u l=11.55u",
               "Xw_early_rise_pin early_rise vss cparasitic c=2f", "Xw_early_fall_pin early_fall vss cparasitic c=2f",
+              "Xw_early_cross_pin early_cross vss cparasitic c=2f",
               "Xw_div8_pin div8 vss cparasitic c=2f",
               f".tran 10p {2e-9 + 2.3 * T_REF:.6e}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "save v(xtop.inj) v(xtop.injb)", "run",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(xtop.inj) v(xtop.injb)",
+              "run",
               f"wrdata {record} v(xtop.inj) v(xtop.injb)", ".endc"]
     values = spicerun.run(name, "\n".join(lines))
     data = read_wrdata(spicerun.folder() / record)
@@ -364,7 +392,7 @@ def plan(codes, name="plan"):
     stop = PROBE + T_REF / 2 + 6e-9
     record = spicerun.folder() / f"{name}.txt"
     values = spicerun.run(name, loop_deck("ilpll", codes, PROBE, stop, record.name, TRANSISTOR_SAVED,
-                                            initial=RING_INITIAL))
+                                            initial=RING_INITIAL, startup=PROBE + STARTUP_WAIT))
     data = read_wrdata(record)
     time = data["time"]
     vdd = spicerun.corner()["vdd"]
@@ -417,7 +445,7 @@ def divider_start(clock_after_injection, divider_delay):
 def settle_run(codes, parameters, plan_figures):
     """Behavioural ring and divider, transistor front end, bias and samplers, from INJECT with the ring early."""
     first = SETTLE_REF_START + REF_EDGE / 2 + plan_figures["delay"]
-    crossing = first + parameters["ring_instant_rise"] + SETTLE_ERROR
+    crossing = first + parameters["ring_instant_rise"] + SETTLE_ERROR + CROSSINGS[CROSSING] * RING_PERIOD / 2
     free = parameters["ring_fcode"] + parameters["ring_kdco"] * (codes["fine"] - parameters["ring_finecode"])
     phi = (-free * crossing + 0.5) % 1 - 0.5
     saved = ["v(xtop.p1)", "v(xtop.n1)", "v(xtop.inj)", "v(xtop.injb)", "v(l_locked)", "v(fine_code)",
@@ -432,13 +460,31 @@ def settle_run(codes, parameters, plan_figures):
 def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor", hold=None):
     """Every analog block as transistors, from INJECT with the ring start_offset from the first rising injection."""
     free = plan_figures["free"]
-    crossing = free[np.argmin(abs(free - 16e-9))]
+    crossing = free[np.argmin(abs(free - 16e-9))] + CROSSINGS[CROSSING] * plan_figures["period"] / 2
     ref_start = crossing - start_offset - plan_figures["delay"] - REF_EDGE / 2
     stop = ref_start + (cycles + 0.6) * T_REF
     record = spicerun.folder() / f"{name}.txt"
     values = spicerun.run(name, loop_deck("ilpll", codes, ref_start, stop, record.name, TRANSISTOR_SAVED,
-                                          initial=RING_INITIAL, hold=hold))
+                                          initial=RING_INITIAL, hold=hold, startup=ref_start + STARTUP_WAIT))
     return read_wrdata(record), values.cpu_seconds
+
+
+def injected_frequency(codes, plan_figures, lock_offset, kdco):
+    """The transistor ring's own frequency at codes["fine"] while injected, from its unpulled periods late in a run.
+
+    The run starts at the injection's lock offset. The loop may step fine meanwhile,
+    so each period is brought back to the planned code with the fitted gain.
+    """
+    data, cpu = transistor_run(codes, plan_figures, ANCHOR_CYCLES, lock_offset, name="anchor")
+    time = data["time"]
+    ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
+    injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "both")
+    middles, periods = free_periods(ring, injections, ANCHOR_GUARD)
+    late = middles > time[-1] - ANCHOR_WINDOW
+    if np.sum(late) < N:
+        raise spicerun.SimulationError(f"the anchor run left {int(np.sum(late))} unpulled ring periods in its window")
+    fine = np.interp(middles[late], time, data["v(fine_code)"])
+    return float(np.mean(1 / periods[late] - kdco * (fine - codes["fine"]))), cpu
 
 
 # figures
@@ -446,6 +492,11 @@ def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor",
 def injection_edges(data):
     time, inj, injb = data["time"], data["v(xtop.inj)"], data["v(xtop.injb)"]
     return differential_crossings(time, inj, injb, "rise"), differential_crossings(time, inj, injb, "fall")
+
+
+def count_offset():
+    """Start of each count window from its injection edge, half a ring period from the held crossings."""
+    return -RING_PERIOD / 2 if CROSSINGS[CROSSING] == 0 else 0.0
 
 
 def state_time(data, state):
@@ -463,7 +514,7 @@ def settle_figures(data, run="settle"):
     injections = np.sort(np.concatenate([rises, falls]))
 
     lock = lock_held(rises, ring_rise, time, data["v(l_locked)"], N, cycles=HELD_CYCLES, level=vdd / 2,
-                     offset=-T_REF / N / 2)
+                     offset=count_offset())
     if not lock.held:
         print(f"{run}: not locked: {lock.reason}; ring cycles a reference period {lock.counts}")
     offsets = phase_offsets(injections, ring_both, RING_PERIOD)
@@ -502,12 +553,13 @@ def transistor_figures(data, lock_point, run="transistor"):
     figures = {}
 
     # count and correction
-    counts = cycle_counts(rises, ring_rise, JUDGED_CYCLES, offset=-T_REF / N / 2)
+    counts = cycle_counts(rises, ring_rise, JUDGED_CYCLES, offset=count_offset())
     figures["count_ok"] = int(all(count == N for count in counts))
     if not figures["count_ok"]:
         print(f"{run}: ring cycles a reference period {counts}")
     offsets = phase_offsets(rises, ring_both, RING_PERIOD)
-    decided = np.interp(rises + T_REF / 4, time, data["v(early_rise)"]) > vdd / 2
+    # at the falling crossing a ring that leads reads low
+    decided = (np.interp(rises + T_REF / 4, time, data["v(early_rise)"]) > vdd / 2) != bool(CROSSINGS[CROSSING])
     fine = np.interp(rises + T_REF / 4, time, data["v(fine_code)"])
     figures["correction_sign"] = correction_sign(offsets, decided.astype(int), lock_point, DECISION_THRESHOLD)
     figures["initial_offset_ps"] = offsets[0] * 1e12
@@ -563,7 +615,8 @@ def corner_codes(figures):
     # The front-end searches do not depend on the ring's code, so they run beside the fits.
     def front_end():
         trim = find_trim()
-        codes = {"band": 0, "fine": FINE_MIDDLE, "trim_a": trim, "trim_b": trim, "dcc": 64}
+        codes = {"band": 0, "fine": FINE_MIDDLE, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": 64,
+                 "crossing": CROSSINGS[CROSSING]}
         return trim, find_dcc(codes, nominal_parameters(vdd))
 
     def ring():
@@ -571,13 +624,14 @@ def corner_codes(figures):
         realignment = fit.realignment(code.band, code.fine, code.hz)
         return code, realignment, fit.prescaler_delay(TARGET)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_SEARCH_PROCESSES", "2"))) as pool:
         searches = pool.submit(front_end)
         fits = pool.submit(ring)
         trim, (dcc, duty_error, dcc_step) = searches.result()
         code, realignment, divider_delay = fits.result()
     injection = injection_model(realignment)
-    codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "dcc": dcc}
+    codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": dcc,
+             "crossing": CROSSINGS[CROSSING]}
     figures.update(codes_band=code.band, codes_fine=code.fine, codes_trim=trim, codes_dcc=dcc,
                    codes_fit_mhz=code.hz / 1e6, codes_kdco_khz_per_code=code.kdco_hz_per_code / 1e3,
                    codes_beta_rise=injection["beta_rise"], codes_beta_fall=injection["beta_fall"],
@@ -590,12 +644,19 @@ def corner_codes(figures):
     # The ring in the top can differ from the DCO alone (loads, start), so the fitted code
     # is run in the top once, and the fine code and the behavioural ring follow that run.
     plan_figures = plan(codes)
-    anchor = 1 / plan_figures["period"]
-    codes["fine"] = min(FINE_TOP, max(0, code.fine + round((TARGET - anchor) / code.kdco_hz_per_code)))
-    figures.update(plan_free_running_mhz=anchor / 1e6, plan_fine=codes["fine"],
+    free = 1 / plan_figures["period"]
+    codes["fine"] = min(FINE_TOP, max(0, code.fine + round((TARGET - free) / code.kdco_hz_per_code)))
+    figures.update(plan_free_running_mhz=free / 1e6, plan_fine=codes["fine"],
                    plan_frontend_delay_ps=plan_figures["delay"] * 1e12,
                    plan_ring_swing_v=2 * plan_figures["shape"]["amplitude"], plan_ring_crossing_v=plan_figures["shape"]["vcm"],
                    plan_ring_slope_v_per_ns=plan_figures["slope"] * 1e-9, plan_ring_p2_lag=plan_figures["shape"]["p2_lag"])
+
+    # Injected, the transistor ring runs slower than it does free, so the behavioural ring
+    # takes its frequency from an injected run at the planned code.
+    injected, anchor_cpu = injected_frequency(codes, plan_figures, injection["instant_rise"], code.kdco_hz_per_code)
+    anchor = injected + code.kdco_hz_per_code * (code.fine - codes["fine"])
+    codes["fine"] = min(FINE_TOP, max(0, code.fine + round((TARGET - anchor) / code.kdco_hz_per_code)))
+    figures.update(anchor_injected_mhz=injected / 1e6, anchor_fine=codes["fine"], anchor_cpu_minutes=anchor_cpu / 60)
     figures["codes_cpu_minutes"] = cpu_minutes()
     start = divider_start(plan_figures["clock_after_injection"], divider_delay)
     parameters = ring_parameters(code, anchor, injection, plan_figures["shape"], divider_delay, start)
@@ -644,6 +705,8 @@ def full_run(codes, parameters, plan_figures, figures):
 
 
 def main():
+    if CROSSING not in CROSSINGS:
+        raise ValueError(f"LOOP_CROSSING {CROSSING!r} is neither rising nor falling")
     figures = {}
     setup = corner_codes(figures)
     form = os.environ.get("LOOP_FORM", "two-run")

@@ -600,3 +600,31 @@ With both changes, nine of ten samples ran at this crossing (sampler bench, slow
 schematic). The worst offset_trimmed_ps was 5.67 ps (sample 7), and three trials were unresolved (one each in samples
 4, 7 and 8). Sample 6 stopped in the last trial of its trimmed falling search, whose transient returned a single point.
 That failure was not examined.
+
+Transistor ring slower than the settling run's ring
+---------------------------------------------------
+
+On the merged cells with the register default gains (ki_shift 3), the settling run at typical raised the lock flag at
+2.81 us and held the behavioural ring 1.9 ps after the injection crossing on fine 455, but the transistor run started
+from that code did not stay there. Its ring moved from 37 ps before the injection crossing to 47 ps after it within
+the 20 reference cycles, and transistor_correction_sign came out -1, because the decisions are judged against the
+settling run's lock point (loop bench, typical, schematic). The run with the ring started at the falling crossing
+did the same (fine 456, +39 ps at the end).
+
+Over the first 0.3 us of the transistor run, the ring's periods between injection edges lengthened from 1669.4 to
+1674.8 ps. Corrected to one fine code, the ring fell from 599.4 to 597.0 MHz with a time constant near 0.1 us and
+then stayed within 0.02%, while the supply current fell by 8 uA. The plan run at the same code, without injection,
+ran at 598.6 to 599.1 MHz over its 24 ns, and the behavioural ring is anchored to that run, so the settled fine code
+lies about 26 codes (0.4%) below the code that the transistor ring needs. At 1/8 code a decision the loop moved fine
+by one code in the twelve decisions of the run. A ring 0.4% slow is pulled to where two injections a reference cycle
+make up 100 ps, which at beta 0.53 and a lock offset of -48.7 ps is +46 ps, as observed. The fall did not change
+when the DAC bypass opened at 0.21 us. An injected run at fine 467 that started at the injection's lock offset fell
+in the same way, from 600.4 to 598.1 MHz, while its ring moved only from -46 to +12 ps, so the fall follows the time
+since the injection started rather than the ring's offset. The node that carries it (the DAC mirror gate or iref
+averaging the injection's disturbance of vring are the likely ones) was not traced.
+
+The bench now anchors the behavioural ring on an injected transistor run of 16 reference cycles at the planned code,
+from the mean of the periods that no injection edge pulls over its last four cycles (anchor_injected_mhz), which
+costs about 8 CPU minutes a corner. At typical it read 598.1 MHz at fine 467, the settling run then held the ring at
++2.1 ps on fine 476, and the transistor run from there gave lock_held = 1, a static offset of -11.0 ps and a spur of
+-38.0 dBc at clk_out (loop bench with the code search results of the typical run above reused, schematic).
