@@ -258,7 +258,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4 trtol=1 noopiter numdgt=12
-stop when v(inj) > {0.9 * vdd:.4g}
 
 * injection clock crossing, and the delay from the source to the sampler pins
 tran {STEP} {FIRST_STOP:.4g}

@@ -72,7 +72,9 @@ Findings on the architecture
        crossing in weak inversion.
      - The sampler is clocked by the injection net at the injector, injection is disabled by a static switch so inj
        always toggles, and the sense amplifier has a PMOS input pair.
-     - loop bench: the sampler clock pins lie within 2.4 ps of the injector's crossing at every corner, and the loop holds the ring crossing 11 to 31 ps after the injection crossing (schematic). The sampler's own sampling delay (sampler bench: 15 to 21 ps typical, 29 to 39 ps slow, 0 to 3 ps fast) adds to this, and the reference spur at the slow corner is not met yet.
+     - loop bench at typical (two-run form, schematic): the sampler clock pins lie 1.96 ps (A) and −1.03 ps (B)
+       from the injector's crossing, and the sampler's own instant is matched to the injector's by its track and hold
+       (F3 below).
    * - R8
      - medium
      - Bias and DAC current noise reach the ring through the header and dominate the jitter at the slow corner.
@@ -85,7 +87,8 @@ Findings on the architecture
      - The loop run is too short to show a held lock, and its CPU time was underestimated.
      - The run starts in INJECT from codes found at its corner with a 150 ps phase error, the lock detector needs two
        windows, and the CPU time is measured at typical first.
-     - loop bench: the lock flag rises at 2.80 us and holds 24 reference cycles at every corner; the run takes 42.6, 36.4 and 50.2 CPU minutes at typical, slow and fast, so the two-run form is listed as not built (schematic).
+     - The first full transistor loop held lock for 24 reference cycles at every corner in 36 to 50 CPU minutes, so
+       the two-run form replaced it (F5 below).
 
 Cases from a second review
 --------------------------
@@ -144,3 +147,119 @@ Cases from a second review
      - early_fall is captured on the falling edge of clk_logic and passed on one edge later.
      - RTL unit bench tb_ilpll_ctrl (a pulse of early_fall present only around the falling edge is captured). The
        separate input constraints for the two samplers come with the flow, not yet run.
+
+Findings on the first closed loop
+---------------------------------
+
+The first transistor loop was reviewed from its netlists, benches, waveforms and CI, and its fixes were reviewed
+again (V1 to V5, folded into the rows below). Figures are from the schematic unless a row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - F1
+     - high
+     - The DAC's mirror gate, kicked through the header's drain overlap whenever vring moved, relaxed with a time
+       constant near 12.6 us and sat 0.6 mV off iref, so the free-running ring drifted by 0.15 to 0.3% a
+       microsecond and the loop needed ki_shift 1.
+     - Moderate-inversion header with unit legs steered to vring or a dump switch (no leg leaves saturation), a gate
+       filter that settles within 1 us, a start-up bypass that conducts at the gate's level, and a quieter bias
+       (four devices in parallel for each one before). The wrapper writes the register default gains.
+     - dco bench: gate_settle_us 0.78, 0.86 and 0.68 us and ring_drift_pct 0.009, 0.005 and 0.027% over the first
+       microsecond at typical, slow and fast. The loop runs at the register default gains (ki_shift 3) and locks
+       at typical (loop bench, two-run form). Once injection starts, the transistor ring still settles about
+       0.4% lower within about 0.3 us (loop bench anchor run, typical); its node is not found yet
+       (signoff/pending, ring_drift).
+   * - F2
+     - high
+     - Binary legs of different finger widths carried different current per micron, so the major carries stepped
+       -1.9 LSB and eleven steps went backwards, and a 1 um² unit would give sigma = 2.2 LSB at 511 to 512.
+     - Every leg is built from one unit device, with thermometer-coded MSBs of large units.
+     - dco bench: dnl_max_lsb 0.0003, 0.0011 and 0.0002 LSB over all 1024 codes at typical, slow and fast,
+       monotonic. dac bench, 10 mismatch samples at typical: monotonic on every sample, smallest step 0.45 LSB,
+       worst DNL 0.66 LSB (signoff run). The loop's phase wander over microseconds waits for make loop-full on
+       the merged cells (signoff/pending, loop_phase_dither).
+   * - F3
+     - high
+     - The sense amplifier decided 15 to 39 ps after its clock, so the loop held the ring crossing 11 to 31 ps after
+       the injection crossing and the spur at slow was -22.7 dBc, while the sampler row cancelled that delay by
+       construction.
+     - The sampler is a track and hold on the injection clock net, whose NMOS switches open on one inverter of the
+       clock and whose sense amplifier resolves later. The hold's lag moves the instant earlier as the inverter's
+       delay moves it later, so the instant tracks over corners. Its rows measure the flip from the injector's
+       crossing of the same edge (V1, V2).
+     - sampler bench, 10 mismatch samples: worst offset_trimmed_ps 5.65 ps at slow (sampler bench), all
+       samples under 6 ps at typical (signoff run), 5.67 ps in 9 of 10 samples at ss, 1.14 V, −40 °C (one sample
+       still stops). loop bench at typical: the ring crossing sits 11 ps before the injection crossing and the
+       spur is −38.0 dBc at clk_out. Slow is not yet shown (signoff/pending).. @F3LOOP@
+   * - F4
+     - high
+     - Injection holds the ring at both crossings of p1 - n1, and the detector's sign is reversed at the falling one,
+       so about half of all starts drive fine the wrong way.
+     - Sampler C on p2/n2, clocked by inj. crossing_detect reads it after injection has held the ring with the
+       integrator frozen for 8 reference cycles, by a vote over 16 decisions, and from then on C's decision signs both
+       early signals at every edge (V3).
+     - logic bench case falling_start: locks in 17.4 us with the right sign (model). The transistor run from
+       the falling crossing (make loop-falling) has not run with the loop bench's anchor run (signoff/pending,
+       falling_start_transistor).
+   * - F5
+     - medium
+     - The transistor loop took 36 to 50 CPU minutes a corner and CI took 66 minutes.
+     - The two-run form at every corner: a settling run with a behavioural ring and prescaler fitted at the corner
+       around the transistor front end, bias and samplers, then a short transistor run from the lock it reached, with
+       the fine code refined on the transistor DCO (V4). The full transistor loop is make loop-full at typical.
+     - The two-run form locks at typical but takes about 47 CPU minutes a corner, and a whole signoff run took
+       101 minutes on a loaded machine (signoff/pending, ci_time).
+   * - F6
+     - high
+     - Benches fed blocks from stand-ins the chip does not have: an ideal 20 uA into the DCO, ideal clocks into the
+       sampler, a fixed 0.8 V sine for its volts-to-picoseconds conversion, and a DCC code found into 150 fF.
+     - The DCO benches run from the bias cell, the sampler is clocked by s2d with the injector and the other samplers
+       as its load and converts from a short DCO run at its own corner, the DCC code is found with the injector and
+       samplers as the load, and the loop prints the injection clock's high-time error.
+     - dco, sampler, frontend and loop benches as changed, at every corner. The loop prints the injection
+       clock's high-time error: −2.31 ps at typical.
+   * - F7
+     - medium
+     - Planted bugs in the bench scripts and measurements survived pytest, and the spur left out the N/2 multiple.
+     - Figures computed in the benches moved into measure/ with tests on synthetic signals, and the spur includes the
+       N/2 multiple.
+     - make fault-tests: 10 of 10 planted measurement bugs caught (lock offset sign, power halved, spur window of 5
+       cycles, N/2 multiple dropped, carrier tolerance tenfold, f_min from band 0, overlap reversed, and three in the
+       PDR slope).
+   * - F8
+     - medium
+     - In an empty HOME, several xschem processes raced for fontconfig's cache and one netlist failed.
+     - The netlist rule creates the cache directory first and matches xschem's own errors only.
+     - A clean-clone CI run with an empty HOME (the closing note of the work gives its figures).
+   * - F9
+     - high
+     - At ff, 1.14 V, 125 °C and with slow transistors against fast passives the DCC range fell to 233 to 257 ps,
+       and the sampler at ss, 1.14 V, -40 °C did not resolve.
+     - The DCC's two stage capacitors grew by 1.45 and 1.6 times with a shorter stage-two pull-up resistor, and the
+       sampler was redesigned (F3). The crossings are rows of their own, and every other block's shortest bench
+       was run once at the crossings
+       (doc/crossings.rst).
+     - frontend bench at the crossings: DCC range at least 345 ps (ff, 1.14 V, 125 °C) and 358 ps (skewed passives,
+       125 °C). doc/crossings.rst: bias, prescaler, DAC, output buffer and DCO at nine crossings; the DCO's low
+       end misses at ff, 1.26 V, 125 °C (402.4 MHz) and the sampler and PDR crossings not yet measured are
+       pending rows.
+   * - F10
+     - medium
+     - f_max at slow was 680 MHz on the wire-loaded schematic, too little room for extraction.
+     - Wider ring devices and bank, and the bank off p1/n1, so the ring runs faster at the same current. A goal
+       holds f_max at slow at 690 MHz or more on the schematic.
+     - dco bench: f_max_mhz 744 MHz at slow (goal 690). The extracted core is not drawn yet.
+   * - F11
+     - high
+     - clk_out came from p2 alone through an AC-coupled inverter, so the injection's common-mode disturbance became
+       timing (-22.7 dBc at clk_out against -30.1 dBc at the ring's crossings at slow).
+     - The output buffer compares p2 with n2 and rejects their common mode, with equal loads on both.
+     - loop bench at typical: −38.0 dBc at clk_out against −38.9 dBc at p1 − n1 and p2 − n2; outbuf bench: a
+       common-mode kick moves clk_out by 3.1 to 4.6 ps. Slow is not yet shown.

@@ -29,8 +29,8 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | band overlap | ≥ 10% | 44.2% | slow | schematic, dco bench, signoff run | met |
 | realignment factor at 600 MHz | 0.3 to 0.7 | 0.425 (rising), 0.445 (falling); 0.52 to 0.53 at slow | fast | schematic, pdr bench at each corner | met |
 | realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | 0.357 (falling) | fast | schematic, pdr bench at each corner | met |
-| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 5.65 ps | slow | schematic, sampler bench (10 samples at slow) | @SAMPSTATUS@ |
-| sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | @COLDFIG@ | crossing | schematic, sampler bench | @COLDSTATUS@ |
+| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 5.65 ps | slow | schematic, sampler bench (10 samples at slow) | met |
+| sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | 5.67 ps in 9 of 10 samples; sample 6 stops in a trial | crossing | schematic, sampler bench | not judged, pending |
 | DCC range, shorten | ≥ 300 ps | 633.6 ps | fast | schematic, frontend bench, signoff run | met |
 | DCC range, lengthen | ≥ 300 ps | 524.8 ps | fast | schematic, frontend bench, signoff run | met |
 | DCC range at ff, 1.14 V, 125 °C (shorten, lengthen) | ≥ 300 ps | 345.0, 357.5 ps | crossing | schematic, frontend bench, signoff run | met |
@@ -41,16 +41,48 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | prescaler highest input | ≥ 1500 MHz | 4000 MHz (top of sweep) | every corner | schematic, prescaler bench, signoff run | met |
 | prescaler lowest input | ≤ 200 MHz | 25 MHz (bottom of sweep) | every corner | schematic, prescaler bench, signoff run | met |
 | output duty (stretch) | 47 to 53% | 50.45 to 50.63% | every corner | schematic, outbuf bench, signoff run | met |
-@LOOPROWS@
+| lock on transistors, typical | lock_held = 1 | 1 (settling run flag at 2.81 us; transistor run with N = 12 cycles in every reference cycle and a correction of the right sign) | typical | schematic, loop bench (two-run form with its anchor run, the code search of a signoff sim run reused) | met in that run; CI's run judges it |
+| lock on transistors, every corner | lock_held = 1 | 1 at typical; slow and fast not finished on the merged cells | every corner | schematic, loop bench | not yet shown, pending |
+| reference spur after offset trim | ≤ −32 dBc | −38.0 dBc at typical (p1 − n1 −38.9, p2 − n2 −38.9 dBc); slow not yet shown (best there −22.7 dBc, first loop) | slow | schematic, loop bench | not yet shown at slow, pending |
+| reference spur (stretch) | ≤ −35 dBc | as above | slow | schematic, loop bench | not yet shown at slow |
+| power at 600 MHz, every analog block | ≤ 10 mW | 2.52 mW | typical | schematic, loop bench (transistor run) | met |
 | lock time from reset | ≤ 20 us | 18.33 us at typical; no lock within 20 us at fast for N = 8 and for N = 10 between bands | fast | model fitted at each corner, model bench, signoff run | unmet, pending |
-| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.68 ps (an estimate) | slow | model/noise.py on fits of the schematic, noise budget run | @JITSTATUS@ |
-| integrated jitter (stretch) | ≤ 7 ps rms | 3.68 ps (an estimate) | slow | as above | @JITSTATUS@ |
+| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.68 ps (an estimate) | slow | model/noise.py on fits of the schematic, noise budget run | met (estimate) |
+| integrated jitter (stretch) | ≤ 7 ps rms | 3.68 ps (an estimate) | slow | as above | met (estimate) |
 | model against transistors, phase step | ≤ 20% | | | agreement bench not built | not yet run |
 | logic bench failures, cases, reset unknowns | 0, ≥ 6, 0 | 0, 16, 0 | none | model (Verilator) and Icarus, logic bench, signoff run | met |
 | logic setup and hold slack, slow and fast | ≥ 0 ns | | | flow script not built | not yet run |
 | routed logic violations | 0 | | | flow script not built | not yet run |
 
 The DCO bench also holds its own goals at every corner (signoff run): DNL at most 0.0011 LSB over all 1024 codes, the DAC gate settling within 0.68 to 0.86 us after a vring step, and a ring drift of 0.005 to 0.027% over the first microsecond, so the F1 and F2 repairs hold at the corners. On 10 mismatch samples at typical the DAC stays monotonic with a smallest step of 0.45 LSB and a worst DNL of 0.66 LSB (dac bench, signoff run). doc/crossings.rst gives each block's figures at the crossings of the specification's ranges, and doc/design_review.rst the findings with their covering runs.
+
+## The closed loop
+
+The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 12. It first finds its codes at its corner by short runs: the DCC code from the front end loaded by the injector and the samplers, the sampler trim with the inputs shorted (one search serves A, B and C, which are the same cell on the same clock), and the band and fine code for 600 MHz from the DCO alone (model/fit.py). An injected run of the transistor DCO for 16 reference cycles then gives the frequency that the ring settles to once injection starts, about 0.4% below its free-running one. The settling run has the front end, bias and samplers as transistors, ilpll_ctrl acting through d_cosim (Verilator) from INJECT on the preset codes with a 150 ps initial phase error, and the DCO and prescaler as behavioural sources fitted at the corner. The transistor run then starts every block as transistors from the lock that the settling run reached, and judges N ring cycles in each reference cycle, the sign of the correction, the spur at clk_out beside those of p1 − n1 and p2 − n2, and the power. The controller runs at the register default gains (ki_shift 3), since the DAC's mirror gate now settles within a microsecond.
+
+| figure (loop bench, typical, schematic) | value |
+|---|---|
+| codes | band 6, fine 468 for 600.01 MHz, trim 30, DCC code 61 |
+| injected ring against the free one | 598.12 MHz at fine 467, preset fine 487 |
+| settling run | lock flag at 2.81 us, ring held 2.05 ps after the injection crossing, fine 476 |
+| transistor run | N cycles in every reference cycle, correction sign right, lock_held 1 |
+| static offset of the ring crossing from the injection crossing | −11.0 ps (rising −9.9, falling −12.1) |
+| period pattern over one reference cycle | 1651.4, 1669.7 (five), 1653.0, 1669.8 to 1670.0 (four), 1669.0 ps |
+| largest reference spur | −38.0 dBc at clk_out, −38.9 dBc at p1 − n1 and at p2 − n2 (twice the reference) |
+| injection clock high-time error | −2.31 ps |
+| sampler clock pins against the injector's crossing | 1.96 ps (A), −1.03 ps (B) |
+| power of the analog blocks | 2.52 mW |
+| CPU minutes | code search 12.2, anchor run 8.2, settling run 13.9, transistor run 11.5 |
+
+These figures come from a run of the bench outside signoff that reused the code search of a `signoff sim` run at typical, after the anchor run was added. The slow and fast corners have not finished on the merged cells yet, and the bench takes about 47 CPU minutes a corner, over the 30 minutes that the two-run form is meant for (signoff/pending). `make loop-full` keeps the full transistor loop at typical, and `make loop-falling` the two-run form from the falling crossing; neither has run on the merged cells.
+
+![lock transient](doc/plots/lock_transient.png)
+
+![DCO tuning](doc/plots/dco_tuning.png)
+
+![phase noise by source](doc/plots/phase_noise.png)
+
+The plots are written by doc/plots/plot_lock.py (from the loop bench's settling run at typical), doc/plots/plot_dco.py (from the dco bench's log at typical) and doc/plots/plot_noise.py (model/noise.py at the slow corner, an estimate).
 
 ## Running it
 
@@ -61,6 +93,6 @@ python3 -m pip install -r requirements.txt && python3 -m pytest -q tests        
 make && signoff sim signoff/ilpll.toml loop --corner typical                    # the closed loop on transistors at typical, prints lock_held
 ```
 
-The loop run takes about 45 CPU minutes on one core.
+The loop bench takes about 47 CPU minutes at typical, two ngspice processes at most.
 
 `signoff` is a tool this project needs: it runs every bench at every corner and holds each figure to the specification (`signoff run signoff/ilpll.toml`). Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
