@@ -30,9 +30,11 @@ Findings on the architecture
        model fitted at each corner (lock_time row).
    * - R2
      - high
-     - Tuning range. A DAC adding 8% of current moves the frequency only 4 to 6%, short of a band step, and at the slow
+     - Tuning range. A DAC adding 8% of current moves the frequency only 4 to 6%, short of a band step, and at
+       the slow
        corner a constant-gm bias pushes the header into triode and the fine range collapses.
-     - Fine legs add 20% of current with 10 bits, the bias mixes rsil and rppd for a flat current, and the header keeps
+     - Fine legs add 20% of current with 10 bits, the bias mixes rsil and rppd for a flat current, and the
+       header keeps
        0.1 V of saturation margin at the slow corner.
      - dco bench, every corner (schematic, the DCO fed by the bias cell): smallest fine range 16.0, 14.4 and 17.6% at
        typical, slow and fast, largest band step 7.3, 8.1 and 6.5%, header margin 0.19, 0.11 and 0.23 V, kdco 89, 81
@@ -72,13 +74,14 @@ Findings on the architecture
        crossing in weak inversion.
      - The sampler is clocked by the injection net at the injector, injection is disabled by a static switch so inj
        always toggles, and the sense amplifier has a PMOS input pair.
-     - loop bench at typical (two-run form, schematic): the sampler clock pins lie 1.96 ps (A) and −1.03 ps (B)
+     - loop bench at typical (two-run form, schematic): the sampler clock pins lie 1.96 ps (A) and −1.01 ps (B)
        from the injector's crossing, and the sampler's own instant is matched to the injector's by its track and hold
        (F3 below).
    * - R8
      - medium
      - Bias and DAC current noise reach the ring through the header and dominate the jitter at the slow corner.
-     - RC low-pass below 100 kHz on the DAC mirror gate with a start-up bypass, and the bias and DAC noise as a line of
+     - RC low-pass below 100 kHz on the DAC mirror gate with a start-up bypass, and the bias and DAC noise as a
+       line of
        the noise budget.
      - The filter is in dco_dac, and model/noise.py carries the bias and DAC current as a line of the budget at the
        slow corner (model bench, jitter row).
@@ -109,7 +112,8 @@ Cases from a second review
        reconnects them, far outside the lock range of about 1.3%.
      - With inj_en = 0 each middle node stays on one ring node through a static hold switch, so both states load
        the ring alike and inj keeps toggling the gates. The loop bench searches its codes with inj_en = 1.
-     - dco bench, inj_shift_pct at typical, slow and fast: 0.014, 0.21 and 0.044% (schematic). The model's two frequency tables come with the model.
+     - dco bench, inj_shift_pct at typical, slow and fast: 0.014, 0.21 and 0.044% (schematic). The model's two
+       frequency tables come with the model.
    * - S2
      - high
      - Injection holds the ring at both crossings of p1 and n1, and the detector's sign is reversed at the falling
@@ -173,7 +177,8 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
        (four devices in parallel for each one before). The wrapper writes the register default gains.
      - dco bench: gate_settle_us 0.78, 0.86 and 0.68 us and ring_drift_pct 0.009, 0.005 and 0.027% over the first
        microsecond at typical, slow and fast. The loop runs at the register default gains (ki_shift 3) and locks
-       at typical (loop bench, two-run form). Once injection starts, the transistor ring still settles about
+       at typical and fast (CI signoff run, loop bench, two-run form). Once injection starts, the transistor
+       ring still settles about
        0.4% lower within about 0.3 us (loop bench anchor run, typical); its node is not found yet
        (signoff/pending, ring_drift).
    * - F2
@@ -194,10 +199,11 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
        clock and whose sense amplifier resolves later. The hold's lag moves the instant earlier as the inverter's
        delay moves it later, so the instant tracks over corners. Its rows measure the flip from the injector's
        crossing of the same edge (V1, V2).
-     - sampler bench, 10 mismatch samples: worst offset_trimmed_ps 5.65 ps at slow (sampler bench), all
-       samples under 6 ps at typical (signoff run), 5.67 ps in 9 of 10 samples at ss, 1.14 V, −40 °C (one sample
-       still stops). loop bench at typical: the ring crossing sits 11 ps before the injection crossing and the
-       spur is −38.0 dBc at clk_out. Slow is not yet shown (signoff/pending).. @F3LOOP@
+     - sampler bench, 10 mismatch samples at each corner (CI signoff run): worst offset_trimmed_ps 5.66 ps
+       (slow), 30 runs from 0.21 to 5.66 ps; 5.67 ps in 9 of 10 samples at ss, 1.14 V, −40 °C (one sample
+       still stops). loop bench (CI signoff run): the ring crossing sits 13.6 ps (typical) and 10.4 ps (fast)
+       before the injection crossing, and the spur is −38.8 and −43.4 dBc at clk_out. Slow is not yet shown
+       (signoff/pending).. @F3LOOP@
    * - F4
      - high
      - Injection holds the ring at both crossings of p1 - n1, and the detector's sign is reversed at the falling one,
@@ -214,8 +220,8 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
      - The two-run form at every corner: a settling run with a behavioural ring and prescaler fitted at the corner
        around the transistor front end, bias and samplers, then a short transistor run from the lock it reached, with
        the fine code refined on the transistor DCO (V4). The full transistor loop is make loop-full at typical.
-     - The two-run form locks at typical but takes about 47 CPU minutes a corner, and a whole signoff run took
-       101 minutes on a loaded machine (signoff/pending, ci_time).
+     - The two-run form locks at typical and fast (CI signoff run) but takes 45 to 50 CPU minutes a corner, and
+       a clean-clone CI run took 82.2 minutes and 387.1 CPU minutes on 8 cores (signoff/pending, ci_time).
    * - F6
      - high
      - Benches fed blocks from stand-ins the chip does not have: an ideal 20 uA into the DCO, ideal clocks into the
@@ -224,7 +230,7 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
        as its load and converts from a short DCO run at its own corner, the DCC code is found with the injector and
        samplers as the load, and the loop prints the injection clock's high-time error.
      - dco, sampler, frontend and loop benches as changed, at every corner. The loop prints the injection
-       clock's high-time error: −2.31 ps at typical.
+       clock's high-time error: −2.34 ps at typical and −5.59 ps at fast (CI signoff run).
    * - F7
      - medium
      - Planted bugs in the bench scripts and measurements survived pytest, and the spur left out the N/2 multiple.
@@ -237,7 +243,8 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
      - medium
      - In an empty HOME, several xschem processes raced for fontconfig's cache and one netlist failed.
      - The netlist rule creates the cache directory first and matches xschem's own errors only.
-     - A clean-clone CI run with an empty HOME (the closing note of the work gives its figures).
+     - A clean-clone CI run with an empty HOME built every netlist (82.2 minutes in all). Three such runs are
+       not yet shown.
    * - F9
      - high
      - At ff, 1.14 V, 125 °C and with slow transistors against fast passives the DCC range fell to 233 to 257 ps,
@@ -261,5 +268,6 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
      - clk_out came from p2 alone through an AC-coupled inverter, so the injection's common-mode disturbance became
        timing (-22.7 dBc at clk_out against -30.1 dBc at the ring's crossings at slow).
      - The output buffer compares p2 with n2 and rejects their common mode, with equal loads on both.
-     - loop bench at typical: −38.0 dBc at clk_out against −38.9 dBc at p1 − n1 and p2 − n2; outbuf bench: a
+     - loop bench (CI signoff run): −38.8 dBc at clk_out against −39.6 dBc at p1 − n1 and p2 − n2 at typical,
+       −43.4 against −44.0 dBc at fast; outbuf bench: a
        common-mode kick moves clk_out by 3.1 to 4.6 ps. Slow is not yet shown.

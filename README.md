@@ -20,61 +20,60 @@ heartbeat-ilpll is the transmit clock of a serial-link PHY on IHP SG13G2 (1.2 V 
 
 ## Results
 
-Figures come from the schematic (leaf cells from xschem with estimated wire loads) or from the real-number model fitted at a corner, as the run column says. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, slow passives) and fast (ff, 1.26 V, −40 °C, fast passives), and the crossings that the limits hold as rows of their own. The worst corner is given. "signoff run" is a whole `signoff run signoff/ilpll.toml` on the merged tree (all benches at every corner), and a bench name alone is a `signoff sim` of that bench. Nothing is extracted yet. CI's own run prints every figure again, and `signoff/pending` gives each open row's reason.
+Figures come from the schematic (leaf cells from xschem with estimated wire loads) or from the real-number model fitted at a corner, as the run column says. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, slow passives) and fast (ff, 1.26 V, −40 °C, fast passives), and the crossings that the limits hold as rows of their own. The worst corner is given. "CI signoff run" is the `signoff run signoff/ilpll.toml` of a clean-clone CI run of this tree, and a bench name alone is a `signoff sim` of that bench. Nothing is extracted yet. CI's own run prints every figure again, and `signoff/pending` gives each open row's reason.
 
 | row | limit | figure | corner | run | status |
 |---|---|---|---|---|---|
-| lowest frequency (band 31, fine 0) | ≤ 400 MHz | 369.0 MHz | fast | schematic, dco bench, signoff run | met |
-| highest frequency (band 0, fine 1023) | ≥ 600 MHz | 744.4 MHz | slow | schematic, dco bench, signoff run | met |
-| band overlap | ≥ 10% | 44.2% | slow | schematic, dco bench, signoff run | met |
-| realignment factor at 600 MHz | 0.3 to 0.7 | 0.425 (rising), 0.445 (falling); 0.52 to 0.53 at slow | fast | schematic, pdr bench at each corner | met |
-| realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | 0.357 (falling) | fast | schematic, pdr bench at each corner | met |
-| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 5.65 ps | slow | schematic, sampler bench (10 samples at slow) | met |
-| sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | 5.67 ps in 9 of 10 samples; sample 6 stops in a trial | crossing | schematic, sampler bench | not judged, pending |
-| DCC range, shorten | ≥ 300 ps | 633.6 ps | fast | schematic, frontend bench, signoff run | met |
-| DCC range, lengthen | ≥ 300 ps | 524.8 ps | fast | schematic, frontend bench, signoff run | met |
-| DCC range at ff, 1.14 V, 125 °C (shorten, lengthen) | ≥ 300 ps | 345.0, 357.5 ps | crossing | schematic, frontend bench, signoff run | met |
-| DCC range with skewed passives, −40 and 125 °C | ≥ 300 ps | 357.5 ps (shorten, ss with fast passives, 125 °C) | crossing | schematic, frontend bench, signoff run | met |
-| DCC largest step | ≤ 20 ps | 18.4 ps at fast; slow not yet run since the bench's start was mended | fast | schematic, frontend bench, signoff run | met at typical and fast |
-| DCC smallest step (monotonic) | ≥ 0 ps | 4.9 ps at fast; slow as above | fast | schematic, frontend bench, signoff run | met at typical and fast |
-| bias start-up | ≤ 2 us | 0.95 us | every corner | schematic, bias bench, signoff run | met |
-| prescaler highest input | ≥ 1500 MHz | 4000 MHz (top of sweep) | every corner | schematic, prescaler bench, signoff run | met |
-| prescaler lowest input | ≤ 200 MHz | 25 MHz (bottom of sweep) | every corner | schematic, prescaler bench, signoff run | met |
-| output duty (stretch) | 47 to 53% | 50.45 to 50.63% | every corner | schematic, outbuf bench, signoff run | met |
-| lock on transistors, typical | lock_held = 1 | 1 (settling run flag at 2.81 us; transistor run with N = 12 cycles in every reference cycle and a correction of the right sign) | typical | schematic, loop bench (two-run form with its anchor run, the code search of a signoff sim run reused) | met in that run; CI's run judges it |
-| lock on transistors, every corner | lock_held = 1 | 1 at typical; slow and fast not finished on the merged cells | every corner | schematic, loop bench | not yet shown, pending |
-| reference spur after offset trim | ≤ −32 dBc | −38.0 dBc at typical (p1 − n1 −38.9, p2 − n2 −38.9 dBc); slow not yet shown (best there −22.7 dBc, first loop) | slow | schematic, loop bench | not yet shown at slow, pending |
+| lowest frequency (band 31, fine 0) | ≤ 400 MHz | 369.0 MHz | fast | schematic, CI signoff run, dco bench | met |
+| highest frequency (band 0, fine 1023) | ≥ 600 MHz | 744.4 MHz | slow | schematic, CI signoff run, dco bench | met |
+| band overlap | ≥ 10% | 44.2% | slow | schematic, CI signoff run, dco bench | met |
+| realignment factor at 600 MHz | 0.3 to 0.7 | 0.425 (0.43 to 0.53 over the corners) | fast | schematic, CI signoff run, pdr bench | met |
+| realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | 0.357 (0.36 to 0.48) | fast | schematic, CI signoff run, pdr bench | met |
+| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 5.66 ps (30 runs from 0.21 to 5.66 ps) | slow | schematic, CI signoff run, sampler bench | met |
+| sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | 5.67 ps in 9 of 10 samples; sample 6 stops in a trial | crossing | schematic, CI signoff run, sampler bench | not judged, pending |
+| DCC range, shorten | ≥ 300 ps | 633.7 ps | fast | schematic, CI signoff run, frontend bench | met |
+| DCC range, lengthen | ≥ 300 ps | 525.0 ps | fast | schematic, CI signoff run, frontend bench | met |
+| DCC range at ff, 1.14 V, 125 °C (shorten, lengthen) | ≥ 300 ps | 345.1, 357.5 ps | crossing | schematic, CI signoff run, frontend bench | met |
+| DCC range with skewed passives, −40 and 125 °C (shorten, lengthen) | ≥ 300 ps | 358.8, 401.8 ps (ss with fast passives, 125 °C) | crossing | schematic, CI signoff run, frontend bench | met |
+| DCC largest step | ≤ 20 ps | 18.4 ps (17.8 to 18.4) | fast | schematic, CI signoff run, frontend bench | met |
+| DCC smallest step (monotonic) | ≥ 0 ps | 4.8 ps (4.8 to 6.3) | fast | schematic, CI signoff run, frontend bench | met |
+| bias start-up | ≤ 2 us | 0.95 us | typical | schematic, CI signoff run, bias bench | met |
+| prescaler highest input | ≥ 1500 MHz | 4000 MHz (top of sweep) | every corner | schematic, CI signoff run, prescaler bench | met |
+| prescaler lowest input | ≤ 200 MHz | 25 MHz (bottom of sweep) | every corner | schematic, CI signoff run, prescaler bench | met |
+| output duty (stretch) | 47 to 53% | 50.45 to 50.63% | every corner | schematic, CI signoff run, outbuf bench | met |
+| lock on transistors, typical | lock_held = 1 | 1 (settling run flag at 2.81 us; transistor run with N = 12 cycles in every reference cycle and a correction of the right sign) | typical | schematic, CI signoff run, loop bench (two-run form) | met |
+| lock on transistors, every corner | lock_held = 1 | 1 at typical and fast; the slow run stopped in its plan run | every corner | schematic, CI signoff run, loop bench | unmet at slow, pending |
+| reference spur after offset trim | ≤ −32 dBc | −38.8 dBc at typical, −43.4 dBc at fast; slow not yet shown (best there −22.7 dBc, first loop) | slow | schematic, CI signoff run, loop bench | not yet shown at slow, pending |
 | reference spur (stretch) | ≤ −35 dBc | as above | slow | schematic, loop bench | not yet shown at slow |
-| power at 600 MHz, every analog block | ≤ 10 mW | 2.52 mW | typical | schematic, loop bench (transistor run) | met |
-| lock time from reset | ≤ 20 us | 18.33 us at typical; no lock within 20 us at fast for N = 8 and for N = 10 between bands | fast | model fitted at each corner, model bench, signoff run | unmet, pending |
+| power at 600 MHz, every analog block | ≤ 10 mW | 2.52 mW | typical | schematic, CI signoff run, loop bench (transistor run) | met |
+| lock time from reset | ≤ 20 us | 18.11 us at typical; no lock within 20 us at fast for N = 8 and for N = 10 between bands | fast | model fitted at each corner, CI signoff run, model bench | unmet, pending |
 | integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.68 ps (an estimate) | slow | model/noise.py on fits of the schematic, noise budget run | met (estimate) |
 | integrated jitter (stretch) | ≤ 7 ps rms | 3.68 ps (an estimate) | slow | as above | met (estimate) |
 | model against transistors, phase step | ≤ 20% | | | agreement bench not built | not yet run |
-| logic bench failures, cases, reset unknowns | 0, ≥ 6, 0 | 0, 16, 0 | none | model (Verilator) and Icarus, logic bench, signoff run | met |
+| logic bench failures, cases, reset unknowns | 0, ≥ 6, 0 | 0, 16, 0 | none | model (Verilator) and Icarus, CI signoff run, logic bench | met |
 | logic setup and hold slack, slow and fast | ≥ 0 ns | | | flow script not built | not yet run |
 | routed logic violations | 0 | | | flow script not built | not yet run |
 
-The DCO bench also holds its own goals at every corner (signoff run): DNL at most 0.0011 LSB over all 1024 codes, the DAC gate settling within 0.68 to 0.86 us after a vring step, and a ring drift of 0.005 to 0.027% over the first microsecond, so the F1 and F2 repairs hold at the corners. On 10 mismatch samples at typical the DAC stays monotonic with a smallest step of 0.45 LSB and a worst DNL of 0.66 LSB (dac bench, signoff run). doc/crossings.rst gives each block's figures at the crossings of the specification's ranges, and doc/design_review.rst the findings with their covering runs.
+The DCO bench also holds its own goals at every corner (CI signoff run): DNL at most 0.0011 LSB over all 1024 codes, the DAC gate settling within 0.68 to 0.86 us after a vring step, and a ring drift of 0.005 to 0.027% over the first microsecond, so the F1 and F2 repairs hold at the corners. On 10 mismatch samples at typical the DAC stays monotonic with a smallest step of 0.45 LSB and a worst DNL of 0.66 LSB (dac bench, CI signoff run). doc/crossings.rst gives each block's figures at the crossings of the specification's ranges, and doc/design_review.rst the findings with their covering runs.
 
 ## The closed loop
 
 The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 12. It first finds its codes at its corner by short runs: the DCC code from the front end loaded by the injector and the samplers, the sampler trim with the inputs shorted (one search serves A, B and C, which are the same cell on the same clock), and the band and fine code for 600 MHz from the DCO alone (model/fit.py). An injected run of the transistor DCO for 16 reference cycles then gives the frequency that the ring settles to once injection starts, about 0.4% below its free-running one. The settling run has the front end, bias and samplers as transistors, ilpll_ctrl acting through d_cosim (Verilator) from INJECT on the preset codes with a 150 ps initial phase error, and the DCO and prescaler as behavioural sources fitted at the corner. The transistor run then starts every block as transistors from the lock that the settling run reached, and judges N ring cycles in each reference cycle, the sign of the correction, the spur at clk_out beside those of p1 − n1 and p2 − n2, and the power. The controller runs at the register default gains (ki_shift 3), since the DAC's mirror gate now settles within a microsecond.
 
-| figure (loop bench, typical, schematic) | value |
-|---|---|
-| codes | band 6, fine 468 for 600.01 MHz, trim 30, DCC code 61 |
-| injected ring against the free one | 598.12 MHz at fine 467, preset fine 487 |
-| settling run | lock flag at 2.81 us, ring held 2.05 ps after the injection crossing, fine 476 |
-| transistor run | N cycles in every reference cycle, correction sign right, lock_held 1 |
-| static offset of the ring crossing from the injection crossing | −11.0 ps (rising −9.9, falling −12.1) |
-| period pattern over one reference cycle | 1651.4, 1669.7 (five), 1653.0, 1669.8 to 1670.0 (four), 1669.0 ps |
-| largest reference spur | −38.0 dBc at clk_out, −38.9 dBc at p1 − n1 and at p2 − n2 (twice the reference) |
-| injection clock high-time error | −2.31 ps |
-| sampler clock pins against the injector's crossing | 1.96 ps (A), −1.03 ps (B) |
-| power of the analog blocks | 2.52 mW |
-| CPU minutes | code search 12.2, anchor run 8.2, settling run 13.9, transistor run 11.5 |
+| figure (loop bench, CI signoff run, schematic) | typical | fast |
+|---|---|---|
+| codes | band 6, fine 468, trim 30, DCC code 61 | band 15, fine 438, trim 30, DCC code 63 |
+| injected ring, 16 reference cycles | 598.12 MHz | 596.85 MHz |
+| settling run | lock flag at 2.81 us, ring held 0.95 ps from the injection crossing | lock flag at 2.81 us, ring held 2.83 ps |
+| transistor run | N cycles in every reference cycle, correction sign right, lock_held 1 | the same, lock_held 1 |
+| static offset of the ring crossing from the injection crossing | −13.6 ps (rising −12.4, falling −14.8) | −10.4 ps (rising −12.8, falling −8.0) |
+| largest reference spur, at twice the reference | −38.8 dBc at clk_out, −39.6 dBc at p1 − n1 and at p2 − n2 | −43.4 dBc at clk_out, −44.0 and −43.9 dBc |
+| injection clock high-time error | −2.34 ps | −5.59 ps |
+| sampler clock pins against the injector's crossing (A, B) | 1.96, −1.01 ps | 0.78, −1.29 ps |
+| power of the analog blocks | 2.52 mW | 3.51 mW |
+| CPU minutes (code search, anchor, settling, transistor) | 19.8, 7.8, 16.4, 8.3 (44.5 in all) | 22.5, 10.4, 16.3, 10.9 (49.8 in all) |
 
-These figures come from a run of the bench outside signoff that reused the code search of a `signoff sim` run at typical, after the anchor run was added. The slow and fast corners have not finished on the merged cells yet, and the bench takes about 47 CPU minutes a corner, over the 30 minutes that the two-run form is meant for (signoff/pending). `make loop-full` keeps the full transistor loop at typical, and `make loop-falling` the two-run form from the falling crossing; neither has run on the merged cells.
+At the slow corner the bench stopped in its plan run, whose window after the probe edge was shorter than the front end's delay there (about 6.5 ns), so slow is not yet shown (signoff/pending). The bench takes 45 to 50 CPU minutes a corner, over the 30 minutes that the two-run form is meant for. `make loop-full` keeps the full transistor loop at typical, and `make loop-falling` the two-run form from the falling crossing; neither has run on the merged cells.
 
 ![lock transient](doc/plots/lock_transient.png)
 
