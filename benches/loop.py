@@ -389,7 +389,8 @@ def plan(codes, name="plan"):
     Up to the probe edge this is the transistor run itself, so its crossings are
     those that the first injection of that run will find.
     """
-    stop = PROBE + T_REF / 2 + 6e-9
+    # the front end delays the falling edge by up to 6.5 ns at the slow corner
+    stop = PROBE + T_REF / 2 + 10e-9
     record = spicerun.folder() / f"{name}.txt"
     values = spicerun.run(name, loop_deck("ilpll", codes, PROBE, stop, record.name, TRANSISTOR_SAVED,
                                             initial=RING_INITIAL, startup=PROBE + STARTUP_WAIT))

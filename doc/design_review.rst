@@ -177,7 +177,8 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
        (four devices in parallel for each one before). The wrapper writes the register default gains.
      - dco bench: gate_settle_us 0.78, 0.86 and 0.68 us and ring_drift_pct 0.009, 0.005 and 0.027% over the first
        microsecond at typical, slow and fast. The loop runs at the register default gains (ki_shift 3) and locks
-       at typical and fast (CI signoff run, loop bench, two-run form). Once injection starts, the transistor
+       at typical and fast (CI signoff run, loop bench, two-run form) and at slow (signoff sim loop). Once
+       injection starts, the transistor
        ring still settles about
        0.4% lower within about 0.3 us (loop bench anchor run, typical); its node is not found yet
        (signoff/pending, ring_drift).
@@ -202,8 +203,8 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
      - sampler bench, 10 mismatch samples at each corner (CI signoff run): worst offset_trimmed_ps 5.66 ps
        (slow), 30 runs from 0.21 to 5.66 ps; 5.67 ps in 9 of 10 samples at ss, 1.14 V, −40 °C (one sample
        still stops). loop bench (CI signoff run): the ring crossing sits 13.6 ps (typical) and 10.4 ps (fast)
-       before the injection crossing, and the spur is −38.8 and −43.4 dBc at clk_out. Slow is not yet shown
-       (signoff/pending).. @F3LOOP@
+       before the injection crossing, and the spur is −38.8 and −43.4 dBc at clk_out. At slow, signoff sim of
+       the loop bench gives −11.1 ps and −33.7 dBc at clk_out (40 transistor cycles).. @F3LOOP@
    * - F4
      - high
      - Injection holds the ring at both crossings of p1 - n1, and the detector's sign is reversed at the falling one,
@@ -269,5 +270,5 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
        timing (-22.7 dBc at clk_out against -30.1 dBc at the ring's crossings at slow).
      - The output buffer compares p2 with n2 and rejects their common mode, with equal loads on both.
      - loop bench (CI signoff run): −38.8 dBc at clk_out against −39.6 dBc at p1 − n1 and p2 − n2 at typical,
-       −43.4 against −44.0 dBc at fast; outbuf bench: a
-       common-mode kick moves clk_out by 3.1 to 4.6 ps. Slow is not yet shown.
+       −43.4 against −44.0 dBc at fast, and at slow −33.7 dBc against −35.0 dBc (signoff sim loop at slow);
+       outbuf bench: a common-mode kick moves clk_out by 3.1 to 4.6 ps.

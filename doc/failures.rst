@@ -628,3 +628,15 @@ from the mean of the periods that no injection edge pulls over its last four cyc
 costs about 8 CPU minutes a corner. At typical it read 598.1 MHz at fine 467, the settling run then held the ring at
 +2.1 ps on fine 476, and the transistor run from there gave lock_held = 1, a static offset of -11.0 ps and a spur of
 -38.0 dBc at clk_out (loop bench with the code search results of the typical run above reused, schematic).
+
+Front-end delay at the slow corner in the benches' windows
+----------------------------------------------------------
+
+In the clean-clone CI run the model bench stopped at the slow corner with "the sampler clock did not rise within
+5 ns of the reference edge", and the loop bench stopped in its plan run with "clk_logic did not rise after the probe
+edge" (CI signoff run, schematic). Both windows were sized on the typical front end, whose delay from a reference
+edge to the injection clock is about 4.8 ns, where the slow corner's is about 6.5 ns (pdr bench records). The same
+held for the window of the DCC step fit. The fit's clock run now lasts 12 ns, the DCC step runs 10 ns past the
+falling edge, and the plan run 10 ns past it. With them the model bench at slow went on to the noise budget, whose
+deck of the ring's bias elements still placed the bank on p1 and n1, which the bank no longer has, so ngspice read
+an incomplete netlist; the deck now places the bank on p2, n2, p3 and n3 (signoff sim model at slow, schematic).

@@ -576,13 +576,13 @@ def _inj_a_edge(hz):
     """20 to 80% rise time of the sampler clock pin in the IP, from one injection edge."""
     code = find_code(hz)
     record = _simulate(f"clock_b{code.band}_f{code.fine}",
-                       [fixture(code.band, code.fine, 1, _reference(1e-9, 50e-9, _vdd()))], 6e-9, time_step(hz),
+                       [fixture(code.band, code.fine, 1, _reference(1e-9, 50e-9, _vdd()))], 12e-9, time_step(hz),
                        vectors=("p1", "n1", "inj_a"))
     vdd = _vdd()
     low = crossings(record["time"], record["v(inj_a)"], 0.2 * vdd, "rise")
     high = crossings(record["time"], record["v(inj_a)"], 0.8 * vdd, "rise")
     if not len(low) or not len(high):
-        raise FitError("the sampler clock did not rise within 5 ns of the reference edge")
+        raise FitError("the sampler clock did not rise within 11 ns of the reference edge")
     return float(high[0] - low[0])
 
 
@@ -756,7 +756,7 @@ def dcc_step(hz, codes=16):
     for name, lengthen, shorten in (("lengthen", codes, 0), ("shorten", 0, codes)):
         record = _simulate(f"dcc_{name}{codes}", [fixture(code.band, code.fine, 1, _reference(0.5e-9, 0.5e-9 + 0.5 / REF_HZ, vdd),
                                                           lengthen=lengthen, shorten=shorten)],
-                           0.5e-9 + 0.5 / REF_HZ + 5e-9, time_step(hz), vectors=("p1", "n1", "inj", "injb"))
+                           0.5e-9 + 0.5 / REF_HZ + 10e-9, time_step(hz), vectors=("p1", "n1", "inj", "injb"))
         injections = _injections(record)
         if len(injections) != 2:
             raise FitError(f"dcc_{name}{codes}: {len(injections)} injection edges where the reference made 2")

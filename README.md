@@ -42,13 +42,13 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | prescaler lowest input | ≤ 200 MHz | 25 MHz (bottom of sweep) | every corner | schematic, CI signoff run, prescaler bench | met |
 | output duty (stretch) | 47 to 53% | 50.45 to 50.63% | every corner | schematic, CI signoff run, outbuf bench | met |
 | lock on transistors, typical | lock_held = 1 | 1 (settling run flag at 2.81 us; transistor run with N = 12 cycles in every reference cycle and a correction of the right sign) | typical | schematic, CI signoff run, loop bench (two-run form) | met |
-| lock on transistors, every corner | lock_held = 1 | 1 at typical and fast; the slow run stopped in its plan run | every corner | schematic, CI signoff run, loop bench | unmet at slow, pending |
-| reference spur after offset trim | ≤ −32 dBc | −38.8 dBc at typical, −43.4 dBc at fast; slow not yet shown (best there −22.7 dBc, first loop) | slow | schematic, CI signoff run, loop bench | not yet shown at slow, pending |
-| reference spur (stretch) | ≤ −35 dBc | as above | slow | schematic, loop bench | not yet shown at slow |
+| lock on transistors, every corner | lock_held = 1 | 1 at typical, fast and slow | every corner | schematic, CI signoff run (typical, fast) and signoff sim loop at slow after its plan window was mended | met |
+| reference spur after offset trim | ≤ −32 dBc | −33.7 dBc at clk_out (p1 − n1 −35.0, p2 − n2 −34.7 dBc) | slow | schematic, signoff sim loop at slow (40 transistor cycles, spur from the last ten) | met |
+| reference spur (stretch) | ≤ −35 dBc | −33.7 dBc at slow (−38.8 typical, −43.4 fast) | slow | as above | unmet (stretch) |
 | power at 600 MHz, every analog block | ≤ 10 mW | 2.52 mW | typical | schematic, CI signoff run, loop bench (transistor run) | met |
 | lock time from reset | ≤ 20 us | 18.11 us at typical; no lock within 20 us at fast for N = 8 and for N = 10 between bands | fast | model fitted at each corner, CI signoff run, model bench | unmet, pending |
-| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.68 ps (an estimate) | slow | model/noise.py on fits of the schematic, noise budget run | met (estimate) |
-| integrated jitter (stretch) | ≤ 7 ps rms | 3.68 ps (an estimate) | slow | as above | met (estimate) |
+| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.11 ps (an estimate) | slow | model/noise.py on fits of the schematic, signoff sim model at slow | met (estimate) |
+| integrated jitter (stretch) | ≤ 7 ps rms | 3.11 ps (an estimate) | slow | as above | met (estimate) |
 | model against transistors, phase step | ≤ 20% | | | agreement bench not built | not yet run |
 | logic bench failures, cases, reset unknowns | 0, ≥ 6, 0 | 0, 16, 0 | none | model (Verilator) and Icarus, CI signoff run, logic bench | met |
 | logic setup and hold slack, slow and fast | ≥ 0 ns | | | flow script not built | not yet run |
@@ -73,7 +73,7 @@ The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 
 | power of the analog blocks | 2.52 mW | 3.51 mW |
 | CPU minutes (code search, anchor, settling, transistor) | 19.8, 7.8, 16.4, 8.3 (44.5 in all) | 22.5, 10.4, 16.3, 10.9 (49.8 in all) |
 
-At the slow corner the bench stopped in its plan run, whose window after the probe edge was shorter than the front end's delay there (about 6.5 ns), so slow is not yet shown (signoff/pending). The bench takes 45 to 50 CPU minutes a corner, over the 30 minutes that the two-run form is meant for. `make loop-full` keeps the full transistor loop at typical, and `make loop-falling` the two-run form from the falling crossing; neither has run on the merged cells.
+In the CI run the slow corner stopped in its plan run, whose window after the probe edge was shorter than the front end's delay there (about 6.5 ns). With that window mended, `signoff sim` of the loop bench at slow gives lock_held 1 with 40 transistor cycles, a spur of −33.7 dBc at clk_out (−35.0 dBc at p1 − n1, −34.7 dBc at p2 − n2), a static offset of −11.1 ps and 1.97 mW, in 53.3 CPU minutes. The bench takes 45 to 53 CPU minutes a corner, over the 30 minutes that the two-run form is meant for. `make loop-full` keeps the full transistor loop at typical, and `make loop-falling` the two-run form from the falling crossing; neither has run on the merged cells.
 
 ![lock transient](doc/plots/lock_transient.png)
 
