@@ -16,6 +16,8 @@ from measure.edges import crossings, differential_crossings  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 RING = ("p1", "n1", "p2", "n2", "p3", "n3")
+# the band bank loads the second and third stages, away from the injected and sampled p1/n1
+BANK_NODES = ("p2", "n2", "p3", "n3")
 STAGES = (("p1", "n1"), ("p2", "n2"), ("p3", "n3"))
 KICKED = ("stage1_", "stage2_", "stage3_")
 QUIET = "quiet_"
@@ -335,7 +337,7 @@ def ring_node_noise(band, fine, points):
                f"Vdd vdd 0 {vdd}", "Vinj inj 0 0", f"Vinjb injb 0 {vdd}", f"Ven inj_en 0 {vdd}"]
     circuit += [f"Vband{bit} band[{bit}] 0 {vdd if band >> bit & 1 else 0}" for bit in range(5)]
     circuit += [f"Xcore vring 0 {' '.join(RING)} inj injb inj_en vdd dco_core",
-                f"Xbank vdd 0 {' '.join(RING[2:])} {_bus('band', 5)} dco_bank"]
+                f"Xbank vdd 0 {' '.join(BANK_NODES)} {_bus('band', 5)} dco_bank"]
     for node in RING:
         circuit += [f"Vhold_{node} hold_{node} 0 {points[0][node]:.6f}",
                     f"Vsense_{node} hold_{node} {node} 0",
