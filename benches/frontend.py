@@ -147,6 +147,7 @@ def main():
         "inj_cross_skew_ps": max(crossing),
         "power_uw": values["power_uw"],
         "codes_run": len(order),
+        "cpu_s": values.cpu_seconds,
     }
     if full:
         steps = [later - earlier for earlier, later in zip(high, high[1:])]

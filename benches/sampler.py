@@ -26,9 +26,11 @@ TRIMMED_STEPS = 4
 
 # runs
 STEP = "20p"
+MAX_STEP = "50p"
 FIRST_STOP = 10e-9
+PIN_WINDOW = (3.8e-9, 4.2e-9)
 RESOLVE_TIME = 3e-9
-HISTORY_PERIODS = 1
+HISTORY_PERIODS = 0.5
 START_MARGIN = 0.15e-9
 RESTART_TOLERANCE = 0.1
 
@@ -112,7 +114,7 @@ def ring_reference(vdd):
 
     The ring runs without mismatch, so that only the sampler's own mismatch differs between samples.
     """
-    spicerun.run("ring", ring_deck(vdd))
+    values = spicerun.run("ring", ring_deck(vdd))
     waves = read_wrdata(spicerun.folder() / "ring.txt")
     time = waves["time"]
     keep = time > RING_SETTLE
@@ -123,18 +125,22 @@ def ring_reference(vdd):
         "swing": crossing.swing,
         "slope": crossing.slope * TARGET_HZ / crossing.frequency,
         "vring": float(waves["v(xdco.vring)"][keep].mean()),
+        "cpu": values.cpu_seconds,
     }
 
 
 def decision(vdd):
     """One run from the operating point; decided is 2 when the latch nodes have not parted.
 
-    The run stops once either latch node is near vdd, or at $tstop. The decision is read
-    from the latch nodes (early_rise follows sb), because the output stage may not have
+    The run stops once the latch nodes are half a supply apart, or at $tstop. The decision is
+    read from the latch nodes (early_rise follows sb), because the output stage may not have
     switched by the stop. An unresolved latch means an input at the flip itself; the
     search carries on as if it were late.
     """
-    return f"""tran {STEP} $tstop
+    return f"""tran {STEP} $tstop 0 {MAX_STEP}
+if length(time) lt 3
+  echo "error: the trial stopped at its first point"
+end
 let sa_end = v(xsa.sa)[length(time) - 1]
 let sb_end = v(xsa.sb)[length(time) - 1]
 let decided = sb_end gt sa_end
@@ -161,16 +167,40 @@ echo "{name} = $&trial_ps $&decided"
 def search(name, polarity, span, steps, vdd, centre="0"):
     """Bisection over the input crossing, each trial printed as 'NAME = PS DECISION'.
 
-    A flip outside the span leaves every trial on one side, which the extraction rejects.
+    The final bracket is the one that a bisection of STEPS trials over CENTRE +- SPAN
+    would give. The search starts on the inner half, where the flip nearly always is,
+    and tries an end of that half only when no trial has landed beyond the flip on that
+    side, going on into the outer quarter if the flip lies there. A flip outside the
+    span leaves every trial on one side, which the extraction rejects.
     """
     direction = 1 if polarity > 0 else 0
+
+    def bisect():
+        return [trial(name, vdd),
+                f"if decided eq {direction}", '  set low = "$middle"', "  set seen_low = 1",
+                "else", '  set high = "$middle"', "  set seen_high = 1", "end",
+                "destroy all"]
+
     lines = [f"alter vpolarity dc = {polarity}",
-             f"let edge_value = {centre} - {span}", 'set low = "$&edge_value"',
-             f"let edge_value = {centre} + {span}", 'set high = "$&edge_value"']
-    for _ in range(steps):
-        lines += [trial(name, vdd),
-                  f"if decided eq {direction}", '  set low = "$middle"', "else", '  set high = "$middle"', "end",
-                  "destroy all"]
+             f"let edge_value = {centre} - {span / 2}", 'set low = "$&edge_value"',
+             f"let edge_value = {centre} + {span / 2}", 'set high = "$&edge_value"',
+             "set seen_low = 0", "set seen_high = 0"]
+    for _ in range(steps - 1):
+        lines += bisect()
+
+    # an unseen end of the inner half is tried, and the outer quarter searched beyond it
+    for side, other, outer, early in (("low", "high", f"{centre} - {span}", True),
+                                      ("high", "low", f"{centre} + {span}", False)):
+        closed = f"decided eq {direction}" if early else f"decided ne {direction}"
+        lines += [f"if $seen_{side} eq 0",
+                  f'  set kept = "${other}"', f'  set {other} = "${side}"',
+                  trial(name, vdd),
+                  f"  if {closed}", f'    set {other} = "$kept"', "    destroy all", "  else",
+                  f'    set {other} = "${side}"', f"    let edge_value = {outer}",
+                  f'    set {side} = "$&edge_value"', "    destroy all"]
+        for _ in range(steps - 2):
+            lines += bisect()
+        lines += ["  end", "end"]
     return "\n".join(lines)
 
 
@@ -260,9 +290,11 @@ set wr_vecnames
 option reltol=1e-4 trtol=1 noopiter numdgt=12
 
 * injection clock crossing, and the delay from the source to the sampler pins
+* the run ends once inj has risen, and not before the input's own crossing
+stop when v(inj) > {0.9 * vdd:.4g} when time > {PIN_WINDOW[1]:.4g}
 tran {STEP} {FIRST_STOP:.4g}
 meas tran clock_cross when v(inj)=v(injb) rise=1
-meas tran pin_cross when v(ringp)=v(ringn) cross=1 from=3.8n
+meas tran pin_cross when v(ringp)=v(ringn) cross=1 from={PIN_WINDOW[0]:.4g}
 let centre_value = clock_cross*1e9
 let delay_ps = (pin_cross - 4n)*1e12
 echo "clock_cross_ns = $&centre_value"
@@ -331,11 +363,18 @@ def trial_deck(vdd, ring, edge, start, state):
 * front end where the edge run left it, every other node from there as a first guess
 {start_lines(state)}
 
+* latch difference, read by the stop conditions only
+Blatch latch_difference 0 V = v(xsa.sa) - v(xsa.sb)
+
 .control
 set num_threads=1
 option reltol=1e-4 trtol=1 noopiter
-stop when v(xsa.sa) > {0.9 * vdd:.4g}
-stop when v(xsa.sb) > {0.9 * vdd:.4g}
+save v(xsa.sa) v(xsa.sb) v(latch_difference) v(ringp) v(ringn) v(inj) v(injb)
+
+* a stop met at the run's last point stays pending and ends the next run at its first point, so the
+* conditions leave out the last picosecond
+stop when v(latch_difference) > {0.5 * vdd:.4g} when time < {(clock + RESOLVE_TIME * 1e9 - 1e-3):.6f}n
+stop when v(latch_difference) < {-0.5 * vdd:.4g} when time < {(clock + RESOLVE_TIME * 1e9 - 1e-3):.6f}n
 set tstop = "{(clock + RESOLVE_TIME * 1e9):.6f}n"
 set window_from = "{(clock - window):.6f}n"
 set centre_ns = "{clock:.6f}"
@@ -423,6 +462,10 @@ def main():
         "offset_raw_ps": abs(raw),
         "offset_trimmed_ps": abs(trimmed),
         "unresolved_trials": text.count("unresolved decision"),
+        "ring_cpu_s": ring["cpu"],
+        "edge_cpu_s": edge.cpu_seconds,
+        "trials_cpu_s": values.cpu_seconds,
+        "cpu_s": ring["cpu"] + edge.cpu_seconds + values.cpu_seconds,
     }
     if abs(trim - 32) >= 4:
         figures["trim_step_ps"] = abs(flips["rise", "trimmed"] - flips["rise", "raw"]) / abs(trim - 32)
