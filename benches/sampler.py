@@ -287,7 +287,7 @@ def edge_deck(vdd, ring):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-4 trtol=1 noopiter numdgt=12
+option reltol=1e-4 noopiter numdgt=12
 
 * injection clock crossing, and the delay from the source to the sampler pins
 * the run ends once inj has risen, and not before the input's own crossing
@@ -368,7 +368,7 @@ Blatch latch_difference 0 V = v(xsa.sa) - v(xsa.sb)
 
 .control
 set num_threads=1
-option reltol=1e-4 trtol=1 noopiter
+option reltol=1e-4 noopiter
 save v(xsa.sa) v(xsa.sb) v(latch_difference) v(ringp) v(ringn) v(inj) v(injb)
 
 * a stop met at the run's last point stays pending and ends the next run at its first point, so the
