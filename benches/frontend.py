@@ -88,6 +88,7 @@ Xsc vdd 0 level_p level_n inj_c 0 trim_mid 0 0 0 0 0 early_cross sampler
 .control
 set num_threads=1
 option reltol=1e-4 trtol=1
+save v(inj) v(injb) v(vdd) i(vsupply)
 * the slow duty corrector allows long steps between edges; 500 ps keeps the step errors under 0.1 ps
 tran 500p {stop:.6g}
 let half = {vdd / 2:.4f}

@@ -15,6 +15,7 @@ TARGET_HZ = 600e6
 RING_BAND = 4
 RING_FINE = 512
 RING_STOP = 6e-9
+RING_EARLY_STOP = 4.2e-9
 RING_SETTLE = 1.2e-9
 RING_STEP = 20e-12
 
@@ -102,7 +103,20 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(p1) v(n1) v(xdco.vring)
+
+* two rising crossings after the settling time are enough, so the run stops early and goes on only without them
+stop when time > {RING_EARLY_STOP:.4g}
 tran {RING_STEP:.4g} {RING_STOP:.4g} 0 {RING_STEP:.4g}
+let second_rise = 0
+meas tran second_rise when v(p1)=v(n1) rise=2 from={RING_SETTLE:.4g}
+if second_rise eq 0
+  delete all
+  resume
+end
+let end_value = time[length(time) - 1]*1e9
+echo "ring_end_ns = $&end_value"
+
+* linearize fills the whole span up to the tran's stop, so the points after ring_end_ns are dropped
 linearize v(p1) v(n1) v(xdco.vring)
 wrdata ring.txt v(p1) v(n1) v(xdco.vring)
 .endc
@@ -114,10 +128,12 @@ def ring_reference(vdd):
 
     The ring runs without mismatch, so that only the sampler's own mismatch differs between samples.
     """
-    values = spicerun.run("ring", ring_deck(vdd))
+    values = spicerun.run("ring", ring_deck(vdd), may_fail=["second_rise"])
+    if "ring_end_ns" not in values:
+        raise spicerun.SimulationError("the ring run printed no end time")
     waves = read_wrdata(spicerun.folder() / "ring.txt")
     time = waves["time"]
-    keep = time > RING_SETTLE
+    keep = (time > RING_SETTLE) & (time <= values["ring_end_ns"] * 1e-9 + 1e-15)
     crossing = ring_crossing(time[keep], waves["v(p1)"][keep], waves["v(n1)"][keep])
     return {
         "frequency": crossing.frequency,
@@ -287,7 +303,7 @@ def edge_deck(vdd, ring):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-4 noopiter numdgt=12
+option reltol=1e-4 trtol=1 noopiter numdgt=12
 
 * injection clock crossing, and the delay from the source to the sampler pins
 * the run ends once inj has risen, and not before the input's own crossing
@@ -368,7 +384,7 @@ Blatch latch_difference 0 V = v(xsa.sa) - v(xsa.sb)
 
 .control
 set num_threads=1
-option reltol=1e-4 noopiter
+option reltol=1e-4 trtol=1 noopiter
 save v(xsa.sa) v(xsa.sb) v(latch_difference) v(ringp) v(ringn) v(inj) v(injb)
 
 * a stop met at the run's last point stays pending and ends the next run at its first point, so the
