@@ -645,13 +645,12 @@ Sampler trial ended at its first point at ss, 1.14 V, -40 C
 -------------------------------------------------------------
 
 At ss, 1.14 V and -40 C, mismatch sample 6 of the sampler bench stopped in the last trial of its trimmed search with
-"indexing a scalar (xsa.sa)", because the transient had returned one point. The trial before it had resolved so slowly
-that sb passed the stop level of 0.9 vdd (1.026 V) exactly at the run's last time point. ngspice keeps a stop that is
-met at a run's last point pending, and the next tran then ends at its first point. A deck cut down from the same
-sample's trials showed it directly: a trial whose end was set to the step at which sb crossed 1.026 V was followed by
-a trial of one point, while with its end 4 ps later or 100 ps earlier the next trial ran normally (sample 6 trial deck,
-schematic). The latch's
-high level there is only about 1.03 V, so a stop on either node near vdd is met late and close to the run's end.
+"indexing a scalar (xsa.sa)", because the transient had returned one point. The trial before it resolved slowly and
+ran to its end with no pause in the log. ngspice keeps a stop that is met at a run's last point pending, and the next
+tran then ends at its first point. A deck cut down from the same sample's trials showed this: a trial whose end was
+set to the step at which sb crossed the stop level of 0.9 vdd (1.026 V) was followed by a trial of one point, while
+with its end 4 ps later or 100 ps earlier the next trial ran normally (sample 6 trial deck, schematic). The latch's
+high level there is only about 1.03 V, so a stop on either node near vdd is met late and can fall on the run's end.
 
 The trials now stop when the latch nodes are half a supply apart, which is also the level at which a decision counts
 as resolved, and the stop conditions hold only until 1 ps before the run's end. A trial that still returns fewer than
