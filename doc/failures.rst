@@ -655,4 +655,5 @@ high level there is only about 1.03 V, so a stop on either node near vdd is met 
 The trials now stop when the latch nodes are half a supply apart, which is also the level at which a decision counts
 as resolved, and the stop conditions hold only until 1 ps before the run's end. A trial that still returns fewer than
 three points prints an error and fails the bench. Sample 6 then ran through with a trimmed offset of 1.24 ps (sampler
-bench at ss, 1.14 V, -40 C with seed 6, run outside signoff, schematic).
+bench at ss, 1.14 V, -40 C with seed 6, run outside signoff, schematic). All ten samples then ran, with a worst
+trimmed offset of 5.33 ps on sample 7 (signoff sim sampler at slow with temp=-40 and 10 samples, schematic).
