@@ -762,6 +762,77 @@ module harness;
         hold_checks("overrides", 5.0);
     endtask
 
+    // preset codes, then a step in the reference's phase once locked: every
+    // injection edge from a chosen rising one on comes step_ps later
+    task automatic scenario_phase_step();
+        int         preset_band = 16;
+        int         preset_fine = 512;
+        int         preset_trim_a = 32;
+        int         preset_trim_b = 32;
+        int         preset_trim_c = 32;
+        int         preset_dcc = 64;
+        int         cycles_before = 4;
+        int         cycles_after = 8;
+        real        step_ps = 100.0;
+        real        period_ps = 1e12 / ref_hz;
+        real        duty_before;
+        realtime    step_at;
+        bit         reached;
+        void'($value$plusargs("band=%d", preset_band));
+        void'($value$plusargs("fine=%d", preset_fine));
+        void'($value$plusargs("trim_a=%d", preset_trim_a));
+        void'($value$plusargs("trim_b=%d", preset_trim_b));
+        void'($value$plusargs("trim_c=%d", preset_trim_c));
+        void'($value$plusargs("dcc=%d", preset_dcc));
+        void'($value$plusargs("before=%d", cycles_before));
+        void'($value$plusargs("after=%d", cycles_after));
+        void'($value$plusargs("step_ps=%f", step_ps));
+
+        // preset mode from the given codes
+        write(CONTROL, 32'd0);
+        repeat (10) @(posedge clk_logic);
+        write(BAND, 32'(preset_band));
+        write(FINE, 32'(preset_fine));
+        write(TRIM_A, 32'(preset_trim_a));
+        write(TRIM_B, 32'(preset_trim_b));
+        write(TRIM_C, 32'(preset_trim_c));
+        write(DCC, 32'(preset_dcc));
+        write(CONTROL, control(n, 1, 0));
+        wait_state(LOCKED, 10.0, reached);
+        check("phase_step: preset mode locks within 10 us", reached);
+        if (!reached) return;
+        wait_us(2.0);
+        $display("phase_step from band %0d fine %0d", band, fine);
+
+        // ring phase against every injection edge, before the sampler's skew
+        fork
+            forever begin
+                real phase;
+                @(sample_rise or sample_fall);
+                phase = sampled_phase - sampler_skew_ps / sampled_period_ps;
+                $display("edge %0.3f %s %0.4f %0d", $realtime / 1e3, inj ? "rise" : "fall",
+                         -(phase - $floor(2.0 * phase + 0.5) / 2.0) * sampled_period_ps, fine);
+            end
+        join_none
+
+        // the low phase of one reference cycle is lengthened by the step, so its
+        // falling edge keeps its time and the next rising edge moves
+        repeat (cycles_before) @(negedge inj);
+        duty_before = duty_error_ps;
+        force frontend.period_error = step_ps / period_ps;
+        duty_error_ps = duty_before - step_ps / 2.0;
+        @(negedge inj);
+        // release would keep the forced value on a port bound to a constant
+        force frontend.period_error = 0.0;
+        duty_error_ps = duty_before;
+        @(posedge inj);
+        step_at = $realtime;
+        $display("step_at_ns = %0.3f", step_at / 1e3);
+        #((real'(cycles_after) - 0.25) * period_ps);
+        disable fork;
+        check("phase_step: locked through the step", locked);
+    endtask
+
     // watchdog
     initial begin
         real limit_us;
@@ -820,6 +891,7 @@ module harness;
             "n_change":      scenario_n_change();
             "registers":     scenario_registers();
             "overrides":     scenario_overrides();
+            "phase_step":    scenario_phase_step();
             default: $fatal(1, "unknown scenario %s", scenario);
         endcase
 
