@@ -1,0 +1,157 @@
+import numpy as np
+import pytest
+
+from measure.agreement import StepResponse, agreement, read_edges, step_response
+
+T_REF = 20e-9
+STEP = 100e-12
+
+
+def injected(beta_rise, beta_fall, lock_rise=-5e-12, lock_fall=3e-12, before=8, after=12, step=STEP):
+    """Offsets of a ring realigned by beta at each injection edge, with a reference step at edge `before`."""
+    times, offsets, kinds = [], [], []
+    error = 0.0
+    for index in range(before + after):
+        kind = "rise" if index % 2 == 0 else "fall"
+        if index == before:
+            error -= step
+        lock = lock_rise if kind == "rise" else lock_fall
+        times.append(1e-9 + index * T_REF / 2 + (step if index >= before else 0.0))
+        offsets.append(lock + error)
+        error *= 1 - (beta_rise if kind == "rise" else beta_fall)
+    return np.array(times), np.array(offsets), kinds_of(before + after)
+
+
+def kinds_of(count):
+    return tuple("rise" if index % 2 == 0 else "fall" for index in range(count))
+
+
+def step_time(before=8):
+    return 1e-9 + before * T_REF / 2 - 1e-9
+
+
+# response
+
+def test_response_of_a_known_ring():
+    times, offsets, kinds = injected(0.5, 0.25)
+    response = step_response(times, offsets, kinds, step_time(), settled=3, after=4)
+    assert response.baseline == {"rise": pytest.approx(-5e-12), "fall": pytest.approx(3e-12)}
+    assert response.kinds == ("rise", "fall", "rise", "fall")
+    assert response.values == pytest.approx([-100e-12, -50e-12, -37.5e-12, -18.75e-12])
+
+
+def test_response_starts_at_the_first_edge_after_the_step():
+    times, offsets, kinds = injected(0.5, 0.5)
+    response = step_response(times, offsets, kinds, step_time(), settled=2, after=3)
+    assert response.times[0] == pytest.approx(times[8])
+    assert response.values[0] == pytest.approx(-STEP)
+
+
+def test_response_follows_the_sign_of_the_step():
+    times, offsets, kinds = injected(0.5, 0.5, step=-STEP)
+    response = step_response(times, offsets, kinds, step_time(), settled=2, after=2)
+    assert response.values == pytest.approx([100e-12, 50e-12])
+
+
+def test_baseline_is_taken_from_the_last_settled_edges_only():
+    times, offsets, kinds = injected(0.5, 0.5)
+    offsets = offsets.copy()
+    offsets[0] += 40e-12
+    response = step_response(times, offsets, kinds, step_time(), settled=3, after=2)
+    assert response.baseline["rise"] == pytest.approx(-5e-12)
+    wider = step_response(times, offsets, kinds, step_time(), settled=4, after=2)
+    assert wider.baseline["rise"] == pytest.approx(5e-12)
+
+
+def test_response_needs_enough_edges_either_side():
+    times, offsets, kinds = injected(0.5, 0.5, before=4, after=3)
+    with pytest.raises(ValueError, match="before the step"):
+        step_response(times, offsets, kinds, step_time(4), settled=3, after=2)
+    with pytest.raises(ValueError, match="after the step"):
+        step_response(times, offsets, kinds, step_time(4), settled=2, after=4)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, o, k: ([], [], ()), "non-empty"),
+    (lambda t, o, k: (t, o[:-1], k), "offsets for"),
+    (lambda t, o, k: (t, o, k[:-1]), "edge kinds for"),
+    (lambda t, o, k: (t, o, ("up",) + k[1:]), "neither rise nor fall"),
+    (lambda t, o, k: (t, np.where(np.arange(len(o)) == 3, np.nan, o), k), "offsets holds nan"),
+    (lambda t, o, k: (t[::-1], o, k), "strictly increasing"),
+])
+def test_response_refuses_bad_input(change, message):
+    times, offsets, kinds = change(*injected(0.5, 0.5))
+    with pytest.raises(ValueError, match=message):
+        step_response(times, offsets, kinds, step_time(), settled=2, after=2)
+
+
+# agreement
+
+def response(values, kinds=None):
+    values = np.array(values) * 1e-12
+    return StepResponse({"rise": 0.0, "fall": 0.0}, kinds or kinds_of(len(values)), np.arange(len(values)), values)
+
+
+def test_identical_responses_agree():
+    times, offsets, kinds = injected(0.5, 0.5)
+    one = step_response(times, offsets, kinds, step_time(), 3, 8)
+    assert agreement(one, one, STEP).error_pct == 0.0
+
+
+def test_agreement_of_two_realignment_factors():
+    # 0.5 against 0.4 leaves 50 and 60 ps after the first edge, and 25 and 36 ps after the second
+    first = step_response(*injected(0.5, 0.5), step_time(), 3, 8)
+    second = step_response(*injected(0.4, 0.4), step_time(), 3, 8)
+    result = agreement(first, second, STEP)
+    assert result.error_pct == pytest.approx(11.0)
+    assert result.worst_edge == 2
+    assert result.differences[1] == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("first, second", [([-100, -40, -10, 2], [-100, -50, -30, 0]),
+                                           ([-100, -50, -30, 0], [-100, -40, -10, 2])])
+def test_worst_edge_in_both_orders(first, second):
+    result = agreement(response(first), response(second), STEP)
+    assert result.error_pct == pytest.approx(20.0)
+    assert result.worst_edge == 2
+
+
+def test_error_is_in_percent_of_the_step():
+    result = agreement(response([-100, -50]), response([-100, -45]), 50e-12)
+    assert result.error_pct == pytest.approx(10.0)
+    assert agreement(response([-100, -50]), response([-100, -45]), -STEP).error_pct == pytest.approx(5.0)
+
+
+def test_agreement_refuses_mismatched_or_empty_responses():
+    with pytest.raises(ValueError, match="edges differ"):
+        agreement(response([-100, -50]), response([-100, -50], ("fall", "rise")), STEP)
+    with pytest.raises(ValueError, match="holds no edges"):
+        agreement(response([]), response([]), STEP)
+    with pytest.raises(ValueError, match="holds no edges"):
+        agreement(None, response([-100]), STEP)
+    with pytest.raises(ValueError, match="not zero"):
+        agreement(response([-100]), response([-100]), 0.0)
+
+
+# edge lines
+
+def test_read_edges():
+    text = "scenario phase_step\nedge 6621.000 rise 3.3371 598\nok   x\nedge 6631.000 fall -47.0174 599\n"
+    times, offsets, kinds, fines = read_edges(text)
+    assert times == pytest.approx([6621e-9, 6631e-9])
+    assert offsets == pytest.approx([3.3371e-12, -47.0174e-12])
+    assert kinds == ("rise", "fall")
+    assert list(fines) == [598, 599]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no edge lines"),
+    ("RESULT checks=1 failures=0\n", "no edge lines"),
+    ("edge 6621.000 rise 3.3371\n", "not an edge line"),
+    ("edge 6621.000 up 3.3371 598\n", "neither rise nor fall"),
+    ("edge 6621.000 rise x3.3 598\n", "not a number"),
+    ("edge 6621.000 rise nan 598\n", "not finite"),
+])
+def test_read_edges_refuses_garbled_lines(text, message):
+    with pytest.raises(ValueError, match=message):
+        read_edges(text)
