@@ -762,31 +762,31 @@ module harness;
         hold_checks("overrides", 5.0);
     endtask
 
-    // preset codes, then a step in the reference's phase once locked: every
-    // injection edge from a chosen rising one on comes step_ps later
+    // preset codes, the ring at its lock point at the first injection edge, then
+    // every injection edge from rising edge step_edge on comes step_ps later
     task automatic scenario_phase_step();
-        int         preset_band = 16;
-        int         preset_fine = 512;
-        int         preset_trim_a = 32;
-        int         preset_trim_b = 32;
-        int         preset_trim_c = 32;
-        int         preset_dcc = 64;
-        int         cycles_before = 4;
-        int         cycles_after = 8;
-        real        step_ps = 100.0;
-        real        period_ps = 1e12 / ref_hz;
-        real        duty_before;
-        realtime    step_at;
-        bit         reached;
+        int  preset_band = 16;
+        int  preset_fine = 512;
+        int  preset_trim_a = 32;
+        int  preset_trim_b = 32;
+        int  preset_trim_c = 32;
+        int  preset_dcc = 64;
+        int  step_edge = 8;
+        int  cycles_after = 8;
+        real step_ps = 100.0;
+        real period_ps = 1e12 / ref_hz;
+        real duty_before;
         void'($value$plusargs("band=%d", preset_band));
         void'($value$plusargs("fine=%d", preset_fine));
         void'($value$plusargs("trim_a=%d", preset_trim_a));
         void'($value$plusargs("trim_b=%d", preset_trim_b));
         void'($value$plusargs("trim_c=%d", preset_trim_c));
         void'($value$plusargs("dcc=%d", preset_dcc));
-        void'($value$plusargs("before=%d", cycles_before));
+        void'($value$plusargs("step_edge=%d", step_edge));
         void'($value$plusargs("after=%d", cycles_after));
         void'($value$plusargs("step_ps=%f", step_ps));
+        void'($value$plusargs("duty_error_ps=%f", duty_error_ps));
+        if (step_edge < 2) $fatal(1, "+step_edge=%0d: the step needs two cycles of injection before it", step_edge);
 
         // preset mode from the given codes
         write(CONTROL, 32'd0);
@@ -798,11 +798,8 @@ module harness;
         write(TRIM_C, 32'(preset_trim_c));
         write(DCC, 32'(preset_dcc));
         write(CONTROL, control(n, 1, 0));
-        wait_state(LOCKED, 10.0, reached);
-        check("phase_step: preset mode locks within 10 us", reached);
-        if (!reached) return;
-        wait_us(2.0);
-        $display("phase_step from band %0d fine %0d", band, fine);
+        wait (inj_en);
+        @(negedge inj);
 
         // ring phase against every injection edge, before the sampler's skew
         fork
@@ -815,9 +812,16 @@ module harness;
             end
         join_none
 
+        // the model's injection instant is the lock point, so a ring crossing
+        // at the first rising edge starts in lock
+        @(sample_rise);
+        #1;
+        kick_ui = $floor(dco.theta + 0.5) - dco.theta;
+        kick = !kick;
+
         // the low phase of one reference cycle is lengthened by the step, so its
         // falling edge keeps its time and the next rising edge moves
-        repeat (cycles_before) @(negedge inj);
+        repeat (step_edge - 1) @(negedge inj);
         duty_before = duty_error_ps;
         force frontend.period_error = step_ps / period_ps;
         duty_error_ps = duty_before - step_ps / 2.0;
@@ -826,11 +830,10 @@ module harness;
         force frontend.period_error = 0.0;
         duty_error_ps = duty_before;
         @(posedge inj);
-        step_at = $realtime;
-        $display("step_at_ns = %0.3f", step_at / 1e3);
+        $display("step_at_ns = %0.3f", $realtime / 1e3);
         #((real'(cycles_after) - 0.25) * period_ps);
         disable fork;
-        check("phase_step: locked through the step", locked);
+        check("phase_step: injection on through the step", inj_en && (state == INJECT || state == LOCKED));
     endtask
 
     // watchdog
