@@ -37,6 +37,9 @@ AFTER_CYCLES = 6
 SETTLED = 3
 # the DAC bypass is held closed over the first cycles, as the preset mode skips BIAS_WAIT
 BYPASS_CYCLES = 4
+# a second plan run only where the top's ring at the fitted code misses the target by more
+# than this share of the lock range
+PLAN_SHARE = 0.25
 # the model's ring takes the injected transistor ring's frequency over the cycles before the step
 ANCHOR_CYCLES = 4
 ANCHOR_GUARD = 0.2e-9
@@ -217,11 +220,12 @@ def main():
     # the top's ring at the fitted code, then at the code that brings it to the target
     codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": dcc,
              "crossing": 0}
-    first_plan = loop.plan(codes, "plan")
-    first_free = 1 / first_plan["period"]
-    codes["fine"] = min(loop.FINE_TOP, max(0, code.fine + round((TARGET - first_free) / code.kdco_hz_per_code)))
-    step_plan = loop.plan(codes, "step_plan")
-    free = 1 / step_plan["period"]
+    step_plan = loop.plan(codes, "plan")
+    first_free = free = 1 / step_plan["period"]
+    if abs(free - TARGET) > PLAN_SHARE * response.lock_range_hz:
+        codes["fine"] = min(loop.FINE_TOP, max(0, code.fine + round((TARGET - free) / code.kdco_hz_per_code)))
+        step_plan = loop.plan(codes, "step_plan")
+        free = 1 / step_plan["period"]
     codes_minutes = loop.cpu_minutes() - start
 
     print(f"# fits at {corner['name']} ({corner['vdd']} V, {corner['temp']} C), from the schematic")
