@@ -26,8 +26,9 @@ RING_PERIOD = loop.RING_PERIOD
 REF_EDGE = loop.REF_EDGE
 
 # phase_step_error_pct is the largest difference between the transistor and model responses
-# over the first KEPT injection edges from the step on, each response being the ring's
-# offset from the injection edge less its own lock phase, in percent of the step
+# over the first KEPT injection edges from the step on, in percent of the step; a response is
+# the ring's offset from each injection edge less the mean of the last SETTLED offsets of the
+# same edge kind before the step
 STEP = 100e-12
 KEPT = 11
 
