@@ -52,20 +52,25 @@ class AgreeError(RuntimeError):
 
 # model parameters at the corner
 
-def model_fits(hz):
+def model_fits(hz, pool):
     """The fits that the phase-step scenario uses, on the DCO at the code for hz.
 
     The band table holds the measured band's fine range at every band, carried by 1/f linear
     in band between bands 0 and 31 at fine 512, which find_code has run already.
     """
     code = fit.find_code(hz)
-    response = fit.realignment(code.band, code.fine, code.hz)
-    sampler = fit.sampler(hz)
     step = fit.time_step(hz)
+
+    # the sampler fit goes to the other worker once it is free; the ring at the code is run
+    # first, since both fits start from it and two runs of one deck would share its files
+    fit.free_ring(code.band, code.fine, step)
+    sampler_fit = pool.submit(fit.sampler, hz)
+    response = fit.realignment(code.band, code.fine, code.hz)
     # inj_en given as find_code gives it, so its runs come from the cache
     shape_hz = [fit.free_ring(code.band, fine, step, 1).hz for fine in fit.SHAPE_CODES]
     if any(later <= earlier for earlier, later in zip(shape_hz, shape_hz[1:])):
         raise fit.FitError(f"band {code.band}: the frequency does not rise with fine over {fit.SHAPE_CODES}")
+    sampler = sampler_fit.result()
 
     ends = [fit.dco_frequency(band, fit.FINE_MIDDLE) for band in (0, fit.BANDS - 1)]
     periods = np.linspace(1 / ends[0], 1 / ends[1], fit.BANDS)
@@ -211,7 +216,7 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         searches = pool.submit(front_end)
-        fits = pool.submit(model_fits, TARGET)
+        fits = pool.submit(model_fits, TARGET, pool)
         trim, (dcc, duty_error, dcc_step) = searches.result()
         code, response, values, notes = fits.result()
     fit_minutes = loop.cpu_minutes() - start
