@@ -640,3 +640,29 @@ held for the window of the DCC step fit. The fit's clock run now lasts 12 ns, th
 falling edge, and the plan run 10 ns past it. With them the model bench at slow went on to the noise budget, whose
 deck of the ring's bias elements still placed the bank on p1 and n1, which the bank no longer has, so ngspice read
 an incomplete netlist; the deck now places the bank on p2, n2, p3 and n3 (signoff sim model at slow, schematic).
+
+Agreement bench at the fast corner
+----------------------------------
+
+The agreement bench met its row at typical (9.37%) and slow (14.96%) but missed it at fast with 143%
+(signoff sim agree at each corner, schematic, model fitted on the schematic). Two causes were found in the fast
+run's records.
+
+The model's ring takes the frequency of the injected transistor ring over the four cycles before the step. At
+fast that was 597.73 MHz, 0.38% below the target, because the transistor ring falls after injection starts (the
+ring_drift finding) and was still falling at the step, its rising offset moving from -34.9 to +30.0 ps over the
+eight cycles. The fitted lock range at fast is 0.289%, so its largest correction (28.9 ps an edge) cannot make up
+the 38 ps that the slow ring loses in each half reference period. The model's ring slips by about 35 ps a cycle,
+while the transistor ring holds at +68 ps from its lock offset, so the transistor's largest correction is larger
+than the fit's.
+
+The transistor ring's first edge after the step moved by 54.9 ps, not 100 ps. The front end delayed the shifted
+rising edge by only 0.8 ps more than the others. In the cycles before the step, the falling injection edge pulled
+the ring by about 38 ps over the following half period, and in the stepped cycle it did not (12 half periods of
+837.0 ps against 833.8 ps). The low phase of the reference was 100 ps longer in that cycle, so the pull of a falling
+injection edge appears to depend on the time until the next rising edge. The model corrects at the edge alone.
+
+A second attempt, recomputed from the same transistor records with the model's ring anchored to the free-running
+plan run instead (599.97 MHz), held the model in lock but gave 54.3% (worst at edge 1, -100 ps against -54.9 ps for
+the transistor), and 16.2% and 14.96% at typical and slow. The bench keeps the injected anchor. A third attempt was
+not made. The fit of the lock range at fast and the falling edge's pull over a lengthened low phase are open.
