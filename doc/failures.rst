@@ -657,3 +657,29 @@ as resolved, and the stop conditions hold only until 1 ps before the run's end. 
 three points prints an error and fails the bench. Sample 6 then ran through with a trimmed offset of 1.24 ps (sampler
 bench at ss, 1.14 V, -40 C with seed 6, run outside signoff, schematic). All ten samples then ran, with a worst
 trimmed offset of 5.33 ps on sample 7 (signoff sim sampler at slow with temp=-40 and 10 samples, schematic).
+
+Agreement bench at the fast corner
+----------------------------------
+
+The agreement bench met its row at typical (9.37%) and slow (14.96%) but missed it at fast with 143%
+(signoff sim agree at each corner, schematic, model fitted on the schematic). Two causes were found in the fast
+run's records.
+
+The model's ring takes the frequency of the injected transistor ring over the four cycles before the step. At
+fast that was 597.73 MHz, 0.38% below the target, because the transistor ring falls after injection starts (the
+ring_drift finding) and was still falling at the step, its rising offset moving from -34.9 to +30.0 ps over the
+eight cycles. The fitted lock range at fast is 0.289%, so its largest correction (28.9 ps an edge) cannot make up
+the 38 ps that the slow ring loses in each half reference period. The model's ring slips by about 35 ps a cycle,
+while the transistor ring holds at +68 ps from its lock offset, so the transistor's largest correction is larger
+than the fit's.
+
+The transistor ring's first edge after the step moved by 54.9 ps, not 100 ps. The front end delayed the shifted
+rising edge by only 0.8 ps more than the others. In the cycles before the step, the falling injection edge pulled
+the ring by about 38 ps over the following half period, and in the stepped cycle it did not (12 half periods of
+837.0 ps against 833.8 ps). The low phase of the reference was 100 ps longer in that cycle, so the pull of a falling
+injection edge appears to depend on the time until the next rising edge. The model corrects at the edge alone.
+
+A second attempt, recomputed from the same transistor records with the model's ring anchored to the free-running
+plan run instead (599.97 MHz), held the model in lock but gave 54.3% (worst at edge 1, -100 ps against -54.9 ps for
+the transistor), and 16.2% and 14.96% at typical and slow. The bench keeps the injected anchor. A third attempt was
+not made. The fit of the lock range at fast and the falling edge's pull over a lengthened low phase are open.

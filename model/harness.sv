@@ -762,6 +762,80 @@ module harness;
         hold_checks("overrides", 5.0);
     endtask
 
+    // preset codes, the ring at its lock point at the first injection edge, then
+    // every injection edge from rising edge step_edge on comes step_ps later
+    task automatic scenario_phase_step();
+        int  preset_band = 16;
+        int  preset_fine = 512;
+        int  preset_trim_a = 32;
+        int  preset_trim_b = 32;
+        int  preset_trim_c = 32;
+        int  preset_dcc = 64;
+        int  step_edge = 8;
+        int  cycles_after = 8;
+        real step_ps = 100.0;
+        real period_ps = 1e12 / ref_hz;
+        real duty_before;
+        void'($value$plusargs("band=%d", preset_band));
+        void'($value$plusargs("fine=%d", preset_fine));
+        void'($value$plusargs("trim_a=%d", preset_trim_a));
+        void'($value$plusargs("trim_b=%d", preset_trim_b));
+        void'($value$plusargs("trim_c=%d", preset_trim_c));
+        void'($value$plusargs("dcc=%d", preset_dcc));
+        void'($value$plusargs("step_edge=%d", step_edge));
+        void'($value$plusargs("after=%d", cycles_after));
+        void'($value$plusargs("step_ps=%f", step_ps));
+        void'($value$plusargs("duty_error_ps=%f", duty_error_ps));
+        if (step_edge < 2) $fatal(1, "+step_edge=%0d: the step needs two cycles of injection before it", step_edge);
+
+        // preset mode from the given codes
+        write(CONTROL, 32'd0);
+        repeat (10) @(posedge clk_logic);
+        write(BAND, 32'(preset_band));
+        write(FINE, 32'(preset_fine));
+        write(TRIM_A, 32'(preset_trim_a));
+        write(TRIM_B, 32'(preset_trim_b));
+        write(TRIM_C, 32'(preset_trim_c));
+        write(DCC, 32'(preset_dcc));
+        write(CONTROL, control(n, 1, 0));
+        wait (inj_en);
+        @(negedge inj);
+
+        // ring phase against every injection edge, before the sampler's skew
+        fork
+            forever begin
+                real phase;
+                @(sample_rise or sample_fall);
+                phase = sampled_phase - sampler_skew_ps / sampled_period_ps;
+                $display("edge %0.3f %s %0.4f %0d", $realtime / 1e3, inj ? "rise" : "fall",
+                         -(phase - $floor(2.0 * phase + 0.5) / 2.0) * sampled_period_ps, fine);
+            end
+        join_none
+
+        // the model's injection instant is the lock point, so a ring crossing
+        // at the first rising edge starts in lock
+        @(sample_rise);
+        #1;
+        kick_ui = $floor(dco.theta + 0.5) - dco.theta;
+        kick = !kick;
+
+        // the low phase of one reference cycle is lengthened by the step, so its
+        // falling edge keeps its time and the next rising edge moves
+        repeat (step_edge - 1) @(negedge inj);
+        duty_before = duty_error_ps;
+        force frontend.period_error = step_ps / period_ps;
+        duty_error_ps = duty_before - step_ps / 2.0;
+        @(negedge inj);
+        // release would keep the forced value on a port bound to a constant
+        force frontend.period_error = 0.0;
+        duty_error_ps = duty_before;
+        @(posedge inj);
+        $display("step_at_ns = %0.3f", $realtime / 1e3);
+        #((real'(cycles_after) - 0.25) * period_ps);
+        disable fork;
+        check("phase_step: injection on through the step", inj_en && (state == INJECT || state == LOCKED));
+    endtask
+
     // watchdog
     initial begin
         real limit_us;
@@ -820,6 +894,7 @@ module harness;
             "n_change":      scenario_n_change();
             "registers":     scenario_registers();
             "overrides":     scenario_overrides();
+            "phase_step":    scenario_phase_step();
             default: $fatal(1, "unknown scenario %s", scenario);
         endcase
 
