@@ -1,8 +1,18 @@
+// the count windows bring fine to within about a count of the target, which is
+// too coarse for the injection lock range. the last step therefore reads the
+// ring's phase rotation with injection on, at a code SPREAD counts above and
+// below that estimate: the rotation rates there are r+ = a (e + d+) and
+// r- = a (d- - e), so e = (d- r+ - d+ r-) / (r+ + r-) in codes whatever the slope
+// a, and the injection's own frequency shift and pull cancel to first order.
+// a rate is the number of flips of sampler A over the cycles between the first
+// and the last flip in the window, since each flip is half a ring cycle.
 // step_estimate is ready a division after done, long before the band-step
 // measurement needs it
 module fine_search #(
-    parameter int SETTLE        = 6,
-    parameter int FINAL_WINDOWS = 3
+    parameter int SETTLE       = 6,
+    parameter int SPREAD       = 2,
+    parameter int PHASE_SETTLE = 4,
+    parameter int PHASE_WINDOW = 32
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -13,63 +23,87 @@ module fine_search #(
     input  logic [9:0] count_middle,
     input  logic       middle_valid,
     input  logic [9:0] band_delta,
+    input  logic       early,
     output logic       measuring,
+    output logic       injecting,
     output logic [9:0] fine,
     output logic       busy,
     output logic       done,
     output logic [9:0] step_estimate
 );
 
-    localparam logic [2:0] IDLE        = 3'd0;
-    localparam logic [2:0] MIDDLE      = 3'd1;
-    localparam logic [2:0] END         = 3'd2;
-    localparam logic [2:0] INTERPOLATE = 3'd3;
-    localparam logic [2:0] RESIDUAL    = 3'd4;
-    localparam logic [2:0] CORRECT     = 3'd5;
-    localparam logic [2:0] ESTIMATE    = 3'd6;
+    localparam logic [3:0] IDLE        = 4'd0;
+    localparam logic [3:0] MIDDLE      = 4'd1;
+    localparam logic [3:0] END         = 4'd2;
+    localparam logic [3:0] INTERPOLATE = 4'd3;
+    localparam logic [3:0] WIDTH       = 4'd4;
+    localparam logic [3:0] ABOVE       = 4'd5;
+    localparam logic [3:0] BELOW       = 4'd6;
+    localparam logic [3:0] RATIO       = 4'd7;
+    localparam logic [3:0] CORRECT     = 4'd8;
+    localparam logic [3:0] ESTIMATE    = 4'd9;
 
-    localparam int FINAL_WIDTH = 10 + $clog2(FINAL_WINDOWS + 1);
+    localparam int TIME_WIDTH = $clog2(PHASE_SETTLE + PHASE_WINDOW + 1);
 
-    logic [2:0]             step;
-    logic [2:0]             settle;
-    logic [1:0]             windows;
-    logic [9:0]             middle;
-    logic [9:0]             span;
-    logic                   up;
-    logic [FINAL_WIDTH-1:0] total;
-    logic [FINAL_WIDTH-1:0] total_target;
-    logic                   fast;
-    logic                   divide_start;
-    logic                   divide_done;
-    logic [FINAL_WIDTH-1:0] dividend;
-    logic [21:0]            numerator;
-    logic [13:0]            denominator;
-    logic [10:0]            quotient;
-    logic [9:0]             correction;
-    logic [FINAL_WIDTH-1:0] residual;
+    logic [3:0]            step;
+    logic [2:0]            settle;
+    logic [9:0]            middle;
+    logic [9:0]            span;
+    logic                  up;
+    logic [9:0]            centre;
+    logic [9:0]            spread;
+    logic [9:0]            spread_above;
+    logic [9:0]            spread_below;
+    logic                  divide_start;
+    logic                  divide_done;
+    logic [9:0]            dividend;
+    logic [21:0]           numerator;
+    logic [13:0]           denominator;
+    logic [10:0]           quotient;
+    logic [9:0]            correction;
 
-    assign total_target = FINAL_WIDTH'(target) * FINAL_WIDTH'(FINAL_WINDOWS);
-    assign residual     = fast ? total - total_target : total_target - total;
-    assign correction   = quotient > 11'd1023 ? 10'd1023 : quotient[9:0];
+    // phase rotation
+    logic [TIME_WIDTH-1:0] cycle;
+    logic                  early_last;
+    logic                  seen;
+    logic [TIME_WIDTH-1:0] first;
+    logic [TIME_WIDTH-1:0] last;
+    logic [TIME_WIDTH-1:0] flips;
+    logic [TIME_WIDTH-1:0] flips_above;
+    logic [TIME_WIDTH-1:0] time_above;
+    logic [TIME_WIDTH-1:0] flips_below;
+    logic [TIME_WIDTH-1:0] time_below;
+    logic                  window_end;
+    logic [21:0]           weight_above;
+    logic [21:0]           weight_below;
+    logic [21:0]           phase_sum;
+    logic                  faster;
+
+    assign correction = quotient > 11'd1023 ? 10'd1023 : quotient[9:0];
+    assign window_end = cycle == TIME_WIDTH'(PHASE_SETTLE + PHASE_WINDOW - 1);
+
+    // rates cross-multiplied, so that one division gives the correction
+    assign weight_above = 22'(spread_below) * 22'(flips_above) * 22'(time_below);
+    assign weight_below = 22'(spread_above) * 22'(flips_below) * 22'(time_above);
+    assign phase_sum    = 22'(flips_above) * 22'(time_below) + 22'(flips_below) * 22'(time_above);
+    assign faster       = weight_above > weight_below;
 
     // distances in counts are scaled by the 511 codes above the middle or
     // the 512 below it
     always_comb begin
+        numerator   = '0;
+        denominator = 14'(span);
+        dividend    = band_delta;
         case (step)
-            INTERPOLATE: begin
-                dividend    = FINAL_WIDTH'(10'(up ? target - middle : middle - target));
-                denominator = 14'(span);
-            end
-            CORRECT: begin
-                dividend    = residual;
-                denominator = 14'(span) * 14'(FINAL_WINDOWS);
-            end
-            default: begin
-                dividend    = FINAL_WIDTH'(band_delta);
-                denominator = 14'(span);
-            end
+            INTERPOLATE: dividend = up ? target - middle : middle - target;
+            WIDTH:       dividend = 10'(SPREAD);
+            default:     ;
         endcase
         numerator = (22'(dividend) << 9) - (up ? 22'(dividend) : 22'd0);
+        if (step == RATIO || step == CORRECT) begin
+            numerator   = faster ? weight_above - weight_below : weight_below - weight_above;
+            denominator = 14'(phase_sum);
+        end
     end
 
     divider #(
@@ -86,13 +120,13 @@ module fine_search #(
         .quotient   (quotient)
     );
 
-    assign measuring = busy && (step == MIDDLE || step == END || step == RESIDUAL) && settle == 3'(SETTLE);
+    assign measuring = busy && (step == MIDDLE || step == END) && settle == 3'(SETTLE);
+    assign injecting = busy && (step == ABOVE || step == BELOW);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step          <= IDLE;
             settle        <= '0;
-            windows       <= '0;
             fine          <= 10'd512;
             busy          <= 1'b0;
             done          <= 1'b0;
@@ -100,14 +134,41 @@ module fine_search #(
             middle        <= '0;
             span          <= '0;
             up            <= 1'b0;
-            total         <= '0;
-            fast          <= 1'b0;
+            centre        <= 10'd512;
+            spread        <= '0;
+            spread_above  <= '0;
+            spread_below  <= '0;
             step_estimate <= '0;
+            cycle         <= '0;
+            early_last    <= 1'b0;
+            seen          <= 1'b0;
+            first         <= '0;
+            last          <= '0;
+            flips         <= '0;
+            flips_above   <= '0;
+            time_above    <= '0;
+            flips_below   <= '0;
+            time_below    <= '0;
         end else begin
             done         <= 1'b0;
             divide_start <= 1'b0;
+            early_last   <= early;
             if (settle != 3'(SETTLE))
                 settle <= settle + 1'b1;
+
+            // flips of sampler A, timed from the first one in the window
+            if (step == ABOVE || step == BELOW) begin
+                cycle <= cycle + 1'b1;
+                if (cycle >= TIME_WIDTH'(PHASE_SETTLE) && early != early_last) begin
+                    if (!seen) begin
+                        seen  <= 1'b1;
+                        first <= cycle;
+                    end else begin
+                        flips <= flips + 1'b1;
+                    end
+                    last <= cycle;
+                end
+            end
 
             if (start) begin
                 busy   <= 1'b1;
@@ -131,39 +192,69 @@ module fine_search #(
                         step   <= END;
                     end
                     END: if (window_done && measuring) begin
-                        span    <= up ? (count > middle ? count - middle : 10'd0)
-                                      : (count < middle ? middle - count : 10'd0);
-                        settle  <= '0;
-                        windows <= '0;
-                        total   <= '0;
+                        span <= up ? (count > middle ? count - middle : 10'd0)
+                                   : (count < middle ? middle - count : 10'd0);
                         // beyond the end, or no slope to follow, fine stays at the end
                         if (up ? count > target : count < target) begin
                             divide_start <= 1'b1;
                             step         <= INTERPOLATE;
                         end else begin
-                            step <= RESIDUAL;
+                            centre       <= fine;
+                            divide_start <= 1'b1;
+                            step         <= WIDTH;
                         end
                     end
                     INTERPOLATE: if (divide_done) begin
-                        fine   <= up ? 10'd512 + (correction > 10'd511 ? 10'd511 : correction)
-                                     : 10'd512 - (correction > 10'd512 ? 10'd512 : correction);
-                        settle <= '0;
-                        step   <= RESIDUAL;
+                        centre       <= up ? 10'd512 + (correction > 10'd511 ? 10'd511 : correction)
+                                           : 10'd512 - (correction > 10'd512 ? 10'd512 : correction);
+                        divide_start <= 1'b1;
+                        step         <= WIDTH;
                     end
-                    RESIDUAL: if (window_done && measuring) begin
-                        total   <= total + FINAL_WIDTH'(count);
-                        windows <= windows + 1'b1;
-                        if (windows == 2'(FINAL_WINDOWS - 1)) begin
-                            fast         <= total + FINAL_WIDTH'(count) > total_target;
-                            divide_start <= 1'b1;
-                            step         <= CORRECT;
+                    // with no slope the spread saturates, and the rails bound it
+                    WIDTH: if (divide_done) begin
+                        spread_above <= correction > 10'd1023 - centre ? 10'd1023 - centre : correction;
+                        spread_below <= correction > centre ? centre : correction;
+                        fine         <= correction > 10'd1023 - centre ? 10'd1023 : centre + correction;
+                        spread       <= correction;
+                        cycle        <= '0;
+                        seen         <= 1'b0;
+                        flips        <= '0;
+                        step         <= ABOVE;
+                    end
+                    ABOVE: if (window_end) begin
+                        flips_above <= flips;
+                        time_above  <= last - first;
+                        fine        <= spread > centre ? 10'd0 : centre - spread;
+                        cycle       <= '0;
+                        seen        <= 1'b0;
+                        flips       <= '0;
+                        step        <= BELOW;
+                    end
+                    BELOW: if (window_end) begin
+                        flips_below <= flips;
+                        time_below  <= last - first;
+                        fine        <= centre;
+                        step        <= RATIO;
+                    end
+                    // a side with no rotation is within the lock range, so fine moves there
+                    RATIO: begin
+                        divide_start <= 1'b1;
+                        if (flips_above == '0 || flips_below == '0) begin
+                            if (flips_above == '0 && flips_below != '0)
+                                fine <= centre + spread_above;
+                            else if (flips_below == '0 && flips_above != '0)
+                                fine <= centre - spread_below;
+                            done <= 1'b1;
+                            step <= ESTIMATE;
+                        end else begin
+                            step <= CORRECT;
                         end
                     end
                     CORRECT: if (divide_done) begin
-                        if (fast)
-                            fine <= correction > fine ? 10'd0 : fine - correction;
+                        if (faster)
+                            fine <= correction > centre ? 10'd0 : centre - correction;
                         else
-                            fine <= correction > 10'd1023 - fine ? 10'd1023 : fine + correction;
+                            fine <= correction > 10'd1023 - centre ? 10'd1023 : centre + correction;
                         divide_start <= 1'b1;
                         done         <= 1'b1;
                         step         <= ESTIMATE;

@@ -158,6 +158,7 @@ module ilpll_ctrl (
     logic        other_valid;
     logic [9:0]  band_delta;
     logic        fine_measuring;
+    logic        fine_injecting;
     logic [9:0]  search_fine;
     logic        fine_done;
     logic [9:0]  step_estimate;
@@ -433,7 +434,9 @@ module ilpll_ctrl (
         .count_middle (count_selected),
         .middle_valid (!band_override),
         .band_delta   (band_delta),
+        .early        (early_rise),
         .measuring    (fine_measuring),
+        .injecting    (fine_injecting),
         .fine         (search_fine),
         .busy         (fine_busy),
         .done         (fine_done),
@@ -545,7 +548,7 @@ module ilpll_ctrl (
             shorten     <= '0;
         end else begin
             // the state leaves for RESET on the same edge as pd rises
-            inj_en_q    <= tracking && enable;
+            inj_en_q    <= (tracking || fine_injecting) && enable;
             short       <= state_q == OFFSET_CAL && enable;
             dac_startup <= state_q == BIAS_WAIT && enable;
             pd          <= !enable;
