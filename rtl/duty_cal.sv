@@ -6,7 +6,7 @@
 // between two codes and the code would otherwise swing between them inside the
 // jitter band
 module duty_cal #(
-    parameter int DECISIONS = 16,
+    parameter int DECISIONS = 8,
     parameter int SETTLE    = 3,
     parameter int TIMEOUT   = 32,
     parameter int REVERSAL  = 32
