@@ -11,6 +11,7 @@ module band_search #(
     input  logic [9:0] count,
     input  logic       window_done,
     output logic       measuring,
+    output logic       coarse,
     output logic [4:0] band,
     output logic       busy,
     output logic       done,
@@ -79,6 +80,9 @@ module band_search #(
     assign error_candidate = distance(count_candidate, target);
     assign error_neighbour = distance(count, target);
 
+    // the end bands lie far from any target, so a half window serves them
+    assign coarse = busy && (step == FASTEST || step == SLOWEST);
+
     // a window starts when measuring rises, after the new band has settled
     assign measuring = busy && (step == FASTEST || step == SLOWEST || step == CANDIDATE || step == NEIGHBOUR)
                        && settle == 3'(SETTLE);
@@ -116,16 +120,16 @@ module band_search #(
             end else if (busy) begin
                 case (step)
                     FASTEST: if (window_done && measuring) begin
-                        count_fastest <= count;
+                        count_fastest <= count << 1;
                         band          <= 5'd31;
                         settle        <= '0;
                         step          <= SLOWEST;
                     end
                     SLOWEST: if (window_done && measuring) begin
-                        count_slowest <= count;
-                        if (target > count_fastest || target < count || count_fastest <= count) begin
+                        count_slowest <= count << 1;
+                        if (target > count_fastest || target < count << 1 || count_fastest <= count << 1) begin
                             band           <= target > count_fastest ? 5'd0 : 5'd31;
-                            count_selected <= target > count_fastest ? count_fastest : count;
+                            count_selected <= target > count_fastest ? count_fastest : count << 1;
                             fail           <= 1'b1;
                             busy           <= 1'b0;
                             done           <= 1'b1;

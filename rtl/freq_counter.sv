@@ -6,6 +6,7 @@ module freq_counter #(
     input  logic                    div8,
     input  logic                    div8_rst_n,
     input  logic                    run,
+    input  logic                    short_window,
     input  logic [3:0]              n_div,
     output logic [WIDTH-1:0]        count,
     output logic signed [WIDTH:0]   count_error,
@@ -55,7 +56,7 @@ module freq_counter #(
 
     assign difference = sampled - previous;
 
-    // windows of 64 cycles, the first one starting with run
+    // windows of 64 cycles, or 32 for the coarse counts, the first one starting with run
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle       <= '0;
@@ -70,7 +71,9 @@ module freq_counter #(
                 previous <= sampled;
             end else begin
                 cycle <= cycle + 1'b1;
-                if (&cycle) begin
+                if (short_window && &cycle[4:0])
+                    cycle <= '0;
+                if (&cycle[4:0] && (cycle[5] || short_window)) begin
                     previous    <= sampled;
                     count       <= difference;
                     count_error <= $signed({1'b0, difference}) - $signed((WIDTH + 1)'({n_div, 3'b000}));

@@ -150,6 +150,7 @@ module ilpll_ctrl (
     logic        duty_busy;
     /* verilator lint_on UNUSEDSIGNAL */
     logic        band_measuring;
+    logic        band_coarse;
     logic [4:0]  search_band;
     logic        band_done;
     logic        search_fail;
@@ -397,6 +398,7 @@ module ilpll_ctrl (
         .div8       (div8),
         .div8_rst_n (div8_rst_n),
         .run        (tracking || band_measuring || fine_measuring),
+        .short_window(band_coarse),
         .n_div      (n_active),
         .count      (window_count),
         .count_error(count_error),
@@ -411,6 +413,7 @@ module ilpll_ctrl (
         .count         (window_count),
         .window_done   (window_done),
         .measuring     (band_measuring),
+        .coarse        (band_coarse),
         .band          (search_band),
         .busy          (band_busy),
         .done          (band_done),
