@@ -90,7 +90,7 @@ module duty_cal #(
                 taken     <= '0;
                 bit_index <= 3'd6;
                 busy      <= 1'b1;
-            end else if (busy) begin
+            end else if (busy && ready) begin
                 cycle <= cycle + 1'b1;
                 votes <= votes_final;
                 taken <= taken_final;

@@ -43,6 +43,7 @@ module ilpll_ctrl (
     localparam logic [3:0] BIAS_WAIT  = 4'd1;
     localparam logic [3:0] OFFSET_CAL = 4'd2;
     localparam logic [3:0] LOCKED     = 4'd7;
+    localparam logic [3:0] BAND_STEP  = 4'd9;
 
     localparam int CONFIG_WIDTH = 1 + 1 + 4 + 4 + 4 + 4 + 1 + 7 + 5 + 10 + 6 + 6 + 6 + 10;
     localparam int LIVE_WIDTH   = 7 + 5 + 10 + 6 + 6 + 6 + 20 + 10 + 12;
@@ -494,7 +495,7 @@ module ilpll_ctrl (
         .track (duty_track),
         .early   (fall_early),
         .balanced(rise_early != fall_early),
-        .ready   (!coarse),
+        .ready   (!coarse && state_q != BAND_STEP),
         .dcc     (dcc),
         .busy    (duty_busy),
         .stepped (duty_stepped),

@@ -110,10 +110,10 @@ module sequencer #(
     assign step_preload = step_down ? (step_estimate > fine ? 10'd0 : fine - step_estimate)
                                     : (step_estimate > 10'd1023 - fine ? 10'd1023 : fine + step_estimate);
 
-    // the band step is measured once the duty code is found at home, so that
-    // a neighbour band that does not lock costs only the step's accuracy
+    // the band step is measured as soon as the loop has converged at home, so
+    // that the count windows are clean again by the time the duty code is found
     assign duty_finished  = !duty_pending || duty_done;
-    assign start_step     = state == DUTY_CAL && duty_finished && converged && !step_taken
+    assign start_step     = state == INJECT && !preset_mode && converged && !step_taken
                          && other_valid && !band_override;
     assign end_step       = state == BAND_STEP && stepping && (converged || timer == 12'(STEP_TIMEOUT));
     assign restart        = n_div != n_active;
@@ -280,6 +280,8 @@ module sequencer #(
                         timer       <= '0;
                     end
 
+                    // the duty calibration starts with the acquisition and counts
+                    // its decisions once the loop steps by a code or less
                     CROSSING: if (cross_done) begin
                         duty_start   <= !dcc_override;
                         duty_pending <= !dcc_override;
@@ -287,13 +289,20 @@ module sequencer #(
                         state        <= INJECT;
                     end
 
-                    // the duty calibration starts with the acquisition and counts
-                    // its decisions once the loop steps by a code or less
                     INJECT: begin
                         if (preset_mode) begin
                             if (lock)
                                 state <= LOCKED;
+                        end else if (start_step) begin
+                            band_home <= band;
+                            fine_home <= fine;
+                            band      <= step_down ? band - 1'b1 : band + 1'b1;
+                            step_measured_faster <= step_down;
+                            stepping  <= 1'b1;
+                            timer     <= '0;
+                            state     <= BAND_STEP;
                         end else if (converged) begin
+                            timer <= '0;
                             state <= DUTY_CAL;
                         end
                         if (timer == 12'(LOCK_TIMEOUT)) begin
@@ -308,15 +317,7 @@ module sequencer #(
                     DUTY_CAL: begin
                         if (duty_done)
                             duty_pending <= 1'b0;
-                        if (start_step) begin
-                            band_home <= band;
-                            fine_home <= fine;
-                            band      <= step_down ? band - 1'b1 : band + 1'b1;
-                            step_measured_faster <= step_down;
-                            stepping  <= 1'b1;
-                            timer     <= '0;
-                            state     <= BAND_STEP;
-                        end else if (duty_finished && lock && (step_taken || !other_valid || band_override)) begin
+                        if (duty_finished && lock) begin
                             state <= LOCKED;
                         end else if (timer == 12'(LOCK_TIMEOUT)) begin
                             state        <= BAND_SEARCH;
