@@ -7,6 +7,7 @@
 // jitter band
 module duty_cal #(
     parameter int DECISIONS = 8,
+    parameter int COARSE    = 4,
     parameter int SETTLE    = 3,
     parameter int TIMEOUT   = 32,
     parameter int REVERSAL  = 32
@@ -54,7 +55,9 @@ module duty_cal #(
     assign counting           = cycle >= CYCLE_WIDTH'(SETTLE) && balanced && ready;
     assign votes_final        = votes + VOTE_WIDTH'(counting && early);
     assign taken_final        = taken + VOTE_WIDTH'(counting);
-    assign decide             = taken_final == VOTE_WIDTH'(DECISIONS) || cycle == CYCLE_WIDTH'(TIMEOUT);
+    // the upper bits try errors of 8 codes or more, which a few decisions settle
+    assign decide             = taken_final == VOTE_WIDTH'(bit_index >= 3'd3 ? COARSE : DECISIONS)
+                             || cycle == CYCLE_WIDTH'(TIMEOUT);
     assign lower              = {votes_final, 1'b0} > {1'b0, taken_final};
     assign resolved           = lower ? dcc & ~trial : dcc;
     assign period_votes_final = period_votes + 9'(early);
