@@ -5,7 +5,7 @@
 // reference cycle
 module crossing_detect #(
     parameter int HOLD      = 8,
-    parameter int DECISIONS = 16
+    parameter int DECISIONS = 8
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -127,6 +127,7 @@ module ilpll_ctrl (
     logic [9:0]  loop_preset;
     logic        loop_run;
     logic        loop_acquire;
+    logic        loop_refine;
     logic        loop_both;
     logic        tracking;
     logic        track_enable;
@@ -364,6 +365,7 @@ module ilpll_ctrl (
         .loop_preset     (loop_preset),
         .loop_run        (loop_run),
         .loop_acquire    (loop_acquire),
+        .loop_refine     (loop_refine),
         .loop_both       (loop_both),
         .tracking        (tracking),
         .track_enable    (track_enable),
@@ -474,6 +476,7 @@ module ilpll_ctrl (
         .preset  (loop_preset),
         .run     (loop_run),
         .acquire (loop_acquire),
+        .refine  (loop_refine),
         .nudge   (duty_stepped),
         .both    (loop_both),
         .early   (rise_early),

@@ -1,5 +1,6 @@
 module loop_filter #(
-    parameter int FRACTION = 8
+    parameter int FRACTION    = 8,
+    parameter int REFINE_GEAR = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -7,6 +8,7 @@ module loop_filter #(
     input  logic [9:0] preset,
     input  logic       run,
     input  logic       acquire,
+    input  logic       refine,
     input  logic       nudge,
     input  logic       both,
     input  logic       early,
@@ -112,10 +114,13 @@ module loop_filter #(
             if (agree)
                 early_last <= early;
             held  <= agree ? 2'd0 : held + 1'b1;
-            fresh <= acquire || (fresh && !agree);
-            // nudge brings the step back to one code at most
+            fresh <= acquire || refine || (fresh && !agree);
+            // nudge brings the step back to one code at most, and a refined
+            // start, from a code already within the lock range, takes quarter steps
             if (acquire)
                 gear <= '0;
+            else if (refine)
+                gear <= 5'(REFINE_GEAR);
             else if (nudge && gear > 5'd3)
                 gear <= 5'd3;
             else if (load || gear > gear_final)

@@ -52,6 +52,7 @@ module sequencer #(
     output logic [9:0] loop_preset,
     output logic       loop_run,
     output logic       loop_acquire,
+    output logic       loop_refine,
     output logic       loop_both,
     output logic       tracking,
     output logic       track_enable,
@@ -148,7 +149,10 @@ module sequencer #(
         end
     end
 
-    assign loop_acquire = (state == CROSSING && cross_done) || start_step;
+    // the fine search leaves the ring within the lock range, so the loop starts
+    // from smaller steps than after the band-step preload
+    assign loop_acquire = start_step;
+    assign loop_refine  = state == CROSSING && cross_done;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -14,6 +14,7 @@ module tb_loop_bandwidth;
     logic [9:0] preset = 10'd512;
     logic       run = 1'b0;
     logic       acquire = 1'b0;
+    logic       refine  = 1'b0;
     logic       nudge = 1'b0;
     logic       both = 1'b0;
     logic       early = 1'b0;
