@@ -127,7 +127,8 @@ module band_search #(
                     end
                     SLOWEST: if (window_done && measuring) begin
                         count_slowest <= count << 1;
-                        if (target > count_fastest || target < count << 1 || count_fastest <= count << 1) begin
+                        // end counts a count of each half window apart show no bank at all
+                        if (target > count_fastest || target < count << 1 || count_fastest <= (count << 1) + 10'd2) begin
                             band           <= target > count_fastest ? 5'd0 : 5'd31;
                             count_selected <= target > count_fastest ? count_fastest : count << 1;
                             fail           <= 1'b1;

@@ -76,7 +76,7 @@ module fine_search #(
     logic                  window_end;
     logic [21:0]           weight_above;
     logic [21:0]           weight_below;
-    logic [21:0]           phase_sum;
+    logic [13:0]           phase_sum;
     logic                  faster;
 
     assign correction = quotient > 11'd1023 ? 10'd1023 : quotient[9:0];
@@ -85,7 +85,7 @@ module fine_search #(
     // rates cross-multiplied, so that one division gives the correction
     assign weight_above = 22'(spread_below) * 22'(flips_above) * 22'(time_below);
     assign weight_below = 22'(spread_above) * 22'(flips_below) * 22'(time_above);
-    assign phase_sum    = 22'(flips_above) * 22'(time_below) + 22'(flips_below) * 22'(time_above);
+    assign phase_sum    = 14'(flips_above) * 14'(time_below) + 14'(flips_below) * 14'(time_above);
     assign faster       = weight_above > weight_below;
 
     // distances in counts are scaled by the 511 codes above the middle or
@@ -102,7 +102,7 @@ module fine_search #(
         numerator = (22'(dividend) << 9) - (up ? 22'(dividend) : 22'd0);
         if (step == RATIO || step == CORRECT) begin
             numerator   = faster ? weight_above - weight_below : weight_below - weight_above;
-            denominator = 14'(phase_sum);
+            denominator = phase_sum;
         end
     end
 
