@@ -2,12 +2,18 @@
 // the falling one has the sign of the duty error whatever the ring's frequency,
 // and only while the loop steps by a code or less (ready), since an acquiring
 // ring can slip through a disagreement.
+// the search moves by at most MAX_STEP codes a decision and halves its step at
+// each change of direction. a successive approximation would try 32 codes off
+// (over 300 ps), where the two edges pull the ring apart, the ring slips and the
+// decisions mean nothing.
 // a step back waits REVERSAL periods, because the best setting usually lies
 // between two codes and the code would otherwise swing between them inside the
 // jitter band
 module duty_cal #(
     parameter int DECISIONS = 8,
     parameter int COARSE    = 4,
+    parameter int MAX_STEP  = 8,
+    parameter int ATTEMPTS  = 16,
     parameter int SETTLE    = 3,
     parameter int TIMEOUT   = 32,
     parameter int REVERSAL  = 32
@@ -38,9 +44,14 @@ module duty_cal #(
     logic                   counting;
     logic                   decide;
     logic                   lower;
-    logic [2:0]             bit_index;
-    logic [6:0]             trial;
-    logic [6:0]             resolved;
+    logic                   evidence;
+    logic [3:0]             step;
+    logic                   last_lower;
+    logic                   turned;
+    logic [4:0]             attempts;
+    logic [3:0]             move;
+    logic [6:0]             room;
+    logic [6:0]             moved_code;
     logic [7:0]             period;
     logic [8:0]             period_votes;
     logic [8:0]             period_votes_final;
@@ -51,15 +62,20 @@ module duty_cal #(
     logic [5:0]             reversals;
     logic                   reverse;
 
-    assign trial              = 7'd1 << bit_index;
     assign counting           = cycle >= CYCLE_WIDTH'(SETTLE) && balanced && ready;
     assign votes_final        = votes + VOTE_WIDTH'(counting && early);
     assign taken_final        = taken + VOTE_WIDTH'(counting);
-    // the upper bits try errors of 8 codes or more, which a few decisions settle
-    assign decide             = taken_final == VOTE_WIDTH'(bit_index >= 3'd3 ? COARSE : DECISIONS)
+    // steps of 4 codes or more leave errors that a few decisions settle
+    assign decide             = taken_final == VOTE_WIDTH'(step >= 4'd4 ? COARSE : DECISIONS)
                              || cycle == CYCLE_WIDTH'(TIMEOUT);
     assign lower              = {votes_final, 1'b0} > {1'b0, taken_final};
-    assign resolved           = lower ? dcc & ~trial : dcc;
+    // no disagreement within the timeout means no error to correct
+    assign evidence           = taken_final != '0;
+    assign turned             = !evidence || (attempts != '0 && lower != last_lower);
+    assign move               = turned ? step >> 1 : step;
+    assign room               = lower ? dcc : 7'd127 - dcc;
+    assign moved_code         = lower ? dcc - (room < 7'(move) ? room : 7'(move))
+                                      : dcc + (room < 7'(move) ? room : 7'(move));
     assign period_votes_final = period_votes + 9'(early);
     assign ask_down           = period_votes_final >= 9'd192 && dcc != 7'd0;
     assign ask_up             = period_votes_final <= 9'd64 && dcc != 7'd127;
@@ -71,7 +87,9 @@ module duty_cal #(
             cycle        <= '0;
             votes        <= '0;
             taken        <= '0;
-            bit_index    <= 3'd6;
+            step         <= 4'(MAX_STEP);
+            last_lower   <= 1'b0;
+            attempts     <= '0;
             busy         <= 1'b0;
             stepped      <= 1'b0;
             done         <= 1'b0;
@@ -87,29 +105,34 @@ module duty_cal #(
                 dcc  <= preset;
                 busy <= 1'b0;
             end else if (start) begin
-                dcc       <= 7'd64;
-                cycle     <= '0;
-                votes     <= '0;
-                taken     <= '0;
-                bit_index <= 3'd6;
-                busy      <= 1'b1;
+                dcc        <= 7'd64;
+                cycle      <= '0;
+                votes      <= '0;
+                taken      <= '0;
+                step       <= 4'(MAX_STEP);
+                attempts   <= '0;
+                busy       <= 1'b1;
             end else if (busy && ready) begin
                 cycle <= cycle + 1'b1;
                 votes <= votes_final;
                 taken <= taken_final;
                 if (decide) begin
-                    cycle   <= '0;
-                    votes   <= '0;
-                    taken   <= '0;
-                    stepped <= 1'b1;
-                    if (bit_index == 3'd0) begin
-                        dcc     <= resolved;
-                        busy    <= 1'b0;
-                        stepped <= 1'b0;
-                        done    <= 1'b1;
+                    cycle      <= '0;
+                    votes      <= '0;
+                    taken      <= '0;
+                    attempts   <= attempts + 1'b1;
+                    if (evidence)
+                        last_lower <= lower;
+                    if ((turned && step == 4'd1) || attempts == 5'(ATTEMPTS - 1)) begin
+                        busy <= 1'b0;
+                        done <= 1'b1;
                     end else begin
-                        dcc       <= resolved | (trial >> 1);
-                        bit_index <= bit_index - 1'b1;
+                        if (turned)
+                            step <= step >> 1;
+                        if (evidence) begin
+                            dcc     <= moved_code;
+                            stepped <= 1'b1;
+                        end
                     end
                 end
             end
