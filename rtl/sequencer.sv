@@ -285,9 +285,8 @@ module sequencer #(
                     end
 
                     // the duty calibration starts with the acquisition and counts
-                    // its decisions once the loop steps by a code or less. it starts
-                    // again after the band step, since the return to the home band
-                    // can spoil the decisions of the bit under trial
+                    // its decisions once the loop steps by a code or less, and it
+                    // pauses during the band step
                     CROSSING: if (cross_done) begin
                         duty_start   <= !dcc_override;
                         duty_pending <= !dcc_override;
@@ -343,8 +342,6 @@ module sequencer #(
                             step_taken      <= 1'b1;
                             band            <= band_home;
                             stepping        <= 1'b0;
-                            duty_start      <= !dcc_override;
-                            duty_pending    <= !dcc_override;
                             timer           <= '0;
                             state           <= DUTY_CAL;
                         end
