@@ -61,6 +61,12 @@ module fine_search #(
     logic [13:0]           denominator;
     logic [10:0]           quotient;
     logic [9:0]            correction;
+    logic                  spread_start;
+    logic                  spread_done;
+    logic                  spread_valid;
+    logic [21:0]           spread_numerator;
+    logic [10:0]           spread_quotient;
+    logic [9:0]            spread_codes;
 
     // phase rotation
     logic [TIME_WIDTH-1:0] cycle;
@@ -96,7 +102,6 @@ module fine_search #(
         dividend    = band_delta;
         case (step)
             INTERPOLATE: dividend = up ? target - middle : middle - target;
-            WIDTH:       dividend = 10'(SPREAD);
             default:     ;
         endcase
         numerator = (22'(dividend) << 9) - (up ? 22'(dividend) : 22'd0);
@@ -120,6 +125,24 @@ module fine_search #(
         .quotient   (quotient)
     );
 
+    // the spread is divided beside the interpolation
+    assign spread_numerator = (22'(SPREAD) << 9) - (up ? 22'(SPREAD) : 22'd0);
+    assign spread_codes     = spread_quotient > 11'd1023 ? 10'd1023 : spread_quotient[9:0];
+
+    divider #(
+        .NUMERATOR_WIDTH  (22),
+        .DENOMINATOR_WIDTH(14),
+        .QUOTIENT_WIDTH   (11)
+    ) spreading (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .start      (spread_start),
+        .numerator  (spread_numerator),
+        .denominator(14'(span)),
+        .done       (spread_done),
+        .quotient   (spread_quotient)
+    );
+
     assign measuring = busy && (step == MIDDLE || step == END) && settle == 3'(SETTLE);
     assign injecting = busy && (step == ABOVE || step == BELOW);
 
@@ -131,6 +154,8 @@ module fine_search #(
             busy          <= 1'b0;
             done          <= 1'b0;
             divide_start  <= 1'b0;
+            spread_start  <= 1'b0;
+            spread_valid  <= 1'b0;
             middle        <= '0;
             span          <= '0;
             up            <= 1'b0;
@@ -152,6 +177,11 @@ module fine_search #(
         end else begin
             done         <= 1'b0;
             divide_start <= 1'b0;
+            spread_start <= 1'b0;
+            if (spread_start)
+                spread_valid <= 1'b0;
+            else if (spread_done)
+                spread_valid <= 1'b1;
             early_last   <= early;
             if (settle != 3'(SETTLE))
                 settle <= settle + 1'b1;
@@ -195,27 +225,26 @@ module fine_search #(
                         span <= up ? (count > middle ? count - middle : 10'd0)
                                    : (count < middle ? middle - count : 10'd0);
                         // beyond the end, or no slope to follow, fine stays at the end
+                        spread_start <= 1'b1;
                         if (up ? count > target : count < target) begin
                             divide_start <= 1'b1;
                             step         <= INTERPOLATE;
                         end else begin
-                            centre       <= fine;
-                            divide_start <= 1'b1;
-                            step         <= WIDTH;
+                            centre <= fine;
+                            step   <= WIDTH;
                         end
                     end
                     INTERPOLATE: if (divide_done) begin
-                        centre       <= up ? 10'd512 + (correction > 10'd511 ? 10'd511 : correction)
-                                           : 10'd512 - (correction > 10'd512 ? 10'd512 : correction);
-                        divide_start <= 1'b1;
-                        step         <= WIDTH;
+                        centre <= up ? 10'd512 + (correction > 10'd511 ? 10'd511 : correction)
+                                     : 10'd512 - (correction > 10'd512 ? 10'd512 : correction);
+                        step   <= WIDTH;
                     end
                     // with no slope the spread saturates, and the rails bound it
-                    WIDTH: if (divide_done) begin
-                        spread_above <= correction > 10'd1023 - centre ? 10'd1023 - centre : correction;
-                        spread_below <= correction > centre ? centre : correction;
-                        fine         <= correction > 10'd1023 - centre ? 10'd1023 : centre + correction;
-                        spread       <= correction;
+                    WIDTH: if (spread_valid) begin
+                        spread_above <= spread_codes > 10'd1023 - centre ? 10'd1023 - centre : spread_codes;
+                        spread_below <= spread_codes > centre ? centre : spread_codes;
+                        fine         <= spread_codes > 10'd1023 - centre ? 10'd1023 : centre + spread_codes;
+                        spread       <= spread_codes;
                         cycle        <= '0;
                         seen         <= 1'b0;
                         flips        <= '0;
