@@ -84,6 +84,13 @@ module fine_search #(
     logic [21:0]           weight_below;
     logic [13:0]           phase_sum;
     logic                  faster;
+    logic                  one_sided;
+    logic                  above_rotates;
+    logic [TIME_WIDTH:0]   twice_flips;
+    logic [TIME_WIDTH-1:0] side_time;
+    logic [9:0]            side_spread;
+    logic [TIME_WIDTH:0]   side_excess;
+    logic                  side_faster;
 
     assign correction = quotient > 11'd1023 ? 10'd1023 : quotient[9:0];
     assign window_end = cycle == TIME_WIDTH'(PHASE_SETTLE + PHASE_WINDOW - 1);
@@ -93,6 +100,17 @@ module fine_search #(
     assign weight_below = 22'(spread_above) * 22'(flips_below) * 22'(time_above);
     assign phase_sum    = 14'(flips_above) * 14'(time_below) + 14'(flips_below) * 14'(time_above);
     assign faster       = weight_above > weight_below;
+
+    // with one side inside a wide lock range, the other side's rate is set
+    // against the two counts of the spread, a quarter cycle a reference cycle
+    assign one_sided     = (flips_above == '0) != (flips_below == '0);
+    assign above_rotates = flips_above != '0;
+    assign twice_flips   = {above_rotates ? flips_above : flips_below, 1'b0};
+    assign side_time     = above_rotates ? time_above : time_below;
+    assign side_spread   = above_rotates ? spread_above : spread_below;
+    assign side_excess   = twice_flips > {1'b0, side_time} ? twice_flips - {1'b0, side_time}
+                                                           : {1'b0, side_time} - twice_flips;
+    assign side_faster   = above_rotates == (twice_flips > {1'b0, side_time});
 
     // distances in counts are scaled by the 511 codes above the middle or
     // the 512 below it
@@ -105,7 +123,10 @@ module fine_search #(
             default:     ;
         endcase
         numerator = (22'(dividend) << 9) - (up ? 22'(dividend) : 22'd0);
-        if (step == RATIO || step == CORRECT) begin
+        if ((step == RATIO || step == CORRECT) && one_sided) begin
+            numerator   = 22'(side_spread) * 22'(side_excess);
+            denominator = 14'(side_time);
+        end else if (step == RATIO || step == CORRECT) begin
             numerator   = faster ? weight_above - weight_below : weight_below - weight_above;
             denominator = phase_sum;
         end
@@ -265,14 +286,9 @@ module fine_search #(
                         fine        <= centre;
                         step        <= RATIO;
                     end
-                    // a side with no rotation is within the lock range, so fine moves there
                     RATIO: begin
                         divide_start <= 1'b1;
-                        if (flips_above == '0 || flips_below == '0) begin
-                            if (flips_above == '0 && flips_below != '0)
-                                fine <= centre + spread_above;
-                            else if (flips_below == '0 && flips_above != '0)
-                                fine <= centre - spread_below;
+                        if (flips_above == '0 && flips_below == '0) begin
                             done <= 1'b1;
                             step <= ESTIMATE;
                         end else begin
@@ -280,7 +296,7 @@ module fine_search #(
                         end
                     end
                     CORRECT: if (divide_done) begin
-                        if (faster)
+                        if (one_sided ? side_faster : faster)
                             fine <= correction > centre ? 10'd0 : centre - correction;
                         else
                             fine <= correction > 10'd1023 - centre ? 10'd1023 : centre + correction;
