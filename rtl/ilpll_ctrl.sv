@@ -42,6 +42,7 @@ module ilpll_ctrl (
 
     localparam logic [3:0] BIAS_WAIT  = 4'd1;
     localparam logic [3:0] OFFSET_CAL = 4'd2;
+    localparam logic [3:0] BAND_SEARCH = 4'd3;
     localparam logic [3:0] LOCKED     = 4'd7;
     localparam logic [3:0] BAND_STEP  = 4'd9;
 
@@ -312,6 +313,7 @@ module ilpll_ctrl (
         .div8_rst_n    (div8_rst_n),
         .reference_quarter(reference_divided[1]),
         .n_div         (n_active),
+        .searching     (state_q == OFFSET_CAL || state_q == BAND_SEARCH),
         .ref_lost      (ref_lost)
     );
 

@@ -81,11 +81,18 @@ def test_divider(tmp_path):
     run_bench(tmp_path, "tb_divider", minimum_checks=2000)
 
 
-# the slowest ring at the slow corner gives div8 near 28 MHz, the fastest band
-# near 102 MHz at the fast corner
+# the slowest ring at the slow corner gives div8 near 28 MHz, and once the band
+# is found the fastest ring at N = 8 near 102 MHz
 @pytest.mark.parametrize("div8_mhz, n", [(28.5, 12), (28.5, 8), (50.0, 8), (75.0, 12), (102.0, 8)])
 def test_ref_watch(tmp_path, div8_mhz, n):
     run_bench(tmp_path, "tb_ref_watch", f"+div8_mhz={div8_mhz}", f"+n={n}", minimum_checks=4)
+
+
+# the band search runs band 0, whose div8 reaches 150 MHz at the fast corner,
+# and the prescaler's 1.5 GHz gives 187.5 MHz
+@pytest.mark.parametrize("div8_mhz, n", [(28.5, 8), (150.0, 8), (187.5, 8), (187.5, 12)])
+def test_ref_watch_searching(tmp_path, div8_mhz, n):
+    run_bench(tmp_path, "tb_ref_watch", f"+div8_mhz={div8_mhz}", f"+n={n}", "+searching", minimum_checks=4)
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):

@@ -7,6 +7,7 @@ module tb_ref_watch;
     logic       rst_n = 1'b0;
     logic [1:0] divided = '0;
     logic [3:0] n_div;
+    logic       searching = 1'b0;
     logic       ref_lost;
 
     real div8_half_period;
@@ -20,6 +21,7 @@ module tb_ref_watch;
         .div8_rst_n       (rst_n),
         .reference_quarter(divided[1]),
         .n_div            (n_div),
+        .searching        (searching),
         .ref_lost         (ref_lost)
     );
 
@@ -44,11 +46,14 @@ module tb_ref_watch;
     initial begin
         real div8_mhz;
         int  n;
+        int  limit;
         realtime stopped;
 
         if (!$value$plusargs("div8_mhz=%f", div8_mhz)) div8_mhz = 75.0;
         if (!$value$plusargs("n=%d", n)) n = 12;
+        if ($test$plusargs("searching")) searching = 1'b1;
         n_div = 4'(n);
+        limit = searching ? 20 : n / 2 + 6;
         div8_half_period = 1e6 / div8_mhz / 2.0;
         #30000 rst_n = 1'b1;
 
@@ -66,14 +71,14 @@ module tb_ref_watch;
         check($sformatf("no loss with the reference running, div8 at %0.1f MHz, N = %0d", div8_mhz, n),
               false_losses == 0 && !ref_lost);
 
-        // a stopped reference trips it within the limit of N/2 + 6 div8 cycles
+        // a stopped reference trips it within the limit, N/2 + 6 div8 cycles or 20 while searching
         @(negedge clk_logic);
         clock_on = 1'b0;
         stopped = $realtime;
         wait (ref_lost);
         $display("ref_lost after %0.1f ns", ($realtime - stopped) / 1000.0);
         check("loss flagged within two limits of div8 cycles",
-              $realtime - stopped < 2.0 * real'(n / 2 + 6 + 4) * 2.0 * div8_half_period + 80000.0);
+              $realtime - stopped < 2.0 * real'(limit + 4) * 2.0 * div8_half_period + 80000.0);
 
         // it clears four divided edges after the reference returns
         #500_000;
