@@ -640,3 +640,37 @@ held for the window of the DCC step fit. The fit's clock run now lasts 12 ns, th
 falling edge, and the plan run 10 ns past it. With them the model bench at slow went on to the noise budget, whose
 deck of the ring's bias elements still placed the bank on p1 and n1, which the bank no longer has, so ngspice read
 an incomplete netlist; the deck now places the bank on p2, n2, p3 and n3 (signoff sim model at slow, schematic).
+
+Lock time from reset
+--------------------
+
+Before this change the model locked from reset in 17.2 to 19.8 us at typical (band table scaled from 0.90 to 1.10 in
+40 steps, N = 8, 10 and 12, model fitted at typical on the schematic), did not lock within 20 us at fast N = 8, and
+left fine-search residuals up to 0.45% against half the fitted lock range of 0.19 to 0.28% (signoff sim model at
+typical and fast, /work/runs/locktime-typical and /work/runs/locktime-fast fits, with the harness of the earlier
+logic). Three causes were found.
+
+The count windows read the ring to one count in 8N (1.0% at N = 12, 1.6% at N = 8), which no window that fits the
+time can bring under the lock range, and they read the ring with injection off, while enabling injection moves it
+by 0.04 to 0.25% (fits at fast, typical and slow). The last fine step now reads the rotation of sampler A's phase
+with injection on, at two codes either side of the count estimate, and sets fine where the two rates balance. The
+largest residual at the official placements fell to 0.06% (model at typical, slow and fast).
+
+At the fast corner band 0 drives div8 to about 150 MHz during the band search, which puts 12 div8 cycles into each
+divided reference period where the reference watch allowed N/2 + 6 = 10 at N = 8. ref_lost rose at every band-0
+window, and the sequencer cycled between REF_HOLD and BIAS_WAIT. The watch now allows 20 cycles while the offset
+calibration and the band search run, and keeps N/2 + 6 once the band is found (model at fast, N = 8).
+
+With fewer duty decisions a bit, the duty code ended at 31 for an ideal 64 at typical, N = 12, band table scaled
+by 0.915 (model). The sign bit's decisions dither at zero duty error, and a chance majority sent the next trial 32
+codes (330 ps) the wrong way. There the two edges pull the ring apart, the ring slips through every phase and the
+decisions mean nothing. The successive approximation was replaced by a search from 64 in steps of at most 8 codes,
+halved at each change of direction, which keeps the ring locked. The same sweep then gave no duty failure at
+typical or slow (model, 120 starts a corner).
+
+Two smaller failures were met on the way. Counting the end bands over half windows made the ring that ignores the
+bank read two counts apart, so the band search no longer failed in the RTL testbench (tb_ilpll_ctrl). End counts
+within two counts now fail the search. When one side of the phase windows stayed inside the typical set's wide lock
+range (7.8 MHz), the first form moved fine by the whole spread and left a residual of 1.6% (model, typical set).
+That side now defers to the other side's rate, measured against the spread's two counts, which leaves 1.04% at worst
+against half the set's lock range of 0.98% at N = 8 in 6 of 150 starts.
