@@ -644,11 +644,11 @@ an incomplete netlist; the deck now places the bank on p2, n2, p3 and n3 (signof
 Lock time from reset
 --------------------
 
-Before this change the model locked from reset in 17.2 to 19.8 us at typical (band table scaled from 0.90 to 1.10 in
-40 steps, N = 8, 10 and 12, model fitted at typical on the schematic), did not lock within 20 us at fast N = 8, and
-left fine-search residuals up to 0.45% against half the fitted lock range of 0.19 to 0.28% (signoff sim model at
-typical and fast, /work/runs/locktime-typical and /work/runs/locktime-fast fits, with the harness of the earlier
-logic). Three causes were found.
+Before this change the model locked from reset in 17.2 to 19.8 us at typical and left fine-search residuals up to
+0.47% against half the fitted lock range of 0.19 to 0.28%. Over 120 starts a corner (band table scaled from 0.90 to
+1.10 in 40 steps, N = 8, 10 and 12, seed 1) 117, 108 and 70 locked within 20 us at typical, slow and fast, and 40, 54
+and 29 of those failed another check, mostly the residual (model fitted on the schematic at each corner by signoff sim
+model, run with the harness of the earlier logic). Three causes were found.
 
 The count windows read the ring to one count in 8N (1.0% at N = 12, 1.6% at N = 8), which no window that fits the
 time can bring under the lock range, and they read the ring with injection off, while enabling injection moves it
@@ -668,9 +668,16 @@ decisions mean nothing. The successive approximation was replaced by a search fr
 halved at each change of direction, which keeps the ring locked. The same sweep then gave no duty failure at
 typical or slow (model, 120 starts a corner).
 
-Two smaller failures were met on the way. Counting the end bands over half windows made the ring that ignores the
+With the same 120 starts the final logic locks every start at typical and slow, in 12.2 to 16.1 us with residuals up
+to 0.094%, and 115 at fast, in 12.1 to 16.9 us. The five others are targets below band 31 at fine 0 (band table
+scaled by 1.09 or more), where band_fail is right. The longest starts are those whose band-step preload lands outside
+the lock range, so the loop takes up to 2.5 us to converge in the neighbour band (model).
+
+Three smaller failures were met on the way. Counting the end bands over half windows made the ring that ignores the
 bank read two counts apart, so the band search no longer failed in the RTL testbench (tb_ilpll_ctrl). End counts
-within two counts now fail the search. When one side of the phase windows stayed inside the typical set's wide lock
+within two counts now fail the search. At fast N = 8 the target lies just below band 31's count at mid fine (402.3
+MHz), so the half window's two counts made the search fail for a band table scaled by 1.003 or more, though fine 0
+reaches 368.8 MHz. A target up to 1/16 beyond an end count now takes that end band. When one side of the phase windows stayed inside the typical set's wide lock
 range (7.8 MHz), the first form moved fine by the whole spread and left a residual of 1.6% (model, typical set).
 That side now defers to the other side's rate, measured against the spread's two counts, which leaves 1.04% at worst
 against half the set's lock range of 0.98% at N = 8 in 6 of 150 starts.

@@ -44,6 +44,7 @@ module band_search #(
     logic [24:0] denominator;
     logic [9:0]  error_candidate;
     logic [9:0]  error_neighbour;
+    logic [9:0]  slowest;
 
     function automatic logic [9:0] distance(input logic [9:0] a, input logic [9:0] b);
         return a > b ? a - b : b - a;
@@ -77,6 +78,7 @@ module band_search #(
         .quotient   (quotient)
     );
 
+    assign slowest         = count << 1;
     assign error_candidate = distance(count_candidate, target);
     assign error_neighbour = distance(count, target);
 
@@ -125,16 +127,24 @@ module band_search #(
                         settle        <= '0;
                         step          <= SLOWEST;
                     end
+                    // a target up to 1/16 beyond an end count is still within the fine
+                    // range of that end band, since the half window reads it to 2 counts
                     SLOWEST: if (window_done && measuring) begin
-                        count_slowest <= count << 1;
+                        count_slowest <= slowest;
                         // end counts a count of each half window apart show no bank at all
-                        if (target > count_fastest || target < count << 1 || count_fastest <= (count << 1) + 10'd2) begin
+                        if (target > count_fastest + (count_fastest >> 4) || target + (slowest >> 4) < slowest
+                            || count_fastest <= slowest + 10'd2) begin
                             band           <= target > count_fastest ? 5'd0 : 5'd31;
-                            count_selected <= target > count_fastest ? count_fastest : count << 1;
+                            count_selected <= target > count_fastest ? count_fastest : slowest;
                             fail           <= 1'b1;
                             busy           <= 1'b0;
                             done           <= 1'b1;
                             step           <= IDLE;
+                        end else if (target >= count_fastest || target <= slowest) begin
+                            candidate <= target >= count_fastest ? 5'd0 : 5'd31;
+                            band      <= target >= count_fastest ? 5'd0 : 5'd31;
+                            settle    <= '0;
+                            step      <= CANDIDATE;
                         end else begin
                             divide_start <= 1'b1;
                             step         <= DIVIDE;

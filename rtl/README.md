@@ -53,7 +53,7 @@ In preset mode (control bit 1) the controller goes from RESET to INJECT on the p
 | sequencer.sv | state machine, band register, fine preloads, start pulses |
 | offset_cal.sv | successive approximation of the three trims over 6 bits, 16 decisions a bit after 2 cycles of settling. A higher trim makes early more likely, so a majority of early clears the bit. A trim that ends at 0 still voting early, or at 63 still voting late, sets cal_fail and keeps the end code. |
 | freq_counter.sv | Gray counter on div8 read through a two-flop synchroniser, 64-cycle windows that count 8N at lock, or 32-cycle windows for the end bands of the band search |
-| band_search.sv | counts at bands 0 and 31 at mid fine over 32-cycle windows (doubled), interpolates the band by 1/f linear in band, counts it and its neighbour towards the target and keeps the nearer. band_fail when the target lies outside the two end counts, or when they lie within two counts of each other. It also gives u, the relative band step at the target. |
+| band_search.sv | counts at bands 0 and 31 at mid fine over 32-cycle windows (doubled), interpolates the band by 1/f linear in band, counts it and its neighbour towards the target and keeps the nearer. band_fail when the target lies more than 1/16 beyond an end count, or when the end counts lie within two counts of each other. A target just beyond an end count takes that end band, whose fine range still reaches it. It also gives u, the relative band step at the target. |
 | fine_search.sv | uses the band search's mid-fine count and counts the end of the fine range on the target's side, then interpolates a centre code and divides a spread of two counts into codes. With injection on, it reads the ring's phase rotation for 32 cycles at the centre plus the spread and for 32 at the centre minus it, and sets fine where the two rates balance (below) |
 | crossing_detect.sv | vote of sampler C, then C's decision at every edge signs early_rise and early_fall (C reads 1 at the rising crossing of p1 − n1) |
 | loop_filter.sv | integral path at 2^−ki_shift codes a decision and proportional path at 2^−kp_shift codes, clamped at the rails. Acquisition starts at 8 codes after the band-step preload and at 2 codes after the crossing vote, and halves at each change of sign. Until the duty code is found the falling edge's decision counts too, and disagreeing decisions cancel. |
