@@ -670,8 +670,9 @@ typical or slow (model, 120 starts a corner).
 
 With the same 120 starts the final logic locks every start at typical and slow, in 12.2 to 16.1 us with residuals up
 to 0.094%, and 115 at fast, in 12.1 to 16.9 us. The five others are targets below band 31 at fine 0 (band table
-scaled by 1.09 or more), where band_fail is right. The longest starts are those whose band-step preload lands outside
-the lock range, so the loop takes up to 2.5 us to converge in the neighbour band (model).
+scaled by 1.09 or more), where band_fail is right. The longest starts are those whose band-step preload, estimated from
+counts, lands outside the lock range, so the loop takes up to 3.7 us to converge in the neighbour band, or gives up
+after the 5.1 us timeout and keeps the estimate (model, fast, N = 8, band table scaled by 1.064).
 
 Three smaller failures were met on the way. Counting the end bands over half windows made the ring that ignores the
 bank read two counts apart, so the band search no longer failed in the RTL testbench (tb_ilpll_ctrl). End counts
