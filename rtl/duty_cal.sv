@@ -3,9 +3,8 @@
 // and only while the loop steps by a code or less (ready), since an acquiring
 // ring can slip through a disagreement.
 // the search moves by at most MAX_STEP codes a decision and halves its step at
-// each change of direction. a successive approximation would try 32 codes off
-// (over 300 ps), where the two edges pull the ring apart, the ring slips and the
-// decisions mean nothing.
+// each change of direction. a trial 32 codes off (over 300 ps) makes the two
+// edges pull the ring apart, so it slips and its decisions mean nothing.
 // a step back waits REVERSAL periods, because the best setting usually lies
 // between two codes and the code would otherwise swing between them inside the
 // jitter band
