@@ -51,6 +51,12 @@ def test_freq_counter(tmp_path, n, offset_pct):
     run_bench(tmp_path, "tb_freq_counter", f"+n={n}", f"+offset_pct={offset_pct}", minimum_checks=4)
 
 
+# the band search's end bands are counted over 32-cycle windows
+@pytest.mark.parametrize("n, offset_pct", [(8, 0.0), (12, 1.0), (12, -1.0)])
+def test_freq_counter_short(tmp_path, n, offset_pct):
+    run_bench(tmp_path, "tb_freq_counter", f"+n={n}", f"+offset_pct={offset_pct}", "+short", minimum_checks=4)
+
+
 def test_lock_detect(tmp_path):
     run_bench(tmp_path, "tb_lock_detect", minimum_checks=15)
 

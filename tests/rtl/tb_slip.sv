@@ -32,6 +32,7 @@ module tb_slip;
         .div8       (div8),
         .div8_rst_n (rst_n),
         .run        (tracking),
+        .short_window(1'b0),
         .n_div      (4'd12),
         .count      (count),
         .count_error(count_error),
