@@ -42,7 +42,9 @@ module ilpll_ctrl (
 
     localparam logic [3:0] BIAS_WAIT  = 4'd1;
     localparam logic [3:0] OFFSET_CAL = 4'd2;
+    localparam logic [3:0] BAND_SEARCH = 4'd3;
     localparam logic [3:0] LOCKED     = 4'd7;
+    localparam logic [3:0] BAND_STEP  = 4'd9;
 
     localparam int CONFIG_WIDTH = 1 + 1 + 4 + 4 + 4 + 4 + 1 + 7 + 5 + 10 + 6 + 6 + 6 + 10;
     localparam int LIVE_WIDTH   = 7 + 5 + 10 + 6 + 6 + 6 + 20 + 10 + 12;
@@ -126,6 +128,7 @@ module ilpll_ctrl (
     logic [9:0]  loop_preset;
     logic        loop_run;
     logic        loop_acquire;
+    logic        loop_refine;
     logic        loop_both;
     logic        tracking;
     logic        track_enable;
@@ -150,6 +153,7 @@ module ilpll_ctrl (
     logic        duty_busy;
     /* verilator lint_on UNUSEDSIGNAL */
     logic        band_measuring;
+    logic        band_coarse;
     logic [4:0]  search_band;
     logic        band_done;
     logic        search_fail;
@@ -158,6 +162,7 @@ module ilpll_ctrl (
     logic        other_valid;
     logic [9:0]  band_delta;
     logic        fine_measuring;
+    logic        fine_injecting;
     logic [9:0]  search_fine;
     logic        fine_done;
     logic [9:0]  step_estimate;
@@ -308,6 +313,7 @@ module ilpll_ctrl (
         .div8_rst_n    (div8_rst_n),
         .reference_quarter(reference_divided[1]),
         .n_div         (n_active),
+        .searching     (state_q == OFFSET_CAL || state_q == BAND_SEARCH),
         .ref_lost      (ref_lost)
     );
 
@@ -361,6 +367,7 @@ module ilpll_ctrl (
         .loop_preset     (loop_preset),
         .loop_run        (loop_run),
         .loop_acquire    (loop_acquire),
+        .loop_refine     (loop_refine),
         .loop_both       (loop_both),
         .tracking        (tracking),
         .track_enable    (track_enable),
@@ -396,6 +403,7 @@ module ilpll_ctrl (
         .div8       (div8),
         .div8_rst_n (div8_rst_n),
         .run        (tracking || band_measuring || fine_measuring),
+        .short_window(band_coarse),
         .n_div      (n_active),
         .count      (window_count),
         .count_error(count_error),
@@ -410,6 +418,7 @@ module ilpll_ctrl (
         .count         (window_count),
         .window_done   (window_done),
         .measuring     (band_measuring),
+        .coarse        (band_coarse),
         .band          (search_band),
         .busy          (band_busy),
         .done          (band_done),
@@ -433,7 +442,9 @@ module ilpll_ctrl (
         .count_middle (count_selected),
         .middle_valid (!band_override),
         .band_delta   (band_delta),
+        .early        (early_rise),
         .measuring    (fine_measuring),
+        .injecting    (fine_injecting),
         .fine         (search_fine),
         .busy         (fine_busy),
         .done         (fine_done),
@@ -467,6 +478,7 @@ module ilpll_ctrl (
         .preset  (loop_preset),
         .run     (loop_run),
         .acquire (loop_acquire),
+        .refine  (loop_refine),
         .nudge   (duty_stepped),
         .both    (loop_both),
         .early   (rise_early),
@@ -488,7 +500,7 @@ module ilpll_ctrl (
         .track (duty_track),
         .early   (fall_early),
         .balanced(rise_early != fall_early),
-        .ready   (!coarse),
+        .ready   (!coarse && state_q != BAND_STEP),
         .dcc     (dcc),
         .busy    (duty_busy),
         .stepped (duty_stepped),
@@ -545,7 +557,7 @@ module ilpll_ctrl (
             shorten     <= '0;
         end else begin
             // the state leaves for RESET on the same edge as pd rises
-            inj_en_q    <= tracking && enable;
+            inj_en_q    <= (tracking || fine_injecting) && enable;
             short       <= state_q == OFFSET_CAL && enable;
             dac_startup <= state_q == BIAS_WAIT && enable;
             pd          <= !enable;
