@@ -24,6 +24,10 @@ REF_OHMS = 500
 REF_EDGE = 300e-12
 TRIM_MIDDLE = 32
 
+# longest delay from a reference edge to the injection clock, 6.5 ns at the slow corner, with room
+# for the clock's own edge; every window that waits on the front end waits this long
+FRONT_END_DELAY = 8e-9
+
 SETTLE_PERIODS = 6
 MEASURE_PERIODS = 6
 STEPS_PER_PERIOD = 50
@@ -32,7 +36,7 @@ STEPS_PER_PERIOD = 50
 PDR_FIRST = 7
 PDR_SPACING = 5
 PDR_TAIL = 4.6
-PDR_GUESS_DELAY = 3.3e-9
+PDR_GUESS_DELAY = 4.8e-9
 PDR_REACH = (0.0, -0.2, 0.2, -0.1, 0.1)
 PDR_SIDE = 0.25
 PDR_ATTEMPTS = 3
@@ -187,6 +191,9 @@ def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, short
         "Xw_div8 div8 0 cparasitic c=10f",
         "Xw_clk_out clk_out 0 cparasitic c=10f",
         "XCload clk_out 0 cap_cmim w=11.55u l=11.55u",
+        "",
+        "* the operating point at ss, 1.14 V, -40 C does not converge without a shunt on every node",
+        ".option rshunt=1e12",
     ]
     return "\n".join(lines)
 
@@ -205,7 +212,7 @@ def _nodeset(folder):
     vdd = _vdd()
     body = "\n".join([fixture(16, FINE_MIDDLE), _ring_start(vdd), ".control", "set num_threads=1",
                       "tran 10p 10p", "wrnodev fixture_op.ic", ".endc"])
-    spicerun.run("fixture_op", body)
+    _run("fixture_op", body)
     saved = pathlib.Path(folder) / "fixture_op.ic"
     if not saved.is_file():
         raise FitError(f"{saved}: the fixture's operating point was not written")
@@ -223,6 +230,14 @@ def _nodeset(folder):
     return target.name
 
 
+def _run(name, body):
+    """One ngspice run, its CPU seconds added to fit_cpu.txt in the run folder."""
+    figures = spicerun.run(name, body)
+    with open(spicerun.folder() / "fit_cpu.txt", "a") as log:
+        log.write(f"{name} {figures.cpu_seconds:.2f}\n")
+    return figures
+
+
 def _simulate(name, body_lines, stop, step, vectors=VECTORS, temp=None):
     vdd = _vdd()
     lines = [*body_lines, f".include {_nodeset(str(spicerun.folder()))}", _ring_start(vdd)]
@@ -232,7 +247,7 @@ def _simulate(name, body_lines, stop, step, vectors=VECTORS, temp=None):
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
               f"wrdata {record} " + " ".join(f"v({vector})" for vector in vectors), ".endc"]
-    spicerun.run(name, "\n".join(lines))
+    _run(name, "\n".join(lines))
     return read_wrdata(spicerun.folder() / record)
 
 
@@ -263,22 +278,33 @@ _seen = {}
 
 
 def _guess_period(band, fine):
-    """Period expected at a code, for the length of a run only."""
-    if len(_seen) >= 3:
-        rows = [(1.0, code_band, code_fine) for code_band, code_fine in _seen]
-        solution, *_ = np.linalg.lstsq(np.array(rows, dtype=float), np.array(list(_seen.values())), rcond=None)
-        guess = solution[0] + solution[1] * band + solution[2] * fine
-        if guess > 0.2e-9:
-            return float(guess)
-    return _nominal_period(band, fine)
+    """Period expected at a code, for the length of a run only.
+
+    The nominal law scales from the nearest code measured so far.  A plane fitted through the
+    codes seen misjudges fine when they all share one fine code, and a run that stops short
+    is run again in full.
+    """
+    if not _seen:
+        return _nominal_period(band, fine)
+    same = sorted((code_fine, period) for (code_band, code_fine), period in _seen.items() if code_band == band)
+    if len(same) >= 2:
+        (low, low_period), (high, high_period) = same[0], same[-1]
+        return low_period + (high_period - low_period) * (fine - low) / (high - low)
+    near = min(_seen, key=lambda code: (abs(code[0] - band), abs(code[1] - fine)))
+    return _seen[near] * _nominal_period(band, fine) / _nominal_period(*near)
 
 
-@functools.lru_cache(maxsize=None)
 def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS):
     """The DCO free-running at a code with the reference held low, run with a given largest step.
 
     Its frequency is taken over `measure` periods after `settle` periods from the start.
     """
+    return _free_ring(int(band), int(fine), round(float(step), 16), int(inj_en), None if temp is None else float(temp),
+                      int(settle), int(measure))
+
+
+@functools.lru_cache(maxsize=None)
+def _free_ring(band, fine, step, inj_en, temp, settle, measure):
     if not (0 <= band < BANDS and 0 <= fine <= FINE_TOP):
         raise ValueError(f"code band {band}, fine {fine} is out of range")
     cycles = settle + measure + 1
@@ -381,6 +407,7 @@ def realignment(band, fine, hz):
     anchor = free.rises[np.argmin(abs(free.rises - PDR_FIRST * period))]
     stop = anchor + (PDR_SPACING + PDR_TAIL) * period
     rise_delays, fall_delays = [], []
+    known_rise, known_fall = _front_end
     points = {"rise": [], "fall": []}
     seen = {}
     extras = {}
@@ -391,12 +418,14 @@ def realignment(band, fine, hz):
             first_at = anchor - first_offset
             second_at = anchor + PDR_SPACING * period + _expected(seen.items(), first_offset, 0.04 * period) \
                 - second_offset
-            rise_at = first_at - (float(np.mean(rise_delays)) if rise_delays else PDR_GUESS_DELAY)
-            fall_at = rise_at + _high_time(fall_delays, second_at - rise_at)
+            # a run before any at this code places its edges with the delays of an earlier code, if any
+            rise_delay = float(np.mean(rise_delays or known_rise)) if rise_delays or known_rise else PDR_GUESS_DELAY
+            rise_at = first_at - rise_delay
+            fall_at = rise_at + _high_time(fall_delays or known_fall, second_at - rise_at)
             name = f"pdr_b{band}_f{fine}_{index}" + (f"_{attempt}" if attempt else "")
 
-            # the first run's edges wait on a guessed front-end delay, which is longest at the slow corner
-            length = stop if rise_delays else stop + PDR_GUESS_DELAY
+            # edges placed on a guessed delay may come as late as the longest front end allows
+            length = stop if rise_delays or known_rise else stop + FRONT_END_DELAY - PDR_GUESS_DELAY
             record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at, fall_at, vdd))], length, free.step)
             injections = _injections(record)
             if len(injections) != 2:
@@ -440,6 +469,8 @@ def realignment(band, fine, hz):
         place(index, _zero(points["rise"]) + target, _zero(points["fall"]) - target, PDR_NEAR_SLACK)
         index += 1
 
+    _front_end[0][:] = rise_delays
+    _front_end[1][:] = fall_delays
     rise, fall = slope(points["rise"], SLOPE_WINDOW), slope(points["fall"], SLOPE_WINDOW)
     lock = min(lock_range(points[edge], free.hz, REF_HZ) for edge in ("rise", "fall"))
     return Realignment(
@@ -449,6 +480,10 @@ def realignment(band, fine, hz):
         delay_rise=float(np.mean(rise_delays)), delay_fall=fall_delays[-1][1],
         cross_lead_ui=_lead(free.rises[SETTLE_PERIODS:], _ring_edges(free.record, "p2", "n2")[0], period),
         **extras)
+
+
+# front-end delays of the last realignment in this run folder: rising, and (high time, falling)
+_front_end = ([], [])
 
 
 def _high_time(known, span):
@@ -575,14 +610,15 @@ def _ring_shape(ring, vdd):
 def _inj_a_edge(hz):
     """20 to 80% rise time of the sampler clock pin in the IP, from one injection edge."""
     code = find_code(hz)
+    edge_at = 1e-9
     record = _simulate(f"clock_b{code.band}_f{code.fine}",
-                       [fixture(code.band, code.fine, 1, _reference(1e-9, 50e-9, _vdd()))], 12e-9, time_step(hz),
-                       vectors=("p1", "n1", "inj_a"))
+                       [fixture(code.band, code.fine, 1, _reference(edge_at, 50e-9, _vdd()))], edge_at + FRONT_END_DELAY,
+                       time_step(hz), vectors=("p1", "n1", "inj_a"))
     vdd = _vdd()
     low = crossings(record["time"], record["v(inj_a)"], 0.2 * vdd, "rise")
     high = crossings(record["time"], record["v(inj_a)"], 0.8 * vdd, "rise")
     if not len(low) or not len(high):
-        raise FitError("the sampler clock did not rise within 11 ns of the reference edge")
+        raise FitError(f"the sampler clock did not rise within {FRONT_END_DELAY * 1e9:.1f} ns of the reference edge")
     return float(high[0] - low[0])
 
 
@@ -644,7 +680,7 @@ def sampler(hz):
                         f"let settled = (final gt {0.9 * vdd}) + 2*(final lt {0.1 * vdd})",
                         f'echo "aperture_{index}_{side} = $&settled"', "destroy all"]
     control += [".endc"]
-    values = spicerun.run("sampler_fit", "\n".join(lines + control))
+    values = _run("sampler_fit", "\n".join(lines + control))
 
     needed = ["flip_rise_ps", "flip_fall_ps", "flip_rise_trim_ps", "flip_fall_trim_ps"]
     if missing := [name for name in needed if name not in values]:
@@ -656,7 +692,7 @@ def sampler(hz):
     trimmed = (values["flip_rise_trim_ps"] - values["flip_fall_trim_ps"]) / 2
 
     # output delay with the latch started low, since it holds its last decision
-    delay = spicerun.run("sampler_delay", "\n".join(
+    delay = _run("sampler_delay", "\n".join(
         lines + [f".param skew={(values['flip_rise_ps'] - 30) * 1e-12:.4e}", f".ic v(early)=0 v(xdut.earlyb)={vdd}",
                  ".control", "set num_threads=1", f"tran {SAMPLER_STEP:.4e} {SAMPLER_CLOCK_AT + 3e-9:.4e}",
                  f"meas tran clock_at when v(clk)={vdd / 2} rise=1",
@@ -753,10 +789,11 @@ def dcc_step(hz, codes=16):
     code = find_code(hz)
     vdd = _vdd()
     high = {}
+    rise_at, fall_at = 0.5e-9, 0.5e-9 + 0.5 / REF_HZ
     for name, lengthen, shorten in (("lengthen", codes, 0), ("shorten", 0, codes)):
-        record = _simulate(f"dcc_{name}{codes}", [fixture(code.band, code.fine, 1, _reference(0.5e-9, 0.5e-9 + 0.5 / REF_HZ, vdd),
+        record = _simulate(f"dcc_{name}{codes}", [fixture(code.band, code.fine, 1, _reference(rise_at, fall_at, vdd),
                                                           lengthen=lengthen, shorten=shorten)],
-                           0.5e-9 + 0.5 / REF_HZ + 10e-9, time_step(hz), vectors=("p1", "n1", "inj", "injb"))
+                           fall_at + FRONT_END_DELAY, time_step(hz), vectors=("p1", "n1", "inj", "injb"))
         injections = _injections(record)
         if len(injections) != 2:
             raise FitError(f"dcc_{name}{codes}: {len(injections)} injection edges where the reference made 2")
