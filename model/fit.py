@@ -36,7 +36,7 @@ STEPS_PER_PERIOD = 50
 PDR_FIRST = 7
 PDR_SPACING = 5
 PDR_TAIL = 4.6
-PDR_GUESS_DELAY = 4.8e-9
+PDR_GUESS_DELAY = 3.3e-9
 PDR_REACH = (0.0, -0.2, 0.2, -0.1, 0.1)
 PDR_SIDE = 0.25
 PDR_ATTEMPTS = 3
@@ -278,20 +278,26 @@ _seen = {}
 
 
 def _guess_period(band, fine):
-    """Period expected at a code, for the length of a run only.
+    """Period expected at a code, for the length of a run only, and the room that the guess needs.
 
-    The nominal law scales from the nearest code measured so far.  A plane fitted through the
-    codes seen misjudges fine when they all share one fine code, and a run that stops short
-    is run again in full.
+    The period is nearly linear along fine within a band and along the bank at one fine code,
+    so two measured codes in the same band, or at the same fine code, give it to a percent or
+    better.  Otherwise the nominal law scales from the nearest code measured, which can miss
+    by 20% across many bands.  A run that stops short is run again in full.
     """
     if not _seen:
-        return _nominal_period(band, fine)
-    same = sorted((code_fine, period) for (code_band, code_fine), period in _seen.items() if code_band == band)
-    if len(same) >= 2:
-        (low, low_period), (high, high_period) = same[0], same[-1]
-        return low_period + (high_period - low_period) * (fine - low) / (high - low)
+        return _nominal_period(band, fine), 1.15
+    same_band = sorted((code_fine, period) for (code_band, code_fine), period in _seen.items() if code_band == band)
+    if len(same_band) >= 2:
+        (low, low_period), (high, high_period) = same_band[0], same_band[-1]
+        return low_period + (high_period - low_period) * (fine - low) / (high - low), 1.04
+    same_fine = sorted((abs(code_band - band), code_band, period) for (code_band, code_fine), period in _seen.items()
+                       if code_fine == fine)
+    if len(same_fine) >= 2:
+        (_, low, low_period), (_, high, high_period) = same_fine[:2]
+        return low_period + (high_period - low_period) * (band - low) / (high - low), 1.08
     near = min(_seen, key=lambda code: (abs(code[0] - band), abs(code[1] - fine)))
-    return _seen[near] * _nominal_period(band, fine) / _nominal_period(*near)
+    return _seen[near] * _nominal_period(band, fine) / _nominal_period(*near), 1.3
 
 
 def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS):
@@ -308,7 +314,9 @@ def _free_ring(band, fine, step, inj_en, temp, settle, measure):
     if not (0 <= band < BANDS and 0 <= fine <= FINE_TOP):
         raise ValueError(f"code band {band}, fine {fine} is out of range")
     cycles = settle + measure + 1
-    stop = cycles * _guess_period(band, fine) * 1.15
+    # the ring first crosses within a tenth of a period of the start
+    guess, room = _guess_period(band, fine)
+    stop = (cycles - 0.7) * guess * room
     name = f"ring_b{band}_f{fine}_s{step * 1e12:.1f}" + ("" if inj_en else "_off") + ("" if temp is None else f"_t{temp:g}")
     for _ in range(3):
         record = _simulate(name, [fixture(band, fine, inj_en)], stop, step, temp=temp)
@@ -407,7 +415,6 @@ def realignment(band, fine, hz):
     anchor = free.rises[np.argmin(abs(free.rises - PDR_FIRST * period))]
     stop = anchor + (PDR_SPACING + PDR_TAIL) * period
     rise_delays, fall_delays = [], []
-    known_rise, known_fall = _front_end
     points = {"rise": [], "fall": []}
     seen = {}
     extras = {}
@@ -418,14 +425,12 @@ def realignment(band, fine, hz):
             first_at = anchor - first_offset
             second_at = anchor + PDR_SPACING * period + _expected(seen.items(), first_offset, 0.04 * period) \
                 - second_offset
-            # a run before any at this code places its edges with the delays of an earlier code, if any
-            rise_delay = float(np.mean(rise_delays or known_rise)) if rise_delays or known_rise else PDR_GUESS_DELAY
-            rise_at = first_at - rise_delay
-            fall_at = rise_at + _high_time(fall_delays or known_fall, second_at - rise_at)
+            rise_at = first_at - (float(np.mean(rise_delays)) if rise_delays else PDR_GUESS_DELAY)
+            fall_at = rise_at + _high_time(fall_delays, second_at - rise_at)
             name = f"pdr_b{band}_f{fine}_{index}" + (f"_{attempt}" if attempt else "")
 
             # edges placed on a guessed delay may come as late as the longest front end allows
-            length = stop if rise_delays or known_rise else stop + FRONT_END_DELAY - PDR_GUESS_DELAY
+            length = stop if rise_delays else stop + FRONT_END_DELAY - PDR_GUESS_DELAY
             record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at, fall_at, vdd))], length, free.step)
             injections = _injections(record)
             if len(injections) != 2:
@@ -469,8 +474,6 @@ def realignment(band, fine, hz):
         place(index, _zero(points["rise"]) + target, _zero(points["fall"]) - target, PDR_NEAR_SLACK)
         index += 1
 
-    _front_end[0][:] = rise_delays
-    _front_end[1][:] = fall_delays
     rise, fall = slope(points["rise"], SLOPE_WINDOW), slope(points["fall"], SLOPE_WINDOW)
     lock = min(lock_range(points[edge], free.hz, REF_HZ) for edge in ("rise", "fall"))
     return Realignment(
@@ -480,10 +483,6 @@ def realignment(band, fine, hz):
         delay_rise=float(np.mean(rise_delays)), delay_fall=fall_delays[-1][1],
         cross_lead_ui=_lead(free.rises[SETTLE_PERIODS:], _ring_edges(free.record, "p2", "n2")[0], period),
         **extras)
-
-
-# front-end delays of the last realignment in this run folder: rising, and (high time, falling)
-_front_end = ([], [])
 
 
 def _high_time(known, span):
@@ -588,6 +587,12 @@ SAMPLER_CLOCK_AT = 3e-9
 SAMPLER_STEP = 5e-12
 SAMPLER_SEARCH_PS = (-150.0, 250.0)
 SAMPLER_HALVINGS = 12
+SAMPLER_DECIDE = 3e-9
+
+# the other flips lie within a few offsets of the first, so their searches start from a bracket
+# around it that ends at the same resolution
+SAMPLER_NEAR_PS = 64.0
+SAMPLER_NEAR_HALVINGS = 10
 SAMPLER_TRIM_STEP = 8
 APERTURE_LADDER_PS = (0.2, 0.5, 1.0, 2.0, 5.0, 10.0)
 
@@ -659,26 +664,34 @@ def sampler(hz):
     for name, polarity, trim in (("rise", 1, TRIM_MIDDLE), ("fall", -1, TRIM_MIDDLE),
                                  ("rise_trim", 1, TRIM_MIDDLE + SAMPLER_TRIM_STEP),
                                  ("fall_trim", -1, TRIM_MIDDLE + SAMPLER_TRIM_STEP)):
-        control += [f"alterparam pol={polarity}", f"alterparam code={trim}",
-                    f"set low = {SAMPLER_SEARCH_PS[0]}", f"set high = {SAMPLER_SEARCH_PS[1]}",
-                    f"repeat {SAMPLER_HALVINGS}",
-                    "  let middle = ($low + $high)/2", "  let middle_s = middle*1e-12",
+        control += [f"alterparam pol={polarity}", f"alterparam code={trim}"]
+        if name == "rise":
+            control += [f"set low = {SAMPLER_SEARCH_PS[0]}", f"set high = {SAMPLER_SEARCH_PS[1]}",
+                        f"repeat {SAMPLER_HALVINGS}"]
+        else:
+            control += [f"let bound = $flip_rise - {SAMPLER_NEAR_PS}", 'set low = "$&bound"',
+                        f"let bound = $flip_rise + {SAMPLER_NEAR_PS}", 'set high = "$&bound"',
+                        f"repeat {SAMPLER_NEAR_HALVINGS}"]
+        control += ["  let middle = ($low + $high)/2", "  let middle_s = middle*1e-12",
                     '  set skewvalue = "$&middle_s"', "  alterparam skew = $skewvalue", "  reset",
-                    f"  tran {SAMPLER_STEP:.4e} {SAMPLER_CLOCK_AT + 3e-9:.4e}",
+                    f"  tran {SAMPLER_STEP:.4e} {SAMPLER_CLOCK_AT + SAMPLER_DECIDE:.4e}",
                     f"  let decided = v(early)[length(v(early)) - 1] gt {vdd / 2}",
                     f"  if decided eq {1 if polarity > 0 else 0}", '    set low = "$&middle"', "  else",
                     '    set high = "$&middle"', "  end", "  destroy all", "end",
                     "let flip = ($low + $high)/2", f'echo "flip_{name}_ps = $&flip"',
                     f'set flip_{name} = "$&flip"']
+    # the ladder stops at the first step that settles on both sides, since only that one is kept
     deadline = SAMPLER_CLOCK_AT + 0.5 / REF_HZ - 1e-9
-    control += ["alterparam pol=1", f"alterparam code={TRIM_MIDDLE}"]
+    control += ["alterparam pol=1", f"alterparam code={TRIM_MIDDLE}", "set found = 0"]
     for index, step in enumerate(APERTURE_LADDER_PS):
+        control += ["if $found eq 0"]
         for side, shift in (("before", -step), ("after", step)):
-            control += [f"let probe_skew = ($flip_rise + {shift})*1e-12", 'set skewvalue = "$&probe_skew"',
-                        "alterparam skew = $skewvalue", "reset", f"tran {SAMPLER_STEP:.4e} {deadline:.4e}",
-                        "let final = v(early)[length(v(early)) - 1]",
-                        f"let settled = (final gt {0.9 * vdd}) + 2*(final lt {0.1 * vdd})",
-                        f'echo "aperture_{index}_{side} = $&settled"', "destroy all"]
+            control += [f"  let probe_skew = ($flip_rise + {shift})*1e-12", '  set skewvalue = "$&probe_skew"',
+                        "  alterparam skew = $skewvalue", "  reset", f"  tran {SAMPLER_STEP:.4e} {deadline:.4e}",
+                        "  let final = v(early)[length(v(early)) - 1]",
+                        f"  let settled = (final gt {0.9 * vdd}) + 2*(final lt {0.1 * vdd})",
+                        f'  echo "aperture_{index}_{side} = $&settled"', f'  set {side} = "$&settled"', "  destroy all"]
+        control += ["  if $before eq 1 and $after eq 2", "    set found = 1", "  end", "end"]
     control += [".endc"]
     values = _run("sampler_fit", "\n".join(lines + control))
 
@@ -686,7 +699,9 @@ def sampler(hz):
     if missing := [name for name in needed if name not in values]:
         raise FitError(f"sampler fit printed no {', '.join(missing)}")
     for name in needed:
-        if min(abs(values[name] - bound) for bound in SAMPLER_SEARCH_PS) < 1.0:
+        bounds = SAMPLER_SEARCH_PS if name == "flip_rise_ps" else \
+            (values["flip_rise_ps"] - SAMPLER_NEAR_PS, values["flip_rise_ps"] + SAMPLER_NEAR_PS)
+        if min(abs(values[name] - bound) for bound in bounds) < 1.0:
             raise FitError(f"sampler fit: {name} = {values[name]:.1f} ps lies at the end of the search")
     offset = (values["flip_rise_ps"] - values["flip_fall_ps"]) / 2
     trimmed = (values["flip_rise_trim_ps"] - values["flip_fall_trim_ps"]) / 2
@@ -694,7 +709,7 @@ def sampler(hz):
     # output delay with the latch started low, since it holds its last decision
     delay = _run("sampler_delay", "\n".join(
         lines + [f".param skew={(values['flip_rise_ps'] - 30) * 1e-12:.4e}", f".ic v(early)=0 v(xdut.earlyb)={vdd}",
-                 ".control", "set num_threads=1", f"tran {SAMPLER_STEP:.4e} {SAMPLER_CLOCK_AT + 3e-9:.4e}",
+                 ".control", "set num_threads=1", f"tran {SAMPLER_STEP:.4e} {SAMPLER_CLOCK_AT + SAMPLER_DECIDE:.4e}",
                  f"meas tran clock_at when v(clk)={vdd / 2} rise=1",
                  f"meas tran output_at when v(early)={vdd / 2} rise=1", ".endc"]))
     aperture = None
@@ -704,7 +719,7 @@ def sampler(hz):
             aperture = 2 * step
             break
     if aperture is None:
-        raise FitError(f"the sampler does not settle within {deadline * 1e9:.1f} ns even "
+        raise FitError(f"the sampler does not settle within {(deadline - SAMPLER_CLOCK_AT) * 1e9:.1f} ns of its clock even "
                        f"{APERTURE_LADDER_PS[-1]} ps from its flip")
     return Sampler(offset_ps=offset, trim_step_ps=(trimmed - offset) / SAMPLER_TRIM_STEP,
                    instant_ps=(values["flip_rise_ps"] + values["flip_fall_ps"]) / 2,
