@@ -640,3 +640,14 @@ held for the window of the DCC step fit. The fit's clock run now lasts 12 ns, th
 falling edge, and the plan run 10 ns past it. With them the model bench at slow went on to the noise budget, whose
 deck of the ring's bias elements still placed the bank on p1 and n1, which the bank no longer has, so ngspice read
 an incomplete netlist; the deck now places the bank on p2, n2, p3 and n3 (signoff sim model at slow, schematic).
+
+Operating point of the fits' fixture at ss, 1.14 V, -40 C
+---------------------------------------------------------
+
+The fixture that model/fit.py builds (the DCO with its bias, front end, samplers, output buffer and prescaler) had no
+node shunt. At ss, 1.14 V, -40 C its operating point did not converge: ngspice stopped with "Transient op failed,
+timestep too small" after 23.5 CPU seconds of gmin and source stepping (the fixture's operating-point deck run by hand
+at that corner, schematic). With a 1 Tohm shunt on every node (`.option rshunt=1e12`), as the sampler and output
+buffer benches have, the same deck converged in 4.8 s, and at ss, 1.14 V, 125 C it took 8.5 s instead of 12.5 s. The
+fixture now carries the shunt. A deck started from the operating point of the fixture without the shunt falls back to
+gmin stepping once the shunt is added, so the shunt must be in the deck that writes the nodeset as well.

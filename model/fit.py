@@ -43,6 +43,11 @@ PDR_ATTEMPTS = 3
 PDR_PROBES = 2
 PDR_HIGH_SPREAD = 50e-12
 
+# runs after the first start from the free ring's state a little before their reference edge,
+# since every deck is the free ring's up to that edge
+PDR_BEFORE = 3.5
+PDR_EDGE_ROOM = 0.2e-9
+
 # the response is linear over tens of picoseconds at any rate, so the slope is taken in seconds
 PDR_NEAR = (0.0, 0.0, 0.0, -25e-12, 25e-12)
 SLOPE_WINDOW = 40e-12
@@ -238,9 +243,13 @@ def _run(name, body):
     return figures
 
 
-def _simulate(name, body_lines, stop, step, vectors=VECTORS, temp=None):
+def _simulate(name, body_lines, stop, step, vectors=VECTORS, temp=None, state=None):
+    """A transient from the fixture's operating point and the ring's start, or from a saved state."""
     vdd = _vdd()
-    lines = [*body_lines, f".include {_nodeset(str(spicerun.folder()))}", _ring_start(vdd)]
+    if state is None:
+        lines = [*body_lines, f".include {_nodeset(str(spicerun.folder()))}", _ring_start(vdd)]
+    else:
+        lines = [*body_lines, f".include {state}"]
     if temp is not None:
         lines.append(f".temp {temp:.4g}")
     record = f"{name}.txt"
@@ -348,7 +357,9 @@ def find_code(target_hz):
     Every run near the target takes the target's time step, so the code found holds in a
     deck run with time_step(target_hz).
     """
-    ends = {band: dco_frequency(band, FINE_MIDDLE) for band in (0, BANDS - 1)}
+    # the end bands only aim the first band tried, so they take the table's short window
+    ends = {band: free_ring(band, FINE_MIDDLE, time_step(1.0 / _nominal_period(band, FINE_MIDDLE)),
+                            settle=TABLE_SETTLE, measure=TABLE_MEASURE).hz for band in (0, BANDS - 1)}
     if not ends[BANDS - 1] < ends[0]:
         raise FitError(f"band {BANDS - 1} runs at {ends[BANDS - 1] / 1e6:.1f} MHz, not below band 0 at {ends[0] / 1e6:.1f} MHz")
     step = time_step(target_hz)
@@ -418,6 +429,7 @@ def realignment(band, fine, hz):
     points = {"rise": [], "fall": []}
     seen = {}
     extras = {}
+    start = {}
 
     def place(index, first_offset, second_offset, slack=np.inf):
         nonlocal extras
@@ -431,7 +443,16 @@ def realignment(band, fine, hz):
 
             # edges placed on a guessed delay may come as late as the longest front end allows
             length = stop if rise_delays else stop + FRONT_END_DELAY - PDR_GUESS_DELAY
-            record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at, fall_at, vdd))], length, free.step)
+            if rise_delays and not start:
+                start.update(_ring_state(band, fine, free, anchor, np.mean(rise_delays)))
+            if start and rise_at > start["at"] + PDR_EDGE_ROOM:
+                at = start["at"]
+                record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at - at, fall_at - at, vdd))],
+                                   length - at, free.step, state=start["file"])
+                record["time"] = record["time"] + at
+            else:
+                record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at, fall_at, vdd))], length,
+                                   free.step)
             injections = _injections(record)
             if len(injections) != 2:
                 raise FitError(f"{name}: {len(injections)} injection edges where the reference made 2")
@@ -483,6 +504,30 @@ def realignment(band, fine, hz):
         delay_rise=float(np.mean(rise_delays)), delay_fall=fall_delays[-1][1],
         cross_lead_ui=_lead(free.rises[SETTLE_PERIODS:], _ring_edges(free.record, "p2", "n2")[0], period),
         **extras)
+
+
+def _ring_state(band, fine, free, anchor, rise_delay):
+    """Node voltages of the free-running fixture at a peak or trough of p1 - n1 before every reference edge.
+
+    The peak lies PDR_BEFORE periods or more before the earliest injection, so each run still
+    records the ring's own crossings over the window that its response is read from.  Started
+    from it, a run places its crossings within 0.2 ps of the full run's.
+    """
+    period = 1.0 / free.hz
+    latest = min(anchor - (PDR_SIDE + PDR_BEFORE) * period, anchor - PDR_SIDE * period - rise_delay - PDR_EDGE_ROOM)
+    peaks = np.sort(np.concatenate([free.rises, free.falls])) + 0.25 * period
+    peaks = peaks[peaks <= latest]
+    if not len(peaks) or peaks[-1] < period:
+        return {}
+    at = float(peaks[-1])
+    name = f"pdr_b{band}_f{fine}_start"
+    body = "\n".join([fixture(band, fine), f".include {_nodeset(str(spicerun.folder()))}", _ring_start(_vdd()),
+                      ".control", "set num_threads=1", f"tran {free.step:.4e} {at:.6e} 0 {free.step:.4e}",
+                      f"wrnodev {name}.ic", ".endc"])
+    _run(name, body)
+    if not (spicerun.folder() / f"{name}.ic").is_file():
+        raise FitError(f"{name}: the ring's state was not written")
+    return {"at": at, "file": f"{name}.ic"}
 
 
 def _high_time(known, span):
