@@ -651,3 +651,21 @@ at that corner, schematic). With a 1 Tohm shunt on every node (`.option rshunt=1
 buffer benches have, the same deck converged in 4.8 s, and at ss, 1.14 V, 125 C it took 8.5 s instead of 12.5 s. The
 fixture now carries the shunt. A deck started from the operating point of the fixture without the shunt falls back to
 gmin stepping once the shunt is added, so the shunt must be in the deck that writes the nodeset as well.
+
+With the shunt the pdr bench ran at ss, 1.14 V, -40 C and gave beta 0.604 (rising) and 0.635 (falling) at 600 MHz,
+and 0.594 and 0.698 at 400 MHz, with a front-end delay of 6.72 ns from the reference edge to the injection (signoff
+sim pdr --corner slow --at temp=-40, schematic). The falling edge at 400 MHz lies 0.002 inside the row's bound of
+0.7, which is less than the scatter of that figure described below.
+
+Scatter of the falling-edge response at 400 MHz
+-----------------------------------------------
+
+Three pdr bench runs at typical with the same sequence of placements gave beta 0.434, 0.467 and 0.459 for the falling
+edge at 400 MHz, and lock offsets of -46.5, -43.0 and -43.8 ps, while the 600 MHz figures agreed within 0.001 and
+0.07 ps (signoff sim pdr at typical before and after the node shunt, and with the runs started from the ring's saved
+state, schematic). The three differ only numerically: the crossings of the first run at 400 MHz moved by under 0.5 ps
+between them. Near the lock point two falling-edge points 2 ps apart in offset differ by up to 3.5 ps in correction,
+so the near runs land in different places and the interpolated lock point moves. The likely cause is the ring's phase
+error at 50 time steps a period, which at 400 MHz reaches about 2.5 ps a period and depends on where the reference
+edges put the simulator's breakpoints. It was not confirmed with a finer step. Until it is, beta at 400 MHz carries an
+uncertainty of about 0.03 and its lock offsets about 3 ps.
