@@ -509,9 +509,9 @@ def realignment(band, fine, hz):
 def _ring_state(band, fine, free, anchor, rise_delay):
     """Node voltages of the free-running fixture at a peak or trough of p1 - n1 before every reference edge.
 
-    The peak lies PDR_BEFORE periods or more before the earliest injection, so each run still
-    records the ring's own crossings over the window that its response is read from.  Started
-    from it, a run places its crossings within 0.2 ps of the full run's.
+    The state is taken at least 3.5 periods before the earliest injection, so a run started from
+    it still records the crossings that its response is read from.  Such a run places its
+    crossings within 0.2 ps of the full run's.
     """
     period = 1.0 / free.hz
     latest = min(anchor - (PDR_SIDE + PDR_BEFORE) * period, anchor - PDR_SIDE * period - rise_delay - PDR_EDGE_ROOM)
