@@ -24,6 +24,10 @@ REF_OHMS = 500
 REF_EDGE = 300e-12
 TRIM_MIDDLE = 32
 
+# longest delay from a reference edge to the injection clock, 6.5 ns at the slow corner, with room
+# for the clock's own edge; every window that waits on the front end waits this long
+FRONT_END_DELAY = 8e-9
+
 SETTLE_PERIODS = 6
 MEASURE_PERIODS = 6
 STEPS_PER_PERIOD = 50
@@ -38,6 +42,11 @@ PDR_SIDE = 0.25
 PDR_ATTEMPTS = 3
 PDR_PROBES = 2
 PDR_HIGH_SPREAD = 50e-12
+
+# runs after the first start from the free ring's state a little before their reference edge,
+# since every deck is the free ring's up to that edge
+PDR_BEFORE = 3.5
+PDR_EDGE_ROOM = 0.2e-9
 
 # the response is linear over tens of picoseconds at any rate, so the slope is taken in seconds
 PDR_NEAR = (0.0, 0.0, 0.0, -25e-12, 25e-12)
@@ -187,6 +196,9 @@ def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, short
         "Xw_div8 div8 0 cparasitic c=10f",
         "Xw_clk_out clk_out 0 cparasitic c=10f",
         "XCload clk_out 0 cap_cmim w=11.55u l=11.55u",
+        "",
+        "* the operating point at ss, 1.14 V, -40 C does not converge without a shunt on every node",
+        ".option rshunt=1e12",
     ]
     return "\n".join(lines)
 
@@ -205,7 +217,7 @@ def _nodeset(folder):
     vdd = _vdd()
     body = "\n".join([fixture(16, FINE_MIDDLE), _ring_start(vdd), ".control", "set num_threads=1",
                       "tran 10p 10p", "wrnodev fixture_op.ic", ".endc"])
-    spicerun.run("fixture_op", body)
+    _run("fixture_op", body)
     saved = pathlib.Path(folder) / "fixture_op.ic"
     if not saved.is_file():
         raise FitError(f"{saved}: the fixture's operating point was not written")
@@ -223,16 +235,28 @@ def _nodeset(folder):
     return target.name
 
 
-def _simulate(name, body_lines, stop, step, vectors=VECTORS, temp=None):
+def _run(name, body):
+    """One ngspice run, its CPU seconds added to fit_cpu.txt in the run folder."""
+    figures = spicerun.run(name, body)
+    with open(spicerun.folder() / "fit_cpu.txt", "a") as log:
+        log.write(f"{name} {figures.cpu_seconds:.2f}\n")
+    return figures
+
+
+def _simulate(name, body_lines, stop, step, vectors=VECTORS, temp=None, state=None):
+    """A transient from the fixture's operating point and the ring's start, or from a saved state."""
     vdd = _vdd()
-    lines = [*body_lines, f".include {_nodeset(str(spicerun.folder()))}", _ring_start(vdd)]
+    if state is None:
+        lines = [*body_lines, f".include {_nodeset(str(spicerun.folder()))}", _ring_start(vdd)]
+    else:
+        lines = [*body_lines, f".include {state}"]
     if temp is not None:
         lines.append(f".temp {temp:.4g}")
     record = f"{name}.txt"
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
               f"wrdata {record} " + " ".join(f"v({vector})" for vector in vectors), ".endc"]
-    spicerun.run(name, "\n".join(lines))
+    _run(name, "\n".join(lines))
     return read_wrdata(spicerun.folder() / record)
 
 
@@ -263,26 +287,45 @@ _seen = {}
 
 
 def _guess_period(band, fine):
-    """Period expected at a code, for the length of a run only."""
-    if len(_seen) >= 3:
-        rows = [(1.0, code_band, code_fine) for code_band, code_fine in _seen]
-        solution, *_ = np.linalg.lstsq(np.array(rows, dtype=float), np.array(list(_seen.values())), rcond=None)
-        guess = solution[0] + solution[1] * band + solution[2] * fine
-        if guess > 0.2e-9:
-            return float(guess)
-    return _nominal_period(band, fine)
+    """Period expected at a code, for the length of a run only, and the room that the guess needs.
+
+    The period is nearly linear along fine within a band and along the bank at one fine code,
+    so two measured codes in the same band, or at the same fine code, give it to a percent or
+    better.  Otherwise the nominal law scales from the nearest code measured, which can miss
+    by 20% across many bands.  A run that stops short is run again in full.
+    """
+    if not _seen:
+        return _nominal_period(band, fine), 1.15
+    same_band = sorted((code_fine, period) for (code_band, code_fine), period in _seen.items() if code_band == band)
+    if len(same_band) >= 2:
+        (low, low_period), (high, high_period) = same_band[0], same_band[-1]
+        return low_period + (high_period - low_period) * (fine - low) / (high - low), 1.04
+    same_fine = sorted((abs(code_band - band), code_band, period) for (code_band, code_fine), period in _seen.items()
+                       if code_fine == fine)
+    if len(same_fine) >= 2:
+        (_, low, low_period), (_, high, high_period) = same_fine[:2]
+        return low_period + (high_period - low_period) * (band - low) / (high - low), 1.08
+    near = min(_seen, key=lambda code: (abs(code[0] - band), abs(code[1] - fine)))
+    return _seen[near] * _nominal_period(band, fine) / _nominal_period(*near), 1.3
 
 
-@functools.lru_cache(maxsize=None)
 def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS):
     """The DCO free-running at a code with the reference held low, run with a given largest step.
 
     Its frequency is taken over `measure` periods after `settle` periods from the start.
     """
+    return _free_ring(int(band), int(fine), round(float(step), 16), int(inj_en), None if temp is None else float(temp),
+                      int(settle), int(measure))
+
+
+@functools.lru_cache(maxsize=None)
+def _free_ring(band, fine, step, inj_en, temp, settle, measure):
     if not (0 <= band < BANDS and 0 <= fine <= FINE_TOP):
         raise ValueError(f"code band {band}, fine {fine} is out of range")
     cycles = settle + measure + 1
-    stop = cycles * _guess_period(band, fine) * 1.15
+    # the ring first crosses within a tenth of a period of the start
+    guess, room = _guess_period(band, fine)
+    stop = (cycles - 0.7) * guess * room
     name = f"ring_b{band}_f{fine}_s{step * 1e12:.1f}" + ("" if inj_en else "_off") + ("" if temp is None else f"_t{temp:g}")
     for _ in range(3):
         record = _simulate(name, [fixture(band, fine, inj_en)], stop, step, temp=temp)
@@ -314,7 +357,9 @@ def find_code(target_hz):
     Every run near the target takes the target's time step, so the code found holds in a
     deck run with time_step(target_hz).
     """
-    ends = {band: dco_frequency(band, FINE_MIDDLE) for band in (0, BANDS - 1)}
+    # the end bands only aim the first band tried, so they take the table's short window
+    ends = {band: free_ring(band, FINE_MIDDLE, time_step(1.0 / _nominal_period(band, FINE_MIDDLE)),
+                            settle=TABLE_SETTLE, measure=TABLE_MEASURE).hz for band in (0, BANDS - 1)}
     if not ends[BANDS - 1] < ends[0]:
         raise FitError(f"band {BANDS - 1} runs at {ends[BANDS - 1] / 1e6:.1f} MHz, not below band 0 at {ends[0] / 1e6:.1f} MHz")
     step = time_step(target_hz)
@@ -384,6 +429,7 @@ def realignment(band, fine, hz):
     points = {"rise": [], "fall": []}
     seen = {}
     extras = {}
+    start = {}
 
     def place(index, first_offset, second_offset, slack=np.inf):
         nonlocal extras
@@ -395,9 +441,18 @@ def realignment(band, fine, hz):
             fall_at = rise_at + _high_time(fall_delays, second_at - rise_at)
             name = f"pdr_b{band}_f{fine}_{index}" + (f"_{attempt}" if attempt else "")
 
-            # the first run's edges wait on a guessed front-end delay, which is longest at the slow corner
-            length = stop if rise_delays else stop + PDR_GUESS_DELAY
-            record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at, fall_at, vdd))], length, free.step)
+            # edges placed on a guessed delay may come as late as the longest front end allows
+            length = stop if rise_delays else stop + FRONT_END_DELAY - PDR_GUESS_DELAY
+            if rise_delays and not start:
+                start.update(_ring_state(band, fine, free, anchor, np.mean(rise_delays)))
+            if start and rise_at > start["at"] + PDR_EDGE_ROOM:
+                at = start["at"]
+                record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at - at, fall_at - at, vdd))],
+                                   length - at, free.step, state=start["file"])
+                record["time"] = record["time"] + at
+            else:
+                record = _simulate(name, [fixture(band, fine, 1, _reference(rise_at, fall_at, vdd))], length,
+                                   free.step)
             injections = _injections(record)
             if len(injections) != 2:
                 raise FitError(f"{name}: {len(injections)} injection edges where the reference made 2")
@@ -449,6 +504,30 @@ def realignment(band, fine, hz):
         delay_rise=float(np.mean(rise_delays)), delay_fall=fall_delays[-1][1],
         cross_lead_ui=_lead(free.rises[SETTLE_PERIODS:], _ring_edges(free.record, "p2", "n2")[0], period),
         **extras)
+
+
+def _ring_state(band, fine, free, anchor, rise_delay):
+    """Node voltages of the free-running fixture at a peak or trough of p1 - n1 before every reference edge.
+
+    The state is taken at least 3.5 periods before the earliest injection, so a run started from
+    it still records the crossings that its response is read from.  Such a run places its
+    crossings within 0.2 ps of the full run's.
+    """
+    period = 1.0 / free.hz
+    latest = min(anchor - (PDR_SIDE + PDR_BEFORE) * period, anchor - PDR_SIDE * period - rise_delay - PDR_EDGE_ROOM)
+    peaks = np.sort(np.concatenate([free.rises, free.falls])) + 0.25 * period
+    peaks = peaks[peaks <= latest]
+    if not len(peaks) or peaks[-1] < period:
+        return {}
+    at = float(peaks[-1])
+    name = f"pdr_b{band}_f{fine}_start"
+    body = "\n".join([fixture(band, fine), f".include {_nodeset(str(spicerun.folder()))}", _ring_start(_vdd()),
+                      ".control", "set num_threads=1", f"tran {free.step:.4e} {at:.6e} 0 {free.step:.4e}",
+                      f"wrnodev {name}.ic", ".endc"])
+    _run(name, body)
+    if not (spicerun.folder() / f"{name}.ic").is_file():
+        raise FitError(f"{name}: the ring's state was not written")
+    return {"at": at, "file": f"{name}.ic"}
 
 
 def _high_time(known, span):
@@ -553,6 +632,12 @@ SAMPLER_CLOCK_AT = 3e-9
 SAMPLER_STEP = 5e-12
 SAMPLER_SEARCH_PS = (-150.0, 250.0)
 SAMPLER_HALVINGS = 12
+SAMPLER_DECIDE = 3e-9
+
+# the other flips lie within a few offsets of the first, so their searches start from a bracket
+# around it that ends at the same resolution
+SAMPLER_NEAR_PS = 64.0
+SAMPLER_NEAR_HALVINGS = 10
 SAMPLER_TRIM_STEP = 8
 APERTURE_LADDER_PS = (0.2, 0.5, 1.0, 2.0, 5.0, 10.0)
 
@@ -575,14 +660,15 @@ def _ring_shape(ring, vdd):
 def _inj_a_edge(hz):
     """20 to 80% rise time of the sampler clock pin in the IP, from one injection edge."""
     code = find_code(hz)
+    edge_at = 1e-9
     record = _simulate(f"clock_b{code.band}_f{code.fine}",
-                       [fixture(code.band, code.fine, 1, _reference(1e-9, 50e-9, _vdd()))], 12e-9, time_step(hz),
-                       vectors=("p1", "n1", "inj_a"))
+                       [fixture(code.band, code.fine, 1, _reference(edge_at, 50e-9, _vdd()))], edge_at + FRONT_END_DELAY,
+                       time_step(hz), vectors=("p1", "n1", "inj_a"))
     vdd = _vdd()
     low = crossings(record["time"], record["v(inj_a)"], 0.2 * vdd, "rise")
     high = crossings(record["time"], record["v(inj_a)"], 0.8 * vdd, "rise")
     if not len(low) or not len(high):
-        raise FitError("the sampler clock did not rise within 11 ns of the reference edge")
+        raise FitError(f"the sampler clock did not rise within {FRONT_END_DELAY * 1e9:.1f} ns of the reference edge")
     return float(high[0] - low[0])
 
 
@@ -623,42 +709,52 @@ def sampler(hz):
     for name, polarity, trim in (("rise", 1, TRIM_MIDDLE), ("fall", -1, TRIM_MIDDLE),
                                  ("rise_trim", 1, TRIM_MIDDLE + SAMPLER_TRIM_STEP),
                                  ("fall_trim", -1, TRIM_MIDDLE + SAMPLER_TRIM_STEP)):
-        control += [f"alterparam pol={polarity}", f"alterparam code={trim}",
-                    f"set low = {SAMPLER_SEARCH_PS[0]}", f"set high = {SAMPLER_SEARCH_PS[1]}",
-                    f"repeat {SAMPLER_HALVINGS}",
-                    "  let middle = ($low + $high)/2", "  let middle_s = middle*1e-12",
+        control += [f"alterparam pol={polarity}", f"alterparam code={trim}"]
+        if name == "rise":
+            control += [f"set low = {SAMPLER_SEARCH_PS[0]}", f"set high = {SAMPLER_SEARCH_PS[1]}",
+                        f"repeat {SAMPLER_HALVINGS}"]
+        else:
+            control += [f"let bound = $flip_rise - {SAMPLER_NEAR_PS}", 'set low = "$&bound"',
+                        f"let bound = $flip_rise + {SAMPLER_NEAR_PS}", 'set high = "$&bound"',
+                        f"repeat {SAMPLER_NEAR_HALVINGS}"]
+        control += ["  let middle = ($low + $high)/2", "  let middle_s = middle*1e-12",
                     '  set skewvalue = "$&middle_s"', "  alterparam skew = $skewvalue", "  reset",
-                    f"  tran {SAMPLER_STEP:.4e} {SAMPLER_CLOCK_AT + 3e-9:.4e}",
+                    f"  tran {SAMPLER_STEP:.4e} {SAMPLER_CLOCK_AT + SAMPLER_DECIDE:.4e}",
                     f"  let decided = v(early)[length(v(early)) - 1] gt {vdd / 2}",
                     f"  if decided eq {1 if polarity > 0 else 0}", '    set low = "$&middle"', "  else",
                     '    set high = "$&middle"', "  end", "  destroy all", "end",
                     "let flip = ($low + $high)/2", f'echo "flip_{name}_ps = $&flip"',
                     f'set flip_{name} = "$&flip"']
+    # the ladder stops at the first step that settles on both sides, since only that one is kept
     deadline = SAMPLER_CLOCK_AT + 0.5 / REF_HZ - 1e-9
-    control += ["alterparam pol=1", f"alterparam code={TRIM_MIDDLE}"]
+    control += ["alterparam pol=1", f"alterparam code={TRIM_MIDDLE}", "set found = 0"]
     for index, step in enumerate(APERTURE_LADDER_PS):
+        control += ["if $found eq 0"]
         for side, shift in (("before", -step), ("after", step)):
-            control += [f"let probe_skew = ($flip_rise + {shift})*1e-12", 'set skewvalue = "$&probe_skew"',
-                        "alterparam skew = $skewvalue", "reset", f"tran {SAMPLER_STEP:.4e} {deadline:.4e}",
-                        "let final = v(early)[length(v(early)) - 1]",
-                        f"let settled = (final gt {0.9 * vdd}) + 2*(final lt {0.1 * vdd})",
-                        f'echo "aperture_{index}_{side} = $&settled"', "destroy all"]
+            control += [f"  let probe_skew = ($flip_rise + {shift})*1e-12", '  set skewvalue = "$&probe_skew"',
+                        "  alterparam skew = $skewvalue", "  reset", f"  tran {SAMPLER_STEP:.4e} {deadline:.4e}",
+                        "  let final = v(early)[length(v(early)) - 1]",
+                        f"  let settled = (final gt {0.9 * vdd}) + 2*(final lt {0.1 * vdd})",
+                        f'  echo "aperture_{index}_{side} = $&settled"', f'  set {side} = "$&settled"', "  destroy all"]
+        control += ["  if $before eq 1 and $after eq 2", "    set found = 1", "  end", "end"]
     control += [".endc"]
-    values = spicerun.run("sampler_fit", "\n".join(lines + control))
+    values = _run("sampler_fit", "\n".join(lines + control))
 
     needed = ["flip_rise_ps", "flip_fall_ps", "flip_rise_trim_ps", "flip_fall_trim_ps"]
     if missing := [name for name in needed if name not in values]:
         raise FitError(f"sampler fit printed no {', '.join(missing)}")
     for name in needed:
-        if min(abs(values[name] - bound) for bound in SAMPLER_SEARCH_PS) < 1.0:
+        bounds = SAMPLER_SEARCH_PS if name == "flip_rise_ps" else \
+            (values["flip_rise_ps"] - SAMPLER_NEAR_PS, values["flip_rise_ps"] + SAMPLER_NEAR_PS)
+        if min(abs(values[name] - bound) for bound in bounds) < 1.0:
             raise FitError(f"sampler fit: {name} = {values[name]:.1f} ps lies at the end of the search")
     offset = (values["flip_rise_ps"] - values["flip_fall_ps"]) / 2
     trimmed = (values["flip_rise_trim_ps"] - values["flip_fall_trim_ps"]) / 2
 
     # output delay with the latch started low, since it holds its last decision
-    delay = spicerun.run("sampler_delay", "\n".join(
+    delay = _run("sampler_delay", "\n".join(
         lines + [f".param skew={(values['flip_rise_ps'] - 30) * 1e-12:.4e}", f".ic v(early)=0 v(xdut.earlyb)={vdd}",
-                 ".control", "set num_threads=1", f"tran {SAMPLER_STEP:.4e} {SAMPLER_CLOCK_AT + 3e-9:.4e}",
+                 ".control", "set num_threads=1", f"tran {SAMPLER_STEP:.4e} {SAMPLER_CLOCK_AT + SAMPLER_DECIDE:.4e}",
                  f"meas tran clock_at when v(clk)={vdd / 2} rise=1",
                  f"meas tran output_at when v(early)={vdd / 2} rise=1", ".endc"]))
     aperture = None
@@ -668,7 +764,7 @@ def sampler(hz):
             aperture = 2 * step
             break
     if aperture is None:
-        raise FitError(f"the sampler does not settle within {deadline * 1e9:.1f} ns even "
+        raise FitError(f"the sampler does not settle within {(deadline - SAMPLER_CLOCK_AT) * 1e9:.1f} ns of its clock even "
                        f"{APERTURE_LADDER_PS[-1]} ps from its flip")
     return Sampler(offset_ps=offset, trim_step_ps=(trimmed - offset) / SAMPLER_TRIM_STEP,
                    instant_ps=(values["flip_rise_ps"] + values["flip_fall_ps"]) / 2,
@@ -753,10 +849,11 @@ def dcc_step(hz, codes=16):
     code = find_code(hz)
     vdd = _vdd()
     high = {}
+    rise_at, fall_at = 0.5e-9, 0.5e-9 + 0.5 / REF_HZ
     for name, lengthen, shorten in (("lengthen", codes, 0), ("shorten", 0, codes)):
-        record = _simulate(f"dcc_{name}{codes}", [fixture(code.band, code.fine, 1, _reference(0.5e-9, 0.5e-9 + 0.5 / REF_HZ, vdd),
+        record = _simulate(f"dcc_{name}{codes}", [fixture(code.band, code.fine, 1, _reference(rise_at, fall_at, vdd),
                                                           lengthen=lengthen, shorten=shorten)],
-                           0.5e-9 + 0.5 / REF_HZ + 10e-9, time_step(hz), vectors=("p1", "n1", "inj", "injb"))
+                           fall_at + FRONT_END_DELAY, time_step(hz), vectors=("p1", "n1", "inj", "injb"))
         injections = _injections(record)
         if len(injections) != 2:
             raise FitError(f"dcc_{name}{codes}: {len(injections)} injection edges where the reference made 2")
