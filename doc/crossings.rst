@@ -370,25 +370,15 @@ edge), and it was run at ss cold only.
      - met
      - action
    * - ss cold
-     - beta_600 rising edge 0.62 in a hand run, falling edge not found
-     - not measured
-     - not mended, needs a row (see below)
+     - beta_600 0.604 rising, 0.635 falling; beta_400 0.594 rising, 0.698 falling
+     - met
+     - none, but the 400 MHz falling edge is 0.002 inside its bound
 
-Through signoff the bench stops at its first deck, because the fixture's operating point does not converge at ss
-cold. This is the failure that the DCO bench avoids with a 1 Tohm shunt, and the fixture in model/fit.py has none.
-Two hand runs were made with ``signoff sim`` from a copy of the project whose model/fit.py had the shunt added.
-
-1. The 600 MHz code was found at band 0, fine 473, and the bench stopped after its first response. At ss cold the
-   front end delays the injection by 6.1 to 6.7 ns after the reference edge, against the 3.3 ns that the bench
-   guesses for its first run, so the falling injection fell at the end of the run.
-2. With the guess raised to 6.5 ns all eight responses ran. The rising edge gives beta 0.62 with its lock point
-   63 ps before the ring's crossing (four points within 40 ps of it, taken from the run's records with the bench's
-   own slope function). The falling injection never landed within 40 ps of its lock point (85 to 381 ps after it
-   from the third run on), so the falling edge, and with it the row, were not measured. The bench stopped there and
-   the 400 MHz target was not run.
-
-The bench needs the shunt, a first run long enough for the front end's delay at ss cold, and a falling-edge search
-that reaches the lock point there, before realignment_600 can be judged at this crossing.
+The first attempts stopped at the fixture's operating point, which did not converge at ss cold without a node shunt,
+and then at a first run too short for the front end's 6.1 to 6.7 ns delay there. The fixture in model/fit.py now
+has the 1 Tohm shunt and its clock windows follow one constant for the longest front-end delay (8 ns), and the bench
+ran at this crossing (signoff sim pdr at slow with temp=-40, schematic). At 400 MHz the falling edge's beta varies by
+about 0.03 between runs of the same sequence at typical, so the 0.698 against 0.7 is within that scatter.
 
 Sampler
 -------
@@ -410,9 +400,9 @@ at the typical, slow and fast corners and at ss cold, without mismatch (hand run
      - met
      - action
    * - ss cold
-     - locked row, judged by signoff
-     - see signoff
-     - not run here
+     - locked row, worst offset_trimmed_ps 5.33 over 10 mismatch samples
+     - met
+     - none
    * - ff hot low
      - offset_trimmed_ps 2.21, offset_raw_ps 4.08, trim code 30
      - met
@@ -422,13 +412,13 @@ at the typical, slow and fast corners and at ss cold, without mismatch (hand run
      - met
      - none
    * - sf cold
-     - not measured, the ring deck finds no operating point
-     - not measured
-     - not mended, needs a row (see below)
+     - offset_trimmed_ps 1.81 and 0.41, 2 mismatch samples
+     - met on 2 samples
+     - 10 samples not run
    * - sf hot
-     - not measured, a decision left unresolved away from the flip
-     - not measured
-     - not mended, needs a row (see below)
+     - offset_trimmed_ps 1.79 and 0.45, 2 mismatch samples
+     - met on 2 samples
+     - 10 samples not run
    * - fs cold
      - offset_trimmed_ps 0.61, offset_raw_ps 2.00, trim code 30
      - met
@@ -446,9 +436,11 @@ at the typical, slow and fast corners and at ss cold, without mismatch (hand run
      - met
      - none
 
-At sf cold the bench stops at its first deck (ring.sp), where gmin and source stepping fail. That deck carries the
-output buffer and prescaler on a static ring with no shunt, as the output-buffer bench does, and it is the same
-failure. The ss cold row runs the same deck, and its result was not checked here.
+At sf cold the bench first stopped at its ring deck, where gmin and source stepping failed without a node shunt, and at
+sf hot a decision was left unresolved away from the flip. With the shunt, trials that stop on the latch difference,
+and stop conditions that end 1 ps before a run's end, both crossings ran with 2 mismatch samples (signoff sim sampler
+at slow_fast_passives with temp=-40 and temp=125, schematic). The ss cold row ran all 10 samples with a worst trimmed
+offset of 5.33 ps (signoff sim sampler at slow with temp=-40, schematic).
 
 At sf hot the trimmed search of the rising edge put the flip between −7.03 and −6.28 ps, but its first trial, at −4.03
 ps, left the latch unresolved after 1.5 ns. The bench takes an unresolved latch as the flip itself, so it stops with
@@ -511,11 +503,11 @@ The crossings leave these items. None of them is a locked crossing row.
    * - phase-domain response
      - ss cold
      - realignment_600 (0.3 to 0.7)
-     - not measured, the bench fails at this crossing, needs a crossing row
+     - met, 0.604 and 0.635 (400 MHz falling edge 0.698, stretch row)
    * - sampler
      - sf cold, sf hot
      - sampler_offset_trimmed (at most 10 ps)
-     - not measured, the bench fails at both crossings, needs crossing rows
+     - 1.81 ps worst of 2 mismatch samples, 10 samples not run
    * - output buffer
      - ss cold, sf cold, tt cold
      - output_duty (47 to 53%, stretch)
