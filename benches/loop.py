@@ -55,11 +55,19 @@ PRESET_CYCLES = 10
 STARTUP_WAIT = PRESET_CYCLES * T_REF
 PROBE = 24e-9
 RING_START = 8e-9
+# the front end delays the falling edge by up to 6.5 ns at the slow corner
+FRONT_END_DELAY = 10e-9
+# the run at the held code needs only the free crossings up to the one that the first injection meets
+REPLAN_STOP = 20e-9
 
 # anchor run: the injected ring settles over about 0.3 us at typical
 ANCHOR_CYCLES = 16
 ANCHOR_WINDOW = 4 * T_REF
 ANCHOR_GUARD = 0.2e-9
+
+# DCC runs take a 40 ps step, which keeps the high time within 0.2 ps of a 10 ps run (slow corner,
+# code 55). An 80 ps step moves it by 3 ps.
+DCC_MAX_STEP = 40e-12
 
 # the detector's sign is judged only beyond the sampler's offset budget
 DECISION_THRESHOLD = 10e-12
@@ -290,7 +298,7 @@ def injection_high_time(codes, parameters):
               "Xw_early_rise_pin early_rise vss cparasitic c=2f", "Xw_early_fall_pin early_fall vss cparasitic c=2f",
               "Xw_early_cross_pin early_cross vss cparasitic c=2f",
               "Xw_div8_pin div8 vss cparasitic c=2f",
-              f".tran 10p {2e-9 + 2.3 * T_REF:.6e}",
+              f".tran 10p {2e-9 + 1.5 * T_REF + FRONT_END_DELAY:.6e} 0 {DCC_MAX_STEP:.0e}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(xtop.inj) v(xtop.injb)",
               "run",
               f"wrdata {record} v(xtop.inj) v(xtop.injb)", ".endc"]
@@ -389,8 +397,7 @@ def plan(codes, name="plan"):
     Up to the probe edge this is the transistor run itself, so its crossings are
     those that the first injection of that run will find.
     """
-    # the front end delays the falling edge by up to 6.5 ns at the slow corner
-    stop = PROBE + T_REF / 2 + 10e-9
+    stop = PROBE + T_REF / 2 + FRONT_END_DELAY
     record = spicerun.folder() / f"{name}.txt"
     values = spicerun.run(name, loop_deck("ilpll", codes, PROBE, stop, record.name, TRANSISTOR_SAVED,
                                             initial=RING_INITIAL, startup=PROBE + STARTUP_WAIT))
@@ -426,6 +433,23 @@ def plan(codes, name="plan"):
              "p2_lag": float(np.median(lags))}
     return {"free": free, "period": period, "delay": delay, "clock_after_injection": clock[0] - injections[0],
             "shape": shape, "slope": gradient, "cpu": values.cpu_seconds}
+
+
+def replan(codes, plan_figures, name="transistor_plan"):
+    """The plan at another fine code, from a run that ends before the probe edge.
+
+    Up to REPLAN_STOP the deck is that of plan(), and the front end does not see
+    the fine code, so the delay and the clock's place are taken from plan_figures.
+    """
+    record = spicerun.folder() / f"{name}.txt"
+    values = spicerun.run(name, loop_deck("ilpll", codes, PROBE, REPLAN_STOP, record.name, TRANSISTOR_SAVED,
+                                            initial=RING_INITIAL, startup=PROBE + STARTUP_WAIT))
+    data = read_wrdata(record)
+    ring = differential_crossings(data["time"], data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
+    free = ring[ring > RING_START]
+    if len(free) < 5:
+        raise spicerun.SimulationError(f"the ring made {len(free)} cycles before {REPLAN_STOP * 1e9:.0f} ns")
+    return dict(plan_figures, free=free, period=float(np.median(np.diff(free))), cpu=values.cpu_seconds)
 
 
 def divider_start(clock_after_injection, divider_delay):
@@ -679,7 +703,7 @@ def two_runs(codes, parameters, plan_figures, figures):
 
     cycles = TRANSISTOR_CYCLES.get(spicerun.corner()["name"], PRESET_CYCLES + JUDGED_CYCLES)
     held_codes = dict(codes, fine=fine)
-    transistor_plan = plan(held_codes, "transistor_plan")
+    transistor_plan = replan(held_codes, plan_figures)
     data, cpu = transistor_run(held_codes, transistor_plan, cycles, lock_point + TRANSISTOR_ERROR)
     figures.update(transistor_figures(data, lock_point),
                    transistor_cpu_minutes=(cpu + transistor_plan["cpu"]) / 60)
