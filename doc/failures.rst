@@ -640,3 +640,32 @@ held for the window of the DCC step fit. The fit's clock run now lasts 12 ns, th
 falling edge, and the plan run 10 ns past it. With them the model bench at slow went on to the noise budget, whose
 deck of the ring's bias elements still placed the bank on p1 and n1, which the bank no longer has, so ngspice read
 an incomplete netlist; the deck now places the bank on p2, n2, p3 and n3 (signoff sim model at slow, schematic).
+
+Loop bench CPU time
+-------------------
+
+The two-run form is meant to stay within 30 CPU minutes a corner, and the loop bench took 44.5 to 53.3. At slow the
+code searches took 17.0 minutes (about 7.4 of them in the DCO fits of model/fit.py and 5.6 in the anchor run), the settling
+run 16.7 and the transistor run with its plan 19.6 (signoff sim loop at slow, schematic). Every transistor run keeps
+the fits' step of 50 a ring period, since the ring's simulated frequency depends on the step, so it needs about 750
+points a reference cycle. The settling run needs about 360.
+
+The DCC search runs now take a 40 ps step and end 10 ns after the second falling reference edge. At slow and code 55
+this needed 4,820 Newton iterations against 15,202, and the high-time error moved from -1.85 to -1.67 ps (146.62 to
+146.41 ps at code 64). An 80 ps step moved it by 3 ps, so it was not kept. The plan at the settled fine code stops at
+20 ns, before its probe edge, and takes the front-end delay from the first plan. Its crossings matched those of the
+full plan run to the femtosecond (slow corner, plan codes), and the two plans' delays differed by 0.06 ps in the
+previous slow run.
+
+Two further cuts were tried and dropped. A 250 ps maximum step in the settling run, to 0.7 us at slow, took 77,554
+Newton iterations against 66,604 at 80 ps, because the truncation error on the behavioural ring's nodes holds the
+median step near 60 ps, and the rejected points rose from 3,076 to 5,359. A shorter anchor run would move the fine
+code, because its estimate of the injected frequency still moves by 0.2 to 0.25 codes a reference cycle at the run's
+end (anchor runs at slow and typical). By the injection model one code (84 kHz) moves the static offset by about
+5 ps, beyond the 2 ps that the figures must keep. This was estimated, not run.
+
+The settling run ends 21.5 reference cycles after the lock flag, which the 20 held cycles need. Before the flag the
+fine code walks from the anchored code to the held one at 1/8 code a reference cycle (487 to 477 in 1.6 us at typical,
+528 to 512 in 2.5 us at slow), and the flag rises at 2.81 and 3.10 us. Starting the run at the held code would shorten
+it by about a half at typical and two thirds at slow, but it would no longer show the loop tracking out the frequency
+error that the fine search leaves, so the run still starts at the anchored code.
