@@ -657,6 +657,13 @@ this needed 4,820 Newton iterations against 15,202, and the high-time error move
 full plan run to the femtosecond (slow corner, plan codes), and the two plans' delays differed by 0.06 ps in the
 previous slow run.
 
+With these two cuts the bench gave the same codes and figures as before at typical and slow: lock_held 1, spur -38.78
+and -33.71 dBc at clk_out (-38.78 and -33.72 before), static offset -13.63 and -11.08 ps (-13.6 and -11.10), and the
+same power (signoff sim loop, schematic). It took 45.9 CPU minutes at typical and 49.5 at slow, with a load average of
+9 to 11 on the 8 cores. The code searches without the anchor run fell from 12.0 to 10.8 minutes at typical and from
+11.4 to 10.5 at slow, but the other runs' CPU times moved by up to 3 minutes either way with the load, for the same
+decks.
+
 Two further cuts were tried and dropped. A 250 ps maximum step in the settling run, to 0.7 us at slow, took 77,554
 Newton iterations against 66,604 at 80 ps, because the truncation error on the behavioural ring's nodes holds the
 median step near 60 ps, and the rejected points rose from 3,076 to 5,359. A shorter anchor run would move the fine
