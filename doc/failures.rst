@@ -754,3 +754,39 @@ so the near runs land in different places and the interpolated lock point moves.
 error at 50 time steps a period, which at 400 MHz reaches about 2.5 ps a period and depends on where the reference
 edges put the simulator's breakpoints. It was not confirmed with a finer step. Until it is, beta at 400 MHz carries an
 uncertainty of about 0.03 and its lock offsets about 3 ps.
+
+Loop bench CPU time
+-------------------
+
+The two-run form is meant to stay within 30 CPU minutes a corner, and the loop bench took 44.5 to 53.3. At slow the
+code searches took 17.0 minutes (about 7.4 of them in the DCO fits of model/fit.py and 5.6 in the anchor run), the settling
+run 16.7 and the transistor run with its plan 19.6 (signoff sim loop at slow, schematic). Every transistor run keeps
+the fits' step of 50 a ring period, since the ring's simulated frequency depends on the step, so it needs about 750
+points a reference cycle. The settling run needs about 360.
+
+The DCC search runs now take a 40 ps step and end 10 ns after the second falling reference edge. At slow and code 55
+this needed 4,820 Newton iterations against 15,202, and the high-time error moved from -1.85 to -1.67 ps (146.62 to
+146.41 ps at code 64). An 80 ps step moved it by 3 ps, so it was not kept. The plan at the settled fine code stops at
+20 ns, before its probe edge, and takes the front-end delay from the first plan. Its crossings matched those of the
+full plan run to the femtosecond (slow corner, plan codes), and the two plans' delays differed by 0.06 ps in the
+previous slow run.
+
+With these two cuts the bench gave the same codes and figures as before at typical and slow: lock_held 1, spur -38.78
+and -33.71 dBc at clk_out (-38.78 and -33.72 before), static offset -13.63 and -11.08 ps (-13.6 and -11.10), and the
+same power (signoff sim loop, schematic). It took 45.9 CPU minutes at typical and 49.5 at slow, with a load average of
+9 to 11 on the 8 cores. The code searches without the anchor run fell from 12.0 to 10.8 minutes at typical and from
+11.4 to 10.5 at slow, but the other runs' CPU times moved by up to 3 minutes either way with the load, for the same
+decks.
+
+Two further cuts were tried and dropped. A 250 ps maximum step in the settling run, to 0.7 us at slow, took 77,554
+Newton iterations against 66,604 at 80 ps, because the truncation error on the behavioural ring's nodes holds the
+median step near 60 ps, and the rejected points rose from 3,076 to 5,359. A shorter anchor run would move the fine
+code, because its estimate of the injected frequency still moves by 0.2 to 0.25 codes a reference cycle at the run's
+end (anchor runs at slow and typical). By the injection model one code (84 kHz) moves the static offset by about
+5 ps, beyond the 2 ps that the figures must keep. This was estimated, not run.
+
+The settling run ends 21.5 reference cycles after the lock flag, which the 20 held cycles need. Before the flag the
+fine code walks from the anchored code to the held one at 1/8 code a reference cycle (487 to 477 in 1.6 us at typical,
+528 to 512 in 2.5 us at slow), and the flag rises at 2.81 and 3.10 us. Starting the run at the held code would shorten
+it by about a half at typical and two thirds at slow, but it would no longer show the loop tracking out the frequency
+error that the fine search leaves, so the run still starts at the anchored code.
