@@ -55,8 +55,7 @@ PRESET_CYCLES = 10
 STARTUP_WAIT = PRESET_CYCLES * T_REF
 PROBE = 24e-9
 RING_START = 8e-9
-# the front end delays the falling edge by up to 6.5 ns at the slow corner
-FRONT_END_DELAY = 10e-9
+FRONT_END_DELAY = fit.FRONT_END_DELAY
 # the run at the held code needs only the free crossings up to the one that the first injection meets
 REPLAN_STOP = 20e-9
 
