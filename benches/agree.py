@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import concurrent.futures
+import os
 import pathlib
 import re
 import subprocess
@@ -48,6 +49,15 @@ ANCHOR_GUARD = 0.2e-9
 
 class AgreeError(RuntimeError):
     pass
+
+
+class Inline:
+    """An executor that runs each job at once, for a bench held to one ngspice process."""
+
+    def submit(self, function, *arguments):
+        done = concurrent.futures.Future()
+        done.set_result(function(*arguments))
+        return done
 
 
 # model parameters at the corner
@@ -154,22 +164,29 @@ def stepped_reference(ref_start, vdd, cycles):
     return "Vref ref_src 0 PWL(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
 
 
-def transistor_step(codes, plan, start_offset):
-    """The whole transistor deck from the planned code with the ring at start_offset, through the step."""
+def transistor_step(codes, plan, start_offset, stepped=True):
+    """The whole transistor deck from the planned code with the ring at start_offset, through the step.
+
+    Unstepped, the same deck stops a quarter period after rising edge STEP_EDGE.
+    """
     vdd = spicerun.corner()["vdd"]
     free = plan["free"]
     crossing = free[np.argmin(abs(free - 16e-9))]
     ref_start = crossing - start_offset - plan["delay"] - REF_EDGE / 2
+    step_at = ref_start + STEP_EDGE * T_REF
+    name = "step" if stepped else "anchor"
     cycles = STEP_EDGE + AFTER_CYCLES
-    stop = ref_start + (cycles + 0.6) * T_REF
-    record = spicerun.folder() / "step.txt"
+    stop = ref_start + (cycles + 0.6) * T_REF if stepped else step_at + T_REF / 4
+    record = spicerun.folder() / f"{name}.txt"
     deck = loop.loop_deck("ilpll", codes, ref_start, stop, record.name, loop.TRANSISTOR_SAVED,
                           initial=loop.RING_INITIAL, startup=ref_start + BYPASS_CYCLES * T_REF)
-    deck, swapped = re.subn(r"(?m)^Vref ref_src 0 PULSE\(.*\)$", stepped_reference(ref_start, vdd, cycles + 1), deck)
-    if swapped != 1:
-        raise AgreeError(f"the loop deck holds {swapped} reference sources, not one")
-    values = spicerun.run("step", deck)
-    return read_wrdata(record), ref_start + STEP_EDGE * T_REF, values.cpu_seconds
+    if stepped:
+        deck, swapped = re.subn(r"(?m)^Vref ref_src 0 PULSE\(.*\)$", stepped_reference(ref_start, vdd, cycles + 1),
+                                deck)
+        if swapped != 1:
+            raise AgreeError(f"the loop deck holds {swapped} reference sources, not one")
+    values = spicerun.run(name, deck)
+    return read_wrdata(record), step_at, values.cpu_seconds
 
 
 def transistor_edges(data):
@@ -186,7 +203,7 @@ def transistor_edges(data):
 
 
 def injected_frequency(data, step_at, codes, kdco):
-    """The transistor ring's own frequency at the preset fine code over the cycles before the step.
+    """The transistor ring's own frequency at the preset fine code over the ANCHOR_CYCLES before step_at.
 
     Only periods that no injection edge pulls count, and each is brought back to the preset
     code with the fitted gain, since the loop may have moved fine.
@@ -214,11 +231,16 @@ def main():
                  "crossing": 0}
         return trim, loop.find_dcc(codes, loop.nominal_parameters(vdd))
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        searches = pool.submit(front_end)
-        fits = pool.submit(model_fits, TARGET, pool)
-        trim, (dcc, duty_error, dcc_step) = searches.result()
-        code, response, values, notes = fits.result()
+    # AGREE_PROCESSES=1 runs the fits one after another, so two corners can share two cores
+    if os.environ.get("AGREE_PROCESSES", "2") == "1":
+        trim, (dcc, duty_error, dcc_step) = front_end()
+        code, response, values, notes = model_fits(TARGET, Inline())
+    else:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            searches = pool.submit(front_end)
+            fits = pool.submit(model_fits, TARGET, pool)
+            trim, (dcc, duty_error, dcc_step) = searches.result()
+            code, response, values, notes = fits.result()
     fit_minutes = loop.cpu_minutes() - start
     values["dcc_step_ps"] = dcc_step * 1e12
     notes.append("dcc_step_ps is the step of the transistor front end in the IP's loads, from the DCC search")
@@ -232,6 +254,16 @@ def main():
         codes["fine"] = min(loop.FINE_TOP, max(0, code.fine + round((TARGET - free) / code.kdco_hz_per_code)))
         step_plan = loop.plan(codes, "step_plan")
         free = 1 / step_plan["period"]
+    plan_fine = codes["fine"]
+
+    # A locked loop trims fine until the sampled phase balances, which leaves the injected ring
+    # near the middle of its lock range, and injected the ring runs off its free frequency. The
+    # step deck without its step gives the injected frequency over the window that anchors the
+    # model, and fine moves by the fitted gain to bring it to the target.
+    anchor_data, anchor_at, anchor_cpu = transistor_step(codes, step_plan, response.lock_offset_rise, stepped=False)
+    anchor = injected_frequency(anchor_data, anchor_at + step_plan["delay"] - T_REF / 8, codes,
+                                code.kdco_hz_per_code)
+    codes["fine"] = min(loop.FINE_TOP, max(0, plan_fine + round((TARGET - anchor) / code.kdco_hz_per_code)))
     codes_minutes = loop.cpu_minutes() - start
 
     print(f"# fits at {corner['name']} ({corner['vdd']} V, {corner['temp']} C), from the schematic")
@@ -243,7 +275,9 @@ def main():
         "fit_lock_offset_fall_ps": response.lock_offset_fall * 1e12,
         "codes_trim": trim, "codes_dcc": dcc, "codes_high_time_error_dcc64_ps": duty_error * 1e12,
         "codes_dcc_step_ps": dcc_step * 1e12,
-        "plan_free_mhz_at_fit_fine": first_free / 1e6, "plan_fine": codes["fine"], "plan_free_mhz": free / 1e6,
+        "plan_free_mhz_at_fit_fine": first_free / 1e6, "plan_fine": plan_fine, "plan_free_mhz": free / 1e6,
+        "anchor_injected_mhz": anchor / 1e6, "anchor_offset_pct_of_lock_range": 100 * (anchor - TARGET) / response.lock_range_hz,
+        "anchor_cpu_minutes": anchor_cpu / 60, "step_fine": codes["fine"],
     }
 
     # the transistor deck, the ring started at the injection's lock offset
@@ -258,6 +292,10 @@ def main():
     figures["transistor_cpu_minutes"] = step_cpu / 60
     injected = injected_frequency(data, split, codes, code.kdco_hz_per_code)
     figures["transistor_injected_mhz"] = injected / 1e6
+    figures["transistor_injected_offset_pct_of_lock_range"] = 100 * (injected - TARGET) / response.lock_range_hz
+    print(f"# injected ring before the step: {injected / 1e6:.3f} MHz at fine {codes['fine']}, "
+          f"{(injected - TARGET) / 1e3:+.0f} kHz from the target, "
+          f"{100 * (injected - TARGET) / response.lock_range_hz:+.1f}% of the fitted lock range")
 
     # the model, its ring anchored to the injected transistor ring
     params = spicerun.folder() / "model_parameters.txt"
