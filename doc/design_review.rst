@@ -23,11 +23,12 @@ Findings on the architecture
      - Cold start. The band search leaves up to half a band step plus one count of error (about 3.8% at N = 12), and a
        bang-bang loop with injection off cannot tell the sign of a frequency error, so pull-in takes hundreds of
        microseconds against the 20 us lock-time limit.
-     - A count-based fine search after the band search brings the residual inside half the injection lock range,
-       and injection is turned on before the bang-bang loop closes.
+     - A count-based fine search after the band search, ending on the rotation of sampler A's phase with injection
+       on at two codes either side of the count estimate, so the residual (0.07 to 0.1% at best resolution)
+       includes the shift that enabling injection causes. Injection is on before the bang-bang loop closes.
      - logic bench (model, typical set): cold starts at N = 8, 10 and 12 with the target between bands and at band
-       centres lock in 17.4 to 18.0 us, fine residual at most 0.16%. The model bench runs the same starts on the
-       model fitted at each corner (lock_time row).
+       centres lock in 12.9 to 13.3 us. model bench on the model fitted at each corner: worst lock time 13.01,
+       13.35 and 12.75 us at typical, slow and fast, fine residual at most 0.06% (signoff sim model).
    * - R2
      - high
      - Tuning range. A DAC adding 8% of current moves the frequency only 4 to 6%, short of a band step, and at
@@ -58,7 +59,9 @@ Findings on the architecture
    * - R5
      - high
      - The reference stops while locked and the controller, clocked by it, freezes with locked = 1.
-     - ref_watch in the div8 domain, status synchronised into pclk.
+     - ref_watch in the div8 domain, status synchronised into pclk. It allows 20 div8 cycles a divided reference
+       period while the offset calibration and band search run, since band 0 drives div8 to about 150 MHz at the
+       fast corner and tripped the N = 8 limit, and N/2 + 6 after.
      - logic bench case ref_stop: the reference stops for 2 us while locked, ref_lost rises and the loop locks again
        16.4 us after it returns (model); unit bench tb_ref_watch from 28.5 to 102 MHz of div8.
    * - R6
@@ -201,18 +204,19 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
        delay moves it later, so the instant tracks over corners. Its rows measure the flip from the injector's
        crossing of the same edge (V1, V2).
      - sampler bench, 10 mismatch samples at each corner (CI signoff run): worst offset_trimmed_ps 5.66 ps
-       (slow), 30 runs from 0.21 to 5.66 ps; 5.67 ps in 9 of 10 samples at ss, 1.14 V, −40 °C (one sample
-       still stops). loop bench (CI signoff run): the ring crossing sits 13.6 ps (typical) and 10.4 ps (fast)
+       (slow), 30 runs from 0.21 to 5.66 ps. loop bench (CI signoff run): the ring crossing sits 13.6 ps (typical) and 10.4 ps (fast)
        before the injection crossing, and the spur is −38.8 and −43.4 dBc at clk_out. At slow, signoff sim of
-       the loop bench gives −11.1 ps and −33.7 dBc at clk_out (40 transistor cycles).. @F3LOOP@
+       the loop bench gives −11.1 ps and −33.7 dBc at clk_out (40 transistor cycles). After the sampler bench's
+       trial stops were mended, all 10 samples at ss, 1.14 V, −40 °C ran, worst 5.33 ps, and the worst over 10
+       samples is 6.33, 5.67 and 3.05 ps at typical, slow and fast (signoff sim sampler).
    * - F4
      - high
      - Injection holds the ring at both crossings of p1 - n1, and the detector's sign is reversed at the falling one,
        so about half of all starts drive fine the wrong way.
      - Sampler C on p2/n2, clocked by inj. crossing_detect reads it after injection has held the ring with the
-       integrator frozen for 8 reference cycles, by a vote over 16 decisions, and from then on C's decision signs both
+       integrator frozen for 8 reference cycles, by a vote over 8 decisions (16 in the first cut), and from then on C's decision signs both
        early signals at every edge (V3).
-     - logic bench case falling_start: locks in 17.4 us with the right sign (model). The transistor run from
+     - logic bench case falling_start: locks with the right sign (model). The transistor run from
        the falling crossing (make loop-falling) has not run with the loop bench's anchor run (signoff/pending,
        falling_start_transistor).
    * - F5
@@ -222,7 +226,10 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
        around the transistor front end, bias and samplers, then a short transistor run from the lock it reached, with
        the fine code refined on the transistor DCO (V4). The full transistor loop is make loop-full at typical.
      - The two-run form locks at typical and fast (CI signoff run) but takes 45 to 50 CPU minutes a corner, and
-       a clean-clone CI run took 82.2 minutes and 387.1 CPU minutes on 8 cores (signoff/pending, ci_time).
+       a clean-clone CI run took 82.2 minutes and 387.1 CPU minutes on 8 cores (signoff/pending, ci_time). With
+       shorter DCC-search and plan runs the bench took 45.9 and 49.5 CPU minutes at typical and slow with the same
+       figures (signoff sim loop). The settling run's fine-code walk from the anchored code to the held one and
+       the transistor runs' 50 steps a ring period bound it; three attempts are recorded in doc/failures.rst.
    * - F6
      - high
      - Benches fed blocks from stand-ins the chip does not have: an ideal 20 uA into the DCO, ideal clocks into the
@@ -256,8 +263,9 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
        (doc/crossings.rst).
      - frontend bench at the crossings: DCC range at least 345 ps (ff, 1.14 V, 125 °C) and 358 ps (skewed passives,
        125 °C). doc/crossings.rst: bias, prescaler, DAC, output buffer and DCO at nine crossings; the DCO's low
-       end misses at ff, 1.26 V, 125 °C (402.4 MHz) and the sampler and PDR crossings not yet measured are
-       pending rows.
+       end misses at ff, 1.26 V, 125 °C (402.4 MHz, pending row crossing_dco_low_end). The pdr bench at ss, 1.14
+       V, −40 °C gives beta_600 0.604 and 0.635 (signoff sim pdr), and the sampler with skewed passives 1.81 ps
+       worst on 2 samples at −40 and 125 °C (signoff sim sampler; 10 samples not run).
    * - F10
      - medium
      - f_max at slow was 680 MHz on the wire-loaded schematic, too little room for extraction.
@@ -272,3 +280,24 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
      - loop bench (CI signoff run): −38.8 dBc at clk_out against −39.6 dBc at p1 − n1 and p2 − n2 at typical,
        −43.4 against −44.0 dBc at fast, and at slow −33.7 dBc against −35.0 dBc (signoff sim loop at slow);
        outbuf bench: a common-mode kick moves clk_out by 3.1 to 4.6 ps.
+
+Model agreement and noise
+-------------------------
+
+The agreement bench compares the whole transistor deck with the real-number model fitted at the same corner on a
+100 ps reference phase step from lock. Its first form started the transistor deck on the code that the fits found
+for the DCO alone, so at the fast corner the injected ring ran 0.38% slow, beyond the fitted lock range of 0.289%,
+and the model slipped while the transistors held (143%). A locked loop's integral path holds the injected ring near
+the target, so the bench now trims the fine code from an 8-cycle injected run before the step. The largest
+difference per edge is then 12.01, 15.30 and 15.93% of the step at typical, slow and fast (signoff sim agree,
+schematic against the model, limit 20%). The transistor ring's starting phase still comes from the plan run at the
+untrimmed code, so the ring is still pulling in at the step at fast and typical, and the last kept edge sets the
+figure there.
+
+Jitter depends more on the injector's series switches than on its capacitors, since the ring and DAC lines go
+about as 1/beta. The circuit fault injector_switches_narrow draws those switches at 0.8 um in one finger instead of
+8 um in two, beta falls from 0.52 to 0.13 and the jitter estimate rises from 3.11 to 10.41 ps at slow, so the jitter
+row fails (signoff sim model at slow with and without the patch, schematic, model estimate). At slow the bias and
+DAC line is set below a few MHz by the bias cell and above about 5 MHz by the DAC header's own thermal noise, so
+bypassing the mirror gate's filter resistor would raise the total only to about 5.4 ps (estimate from the stored
+decks of that run).
