@@ -27,10 +27,10 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | lowest frequency (band 31, fine 0) | ≤ 400 MHz | 369.0 MHz | fast | schematic, CI signoff run, dco bench | met |
 | highest frequency (band 0, fine 1023) | ≥ 600 MHz | 744.4 MHz | slow | schematic, CI signoff run, dco bench | met |
 | band overlap | ≥ 10% | 44.2% | slow | schematic, CI signoff run, dco bench | met |
-| realignment factor at 600 MHz | 0.3 to 0.7 | 0.425 (0.43 to 0.53 over the corners) | fast | schematic, CI signoff run, pdr bench | met |
+| realignment factor at 600 MHz | 0.3 to 0.7 | 0.428 (0.43 to 0.53 over the corners) | fast | schematic, CI signoff run, pdr bench | met |
 | realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | 0.357 (0.36 to 0.48) | fast | schematic, CI signoff run, pdr bench | met |
-| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 5.66 ps (30 runs from 0.21 to 5.66 ps) | slow | schematic, CI signoff run, sampler bench | met |
-| sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | 5.67 ps in 9 of 10 samples; sample 6 stops in a trial | crossing | schematic, CI signoff run, sampler bench | not judged, pending |
+| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 6.33 ps (3.05 fast, 5.67 slow) | typical | schematic, CI signoff run, sampler bench | met |
+| sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | 5.33 ps (worst of 10 samples) | crossing | schematic, CI signoff run, sampler bench | met |
 | DCC range, shorten | ≥ 300 ps | 633.7 ps | fast | schematic, CI signoff run, frontend bench | met |
 | DCC range, lengthen | ≥ 300 ps | 525.0 ps | fast | schematic, CI signoff run, frontend bench | met |
 | DCC range at ff, 1.14 V, 125 °C (shorten, lengthen) | ≥ 300 ps | 345.1, 357.5 ps | crossing | schematic, CI signoff run, frontend bench | met |
@@ -42,19 +42,23 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | prescaler lowest input | ≤ 200 MHz | 25 MHz (bottom of sweep) | every corner | schematic, CI signoff run, prescaler bench | met |
 | output duty (stretch) | 47 to 53% | 50.45 to 50.63% | every corner | schematic, CI signoff run, outbuf bench | met |
 | lock on transistors, typical | lock_held = 1 | 1 (settling run flag at 2.81 us; transistor run with N = 12 cycles in every reference cycle and a correction of the right sign) | typical | schematic, CI signoff run, loop bench (two-run form) | met |
-| lock on transistors, every corner | lock_held = 1 | 1 at typical, fast and slow | every corner | schematic, CI signoff run (typical, fast) and signoff sim loop at slow after its plan window was mended | met |
-| reference spur after offset trim | ≤ −32 dBc | −33.7 dBc at clk_out (p1 − n1 −35.0, p2 − n2 −34.7 dBc) | slow | schematic, signoff sim loop at slow (40 transistor cycles, spur from the last ten) | met |
+| lock on transistors, every corner | lock_held = 1 | 1 at typical, fast and slow | every corner | schematic, CI signoff run, loop bench (two-run form) | met |
+| reference spur after offset trim | ≤ −32 dBc | −33.7 dBc at clk_out (p1 − n1 −35.0, p2 − n2 −34.6 dBc) | slow | schematic, CI signoff run, loop bench (40 transistor cycles, spur from the last ten) | met |
 | reference spur (stretch) | ≤ −35 dBc | −33.7 dBc at slow (−38.8 typical, −43.4 fast) | slow | as above | unmet (stretch) |
 | power at 600 MHz, every analog block | ≤ 10 mW | 2.52 mW | typical | schematic, CI signoff run, loop bench (transistor run) | met |
-| lock time from reset | ≤ 20 us | 18.11 us at typical; no lock within 20 us at fast for N = 8 and for N = 10 between bands | fast | model fitted at each corner, CI signoff run, model bench | unmet, pending |
-| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.11 ps (an estimate) | slow | model/noise.py on fits of the schematic, signoff sim model at slow | met (estimate) |
-| integrated jitter (stretch) | ≤ 7 ps rms | 3.11 ps (an estimate) | slow | as above | met (estimate) |
-| model against transistors, phase step | ≤ 20% | | | agreement bench not built | not yet run |
+| lock time from reset | ≤ 20 us | 13.35 us (13.09 typical, 12.85 fast) | slow | model fitted at each corner, CI signoff run, model bench | met |
+| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.12 ps (an estimate) | slow | model/noise.py on fits of the schematic, CI signoff run, model bench | met (estimate) |
+| integrated jitter (stretch) | ≤ 7 ps rms | 3.12 ps (an estimate) | slow | as above | met (estimate) |
+| model against transistors, phase step | ≤ 20% | 15.96% (12.00% typical, 15.34% slow) | fast | schematic against the model fitted at the corner, CI signoff run, agree bench | met |
 | logic bench failures, cases, reset unknowns | 0, ≥ 6, 0 | 0, 16, 0 | none | model (Verilator) and Icarus, CI signoff run, logic bench | met |
 | logic setup and hold slack, slow and fast | ≥ 0 ns | | | flow script not built | not yet run |
 | routed logic violations | 0 | | | flow script not built | not yet run |
 
 The DCO bench also holds its own goals at every corner (CI signoff run): DNL at most 0.0011 LSB over all 1024 codes, the DAC gate settling within 0.68 to 0.86 us after a vring step, and a ring drift of 0.005 to 0.027% over the first microsecond, so the F1 and F2 repairs hold at the corners. On 10 mismatch samples at typical the DAC stays monotonic with a smallest step of 0.45 LSB and a worst DNL of 0.66 LSB (dac bench, CI signoff run). doc/crossings.rst gives each block's figures at the crossings of the specification's ranges, and doc/design_review.rst the findings with their covering runs.
+
+The model bench fits the real-number model at its corner and runs it from reset: the controller locks in 13.09, 13.35 and 12.85 us at typical, slow and fast (worst of N = 8, 10 and 12 with the target at a band centre and between bands), and the fine search leaves at most 0.06% of frequency error, inside half the injection lock range (CI signoff run, model fitted on the schematic; the residual from signoff sim model at each corner). The agreement bench takes the whole transistor deck and that model through a 100 ps reference phase step from lock, after trimming the fine code from a short injected run so that the ring sits where the integral path would hold it, and the two responses differ by at most 12.00, 15.34 and 15.96% of the step at typical, slow and fast (CI signoff run).
+
+CI also applies three planted faults to copies of the project, and signoff must see each fail its row: a reversed crossing sign in the logic (logic bench), two DCC legs swapped (frontend bench, dcc_monotonic), and the injectors' series switches drawn at a tenth of their width, which lowers the realignment factor from 0.52 to 0.13 and raises the jitter estimate at slow from 3.11 to 10.41 ps (model bench, jitter).
 
 ## The closed loop
 
@@ -63,7 +67,7 @@ The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 
 | figure (loop bench, CI signoff run, schematic) | typical | fast |
 |---|---|---|
 | codes | band 6, fine 468, trim 30, DCC code 61 | band 15, fine 438, trim 30, DCC code 63 |
-| injected ring, 16 reference cycles | 598.12 MHz | 596.85 MHz |
+| injected ring, 16 reference cycles | 598.12 MHz | 596.84 MHz |
 | settling run | lock flag at 2.81 us, ring held 0.95 ps from the injection crossing | lock flag at 2.81 us, ring held 2.83 ps |
 | transistor run | N cycles in every reference cycle, correction sign right, lock_held 1 | the same, lock_held 1 |
 | static offset of the ring crossing from the injection crossing | −13.6 ps (rising −12.4, falling −14.8) | −10.4 ps (rising −12.8, falling −8.0) |
@@ -71,9 +75,9 @@ The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 
 | injection clock high-time error | −2.34 ps | −5.59 ps |
 | sampler clock pins against the injector's crossing (A, B) | 1.96, −1.01 ps | 0.78, −1.29 ps |
 | power of the analog blocks | 2.52 mW | 3.51 mW |
-| CPU minutes (code search, anchor, settling, transistor) | 19.8, 7.8, 16.4, 8.3 (44.5 in all) | 22.5, 10.4, 16.3, 10.9 (49.8 in all) |
+| CPU minutes (code search, anchor, settling, transistor) | 8.2, 7.9, 14.5, 9.8 (40.4 in all) | 8.2, 9.1, 16.7, 12.6 (46.5 in all) |
 
-In the CI run the slow corner stopped in its plan run, whose window after the probe edge was shorter than the front end's delay there (about 6.5 ns). With that window mended, `signoff sim` of the loop bench at slow gives lock_held 1 with 40 transistor cycles, a spur of −33.7 dBc at clk_out (−35.0 dBc at p1 − n1, −34.7 dBc at p2 − n2), a static offset of −11.1 ps and 1.97 mW, in 53.3 CPU minutes. The bench takes 45 to 53 CPU minutes a corner, over the 30 minutes that the two-run form is meant for. `make loop-full` keeps the full transistor loop at typical, and `make loop-falling` the two-run form from the falling crossing; neither has run on the merged cells.
+At slow the same CI run gives lock_held 1 with 40 transistor cycles, a spur of −33.7 dBc at clk_out (−35.0 dBc at p1 − n1, −34.6 dBc at p2 − n2), a static offset of −11.1 ps and 1.97 mW, in 42.8 CPU minutes. The bench takes 40 to 47 CPU minutes a corner, over the 30 minutes that the two-run form is meant for. `make loop-full` keeps the full transistor loop at typical, and `make loop-falling` the two-run form from the falling crossing; neither has run on the merged cells.
 
 ![lock transient](doc/plots/lock_transient.png)
 
