@@ -226,7 +226,8 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
        around the transistor front end, bias and samplers, then a short transistor run from the lock it reached, with
        the fine code refined on the transistor DCO (V4). The full transistor loop is make loop-full at typical.
      - The two-run form locks at typical and fast (CI signoff run) but takes 45 to 50 CPU minutes a corner, and
-       a clean-clone CI run took 82.2 minutes and 387.1 CPU minutes on 8 cores (signoff/pending, ci_time). With
+       a clean-clone CI run took 82.2 minutes and 387.1 CPU minutes on 8 cores, and with the agreement bench and the
+       jitter fault added, 86.7 minutes and 463.8 CPU minutes (signoff/pending, ci_time). With
        shorter DCC-search and plan runs the bench took 45.9 and 49.5 CPU minutes at typical and slow with the same
        figures (signoff sim loop). The settling run's fine-code walk from the anchored code to the held one and
        the transistor runs' 50 steps a ring period bound it; three attempts are recorded in doc/failures.rst.
@@ -251,8 +252,8 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
      - medium
      - In an empty HOME, several xschem processes raced for fontconfig's cache and one netlist failed.
      - The netlist rule creates the cache directory first and matches xschem's own errors only.
-     - A clean-clone CI run with an empty HOME built every netlist (82.2 minutes in all). Three such runs are
-       not yet shown.
+     - Two clean-clone CI runs with an empty HOME built every netlist (82.2 and 86.7 minutes in all, the second on
+       the tree with the agreement bench and the jitter fault). A third is not yet shown.
    * - F9
      - high
      - At ff, 1.14 V, 125 °C and with slow transistors against fast passives the DCC range fell to 233 to 257 ps,
