@@ -96,6 +96,6 @@ python3 -m pip install -r requirements.txt && python3 -m pytest -q tests        
 make && signoff sim signoff/ilpll.toml loop --corner typical                    # the closed loop on transistors at typical, prints lock_held
 ```
 
-The loop bench takes about 47 CPU minutes at typical, two ngspice processes at most.
+The loop bench takes about 40 CPU minutes at typical (CI signoff run), two ngspice processes at most.
 
 `signoff` is a tool this project needs: it runs every bench at every corner and holds each figure to the specification (`signoff run signoff/ilpll.toml`). Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
