@@ -90,8 +90,8 @@ def model_fits(hz, pool):
     high = scale * shape_hz[-1]
     shape = [(point - shape_hz[0]) / (shape_hz[-1] - shape_hz[0]) for point in shape_hz]
 
-    skew = response.sampler_clock_skew * 1e12 + sampler.instant_ps - response.lock_offset_rise * 1e12
-    clk_logic = max(0.0, response.clk_logic_delay * 1e12 - response.lock_offset_rise * 1e12)
+    clamped = []
+    injection = parameters.injection_values(response, sampler, clamped)
     values = {
         "ref_hz": fit.REF_HZ,
         "band_low_hz": list(low),
@@ -99,31 +99,20 @@ def model_fits(hz, pool):
         "fine_codes": list(fit.SHAPE_CODES),
         "fine_shape": shape,
         "inj_off_shift": 0.0,
-        "beta_rise": response.beta_rise,
-        "beta_fall": response.beta_fall,
-        "lock_range_hz": response.lock_range_hz,
         "temp_coeff": 0.0,
         "ring_jitter_ps": 0.0,
-        "offset_a_ps": sampler.offset_ps,
-        "offset_b_ps": sampler.offset_ps,
-        "offset_c_ps": sampler.offset_ps,
-        "trim_step_ps": sampler.trim_step_ps,
-        "aperture_ps": sampler.aperture_ps,
         "sampler_noise_ps": 0.0,
-        "sampler_skew_ps": skew,
-        "sampler_delay_ps": sampler.output_delay_ps,
-        "cross_lead_ui": response.cross_lead_ui,
+        **injection,
         "prescaler_delay_ps": fit.prescaler_delay(hz) * 1e12,
         "dcc_step_ps": 0.0,
         "tune_tau_ns": 0.0,
-        "clk_logic_delay_ps": clk_logic,
     }
     notes = [f"band {code.band} measured at fine {', '.join(str(fine) for fine in fit.SHAPE_CODES)} "
              f"({middle / 1e6:.3f} MHz at fine {fit.FINE_MIDDLE}); the other bands follow 1/f linear between "
              "bands 0 and 31 at fine 512",
              "inj_off_shift, temp_coeff and tune_tau_ns are not fitted: the scenario keeps injection on, "
              "holds the temperature and moves fine by a few codes",
-             "ring_jitter_ps and sampler_noise_ps are 0: the transistors are noiseless in transient"]
+             "ring_jitter_ps and sampler_noise_ps are 0: the transistors are noiseless in transient", *clamped]
     return code, response, values, notes
 
 

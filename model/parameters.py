@@ -29,12 +29,7 @@ def fitted(hz):
     sampler = fit.sampler(hz)
     notes = []
 
-    # the model's injection instant is the lock point of the response, not the inj and injb crossing
-    skew = response.sampler_clock_skew * 1e12 + sampler.instant_ps - response.lock_offset_rise * 1e12
-    clk_logic = response.clk_logic_delay * 1e12 - response.lock_offset_rise * 1e12
-    if clk_logic < 0:
-        notes.append(f"clk_logic falls {-clk_logic:.1f} ps before the injection instant; the model takes 0")
-        clk_logic = 0.0
+    injection = injection_values(response, sampler, notes)
     tau = table.tune_tau * 1e9
     if tau < 0:
         notes.append(f"the ring's phase after a fine step leads a first-order response ({tau:.2f} ns fitted); "
@@ -50,26 +45,39 @@ def fitted(hz):
         "fine_codes": list(table.fine_codes),
         "fine_shape": list(table.fine_shape),
         "inj_off_shift": fit.injection_enable_shift(hz),
+        "temp_coeff": fit.temperature_coefficient(hz),
+        "ring_jitter_ps": 0.0,
+        "sampler_noise_ps": 0.0,
+        **injection,
+        "prescaler_delay_ps": fit.prescaler_delay(hz) * 1e12,
+        "dcc_step_ps": fit.dcc_step(hz) * 1e12,
+        "tune_tau_ns": tau,
+    }
+    return Fitted(code, response, table, sampler, values, notes)
+
+
+def injection_values(response, sampler, notes):
+    """Parameters taken from the realignment and sampler fits at one code."""
+    # the model's injection instant is the lock point of the response, not the inj and injb crossing
+    skew = response.sampler_clock_skew * 1e12 + sampler.instant_ps - response.lock_offset_rise * 1e12
+    clk_logic = response.clk_logic_delay * 1e12 - response.lock_offset_rise * 1e12
+    if clk_logic < 0:
+        notes.append(f"clk_logic falls {-clk_logic:.1f} ps before the injection instant; the model takes 0")
+        clk_logic = 0.0
+    return {
         "beta_rise": response.beta_rise,
         "beta_fall": response.beta_fall,
         "lock_range_hz": response.lock_range_hz,
-        "temp_coeff": fit.temperature_coefficient(hz),
-        "ring_jitter_ps": 0.0,
         "offset_a_ps": sampler.offset_ps,
         "offset_b_ps": sampler.offset_ps,
         "offset_c_ps": sampler.offset_ps,
         "trim_step_ps": sampler.trim_step_ps,
         "aperture_ps": sampler.aperture_ps,
-        "sampler_noise_ps": 0.0,
         "sampler_skew_ps": skew,
         "sampler_delay_ps": sampler.output_delay_ps,
         "cross_lead_ui": response.cross_lead_ui,
-        "prescaler_delay_ps": fit.prescaler_delay(hz) * 1e12,
-        "dcc_step_ps": fit.dcc_step(hz) * 1e12,
-        "tune_tau_ns": tau,
         "clk_logic_delay_ps": clk_logic,
     }
-    return Fitted(code, response, table, sampler, values, notes)
 
 
 def write(path, values, notes=()):
