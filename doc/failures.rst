@@ -828,3 +828,32 @@ The anchor run cost 5.2, 4.8 and 3.1 CPU minutes at fast, typical and slow. The 
 runs).
 Every figure here comes from signoff sim agree at each corner on the schematic, with the model fitted on the
 schematic (runs agree2-fast, agree2-typical and agree2-slow).
+
+CI time
+-------
+
+A clean-clone CI run of c24fd7a took 86.7 minutes of wall time and 463.8 CPU minutes on 8 cores, against 30 minutes
+and 180 CPU minutes. On a 2-core machine it would need about 232 minutes, past CI's 120. By bench (CPU minutes, CI
+signoff run, schematic): loop 130 over its three corners, agree 71, model 50, sampler 45 (40 runs), frontend 39
+(eight corners and crossings), pdr 36, dco about 18, and the three planted faults about 65.
+
+Three cuts were made and recorded above. The fits' CPU fell by 9 to 14% (one cached free-ring run per code, runs
+restarted from saved states, the node shunt). The sampler bench's trials stop on the latch difference, which took
+0.74 of the Newton iterations. The loop bench's DCC search and second plan were shortened, about 2 CPU minutes a
+corner (Loop bench CPU time). Together they removed about 45 CPU minutes, while the agreement bench and the lock-time
+logic added more.
+
+The time of every transistor run is set by device evaluation. The free-ring run of the fits' fixture at slow
+(ring_b2_f512, 22 ns, 492 PSP devices) took 15.9 s, of which 12.4 s was the matrix load, 0.5 s factoring and 0.2 s
+solving, with 2,807 Newton iterations over 674 time points and none rejected (ngspice `rusage all`, run by hand on the
+CI run's deck). The time points are set by the largest step of 50 a ring period, below which the ring's simulated
+frequency stops moving by more than 0.1%. The same deck with KLU took 19.6 s instead of 15.9 s. A looser vntol
+(1e-5), reltol (2e-3), abstol (1e-9) or chgtol changed the iterations by at most 5% (2,654 to 3,190), and gear
+integration took 3,083. Each run also spends about 2.9 s reading and expanding the kit's model libraries, which over
+the 420 or so fit runs of a CI run is about 20 CPU minutes.
+
+So the CPU follows the simulated transistor time that the rows need. Benches share no results, so four of them (model,
+pdr, agree and loop) fit the DCO, the realignment factor and the samplers at each corner, 6 to 16 CPU minutes each, and
+the jitter fault repeats the model bench at slow. Meeting 180 CPU minutes would need these runs shared, the loop's
+transistor and settling runs shortened below what the two-run form shows, or fewer corners and samples than the
+locked rows ask, and each of those weakens a row or breaks a rule. The time stays in signoff/pending (ci_time).
