@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Writes the datasheet's plots from one signoff run and the noise budget at the slow corner.
 
-usage: python3 doc/plots/plot_datasheet.py SPEC_FOLDER PHASE_NOISE_CSV "run name"
+usage: python3 doc/plots/plot_datasheet.py SPEC_FOLDER PHASE_NOISE_CSV "run name" "noise run name"
 
 SPEC_FOLDER is build/signoff/ilpll/spec of a signoff run with the dco and loop benches at typical, slow and
-fast. PHASE_NOISE_CSV is the phase_noise.csv that benches/noise_budget.py leaves in its run folder.
+fast. PHASE_NOISE_CSV is the phase_noise.csv that benches/noise_budget.py leaves in its run folder, at the slow
+corner on the same run's codes and fits.
 """
 import pathlib
 import re
@@ -98,16 +99,16 @@ def phase_noise(path, run):
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.set_xlim(offset[0], offset[-1])
     axis.set_ylim(-170, -80)
-    axis.set_title(f"phase noise by source, slow corner, estimate on the schematic's fits, {run}", fontsize=9)
+    axis.set_title(f"phase noise by source at 600 MHz, slow corner, schematic (estimate)\n{run}", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="lower left")
     figure.tight_layout()
     figure.savefig(HERE / "phase_noise_sources.png", dpi=100)
 
 
-if len(sys.argv) != 4:
+if len(sys.argv) != 5:
     sys.exit(__doc__.strip().splitlines()[2])
 spec_folder = pathlib.Path(sys.argv[1])
 tuning(spec_folder, sys.argv[3])
 settling(spec_folder, sys.argv[3])
-phase_noise(pathlib.Path(sys.argv[2]), sys.argv[3])
+phase_noise(pathlib.Path(sys.argv[2]), sys.argv[4])
