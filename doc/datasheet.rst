@@ -1144,9 +1144,9 @@ after extraction than the slow corner's 690 MHz goal. This crossing must be run 
 DCO core layout
 ---------------
 
-The DCO core with its injectors (dco_core) is the one drawn cell. Once drawn it will be checked with zero DRC errors
-and an LVS match, lose its estimated wire loads, and be simulated extracted in the DCO, phase-domain-response and
-loop benches. Its plot will be doc/plots/dco_core_layout.png. The layout is not yet drawn, so the plot and every
+The DCO core with its injectors (dco_core) is the cell to be drawn. The drawn cell must show zero DRC errors and an
+LVS match, loses its estimated wire loads, and is simulated extracted in the DCO, phase-domain-response and loop
+benches. Its plot will be doc/plots/dco_core_layout.png. The layout is not yet drawn, so the plot and every
 figure in this table are not yet available.
 
 .. list-table::
@@ -1178,8 +1178,8 @@ figure in this table are not yet available.
 Open items
 ----------
 
-These items are open in this release of the design. Each is listed with its reason in signoff/pending, and no release
-is cut while one stands.
+These items are open. Apart from the stretch spur, which gates nothing, each stands in signoff/pending with its
+reason, and no release is cut while one does.
 
 .. list-table::
    :header-rows: 1
@@ -1205,11 +1205,12 @@ is cut while one stands.
        earlier hand run from that crossing gave the wrong correction sign. The logic bench covers that start on the
        model.
    * - phase wander on transistors
-     - The settling run's behavioural ring wanders 0.70 ps at typical, but a full transistor loop on the current
-       cells has not run, so the wander of the repaired DAC on transistors is not shown.
+     - The settling run's behavioural ring wanders 0.69 ps at typical (CI signoff run), but a full transistor loop
+       on the current cells has not run, so the wander with the repaired DAC on transistors is not shown.
    * - ring drift after injection starts
      - Once injected, the transistor ring at typical falls by about 0.4% with a time constant near 0.1 us, then
-       holds within 0.02%. The loop absorbs it, but the node that carries it is not found.
+       holds within 0.02% (loop bench, schematic). Lock is held with it at every corner, but the node that carries
+       the fall is not found.
    * - verification time
      - The loop bench takes 40 to 47 CPU minutes a corner and a clean-clone CI run 86.7 minutes of wall time, over
        the 30 minutes aimed at.
