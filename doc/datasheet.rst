@@ -431,7 +431,7 @@ lock.
    * - RESET (0)
      - pd high, codes at reset values
      -
-     - enable: to BIAS_WAIT, or to INJECT in preset mode
+     - to BIAS_WAIT on enable, or to INJECT in preset mode
    * - BIAS_WAIT (1)
      - dac_startup high while the bias and DAC start
      - 64 cycles
@@ -477,11 +477,11 @@ lock.
    * - LOCKED (7)
      - tracking as in the modes table
      -
-     - loss of lock: lost_lock, to BAND_SEARCH
+     - to BAND_SEARCH with lost_lock set on loss of lock
    * - REF_HOLD (10)
      - codes held, injection off
      -
-     - ref_lost clears: to BAND_SEARCH, or to BIAS_WAIT if the offset calibration had not ended
+     - to BAND_SEARCH when ref_lost clears, or to BIAS_WAIT if the offset calibration had not ended
 
 Lock is declared when a window reads 8N after one that was off by at most one count, or two windows in a row are off
 by one count either way, and the last 32 decisions hold no run of 16 equal ones.
@@ -897,10 +897,6 @@ power. At slow the spur comes from the last ten of 40 transistor cycles.
      - −39.6, −39.6 dBc
      - −35.0, −34.6 dBc
      - −44.0, −44.0 dBc
-   * - power of the analog blocks
-     - 2.52 mW
-     - 1.97 mW
-     - 3.51 mW
 
 The logic bench (Verilator around the model with the typical set) relocks 11.9 us after the reference returns from a
 2 us stop and 11.8 us after N changes from 12 to 10. Its 16 cases include a sampler offset beyond the trim range,
