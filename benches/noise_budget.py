@@ -9,8 +9,9 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+# the model package must come before benches/model.py
+sys.path.insert(0, str(ROOT))
 
 import spicerun  # noqa: E402
 from model import noise  # noqa: E402

@@ -28,7 +28,7 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | highest frequency (band 0, fine 1023) | ≥ 600 MHz | 744.4 MHz | slow | schematic, CI signoff run, dco bench | met |
 | band overlap | ≥ 10% | 44.2% | slow | schematic, CI signoff run, dco bench | met |
 | realignment factor at 600 MHz | 0.3 to 0.7 | 0.428 (0.43 to 0.53 over the corners) | fast | schematic, CI signoff run, pdr bench | met |
-| realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | 0.357 (0.36 to 0.48) | fast | schematic, CI signoff run, pdr bench | met |
+| realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | 0.399 (0.40 to 0.48) | fast | schematic, CI signoff run, pdr bench | met |
 | sampler offset after trim, worst of 10 samples | ≤ 10 ps | 6.33 ps (3.05 fast, 5.67 slow) | typical | schematic, CI signoff run, sampler bench | met |
 | sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | 5.33 ps (worst of 10 samples) | crossing | schematic, CI signoff run, sampler bench | met |
 | DCC range, shorten | ≥ 300 ps | 633.7 ps | fast | schematic, CI signoff run, frontend bench | met |
@@ -68,7 +68,7 @@ The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 
 |---|---|---|
 | codes | band 6, fine 468, trim 30, DCC code 61 | band 15, fine 438, trim 30, DCC code 63 |
 | injected ring, 16 reference cycles | 598.12 MHz | 596.84 MHz |
-| settling run | lock flag at 2.81 us, ring held 0.95 ps from the injection crossing | lock flag at 2.81 us, ring held 2.83 ps |
+| settling run | lock flag at 2.81 us, ring held 0.97 ps from the injection crossing | lock flag at 2.81 us, ring held 2.73 ps |
 | transistor run | N cycles in every reference cycle, correction sign right, lock_held 1 | the same, lock_held 1 |
 | static offset of the ring crossing from the injection crossing | −13.6 ps (rising −12.4, falling −14.8) | −10.4 ps (rising −12.8, falling −8.0) |
 | largest reference spur, at twice the reference | −38.8 dBc at clk_out, −39.6 dBc at p1 − n1 and at p2 − n2 | −43.4 dBc at clk_out, −44.0 and −43.9 dBc |
@@ -79,13 +79,13 @@ The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 
 
 At slow the same CI run gives lock_held 1 with 40 transistor cycles, a spur of −33.7 dBc at clk_out (−35.0 dBc at p1 − n1, −34.6 dBc at p2 − n2), a static offset of −11.1 ps and 1.97 mW, in 42.8 CPU minutes. The bench takes 40 to 47 CPU minutes a corner, over the 30 minutes that the two-run form is meant for. `make loop-full` keeps the full transistor loop at typical, and `make loop-falling` the two-run form from the falling crossing; neither has run on the merged cells.
 
-![lock transient](doc/plots/lock_transient.png)
+![lock transient](doc/plots/settling_corners.png)
 
-![DCO tuning](doc/plots/dco_tuning.png)
+![DCO tuning](doc/plots/tuning_corners.png)
 
-![phase noise by source](doc/plots/phase_noise.png)
+![phase noise by source](doc/plots/phase_noise_sources.png)
 
-The plots are written by doc/plots/plot_lock.py (from the loop bench's settling run at typical), doc/plots/plot_dco.py (from the dco bench's log at typical) and doc/plots/plot_noise.py (model/noise.py at the slow corner, an estimate).
+doc/plots/plot_datasheet.py writes the three plots from the CI signoff run of c24fd7a: the loop bench's settling runs and the dco bench's band sweeps at typical, slow and fast, and the phase noise by source that benches/noise_budget.py gives at the slow corner on that run's fits (an estimate). doc/datasheet.rst is the datasheet; its layout, flow and extracted figures are not yet run.
 
 ## Running it
 
