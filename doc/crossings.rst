@@ -508,10 +508,6 @@ The crossings leave these items. None of them is a locked crossing row.
      - sf cold, sf hot
      - sampler_offset_trimmed (at most 10 ps)
      - 1.81 ps worst of 2 mismatch samples, 10 samples not run
-   * - output buffer
-     - ss cold, sf cold, tt cold
-     - output_duty (47 to 53%, stretch)
-     - not measured by the bench, 50.9 to 51.3% in hand runs
    * - DCO
      - ss cold
      - f_max goal, 658.9 MHz (at least 690)
