@@ -412,19 +412,19 @@ at the typical, slow and fast corners and at ss cold, without mismatch (hand run
      - met
      - none
    * - sf cold
-     - offset_trimmed_ps 1.81 and 0.41, 2 mismatch samples
-     - met on 2 samples
-     - 10 samples not run
+     - worst offset_trimmed_ps 4.19 over 10 mismatch samples, offset_raw_ps up to 4.57
+     - met
+     - none
    * - sf hot
-     - offset_trimmed_ps 1.79 and 0.45, 2 mismatch samples
-     - met on 2 samples
-     - 10 samples not run
+     - worst offset_trimmed_ps 4.19 over 10 mismatch samples, offset_raw_ps up to 7.58
+     - met
+     - none
    * - fs cold
-     - offset_trimmed_ps 0.61, offset_raw_ps 2.00, trim code 30
+     - worst offset_trimmed_ps 3.35 over 10 mismatch samples, offset_raw_ps up to 10.47
      - met
      - none
    * - fs hot
-     - offset_trimmed_ps 0.03, offset_raw_ps 1.89, trim code 30
+     - worst offset_trimmed_ps 3.35 over 10 mismatch samples, offset_raw_ps up to 13.46
      - met
      - none
    * - tt cold
@@ -438,8 +438,9 @@ at the typical, slow and fast corners and at ss cold, without mismatch (hand run
 
 At sf cold the bench first stopped at its ring deck, where gmin and source stepping failed without a node shunt, and at
 sf hot a decision was left unresolved away from the flip. With the shunt, trials that stop on the latch difference,
-and stop conditions that end 1 ps before a run's end, both crossings ran with 2 mismatch samples (signoff sim sampler
-at slow_fast_passives with temp=-40 and temp=125, schematic). The ss cold row ran all 10 samples with a worst trimmed
+and stop conditions that end 1 ps before a run's end, both crossings ran with 10 mismatch samples, as did the fs crossings (signoff sim sampler at slow_fast_passives and
+at fast_slow_passives with temp=-40,125 and --samples 10, schematic). At sf cold up to two trials of a sample were
+left unresolved away from the flip and the searches still ended. The ss cold row ran all 10 samples with a worst trimmed
 offset of 5.33 ps (signoff sim sampler at slow with temp=-40, schematic).
 
 At sf hot the trimmed search of the rising edge put the flip between −7.03 and −6.28 ps, but its first trial, at −4.03
@@ -504,10 +505,6 @@ The crossings leave these items. None of them is a locked crossing row.
      - ss cold
      - realignment_600 (0.3 to 0.7)
      - met, 0.604 and 0.635 (400 MHz falling edge 0.698, stretch row)
-   * - sampler
-     - sf cold, sf hot
-     - sampler_offset_trimmed (at most 10 ps)
-     - 1.81 ps worst of 2 mismatch samples, 10 samples not run
    * - DCO
      - ss cold
      - f_max goal, 658.9 MHz (at least 690)
