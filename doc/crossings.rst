@@ -384,9 +384,8 @@ Sampler
 -------
 
 The sampler bench runs a ring fed by the bias cell with the IP's loads, finds the trim code with the inputs shorted,
-and searches for the ring crossing at which the decision flips, measured from the injector's crossing. It was run
-with ``--samples 0``, so each figure is for the nominal devices and the rows, which take the worst of 10 mismatch
-samples, were left out. offset_trimmed_ps is given against the 10 ps of sampler_offset_trimmed and offset_raw_ps
+and searches for the ring crossing at which the decision flips, measured from the injector's crossing. Where the table
+gives no mismatch samples it was run with ``--samples 0``, so the figure is for the nominal devices. offset_trimmed_ps is given against the 10 ps of sampler_offset_trimmed and offset_raw_ps
 is reported. The ss cold crossing is the locked row sampler_offset_trimmed_slow_cold and was not run here. The failure
 record gives the kept track-and-hold sampler's decision instant there as −3.1 to −1.0 ps from the injector's crossing
 at the typical, slow and fast corners and at ss cold, without mismatch (hand runs of the sampler bench, schematic).
