@@ -1090,28 +1090,28 @@ at ff hot low are rows of the CI signoff run, and the front-end bench was not ru
      - ss, 1.14 V, −40 °C, bcs
      - 0.985 us
      - 228.1 to 865.7 MHz
-     - 1.81 ps (2 samples)
+     - 4.19 ps (10 samples)
      - 51.31%
      - 725.3, 677.5 ps
    * - sf hot
      - ss, 1.14 V, 125 °C, bcs
      - 0.967 us
      - 272.3 to 973.1 MHz
-     - 1.79 ps (2 samples)
+     - 4.19 ps (10 samples)
      - 50.69%
      - 358.8, 401.8 ps
    * - fs cold
      - ff, 1.26 V, −40 °C, wcs
      - 0.951 us
      - 250.8 to 961.8 MHz
-     - 0.61 ps
+     - 3.35 ps (10 samples)
      - 50.51%
      - 890.7, 884.4 ps
    * - fs hot
      - ff, 1.26 V, 125 °C, wcs
      - 0.931 us
      - 282.7 to 1011.9 MHz
-     - 0.03 ps
+     - 3.35 ps (10 samples)
      - 50.75%
      - 519.6, 603.6 ps
    * - tt cold
@@ -1191,9 +1191,6 @@ reason, and no release is cut while one does.
        layout's own fault case is not built.
    * - 400 MHz at ff, 1.26 V, 125 °C
      - The lowest band reaches only 402.4 MHz there (schematic), so N = 8 is not available at that crossing.
-   * - sampler with skewed passives
-     - ss transistors with fast passives at −40 and 125 °C ran with 2 mismatch samples (at most 1.81 ps after trim,
-       4.54 ps before). The 10-sample runs were not made.
    * - reference spur stretch
      - −33.7 dBc at slow against the −35 dBc stretch goal. The −32 dBc row is met.
    * - falling-crossing start on transistors
