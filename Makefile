@@ -90,3 +90,20 @@ loop-full: all
 # the two-run form at typical with the ring started at the falling crossing of p1 - n1 (preset crossing 1)
 loop-falling: all
 	LOOP_CROSSING=falling signoff sim signoff/ilpll.toml loop --corner typical
+
+# the drawn ring core, and its plot
+.PHONY: layout layout-plot
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/dco_core.gds
+
+build/layout/dco_core.gds: layout/dco_core.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	@test -f $@ || { cat $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
+	@! grep -n '^Error\|invalid command\|can.t read' $(@D)/magic.log
+
+layout-plot: build/layout/dco_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/dco_core_layout.png
