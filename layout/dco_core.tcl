@@ -66,9 +66,9 @@ proc drop {net x y} {
 # metal1 up to metal4 at one point
 proc stack {x y} {
     cut via1 $x $y
-    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.37}] [expr {$x + 0.1}] [expr {$y + 0.37}]
     cut via2 $x $y
-    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.37}] [expr {$x + 0.1}] [expr {$y + 0.37}]
     cut via3 $x $y
 }
 
@@ -123,8 +123,8 @@ proc device {type w nf x ends middle gate} {
     set high [expr {max([lindex $gates end] + 0.215, $x_gate + 0.15)}]
     rect metal1 $low [expr {$top + 0.115}] $high [expr {$top + 0.325}]
     if {$w < 1.0} {
-        set low [expr {$x_gate - 0.15}]
-        set high [expr {$x_gate + 0.15}]
+        set low [expr {$x_gate - 0.41}]
+        set high [expr {$x_gate + 0.11}]
     } else {
         set low [expr {min([lindex $gates 0] - 0.1, $x_gate - 0.15)}]
         set high [expr {max([lindex $gates end] + 0.1, $x_gate + 0.15)}]
@@ -134,18 +134,18 @@ proc device {type w nf x ends middle gate} {
         cut via1 $x_gate $y_gate
     }
     cut via2 $x_gate $y_gate
-    rect metal3 [expr {$x_gate - 0.15}] [expr {$y_gate - 0.15}] [expr {$x_gate + 0.15}] [expr {$y_gate + 0.15}]
+    rect metal3 [expr {$x_gate - 0.19}] [expr {$y_gate - 0.19}] [expr {$x_gate + 0.19}] [expr {$y_gate + 0.19}]
     cut via3 $x_gate $y_gate
     drop $gate $x_gate $y_gate
 
     if {$w < 1.0} {
         set y [expr {$top - $w / 2.0 - 0.05}]
         foreach x_stripe [list $x_ends $x_middle] net [list $ends $middle] {
-            rect metal1 [expr {$x_stripe - 0.15}] [expr {$y - 0.105}] [expr {$x_stripe + 0.15}] [expr {$y + 0.135}]
+            rect metal1 [expr {$x_stripe - 0.16}] [expr {$y - 0.175}] [expr {$x_stripe + 0.16}] [expr {$y + 0.135}]
             cut via1 $x_stripe $y
-            rect metal2 [expr {$x_stripe - 0.1}] [expr {$y - 0.15}] [expr {$x_stripe + 0.1}] [expr {$y + 0.15}]
+            rect metal2 [expr {$x_stripe - 0.12}] [expr {$y - 0.5}] [expr {$x_stripe + 0.12}] [expr {$y + 0.15}]
             cut via2 $x_stripe $y
-            rect metal3 [expr {$x_stripe - 0.1}] [expr {$y - 0.15}] [expr {$x_stripe + 0.1}] [expr {$y + 0.15}]
+            rect metal3 [expr {$x_stripe - 0.12}] [expr {$y - 0.5}] [expr {$x_stripe + 0.12}] [expr {$y + 0.15}]
             cut via3 $x_stripe $y
             drop $net $x_stripe $y
         }
@@ -158,7 +158,16 @@ proc device {type w nf x ends middle gate} {
             for {set i $parity} {$i <= $nf} {incr i 2} {
                 lappend picked [lindex $stripes $i]
             }
-            rect metal3 [expr {[lindex $picked 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $picked end] + 0.15}] [expr {$y + 0.15}]
+            set low [expr {[lindex $picked 0] - 0.15}]
+            set high [expr {[lindex $picked end] + 0.15}]
+            if {$high - $low < 0.5} {
+                if {$parity == 0} {
+                    set low [expr {$high - 0.5}]
+                } else {
+                    set high [expr {$low + 0.5}]
+                }
+            }
+            rect metal3 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
             foreach x_stripe $picked {
                 cut via2 $x_stripe $y
             }
@@ -174,9 +183,9 @@ proc device {type w nf x ends middle gate} {
         set well [expr {max($nf * 0.255 + 0.46, 1.2)}]
         set tap [expr {max(0.45, $nf * 0.255 + 0.1)}]
         rect nwell [expr {$x - $well}] [expr {$bottom - 1.5}] [expr {$x + $well}] [expr {$top + 0.4}]
-        rect ntap [expr {$x - $tap}] [expr {$bottom - 1.2}] [expr {$x + $tap}] [expr {$bottom - 0.7}]
-        rect ntapc [expr {$x - $tap + 0.09}] [expr {$bottom - 1.11}] [expr {$x + $tap - 0.09}] [expr {$bottom - 0.79}]
-        rect metal1 [expr {$x - $tap}] [expr {$bottom - 1.2}] [expr {$x + $tap}] [expr {$bottom - 0.7}]
+        rect nsd [expr {$x - $tap}] [expr {$bottom - 1.2}] [expr {$x + $tap}] [expr {$bottom - 0.7}]
+        rect nsc [expr {$x - $tap + 0.09}] [expr {$bottom - 1.11}] [expr {$x + $tap - 0.09}] [expr {$bottom - 0.79}]
+        rect metal1 [expr {min($x - $tap, $x_ends - 0.3)}] [expr {$bottom - 1.2}] [expr {$x + $tap}] [expr {$bottom - 0.7}]
         set y_tap [expr {$bottom - 0.95}]
         stack $x_ends $y_tap
         rect metal4 [expr {$x_ends - 0.1}] [expr {$y_tap - 0.15}] [expr {$x_ends + 0.1}] [expr {$y_ends + 0.15}]
@@ -307,8 +316,8 @@ row -5.2 {
     {MPE p 0.5 1 vdd inj_enb inj_en}
 }
 
-rect ptap $left_end -0.3 $right_end 0.3
-rect ptapc [expr {$left_end + 0.09}] -0.21 [expr {$right_end - 0.09}] 0.21
+rect psd $left_end -0.3 $right_end 0.3
+rect psc [expr {$left_end + 0.09}] -0.21 [expr {$right_end - 0.09}] 0.21
 rect metal1 $left_end -0.3 $right_end 0.3
 
 set joiners {
