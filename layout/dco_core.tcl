@@ -5,19 +5,25 @@
 # of the ring, the latches that drive p1..p3, the injector a path and the dummies a2 and
 # a3.  Flipped, the same cell is the n half, since the core only swaps p for n there.
 # Every terminal leaves its device on a metal4 drop to a metal3 track in the channel
-# between the halves, and metal4 joiners at the left end tie each half's tracks together.
+# between the halves, and metal4 joiners in the gaps between devices tie each half's
+# tracks together.
 
 units microns
 drc off
 
 set pitch 0.51
 set gap 1.0
-set track_pitch 0.45
 set channel_edge 0.8
-set row_top -8.4
+set row_top -12.4
 
-# tracks from the axis outwards, "own" nodes are those of the half, "other" of the mirror
-set tracks {vss vdd inj_en inj_enb inj injb other1 other2 other3 own1 own2 own3 vring head mid tail}
+# Tracks from the axis outwards with the pitch before each.  "own" nodes are those of the
+# half and "other" those of the mirror.  Ring nodes are a micron apart, since at minimum
+# pitch the coupling between neighbouring node tracks came to 12 to 20 fF a node.
+set tracks {
+    vss 0 vdd 0.45 inj_en 0.45 inj_enb 0.45 inj 0.45 injb 0.45
+    other1 1.0 other2 1.0 other3 1.0 own1 1.0 own2 1.0 own3 1.0
+    vring 1.0 head 0.6 mid 0.45 tail 0.45
+}
 set locals {head_a head mid_a mid tail_a tail dh2 head dm2 mid dt2 tail dh3 head dm3 mid dt3 tail}
 
 proc snap {value} {
@@ -38,15 +44,18 @@ proc cut {layer x y {half 0.1}} {
 }
 
 proc track_y {net} {
-    global tracks locals track_pitch channel_edge
+    global tracks locals channel_edge
     if {[dict exists $locals $net]} {
         set net [dict get $locals $net]
     }
-    set index [lsearch -exact $tracks $net]
-    if {$index < 0} {
-        error "no track for net $net"
+    set y [expr {-$channel_edge}]
+    foreach {name pitch} $tracks {
+        set y [expr {$y - $pitch}]
+        if {$name eq $net} {
+            return $y
+        }
     }
-    return [expr {-($channel_edge + $index * $track_pitch)}]
+    error "no track for net $net"
 }
 
 # metal4 from y up to the net's track, with the via3 there
@@ -240,11 +249,12 @@ proc capacitor {top_net top_gap bottom_gap} {
     drop vss $x_bottom $y_plate
 }
 
+# each track from its first to its last via, the inverter's reaching left to it
 proc tracks_to {left} {
-    global span locals
+    global span
     dict for {net range} $span {
         lassign $range low high
-        if {![dict exists $locals $net]} {
+        if {$net in {vss vdd inj_en inj_enb}} {
             set low $left
         }
         set y [track_y $net]
@@ -253,7 +263,24 @@ proc tracks_to {left} {
 }
 
 set made [dict create]
-set left_end -14.0
+set left_end -5.5
+
+# joiners: net, its track in the p half, its track in the n half, and the gap it takes
+set joiners {
+    vss vss vss MXNp1
+    vring vring vring MXNp2
+    vdd vdd vdd MNDa22
+    inj inj inj MNIa2
+    injb injb injb MNSa2
+    inj_en inj_en inj_en MNSa1
+    inj_enb inj_enb inj_enb MNTa2
+    p1 own1 other1 MPp1
+    n1 other1 own1 MNp1
+    p2 own2 other2 MPp2
+    n2 other2 own2 MNp2
+    p3 own3 other3 MPp3
+    n3 other3 own3 MNp3
+}
 
 # p half
 set current dco_core_half
@@ -300,6 +327,15 @@ capacitor mid_a MNIa1 MNHa
 capacitor dm2 MNDa21 MNDa2s2
 capacitor dm3 MNDa31 MNDa3s2
 
+foreach {net below above at} $joiners {
+    set x [dict get $gaps $at]
+    foreach track [list $below $above] {
+        lassign [dict get $span $track] low high
+        dict set span $track [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
+set joiner_gaps $gaps
+
 tracks_to $left_end
 save dco_core_half
 
@@ -320,24 +356,9 @@ rect psd $left_end -0.3 $right_end 0.3
 rect psc [expr {$left_end + 0.09}] -0.21 [expr {$right_end - 0.09}] 0.21
 rect metal1 $left_end -0.3 $right_end 0.3
 
-set joiners {
-    vss vss vss
-    vring vring vring
-    vdd vdd vdd
-    inj inj inj
-    injb injb injb
-    inj_en inj_en inj_en
-    inj_enb inj_enb inj_enb
-    p1 own1 other1
-    n1 other1 own1
-    p2 own2 other2
-    n2 other2 own2
-    p3 own3 other3
-    n3 other3 own3
-}
-set x [expr {$left_end + 0.3}]
 set ports {vring vss p1 n1 p2 n2 p3 n3 inj injb inj_en vdd}
-foreach {net below above} $joiners {
+foreach {net below above at} $joiners {
+    set x [dict get $joiner_gaps $at]
     set y_below [track_y $below]
     set y_above [expr {-[track_y $above]}]
     rect metal4 [expr {$x - 0.1}] [expr {$y_below - 0.15}] [expr {$x + 0.1}] [expr {$y_above + 0.15}]
@@ -352,7 +373,6 @@ foreach {net below above} $joiners {
         label $net c metal4
         port make [expr {$index + 1}]
     }
-    set x [expr {$x + 0.5}]
 }
 
 save dco_core
