@@ -89,10 +89,12 @@ proc generated {type w nf} {
         load scratch -silent
         box 0um 0um 0um 0um
         set name scratch[dict size $made]
-        # narrow devices take no vias from the generator, whose Metal2 there breaks M2.b
-        set vias [expr {$w < 1.0 ? 0 : 100}]
+        # The generator's full-height Metal2 on every source and drain stripe added about
+        # 0.8 fF a stripe pair, so stripes stay on Metal1 and the straps take them on Metal2.
+        # Narrow gates get no Via1 either, since the generator's Metal2 there breaks M2.b.
+        set gate_vias [expr {$w < 1.0 ? 0 : 100}]
         magic::gencell sg13g2::sg13_lv_${type}mos $name w $w l 0.13 nf $nf m 1 guard 0 topc 1 botc 0 \
-            viasrc $vias viadrn $vias viagate $vias
+            viasrc 0 viadrn 0 viagate $gate_vias
         dict set made $key [instance list celldef $name]
         load $current -silent
     }
@@ -160,8 +162,8 @@ proc device {type w nf x ends middle gate} {
         }
         set y_ends $y
     } else {
-        set y_ends [expr {$top - 0.9}]
-        set y_middle [expr {$top - 0.35}]
+        set y_ends [expr {$top - 1.0}]
+        set y_middle [expr {$top - 0.4}]
         foreach parity {0 1} y [list $y_ends $y_middle] net [list $ends $middle] {
             set picked {}
             for {set i $parity} {$i <= $nf} {incr i 2} {
@@ -176,12 +178,16 @@ proc device {type w nf x ends middle gate} {
                     set high [expr {$low + 0.5}]
                 }
             }
-            rect metal3 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
+            rect metal2 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
             foreach x_stripe $picked {
-                cut via2 $x_stripe $y
+                rect metal1 [expr {$x_stripe - 0.13}] [expr {$y - 0.2}] [expr {$x_stripe + 0.13}] [expr {$y + 0.2}]
+                cut via1 $x_stripe $y
             }
-            cut via3 [lindex $picked 0] $y
-            drop $net [lindex $picked 0] $y
+            set x_drop [lindex $picked 0]
+            cut via2 $x_drop $y
+            rect metal3 [expr {$x_drop - 0.19}] [expr {$y - 0.19}] [expr {$x_drop + 0.19}] [expr {$y + 0.19}]
+            cut via3 $x_drop $y
+            drop $net $x_drop $y
         }
     }
 
