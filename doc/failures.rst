@@ -828,3 +828,24 @@ The anchor run cost 5.2, 4.8 and 3.1 CPU minutes at fast, typical and slow. The 
 runs).
 Every figure here comes from signoff sim agree at each corner on the schematic, with the model fitted on the
 schematic (runs agree2-fast, agree2-typical and agree2-slow).
+
+Drawn core: N-wells read as pnp devices
+---------------------------------------
+
+The first drawing of the core gave each single-finger PMOS (the six latch devices and the enable inverter) its
+generator's own N-well, 1.43 um wide. Magic reads an N-well narrower than 2.28 um that holds p+ as the emitter
+island of a pnpMPA, so LVS found seven pnpMPA devices in place of those transistors. Every PMOS well is now at least
+2.4 um wide and high. The well taps were first drawn on Magic's ntap layer, which its GDS output turns into nBuLay,
+and DRC failed NBL.b. They are now drawn as nsd and psd diffusion (signoff run signoff/dco_core.toml --only lvs,drc).
+
+Drawn core: ring-node wiring
+----------------------------
+
+The first drawing of the core put 78 to 88 fF of wiring on each ring node (Magic extraction, capacitance only). The
+node tracks sat at the minimum pitch of 0.45 um, so neighbouring nodes coupled by 12 to 25 fF, and every track ran to
+joiners at the left end of the channel. The generator's full-height Metal2 on each source and drain stripe added
+about 0.8 fF for each pair of neighbouring stripes of a 3 um finger, which is 3 to 5 fF on each node from the
+stage drivers alone. The ring-node tracks were moved to a 1 um pitch, the joiners into gaps inside each node's
+span, and the stripes left on Metal1 with Metal2 straps across them. Each node now carries 31 to 41 fF (p1 40.5,
+n1 41.3, p2 32.0, n2 33.1, p3 30.7, n3 31.8), with 331 fF of wiring in the whole cell (signoff extract
+signoff/dco_core.toml).
