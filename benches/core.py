@@ -2,13 +2,21 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure.pdr import furthest  # noqa: E402
+from measure.pdr import edge_response, slope  # noqa: E402
 from model import fit  # noqa: E402
 
 TARGET_HZ = 600e6
-BETA_LOW, BETA_HIGH = 0.3, 0.7
+
+# one rising injection a run: reach in ring periods, then near the lock point in seconds
+REACH = (-0.2, -0.1, 0.1, 0.2)
+NEAR = (-20e-12, 0.0, 20e-12)
+NEAR_SLACK = 15e-12
+ATTEMPTS = 3
+RUN_PERIODS = 6
 
 # every cell but the core comes from its schematic, since only the core is drawn
 NEIGHBOURS = ("bias", "dcc", "s2d", "dco_bank", "dco_dac", "sampler", "prescaler", "outbuf")
@@ -52,20 +60,71 @@ def includes(*parents):
     return "\n".join(f'.include "{name}"' for name in files + [str(wrapper)])
 
 
+def _place(band, fine, free, anchor, offset, delay, start, name, slack=np.inf, guessed=False):
+    """Response to one rising reference edge whose injection lands `offset` before the anchor crossing.
+
+    A run that lands further than `slack` from its place, or off the quarter period around the
+    crossing, is run again with the front-end delay that it measured.
+    """
+    vdd = fit.spicerun.corner()["vdd"]
+    period = 1.0 / free.hz
+    stop = anchor + RUN_PERIODS * period
+    for attempt in range(ATTEMPTS):
+        rise_at = anchor - offset - delay
+        # the falling reference edge comes after the run, so each run holds one injection
+        reference = fit._reference(rise_at, stop + fit.FRONT_END_DELAY, vdd)
+        run = f"{name}_{attempt}" if attempt else name
+        if start and rise_at > start["at"] + fit.PDR_EDGE_ROOM:
+            at = start["at"]
+            shifted = [(time - at, level) for time, level in reference]
+            record = fit._simulate(run, [fit.fixture(band, fine, 1, shifted)], stop - at, free.step, state=start["file"])
+            record["time"] = record["time"] + at
+        else:
+            length = stop + (fit.FRONT_END_DELAY - fit.PDR_GUESS_DELAY if guessed else 0.0)
+            record = fit._simulate(run, [fit.fixture(band, fine, 1, reference)], length, free.step)
+        injections = fit._injections(record)
+        if len(injections) != 1:
+            raise fit.FitError(f"{run}: {len(injections)} injection edges where the reference made 1")
+        delay = float(injections[0] - rise_at)
+        rises, falls = fit._ring_edges(record)
+        response = edge_response(rises, falls, injections[0], crossing="rise")
+        if abs(response.offset - offset) <= slack and abs(response.offset) <= fit.PDR_SIDE * period:
+            return response, delay
+    raise fit.FitError(f"{run}: the injection landed {(response.offset - offset) * 1e12:.1f} ps from its place "
+                       f"after {ATTEMPTS} runs")
+
+
 def main():
     # the fixture of model/fit.py, with this wrapper in place of spice/dco.spice
     fit.spicerun.includes = includes
 
     code = fit.find_code(TARGET_HZ)
-    response = fit.realignment(code.band, code.fine, code.hz)
-    for edge, points in (("rise", response.points), ("fall", response.points_fall)):
-        for offset, correction in sorted(points):
-            print(f"core {edge}: offset {offset * 1e12:8.2f} ps, correction {correction * 1e12:8.2f} ps")
+    free = fit.free_ring(code.band, code.fine, fit.time_step(code.hz))
+    period = 1.0 / free.hz
+    anchor = float(free.rises[np.argmin(abs(free.rises - fit.PDR_FIRST * period))])
+    label = f"core_b{code.band}_f{code.fine}"
 
+    # first edge on a guessed front-end delay, then the reach, then close to the lock point
+    response, delay = _place(code.band, code.fine, free, anchor, 0.0, fit.PDR_GUESS_DELAY, {}, f"{label}_0",
+                             guessed=True)
+    points = [(response.offset, response.correction)]
+    start = fit._ring_state(code.band, code.fine, free, anchor, delay)
+    for index, reach in enumerate(REACH, 1):
+        response, delay = _place(code.band, code.fine, free, anchor, reach * period, delay, start, f"{label}_{index}")
+        points.append((response.offset, response.correction))
+    lock = fit._zero(points)
+    for index, near in enumerate(NEAR, len(REACH) + 1):
+        response, delay = _place(code.band, code.fine, free, anchor, lock + near, delay, start, f"{label}_{index}",
+                                 slack=NEAR_SLACK)
+        points.append((response.offset, response.correction))
+
+    for offset, correction in sorted(points):
+        print(f"core rise: offset {offset * 1e12:8.2f} ps, correction {correction * 1e12:8.2f} ps")
+    result = slope(points, fit.SLOPE_WINDOW)
     figures = {
-        "beta_600": furthest([response.beta_rise, response.beta_fall], BETA_LOW, BETA_HIGH),
-        "beta_600_rise": response.beta_rise,
-        "beta_600_fall": response.beta_fall,
+        "beta_600": result.beta,
+        "lock_offset_600_ps": result.lock_offset * 1e12,
+        "front_end_delay_ns": delay * 1e9,
         "band_600": code.band,
         "fine_600": code.fine,
         "f_600_mhz": code.hz / 1e6,

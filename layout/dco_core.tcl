@@ -1,12 +1,6 @@
-# dco_core in Magic with the kit's device generators: magic -dnull -noconsole
-# -rcfile <kit magicrc> layout/dco_core.tcl, run in build/layout.
-#
-# The core is two mirrored halves about the x axis.  The p half below holds the p path
-# of the ring, the latches that drive p1..p3, the injector a path and the dummies a2 and
-# a3.  Flipped, the same cell is the n half, since the core only swaps p for n there.
-# Every terminal leaves its device on a metal4 drop to a metal3 track in the channel
-# between the halves, and metal4 joiners in the gaps between devices tie each half's
-# tracks together.
+# The n half is the p half flipped about the x axis, since the core only swaps p for n
+# there.  Each half has its own copy of every shared track, and metal4 joiners in the
+# gaps between devices tie the two copies together.
 
 units microns
 drc off
@@ -16,9 +10,8 @@ set gap 1.0
 set channel_edge 0.8
 set row_top -12.4
 
-# Tracks from the axis outwards with the pitch before each.  "own" nodes are those of the
-# half and "other" those of the mirror.  Ring nodes are a micron apart, since at minimum
-# pitch the coupling between neighbouring node tracks came to 12 to 20 fF a node.
+# channel tracks from the axis outwards, each with the pitch before it.  Ring nodes are
+# a micron apart, since at minimum pitch neighbouring node tracks coupled 12 to 20 fF.
 set tracks {
     vss 0 vdd 0.45 inj_en 0.45 inj_enb 0.45 inj 0.45 injb 0.45
     other1 1.0 other2 1.0 other3 1.0 own1 1.0 own2 1.0 own3 1.0
@@ -58,7 +51,7 @@ proc track_y {net} {
     error "no track for net $net"
 }
 
-# metal4 from y up to the net's track, with the via3 there
+# drop to a track
 proc drop {net x y} {
     global span
     set top [track_y $net]
@@ -72,7 +65,7 @@ proc drop {net x y} {
     }
 }
 
-# metal1 up to metal4 at one point
+# via stack, metal1 to metal4
 proc stack {x y} {
     cut via1 $x $y
     rect metal2 [expr {$x - 0.1}] [expr {$y - 0.37}] [expr {$x + 0.1}] [expr {$y + 0.37}]
@@ -81,7 +74,7 @@ proc stack {x y} {
     cut via3 $x $y
 }
 
-# one generator cell a size, made in a scratch cell and placed by its origin
+# generator cells, one a size
 proc generated {type w nf} {
     global made current
     set key $type/$w/$nf
@@ -107,9 +100,8 @@ proc footprint {type w nf} {
     return [list $left $half]
 }
 
-# A device with its active top at row_top and its gate contacts above.  Even source-drain
-# stripes (the ends) go to one net and odd stripes to the other, so a ring node takes the
-# inner stripes.  Narrow devices get a pad on each stripe instead of the two straps.
+# Even stripes go to the ends net and odd ones to the middle net, so a ring node takes
+# the inner stripes and the fewest of them.
 proc device {type w nf x ends middle gate} {
     global row_top pitch
     set top $row_top
@@ -128,7 +120,7 @@ proc device {type w nf x ends middle gate} {
     set x_middle [lindex $stripes 1]
     set x_gate [expr {$nf >= 2 ? [lindex $stripes 2] : $x - 0.765}]
 
-    # gate bar on metal1 and metal2, up to metal4
+    # gate bar
     set y_gate [expr {$top + 0.22}]
     set low [expr {min([lindex $gates 0] - 0.215, $x_gate - 0.15)}]
     set high [expr {max([lindex $gates end] + 0.215, $x_gate + 0.15)}]
@@ -207,7 +199,7 @@ proc device {type w nf x ends middle gate} {
     }
 }
 
-# devices of a half in a row from x, with the gaps between them kept for the capacitor drops
+# device row, gaps kept for drops and joiners
 proc row {x devices} {
     global gap gaps
     set first 1
@@ -226,8 +218,7 @@ proc row {x devices} {
     return $x
 }
 
-# MIM unit below the row, its top plate dropped in the gap before one device and its
-# bottom plate in the gap before another
+# MIM unit below the row, dropped through two gaps
 proc capacitor {top_net top_gap bottom_gap} {
     global gaps row_top
     set x_top [dict get $gaps $top_gap]
@@ -240,7 +231,7 @@ proc capacitor {top_net top_gap bottom_gap} {
     delete
     getcell $unit child 0 0 parent [um $xc] [um $yc]
 
-    # top plate: TopMetal1 tab, TopVia1 and Via4 to metal4
+    # top plate
     set edge [expr {$yc + 3.45}]
     set y_island [expr {$edge + 0.9}]
     rect metal6 [expr {$x_top - 0.82}] $yc [expr {$x_top + 0.82}] [expr {$edge + 1.75}]
@@ -249,13 +240,13 @@ proc capacitor {top_net top_gap bottom_gap} {
     cut via4 $x_top $y_island
     drop $top_net $x_top $y_island
 
-    # bottom plate, in the Metal5 margin beyond the MIM
+    # bottom plate, in the Metal5 margin
     set y_plate [expr {$edge - 0.25}]
     cut via4 $x_bottom $y_plate
     drop vss $x_bottom $y_plate
 }
 
-# each track from its first to its last via, the inverter's reaching left to it
+# tracks
 proc tracks_to {left} {
     global span
     dict for {net range} $span {
@@ -271,7 +262,7 @@ proc tracks_to {left} {
 set made [dict create]
 set left_end -5.5
 
-# joiners: net, its track in the p half, its track in the n half, and the gap it takes
+# joiners: net, p half track, n half track, gap
 set joiners {
     vss vss vss MXNp1
     vring vring vring MXNp2
@@ -345,7 +336,7 @@ set joiner_gaps $gaps
 tracks_to $left_end
 save dco_core_half
 
-# top: both halves, the enable inverter, the substrate tap and the joiners
+# top cell
 set current dco_core
 load $current -silent
 getcell dco_core_half child 0 0 parent 0um 0um
