@@ -857,5 +857,5 @@ The core bench first measured the drawn core with the two-edge runs of the phase
 On the extracted core the falling injection of the first run near the lock point landed 63.6, 74.7 and 51.2 ps from
 its place at typical, slow and fast in all three attempts, over the 40 ps that the slope window allows, so the bench
 failed at every corner (signoff run signoff/dco_core.toml). The cause was not found. The bench now places one rising
-injection a run and reads it with the same edge_response and slope functions, which held every run in place
-within 15 ps at all three corners.
+injection a run and reads it with the same edge_response and slope functions, and its runs near the lock point
+landed within 15 ps of their place at all three corners.
