@@ -11,7 +11,7 @@ set channel_edge 0.8
 set row_top -12.4
 
 # channel tracks from the axis outwards, each with the pitch before it.  Ring nodes are
-# a micron apart, since at minimum pitch neighbouring node tracks coupled 12 to 20 fF.
+# a micron apart, since at minimum pitch neighbouring node tracks coupled 12 to 25 fF.
 set tracks {
     vss 0 vdd 0.45 inj_en 0.45 inj_enb 0.45 inj 0.45 injb 0.45
     other1 1.0 other2 1.0 other3 1.0 own1 1.0 own2 1.0 own3 1.0
