@@ -98,6 +98,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/dco_core.gds
 
+all: layout
+
 build/layout/dco_core.gds: layout/dco_core.tcl
 	@mkdir -p $(@D)
 	rm -f $(@D)/*.mag $@
