@@ -9,8 +9,8 @@ nodes, so the injection and the loop agree on one alignment instant without a pu
 calibration. A digital PI loop at the reference rate walks the DAC's fine code so that the injection does no net
 work. The 600 MHz clock feeds a double-rate serializer.
 
-This draft is written from the runs that exist. The DCO core is not drawn yet and the logic has not been through the
-OpenROAD flow, so no figure here comes from an extracted layout and the flow's rows are marked "not yet run".
+This draft is written from the runs that exist. The DCO core is drawn and signed off alone, but the loop's benches
+still simulate its schematic, so only the figures of the DCO core layout section come from an extracted layout.
 
 Changes from the published design
 ---------------------------------
@@ -1140,36 +1140,52 @@ after extraction than the slow corner's 690 MHz goal. This crossing must be run 
 DCO core layout
 ---------------
 
-The DCO core with its injectors (dco_core) is the cell to be drawn. The drawn cell must show zero DRC errors and an
-LVS match, loses its estimated wire loads, and is simulated extracted in the DCO, phase-domain-response and loop
-benches. Its plot will be doc/plots/dco_core_layout.png. The layout is not yet drawn, so the plot and every
-figure in this table are not yet available.
+The DCO core with its injectors (dco_core) is drawn in Magic with the kit's device and cap_cmim generators by
+layout/dco_core.tcl (``make layout``). The n half is the p half mirrored about the horizontal axis, with the
+substrate tap along the axis. Each half holds its ring path, the latches of its nodes, its injector with the
+cap_cmim unit and the hold and tie switches, and the dummies on nodes 2 and 3. Every terminal drops to a Metal3 track
+in the channel between the halves, and the vring strap is one of those tracks. The twelve ports are labelled on
+Metal4 in the top cell.
+
+.. image:: plots/dco_core_layout.png
+
+The drawn core is signed off alone by ``signoff run signoff/dco_core.toml``. Its row, core.beta_600, is measured by
+benches/core.py on the extracted core at 600 MHz, fed by the DAC cell, loaded by the bank, the samplers and the
+output buffer, and driven through the front end, all of them schematics with the wire loads outside the core.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 20 30
+   :widths: 46 18 36
 
    * - figure
      - limit
-     - extracted
+     - extracted core (signoff run of signoff/dco_core.toml)
    * - area
      -
-     - not yet drawn
+     - 4055.8 um²
    * - DRC errors
      - 0
-     - not yet run
+     - 0
    * - LVS
      - match
-     - not yet run
-   * - highest frequency of the highest band, slow and ss cold
-     - ≥ 600 MHz
-     - not yet run
-   * - realignment factor at 600 MHz, every corner
+     - match
+   * - wiring capacitance of the cell
+     -
+     - 331.4 fF
+   * - wiring on p1, n1, p2, n2, p3, n3, vring
+     -
+     - 40.5, 41.3, 32.0, 33.1, 30.7, 31.8, 52.5 fF
+   * - realignment factor of the core at 600 MHz, typical, slow, fast
      - 0.3 to 0.7
-     - not yet run
-   * - reference spur at slow
-     - ≤ −32 dBc
-     - not yet run
+     - 0.521, 0.520, 0.473 (schematic with the same bench: 0.571, 0.540, 0.419)
+   * - code for 600 MHz at slow
+     -
+     - band 1, fine 719 (schematic: band 2, fine 393)
+
+The extracted core is not yet simulated in signoff/ilpll.toml's benches, so the DCO range, the realignment factor
+in the loop's fixture, the lock and the spur of this datasheet are still those of the schematic with estimated wire
+loads. The drawn ring nodes carry 31 to 41 fF against the 10 to 21 fF estimated for them, and the core needs one band
+more for 600 MHz at every corner, so the highest frequency at slow must be measured again on the extracted core.
 
 Open items
 ----------
@@ -1187,8 +1203,9 @@ reason, and no release is cut while one does.
      - The logic has not been through the OpenROAD flow, so its setup and hold slack at the slow and fast corners,
        its routing violations and its power are not known.
    * - DCO core layout
-     - Not drawn. No figure is extracted, and the realignment factor and the spur are judged on the schematic. The
-       layout's own fault case is not built.
+     - Drawn and signed off alone (DRC, LVS, core realignment factor, and a layout fault that LVS catches). The
+       loop's benches still simulate the schematic, so the DCO range, the realignment factor at 600 MHz and the spur
+       are not yet judged on the extracted core.
    * - 400 MHz at ff, 1.26 V, 125 °C
      - The lowest band reaches only 402.4 MHz there (schematic), so N = 8 is not available at that crossing.
    * - reference spur stretch
