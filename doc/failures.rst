@@ -828,3 +828,26 @@ The anchor run cost 5.2, 4.8 and 3.1 CPU minutes at fast, typical and slow. The 
 runs).
 Every figure here comes from signoff sim agree at each corner on the schematic, with the model fitted on the
 schematic (runs agree2-fast, agree2-typical and agree2-slow).
+
+Reference spur of the full transistor loop
+------------------------------------------
+
+The first full transistor loop on the merged cells locked at typical (lock flag at 2.81 us, 21 reference cycles held
+to the end) with a phase wander of 1.1 ps peak to peak over its held cycles, a static offset of +2.5 ps and a spur of
+-34.9 dBc at clk_out, which misses the stretch goal of -35 dBc (make loop-full, typical, schematic, 61.3 CPU minutes
+for the transistor run and 77.9 for the bench). The two-run form gave -38.8 dBc from the rising start (CI signoff run
+of c24fd7a) and -41.7 dBc from the falling start at typical.
+
+The loop settles where the sampler's decisions balance, about 2.5 ps after the injection crossing. The injector
+corrects nothing with the ring 48.0 ps before that crossing (the fitted lock offset at typical), so in the full loop
+the ring sits about 51 ps from the injector's null. From INJECT the loop walked fine from the anchored code 487 down
+to 474 and 475 while the sampler called the ring early, and the ring then ran its unpulled periods at 1671.0 ps, 0.26%
+slow. The periods that follow the rising and falling injection edges were cut by 22.4 and 21.5 ps and the ones before
+them by 4 to 5 ps. The 27 ps cut in each half reference period is beta 0.525 times the 51 ps. The transistor run of
+the two-run form starts 40 ps before the settling run's lock point and lasts 20 reference cycles, in which the
+integral path moves fine by about one code. Its ring therefore stays between the injector's null and the sampler's
+balance (static offsets of -13.6 ps and -16.9 ps), and its spur comes out 4 to 7 dB lower than the loop holds.
+
+No fix was made. The sampler's balance must be moved to the injector's null, or the null to the sampler, as the design
+review's finding on the sampler's instant asks at every corner. Note that the static offset against the injection
+crossing does not show this error, because the lock offset is not at that crossing.
