@@ -78,18 +78,19 @@ logic-bench: $(MODEL)
 fault-tests:
 	tests/faults/pytest_faults.sh
 
-# about 45 CPU minutes on one core; the figures of the last run are kept in doc/
+# about 78 CPU minutes on one core, near the bench's 90-minute limit; the figures of the last run are kept in doc/
 loop-full: all
 	@mkdir -p build
-	LOOP_FORM=full signoff sim signoff/ilpll.toml loop --corner typical > build/loop_full.log 2>&1; \
+	LOOP_FORM=full signoff sim signoff/ilpll.toml loop --corner typical --out build/loop_full > build/loop_full.log 2>&1; \
 	status=$$?; cat build/loop_full.log; \
 	{ echo "Written by make loop-full (LOOP_FORM=full signoff sim signoff/ilpll.toml loop --corner typical), exit $$status."; \
-	  echo; cat build/loop_full.log; } > doc/loop_full_typical.txt; \
+	  echo; cat build/loop_full.log; echo; echo "The bench's own log (spec/loop/typical/command.log):"; echo; \
+	  cat build/loop_full/spec/loop/typical/command.log; } > doc/loop_full_typical.txt; \
 	exit $$status
 
 # the two-run form at typical with the ring started at the falling crossing of p1 - n1 (preset crossing 1)
 loop-falling: all
-	LOOP_CROSSING=falling signoff sim signoff/ilpll.toml loop --corner typical
+	LOOP_CROSSING=falling signoff sim signoff/ilpll.toml loop --corner typical --out build/loop_falling
 
 # the drawn ring core, and its plot
 .PHONY: layout layout-plot
