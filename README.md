@@ -20,7 +20,7 @@ heartbeat-ilpll is the transmit clock of a serial-link PHY on IHP SG13G2 (1.2 V 
 
 ## Results
 
-Figures come from the schematic (leaf cells from xschem with estimated wire loads) or from the real-number model fitted at a corner, as the run column says. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, slow passives) and fast (ff, 1.26 V, −40 °C, fast passives), and the crossings that the limits hold as rows of their own. The worst corner is given. "CI signoff run" is the `signoff run signoff/ilpll.toml` of a clean-clone CI run of this tree, and a bench name alone is a `signoff sim` of that bench. Nothing is extracted yet. CI's own run prints every figure again, and `signoff/pending` gives each open row's reason.
+Figures come from the schematic (leaf cells from xschem with estimated wire loads) or from the real-number model fitted at a corner, as the run column says. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, slow passives) and fast (ff, 1.26 V, −40 °C, fast passives), and the crossings that the limits hold as rows of their own. The worst corner is given. "CI signoff run" is the `signoff run signoff/ilpll.toml` of a clean-clone CI run of this tree, and a bench name alone is a `signoff sim` of that bench. Only the drawn core's own configuration (below) is extracted. CI's own run prints every figure again, and `signoff/pending` gives each open row's reason.
 
 | row | limit | figure | corner | run | status |
 |---|---|---|---|---|---|
@@ -54,6 +54,8 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | logic setup and hold slack, slow and fast | ≥ 0 ns | | | flow script not built | not yet run |
 | routed logic violations | 0 | | | flow script not built | not yet run |
 
+The DCO ring core with its injectors is drawn in Magic with the kit's device generators (`make layout`, layout/dco_core.tcl), its p and n halves mirrored about one axis (doc/plots/dco_core_layout.png). `signoff run signoff/dco_core.toml` passes on its own: DRC clean, LVS matched, 4055.8 um², 331.4 fF of wiring in the cell with 31 to 41 fF on each ring node (p1 40.5, n1 41.3, p2 32.0, n2 33.1, p3 30.7, n3 31.8 fF, Magic extraction, capacitance only), and core.beta_600 of 0.521, 0.520 and 0.473 at typical, slow and fast on the extracted core (0.571, 0.540 and 0.419 on the schematic with the same bench), with a layout fault that LVS catches. The extracted core is not yet simulated in signoff/ilpll.toml's benches, so every figure of the table above is still from the schematic. It needs one band more for 600 MHz at every corner (band 1, fine 719 at slow), so the DCO's top at slow must be measured again on it.
+
 The DCO bench also holds its own goals at every corner (CI signoff run): DNL at most 0.0011 LSB over all 1024 codes, the DAC gate settling within 0.68 to 0.86 us after a vring step, and a ring drift of 0.005 to 0.027% over the first microsecond, so the F1 and F2 repairs hold at the corners. On 10 mismatch samples at typical the DAC stays monotonic with a smallest step of 0.45 LSB and a worst DNL of 0.66 LSB (dac bench, CI signoff run). doc/crossings.rst gives each block's figures at the crossings of the specification's ranges, and doc/design_review.rst the findings with their covering runs.
 
 The model bench fits the real-number model at its corner and runs it from reset: the controller locks in 13.09, 13.35 and 12.85 us at typical, slow and fast (worst of N = 8, 10 and 12 with the target at a band centre and between bands), and the fine search leaves at most 0.06% of frequency error, inside half the injection lock range (CI signoff run, model fitted on the schematic; the residual from signoff sim model at each corner). The agreement bench takes the whole transistor deck and that model through a 100 ps reference phase step from lock, after trimming the fine code from a short injected run so that the ring sits where the integral path would hold it, and the two responses differ by at most 12.00, 15.34 and 15.96% of the step at typical, slow and fast (CI signoff run).
@@ -77,7 +79,7 @@ The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 
 | power of the analog blocks | 2.52 mW | 3.51 mW |
 | CPU minutes (code search, anchor, settling, transistor) | 8.2, 7.9, 14.5, 9.8 (40.4 in all) | 8.2, 9.1, 16.7, 12.6 (46.5 in all) |
 
-At slow the same CI run gives lock_held 1 with 40 transistor cycles, a spur of −33.7 dBc at clk_out (−35.0 dBc at p1 − n1, −34.6 dBc at p2 − n2), a static offset of −11.1 ps and 1.97 mW, in 42.8 CPU minutes. The bench takes 40 to 47 CPU minutes a corner, over the 30 minutes that the two-run form is meant for. `make loop-full` keeps the full transistor loop at typical, and `make loop-falling` the two-run form from the falling crossing; neither has run on the merged cells.
+At slow the same CI run gives lock_held 1 with 40 transistor cycles, a spur of −33.7 dBc at clk_out (−35.0 dBc at p1 − n1, −34.6 dBc at p2 − n2), a static offset of −11.1 ps and 1.97 mW, in 42.8 CPU minutes. The bench takes 40 to 47 CPU minutes a corner, over the 30 minutes that the two-run form is meant for. `make loop-falling` runs the two-run form with the ring started at the falling crossing of p1 − n1. At typical it gave lock_held 1 with correction sign +1, a static offset of −16.9 ps, a spur of −41.7 dBc at clk_out and 2.52 mW in 39.9 CPU minutes (loop bench, LOOP_CROSSING=falling, typical, schematic). `make loop-full` runs the whole loop on transistors from INJECT with a 150 ps error and keeps its figures in doc/loop_full_typical.txt. At typical the lock flag rose at 2.81 us and lock held for 21 reference cycles, with a phase wander of 1.1 ps peak to peak and a static offset of +2.5 ps, in 77.9 CPU minutes (schematic). Its spur at clk_out was −34.9 dBc (−36.3 dBc at p1 − n1, −35.7 dBc at p2 − n2), 4 dB above the two-run form's −38.8 dBc. The full loop settles where the sampler balances, 51 ps from the injector's null, so the injection does work at every edge, and the two-run form's 20 transistor cycles end before the loop gets there. Its spur at slow is therefore likely optimistic, and moving the sampler's balance to the injector's null is open (signoff/pending, spur_sampler_balance).
 
 ![lock transient](doc/plots/settling_corners.png)
 
