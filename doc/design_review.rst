@@ -302,3 +302,29 @@ row fails (signoff sim model at slow with and without the patch, schematic, mode
 DAC line is set below a few MHz by the bias cell and above about 5 MHz by the DAC header's own thermal noise, so
 bypassing the mirror gate's filter resistor would raise the total only to about 5.4 ps (estimate from the stored
 decks of that run).
+
+The full loop and the drawn core
+--------------------------------
+
+On the merged cells the full transistor loop at typical wanders 1.1 ps peak to peak once locked, against 47 ps in
+the first loop, which ran a higher integral gain on a drifting DAC (make loop-full, schematic). The two-run form
+started at the falling crossing of p1 − n1 holds lock at typical with correction sign +1, so sampler C's crossing
+vote and the signed early_rise and early_fall work on transistors (make loop-falling, schematic).
+
+The same full loop shows a finding that the sampler's rows do not. The sampler's decision instant matches the
+injector's crossing within a few picoseconds, but the injector corrects nothing with the ring 48 ps before that
+crossing (the fitted lock offset at typical). The integral path holds the ring where the sampler balances, so the
+free ring runs 0.26% slow and the injection cuts about 22 ps from the period after each edge, which gives −34.9 dBc
+at clk_out against −38.8 dBc from the two-run form. The two-run form's transistor run starts near the injector's null
+and ends before the integral path has walked the ring to the sampler's balance, so its spur is optimistic by 4 to 7
+dB. The static offset, measured against the injection crossing, does not show the error. The sampler's balance has
+to move to the injector's null at every corner, by a delay in the injector's clock that tracks the null or by a
+calibration of the sampler offset against the injection's work. This is open.
+
+The DCO core is drawn and signed off alone (signoff run signoff/dco_core.toml: DRC clean, LVS matched, core.beta_600
+0.521, 0.520 and 0.473 at typical, slow and fast, extracted). The first drawing put 78 to 88 fF of wiring on each ring
+node, because tracks at minimum pitch coupled neighbouring nodes by 12 to 25 fF and the generator's Metal2 stripes
+added 3 to 5 fF a node. Ring tracks at a 1 um pitch, joiners inside each node's span, and Metal1 stripes strapped on
+Metal2 brought this to 31 to 41 fF. At slow the extracted core needs band 1, fine 719 for 600 MHz, against band 2,
+fine 393 on the schematic, so the DCO's top at slow has little room left once the extracted core is in the loop's
+benches, which it is not yet.
