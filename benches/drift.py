@@ -133,7 +133,7 @@ def drift(record, name):
 
 
 def simulate(name, text, high):
-    """A transient from the operating point with the ring's nodes held as the loop bench starts them."""
+    """A transient from the operating point, the ring's nodes started as the loop bench starts them."""
     step = fit.time_step(TARGET)
     record = f"{name}.txt"
     lines = [text, f".ic v(p1)=0 v(n1)={high:.4f} v(p2)={high:.4f} v(n2)=0",
@@ -145,6 +145,8 @@ def simulate(name, text, high):
 
 
 def main():
+    # DRIFT_BAND and DRIFT_FINE skip the code search, DRIFT_INJECTION=off holds the reference low, and
+    # DRIFT_HOLD=gate=0.667 (or vring or iref) holds that node by an ideal source, for diagnosis only
     if "DRIFT_BAND" in os.environ:
         band, fine = int(os.environ["DRIFT_BAND"]), int(os.environ["DRIFT_FINE"])
     else:

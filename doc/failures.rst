@@ -828,3 +828,99 @@ The anchor run cost 5.2, 4.8 and 3.1 CPU minutes at fast, typical and slow. The 
 runs).
 Every figure here comes from signoff sim agree at each corner on the schematic, with the model fitted on the
 schematic (runs agree2-fast, agree2-typical and agree2-slow).
+
+Ring fall after the loop bench's start
+--------------------------------------
+
+The fall of about 0.4% that the transistor ring showed once injected (see "Transistor ring slower than the settling
+run's ring") does not come from the injection. The loop bench's anchor and transistor runs start the ring at time zero
+from an operating point with its nodes held static, where vring sits 38 mV above the level that the running ring holds
+(0.830 against 0.792 V at typical), and the first injection follows 17 ns later. As the ring starts, vring falls
+within about 1 ns, and the header's drain overlap pulls the DAC's mirror gate down by 0.65 mV (0.66695 to 0.66630 V).
+The gate then relaxes back to iref, with a time constant of 0.10 us while the start-up bypass is closed and about 0.4
+us while it is open, and the ring slows with it (0.72% per mV of gate voltage at typical, 0.43% at slow and 0.75% at
+fast).
+
+benches/drift.py reproduces the anchor run in the fits' fixture at a fixed code, with the same start, the first
+injection about 17 ns later and the bypass closed for the first 212 ns. It takes the ring's frequency from the periods
+that hold no injection edge, as the anchor run does, in 30 ns windows from the first injection to 450 ns. It is a
+diagnostic and is not part of signoff/ilpll.toml. It was run by signoff sim through a configuration outside the
+project that includes signoff/ilpll.toml and adds the script as a bench (runs drift-bench-typ, drift-bench-typ492,
+drift-bench-slow and drift-bench-fast, and drift-free2-typ and drift-holdgate2-typ for the diagnostics). Every figure
+below is from the schematic, at band 6, fine 467 at typical where no code is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run (typical)
+     - first window
+     - end (450 ns)
+     - gate moved
+   * - static start, injected (the anchor run's conditions)
+     - 599.92 MHz
+     - 597.89 MHz
+     - +0.47 mV
+   * - static start, no reference
+     - 600.45 MHz
+     - 597.87 MHz
+     - +0.55 mV
+   * - static start, injected, mirror gate held at 0.66694 V by an ideal source
+     - 597.76 MHz
+     - 597.96 MHz
+     - 0
+   * - vring started at its running level, injected
+     - 597.52 MHz
+     - 597.65 MHz
+     - +0.04 mV
+
+A first form of the script, with windows counted from time zero, gave the same picture: 600.45 to 597.84 MHz with no
+reference at all (fitted time constant 113 ns), and, with the bypass open throughout, 600.52 to 598.88 MHz over the
+345 ns before the first injection and on to 598.06 MHz at 795 ns, with no step where the injection began (fitted time
+constant 0.41 us). Holding the gate removes the fall, so the gate is the node that carries it. In the first form's
+injected run with the anchor run's start, vring (-1.6 mV), iref (+0.2 mV, through the closed bypass) and the ring's
+common mode (-0.8 mV) moved with the gate, and the injector's middle nodes showed no trend beyond 0.5 mV of scatter.
+The supply is an ideal source in the fixture and in the loop bench's deck, so it can carry none of this.
+
+Started with vring at the level that the first run ends on, and with the ring's high nodes at that level rather than
+at 0.7 vdd (nodes above vring drive charge back into it as the ring starts), the ring moves far less. The table gives
+the change from the first window to the end (positive for a fall) and the peak-to-peak spread of the windows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code
+     - static start, change
+     - running start, change
+     - running start, spread
+   * - typical, band 6, fine 467
+     - 0.339%
+     - -0.021%
+     - 0.060%
+   * - typical, band 6, fine 492
+     - 0.336%
+     - -0.021%
+     - 0.058%
+   * - slow, band 2, fine 528
+     - 0.113%
+     - -0.054%
+     - 0.083%
+   * - fast, band 15, fine 474
+     - 0.462%
+     - 0.017%
+     - 0.041%
+
+Two small steps remain. The first window reads 0.02 to 0.08% low while the ring's waveform settles after its start,
+which the run with the gate held shows as well. When the bypass opens at 212 ns the gate steps by +0.03 to +0.05 mV as
+its switches turn off and stays there, and the ring steps by -0.02 to -0.03%. At fast and fine 438 the settled ring
+runs 0.6% below 600 MHz, beyond the lock range, and its windows spread by 0.106% as it slips against the injection.
+
+The fall is therefore an artefact of the benches' start, not a fault of a cell. On the chip the ring starts during
+BIAS_WAIT with the bypass closed, 1.28 us (about 12 time constants) before the band search, and the bypass opens
+before any search. No cell was changed. The remedy belongs in the loop bench's anchor and transistor runs and the
+agreement bench's runs, which were not changed here: start vring at the running ring's level in the initial
+conditions, with the ring's high nodes at that level too. About 1.7% of a vring error reaches the gate, so a level
+taken from the plan run within 3 mV would keep the kick near 0.05 mV and the ring within about 0.04% at typical
+(estimated from these runs, not run). The fits' free-running runs in model/fit.py also read the ring 6 to 12 cycles
+after a static start with the bypass open. At typical the first 30 ns of such a run read 600.52 MHz where the same
+code settles near 597.7 MHz, so the fitted codes sit about 0.45% (about 29 codes) below the settled ring. The anchor
+runs take this out for the loop and agreement benches.
