@@ -180,11 +180,13 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
        (four devices in parallel for each one before). The wrapper writes the register default gains.
      - dco bench: gate_settle_us 0.78, 0.86 and 0.68 us and ring_drift_pct 0.009, 0.005 and 0.027% over the first
        microsecond at typical, slow and fast. The loop runs at the register default gains (ki_shift 3) and locks
-       at typical and fast (CI signoff run, loop bench, two-run form) and at slow (signoff sim loop). Once
-       injection starts, the transistor
-       ring still settles about
-       0.4% lower within about 0.3 us (loop bench anchor run, typical); its node is not found yet
-       (signoff/pending, ring_drift).
+       at typical and fast (CI signoff run, loop bench, two-run form) and at slow (signoff sim loop). The 0.4%
+       fall that the loop bench's transistor ring showed after injection started is the mirror gate relaxing
+       from the kick it takes when the bench starts the ring from its static operating point, 17 ns before the
+       first injection, with a time constant of 0.10 us (bypass closed) to 0.4 us (open). Started at its running
+       vring level, the ring changes by -0.021, -0.054 and 0.017% at typical, slow and fast, against 0.339, 0.113
+       and 0.462% from the static start (benches/drift.py, schematic). The loop and agreement benches still start
+       from the static point (signoff/pending, ring_drift).
    * - F2
      - high
      - Binary legs of different finger widths carried different current per micron, so the major carries stepped
