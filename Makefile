@@ -90,3 +90,9 @@ loop-full: all
 # the two-run form at typical with the ring started at the falling crossing of p1 - n1 (preset crossing 1)
 loop-falling: all
 	LOOP_CROSSING=falling signoff sim signoff/ilpll.toml loop --corner typical
+
+# ilpll_ctrl through the stock OpenROAD flow (flow/README.md)
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
