@@ -52,7 +52,7 @@ if {$corner eq "typical"} {
     set file [open $power_file]
     set text [read $file]
     close $file
-    if {![regexp {"Total"[^\}]*"total_power"\s*:\s*([-0-9.eE+]+)} $text -> total]} {
+    if {![regexp {"Total"\s*:\s*\{[^\}]*"total"\s*:\s*([-0-9.eE+]+)} $text -> total]} {
         puts stderr "no total power in $power_file"
         exit 1
     }
