@@ -828,3 +828,20 @@ The anchor run cost 5.2, 4.8 and 3.1 CPU minutes at fast, typical and slow. The 
 runs).
 Every figure here comes from signoff sim agree at each corner on the schematic, with the model fitted on the
 schematic (runs agree2-fast, agree2-typical and agree2-slow).
+
+Controller place and route
+--------------------------
+
+The first flow run mapped ilpll_ctrl for area (18,044 cells, 45% utilisation, placement density 0.62). After
+global routing the timing repair stopped at -0.104 ns of setup slack at the slow corner on ``filter.fine[6]``. The
+path starts at ``early_cross``, which settles 1.5 ns after the falling edge of clk_logic, and runs through the
+crossing sign and the loop filter's shifted step, two sums and two clamps to the rising edge. That leaves half a
+clk_logic period, less the sampler's delay, for about 9 ns of logic at the slow corner. Pin access took 9.2 CPU
+minutes in global routing and again in detailed routing, and the first pass of the detailed router still had 2,629
+violations at 80%, so the run was stopped (hand run of flow/run.sh's flow step, build/flow).
+
+The second run mapped for speed (19,331 cells) at 35% utilisation and density 0.5 to shorten the detailed routing.
+Timing repair after the clock tree met setup and hold at both corners, but after global routing it stopped at
+-0.374 ns on ``filter.fine[3]`` with the global router's parasitics. The first pass of the detailed router took
+19.9 CPU minutes and left 5,768 violations (mostly Metal2 spacing and shorts), and the second 16.3 CPU minutes and
+left 2,186 (signoff sim flow).
