@@ -838,7 +838,7 @@ path starts at ``early_cross``, which settles 1.5 ns after the falling edge of c
 crossing sign and the loop filter's shifted step, two sums and two clamps to the rising edge. That leaves half a
 clk_logic period, less the sampler's delay, for about 9 ns of logic at the slow corner. Pin access took 9.2 CPU
 minutes in global routing and again in detailed routing, and the first pass of the detailed router still had 2,629
-violations at 80%, so the run was stopped (hand run of flow/run.sh's flow step, build/flow).
+violations at 80%, so the run was stopped (hand run of the flow's make step).
 
 The second run mapped for speed (19,331 cells) at 35% utilisation and density 0.5 to shorten the detailed routing.
 Timing repair after the clock tree met setup and hold at both corners, but after global routing it stopped at

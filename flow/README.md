@@ -73,6 +73,6 @@ rst_n and presetn assert the reset synchronisers directly, so the paths from the
 | die_area_um2 | die |
 | power_typical_mw | total power at typical with the timer's default activity |
 
-The power figure uses OpenSTA's default activity (0.1 toggles a clock cycle on the data inputs, propagated through the logic) with every clock running, so it is an upper estimate for a block that is mostly idle once locked.
+The power figure uses OpenSTA's default activity (0.1 toggles a clock cycle on the data inputs, propagated through the logic) with every clock running. It is not a measured activity, and most of the registers hold still once the loop is locked.
 
 Reports and logs are left in `build/flow/` (`flow.log`, `report_CORNER.log`, and `reports/ihp-sg13g2/ilpll_ctrl/base/timing_CORNER.rpt`).
