@@ -844,4 +844,24 @@ The second run mapped for speed (19,331 cells) at 35% utilisation and density 0.
 Timing repair after the clock tree met setup and hold at both corners, but after global routing it stopped at
 -0.374 ns on ``filter.fine[3]`` with the global router's parasitics. The first pass of the detailed router took
 19.9 CPU minutes and left 5,768 violations (mostly Metal2 spacing and shorts), and the second 16.3 CPU minutes and
-left 2,186 (signoff sim flow).
+left 2,186 (signoff sim flow). The third pass left 1,916 and the
+fourth 0. Three antenna violations were repaired with diodes and routed again, and the
+block ended with 0 detailed-route and 0 antenna violations. The whole flow took 108.8 CPU minutes (61 minutes on two
+cores), 44 of them in detailed routing.
+
+Timed on the routed block with the PDK's OpenRCX rules, the slacks were -3.80 ns setup and +0.31 ns hold at the slow
+corner (maximum RC) and +0.83 ns setup and +0.11 ns hold at the fast corner (minimum RC). The slow miss is on a
+different path from the one the flow repaired: the fine search's interpolation, from ``fines.flips_above[2]``
+through the multipliers into the divider's start value at ``fines.interpolation.remainder[22]``, with 23.3 ns of
+data path in the 20 ns period.
+The APB read path to ``prdata`` misses by up to 0.85 ns at slow as well.
+Several nets on the divider path carry 0.1 to 0.22 pF with slews up to 3.2 ns, above the library's limit. The PDK's rules give
+Metal2 about four times the coupling capacitance at minimum spacing of the platform's rules, which the flow's wire
+estimates are fitted to, so the flow neither buffered these nets nor saw the path. flow/report.tcl run by hand on the
+same routed block with the platform's rules gave +0.077 ns at slow (signoff sim flow of e4a85d7, and the hand run).
+
+The next attempt gives the flow layer RC values fitted to the PDK's maximum rules (``LAYER_PARASITICS_FILE``), so
+that repair_design and repair_timing see the heavier wires. It was not run. The path can also be cut in the RTL: the
+numerator that the divider loads at its start comes straight from two chained multipliers in fine_search.sv
+(``weight_above`` and ``phase_sum`` from the flip counts), and a register on those products one cycle ahead of the
+start would split it.

@@ -75,4 +75,24 @@ rst_n and presetn assert the reset synchronisers directly, so the paths from the
 
 The power figure uses OpenSTA's default activity (0.1 toggles a clock cycle on the data inputs, propagated through the logic) with every clock running. It is not a measured activity, and most of the registers hold still once the loop is locked.
 
+## Results
+
+From `signoff sim signoff/ilpll.toml flow` on commit e4a85d7 (routed layout, extracted):
+
+| figure | value | limit |
+|---|---|---|
+| setup slack, slow | -3.80 ns | at least 0 |
+| hold slack, slow | 0.31 ns | at least 0 |
+| setup slack, fast | 0.83 ns | at least 0 |
+| hold slack, fast | 0.11 ns | at least 0 |
+| detailed-route violations | 0 | |
+| antenna violations | 0 | |
+| route violations | 0 | at most 0 |
+| cells | 18,807 | |
+| cell area | 244,890 um2 | |
+| die | 737,211 um2 | |
+| power at typical | 10.1 mW | |
+
+The slow setup miss is on the fine search's interpolation, from the flip counts through two multipliers into the divider's start value, and on the APB read path to prdata. The PDK's OpenRCX rules give far more coupling capacitance than the platform's rules, which the flow's wire estimates follow, so the flow left long nets unbuffered. With the platform's rules the same routed block has +0.077 ns of setup slack at slow (flow/report.tcl by hand). The run took 108.8 CPU minutes, 44 of them in detailed routing.
+
 Reports and logs are left in `build/flow/` (`flow.log`, `report_CORNER.log`, and `reports/ihp-sg13g2/ilpll_ctrl/base/timing_CORNER.rpt`).
