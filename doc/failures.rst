@@ -836,7 +836,7 @@ The first flow run mapped ilpll_ctrl for area (18,044 cells, 45% utilisation, pl
 global routing the timing repair stopped at -0.104 ns of setup slack at the slow corner on ``filter.fine[6]``. The
 path starts at ``early_cross``, which settles 1.5 ns after the falling edge of clk_logic, and runs through the
 crossing sign and the loop filter's shifted step, two sums and two clamps to the rising edge. That leaves half a
-clk_logic period, less the sampler's delay, for about 9 ns of logic at the slow corner. Pin access took 9.2 CPU
+clk_logic period, less the sampler's delay, for about 9 ns of logic at the slow corner. Pin access took about 9 CPU
 minutes in global routing and again in detailed routing, and the first pass of the detailed router still had 2,629
 violations at 80%, so the run was stopped (hand run of the flow's make step).
 
