@@ -110,3 +110,9 @@ build/layout/dco_core.gds: layout/dco_core.tcl
 
 layout-plot: build/layout/dco_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/plots/dco_core_layout.png
+
+# ilpll_ctrl through the stock OpenROAD flow (flow/README.md)
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
