@@ -733,34 +733,34 @@ drawn.
      - logic, met
    * - setup slack, slow, after routing
      - ≥ 0 ns
-     -
-     -
-     - flow
-     - not yet run
+     - −3.80 ns
+     - slow
+     - routed, extracted
+     - flow, missed
    * - hold slack, slow, after routing
      - ≥ 0 ns
-     -
-     -
-     - flow
-     - not yet run
+     - +0.31 ns
+     - slow
+     - routed, extracted
+     - flow, met
    * - setup slack, fast, after routing
      - ≥ 0 ns
-     -
-     -
-     - flow
-     - not yet run
+     - +0.83 ns
+     - fast
+     - routed, extracted
+     - flow, met
    * - hold slack, fast, after routing
      - ≥ 0 ns
-     -
-     -
-     - flow
-     - not yet run
+     - +0.11 ns
+     - fast
+     - routed, extracted
+     - flow, met
    * - detailed-route and antenna violations
      - 0
-     -
-     -
-     - flow
-     - not yet run
+     - 0
+     - none
+     - routed, extracted
+     - flow, met
    * - sampler timing offset after trim at ss, 1.14 V, −40 °C, worst of 10 samples
      - ≤ 10 ps
      - 5.33 ps
@@ -780,9 +780,11 @@ drawn.
      - schematic
      - frontend, met
 
-The power row covers every analog block on the one supply and leaves out the logic. The flow rows wait for the
-logic's OpenROAD script, which is being built. The flow times the logic at its own slow and fast corners with a 5%
-derate.
+The power row covers every analog block on the one supply and leaves out the logic. The flow places and routes the
+logic with the kit's stock OpenROAD flow and times it at its own slow and fast corners with a 5% derate and the kit's
+maximum and minimum extraction rules (signoff sim flow on e4a85d7). The slow setup misses on the fine search's
+interpolation divider, whose start value comes straight from two chained multipliers; the logic has 18,807 cells and
+244,890 um² of cells.
 
 The project holds the DCO and DAC to goals of its own beside the specification's rows. These are the design margins
 that the findings of the design review called for.
@@ -1002,8 +1004,8 @@ Power
 The specification's power row is judged on the loop bench's transistor run, which feeds every analog block from one
 supply, so it gives no split by block. Two block benches print the supply power of their own block at their own
 operating point. Those figures are listed below. They are not a split of the loop's figure and are not subtracted
-from it. The bias, the front end and the samplers have no power figure of their own, and the logic's power waits for
-the flow.
+from it. The bias, the front end and the samplers have no power figure of their own, and the logic's power comes from
+the flow with OpenSTA's default activity on every clock.
 
 .. list-table:: Supply power, CI signoff run, schematic
    :header-rows: 1
@@ -1039,10 +1041,10 @@ the flow.
      - not measured
      - not measured
      -
-   * - logic
-     - not yet run
-     - not yet run
-     - not yet run
+   * - logic, every clock running at OpenSTA's default activity
+     - 10.1 mW
+     - not run
+     - not run
      - flow
 
 Crossings
@@ -1200,8 +1202,9 @@ reason, and no release is cut while one does.
    * - item
      - state
    * - logic timing and routing
-     - The logic has not been through the OpenROAD flow, so its setup and hold slack at the slow and fast corners,
-       its routing violations and its power are not known.
+     - Routed with no violation, and hold and fast setup met, but setup at slow misses by 3.80 ns on the fine
+       search's interpolation divider, and the logic draws 10.1 mW at default activity. Its arithmetic must be
+       made sequential.
    * - DCO core layout
      - Drawn and signed off alone (DRC, LVS, core realignment factor, and a layout fault that LVS catches). The
        loop's benches still simulate the schematic, so the DCO range, the realignment factor at 600 MHz and the spur
@@ -1210,22 +1213,19 @@ reason, and no release is cut while one does.
      - The lowest band reaches only 402.4 MHz there (schematic), so N = 8 is not available at that crossing.
    * - reference spur stretch
      - −33.7 dBc at slow against the −35 dBc stretch goal. The −32 dBc row is met.
-   * - falling-crossing start on transistors
-     - The two-run form from the falling crossing of p1 − n1 is built but has not run with the anchor run. An
-       earlier hand run from that crossing gave the wrong correction sign. The logic bench covers that start on the
-       model.
-   * - phase wander on transistors
-     - The settling run's behavioural ring wanders 0.69 ps at typical (CI signoff run), but a full transistor loop
-       on the current cells has not run, so the wander with the repaired DAC on transistors is not shown.
-   * - ring drift after injection starts
-     - Once injected, the transistor ring at typical falls by about 0.4% with a time constant near 0.1 us, then
-       holds within 0.02% (loop bench, schematic). Lock is held with it at every corner, but the node that carries
-       the fall is not found.
+   * - reference spur at the sampler's balance
+     - The full transistor loop at typical holds the ring where the sampler balances, 51 ps from the injector's
+       null, and gives −34.9 dBc against −38.8 dBc from the two-run form, so the spur at slow is likely 4 to 7 dB
+       worse than the row's figure.
+   * - ring fall in the loop bench
+     - The 0.4% fall of the transistor ring after injection starts is the bench's static start kicking the DAC
+       mirror gate. Started at its running vring level the ring holds within 0.06% (benches/drift.py); the loop
+       and agreement benches do not start that way yet.
    * - verification time
      - The loop bench takes 40 to 47 CPU minutes a corner and a clean-clone CI run 86.7 minutes of wall time, over
        the 30 minutes aimed at.
    * - datasheet
-     - This draft lacks the layout's figures and plot, the flow's figures and the extracted rows.
+     - The extracted core is not yet in the loop's benches, so the extracted rows are still from the schematic.
 
 doc/design_review.rst lists the findings of the design reviews with the runs that cover them, and doc/failures.rst
 the design failures met on the way.
