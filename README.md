@@ -51,11 +51,11 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | integrated jitter (stretch) | ≤ 7 ps rms | 3.12 ps (an estimate) | slow | as above | met (estimate) |
 | model against transistors, phase step | ≤ 20% | 15.96% (12.00% typical, 15.34% slow) | fast | schematic against the model fitted at the corner, CI signoff run, agree bench | met |
 | logic bench failures, cases, reset unknowns | 0, ≥ 6, 0 | 0, 16, 0 | none | model (Verilator) and Icarus, CI signoff run, logic bench | met |
-| logic setup slack, slow | ≥ 0 ns | −3.80 ns (fine search's interpolation divider) | slow | routed and extracted logic, flow bench (signoff sim flow on e4a85d7) | unmet |
+| logic setup slack, slow | ≥ 0 ns | −3.80 ns (fine search's interpolation divider) | slow | routed and extracted logic, signoff sim flow on e4a85d7 (flow not yet in CI) | unmet |
 | logic hold slack slow, setup and hold fast | ≥ 0 ns | +0.31, +0.83, +0.11 ns | slow, fast | as above | met |
 | routed logic violations | 0 | 0 (detailed route and antenna) | none | as above | met |
 
-The controller is placed and routed by the kit's stock OpenROAD flow (flow/run.sh, `make flow`, bench `flow`). It routes with no detailed-route or antenna violation, in 18,807 cells, 244,890 um² of cells and a 737,211 um² die. Hold slack is +0.31 ns at slow and +0.11 ns at fast, setup slack +0.83 ns at fast and −3.80 ns at slow, on the routed and extracted block with a 5% derate (signoff sim flow on e4a85d7). The slow setup misses on the fine search's interpolation divider, whose start value comes straight from two chained multipliers, with the kit's maximum OpenRCX rules loading the wires far beyond the flow's own estimates. The logic's power at typical is 10.1 mW with OpenSTA's default activity, against 0.5 mW planned, and the flow takes 109 CPU minutes, so the controller's arithmetic must be made sequential (signoff/pending).
+The controller is placed and routed by the kit's stock OpenROAD flow (flow/run.sh, `make flow`). It routes with no detailed-route or antenna violation, in 18,807 cells, 244,890 um² of cells and a 737,211 um² die. Hold slack is +0.31 ns at slow and +0.11 ns at fast, setup slack +0.83 ns at fast and −3.80 ns at slow, on the routed and extracted block with a 5% derate (signoff sim flow on e4a85d7). The slow setup misses on the fine search's interpolation divider, whose start value comes straight from two chained multipliers, with the kit's maximum OpenRCX rules loading the wires far beyond the flow's own estimates. The logic's power at typical is 10.1 mW with OpenSTA's default activity, against 0.5 mW planned, and the flow takes 109 CPU minutes, so the controller's arithmetic must be made sequential. Until then the flow is not a bench of signoff/ilpll.toml, because signoff would start it about 37 minutes into its run and carry CI past 120 minutes, and its rows stand in signoff/pending with these figures.
 
 The DCO ring core with its injectors is drawn in Magic with the kit's device generators (`make layout`, layout/dco_core.tcl), its p and n halves mirrored about one axis (doc/plots/dco_core_layout.png). `signoff run signoff/dco_core.toml` passes on its own: DRC clean, LVS matched, 4055.8 um², 331.4 fF of wiring in the cell with 31 to 41 fF on each ring node (p1 40.5, n1 41.3, p2 32.0, n2 33.1, p3 30.7, n3 31.8 fF, Magic extraction, capacitance only), and core.beta_600 of 0.521, 0.520 and 0.473 at typical, slow and fast on the extracted core (0.571, 0.540 and 0.419 on the schematic with the same bench), with a layout fault that LVS catches. The extracted core is not yet simulated in signoff/ilpll.toml's benches, so every figure of the table above is still from the schematic. It needs one band more for 600 MHz at every corner (band 1, fine 719 at slow), so the DCO's top at slow must be measured again on it.
 
