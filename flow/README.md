@@ -1,6 +1,6 @@
 # ilpll_ctrl place and route
 
-ilpll_ctrl is placed and routed by the stock OpenROAD-flow-scripts at `$FLOW_HOME` on the ihp-sg13g2 platform. `flow/run.sh` (also `make flow`, and the `flow` bench of `signoff/ilpll.toml`) runs the flow from synthesis to detailed routing in `build/flow/`, then times the routed block at the slow and fast corners in sessions of its own and prints the figures as `name = number` lines. Every run starts from an empty `build/flow/`. The script exits non-zero when a step of the flow fails or a figure cannot be read.
+ilpll_ctrl is placed and routed by the stock OpenROAD-flow-scripts at `$FLOW_HOME` on the ihp-sg13g2 platform. `flow/run.sh` (also `make flow`) runs the flow from synthesis to detailed routing in `build/flow/`, then times the routed block at the slow and fast corners in sessions of its own and prints the figures as `name = number` lines. Every run starts from an empty `build/flow/`. The script exits non-zero when a step of the flow fails or a figure cannot be read.
 
 The stock synthesis reads the SystemVerilog with yosys's built-in `read_slang` (`SYNTH_HDL_FRONTEND = slang`), so no conversion step is needed. Nothing from the flow is copied into the repository. The flow is given its configuration and hooks from this folder:
 
@@ -96,3 +96,5 @@ From `signoff sim signoff/ilpll.toml flow` on commit e4a85d7 (routed layout, ext
 The slow setup miss is on the fine search's interpolation, from the flip counts through two multipliers into the divider's start value, and on the APB read path to prdata. The PDK's OpenRCX rules give far more coupling capacitance than the platform's rules, which the flow's wire estimates follow, so the flow left long nets unbuffered. With the platform's rules the same routed block has +0.077 ns of setup slack at slow (flow/report.tcl by hand). The run took 108.8 CPU minutes, 44 of them in detailed routing.
 
 Reports and logs are left in `build/flow/` (`flow.log`, `report_CORNER.log`, and `reports/ihp-sg13g2/ilpll_ctrl/base/timing_CORNER.rpt`).
+
+The script is not yet a bench of `signoff/ilpll.toml`. It takes 109 CPU minutes, and signoff would start it about 37 minutes into its run, after the rows ahead of it, which would carry CI past 120 minutes. The figures above come from a run in which it was one (`signoff sim signoff/ilpll.toml flow` on e4a85d7), and the five flow rows stand in `signoff/pending` with them.
