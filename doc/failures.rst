@@ -1044,3 +1044,14 @@ that repair_design and repair_timing see the heavier wires. It was not run. The 
 numerator that the divider loads at its start comes straight from two chained multipliers in fine_search.sv
 (``weight_above`` and ``phase_sum`` from the flip counts), and a register on those products one cycle ahead of the
 start would split it.
+
+The full loop at slow
+~~~~~~~~~~~~~~~~~~~~~
+
+The full transistor loop was also run at slow, through a copy of signoff/ilpll.toml whose loop bench may take 200
+minutes (LOOP_FORM=full signoff sim loop --corner slow, schematic, 85 CPU minutes). The lock flag rose at 3.91 us,
+later than the bench's 4 us run allows for its 20 held cycles, so the run ended at the flag and lock_held reads 0
+with no held cycle. Over the run's last cycles, with the fine code still settling, the spur at clk_out was -32.6 dBc
+(-33.9 dBc at p1 - n1, -33.5 dBc at p2 - n2), against -33.7 dBc from the two-run form, with a static offset of -3.2
+ps against the injector's null at -66 ps and 1.97 mW. The slow corner therefore sits within about 1 dB of the -32
+dBc row once the loop holds the ring at the sampler's balance.
