@@ -1045,8 +1045,8 @@ numerator that the divider loads at its start comes straight from two chained mu
 (``weight_above`` and ``phase_sum`` from the flip counts), and a register on those products one cycle ahead of the
 start would split it.
 
-The full loop at slow
-~~~~~~~~~~~~~~~~~~~~~
+Full transistor loop at slow
+----------------------------
 
 The full transistor loop was also run at slow, through a copy of signoff/ilpll.toml whose loop bench may take 200
 minutes (LOOP_FORM=full signoff sim loop --corner slow, schematic, 85 CPU minutes). The lock flag rose at 3.91 us,
