@@ -101,6 +101,6 @@ python3 -m pip install -r requirements.txt && python3 -m pytest -q tests        
 make && signoff sim signoff/ilpll.toml loop --corner typical                    # the closed loop on transistors at typical, prints lock_held
 ```
 
-The loop bench takes about 40 CPU minutes at typical (CI signoff run), two ngspice processes at most.
+The loop bench takes about 40 CPU minutes at typical (CI signoff run), two ngspice processes at most. The whole of `.ci/run` on a clean clone of d9a6c18 with an empty HOME passed in 101.1 minutes and 503.0 CPU minutes on 8 cores, with the same figures as the run of c24fd7a that the table quotes; that is well over the 30 minutes aimed at, and on 2 cores it would not finish within CI's 120 (signoff/pending, ci_time).
 
 `signoff` is a tool this project needs: it runs every bench at every corner and holds each figure to the specification (`signoff run signoff/ilpll.toml`). Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
