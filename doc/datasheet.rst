@@ -1222,8 +1222,8 @@ reason, and no release is cut while one does.
        mirror gate. Started at its running vring level the ring holds within 0.06% (benches/drift.py); the loop
        and agreement benches do not start that way yet.
    * - verification time
-     - The loop bench takes 40 to 47 CPU minutes a corner and a clean-clone CI run 86.7 minutes of wall time, over
-       the 30 minutes aimed at.
+     - The loop bench takes 40 to 47 CPU minutes a corner and a clean-clone CI run 101.1 minutes of wall time
+       and 503 CPU minutes, over the 30 minutes and 180 CPU minutes aimed at.
    * - datasheet
      - The extracted core is not yet in the loop's benches, so the extracted rows are still from the schematic.
 
