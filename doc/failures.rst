@@ -1053,5 +1053,8 @@ minutes (LOOP_FORM=full signoff sim loop --corner slow, schematic, 85 CPU minute
 later than the bench's 4 us run allows for its 20 held cycles, so the run ended at the flag and lock_held reads 0
 with no held cycle. Over the run's last cycles, with the fine code still settling, the spur at clk_out was -32.6 dBc
 (-33.9 dBc at p1 - n1, -33.5 dBc at p2 - n2), against -33.7 dBc from the two-run form, with a static offset of -3.2
-ps against the injector's null at -66 ps and 1.97 mW. The slow corner therefore sits within about 1 dB of the -32
-dBc row once the loop holds the ring at the sampler's balance.
+ps against the injector's null at -66 ps and 1.97 mW. The same deck run again by hand with its stop moved to 4.7 us
+(ngspice on the bench's deck, 78 CPU minutes) held lock for 21 reference cycles with the right count and
+correction sign, a phase wander of 2.5 ps, and a spur of -32.56 dBc at clk_out (-33.94 dBc at p1 - n1, -33.46 dBc at
+p2 - n2) over its held cycles. The slow corner therefore meets the -32 dBc row by 0.56 dB once the loop holds the
+ring at the sampler's balance, against the 1.7 dB that the two-run form shows.
