@@ -128,6 +128,7 @@ def main():
         "band_600": code.band,
         "fine_600": code.fine,
         "f_600_mhz": code.hz / 1e6,
+        "cpu_minutes": fit.spicerun.cpu_minutes(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -177,6 +177,7 @@ def main():
         "dnl_worst_code": result.worst_code,
         "step_min_lsb": result.min_step_lsb,
         "monotonic": int(result.monotonic),
+        "cpu_minutes": spicerun.cpu_minutes(),
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

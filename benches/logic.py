@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -129,6 +130,9 @@ def main():
     print(f"cases = {finished_cases}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_minutes = {(children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60:.3g}")
 
     # a case that crashed or timed out, or a reset test that could not run, is a failed simulation
     if finished_cases < len(CASES) or unknowns is None:

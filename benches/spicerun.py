@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -18,6 +19,13 @@ class Figures(dict):
     """Printed figures of one run, with the CPU seconds that its ngspice took."""
 
     cpu_seconds = 0.0
+
+
+def cpu_minutes():
+    """CPU of this bench so far, its ngspice runs included."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
 
 
 def folder():
