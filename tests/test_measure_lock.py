@@ -191,6 +191,23 @@ def test_offset_nearest_crossing_either_side():
     assert phase_offsets(injection, ring, ring_period=T_REF / N) == pytest.approx(np.full(40, -20e-12), abs=1e-18)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_guard_of_a_quarter_period(sign):
+    # rising crossings only, so the nearest one may lie up to half a period away
+    injection = injection_edges()
+    period = T_REF / N
+
+    def rising(offset):
+        return injection[0] + offset + period * np.arange(-2, 20 * N + 2)
+
+    inside = sign * 0.24 * period
+    assert phase_offsets(injection, rising(inside)) == pytest.approx(np.full(40, inside), abs=1e-18)
+    with pytest.raises(ValueError, match="no ring crossing within a quarter period of the injection edge at 1e-09 s"):
+        phase_offsets(injection, rising(sign * 0.3 * period))
+    with pytest.raises(ValueError, match="no ring crossing within a quarter period"):
+        phase_offsets(injection, rising(sign * 0.45 * period), ring_period=period)
+
+
 def test_offset_bad_inputs():
     injection = injection_edges()
     with pytest.raises(ValueError, match="injection_edges must be a non-empty list of numbers"):
@@ -303,6 +320,13 @@ def test_correction_detector_swapped(sign):
 def test_correction_error_grows(sign):
     errors = sign * SETTLING[::-1]
     assert correction_sign(errors, (errors < 0).astype(int), 0.0, threshold=10e-12) == -1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_from_first_judged_edge(sign):
+    # the ring passes 3 ps from lock at the first edge, is then 50 ps off and is pulled back to 6 ps
+    errors = sign * np.array([3e-12, -50e-12, -25e-12, -12e-12, -6e-12])
+    assert correction_sign(errors, (errors < 0).astype(int), 0.0, threshold=10e-12) == 1
 
 
 def test_correction_decisions_near_lock_not_judged():

@@ -173,6 +173,19 @@ def test_ring_crossing_with_swapped_inputs():
     assert swapped.swing == pytest.approx(0.82, rel=1e-4)
 
 
+@pytest.mark.parametrize("drift", [0.1, -0.1])
+def test_ring_crossing_level_on_a_drifting_common_mode(drift):
+    # 32 samples a cycle put each crossing near the middle of a sample step,
+    # where the common mode moves by 0.62 mV
+    time, positive, negative = ring(points=161)
+    common = drift * time / time[-1]
+    crossing = ring_crossing(time, positive + common, negative + common)
+
+    # rising crossings at 2 pi f t + 0.3 = 2 pi k for k = 1 to 5, and the drift is linear
+    middle = (3 - 0.3 / (2 * np.pi)) / 600e6
+    assert crossing.level == pytest.approx(0.4 + drift * middle / time[-1], abs=2e-6)
+
+
 def test_ring_crossing_rejects_bad_input():
     time, positive, negative = ring(cycles=1, points=2001)
     with pytest.raises(ValueError, match="rising crossings"):
