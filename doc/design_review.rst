@@ -247,9 +247,10 @@ again (V1 to V5, folded into the rows below). Figures are from the schematic unl
      - Planted bugs in the bench scripts and measurements survived pytest, and the spur left out the N/2 multiple.
      - Figures computed in the benches moved into measure/ with tests on synthetic signals, and the spur includes the
        N/2 multiple.
-     - make fault-tests: 10 of 10 planted measurement bugs caught (lock offset sign, power halved, spur window of 5
-       cycles, N/2 multiple dropped, carrier tolerance tenfold, f_min from band 0, overlap reversed, and three in the
-       PDR slope).
+     - make fault-tests: 13 of 13 planted measurement bugs caught (lock offset sign, power halved, spur window of 5
+       cycles, N/2 multiple dropped, carrier tolerance tenfold, f_min from band 0, overlap reversed, three in the
+       PDR slope, and the three of G10: the ring's crossing level one sample early, the phase guard at half a
+       period, and the correction judged from edge 0).
    * - F8
      - medium
      - In an empty HOME, several xschem processes raced for fontconfig's cache and one netlist failed.
