@@ -2,6 +2,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -9,6 +10,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import spicerun  # noqa: E402
 from measure import read_wrdata  # noqa: E402
+from measure.cells import load_copy  # noqa: E402
 from measure.offset import flip_point, read_trials, ring_crossing, worst  # noqa: E402
 
 TARGET_HZ = 600e6
@@ -35,6 +37,12 @@ HISTORY_PERIODS = 0.5
 START_MARGIN = 0.15e-9
 RESTART_TOLERANCE = 0.1
 
+# the sampler cell's latch, trim and output stage, which a sampler that only loads its clock and inputs leaves out
+SAMPLER_CORE = (["XM3", "XM4", "XM5", "XM6", "XMTR1", "XMTR2"]
+                + [f"XMTD{bit}{side}" for bit in range(6) for side in "PN"]
+                + [f"XMT{bit}" for bit in range(6)]
+                + [f"XMS{number}" for number in range(1, 9)])
+
 # nodes held at the edge run's state when a trial starts
 FRONT_END = ("xdcc.", "xs2d.")
 FRONT_END_NETS = ("ref_in", "ref_dc", "clk_logic", "inj", "injb", "inj_a", "injb_b")
@@ -51,6 +59,11 @@ def bits(name, value, width, vdd, drive="2k"):
 
 def bus(name, width):
     return " ".join(f"{name}[{bit}]" for bit in reversed(range(width)))
+
+
+def sampler_load():
+    """The sampler cell as a load on its clock, short line and inputs, without its latch, trim and output stage."""
+    return load_copy(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "sampler", "sampler_load", SAMPLER_CORE)
 
 
 def nominal_header():
@@ -286,10 +299,11 @@ Rshort short_drive short 2k
 {bits("trim_b", 32, 6, vdd)}
 {bits("trim_c", 32, 6, vdd)}
 
-* sampler A under test, B and C as the injection clocks' other loads
+* sampler A under test, B and C as loads on the injection clocks, the short line and the ring pair
+{sampler_load()}
 Xsa vdd 0 ringp ringn inj_a short {bus("trim", 6)} early_rise sampler
-Xsb vdd 0 ringp ringn injb_b short {bus("trim_b", 6)} early_fall sampler
-Xsc vdd 0 ringn ringp inj_a short {bus("trim_c", 6)} early_cross sampler
+Xsb vdd 0 ringp ringn injb_b short {bus("trim_b", 6)} early_fall sampler_load
+Xsc vdd 0 ringn ringp inj_a short {bus("trim_c", 6)} early_cross sampler_load
 Xw_early_rise early_rise 0 cparasitic c=10f
 Xw_early_fall early_fall 0 cparasitic c=10f
 Xw_early_cross early_cross 0 cparasitic c=10f
@@ -433,6 +447,12 @@ set centre_guess = "$&guess_value"
 """
 
 
+def cpu_minutes():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
+
+
 def main():
     corner = spicerun.corner()
     vdd = corner["vdd"]
@@ -485,6 +505,7 @@ def main():
     }
     if abs(trim - 32) >= 4:
         figures["trim_step_ps"] = abs(flips["rise", "trimmed"] - flips["rise", "raw"]) / abs(trim - 32)
+    figures["cpu_minutes"] = cpu_minutes()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 
