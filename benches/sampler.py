@@ -299,7 +299,8 @@ Rshort short_drive short 2k
 {bits("trim_b", 32, 6, vdd)}
 {bits("trim_c", 32, 6, vdd)}
 
-* sampler A under test, B and C as loads on the injection clocks, the short line and the ring pair
+* sampler A under test, B and C as loads on the injection clocks, the short line and the ring pair, since their
+* decisions are never read
 {sampler_load()}
 Xsa vdd 0 ringp ringn inj_a short {bus("trim", 6)} early_rise sampler
 Xsb vdd 0 ringp ringn injb_b short {bus("trim_b", 6)} early_fall sampler_load
