@@ -1,5 +1,6 @@
 import functools
 import pathlib
+import re
 import sys
 from dataclasses import dataclass
 
@@ -54,6 +55,14 @@ SLOPE_WINDOW = 40e-12
 PDR_NEAR_SLACK = SLOPE_WINDOW
 
 RING_NODES = ("p1", "n1", "p2", "n2")
+
+# A reference-free run holds the front end's outputs at their levels with the reference low,
+# through about the on-resistance of the converter's output inverters, and leaves out the parts
+# that only switch behind the ring's loads: the samplers' trim plates and output latches, the
+# output buffer's serializer driver with its pin, and the prescaler.
+FRONT_END_OHMS = 100
+QUIET_PARTS = {"sampler": (r"xmtd\d+[pn]|xmt\d+|xmtr\d+|xms\d+", 28), "outbuf": (r"xm[cd][np]", 4)}
+CODE_NODES = re.compile(r"(?i)(band|fine)[\[_]|xdco\.xdac\.|xdco\.xbank\.")
 VECTORS = ("p1", "n1", "p2", "n2", "inj", "injb", "inj_a", "clk_logic", "div8")
 
 
@@ -121,27 +130,33 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
 
 
-def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, shorten=0):
+def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, shorten=0, quiet=False):
     """The DCO alone, with no loop and no logic, fed by the bias cell and loaded as in the IP.
 
     inj and injb come from the front end, whose reference source lists (time, level) points
     and is held low when there are none.  code_steps lists (time, band, fine) changes of the
-    code after the start.
+    code after the start.  A quiet fixture takes no reference and keeps only the loads that
+    set the ring's frequency.
     """
+    if quiet and (reference or lengthen or shorten):
+        raise ValueError("a quiet fixture has no front end")
     vdd = _vdd()
-    lines = [spicerun.includes("spice/dco.spice"), "", "* supply and reference", f"Vdd vdd 0 {vdd}"]
-    if reference:
-        lines.append(f"Vref ref_src 0 {_pwl([(0.0, 0.0)] + list(reference))}")
+    included = spicerun.includes("spice/dco.spice")
+    lines = [included, "", "* supply and reference", f"Vdd vdd 0 {vdd}"]
+    if quiet:
+        lines += ["V_inj inj_hold 0 0", f"R_inj inj_hold inj {FRONT_END_OHMS}",
+                  f"V_injb injb_hold 0 {vdd}", f"R_injb injb_hold injb {FRONT_END_OHMS}"]
     else:
-        lines.append("Vref ref_src 0 0")
-    lines.append(f"Rref ref_src ref_in {REF_OHMS}")
+        lines.append(f"Vref ref_src 0 {_pwl([(0.0, 0.0)] + list(reference))}" if reference else "Vref ref_src 0 0")
+        lines.append(f"Rref ref_src ref_in {REF_OHMS}")
 
     # static controls, the code possibly stepped
     levels = {"pd": 0, "dac_startup": 0, "short": 0, "inj_en": vdd * inj_en}
     for name in ("trim_a", "trim_b", "trim_c"):
         levels.update(_code_levels(name, 6, TRIM_MIDDLE, vdd))
-    levels.update(_code_levels("lengthen", 6, lengthen, vdd))
-    levels.update(_code_levels("shorten", 6, shorten, vdd))
+    if not quiet:
+        levels.update(_code_levels("lengthen", 6, lengthen, vdd))
+        levels.update(_code_levels("shorten", 6, shorten, vdd))
     codes = {**_code_levels("band", 5, band, vdd), **_code_levels("fine", 10, fine, vdd)}
     lines.append("")
     lines.append("* controls through the logic's drive")
@@ -161,16 +176,19 @@ def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, short
     band_pins = " ".join(f"band[{bit}]" for bit in reversed(range(5)))
     fine_pins = " ".join(f"fine[{bit}]" for bit in reversed(range(10)))
     trim = {name: " ".join(f"{name}[{bit}]" for bit in reversed(range(6))) for name in ("trim_a", "trim_b", "trim_c")}
+    front_end = [] if quiet else [
+        "Xdcc vdd 0 ref_in " + " ".join(f"lengthen[{bit}]" for bit in reversed(range(6))) + " "
+        + " ".join(f"shorten[{bit}]" for bit in reversed(range(6))) + " ref_dc dcc",
+        "Xw_ref_dc ref_dc 0 cparasitic c=3f",
+        "Xs2d vdd 0 ref_dc inj injb clk_logic s2d",
+        "Xw_clk_logic clk_logic 0 cparasitic c=15f"]
+    sampler = "sampler_quiet" if quiet else "sampler"
     lines += [
         "",
         "* bias and front end, wired as in the IP",
         "Xbias vdd 0 pd iref bias",
         "Xw_iref iref 0 cparasitic c=8f",
-        "Xdcc vdd 0 ref_in " + " ".join(f"lengthen[{bit}]" for bit in reversed(range(6))) + " "
-        + " ".join(f"shorten[{bit}]" for bit in reversed(range(6))) + " ref_dc dcc",
-        "Xw_ref_dc ref_dc 0 cparasitic c=3f",
-        "Xs2d vdd 0 ref_dc inj injb clk_logic s2d",
-        "Xw_clk_logic clk_logic 0 cparasitic c=15f",
+        *front_end,
         "Xw_inj inj 0 cparasitic c=9f",
         "Xw_injb injb 0 cparasitic c=9f",
         "Xr_inj_a inj inj_a Rparasitic r=4",
@@ -182,20 +200,29 @@ def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, short
         f"Xdco vdd 0 iref pd inj injb inj_en p1 n1 p2 n2 p3 n3 {band_pins} {fine_pins} dac_startup dco",
         "",
         "* samplers a and b on p1 and n1, c on p2 and n2, clocked as in the IP",
-        f"Xsa vdd 0 p1 n1 inj_a short {trim['trim_a']} early_rise sampler",
-        f"Xsb vdd 0 p1 n1 injb_b short {trim['trim_b']} early_fall sampler",
-        f"Xsc vdd 0 p2 n2 inj_a short {trim['trim_c']} early_cross sampler",
-        "Xw_early_rise early_rise 0 cparasitic c=10f",
-        "Xw_early_fall early_fall 0 cparasitic c=10f",
-        "Xw_early_cross early_cross 0 cparasitic c=10f",
-        "",
-        "* output buffer with the serializer pin, prescaler",
-        "Xob vdd 0 p2 n2 clk_out clk_div outbuf",
-        "Xw_clk_div clk_div 0 cparasitic c=4f",
-        "Xps vdd 0 clk_div div8 prescaler",
-        "Xw_div8 div8 0 cparasitic c=10f",
-        "Xw_clk_out clk_out 0 cparasitic c=10f",
-        "XCload clk_out 0 cap_cmim w=11.55u l=11.55u",
+        f"Xsa vdd 0 p1 n1 inj_a short {trim['trim_a']} early_rise {sampler}",
+        f"Xsb vdd 0 p1 n1 injb_b short {trim['trim_b']} early_fall {sampler}",
+        f"Xsc vdd 0 p2 n2 inj_a short {trim['trim_c']} early_cross {sampler}",
+    ]
+    if quiet:
+        lines += ["", "* output buffer input", "Xob vdd 0 p2 n2 clk_out clk_div outbuf_quiet",
+                  "Xw_clk_div clk_div 0 cparasitic c=4f", "",
+                  *[_quiet_cell(included, cell, *parts) for cell, parts in QUIET_PARTS.items()]]
+    else:
+        lines += [
+            "Xw_early_rise early_rise 0 cparasitic c=10f",
+            "Xw_early_fall early_fall 0 cparasitic c=10f",
+            "Xw_early_cross early_cross 0 cparasitic c=10f",
+            "",
+            "* output buffer with the serializer pin, prescaler",
+            "Xob vdd 0 p2 n2 clk_out clk_div outbuf",
+            "Xw_clk_div clk_div 0 cparasitic c=4f",
+            "Xps vdd 0 clk_div div8 prescaler",
+            "Xw_div8 div8 0 cparasitic c=10f",
+            "Xw_clk_out clk_out 0 cparasitic c=10f",
+            "XCload clk_out 0 cap_cmim w=11.55u l=11.55u",
+        ]
+    lines += [
         "",
         "* the operating point at ss, 1.14 V, -40 C does not converge without a shunt on every node",
         ".option rshunt=1e12",
@@ -203,22 +230,48 @@ def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, short
     return "\n".join(lines)
 
 
+def _quiet_cell(included, cell, parts, count):
+    """The last definition of a cell in the included netlists, as {cell}_quiet without the named parts."""
+    text = ""
+    for name in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', included):
+        path = pathlib.Path(name) if pathlib.Path(name).is_absolute() else ROOT / name
+        text += path.read_text() + "\n"
+    return strip_cell(text, cell, parts, count)
+
+
+def strip_cell(text, cell, parts, count):
+    """Subcircuit `cell` of a netlist, renamed {cell}_quiet, without exactly `count` instances matching `parts`."""
+    found = re.findall(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise FitError(f"no subcircuit {cell} in the netlists")
+    lines = found[-1].replace("\n+", " ").splitlines()
+    kept = [line for line in lines if not re.fullmatch(parts, line.split()[0] if line.split() else "", re.I)]
+    if len(lines) - len(kept) != count:
+        raise FitError(f"subcircuit {cell} has {len(lines) - len(kept)} parts that match {parts!r}, not {count}")
+    kept[0] = re.sub(rf"(?i)^\.subckt\s+{re.escape(cell)}\s", f".subckt {cell}_quiet ", kept[0])
+    kept[-1] = f".ends {cell}_quiet"
+    return "\n".join(kept)
+
+
 def _ring_start(vdd):
     return f".ic v(p1)=0 v(n1)={0.7 * vdd:.4f} v(p2)={0.7 * vdd:.4f} v(n2)=0"
 
 
 @functools.lru_cache(maxsize=None)
-def _nodeset(folder):
+def _nodeset(folder, quiet=False):
     """Operating point of the fixture, written once a run folder as .nodeset lines.
 
     The fixture's own operating point needs about 2000 Newton iterations (10 s) through gmin
-    and source stepping; started from this one, any code converges in a few.
+    and source stepping; started from this one, any code converges in a few.  The nodes that
+    follow the code are left free, since a code far from the saved one (band 0 at fine 0) took
+    1600 iterations from their saved levels and under 200 without them.
     """
     vdd = _vdd()
-    body = "\n".join([fixture(16, FINE_MIDDLE), _ring_start(vdd), ".control", "set num_threads=1",
-                      "tran 10p 10p", "wrnodev fixture_op.ic", ".endc"])
-    _run("fixture_op", body)
-    saved = pathlib.Path(folder) / "fixture_op.ic"
+    name = "fixture_quiet_op" if quiet else "fixture_op"
+    body = "\n".join([fixture(16, FINE_MIDDLE, quiet=quiet), _ring_start(vdd), ".control", "set num_threads=1",
+                      "tran 10p 10p", f"wrnodev {name}.ic", ".endc"])
+    _run(name, body)
+    saved = pathlib.Path(folder) / f"{name}.ic"
     if not saved.is_file():
         raise FitError(f"{saved}: the fixture's operating point was not written")
     lines = []
@@ -226,11 +279,11 @@ def _nodeset(folder):
         if not line.startswith(".ic "):
             continue
         node = line.split()[1]
-        if node[2:-1] not in RING_NODES:
+        if node[2:-1] not in RING_NODES and not CODE_NODES.match(node[2:-1]):
             lines.append(".nodeset " + line[4:])
     if len(lines) < 50:
         raise FitError(f"{saved}: only {len(lines)} node voltages")
-    target = pathlib.Path(folder) / "fixture_op.nodeset"
+    target = pathlib.Path(folder) / f"{name}.nodeset"
     target.write_text("\n".join(lines) + "\n")
     return target.name
 
@@ -243,11 +296,11 @@ def _run(name, body):
     return figures
 
 
-def _simulate(name, body_lines, stop, step, vectors=VECTORS, temp=None, state=None):
+def _simulate(name, body_lines, stop, step, vectors=VECTORS, temp=None, state=None, quiet=False):
     """A transient from the fixture's operating point and the ring's start, or from a saved state."""
     vdd = _vdd()
     if state is None:
-        lines = [*body_lines, f".include {_nodeset(str(spicerun.folder()))}", _ring_start(vdd)]
+        lines = [*body_lines, f".include {_nodeset(str(spicerun.folder()), quiet)}", _ring_start(vdd)]
     else:
         lines = [*body_lines, f".include {state}"]
     if temp is not None:
@@ -309,26 +362,29 @@ def _guess_period(band, fine):
     return _seen[near] * _nominal_period(band, fine) / _nominal_period(*near), 1.3
 
 
-def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS):
+def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS, quiet=True):
     """The DCO free-running at a code with the reference held low, run with a given largest step.
 
-    Its frequency is taken over `measure` periods after `settle` periods from the start.
+    Its frequency is taken over `measure` periods after `settle` periods from the start.  A quiet
+    run records the ring nodes only, and a loaded one the fixture's every output.
     """
     return _free_ring(int(band), int(fine), round(float(step), 16), int(inj_en), None if temp is None else float(temp),
-                      int(settle), int(measure))
+                      int(settle), int(measure), bool(quiet))
 
 
 @functools.lru_cache(maxsize=None)
-def _free_ring(band, fine, step, inj_en, temp, settle, measure):
+def _free_ring(band, fine, step, inj_en, temp, settle, measure, quiet):
     if not (0 <= band < BANDS and 0 <= fine <= FINE_TOP):
         raise ValueError(f"code band {band}, fine {fine} is out of range")
     cycles = settle + measure + 1
     # the ring first crosses within a tenth of a period of the start
     guess, room = _guess_period(band, fine)
     stop = (cycles - 0.7) * guess * room
-    name = f"ring_b{band}_f{fine}_s{step * 1e12:.1f}" + ("" if inj_en else "_off") + ("" if temp is None else f"_t{temp:g}")
+    name = f"ring_b{band}_f{fine}_s{step * 1e12:.1f}" + ("" if inj_en else "_off") + ("" if temp is None else f"_t{temp:g}") \
+        + ("" if quiet else "_loaded")
     for _ in range(3):
-        record = _simulate(name, [fixture(band, fine, inj_en)], stop, step, temp=temp)
+        record = _simulate(name, [fixture(band, fine, inj_en, quiet=quiet)], stop, step,
+                           vectors=RING_NODES if quiet else VECTORS, temp=temp, quiet=quiet)
         rises, falls = _ring_edges(record)
         if len(rises) >= cycles:
             break
@@ -605,7 +661,7 @@ def _lead(rises, other, period):
 def prescaler_delay(hz):
     """Delay from a rising crossing of p1 - n1 to the rising edge of div8 that follows it, within one ring period."""
     code = find_code(hz)
-    ring = free_ring(code.band, code.fine, time_step(hz))
+    ring = free_ring(code.band, code.fine, time_step(hz), quiet=False)
     vdd = _vdd()
     div8 = crossings(ring.record["time"], ring.record["v(div8)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     div8 = div8[div8 > ring.rises[2]]
@@ -836,8 +892,8 @@ def _fine_settling(code):
     period = 1.0 / code.hz
     switch = (SETTLE_PERIODS + MEASURE_PERIODS) * period
     stop = switch + 2 * (SETTLE_PERIODS + 1) * period
-    record = _simulate(f"settle_b{code.band}_f{low}", [fixture(code.band, low, 1, (), [(switch, code.band, high)])], stop,
-                       time_step(code.hz), vectors=("p1", "n1"))
+    record = _simulate(f"settle_b{code.band}_f{low}", [fixture(code.band, low, 1, (), [(switch, code.band, high)], quiet=True)],
+                       stop, time_step(code.hz), vectors=("p1", "n1"), quiet=True)
     rises, _ = _ring_edges(record)
     return settling_time(rises, switch, (SETTLE_PERIODS * period, switch), (stop - (SETTLE_PERIODS + 1) * period, stop))
 
