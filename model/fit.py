@@ -257,8 +257,12 @@ def _ring_start(vdd):
     return f".ic v(p1)=0 v(n1)={0.7 * vdd:.4f} v(p2)={0.7 * vdd:.4f} v(n2)=0"
 
 
-@functools.lru_cache(maxsize=None)
 def _nodeset(folder, quiet=False):
+    return _saved_op(str(folder), bool(quiet))
+
+
+@functools.lru_cache(maxsize=None)
+def _saved_op(folder, quiet):
     """Operating point of the fixture, written once a run folder as .nodeset lines.
 
     The fixture's own operating point needs about 2000 Newton iterations (10 s) through gmin
@@ -362,11 +366,13 @@ def _guess_period(band, fine):
     return _seen[near] * _nominal_period(band, fine) / _nominal_period(*near), 1.3
 
 
-def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS, quiet=True):
+def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS, quiet=False):
     """The DCO free-running at a code with the reference held low, run with a given largest step.
 
     Its frequency is taken over `measure` periods after `settle` periods from the start.  A quiet
-    run records the ring nodes only, and a loaded one the fixture's every output.
+    run has the quiet fixture and records the ring nodes only.  Its frequency differs by about
+    0.002% from the loaded one, but its crossings do not serve as the anchor of a run with the
+    reference, whose deck must be the same up to the edge.
     """
     return _free_ring(int(band), int(fine), round(float(step), 16), int(inj_en), None if temp is None else float(temp),
                       int(settle), int(measure), bool(quiet))
@@ -397,11 +403,11 @@ def _free_ring(band, fine, step, inj_en, temp, settle, measure, quiet):
     return Ring(band, fine, hz, step, rises, falls, record)
 
 
-def dco_frequency(band, fine, inj_en=1, step=None):
+def dco_frequency(band, fine, inj_en=1, step=None, quiet=False):
     """Free-running frequency in Hz at a code, over cycles 6 to 12 after the ring starts."""
     if step is None:
         step = time_step(1.0 / _nominal_period(band, fine))
-    return free_ring(band, fine, step, inj_en).hz
+    return free_ring(band, fine, step, inj_en, quiet=quiet).hz
 
 
 # code search
@@ -415,7 +421,7 @@ def find_code(target_hz):
     """
     # the end bands only aim the first band tried, so they take the table's short window
     ends = {band: free_ring(band, FINE_MIDDLE, time_step(1.0 / _nominal_period(band, FINE_MIDDLE)),
-                            settle=TABLE_SETTLE, measure=TABLE_MEASURE).hz for band in (0, BANDS - 1)}
+                            settle=TABLE_SETTLE, measure=TABLE_MEASURE, quiet=True).hz for band in (0, BANDS - 1)}
     if not ends[BANDS - 1] < ends[0]:
         raise FitError(f"band {BANDS - 1} runs at {ends[BANDS - 1] / 1e6:.1f} MHz, not below band 0 at {ends[0] / 1e6:.1f} MHz")
     step = time_step(target_hz)
@@ -423,12 +429,12 @@ def find_code(target_hz):
     # 1/f is linear in the switched capacitance
     per_band = (1 / ends[BANDS - 1] - 1 / ends[0]) / (BANDS - 1)
     band = int(min(BANDS - 1, max(0, round((1 / target_hz - 1 / ends[0]) / per_band))))
-    tried = {band: dco_frequency(band, FINE_MIDDLE, step=step)}
+    tried = {band: dco_frequency(band, FINE_MIDDLE, step=step, quiet=True)}
     for _ in range(BANDS):
         neighbour = band + 1 if tried[band] > target_hz else band - 1
         if not 0 <= neighbour < BANDS:
             break
-        tried[neighbour] = dco_frequency(neighbour, FINE_MIDDLE, step=step)
+        tried[neighbour] = dco_frequency(neighbour, FINE_MIDDLE, step=step, quiet=True)
         if abs(tried[neighbour] - target_hz) >= abs(tried[band] - target_hz):
             break
         band = neighbour
@@ -437,7 +443,7 @@ def find_code(target_hz):
     # fine by the secant from the middle, then steps of the local gain
     middle = tried[band]
     other = FINE_MIDDLE + (256 if target_hz > middle else -256)
-    slope_hz = (dco_frequency(band, other, step=step) - middle) / (other - FINE_MIDDLE)
+    slope_hz = (dco_frequency(band, other, step=step, quiet=True) - middle) / (other - FINE_MIDDLE)
     if not slope_hz > 0:
         raise FitError(f"band {band}: fine {other} does not raise the frequency above fine {FINE_MIDDLE}")
     measured = {FINE_MIDDLE: middle, other: middle + slope_hz * (other - FINE_MIDDLE)}
@@ -446,7 +452,7 @@ def find_code(target_hz):
         fine = min(FINE_TOP, max(0, fine))
         if fine in measured:
             break
-        measured[fine] = dco_frequency(band, fine, step=step)
+        measured[fine] = dco_frequency(band, fine, step=step, quiet=True)
         fine += round((target_hz - measured[fine]) / slope_hz)
     fine = min(measured, key=lambda key: abs(measured[key] - target_hz))
     if fine in (0, FINE_TOP) and abs(measured[fine] - target_hz) > slope_hz:
@@ -661,7 +667,7 @@ def _lead(rises, other, period):
 def prescaler_delay(hz):
     """Delay from a rising crossing of p1 - n1 to the rising edge of div8 that follows it, within one ring period."""
     code = find_code(hz)
-    ring = free_ring(code.band, code.fine, time_step(hz), quiet=False)
+    ring = free_ring(code.band, code.fine, time_step(hz))
     vdd = _vdd()
     div8 = crossings(ring.record["time"], ring.record["v(div8)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     div8 = div8[div8 > ring.rises[2]]
@@ -684,7 +690,9 @@ class Sampler:
     level_v: float
 
 
-SAMPLER_CLOCK_AT = 3e-9
+# the pair and the clock start at their steady levels, and a clock at 3 ns moved no flip by more than one step
+# of the search
+SAMPLER_CLOCK_AT = 1e-9
 SAMPLER_STEP = 5e-12
 SAMPLER_SEARCH_PS = (-150.0, 250.0)
 SAMPLER_HALVINGS = 12
@@ -858,12 +866,12 @@ def band_table(hz):
     ends = []
     for fine in (0, FINE_TOP):
         measured = [free_ring(band, fine, time_step(1.0 / _nominal_period(band, fine)),
-                              settle=TABLE_SETTLE, measure=TABLE_MEASURE).hz for band in TABLE_CODES]
+                              settle=TABLE_SETTLE, measure=TABLE_MEASURE, quiet=True).hz for band in TABLE_CODES]
         ends.append(tuple(1.0 / inverse for inverse in _bank_fit(TABLE_CODES, [1.0 / hz for hz in measured])))
 
     code = find_code(hz)
     step = time_step(hz)
-    points = [free_ring(code.band, fine, step).hz for fine in SHAPE_CODES]
+    points = [free_ring(code.band, fine, step, quiet=True).hz for fine in SHAPE_CODES]
     shape = [(point - points[0]) / (points[-1] - points[0]) for point in points]
     if any(later <= earlier for earlier, later in zip(shape, shape[1:])):
         raise FitError(f"band {code.band}: the frequency does not rise with fine over {SHAPE_CODES}")
@@ -923,12 +931,12 @@ def temperature_coefficient(hz, span=10.0):
     here = spicerun.corner()["temp"]
     there = here - span if here > 40 else here + span
     step = time_step(hz)
-    moved = free_ring(code.band, code.fine, step, 1, there).hz
-    return (moved / free_ring(code.band, code.fine, step).hz - 1) / (there - here)
+    moved = free_ring(code.band, code.fine, step, 1, there, quiet=True).hz
+    return (moved / free_ring(code.band, code.fine, step, quiet=True).hz - 1) / (there - here)
 
 
 def injection_enable_shift(hz):
     """Relative change of the ring's frequency when injection is disabled, at the code for hz."""
     code = find_code(hz)
     step = time_step(hz)
-    return free_ring(code.band, code.fine, step, 0).hz / free_ring(code.band, code.fine, step).hz - 1
+    return free_ring(code.band, code.fine, step, 0, quiet=True).hz / free_ring(code.band, code.fine, step, quiet=True).hz - 1
