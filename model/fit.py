@@ -56,10 +56,9 @@ PDR_NEAR_SLACK = SLOPE_WINDOW
 
 RING_NODES = ("p1", "n1", "p2", "n2")
 
-# A reference-free run holds the front end's outputs at their levels with the reference low,
-# through about the on-resistance of the converter's output inverters, and leaves out the parts
-# that only switch behind the ring's loads: the samplers' trim plates and output latches, the
-# output buffer's serializer driver with its pin, and the prescaler.
+# A quiet fixture, for runs without a reference, holds inj and injb at the front end's levels with
+# the reference low and leaves out what only switches behind the ring's loads: the samplers' trim
+# plates and output latches, the output buffer's serializer driver with its pin, and the prescaler.
 FRONT_END_OHMS = 100
 QUIET_PARTS = {"sampler": (r"xmtd\d+[pn]|xmt\d+|xmtr\d+|xms\d+", 28), "outbuf": (r"xm[cd][np]", 4)}
 CODE_NODES = re.compile(r"(?i)(band|fine)[\[_]|xdco\.xdac\.|xdco\.xbank\.")
@@ -370,9 +369,9 @@ def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, meas
     """The DCO free-running at a code with the reference held low, run with a given largest step.
 
     Its frequency is taken over `measure` periods after `settle` periods from the start.  A quiet
-    run has the quiet fixture and records the ring nodes only.  Its frequency differs by about
-    0.002% from the loaded one, but its crossings do not serve as the anchor of a run with the
-    reference, whose deck must be the same up to the edge.
+    run has the quiet fixture and records the ring nodes only.  Its frequency differed by 0.0015%
+    from the loaded one at the 600 MHz code at typical, but its crossings must not anchor a run
+    with the reference, whose deck has to be the same up to the edge.
     """
     return _free_ring(int(band), int(fine), round(float(step), 16), int(inj_en), None if temp is None else float(temp),
                       int(settle), int(measure), bool(quiet))
@@ -387,7 +386,7 @@ def _free_ring(band, fine, step, inj_en, temp, settle, measure, quiet):
     guess, room = _guess_period(band, fine)
     stop = (cycles - 0.7) * guess * room
     name = f"ring_b{band}_f{fine}_s{step * 1e12:.1f}" + ("" if inj_en else "_off") + ("" if temp is None else f"_t{temp:g}") \
-        + ("" if quiet else "_loaded")
+        + ("_quiet" if quiet else "")
     for _ in range(3):
         record = _simulate(name, [fixture(band, fine, inj_en, quiet=quiet)], stop, step,
                            vectors=RING_NODES if quiet else VECTORS, temp=temp, quiet=quiet)
@@ -690,8 +689,8 @@ class Sampler:
     level_v: float
 
 
-# the pair and the clock start at their steady levels, and a clock at 3 ns moved no flip by more than one step
-# of the search
+# the sine pair and the clock start at their steady levels, so 1 ns of tracking is enough; a clock at 3 ns
+# gave flips within one search step of these
 SAMPLER_CLOCK_AT = 1e-9
 SAMPLER_STEP = 5e-12
 SAMPLER_SEARCH_PS = (-150.0, 250.0)
