@@ -1,5 +1,6 @@
 import functools
 import pathlib
+import re
 import sys
 from dataclasses import dataclass
 
@@ -54,6 +55,13 @@ SLOPE_WINDOW = 40e-12
 PDR_NEAR_SLACK = SLOPE_WINDOW
 
 RING_NODES = ("p1", "n1", "p2", "n2")
+
+# A quiet fixture, for runs without a reference, holds inj and injb at the front end's levels with
+# the reference low and leaves out what only switches behind the ring's loads: the samplers' trim
+# plates and output latches, the output buffer's serializer driver with its pin, and the prescaler.
+FRONT_END_OHMS = 100
+QUIET_PARTS = {"sampler": (r"xmtd\d+[pn]|xmt\d+|xmtr\d+|xms\d+", 28), "outbuf": (r"xm[cd][np]", 4)}
+CODE_NODES = re.compile(r"(?i)(band|fine)[\[_]|xdco\.xdac\.|xdco\.xbank\.")
 VECTORS = ("p1", "n1", "p2", "n2", "inj", "injb", "inj_a", "clk_logic", "div8")
 
 
@@ -121,27 +129,33 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
 
 
-def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, shorten=0):
+def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, shorten=0, quiet=False):
     """The DCO alone, with no loop and no logic, fed by the bias cell and loaded as in the IP.
 
     inj and injb come from the front end, whose reference source lists (time, level) points
     and is held low when there are none.  code_steps lists (time, band, fine) changes of the
-    code after the start.
+    code after the start.  A quiet fixture takes no reference and keeps only the loads that
+    set the ring's frequency.
     """
+    if quiet and (reference or lengthen or shorten):
+        raise ValueError("a quiet fixture has no front end")
     vdd = _vdd()
-    lines = [spicerun.includes("spice/dco.spice"), "", "* supply and reference", f"Vdd vdd 0 {vdd}"]
-    if reference:
-        lines.append(f"Vref ref_src 0 {_pwl([(0.0, 0.0)] + list(reference))}")
+    included = spicerun.includes("spice/dco.spice")
+    lines = [included, "", "* supply and reference", f"Vdd vdd 0 {vdd}"]
+    if quiet:
+        lines += ["V_inj inj_hold 0 0", f"R_inj inj_hold inj {FRONT_END_OHMS}",
+                  f"V_injb injb_hold 0 {vdd}", f"R_injb injb_hold injb {FRONT_END_OHMS}"]
     else:
-        lines.append("Vref ref_src 0 0")
-    lines.append(f"Rref ref_src ref_in {REF_OHMS}")
+        lines.append(f"Vref ref_src 0 {_pwl([(0.0, 0.0)] + list(reference))}" if reference else "Vref ref_src 0 0")
+        lines.append(f"Rref ref_src ref_in {REF_OHMS}")
 
     # static controls, the code possibly stepped
     levels = {"pd": 0, "dac_startup": 0, "short": 0, "inj_en": vdd * inj_en}
     for name in ("trim_a", "trim_b", "trim_c"):
         levels.update(_code_levels(name, 6, TRIM_MIDDLE, vdd))
-    levels.update(_code_levels("lengthen", 6, lengthen, vdd))
-    levels.update(_code_levels("shorten", 6, shorten, vdd))
+    if not quiet:
+        levels.update(_code_levels("lengthen", 6, lengthen, vdd))
+        levels.update(_code_levels("shorten", 6, shorten, vdd))
     codes = {**_code_levels("band", 5, band, vdd), **_code_levels("fine", 10, fine, vdd)}
     lines.append("")
     lines.append("* controls through the logic's drive")
@@ -161,16 +175,19 @@ def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, short
     band_pins = " ".join(f"band[{bit}]" for bit in reversed(range(5)))
     fine_pins = " ".join(f"fine[{bit}]" for bit in reversed(range(10)))
     trim = {name: " ".join(f"{name}[{bit}]" for bit in reversed(range(6))) for name in ("trim_a", "trim_b", "trim_c")}
+    front_end = [] if quiet else [
+        "Xdcc vdd 0 ref_in " + " ".join(f"lengthen[{bit}]" for bit in reversed(range(6))) + " "
+        + " ".join(f"shorten[{bit}]" for bit in reversed(range(6))) + " ref_dc dcc",
+        "Xw_ref_dc ref_dc 0 cparasitic c=3f",
+        "Xs2d vdd 0 ref_dc inj injb clk_logic s2d",
+        "Xw_clk_logic clk_logic 0 cparasitic c=15f"]
+    sampler = "sampler_quiet" if quiet else "sampler"
     lines += [
         "",
         "* bias and front end, wired as in the IP",
         "Xbias vdd 0 pd iref bias",
         "Xw_iref iref 0 cparasitic c=8f",
-        "Xdcc vdd 0 ref_in " + " ".join(f"lengthen[{bit}]" for bit in reversed(range(6))) + " "
-        + " ".join(f"shorten[{bit}]" for bit in reversed(range(6))) + " ref_dc dcc",
-        "Xw_ref_dc ref_dc 0 cparasitic c=3f",
-        "Xs2d vdd 0 ref_dc inj injb clk_logic s2d",
-        "Xw_clk_logic clk_logic 0 cparasitic c=15f",
+        *front_end,
         "Xw_inj inj 0 cparasitic c=9f",
         "Xw_injb injb 0 cparasitic c=9f",
         "Xr_inj_a inj inj_a Rparasitic r=4",
@@ -182,20 +199,29 @@ def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, short
         f"Xdco vdd 0 iref pd inj injb inj_en p1 n1 p2 n2 p3 n3 {band_pins} {fine_pins} dac_startup dco",
         "",
         "* samplers a and b on p1 and n1, c on p2 and n2, clocked as in the IP",
-        f"Xsa vdd 0 p1 n1 inj_a short {trim['trim_a']} early_rise sampler",
-        f"Xsb vdd 0 p1 n1 injb_b short {trim['trim_b']} early_fall sampler",
-        f"Xsc vdd 0 p2 n2 inj_a short {trim['trim_c']} early_cross sampler",
-        "Xw_early_rise early_rise 0 cparasitic c=10f",
-        "Xw_early_fall early_fall 0 cparasitic c=10f",
-        "Xw_early_cross early_cross 0 cparasitic c=10f",
-        "",
-        "* output buffer with the serializer pin, prescaler",
-        "Xob vdd 0 p2 n2 clk_out clk_div outbuf",
-        "Xw_clk_div clk_div 0 cparasitic c=4f",
-        "Xps vdd 0 clk_div div8 prescaler",
-        "Xw_div8 div8 0 cparasitic c=10f",
-        "Xw_clk_out clk_out 0 cparasitic c=10f",
-        "XCload clk_out 0 cap_cmim w=11.55u l=11.55u",
+        f"Xsa vdd 0 p1 n1 inj_a short {trim['trim_a']} early_rise {sampler}",
+        f"Xsb vdd 0 p1 n1 injb_b short {trim['trim_b']} early_fall {sampler}",
+        f"Xsc vdd 0 p2 n2 inj_a short {trim['trim_c']} early_cross {sampler}",
+    ]
+    if quiet:
+        lines += ["", "* output buffer input", "Xob vdd 0 p2 n2 clk_out clk_div outbuf_quiet",
+                  "Xw_clk_div clk_div 0 cparasitic c=4f", "",
+                  *[_quiet_cell(included, cell, *parts) for cell, parts in QUIET_PARTS.items()]]
+    else:
+        lines += [
+            "Xw_early_rise early_rise 0 cparasitic c=10f",
+            "Xw_early_fall early_fall 0 cparasitic c=10f",
+            "Xw_early_cross early_cross 0 cparasitic c=10f",
+            "",
+            "* output buffer with the serializer pin, prescaler",
+            "Xob vdd 0 p2 n2 clk_out clk_div outbuf",
+            "Xw_clk_div clk_div 0 cparasitic c=4f",
+            "Xps vdd 0 clk_div div8 prescaler",
+            "Xw_div8 div8 0 cparasitic c=10f",
+            "Xw_clk_out clk_out 0 cparasitic c=10f",
+            "XCload clk_out 0 cap_cmim w=11.55u l=11.55u",
+        ]
+    lines += [
         "",
         "* the operating point at ss, 1.14 V, -40 C does not converge without a shunt on every node",
         ".option rshunt=1e12",
@@ -203,22 +229,52 @@ def fixture(band, fine, inj_en=1, reference=(), code_steps=(), lengthen=0, short
     return "\n".join(lines)
 
 
+def _quiet_cell(included, cell, parts, count):
+    """The last definition of a cell in the included netlists, as {cell}_quiet without the named parts."""
+    text = ""
+    for name in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', included):
+        path = pathlib.Path(name) if pathlib.Path(name).is_absolute() else ROOT / name
+        text += path.read_text() + "\n"
+    return strip_cell(text, cell, parts, count)
+
+
+def strip_cell(text, cell, parts, count):
+    """Subcircuit `cell` of a netlist, renamed {cell}_quiet, without exactly `count` instances matching `parts`."""
+    found = re.findall(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise FitError(f"no subcircuit {cell} in the netlists")
+    lines = found[-1].replace("\n+", " ").splitlines()
+    kept = [line for line in lines if not re.fullmatch(parts, line.split()[0] if line.split() else "", re.I)]
+    if len(lines) - len(kept) != count:
+        raise FitError(f"subcircuit {cell} has {len(lines) - len(kept)} parts that match {parts!r}, not {count}")
+    kept[0] = re.sub(rf"(?i)^\.subckt\s+{re.escape(cell)}\s", f".subckt {cell}_quiet ", kept[0])
+    kept[-1] = f".ends {cell}_quiet"
+    return "\n".join(kept)
+
+
 def _ring_start(vdd):
     return f".ic v(p1)=0 v(n1)={0.7 * vdd:.4f} v(p2)={0.7 * vdd:.4f} v(n2)=0"
 
 
+def _nodeset(folder, quiet=False):
+    return _saved_op(str(folder), bool(quiet))
+
+
 @functools.lru_cache(maxsize=None)
-def _nodeset(folder):
+def _saved_op(folder, quiet):
     """Operating point of the fixture, written once a run folder as .nodeset lines.
 
     The fixture's own operating point needs about 2000 Newton iterations (10 s) through gmin
-    and source stepping; started from this one, any code converges in a few.
+    and source stepping; started from this one, any code converges in a few.  The nodes that
+    follow the code are left free, since a code far from the saved one (band 0 at fine 0) took
+    1600 iterations from their saved levels and under 200 without them.
     """
     vdd = _vdd()
-    body = "\n".join([fixture(16, FINE_MIDDLE), _ring_start(vdd), ".control", "set num_threads=1",
-                      "tran 10p 10p", "wrnodev fixture_op.ic", ".endc"])
-    _run("fixture_op", body)
-    saved = pathlib.Path(folder) / "fixture_op.ic"
+    name = "fixture_quiet_op" if quiet else "fixture_op"
+    body = "\n".join([fixture(16, FINE_MIDDLE, quiet=quiet), _ring_start(vdd), ".control", "set num_threads=1",
+                      "tran 10p 10p", f"wrnodev {name}.ic", ".endc"])
+    _run(name, body)
+    saved = pathlib.Path(folder) / f"{name}.ic"
     if not saved.is_file():
         raise FitError(f"{saved}: the fixture's operating point was not written")
     lines = []
@@ -226,11 +282,11 @@ def _nodeset(folder):
         if not line.startswith(".ic "):
             continue
         node = line.split()[1]
-        if node[2:-1] not in RING_NODES:
+        if node[2:-1] not in RING_NODES and not CODE_NODES.match(node[2:-1]):
             lines.append(".nodeset " + line[4:])
     if len(lines) < 50:
         raise FitError(f"{saved}: only {len(lines)} node voltages")
-    target = pathlib.Path(folder) / "fixture_op.nodeset"
+    target = pathlib.Path(folder) / f"{name}.nodeset"
     target.write_text("\n".join(lines) + "\n")
     return target.name
 
@@ -243,11 +299,11 @@ def _run(name, body):
     return figures
 
 
-def _simulate(name, body_lines, stop, step, vectors=VECTORS, temp=None, state=None):
+def _simulate(name, body_lines, stop, step, vectors=VECTORS, temp=None, state=None, quiet=False):
     """A transient from the fixture's operating point and the ring's start, or from a saved state."""
     vdd = _vdd()
     if state is None:
-        lines = [*body_lines, f".include {_nodeset(str(spicerun.folder()))}", _ring_start(vdd)]
+        lines = [*body_lines, f".include {_nodeset(str(spicerun.folder()), quiet)}", _ring_start(vdd)]
     else:
         lines = [*body_lines, f".include {state}"]
     if temp is not None:
@@ -309,26 +365,31 @@ def _guess_period(band, fine):
     return _seen[near] * _nominal_period(band, fine) / _nominal_period(*near), 1.3
 
 
-def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS):
+def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, measure=MEASURE_PERIODS, quiet=False):
     """The DCO free-running at a code with the reference held low, run with a given largest step.
 
-    Its frequency is taken over `measure` periods after `settle` periods from the start.
+    Its frequency is taken over `measure` periods after `settle` periods from the start.  A quiet
+    run has the quiet fixture and records the ring nodes only.  Its frequency differed by 0.0015%
+    from the loaded one at the 600 MHz code at typical, but its crossings must not anchor a run
+    with the reference, whose deck has to be the same up to the edge.
     """
     return _free_ring(int(band), int(fine), round(float(step), 16), int(inj_en), None if temp is None else float(temp),
-                      int(settle), int(measure))
+                      int(settle), int(measure), bool(quiet))
 
 
 @functools.lru_cache(maxsize=None)
-def _free_ring(band, fine, step, inj_en, temp, settle, measure):
+def _free_ring(band, fine, step, inj_en, temp, settle, measure, quiet):
     if not (0 <= band < BANDS and 0 <= fine <= FINE_TOP):
         raise ValueError(f"code band {band}, fine {fine} is out of range")
     cycles = settle + measure + 1
     # the ring first crosses within a tenth of a period of the start
     guess, room = _guess_period(band, fine)
     stop = (cycles - 0.7) * guess * room
-    name = f"ring_b{band}_f{fine}_s{step * 1e12:.1f}" + ("" if inj_en else "_off") + ("" if temp is None else f"_t{temp:g}")
+    name = f"ring_b{band}_f{fine}_s{step * 1e12:.1f}" + ("" if inj_en else "_off") + ("" if temp is None else f"_t{temp:g}") \
+        + ("_quiet" if quiet else "")
     for _ in range(3):
-        record = _simulate(name, [fixture(band, fine, inj_en)], stop, step, temp=temp)
+        record = _simulate(name, [fixture(band, fine, inj_en, quiet=quiet)], stop, step,
+                           vectors=RING_NODES if quiet else VECTORS, temp=temp, quiet=quiet)
         rises, falls = _ring_edges(record)
         if len(rises) >= cycles:
             break
@@ -341,11 +402,11 @@ def _free_ring(band, fine, step, inj_en, temp, settle, measure):
     return Ring(band, fine, hz, step, rises, falls, record)
 
 
-def dco_frequency(band, fine, inj_en=1, step=None):
+def dco_frequency(band, fine, inj_en=1, step=None, quiet=False):
     """Free-running frequency in Hz at a code, over cycles 6 to 12 after the ring starts."""
     if step is None:
         step = time_step(1.0 / _nominal_period(band, fine))
-    return free_ring(band, fine, step, inj_en).hz
+    return free_ring(band, fine, step, inj_en, quiet=quiet).hz
 
 
 # code search
@@ -359,7 +420,7 @@ def find_code(target_hz):
     """
     # the end bands only aim the first band tried, so they take the table's short window
     ends = {band: free_ring(band, FINE_MIDDLE, time_step(1.0 / _nominal_period(band, FINE_MIDDLE)),
-                            settle=TABLE_SETTLE, measure=TABLE_MEASURE).hz for band in (0, BANDS - 1)}
+                            settle=TABLE_SETTLE, measure=TABLE_MEASURE, quiet=True).hz for band in (0, BANDS - 1)}
     if not ends[BANDS - 1] < ends[0]:
         raise FitError(f"band {BANDS - 1} runs at {ends[BANDS - 1] / 1e6:.1f} MHz, not below band 0 at {ends[0] / 1e6:.1f} MHz")
     step = time_step(target_hz)
@@ -367,12 +428,12 @@ def find_code(target_hz):
     # 1/f is linear in the switched capacitance
     per_band = (1 / ends[BANDS - 1] - 1 / ends[0]) / (BANDS - 1)
     band = int(min(BANDS - 1, max(0, round((1 / target_hz - 1 / ends[0]) / per_band))))
-    tried = {band: dco_frequency(band, FINE_MIDDLE, step=step)}
+    tried = {band: dco_frequency(band, FINE_MIDDLE, step=step, quiet=True)}
     for _ in range(BANDS):
         neighbour = band + 1 if tried[band] > target_hz else band - 1
         if not 0 <= neighbour < BANDS:
             break
-        tried[neighbour] = dco_frequency(neighbour, FINE_MIDDLE, step=step)
+        tried[neighbour] = dco_frequency(neighbour, FINE_MIDDLE, step=step, quiet=True)
         if abs(tried[neighbour] - target_hz) >= abs(tried[band] - target_hz):
             break
         band = neighbour
@@ -381,7 +442,7 @@ def find_code(target_hz):
     # fine by the secant from the middle, then steps of the local gain
     middle = tried[band]
     other = FINE_MIDDLE + (256 if target_hz > middle else -256)
-    slope_hz = (dco_frequency(band, other, step=step) - middle) / (other - FINE_MIDDLE)
+    slope_hz = (dco_frequency(band, other, step=step, quiet=True) - middle) / (other - FINE_MIDDLE)
     if not slope_hz > 0:
         raise FitError(f"band {band}: fine {other} does not raise the frequency above fine {FINE_MIDDLE}")
     measured = {FINE_MIDDLE: middle, other: middle + slope_hz * (other - FINE_MIDDLE)}
@@ -390,7 +451,7 @@ def find_code(target_hz):
         fine = min(FINE_TOP, max(0, fine))
         if fine in measured:
             break
-        measured[fine] = dco_frequency(band, fine, step=step)
+        measured[fine] = dco_frequency(band, fine, step=step, quiet=True)
         fine += round((target_hz - measured[fine]) / slope_hz)
     fine = min(measured, key=lambda key: abs(measured[key] - target_hz))
     if fine in (0, FINE_TOP) and abs(measured[fine] - target_hz) > slope_hz:
@@ -628,7 +689,9 @@ class Sampler:
     level_v: float
 
 
-SAMPLER_CLOCK_AT = 3e-9
+# the sine pair and the clock start at their steady levels, so 1 ns of tracking is enough; a clock at 3 ns
+# gave flips within one search step of these
+SAMPLER_CLOCK_AT = 1e-9
 SAMPLER_STEP = 5e-12
 SAMPLER_SEARCH_PS = (-150.0, 250.0)
 SAMPLER_HALVINGS = 12
@@ -802,12 +865,12 @@ def band_table(hz):
     ends = []
     for fine in (0, FINE_TOP):
         measured = [free_ring(band, fine, time_step(1.0 / _nominal_period(band, fine)),
-                              settle=TABLE_SETTLE, measure=TABLE_MEASURE).hz for band in TABLE_CODES]
+                              settle=TABLE_SETTLE, measure=TABLE_MEASURE, quiet=True).hz for band in TABLE_CODES]
         ends.append(tuple(1.0 / inverse for inverse in _bank_fit(TABLE_CODES, [1.0 / hz for hz in measured])))
 
     code = find_code(hz)
     step = time_step(hz)
-    points = [free_ring(code.band, fine, step).hz for fine in SHAPE_CODES]
+    points = [free_ring(code.band, fine, step, quiet=True).hz for fine in SHAPE_CODES]
     shape = [(point - points[0]) / (points[-1] - points[0]) for point in points]
     if any(later <= earlier for earlier, later in zip(shape, shape[1:])):
         raise FitError(f"band {code.band}: the frequency does not rise with fine over {SHAPE_CODES}")
@@ -836,8 +899,8 @@ def _fine_settling(code):
     period = 1.0 / code.hz
     switch = (SETTLE_PERIODS + MEASURE_PERIODS) * period
     stop = switch + 2 * (SETTLE_PERIODS + 1) * period
-    record = _simulate(f"settle_b{code.band}_f{low}", [fixture(code.band, low, 1, (), [(switch, code.band, high)])], stop,
-                       time_step(code.hz), vectors=("p1", "n1"))
+    record = _simulate(f"settle_b{code.band}_f{low}", [fixture(code.band, low, 1, (), [(switch, code.band, high)], quiet=True)],
+                       stop, time_step(code.hz), vectors=("p1", "n1"), quiet=True)
     rises, _ = _ring_edges(record)
     return settling_time(rises, switch, (SETTLE_PERIODS * period, switch), (stop - (SETTLE_PERIODS + 1) * period, stop))
 
@@ -867,12 +930,12 @@ def temperature_coefficient(hz, span=10.0):
     here = spicerun.corner()["temp"]
     there = here - span if here > 40 else here + span
     step = time_step(hz)
-    moved = free_ring(code.band, code.fine, step, 1, there).hz
-    return (moved / free_ring(code.band, code.fine, step).hz - 1) / (there - here)
+    moved = free_ring(code.band, code.fine, step, 1, there, quiet=True).hz
+    return (moved / free_ring(code.band, code.fine, step, quiet=True).hz - 1) / (there - here)
 
 
 def injection_enable_shift(hz):
     """Relative change of the ring's frequency when injection is disabled, at the code for hz."""
     code = find_code(hz)
     step = time_step(hz)
-    return free_ring(code.band, code.fine, step, 0).hz / free_ring(code.band, code.fine, step).hz - 1
+    return free_ring(code.band, code.fine, step, 0, quiet=True).hz / free_ring(code.band, code.fine, step, quiet=True).hz - 1
