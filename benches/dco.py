@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import math
+import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -56,6 +58,55 @@ SHORT_STOP = 16e-9
 SHORT_WINDOW = (6e-9, 16e-9)
 
 
+# loads on the ring: "static" (default) leaves out the samplers' trims and output stages in the runs without
+# injection edges, "cells" keeps the three sampler cells in every run
+LOAD = os.environ.get("DCO_LOAD", "static")
+LOADS = ("static", "cells")
+
+SAMPLER_UNCLOCKED = """* sampler cell less its trim bank (MTD0P to MTR2) and output stage (MS1 to MS8)
+.subckt sampler_unclocked vdd vss inp inn clk short
+XMST1 up shortb inp vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMST2 un shortb inn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMSH1 up short rep vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMSH2 un short rep vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMI1 shortb short vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMI2 shortb short vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XR1 short rep vss rppd w=0.5e-6 l=30e-6 m=1 b=0
+XR2 rep vss vss rppd w=0.5e-6 l=15e-6 m=1 b=0
+XMG1P gs clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMG1N gs clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMG2P gd gs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMG2N gd gs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMG3P rb gs vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMG3N rb gs vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMG4P rst rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMG4N rst rb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMSP hp gs up vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMSN hn gs un vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMDP dp gd up vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMDN dn gd un vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMCP vdd dp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMCN vdd dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM1 xa hp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM2 xb hn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM3 sa sb xa vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XM4 sb sa xb vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XM5 sa sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM6 sb sa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM7 sa rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM8 sb rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM9 xa rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM10 xb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends sampler_unclocked
+"""
+
+
+def cpu_minutes():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
+
+
 def pins(name, width):
     return " ".join(f"{name}[{bit}]" for bit in reversed(range(width)))
 
@@ -97,6 +148,30 @@ Xw_inj_a inj_a 0 cparasitic c=3f
 Xw_injb_b injb_b 0 cparasitic c=3f"""
 
 
+def sampler_loads(toggling):
+    """The three samplers on p1/n1 and p2/n2, inputs not shorted."""
+    if LOAD not in LOADS:
+        raise ValueError(f"DCO_LOAD={LOAD} is none of {', '.join(LOADS)}")
+    if LOAD == "static" and not toggling:
+        # with the clocks held the trims and the output stage see no signal, and the ring moved by under 1e-8
+        return f"""{SAMPLER_UNCLOCKED}
+Vshort short_drive 0 0
+Rshort short_drive short {DRIVE_OHMS}
+Xsa vdd 0 p1 n1 inj_a short sampler_unclocked
+Xsb vdd 0 p1 n1 injb_b short sampler_unclocked
+Xsc vdd 0 p2 n2 inj_a short sampler_unclocked"""
+    return f"""* trims at zero offset
+Vtrim trim_high 0 {spicerun.corner()["vdd"]}
+Vshort short_drive 0 0
+Rshort short_drive short {DRIVE_OHMS}
+Xsa vdd 0 p1 n1 inj_a short trim_high 0 0 0 0 0 early_a sampler
+Xsb vdd 0 p1 n1 injb_b short trim_high 0 0 0 0 0 early_b sampler
+Xsc vdd 0 p2 n2 inj_a short trim_high 0 0 0 0 0 early_c sampler
+Xw_early_a early_a 0 cparasitic c=10f
+Xw_early_b early_b 0 cparasitic c=10f
+Xw_early_c early_c 0 cparasitic c=10f"""
+
+
 def fixture(bands, fines, inj_en=0, toggling=False):
     """The DCO fed by the bias cell and loaded as in the IP: three samplers, output buffer, prescaler."""
     vdd = spicerun.corner()["vdd"]
@@ -119,16 +194,8 @@ Ren inj_en_drive inj_en {DRIVE_OHMS}
 {code_sources("fine", 10, fines, vdd)}
 Xdut vdd_dco 0 iref pd inj injb inj_en p1 n1 p2 n2 p3 n3 {pins("band", 5)} {pins("fine", 10)} startup dco
 
-* samplers at the injector and on p2/n2, trims at zero offset, inputs not shorted
-Vtrim trim_high 0 {vdd}
-Vshort short_drive 0 0
-Rshort short_drive short {DRIVE_OHMS}
-Xsa vdd 0 p1 n1 inj_a short trim_high 0 0 0 0 0 early_a sampler
-Xsb vdd 0 p1 n1 injb_b short trim_high 0 0 0 0 0 early_b sampler
-Xsc vdd 0 p2 n2 inj_a short trim_high 0 0 0 0 0 early_c sampler
-Xw_early_a early_a 0 cparasitic c=10f
-Xw_early_b early_b 0 cparasitic c=10f
-Xw_early_c early_c 0 cparasitic c=10f
+* samplers at the injector and on p2/n2
+{sampler_loads(toggling)}
 
 * output buffer with the serializer pin, prescaler on its divider output
 Xob vdd 0 p2 n2 clk_out clk_div outbuf
@@ -287,6 +354,8 @@ def main():
     for band in range(BANDS):
         print(f"band {band:2d}: {low[band] / 1e6:7.1f} to {high[band] / 1e6:7.1f} MHz, fine range {table.fine_range_pct[band]:5.1f}%")
 
+    band_minutes = cpu_minutes()
+
     # headroom of the header and of the largest leg at the highest current
     header_margin = vdd - vring_high[0] - end["header_vdss"]
     leg_margin = vdd - end["leg"] - end["leg_vdss"]
@@ -311,6 +380,8 @@ def main():
     kdco = (gain[KDCO_SPAN] - gain[-KDCO_SPAN]) / (2 * KDCO_SPAN)
     current = -mean_over(start, "i(vdco)", *START_WINDOW)
     p1 = start["v(p1)"][start["time"] >= START_WINDOW[0]]
+
+    code_minutes = cpu_minutes() - band_minutes
 
     # DAC alone at the 600 MHz vring: linearity, settling, and the ring start replayed
     dac_current = dac.sweep(vring)
@@ -355,6 +426,10 @@ def main():
         "frequency_per_current": slope,
         "start_drift_pct": abs(drift["start"]),
         "ring_drift_pct": abs(drift["searches"]),
+        "band_cpu_minutes": band_minutes,
+        "code_600_cpu_minutes": code_minutes,
+        "dac_cpu_minutes": cpu_minutes() - band_minutes - code_minutes,
+        "cpu_minutes": cpu_minutes(),
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -1,5 +1,7 @@
+import os
 import pathlib
 import re
+import resource
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -19,6 +21,61 @@ FULL_SWEEP = {"typical": (1.2, 27), "slow": (1.14, 125), "fast": (1.26, -40)}
 # extra periods before the measured ones
 WARMUP = 2
 
+# loads on the injection clocks: "pins" (default) has the samplers and the injector as their clock-pin devices,
+# "samplers" the whole stopped ring core with the samplers as clock pins, "cells" the three samplers and the core
+LOAD = os.environ.get("FRONTEND_LOAD", "pins")
+LOADS = ("pins", "samplers", "cells")
+
+SAMPLER_PINS = """* sampler cell: MST, MSH, MG1 to MG4, MSP, MSN, MDP, MDN, MCP, MCN, M1, M2, M7 to M10
+.subckt sampler_clock_pins vdd vss inp inn clk
+XMST1 up vdd inp vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMST2 un vdd inn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMSH1 up vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMSH2 un vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMG1P gs clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XMG1N gs clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMG2P gd gs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMG2N gd gs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMG3P rb gs vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMG3N rb gs vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMG4P rst rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMG4N rst rb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMSP hp gs up vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMSN hn gs un vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMDP dp gd up vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMDN dn gd un vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMCP vdd dp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMCN vdd dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM1 xa hp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM2 xb hn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XM7 vss rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM8 vss rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XM9 xa rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM10 xb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends sampler_clock_pins
+"""
+
+INJECTOR_PINS = """* dco_core cell: the two injector paths, MNSa1 to MNTa2 with CIa and MNSb1 to MNTb2 with CIb
+.subckt injector_clock_pins vss p1 n1 inj injb inj_en inj_enb
+XMNSa1 p1 inj_en head_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMNIa1 head_a inj mid_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMNIa2 mid_a injb tail_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMNSa2 tail_a inj_en n1 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMNHa p1 inj_enb mid_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMNTa1 p1 inj_enb head_a vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=1
+XMNTa2 p1 inj_enb tail_a vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=1
+XCIa mid_a vss cap_cmim w=5.7u l=5.7u m=1
+XMNSb1 n1 inj_en head_b vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMNIb1 head_b inj mid_b vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMNIb2 mid_b injb tail_b vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMNSb2 tail_b inj_en p1 vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMNHb n1 inj_enb mid_b vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+XMNTb1 n1 inj_enb head_b vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=1
+XMNTb2 n1 inj_enb tail_b vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=1
+XCIb mid_b vss cap_cmim w=5.7u l=5.7u m=1
+.ends injector_clock_pins
+"""
+
 
 def code_order(full):
     """(shorten, lengthen) for each reference period, code 0 at index 63 of a full sweep."""
@@ -36,6 +93,54 @@ def bit_source(name, codes, bit, vdd):
             points += [(change, points[-1][1]), (change + EDGE, level)]
     pairs = " ".join(f"{time:.6g} {level:.4g}" for time, level in points)
     return f"V{name}{bit} {name}_source{bit} 0 PWL({pairs})\nR{name}{bit} {name}_source{bit} {name}[{bit}] 2k"
+
+
+def cpu_minutes():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
+
+
+def loads(vdd):
+    """The injector and the three samplers on the injection clocks, wired as in the top."""
+    if LOAD not in LOADS:
+        raise ValueError(f"FRONTEND_LOAD={LOAD} is none of {', '.join(LOADS)}")
+    wires = """* next stages as wired in the top: the injector, and the three samplers' clock pins
+Xw_inj inj 0 cparasitic c=9f
+Xw_injb injb 0 cparasitic c=9f
+Xr_inj_a inj inj_a Rparasitic r=4
+Xr_injb_b injb injb_b Rparasitic r=4
+Xr_inj_c inj inj_c Rparasitic r=4
+Xw_inj_a inj_a 0 cparasitic c=3f
+Xw_injb_b injb_b 0 cparasitic c=3f
+Xw_inj_c inj_c 0 cparasitic c=3f
+Ven inj_en 0 {vdd}
+
+* loads on their own supply, so that the power is the front end's alone
+Vloads vdd_loads 0 {vdd}"""
+    levels = f"""* sampler inputs 20 mV apart, so that every decision resolves at once
+Vlevel_p level_p 0 {vdd / 3 + 0.01:.4f}
+Vlevel_n level_n 0 {vdd / 3 - 0.01:.4f}"""
+
+    if LOAD == "pins":
+        # the stopped ring holds p1 and n1 about 50 mV above ground, so the injector's clock pins see them grounded
+        injector = "Xinjector 0 0 0 inj injb inj_en 0 injector_clock_pins"
+    else:
+        # the ring is held stopped, which moves the injection clocks' crossing by under a picosecond
+        injector = "Vring vring 0 0\nXcore vring 0 p1 n1 p2 n2 p3 n3 inj injb inj_en vdd_loads dco_core"
+
+    if LOAD == "cells":
+        samplers = """Vtrim trim_mid 0 {vdd}
+Xsa vdd_loads 0 level_p level_n inj_a 0 trim_mid 0 0 0 0 0 early_rise sampler
+Xsb vdd_loads 0 level_p level_n injb_b 0 trim_mid 0 0 0 0 0 early_fall sampler
+Xsc vdd_loads 0 level_p level_n inj_c 0 trim_mid 0 0 0 0 0 early_cross sampler""".format(vdd=vdd)
+    else:
+        samplers = """Xsa vdd_loads 0 level_p level_n inj_a sampler_clock_pins
+Xsb vdd_loads 0 level_p level_n injb_b sampler_clock_pins
+Xsc vdd_loads 0 level_p level_n inj_c sampler_clock_pins"""
+
+    fixtures = (SAMPLER_PINS if LOAD != "cells" else "") + (INJECTOR_PINS if LOAD == "pins" else "")
+    return "\n\n".join(part for part in (fixtures.rstrip(), wires.format(vdd=vdd), injector, levels, samplers) if part)
 
 
 def deck(vdd, order):
@@ -63,28 +168,7 @@ Xs2d vdd 0 ref_dc inj injb clk_logic s2d
 Xw_clk_logic clk_logic 0 cparasitic c=15f
 Xclock_load clk_logic 0 cparasitic c=10f
 
-* next stages as wired in the top: the injector, and the three samplers' clock pins
-* the ring is held stopped, which moves the injection clocks' crossing by under a picosecond
-Xw_inj inj 0 cparasitic c=9f
-Xw_injb injb 0 cparasitic c=9f
-Xr_inj_a inj inj_a Rparasitic r=4
-Xr_injb_b injb injb_b Rparasitic r=4
-Xr_inj_c inj inj_c Rparasitic r=4
-Xw_inj_a inj_a 0 cparasitic c=3f
-Xw_injb_b injb_b 0 cparasitic c=3f
-Xw_inj_c inj_c 0 cparasitic c=3f
-Ven inj_en 0 {vdd}
-Vring vring 0 0
-Xcore vring 0 p1 n1 p2 n2 p3 n3 inj injb inj_en vdd dco_core
-
-* sampler inputs 20 mV apart, so that every decision resolves at once
-Vlevel_p level_p 0 {vdd / 3 + 0.01:.4f}
-Vlevel_n level_n 0 {vdd / 3 - 0.01:.4f}
-Vtrim trim_mid 0 {vdd}
-Xsa vdd 0 level_p level_n inj_a 0 trim_mid 0 0 0 0 0 early_rise sampler
-Xsb vdd 0 level_p level_n injb_b 0 trim_mid 0 0 0 0 0 early_fall sampler
-Xsc vdd 0 level_p level_n inj_c 0 trim_mid 0 0 0 0 0 early_cross sampler
-
+{loads(vdd)}
 .control
 set num_threads=1
 option reltol=1e-4 trtol=1
@@ -148,12 +232,12 @@ def main():
         "inj_cross_skew_ps": max(crossing),
         "power_uw": values["power_uw"],
         "codes_run": len(order),
-        "cpu_s": values.cpu_seconds,
     }
     if full:
         steps = [later - earlier for earlier, later in zip(high, high[1:])]
         figures["dcc_step_max_ps"] = max(abs(step) for step in steps)
         figures["dcc_step_min_ps"] = min(steps)
+    figures["cpu_minutes"] = cpu_minutes()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 
