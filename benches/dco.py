@@ -153,7 +153,7 @@ def sampler_loads(toggling):
     if LOAD not in LOADS:
         raise ValueError(f"DCO_LOAD={LOAD} is none of {', '.join(LOADS)}")
     if LOAD == "static" and not toggling:
-        # with the clocks held the trims and the output stage see no signal, and the ring moved by under 1e-8
+        # with the clocks held, the trims and the output stage carry no signal and move the ring by under 1e-8
         return f"""{SAMPLER_UNCLOCKED}
 Vshort short_drive 0 0
 Rshort short_drive short {DRIVE_OHMS}

@@ -21,17 +21,14 @@ FULL_SWEEP = {"typical": (1.2, 27), "slow": (1.14, 125), "fast": (1.26, -40)}
 # extra periods before the measured ones
 WARMUP = 2
 
-# loads on the injection clocks: "pins" (default) has the samplers and the injector as their clock-pin devices,
-# "samplers" the whole stopped ring core with the samplers as clock pins, "cells" the three samplers and the core
+# loads on the injection clocks: "pins" (default) has the clock-pin devices of the samplers and the injector,
+# "samplers" the stopped ring core with the samplers' clock pins, "cells" the three samplers and the core
+# at typical the clock-pin loads moved no high time by more than the bench's own spread, at a fifth of the CPU
 LOAD = os.environ.get("FRONTEND_LOAD", "pins")
 LOADS = ("pins", "samplers", "cells")
 
-SAMPLER_PINS = """* sampler cell: MST, MSH, MG1 to MG4, MSP, MSN, MDP, MDN, MCP, MCN, M1, M2, M7 to M10
+SAMPLER_PINS = """* sampler cell: the clock inverters MG1 to MG4 and the sampling switches MSP, MSN, MDP and MDN
 .subckt sampler_clock_pins vdd vss inp inn clk
-XMST1 up vdd inp vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XMST2 un vdd inn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XMSH1 up vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMSH2 un vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMG1P gs clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XMG1N gs clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 XMG2P gd gs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -40,18 +37,10 @@ XMG3P rb gs vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMG3N rb gs vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMG4P rst rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMG4N rst rb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMSP hp gs up vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMSN hn gs un vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMDP dp gd up vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMDN dn gd un vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMCP vdd dp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMCN vdd dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM1 xa hp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM2 xb hn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM7 vss rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XM8 vss rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XM9 xa rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM10 xb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMSP hp gs inp vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMSN hn gs inn vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMDP dp gd inp vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XMDN dn gd inn vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 .ends sampler_clock_pins
 """
 
