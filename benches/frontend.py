@@ -21,8 +21,8 @@ FULL_SWEEP = {"typical": (1.2, 27), "slow": (1.14, 125), "fast": (1.26, -40)}
 # extra periods before the measured ones
 WARMUP = 2
 
-# loads on the injection clocks: "pins" (default) has the clock-pin devices of the samplers and the injector,
-# "samplers" the stopped ring core with the samplers' clock pins, "cells" the three samplers and the core
+# loads on the injection clocks: "pins" (default) has the samplers' clock-pin devices and the injector on the stopped
+# ring, "samplers" the whole core with the samplers' clock pins, "cells" the three samplers and the whole core
 # at typical the clock-pin loads moved no high time by more than the bench's own spread, at a fifth of the CPU
 LOAD = os.environ.get("FRONTEND_LOAD", "pins")
 LOADS = ("pins", "samplers", "cells")
@@ -44,8 +44,32 @@ XMDN dn gd inn vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 .ends sampler_clock_pins
 """
 
-INJECTOR_PINS = """* dco_core cell: the two injector paths, MNSa1 to MNTa2 with CIa and MNSb1 to MNTb2 with CIb
-.subckt injector_clock_pins vss p1 n1 inj injb inj_en inj_enb
+CORE_PINS = """* dco_core cell: the ring transistors MPp1 to MXNp1 and the injector paths MNSa1 to CIb
+.subckt core_clock_pins vring vss p1 n1 p2 n2 p3 n3 inj injb inj_en inj_enb
+XMPp1 p2 p1 vring vring sg13_lv_pmos w=18u l=0.13u ng=6 m=1
+XMNp1 p2 p1 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
+XMPn1 n2 n1 vring vring sg13_lv_pmos w=18u l=0.13u ng=6 m=1
+XMNn1 n2 n1 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
+XMXPn2 n2 p2 vring vring sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
+XMXNn2 n2 p2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+XMXPp2 p2 n2 vring vring sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
+XMXNp2 p2 n2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+XMPp2 p3 p2 vring vring sg13_lv_pmos w=18u l=0.13u ng=6 m=1
+XMNp2 p3 p2 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
+XMPn2 n3 n2 vring vring sg13_lv_pmos w=18u l=0.13u ng=6 m=1
+XMNn2 n3 n2 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
+XMXPn3 n3 p3 vring vring sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
+XMXNn3 n3 p3 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+XMXPp3 p3 n3 vring vring sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
+XMXNp3 p3 n3 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+XMPp3 p1 p3 vring vring sg13_lv_pmos w=18u l=0.13u ng=6 m=1
+XMNp3 p1 p3 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
+XMPn3 n1 n3 vring vring sg13_lv_pmos w=18u l=0.13u ng=6 m=1
+XMNn3 n1 n3 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 m=1
+XMXPn1 n1 p1 vring vring sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
+XMXNn1 n1 p1 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
+XMXPp1 p1 n1 vring vring sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
+XMXNp1 p1 n1 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 XMNSa1 p1 inj_en head_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 XMNIa1 head_a inj mid_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 XMNIa2 mid_a injb tail_a vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
@@ -62,7 +86,7 @@ XMNHb n1 inj_enb mid_b vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 XMNTb1 n1 inj_enb head_b vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=1
 XMNTb2 n1 inj_enb tail_b vss sg13_lv_nmos w=2.6u l=0.13u ng=1 m=1
 XCIb mid_b vss cap_cmim w=5.7u l=5.7u m=1
-.ends injector_clock_pins
+.ends core_clock_pins
 """
 
 
@@ -111,11 +135,11 @@ Vloads vdd_loads 0 {vdd}"""
 Vlevel_p level_p 0 {vdd / 3 + 0.01:.4f}
 Vlevel_n level_n 0 {vdd / 3 - 0.01:.4f}"""
 
+    # the ring is held stopped, which moves the injection clocks' crossing by under a picosecond
     if LOAD == "pins":
-        # the stopped ring holds p1 and n1 about 50 mV above ground, so the injector's clock pins see them grounded
-        injector = "Xinjector 0 0 0 inj injb inj_en 0 injector_clock_pins"
+        # p1 and n1 stay on the ring's devices, because grounding them moved the crossing skew by 0.13 ps at fast
+        injector = "Vring vring 0 0\nXcore vring 0 p1 n1 p2 n2 p3 n3 inj injb inj_en 0 core_clock_pins"
     else:
-        # the ring is held stopped, which moves the injection clocks' crossing by under a picosecond
         injector = "Vring vring 0 0\nXcore vring 0 p1 n1 p2 n2 p3 n3 inj injb inj_en vdd_loads dco_core"
 
     if LOAD == "cells":
@@ -128,7 +152,7 @@ Xsc vdd_loads 0 level_p level_n inj_c 0 trim_mid 0 0 0 0 0 early_cross sampler""
 Xsb vdd_loads 0 level_p level_n injb_b sampler_clock_pins
 Xsc vdd_loads 0 level_p level_n inj_c sampler_clock_pins"""
 
-    fixtures = (SAMPLER_PINS if LOAD != "cells" else "") + (INJECTOR_PINS if LOAD == "pins" else "")
+    fixtures = (SAMPLER_PINS if LOAD != "cells" else "") + (CORE_PINS if LOAD == "pins" else "")
     return "\n\n".join(part for part in (fixtures.rstrip(), wires.format(vdd=vdd), injector, levels, samplers) if part)
 
 
