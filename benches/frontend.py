@@ -23,7 +23,7 @@ WARMUP = 2
 
 # loads on the injection clocks: "pins" (default) has the samplers' clock-pin devices and the injector on the stopped
 # ring, "samplers" the whole core with the samplers' clock pins, "cells" the three samplers and the whole core
-# at typical the clock-pin loads moved no high time by more than the bench's own spread, at a fifth of the CPU
+# at typical the clock-pin loads moved no high time by more than the bench's own spread, at a quarter of the CPU
 LOAD = os.environ.get("FRONTEND_LOAD", "pins")
 LOADS = ("pins", "samplers", "cells")
 
