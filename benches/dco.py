@@ -2,7 +2,6 @@
 import math
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -99,12 +98,6 @@ XM9 xa rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XM10 xb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 .ends sampler_unclocked
 """
-
-
-def cpu_minutes():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
 
 
 def pins(name, width):
@@ -354,7 +347,7 @@ def main():
     for band in range(BANDS):
         print(f"band {band:2d}: {low[band] / 1e6:7.1f} to {high[band] / 1e6:7.1f} MHz, fine range {table.fine_range_pct[band]:5.1f}%")
 
-    band_minutes = cpu_minutes()
+    band_minutes = spicerun.cpu_minutes()
 
     # headroom of the header and of the largest leg at the highest current
     header_margin = vdd - vring_high[0] - end["header_vdss"]
@@ -381,7 +374,7 @@ def main():
     current = -mean_over(start, "i(vdco)", *START_WINDOW)
     p1 = start["v(p1)"][start["time"] >= START_WINDOW[0]]
 
-    code_minutes = cpu_minutes() - band_minutes
+    code_minutes = spicerun.cpu_minutes() - band_minutes
 
     # DAC alone at the 600 MHz vring: linearity, settling, and the ring start replayed
     dac_current = dac.sweep(vring)
@@ -428,8 +421,8 @@ def main():
         "ring_drift_pct": abs(drift["searches"]),
         "band_cpu_minutes": band_minutes,
         "code_600_cpu_minutes": code_minutes,
-        "dac_cpu_minutes": cpu_minutes() - band_minutes - code_minutes,
-        "cpu_minutes": cpu_minutes(),
+        "dac_cpu_minutes": spicerun.cpu_minutes() - band_minutes - code_minutes,
+        "cpu_minutes": spicerun.cpu_minutes(),
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

@@ -1,7 +1,6 @@
 import os
 import pathlib
 import re
-import resource
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -106,12 +105,6 @@ def bit_source(name, codes, bit, vdd):
             points += [(change, points[-1][1]), (change + EDGE, level)]
     pairs = " ".join(f"{time:.6g} {level:.4g}" for time, level in points)
     return f"V{name}{bit} {name}_source{bit} 0 PWL({pairs})\nR{name}{bit} {name}_source{bit} {name}[{bit}] 2k"
-
-
-def cpu_minutes():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
 
 
 def loads(vdd):
@@ -250,7 +243,7 @@ def main():
         steps = [later - earlier for earlier, later in zip(high, high[1:])]
         figures["dcc_step_max_ps"] = max(abs(step) for step in steps)
         figures["dcc_step_min_ps"] = min(steps)
-    figures["cpu_minutes"] = cpu_minutes()
+    figures["cpu_minutes"] = spicerun.cpu_minutes()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 

@@ -1,6 +1,5 @@
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -25,11 +24,6 @@ class ModelError(RuntimeError):
     pass
 
 
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def cold_start(params, n, place):
     """One cold start of the model from reset; returns its printed figures and failed checks."""
     if not HARNESS.is_file():
@@ -48,7 +42,7 @@ def cold_start(params, n, place):
 
 def main():
     # fits at this corner, on the schematic
-    start = cpu_minutes()
+    start = spicerun.cpu_minutes()
     fit_hz = FIT_HZ
     try:
         fit.find_code(fit_hz)
@@ -57,7 +51,7 @@ def main():
         fit_hz = FALLBACK_HZ
         print(f"model: {error}; the fits are made at {fit_hz / 1e6:.0f} MHz")
     fits = parameters.fitted(fit_hz)
-    fit_minutes = cpu_minutes() - start
+    fit_minutes = spicerun.cpu_minutes() - start
     params = spicerun.folder() / "model_parameters.txt"
     corner = spicerun.corner()
     parameters.write(params, fits.values, [f"fitted at {corner['name']} ({corner['vdd']} V, {corner['temp']} C) "
@@ -107,7 +101,7 @@ def main():
             print(f"jitter_ps = {budget.total_ps:.4g}")
 
     print(f"fit_cpu_minutes = {fit_minutes:.3g}")
-    print(f"cpu_minutes = {cpu_minutes():.3g}")
+    print(f"cpu_minutes = {spicerun.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import pathlib
-import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -9,11 +8,6 @@ from model import fit  # noqa: E402
 
 TARGETS = {"600": 600e6, "400": 400e6}
 BETA_LOW, BETA_HIGH = 0.3, 0.7
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():
@@ -42,7 +36,7 @@ def main():
         figures[f"f_{label}_mhz"] = code.hz / 1e6
         figures[f"kdco_{label}_khz_per_code"] = code.kdco_hz_per_code / 1e3
 
-    figures["cpu_minutes"] = cpu_minutes()
+    figures["cpu_minutes"] = fit.spicerun.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

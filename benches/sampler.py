@@ -2,7 +2,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -448,12 +447,6 @@ set centre_guess = "$&guess_value"
 """
 
 
-def cpu_minutes():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
-
-
 def main():
     corner = spicerun.corner()
     vdd = corner["vdd"]
@@ -506,7 +499,7 @@ def main():
     }
     if abs(trim - 32) >= 4:
         figures["trim_step_ps"] = abs(flips["rise", "trimmed"] - flips["rise", "raw"]) / abs(trim - 32)
-    figures["cpu_minutes"] = cpu_minutes()
+    figures["cpu_minutes"] = spicerun.cpu_minutes()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 
