@@ -16,8 +16,9 @@ sys.path.insert(0, str(ROOT))
 
 import spicerun  # noqa: E402
 from measure import (SPUR_PERIODS, average_power, correction_sign, crossings, cycle_counts,  # noqa: E402
-                     differential_crossings, free_periods, high_time_error, lock_held, lock_offset, period_pattern,
+                     differential_crossings, high_time_error, lock_held, lock_offset, period_pattern,
                      phase_offsets, pulse_areas, read_wrdata, reference_spur, skew)
+from measure.state import read_node_voltages, ripple, running_start  # noqa: E402
 from model import fit  # noqa: E402
 
 N = 12
@@ -50,8 +51,7 @@ TRANSISTOR_CYCLES = {"slow": 40}
 JUDGED_CYCLES = 10
 PRESET_CYCLES = 10
 # The controller skips BIAS_WAIT in preset mode, so the bench holds the DAC bypass closed over the
-# preset cycles. The mirror gate then leaves the static operating point, which sits 39 mV off the
-# running ring, before the loop is judged.
+# preset cycles, as the controller would after a reset.
 STARTUP_WAIT = PRESET_CYCLES * T_REF
 PROBE = 24e-9
 RING_START = 8e-9
@@ -59,10 +59,16 @@ FRONT_END_DELAY = fit.FRONT_END_DELAY
 # the run at the held code needs only the free crossings up to the one that the first injection meets
 REPLAN_STOP = 20e-9
 
-# anchor run: the injected ring settles over about 0.3 us at typical
-ANCHOR_CYCLES = 16
-ANCHOR_WINDOW = 4 * T_REF
-ANCHOR_GUARD = 0.2e-9
+# The ring's start from the static operating point pulls vring down about 38 mV, which the
+# header's drain overlap couples onto the DAC's mirror gate, and the gate then takes 0.1 to 0.4 us
+# to return. The transistor decks therefore start from the top's node voltages a short run after
+# the ring started, with the mirror's gate and input put back at their operating point.
+START_STOP = 64e-9
+START_STATE = "start.ic"
+START_EXCLUDED = ("xtop.xdco.xdac.",)
+MIRROR_GATE = "xtop.xdco.xdac.gate"
+MIRROR_INPUT = "xtop.iref"
+RING_SUPPLY = "xtop.xdco.vring"
 
 # DCC runs take a 40 ps step, which keeps the high time within 0.2 ps of a 10 ps run (slow corner,
 # code 55). An 80 ps step moves it by 3 ps.
@@ -163,11 +169,12 @@ def reference(ref_start, vdd):
 
 
 def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initial=(), max_step=None, hold=None,
-              startup=0.0):
+              startup=0.0, state=None):
     """The analog top with ilpll_ctrl acting through d_cosim from preset codes.
 
     With hold given, the run ends that long after the lock flag first rises, or at stop.
-    dac_startup is held high until startup.
+    dac_startup is held high until startup. With state given, the node voltages at the
+    end of the run are written to that file.
     """
     vdd = spicerun.corner()["vdd"]
     lines = header(top, parameters)
@@ -213,7 +220,9 @@ def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initi
     initial = list(initial) + [(pin, f"{level:.4f}") for pin, level in levels.items()]
 
     # KLU takes a sixth off the run time of the transistor deck
-    lines += [".option klu", ".ic " + " ".join(f"v({node})={value}" for node, value in initial)]
+    lines += [".option klu"]
+    lines += [".ic " + " ".join(f"v({node})={value}" for node, value in initial[index:index + 40])
+              for index in range(0, len(initial), 40)]
     # the fits found the codes at this step, and the ring's frequency moves with it
     step = fit.time_step(TARGET)
     lines += [f".tran {step:.4e} {stop:.6e} 0 {max_step or step:.4e}"]
@@ -227,8 +236,10 @@ def loop_deck(top, codes, ref_start, stop, record, saved, parameters=None, initi
                   "end"]
     else:
         lines += ["run"]
-    lines += [f"wrdata {record} " + " ".join(saved), ".endc"]
-    return "\n".join(lines)
+    lines += [f"wrdata {record} " + " ".join(saved)]
+    if state:
+        lines += [f"wrnodev {state}"]
+    return "\n".join(lines + [".endc"])
 
 
 def pclk_points(vdd):
@@ -352,9 +363,9 @@ def injection_model(realignment):
             "instant_rise": realignment.lock_offset_rise, "instant_fall": realignment.lock_offset_fall}
 
 
-def ring_parameters(code, anchor_hz, injection, shape, divider_delay, divider_start):
-    """The behavioural ring runs at anchor_hz on the fitted fine code, with the fitted gain about it."""
-    return {"ring_f0": TARGET, "ring_fcode": anchor_hz, "ring_kdco": code.kdco_hz_per_code, "ring_finecode": code.fine,
+def ring_parameters(code, free_hz, injection, shape, divider_delay, divider_start):
+    """The behavioural ring runs at free_hz on the fitted fine code, with the fitted gain about it."""
+    return {"ring_f0": TARGET, "ring_fcode": free_hz, "ring_kdco": code.kdco_hz_per_code, "ring_finecode": code.fine,
             "ring_pull_rise": -math.log(1 - injection["beta_rise"]), "ring_pull_fall": -math.log(1 - injection["beta_fall"]),
             "ring_instant_rise": injection["instant_rise"], "ring_instant_fall": injection["instant_fall"],
             "ring_width": WINDOW_WIDTH,
@@ -390,16 +401,43 @@ TRANSISTOR_SAVED = ["v(xtop.p1)", "v(xtop.n1)", "v(xtop.p2)", "v(xtop.n2)", "v(x
 RING_INITIAL = (("xtop.p1", "0"), ("xtop.n1", "{0.7*vdd}"), ("xtop.p2", "{0.7*vdd}"), ("xtop.n2", "0"))
 
 
-def plan(codes, name="plan"):
+def start_state(codes, name="start"):
+    """The transistor top's node voltages START_STOP after its ring started from the static operating point.
+
+    The mirror's gate and input are put back at their operating point, which is their mean
+    level in the running ring too, plus the ripple that vring puts on them at the saved instant.
+    The DAC's switch nodes are left to the operating point of each code. Returns the
+    (node, volts) start, vring and the gate's level, and the run's CPU seconds.
+    """
+    record = spicerun.folder() / f"{name}.txt"
+    saved = [f"v({MIRROR_GATE})", f"v({MIRROR_INPUT})", f"v({RING_SUPPLY})", "v(xtop.p1)", "v(xtop.n1)"]
+    values = spicerun.run(name, loop_deck("ilpll", codes, PROBE, START_STOP, record.name, saved,
+                                            initial=RING_INITIAL, startup=PROBE + STARTUP_WAIT, state=START_STATE))
+    data = read_wrdata(record)
+    ring = differential_crossings(data["time"], data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
+    if len(ring) < 3:
+        raise spicerun.SimulationError(f"the ring made {len(ring)} cycles in the start run")
+    period = ring[-1] - ring[-2]
+    levels = {node: float(data[f"v({node})"][0]) + ripple(data["time"], data[f"v({node})"], period)
+              for node in (MIRROR_GATE, MIRROR_INPUT)}
+    voltages = read_node_voltages(spicerun.folder() / START_STATE)
+    initial = running_start(voltages, "xtop.", START_EXCLUDED, levels)
+    gate = float(data[f"v({MIRROR_GATE})"][0])
+    return {"initial": initial, "vring": voltages[RING_SUPPLY], "gate": gate,
+            "gate_moved": voltages[MIRROR_GATE] - levels[MIRROR_GATE], "cpu": values.cpu_seconds}
+
+
+def plan(codes, name="plan", initial=RING_INITIAL):
     """Free-running ring in the transistor top with the reference held low, then one probe edge.
 
     Up to the probe edge this is the transistor run itself, so its crossings are
-    those that the first injection of that run will find.
+    those that the first injection of that run will find. initial is the start of
+    every transistor deck of the plan.
     """
     stop = PROBE + T_REF / 2 + FRONT_END_DELAY
     record = spicerun.folder() / f"{name}.txt"
     values = spicerun.run(name, loop_deck("ilpll", codes, PROBE, stop, record.name, TRANSISTOR_SAVED,
-                                            initial=RING_INITIAL, startup=PROBE + STARTUP_WAIT))
+                                            initial=initial, startup=PROBE + STARTUP_WAIT))
     data = read_wrdata(record)
     time = data["time"]
     vdd = spicerun.corner()["vdd"]
@@ -431,7 +469,7 @@ def plan(codes, name="plan"):
     shape = {"vcm": vcm, "amplitude": amplitude, "sharpness": sharpness(gradient, amplitude, 1 / period),
              "p2_lag": float(np.median(lags))}
     return {"free": free, "period": period, "delay": delay, "clock_after_injection": clock[0] - injections[0],
-            "shape": shape, "slope": gradient, "cpu": values.cpu_seconds}
+            "shape": shape, "slope": gradient, "cpu": values.cpu_seconds, "initial": initial}
 
 
 def replan(codes, plan_figures, name="transistor_plan"):
@@ -442,7 +480,7 @@ def replan(codes, plan_figures, name="transistor_plan"):
     """
     record = spicerun.folder() / f"{name}.txt"
     values = spicerun.run(name, loop_deck("ilpll", codes, PROBE, REPLAN_STOP, record.name, TRANSISTOR_SAVED,
-                                            initial=RING_INITIAL, startup=PROBE + STARTUP_WAIT))
+                                            initial=plan_figures["initial"], startup=PROBE + STARTUP_WAIT))
     data = read_wrdata(record)
     ring = differential_crossings(data["time"], data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
     free = ring[ring > RING_START]
@@ -489,26 +527,9 @@ def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor",
     stop = ref_start + (cycles + 0.6) * T_REF
     record = spicerun.folder() / f"{name}.txt"
     values = spicerun.run(name, loop_deck("ilpll", codes, ref_start, stop, record.name, TRANSISTOR_SAVED,
-                                          initial=RING_INITIAL, hold=hold, startup=ref_start + STARTUP_WAIT))
+                                          initial=plan_figures.get("initial", RING_INITIAL), hold=hold,
+                                          startup=ref_start + STARTUP_WAIT))
     return read_wrdata(record), values.cpu_seconds
-
-
-def injected_frequency(codes, plan_figures, lock_offset, kdco):
-    """The transistor ring's own frequency at codes["fine"] while injected, from its unpulled periods late in a run.
-
-    The run starts at the injection's lock offset. The loop may step fine meanwhile,
-    so each period is brought back to the planned code with the fitted gain.
-    """
-    data, cpu = transistor_run(codes, plan_figures, ANCHOR_CYCLES, lock_offset, name="anchor")
-    time = data["time"]
-    ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
-    injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "both")
-    middles, periods = free_periods(ring, injections, ANCHOR_GUARD)
-    late = middles > time[-1] - ANCHOR_WINDOW
-    if np.sum(late) < N:
-        raise spicerun.SimulationError(f"the anchor run left {int(np.sum(late))} unpulled ring periods in its window")
-    fine = np.interp(middles[late], time, data["v(fine_code)"])
-    return float(np.mean(1 / periods[late] - kdco * (fine - codes["fine"]))), cpu
 
 
 # figures
@@ -665,25 +686,22 @@ def corner_codes(figures):
                    codes_divider_delay_ps=divider_delay * 1e12,
                    codes_high_time_error_dcc64_ps=duty_error * 1e12, codes_dcc_step_ps=dcc_step * 1e12)
 
-    # The ring in the top can differ from the DCO alone (loads, start), so the fitted code
-    # is run in the top once, and the fine code and the behavioural ring follow that run.
-    plan_figures = plan(codes)
+    # The ring in the top can differ from the DCO alone (loads), so the fitted code is run in
+    # the top once from the running start, and the fine code and the behavioural ring follow that run.
+    start = start_state(codes)
+    plan_figures = plan(codes, initial=start["initial"])
     free = 1 / plan_figures["period"]
     codes["fine"] = min(FINE_TOP, max(0, code.fine + round((TARGET - free) / code.kdco_hz_per_code)))
-    figures.update(plan_free_running_mhz=free / 1e6, plan_fine=codes["fine"],
+    figures.update(start_vring_v=start["vring"], start_gate_v=start["gate"], start_gate_moved_mv=start["gate_moved"] * 1e3,
+                   start_nodes=len(start["initial"]),
+                   plan_free_running_mhz=free / 1e6, plan_fine=codes["fine"],
                    plan_frontend_delay_ps=plan_figures["delay"] * 1e12,
                    plan_ring_swing_v=2 * plan_figures["shape"]["amplitude"], plan_ring_crossing_v=plan_figures["shape"]["vcm"],
-                   plan_ring_slope_v_per_ns=plan_figures["slope"] * 1e-9, plan_ring_p2_lag=plan_figures["shape"]["p2_lag"])
-
-    # Injected, the transistor ring runs slower than it does free, so the behavioural ring
-    # takes its frequency from an injected run at the planned code.
-    injected, anchor_cpu = injected_frequency(codes, plan_figures, injection["instant_rise"], code.kdco_hz_per_code)
-    anchor = injected + code.kdco_hz_per_code * (code.fine - codes["fine"])
-    codes["fine"] = min(FINE_TOP, max(0, code.fine + round((TARGET - anchor) / code.kdco_hz_per_code)))
-    figures.update(anchor_injected_mhz=injected / 1e6, anchor_fine=codes["fine"], anchor_cpu_minutes=anchor_cpu / 60)
+                   plan_ring_slope_v_per_ns=plan_figures["slope"] * 1e-9, plan_ring_p2_lag=plan_figures["shape"]["p2_lag"],
+                   plan_cpu_minutes=(start["cpu"] + plan_figures["cpu"]) / 60)
     figures["codes_cpu_minutes"] = cpu_minutes()
-    start = divider_start(plan_figures["clock_after_injection"], divider_delay)
-    parameters = ring_parameters(code, anchor, injection, plan_figures["shape"], divider_delay, start)
+    divider = divider_start(plan_figures["clock_after_injection"], divider_delay)
+    parameters = ring_parameters(code, free, injection, plan_figures["shape"], divider_delay, divider)
     return codes, parameters, plan_figures
 
 
@@ -717,7 +735,7 @@ def full_run(codes, parameters, plan_figures, figures):
     """Every analog block as transistors from INJECT with the settling run's error, until lock is held."""
     cycles = int(FULL_STOP / T_REF)
     null = parameters["ring_instant_rise"]
-    full_plan = plan(codes, "full_plan")
+    full_plan = plan(codes, "full_plan", plan_figures["initial"])
     data, cpu = transistor_run(codes, full_plan, cycles, null + SETTLE_ERROR, "full", (HELD_CYCLES + 1.5) * T_REF)
     held, phase = settle_figures(data, "full")
     figures.update(held, **transistor_figures(data, held["full_held_offset_ps"] * 1e-12, "full"),
