@@ -664,19 +664,32 @@ def corner_codes(figures):
                  "crossing": CROSSINGS[CROSSING]}
         return trim, find_dcc(codes, nominal_parameters(vdd))
 
-    def ring():
-        code = fit.find_code(TARGET)
-        realignment = fit.realignment(code.band, code.fine, code.hz)
-        return code, realignment, fit.prescaler_delay(TARGET)
+    def injection_fits(found):
+        code = found.result()
+        return fit.realignment(code.band, code.fine, code.hz), fit.prescaler_delay(TARGET)
 
+    # The ring in the top can differ from the DCO alone (loads), so the fitted code is run in the
+    # top once from the running start, beside the injection fits, and the fine code and the
+    # behavioural ring follow that run.
+    def top(found, searches):
+        code = found.result()
+        trim, (dcc, _, _) = searches.result()
+        codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": dcc,
+                 "crossing": CROSSINGS[CROSSING]}
+        start = start_state(codes)
+        return codes, start, plan(codes, initial=start["initial"])
+
+    # Every task waits only on tasks submitted before it, so one worker cannot stall the pool.
     with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("LOOP_SEARCH_PROCESSES", "2"))) as pool:
+        found = pool.submit(fit.find_code, TARGET)
         searches = pool.submit(front_end)
-        fits = pool.submit(ring)
+        fits = pool.submit(injection_fits, found)
+        runs = pool.submit(top, found, searches)
+        code = found.result()
         trim, (dcc, duty_error, dcc_step) = searches.result()
-        code, realignment, divider_delay = fits.result()
+        realignment, divider_delay = fits.result()
+        codes, start, plan_figures = runs.result()
     injection = injection_model(realignment)
-    codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": dcc,
-             "crossing": CROSSINGS[CROSSING]}
     figures.update(codes_band=code.band, codes_fine=code.fine, codes_trim=trim, codes_dcc=dcc,
                    codes_fit_mhz=code.hz / 1e6, codes_kdco_khz_per_code=code.kdco_hz_per_code / 1e3,
                    codes_beta_rise=injection["beta_rise"], codes_beta_fall=injection["beta_fall"],
@@ -686,10 +699,6 @@ def corner_codes(figures):
                    codes_divider_delay_ps=divider_delay * 1e12,
                    codes_high_time_error_dcc64_ps=duty_error * 1e12, codes_dcc_step_ps=dcc_step * 1e12)
 
-    # The ring in the top can differ from the DCO alone (loads), so the fitted code is run in
-    # the top once from the running start, and the fine code and the behavioural ring follow that run.
-    start = start_state(codes)
-    plan_figures = plan(codes, initial=start["initial"])
     free = 1 / plan_figures["period"]
     codes["fine"] = min(FINE_TOP, max(0, code.fine + round((TARGET - free) / code.kdco_hz_per_code)))
     figures.update(start_vring_v=start["vring"], start_gate_v=start["gate"], start_gate_moved_mv=start["gate_moved"] * 1e3,
