@@ -62,7 +62,9 @@ REPLAN_STOP = 20e-9
 # The ring's start from the static operating point pulls vring down about 38 mV, which the
 # header's drain overlap couples onto the DAC's mirror gate, and the gate then takes 0.1 to 0.4 us
 # to return. The transistor decks therefore start from the top's node voltages a short run after
-# the ring started, with the mirror's gate and input put back at their operating point.
+# the ring started, with the mirror's gate and input put back at their operating point. The short
+# run lasts 64 ns because the floating plates of the bank's switched-off units need about 50 ns to
+# reach their running levels, and the ring moved by 0.1% over that time after a 12 ns run.
 START_STOP = 64e-9
 START_STATE = "start.ic"
 START_EXCLUDED = ("xtop.xdco.xdac.",)
