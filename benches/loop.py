@@ -4,7 +4,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -649,10 +648,7 @@ def transistor_figures(data, lock_point, run="transistor"):
     return {f"{run}_{name}": value for name, value in figures.items()}
 
 
-def cpu_minutes():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return (children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime) / 60
+cpu_minutes = spicerun.cpu_minutes
 
 
 def corner_codes(figures):
