@@ -1058,3 +1058,431 @@ ps against the injector's null at -66 ps and 1.97 mW. The same deck run again by
 correction sign, a phase wander of 2.5 ps, and a spur of -32.56 dBc at clk_out (-33.94 dBc at p1 - n1, -33.46 dBc at
 p2 - n2) over its held cycles. The slow corner therefore meets the -32 dBc row by 0.56 dB once the loop holds the
 ring at the sampler's balance, against the 1.7 dB that the two-run form shows.
+
+Front-end bench load
+--------------------
+
+The front-end bench loaded inj and injb with the three sampler cells and the stopped ring core, although it needs
+them only as a load. Every latch regenerated at each injection edge, and the full code sweep took 15.1 CPU minutes at
+typical and 11.7 at fast (signoff sim frontend, schematic, on a machine shared with other runs). The bench now loads
+the injection clocks with copies of the devices on the clock pins, at the cells' sizes and with the same wire loads:
+
+- in each sampler, the clock inverters MG1 to MG4 and the sampling switches MSP, MSN, MDP and MDN, with the switches
+  on the input levels,
+- in dco_core, both injector paths (MNSa1 to CIb) and the 24 ring transistors with vring at 0 V, without the dummy
+  injectors and the enable inverter.
+
+The ring transistors stay because they hold p1 and n1. With p1 and n1 grounded the crossing skew fell by 0.06 ps at
+typical, 0.13 ps in the three-code run at ff, 1.14 V, −40 °C and 0.17 ps at fast. FRONTEND_LOAD=cells restores the
+sampler cells and the whole core, and FRONTEND_LOAD=samplers keeps the whole core with the samplers' clock pins. The
+loads now have their own supply, so power_uw is the power of the DCC and s2d alone and no longer includes the
+samplers.
+
+Decks that differ only in the order of their lines repeat every figure exactly. The spread was therefore taken from a
+change that cannot reach the clock pins, the full load with the samplers' output stages (MS1 to MS8) left out. It
+moved single codes by up to 0.53 ps and dcc_lengthen_ps by 0.76 ps, because the time steps fall differently around
+each edge. A 1 aF capacitor on inj_a moved single codes by up to 0.35 ps.
+
+=================== ========= ================= ========== ==================
+figure (typical)    full load samplers as clock clock pins full load less the
+                              pins, core whole  (bench)    samplers' output
+                                                           stages
+=================== ========= ================= ========== ==================
+dcc_shorten_ps      680.77    680.82            680.83     680.58
+dcc_lengthen_ps     617.88    618.38            618.12     618.64
+inj_high_code0_ps   10054.58  10054.56          10054.57   10054.35
+inj_cross_skew_ps   3.28      3.28              3.29       3.28
+dcc_step_max_ps     18.23     18.12             18.13      17.81
+dcc_step_min_ps     6.24      6.27              6.20       6.25
+CPU minutes         15.1      7.3               3.9        11.4
+=================== ========= ================= ========== ==================
+
+=================== ========= ==========
+figure (fast)       full load clock pins
+                              (bench)
+=================== ========= ==========
+dcc_shorten_ps      633.72    633.69
+dcc_lengthen_ps     525.01    524.77
+inj_high_code0_ps   10015.34  10015.34
+inj_cross_skew_ps   2.84      2.80
+dcc_step_max_ps     18.39     18.37
+dcc_step_min_ps     4.82      4.86
+CPU minutes         11.7      3.4
+=================== ========= ==========
+
+The columns are signoff sim frontend at each corner (schematic), except the last column at typical, which is an
+ngspice run of the bench's typical deck. The middle column at typical was run with an earlier sampler fixture that
+also held the input switches, hold devices and reset gates. Every figure of the bench moved by less than the spread
+above, and by at most 0.24 ps.
+
+Over every row's corner and crossing the bench took 11.0 CPU minutes (signoff sim frontend, schematic), of which
+10.3 were the three full sweeps. That is over the 8 CPU minutes planned for the bench on this machine. Its worst
+figures were dcc_shorten_ps 633.7 ps and dcc_lengthen_ps 524.8 ps at fast, dcc_step_max_ps 18.38 ps at slow,
+dcc_step_min_ps 4.86 ps at fast, 345.1 and 357.6 ps at ff, 1.14 V, 125 °C, and 358.9 and 401.7 ps with slow
+transistors and fast passives at 125 °C. The full load was not run at slow or at the crossings.
+
+DCO bench static loads
+----------------------
+
+The DCO bench's runs without injection edges carried the samplers' trim banks and output stages, which see no signal
+while the injection clocks are held. Those runs now use the sampler cell less its trim bank (MTD0P to MTR2) and
+output stage (MS1 to MS8). The start run at the 600 MHz code, whose injection clocks toggle, keeps the whole cells,
+because there the latches regenerate and the cut moved the frequency by 0.005%. DCO_LOAD=cells keeps the whole cells
+in every run.
+
+On one deck with the same start (dco_600_fine+64 at typical) the cut left the frequency at 601.581714 MHz. The output
+buffer and the prescaler stay, since they set the ring's frequency. Leaving out the prescaler moved it by 0.014%, the
+prescaler's second and third stages by 0.002%, and the output buffer past its gain stage by 0.09%. Holding the gates
+of the samplers' input switches at the rail instead of the short inverter's output moved it by 0.015%.
+
+The band sweeps take each group's time step from the frequencies measured before, and measure one cycle a band, so
+their high end moves with the start. In the first group of the high sweep at typical, a change of 3 uV in the ring's
+start with the whole cells moved single bands by up to 0.04%, and the cut with the same start by up to 0.03%.
+
+================== ============== ============== ================
+figure (typical)   whole cells    static loads   change
+================== ============== ============== ================
+f_min_mhz          249.588        249.588        0
+f_max_mhz          934.987        934.949        −0.004%
+overlap_min_pct    52.71          52.81          +0.10
+fine_over_step     2.1848         2.1826         −0.10%
+f_600_mhz          600.626        600.608        −0.003%
+kdco_khz_per_code  88.599         88.601         +0.002%
+inj_shift_pct      0.11457        0.11457        0
+ring_drift_pct     0.009067       0.009067       0
+CPU minutes        6.64           5.60           −16%
+================== ============== ============== ================
+
+The columns are signoff sim dco at typical with DCO_LOAD=cells and with the bench's default (schematic). The whole
+cells repeat the figures of the bench before the change exactly. The band sweeps took 4.80 and 3.77 CPU minutes, the
+600 MHz runs 0.95 and 0.87 and the DAC runs 0.89 and 0.96.
+
+At the two crossings the bench was run once with each load (signoff sim dco --corner slow --at temp=-40 and
+--corner fast --at temp=125, schematic).
+
+==================== ============== ============== ============== ==============
+figure               ss, 1.14 V,    ss, 1.14 V,    ff, 1.26 V,    ff, 1.26 V,
+                     −40 °C, whole  −40 °C, static 125 °C, whole  125 °C, static
+                     cells          loads          cells          loads
+==================== ============== ============== ============== ==============
+f_max_mhz            658.94         659.00         1305.57        1305.54
+f_min_mhz            156.06         156.06         402.40         402.38
+overlap_min_pct      43.76          43.52          56.82          56.99
+code_600_fine        387            384            434            433
+f_600_mhz            585.36         585.08         601.38         601.27
+inj_shift_pct        0.139          0.146          0.046          0.042
+ring_drift_pct       0.0173         0.0174         0.0650         0.0649
+CPU minutes          6.82           5.86           6.20           5.50
+==================== ============== ============== ============== ==============
+
+The high end at ss, 1.14 V, −40 °C meets its row by 59 MHz, and the low end at ff, 1.26 V, 125 °C still misses by
+2.4 MHz, as before. The 600 MHz code moved by three and one fine codes with the band tables, which accounts for the
+change of f_600_mhz (81 to 88 kHz a code). With about 5.7 CPU minutes a run, the five runs of the DCO rows come to about
+28 CPU minutes on this machine, over the 24 planned. The slow and fast corners were not run.
+
+CPU of the fits
+---------------
+
+The fits' runs without a reference now use a quiet fixture. These are the code search, the band table, the fine
+shape, the fine step, and the temperature and injection-enable runs. The quiet fixture holds inj and injb through
+100 ohm at the levels that the front end gives with the reference low. It leaves out the DCC, the
+single-to-differential converter, the samplers' trim plates and output latches, the output buffer's serializer driver
+with its 200 fF pin, and the prescaler. The bank stays, and so do the samplers' input and sampling switches with the
+latch's input pair and the output buffer's input stages. At the 600 MHz code at typical (band 6, fine 468) the quiet
+ring ran at 600.0070 MHz against 600.0159 MHz loaded, a change of -0.0015% or a tenth of a fine code, in 17.7 CPU
+seconds instead of 26.8. The same ring with the front end held but the samplers and the output buffer whole ran at
+600.0462 MHz (hand runs through model/fit.py, schematic).
+
+The runs with a reference keep the loaded fixture, and so does the free ring that anchors them. Its crossings place
+the realignment points, so a quiet anchor moves the points and the fit with them. With a quiet anchor the reach points
+moved by 0.2 to 0.8 ps, the near points at 400 MHz by up to 8.6 ps, and beta_400_fall went from 0.459 to 0.470
+(signoff sim pdr at typical, schematic). The loaded ring at the 600 MHz code also serves the sampler fit and the
+prescaler delay.
+
+The saved operating point now leaves free every node that follows the code (the band and fine pins and their
+drives, the DAC and the bank). From the saved levels of band 16 at fine 512, band 0 at fine 0 took 1,605 Newton
+iterations and 12.1 s to its operating point. Without them it took 187 iterations and 2.0 s, and the ring's
+frequency agreed to within 1e-9 (hand runs of the model bench's deck at typical).
+
+The sampler fit's clock now comes at 1 ns instead of 3 ns. The sine pair and the clock start at their steady levels.
+The flips moved by at most one step of the search (0.1 ps), the offset went from 0.719 to 0.656 ps and the trim step
+stayed at 0.465 ps (signoff sim model at typical, schematic).
+
+The ring's start was not changed. The fits read the ring over cycles 6 to 12 after a static start, and over those
+cycles the ring's frequency still rises by about 0.01% a cycle. At band 6, fine 468 at typical it went from
+599.25 MHz in cycle 1 to 600.01 MHz over cycles 6 to 12 and 600.38 MHz in cycle 28. With vring and the DAC mirror gate
+started at the levels that the static start reached in cycle 6 (0.7928 V and 0.66635 V), the rise was the same, and
+cycles 6 to 12 read 599.81 MHz, 0.034% lower (hand runs of the quiet fixture through model/fit.py, schematic). That
+rise is therefore not the vring start. It follows the bank's plates behind open switches, which start at their
+static levels and charge over tens of cycles. In a repeat of the static start the plate of bit 0 on p2 rose from 0.908 to 1.145 V by
+cycle 12, that of bit 3 on p2 from 0.773 V to 1.024 V and that of bit 4 on p3 fell from 1.557 V to 1.326 V, both still
+moving in cycle 28, while vring moved by 0.3 mV. A shorter wait, or a start of vring and the gate alone at their
+running levels, would move every fitted frequency.
+
+.. list-table:: Fits' figures and CPU at typical (signoff sim on 908d8e9 and on e5c8fda, schematic)
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - pdr: beta_600 (rise, fall)
+     - 0.52541 (0.52541, 0.50375)
+     - 0.52542 (0.52542, 0.50375)
+   * - pdr: beta_400 (rise, fall)
+     - 0.45569 (0.45569, 0.45948)
+     - 0.45564 (0.45564, 0.45957)
+   * - pdr: lock range at 600 and 400 MHz
+     - 0.37047%, 0.42186%
+     - 0.37046%, 0.42187%
+   * - pdr: lock offsets at 600 MHz (rise, fall)
+     - -47.956, -44.626 ps
+     - -47.956, -44.626 ps
+   * - pdr: lock offsets at 400 MHz (rise, fall)
+     - -52.421, -43.750 ps
+     - -52.420, -43.750 ps
+   * - codes (600 and 400 MHz)
+     - band 6, fine 468; band 16, fine 449
+     - the same
+   * - frequency at the code (600 and 400 MHz)
+     - 600.02, 400.03 MHz
+     - 600.01, 400.01 MHz
+   * - kdco at 600 and 400 MHz
+     - 92.236, 60.747 kHz a code
+     - 92.174, 60.629 kHz a code
+   * - model: band 0 low, band 31 low, band 0 high
+     - 783.20, 251.49, 918.99 MHz
+     - 783.22, 251.47, 919.01 MHz
+   * - model: injection-enable shift, temperature coefficient
+     - -0.099099%, 5.5711e-4 per K
+     - -0.099878%, 5.5676e-4 per K
+   * - model: sampler offset, trim step, skew, delay
+     - 0.71874, 0.46484, 46.942, 723.23 ps
+     - 0.65624, 0.46484, 46.907, 722.87 ps
+   * - model: cross lead, prescaler delay, DCC step
+     - 0.33978 UI, 227.38 ps, 10.251 ps
+     - 0.33978 UI, 227.38 ps, 10.251 ps
+   * - model: lock time (worst of six starts)
+     - 13.09 us
+     - 13.67 us
+   * - pdr CPU
+     - 14.86 minutes
+     - 11.37 minutes
+   * - model CPU (fits)
+     - 18.8 (18.7) minutes
+     - 10.8 (10.8) minutes
+
+The machine carried other runs during both, and the realignment runs, which did not change, took 20% more CPU before
+than after. At the same load the cut is about 8% of the pdr bench and 30% of the model bench. The realignment's
+22 runs alone take 8 to 10 CPU minutes of the pdr bench, so it stays above its budget of 9. The lock time moved by
+0.6 us with the sampler offset (N = 8 with the target between bands, 12.99 to 13.67 us) and stays well below the
+17.89 us that a scan of target placements and seeds reached (Review of the calibrating loop, G7).
+
+At slow both benches were run before and after the change (signoff sim at slow, schematic, the first on 908d8e9).
+The codes stayed at band 2, fine 528 and band 9, fine 396, and every realignment figure was the same to the printed
+digits (beta_600 0.52623, beta_400 0.48111 and 0.48110, lock ranges 0.37098% and 0.50307%, lock offsets -66.300 and
+-65.743 ps). kdco at 600 MHz went from 83.674 to 83.600 kHz a code, band 0 high from 734.75 to 734.81 MHz, the
+injection-enable shift from -0.25205% to -0.25422% and the temperature coefficient from 1.0444e-3 to 1.0480e-3 per K.
+The sampler offset went from 0.65625 to 0.59374 ps and the trim step from 0.45703 to 0.46484 ps, one step of the
+search each. The lock time went from 13.35 to 13.55 us and the jitter estimate from 3.115 to 3.114 ps. The pdr bench
+took 11.2 CPU minutes before and 11.8 after, and the model bench 19.7 before (14.1 for the fits) and 16.5 after
+(11.3). The after runs shared the machine with two more runs, and their realignment runs took 11% more CPU than the
+same runs before, so the pdr bench gained little at slow, where the loaded ring at each code costs about as much as
+its quiet runs save.
+
+The fast corner, and the agreement, loop and core benches, which use the same fits, were not run.
+
+Sampler bench cost
+------------------
+
+The sampler bench took 45 CPU minutes for its 40 runs in the last CI signoff run, against 30 budgeted. Most of a run
+went to the trials, 18 to 20 of them, each started from the edge run's state with the front end, the stopped ring core
+and three full samplers, at about 2.8 CPU seconds a trial. Samplers B and C are now a copy of the sampler cell without
+its latch, trim devices and output stage, built from the netlisted cell when the bench starts. The copy keeps every
+device on the clock, the short line and the ring pair, and B's and C's decisions were never read. The ring run keeps
+the full cells.
+
+The change was compared on the same machine by ``signoff sim signoff/ilpll.toml sampler --corner typical --samples 10``
+before and after (schematic), which also runs the cold crossing row at typical, 20 runs in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU seconds a run (mean of 10)
+     - before
+     - after
+   * - typical: ring, edge, trials
+     - 14.7, 7.1, 63.9
+     - 13.8, 4.7, 38.6
+   * - typical, whole run
+     - 85.8
+     - 57.1
+   * - typical at -40 °C, whole run
+     - 82.0
+     - 54.9
+
+The 20 runs took 28.0 CPU minutes before and 18.7 after. The whole bench after the change, ``signoff sim
+signoff/ilpll.toml sampler`` with its 40 runs, took 35.7 CPU minutes on this machine while other runs shared it (49,
+53, 49 and 60 CPU seconds a run at typical, slow, fast and ss, 1.14 V, -40 °C). Scaled by the paired typical runs,
+that is about 30 CPU minutes against the 45 of the CI signoff run, an estimate until CI runs it.
+
+Eighteen of the 20 paired samples kept their trim code, and their offsets moved by at most 0.08 ps. Two samples moved
+by one code, because their shorted-input balance lies at a code step. Typical sample 7 went from code 32 to 33, its
+trimmed offset from 6.33 to 5.56 ps and its raw offset from 7.46 to 4.50 ps. The cold sample 6 went from 22 to 23 and
+from 1.17 to 1.21 ps. The raw search brackets its flip to 3 ps and the trimmed search to 0.75 ps, so a flip that sits
+at a trial point moves by a whole bracket for a shift of 0.02 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - worst trimmed offset of 10 samples
+     - before
+     - after
+   * - typical
+     - 6.33 ps (CI signoff run, and the paired run)
+     - 5.56 ps
+   * - slow
+     - 5.67 ps (CI signoff run)
+     - 5.60 ps
+   * - fast
+     - 3.05 ps (CI signoff run)
+     - 3.13 ps
+   * - ss, 1.14 V, -40 °C
+     - 5.33 ps (CI signoff run)
+     - 5.60 ps
+
+The trim was not moved into one run. A swept run in the trial fixture needs a reference period for each code, and
+20 ns of that fixture cost 5.7 CPU seconds with the ring pair held still (14.3 with it running), against 2.8 for a
+trial from the edge run's state (hand runs of typical sample 1's deck). A small fixture with sampler A clocked from a
+source with the measured injection edge, or with the recorded edge, cost 6 to 8 CPU seconds for the six codes but
+gave code 23 where the trials give 20 on typical sample 1, and 24 with B and C on the same short line and a 5 ns
+clock. The shorted-input code therefore depends on the fixture by 3 to 4 codes (about 1.5 to 2 ps). offset_cal through
+d_cosim needs 16 decisions a bit, about 2.5 us of simulation, and was not run.
+
+The ring run was left as it is. With its three samplers as load copies it took 21 against 14 CPU seconds and the
+ring moved by 0.005% (hand runs of typical samples 1 and 7). Its operating point takes 7.8 of its 14 CPU seconds, because the
+prescaler's dynamic nodes have no DC path except the 1 Tohm shunt. Dropping the stopped ring devices from the core saved a third of
+the trials' CPU in a hand run of typical sample 1's trial deck, but moved its trim code from 20 to 31, so it was not
+kept.
+
+Loop bench started from the running ring
+----------------------------------------
+
+The loop bench's transistor decks (plan, replan, transistor and full runs) start from the node voltages of the whole
+top at the end of a start run, which runs the top for 64 ns from the static operating point with the reference held
+low. The DAC mirror's gate and input (xdco.xdac.gate and iref) are set back to their operating point, which is also
+their mean level in the running ring, plus the ripple that vring puts on them at the saved instant. The DAC's switch
+nodes are left to the operating point, because the later runs use other fine codes. With every other node given, the
+operating point of the plan, replan and transistor runs converges without gmin or source stepping, which only the
+start run still goes through. The injected anchor run is removed, and the settling run's behavioural ring takes its frequency from the
+plan run. The start and plan runs go on beside the injection fits.
+
+Both corrections of the start were needed. After a 12 ns start run with the gate alone set back, the ring without a
+reference moved by 0.055% over the next 100 ns, because the saved instant fell on a vring peak 8.2 mV above its mean
+and the gate then settled 0.15 mV low. With the ripple added the gate held within 0.005 mV of its operating point, but
+the ring still rose from 597.51 to 598.11 MHz over 50 ns while the floating plates of the switched-off bank units
+moved by up to 190 mV towards their running levels. After a 64 ns start run the ring stayed between 598.097 and
+598.146 MHz for 100 ns. These were hand runs of the bench's decks at band 6, fine 468, typical, schematic. The anchor
+run of the unchanged bench read 598.12 MHz at fine 467 and was still falling by 0.02 MHz every 40 ns at its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (loop bench, schematic)
+     - typical before
+     - typical after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - codes (band, fine, trim, DCC code)
+     - 6, 468, 30, 61
+     - 6, 468, 30, 61
+     - 2, 528, 29, 55
+     - 2, 528, 29, 55
+     - 15, 438, 30, 63
+     - 15, 438, 30, 63
+   * - ring frequency for the settling run at the fitted code
+     - 598.20 MHz (anchor run)
+     - 598.15 MHz (plan run)
+     -
+     - 599.73 MHz (plan run)
+     -
+     - 596.96 MHz (plan run)
+   * - settle_fine_held
+     - 477
+     - 478
+     -
+     - 515
+     -
+     - 462
+   * - settling run lock flag
+     - 2.81 us
+     - 2.81 us
+     -
+     - 3.10 us
+     - 2.81 us
+     - 2.81 us
+   * - lock_held, count, correction sign
+     - 1, every cycle N, +1
+     - 1, every cycle N, +1
+     - 1
+     - 1, every cycle N, +1
+     - 1
+     - 1, every cycle N, +1
+   * - static offset from the injection crossing
+     - −13.6 ps
+     - −7.2 ps
+     - −11.1 ps
+     - −20.1 ps
+     - −10.4 ps
+     - +0.9 ps
+   * - spur at clk_out (p1 − n1, p2 − n2)
+     - −38.8 dBc (−39.6, −39.6)
+     - −37.0 dBc (−38.1, −37.9)
+     - −33.7 dBc (−35.0, −34.6)
+     - −34.3 dBc (−35.1, −35.0)
+     - −43.4 dBc (−44.0, −43.9)
+     - −39.3 dBc (−40.6, −39.9)
+   * - power of the analog blocks
+     - 2.520 mW
+     - 2.520 mW
+     - 1.97 mW
+     - 1.972 mW
+     - 3.51 mW
+     - 3.510 mW
+   * - CPU minutes (code search and plan, anchor, settling, transistor)
+     - 10.3, 9.1, 17.5, 10.7 (47.7)
+     - 10.7, none, 15.7, 9.3 (35.7)
+     - 42.8 in all
+     - 9.3, none, 13.4, 13.8 (36.5)
+     - 46.5 in all
+     - 9.2, none, 14.9, 10.9 (35.1)
+
+The typical columns are signoff sim loop --corner typical on 908d8e9 and on 1a1abd2. The slow and
+fast columns before the change are the CI signoff run of c24fd7a as README.md quotes it, and after it signoff sim loop
+at slow and at fast on 1a1abd2. Every run here shared the machine's 8 cores with other work, which inflated the
+CPU times, since the unchanged bench took 47.7 CPU minutes at typical against 40.4 in the CI run. The start and plan
+runs took 2.9, 2.3 and 2.7 CPU minutes at typical, slow and fast.
+
+The codes, lock and power are unchanged. The held fine code moved by one code at typical, and the transistor run's
+static offset moved from −13.6 to −7.2 ps, which raised the spur at clk_out from −38.8 to −37.0 dBc. This is not
+run-to-run spread, because an unchanged deck repeats its figures exactly. In the unchanged bench the transistor ring's
+unpulled frequency fell from 601.00 to 598.89 MHz over the run's 21 reference cycles as its mirror gate relaxed, and
+its phase still moved by about 0.5 ps a cycle in the judged cycles. Started from the running state, the ring stays
+between 599.10 and 598.71 MHz, with one step of about −0.15 MHz when the DAC bypass opens at the tenth cycle, and ends
+nearer the sampler's balance, where the full transistor loop holds it. At fast, where the static start's fall was
+largest, the ring now holds at +0.9 ps against −10.4 ps and the spur at clk_out rose by 4.1 dB. The two-run form's
+spur is therefore less optimistic than before, and at typical and fast both the row (−32 dBc) and the stretch
+(−35 dBc) are still met. At slow the loop walked fine from 515 to 511 over the 32 cycles after INJECT, and the spur
+came out 0.6 dB lower than in the CI run. In that run the step from fine 512 to 511, where every bit of the DAC
+changes, shortened one ring period by 98 ps in the eighth of the ten judged cycles, so the slow spur contains that
+step.
+
+The bench took 41.8, 37.4 and 35.2 minutes of wall time at typical, slow and fast, each run with one search process
+beside another bench, against the aim of 25 minutes at the slowest corner. The settling and transistor runs alone took about 25
+minutes at typical, and the transistor run depends on the settling run's lock, so the aim cannot be met by running
+parts side by side.
+
+Not run: make loop-full and make loop-falling, the agreement bench with this loop.py (its calls keep the static start
+by default), benches/drift.py, and a CI signoff run. The DCC search still loads the front end with three regenerating
+samplers, where the samplers' clock pins would serve.
