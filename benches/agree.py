@@ -15,8 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
 import spicerun  # noqa: E402
-from measure import cycle_counts, differential_crossings, free_periods, phase_offsets, read_wrdata  # noqa: E402
-from measure.agreement import agreement, read_edges, step_response  # noqa: E402
+from measure import (crossings, cycle_counts, differential_crossings, free_periods, phase_offsets,  # noqa: E402
+                     read_wrdata)
+from measure.agreement import agreement, decay, paired_response, read_edges  # noqa: E402
 from model import fit, parameters  # noqa: E402
 
 HARNESS = ROOT / "build" / "model" / "harness"
@@ -27,24 +28,34 @@ RING_PERIOD = loop.RING_PERIOD
 REF_EDGE = loop.REF_EDGE
 
 # phase_step_error_pct is the largest difference between the transistor and model responses
-# over the first KEPT injection edges from the step on, in percent of the step; a response is
-# the ring's offset from each injection edge less the mean of the last SETTLED offsets of the
-# same edge kind before the step
+# over the first KEPT injection edges from the step on, in percent of the step; each response
+# is the stepped run's ring offset from each injection edge less the unstepped run's
 STEP = 100e-12
 KEPT = 11
 
-# transistor run: the step comes at rising reference edge STEP_EDGE, counted from 0
+# the step comes at rising reference edge STEP_EDGE, counted from 0
 STEP_EDGE = 8
 AFTER_CYCLES = 6
-SETTLED = 3
 # the DAC bypass is held closed over the first cycles, as the preset mode skips BIAS_WAIT
 BYPASS_CYCLES = 4
-# a second plan run only where the top's ring at the fitted code misses the target by more
-# than this share of the lock range
+# the stepped and unstepped runs share their deck up to the step, so their edges before it
+# must agree to well under a picosecond
+PAIRED_TOLERANCE = 0.1e-12
+# edges whose response is below this share of the step do not set the implied beta
+DECAY_FLOOR = 0.1
+
+# plan runs: free crossings from RING_START, the probe edge at PROBE
+RING_START = loop.RING_START
+PROBE = loop.PROBE
+RUNNING_STOP = loop.REPLAN_STOP
+# a second running plan only where the ring misses the target by more than this share of the lock range
 PLAN_SHARE = 0.25
+
 # the model's ring takes the injected transistor ring's frequency over the cycles before the step
-ANCHOR_CYCLES = 4
-ANCHOR_GUARD = 0.2e-9
+INJECTED_CYCLES = 4
+INJECTED_GUARD = 0.2e-9
+
+LEVELS_SAVED = ["v(xtop.xdco.vring)", "v(xtop.xdco.xdac.gate)"]
 
 
 class AgreeError(RuntimeError):
@@ -63,10 +74,10 @@ class Inline:
 # model parameters at the corner
 
 def model_fits(hz, pool):
-    """The fits that the phase-step scenario uses, on the DCO at the code for hz.
+    """The 600 MHz code, the realignment and the sampler, and the model's parameters from them.
 
-    The band table holds the measured band's fine range at every band, carried by 1/f linear
-    in band between bands 0 and 31 at fine 512, which find_code has run already.
+    Only the preset band and a few fine codes about the preset one are visited over the
+    step, so the band table is the fitted gain through the fitted code.
     """
     code = fit.find_code(hz)
     step = fit.time_step(hz)
@@ -76,28 +87,23 @@ def model_fits(hz, pool):
     fit.free_ring(code.band, code.fine, step)
     sampler_fit = pool.submit(fit.sampler, hz)
     response = fit.realignment(code.band, code.fine, code.hz)
-    # inj_en given as find_code gives it, so its runs come from the cache
-    shape_hz = [fit.free_ring(code.band, fine, step, 1).hz for fine in fit.SHAPE_CODES]
-    if any(later <= earlier for earlier, later in zip(shape_hz, shape_hz[1:])):
-        raise fit.FitError(f"band {code.band}: the frequency does not rise with fine over {fit.SHAPE_CODES}")
     sampler = sampler_fit.result()
 
-    ends = [fit.dco_frequency(band, fit.FINE_MIDDLE) for band in (0, fit.BANDS - 1)]
-    periods = np.linspace(1 / ends[0], 1 / ends[1], fit.BANDS)
-    middle = np.interp(fit.FINE_MIDDLE, fit.SHAPE_CODES, shape_hz)
-    scale = periods[code.band] / periods
-    low = scale * shape_hz[0]
-    high = scale * shape_hz[-1]
-    shape = [(point - shape_hz[0]) / (shape_hz[-1] - shape_hz[0]) for point in shape_hz]
+    # every band repeats the preset one, which the controller never leaves in preset mode
+    low = code.hz - code.kdco_hz_per_code * code.fine
+    high = low + code.kdco_hz_per_code * fit.FINE_TOP
+    if low <= 0:
+        raise fit.FitError(f"the fitted gain of {code.kdco_hz_per_code / 1e3:.1f} kHz a code reaches 0 Hz above fine 0")
 
     clamped = []
     injection = parameters.injection_values(response, sampler, clamped)
     values = {
         "ref_hz": fit.REF_HZ,
-        "band_low_hz": list(low),
-        "band_high_hz": list(high),
-        "fine_codes": list(fit.SHAPE_CODES),
-        "fine_shape": shape,
+        "band_low_hz": [low] * fit.BANDS,
+        "band_high_hz": [high] * fit.BANDS,
+        "fine_codes": [0, fit.FINE_TOP],
+        "fine_shape": [0.0, 1.0],
+        # unused: injection stays on and the temperature is held
         "inj_off_shift": 0.0,
         "temp_coeff": 0.0,
         "ring_jitter_ps": 0.0,
@@ -107,11 +113,10 @@ def model_fits(hz, pool):
         "dcc_step_ps": 0.0,
         "tune_tau_ns": 0.0,
     }
-    notes = [f"band {code.band} measured at fine {', '.join(str(fine) for fine in fit.SHAPE_CODES)} "
-             f"({middle / 1e6:.3f} MHz at fine {fit.FINE_MIDDLE}); the other bands follow 1/f linear between "
-             "bands 0 and 31 at fine 512",
-             "inj_off_shift, temp_coeff and tune_tau_ns are not fitted: the scenario keeps injection on, "
-             "holds the temperature and moves fine by a few codes",
+    notes = [f"band {code.band} only, linear in fine at {code.kdco_hz_per_code / 1e3:.2f} kHz a code through "
+             f"{code.hz / 1e6:.3f} MHz at fine {code.fine}; every other band repeats it and is never visited",
+             "inj_off_shift and temp_coeff are not fitted: the scenario keeps injection on and holds the temperature",
+             "tune_tau_ns is 0: the loop moves fine by a few codes over the step",
              "ring_jitter_ps and sampler_noise_ps are 0: the transistors are noiseless in transient", *clamped]
     return code, response, values, notes
 
@@ -121,61 +126,112 @@ def model_frequency(values, band, fine):
     return values["band_low_hz"][band] + (values["band_high_hz"][band] - values["band_low_hz"][band]) * shape
 
 
-def run_model(params, codes, duty_error, band_scale):
+def run_model(params, codes, duty_error, band_scale, step, name):
     if not HARNESS.is_file():
         raise AgreeError(f"{HARNESS} is missing: build it with make model")
     arguments = [str(HARNESS), f"+params={params}", "+scenario=phase_step", f"+n={N}", "+seed=1",
                  f"+band_scale={band_scale:.9f}", f"+duty_error_ps={duty_error * 1e12:.4f}",
-                 f"+step_ps={STEP * 1e12:g}", f"+step_edge={STEP_EDGE}", f"+after={AFTER_CYCLES + 1}"]
-    arguments += [f"+{name}={codes[name]}" for name in ("band", "fine", "trim_a", "trim_b", "trim_c", "dcc")]
+                 f"+step_ps={step * 1e12:g}", f"+step_edge={STEP_EDGE}", f"+after={AFTER_CYCLES + 1}"]
+    arguments += [f"+{key}={codes[key]}" for key in ("band", "fine", "trim_a", "trim_b", "trim_c", "dcc")]
     done = subprocess.run(arguments, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    (params.parent / "model_phase_step.log").write_text(" ".join(arguments) + "\n" + text)
+    (params.parent / f"{name}.log").write_text(" ".join(arguments) + "\n" + text)
     result = re.search(r"RESULT checks=(\d+) failures=(\d+)", text)
     if done.returncode != 0 or result is None:
-        raise AgreeError(f"the model stopped: {text.strip().splitlines()[-1:] or done.returncode}")
+        raise AgreeError(f"the model's {name} run stopped: {text.strip().splitlines()[-1:] or done.returncode}")
     if int(result.group(2)):
-        raise AgreeError("the model failed " + "; ".join(re.findall(r"(?m)^FAIL\s+(.*)$", text)))
-    step = re.search(r"(?m)^step_at_ns = (\S+)", text)
-    if not step:
-        raise AgreeError("the model printed no step_at_ns")
-    return read_edges(text, "the model's output"), float(step.group(1)) * 1e-9
+        raise AgreeError(f"the model's {name} run failed " + "; ".join(re.findall(r"(?m)^FAIL\s+(.*)$", text)))
+    step_at = re.search(r"(?m)^step_at_ns = (\S+)", text)
+    if not step_at:
+        raise AgreeError(f"the model's {name} run printed no step_at_ns")
+    return read_edges(text, f"the model's {name} run"), float(step_at.group(1)) * 1e-9
 
 
-# transistor run
+# transistor runs
 
-def stepped_reference(ref_start, vdd, cycles):
-    """The reference of loop.py, with every edge from rising edge STEP_EDGE on STEP later."""
+def running_initial(levels):
+    """vring and the DAC gate at their running levels, and the ring's high nodes at vring.
+
+    High nodes above vring would drive charge back into it as the ring starts.
+    """
+    vring, gate = levels
+    return (("xtop.p1", "0"), ("xtop.n1", f"{vring:.5f}"), ("xtop.p2", f"{vring:.5f}"), ("xtop.n2", "0"),
+            ("xtop.xdco.vring", f"{vring:.5f}"), ("xtop.xdco.xdac.gate", f"{gate:.6f}"))
+
+
+def plan(codes, name, levels=None):
+    """The free ring in the transistor top with the reference held low.
+
+    From the static operating point (levels None) the run goes on through one probe edge and
+    gives the front end's delay, and vring and the DAC gate at their running levels. Started
+    from those levels it stops at RUNNING_STOP, and its crossings are the ones that the first
+    injection of a run from the same start will find.
+    """
+    vdd = spicerun.corner()["vdd"]
+    record = spicerun.folder() / f"{name}.txt"
+    stop = RUNNING_STOP if levels else PROBE + T_REF / 2 + loop.FRONT_END_DELAY
+    initial = running_initial(levels) if levels else loop.RING_INITIAL
+    values = spicerun.run(name, loop.loop_deck("ilpll", codes, PROBE, stop, record.name,
+                                               loop.TRANSISTOR_SAVED + LEVELS_SAVED, initial=initial,
+                                               startup=PROBE + BYPASS_CYCLES * T_REF))
+    data = read_wrdata(record)
+    time = data["time"]
+    ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
+    free = ring[(ring > RING_START) & (ring < PROBE)]
+    if len(free) < 5:
+        raise spicerun.SimulationError(f"{name}: the ring made {len(free)} cycles before {PROBE * 1e9:.0f} ns")
+    found = {"free": free, "period": float(np.median(np.diff(free))), "cpu": values.cpu_seconds}
+    if levels:
+        return found
+
+    injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "rise")
+    injections = injections[injections > PROBE]
+    if not len(injections):
+        raise spicerun.SimulationError(f"{name}: the probe edge of the reference never reached the injector")
+    clock = crossings(time, data["v(clk_logic)"], vdd / 2, "rise")
+    if not len(clock[clock > injections[0]]):
+        raise spicerun.SimulationError(f"{name}: clk_logic did not rise after the probe edge")
+
+    # The mirror gate is kicked as the ring starts and relaxes back to its operating point, so
+    # that point is its running level. vring settles within a nanosecond of the start.
+    running = (time > free[1]) & (time < PROBE)
+    found["delay"] = float(injections[0] - (PROBE + REF_EDGE / 2))
+    found["vring"] = float(np.mean(data["v(xtop.xdco.vring)"][running]))
+    found["vring_static"] = float(data["v(xtop.xdco.vring)"][0])
+    found["gate"] = float(data["v(xtop.xdco.xdac.gate)"][0])
+    return found
+
+
+def stepped_reference(ref_start, vdd, cycles, step):
+    """The reference of loop.py as a PWL source, with every edge from rising edge STEP_EDGE on `step` later."""
     points = [(0.0, 0.0)]
     for cycle in range(cycles + 1):
-        rise = ref_start + cycle * T_REF + (STEP if cycle >= STEP_EDGE else 0.0)
+        rise = ref_start + cycle * T_REF + (step if cycle >= STEP_EDGE else 0.0)
         points += [(rise, 0.0), (rise + REF_EDGE, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + REF_EDGE, 0.0)]
     return "Vref ref_src 0 PWL(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
 
 
-def transistor_step(codes, plan, start_offset, stepped=True):
-    """The whole transistor deck from the planned code with the ring at start_offset, through the step.
+def transistor_step(codes, running, delay, levels, start_offset, step, name):
+    """The whole transistor deck from the running start with the ring start_offset from the first rising injection.
 
-    Unstepped, the same deck stops a quarter period after rising edge STEP_EDGE.
+    The unstepped run (step 0) keeps the same PWL reference, so both runs take the same time
+    points up to the step.
     """
     vdd = spicerun.corner()["vdd"]
-    free = plan["free"]
+    free = running["free"]
     crossing = free[np.argmin(abs(free - 16e-9))]
-    ref_start = crossing - start_offset - plan["delay"] - REF_EDGE / 2
-    step_at = ref_start + STEP_EDGE * T_REF
-    name = "step" if stepped else "anchor"
+    ref_start = crossing - start_offset - delay - REF_EDGE / 2
     cycles = STEP_EDGE + AFTER_CYCLES
-    stop = ref_start + (cycles + 0.6) * T_REF if stepped else step_at + T_REF / 4
+    stop = ref_start + (cycles + 0.6) * T_REF
     record = spicerun.folder() / f"{name}.txt"
     deck = loop.loop_deck("ilpll", codes, ref_start, stop, record.name, loop.TRANSISTOR_SAVED,
-                          initial=loop.RING_INITIAL, startup=ref_start + BYPASS_CYCLES * T_REF)
-    if stepped:
-        deck, swapped = re.subn(r"(?m)^Vref ref_src 0 PULSE\(.*\)$", stepped_reference(ref_start, vdd, cycles + 1),
-                                deck)
-        if swapped != 1:
-            raise AgreeError(f"the loop deck holds {swapped} reference sources, not one")
+                          initial=running_initial(levels), startup=ref_start + BYPASS_CYCLES * T_REF)
+    deck, swapped = re.subn(r"(?m)^Vref ref_src 0 PULSE\(.*\)$", stepped_reference(ref_start, vdd, cycles + 1, step),
+                            deck)
+    if swapped != 1:
+        raise AgreeError(f"the loop deck holds {swapped} reference sources, not one")
     values = spicerun.run(name, deck)
-    return read_wrdata(record), step_at, values.cpu_seconds
+    return read_wrdata(record), ref_start + STEP_EDGE * T_REF, values.cpu_seconds
 
 
 def transistor_edges(data):
@@ -192,7 +248,7 @@ def transistor_edges(data):
 
 
 def injected_frequency(data, step_at, codes, kdco):
-    """The transistor ring's own frequency at the preset fine code over the ANCHOR_CYCLES before step_at.
+    """The transistor ring's own frequency at the preset fine code over the INJECTED_CYCLES before step_at.
 
     Only periods that no injection edge pulls count, and each is brought back to the preset
     code with the fitted gain, since the loop may have moved fine.
@@ -200,12 +256,25 @@ def injected_frequency(data, step_at, codes, kdco):
     time = data["time"]
     ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
     injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "both")
-    middles, periods = free_periods(ring, injections, ANCHOR_GUARD)
-    chosen = (middles > step_at - ANCHOR_CYCLES * T_REF) & (middles < step_at)
+    middles, periods = free_periods(ring, injections, INJECTED_GUARD)
+    chosen = (middles > step_at - INJECTED_CYCLES * T_REF) & (middles < step_at)
     if np.sum(chosen) < N:
         raise AgreeError(f"{int(np.sum(chosen))} unpulled ring periods before the step, {N} needed")
     fine = np.interp(middles[chosen], time, data["v(fine_code)"])
     return float(np.mean(1 / periods[chosen] - kdco * (fine - codes["fine"])))
+
+
+def state_time(data, state):
+    entered = np.flatnonzero(np.round(data["v(state)"]) == state)
+    return float(data["time"][entered[0]]) if len(entered) else float("nan")
+
+
+def fit_run_minutes():
+    """CPU minutes of the fits' own ngspice runs, which model/fit.py logs in the run folder."""
+    log = spicerun.folder() / "fit_cpu.txt"
+    if not log.is_file():
+        raise AgreeError(f"{log} is missing, so the fits' CPU time is unknown")
+    return sum(float(line.split()[1]) for line in log.read_text().splitlines() if line.strip()) / 60
 
 
 def main():
@@ -220,39 +289,30 @@ def main():
                  "crossing": 0}
         return trim, loop.find_dcc(codes, loop.nominal_parameters(vdd))
 
-    # AGREE_PROCESSES=1 runs the fits one after another, so two corners can share two cores
-    if os.environ.get("AGREE_PROCESSES", "2") == "1":
-        trim, (dcc, duty_error, dcc_step) = front_end()
-        code, response, values, notes = model_fits(TARGET, Inline())
-    else:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            searches = pool.submit(front_end)
-            fits = pool.submit(model_fits, TARGET, pool)
-            trim, (dcc, duty_error, dcc_step) = searches.result()
-            code, response, values, notes = fits.result()
+    # AGREE_PROCESSES=1 runs everything one run at a time, so two corners can share two cores
+    single = os.environ.get("AGREE_PROCESSES", "2") == "1"
+    pool = Inline() if single else concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    searches = pool.submit(front_end)
+    fits = pool.submit(model_fits, TARGET, pool)
+    trim, (dcc, duty_error, dcc_step) = searches.result()
+    code, response, values, notes = fits.result()
     fit_minutes = loop.cpu_minutes() - start
+    fit_runs = fit_run_minutes()
     values["dcc_step_ps"] = dcc_step * 1e12
     notes.append("dcc_step_ps is the step of the transistor front end in the IP's loads, from the DCC search")
 
-    # the top's ring at the fitted code, then at the code that brings it to the target
+    # static plan for the delay and the running levels, then the ring from those levels
     codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": dcc,
              "crossing": 0}
-    step_plan = loop.plan(codes, "plan")
-    first_free = free = 1 / step_plan["period"]
-    if abs(free - TARGET) > PLAN_SHARE * response.lock_range_hz:
-        codes["fine"] = min(loop.FINE_TOP, max(0, code.fine + round((TARGET - free) / code.kdco_hz_per_code)))
-        step_plan = loop.plan(codes, "step_plan")
-        free = 1 / step_plan["period"]
-    plan_fine = codes["fine"]
-
-    # A locked loop trims fine until the sampled phase balances, which leaves the injected ring
-    # near the middle of its lock range, and injected the ring runs off its free frequency. The
-    # step deck without its step gives the injected frequency over the window that anchors the
-    # model, and fine moves by the fitted gain to bring it to the target.
-    anchor_data, anchor_at, anchor_cpu = transistor_step(codes, step_plan, response.lock_offset_rise, stepped=False)
-    anchor = injected_frequency(anchor_data, anchor_at + step_plan["delay"] - T_REF / 8, codes,
-                                code.kdco_hz_per_code)
-    codes["fine"] = min(loop.FINE_TOP, max(0, plan_fine + round((TARGET - anchor) / code.kdco_hz_per_code)))
+    static = plan(codes, "plan")
+    levels = (static["vring"], static["gate"])
+    running = plan(codes, "running_plan", levels)
+    first_running = 1 / running["period"]
+    plan_cpu = static["cpu"] + running["cpu"]
+    if abs(first_running - TARGET) > PLAN_SHARE * response.lock_range_hz:
+        codes["fine"] = min(loop.FINE_TOP, max(0, code.fine + round((TARGET - first_running) / code.kdco_hz_per_code)))
+        running = plan(codes, "step_plan", levels)
+        plan_cpu += running["cpu"]
     codes_minutes = loop.cpu_minutes() - start
 
     print(f"# fits at {corner['name']} ({corner['vdd']} V, {corner['temp']} C), from the schematic")
@@ -264,21 +324,31 @@ def main():
         "fit_lock_offset_fall_ps": response.lock_offset_fall * 1e12,
         "codes_trim": trim, "codes_dcc": dcc, "codes_high_time_error_dcc64_ps": duty_error * 1e12,
         "codes_dcc_step_ps": dcc_step * 1e12,
-        "plan_free_mhz_at_fit_fine": first_free / 1e6, "plan_fine": plan_fine, "plan_free_mhz": free / 1e6,
-        "anchor_injected_mhz": anchor / 1e6, "anchor_offset_pct_of_lock_range": 100 * (anchor - TARGET) / response.lock_range_hz,
-        "anchor_cpu_minutes": anchor_cpu / 60, "step_fine": codes["fine"],
+        "plan_static_mhz": 1 / static["period"] / 1e6, "plan_vring_static_v": static["vring_static"],
+        "plan_vring_v": static["vring"], "plan_gate_v": static["gate"],
+        "plan_running_mhz_at_fit_fine": first_running / 1e6, "plan_fine": codes["fine"],
+        "plan_running_mhz": 1 / running["period"] / 1e6, "plan_cpu_minutes": plan_cpu / 60,
     }
 
-    # the transistor deck, the ring started at the injection's lock offset
-    data, step_at, step_cpu = transistor_step(codes, step_plan, response.lock_offset_rise)
+    # stepped and unstepped transistor runs from the same start, the ring at the injection's null
+    runs = {name: pool.submit(transistor_step, codes, running, static["delay"], levels, response.lock_offset_rise,
+                              step, name)
+            for name, step in (("step", STEP), ("held", 0.0))}
+    (data, step_at, step_cpu), (held_data, _, held_cpu) = runs["step"].result(), runs["held"].result()
+    if not single:
+        pool.shutdown()
     edges, offsets, kinds, fine, rises = transistor_edges(data)
-    split = step_at + step_plan["delay"] - T_REF / 8
+    held_edges, held_offsets, held_kinds, held_fine, _ = transistor_edges(held_data)
+    split = step_at + static["delay"] - T_REF / 8
     counts = cycle_counts(rises, differential_crossings(data["time"], data["v(xtop.p1)"], data["v(xtop.n1)"], "rise"),
                           len(rises) - 1, offset=-RING_PERIOD / 2)
     figures["transistor_count_ok"] = int(all(count == N for count in counts))
     if not figures["transistor_count_ok"]:
         print(f"transistor: ring cycles a reference period {counts}")
+    figures["transistor_inject_ns"] = state_time(data, loop.INJECT) * 1e9
+    figures["transistor_step_ns"] = split * 1e9
     figures["transistor_cpu_minutes"] = step_cpu / 60
+    figures["transistor_held_cpu_minutes"] = held_cpu / 60
     injected = injected_frequency(data, split, codes, code.kdco_hz_per_code)
     figures["transistor_injected_mhz"] = injected / 1e6
     figures["transistor_injected_offset_pct_of_lock_range"] = 100 * (injected - TARGET) / response.lock_range_hz
@@ -286,42 +356,62 @@ def main():
           f"{(injected - TARGET) / 1e3:+.0f} kHz from the target, "
           f"{100 * (injected - TARGET) / response.lock_range_hz:+.1f}% of the fitted lock range")
 
-    # the model, its ring anchored to the injected transistor ring
+    # the model at the transistor ring's injected frequency, stepped and unstepped
     params = spicerun.folder() / "model_parameters.txt"
     band_scale = injected / model_frequency(values, code.band, codes["fine"])
     parameters.write(params, values, [f"fitted at {corner['name']} ({corner['vdd']} V, {corner['temp']} C) "
                                       "by benches/agree.py through model/fit.py on the schematic", *notes])
-    (model_times, model_offsets, model_kinds, model_fine), model_step = run_model(params, codes, duty_error, band_scale)
+    (model_times, model_offsets, model_kinds, model_fine), model_step = run_model(params, codes, duty_error, band_scale,
+                                                                                  STEP, "model_phase_step")
+    (model_held_times, model_held_offsets, model_held_kinds, _), _ = run_model(params, codes, duty_error, band_scale,
+                                                                               0.0, "model_held")
     figures["model_band_scale"] = band_scale
 
-    # responses
-    transistor = step_response(edges, offsets, kinds, split, SETTLED, KEPT)
-    model = step_response(model_times, model_offsets, model_kinds, model_step - T_REF / 8, SETTLED, KEPT)
+    # responses, edge by edge against the unstepped runs
+    transistor = paired_response((edges, offsets, kinds), (held_edges, held_offsets, held_kinds), split, KEPT,
+                                 PAIRED_TOLERANCE)
+    model_split = model_step - T_REF / 8
+    model = paired_response((model_times, model_offsets, model_kinds),
+                            (model_held_times, model_held_offsets, model_held_kinds), model_split, KEPT,
+                            PAIRED_TOLERANCE)
     result = agreement(transistor, model, STEP)
+    transistor_decay = decay(transistor, DECAY_FLOOR * STEP)
+    model_decay = decay(model, DECAY_FLOOR * STEP)
 
     print("# transistor ring against the injection before the step (ps, fine code)")
     for time, offset, kind, code_at in zip(edges, offsets, kinds, fine):
         if time < split:
             print(f"#   {time * 1e9:9.3f} ns {kind:4s} {offset * 1e12:8.2f} {code_at:6.1f}")
     before = edges < split
+    kept = (held_edges >= split)
     for kind in ("rise", "fall"):
-        chosen = [offset for offset, edge_kind in zip(offsets[before], np.array(kinds)[before]) if edge_kind == kind]
+        chosen = offsets[before][np.array(kinds)[before] == kind]
         figures[f"transistor_first_{kind}_ps"] = chosen[0] * 1e12
+        figures[f"transistor_before_step_{kind}_ps"] = chosen[-1] * 1e12
         figures[f"transistor_lock_{kind}_ps"] = transistor.baseline[kind] * 1e12
         figures[f"model_lock_{kind}_ps"] = model.baseline[kind] * 1e12
+        # how far the unstepped ring moves over the kept edges, which the pairing takes out
+        moving = held_offsets[kept][np.array(held_kinds)[kept] == kind][:KEPT // 2]
+        figures[f"transistor_held_drift_{kind}_ps"] = (moving[-1] - moving[0]) * 1e12
     figures["transistor_fine_at_step"] = float(np.interp(split, data["time"], data["v(fine_code)"]))
-    figures["model_fine_at_step"] = float(model_fine[np.searchsorted(model_times, model_step - T_REF / 8)])
+    figures["transistor_fine_span_after_step"] = float(np.ptp(fine[edges >= split][:KEPT]))
+    figures["model_fine_at_step"] = float(model_fine[np.searchsorted(model_times, model_split)])
+    figures["model_fine_span_after_step"] = float(np.ptp(model_fine[model_times >= model_split][:KEPT]))
 
-    print(f"# response to the {STEP * 1e12:.0f} ps step, ring offset less its lock phase (ps)")
+    print(f"# response to the {STEP * 1e12:.0f} ps step, stepped ring offset less the unstepped one (ps)")
     print("#   edge kind  transistor    model")
     for index, (kind, mine, theirs) in enumerate(zip(transistor.kinds, transistor.values, model.values)):
         print(f"#   {index:4d} {kind:4s} {mine * 1e12:10.2f} {theirs * 1e12:8.2f}")
     for index, (mine, theirs) in enumerate(zip(transistor.values, model.values)):
         figures[f"transistor_response_{index}_ps"] = mine * 1e12
         figures[f"model_response_{index}_ps"] = theirs * 1e12
+    figures.update(transistor_beta_rise=transistor_decay.beta_rise, transistor_beta_fall=transistor_decay.beta_fall,
+                   transistor_beta=transistor_decay.beta, model_beta_rise=model_decay.beta_rise,
+                   model_beta_fall=model_decay.beta_fall, model_beta=model_decay.beta)
     figures["worst_edge"] = result.worst_edge
     figures["phase_step_error_pct"] = result.error_pct
-    figures["fit_cpu_minutes"] = fit_minutes
+    figures["fit_cpu_minutes"] = fit_runs
+    figures["front_end_cpu_minutes"] = fit_minutes - fit_runs
     figures["codes_cpu_minutes"] = codes_minutes
     figures["cpu_minutes"] = loop.cpu_minutes()
     for name, value in figures.items():

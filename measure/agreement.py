@@ -18,6 +18,14 @@ class StepResponse:
 
 
 @dataclass(frozen=True)
+class Decay:
+    beta_rise: float
+    beta_fall: float
+    beta: float
+    pairs: int
+
+
+@dataclass(frozen=True)
 class Agreement:
     error_pct: float
     worst_edge: int
@@ -64,6 +72,79 @@ def step_response(times, offsets, kinds, step_time, settled, after):
     kept = slice(first, first + int(after))
     values = np.array([offset - baseline[kind] for offset, kind in zip(offsets[kept], kinds[kept])])
     return StepResponse(baseline, kinds[kept], times[kept], values)
+
+
+def paired_response(stepped, unstepped, step_time, after, tolerance):
+    """The stepped run's ring offsets less the unstepped run's, edge by edge, from the first edge at or after step_time.
+
+    Each run is (times, offsets, kinds).  Both start from the same state, so every edge before
+    the step must match in time and offset within tolerance; whatever drift the two share then
+    cancels.  baseline holds the unstepped run's mean offset of each edge kind over the kept edges.
+    """
+    runs = []
+    for name, run in (("stepped", stepped), ("unstepped", unstepped)):
+        if len(run) != 3:
+            raise ValueError(f"the {name} run must be (times, offsets, kinds)")
+        times = check_edges(run[0], f"{name} times")
+        offsets = check_samples(run[1], f"{name} offsets")
+        if len(offsets) != len(times):
+            raise ValueError(f"{len(offsets)} {name} offsets for {len(times)} edge times")
+        runs.append((times, offsets, _check_kinds(run[2], len(times))))
+    (times, offsets, kinds), (other_times, other_offsets, other_kinds) = runs
+    if isinstance(after, bool) or int(after) != after or after < 1:
+        raise ValueError(f"after = {after} must be a whole number of at least 1")
+    step_time, tolerance = float(step_time), float(tolerance)
+    if not np.isfinite(step_time):
+        raise ValueError(f"step time {step_time} must be finite")
+    if not np.isfinite(tolerance) or tolerance < 0:
+        raise ValueError(f"tolerance {tolerance} must be zero or positive")
+
+    first = int(np.searchsorted(times, step_time))
+    end = first + int(after)
+    if first < 1:
+        raise ValueError(f"no edge before the step at {step_time:.6g} s")
+    for name, count in (("stepped", len(times)), ("unstepped", len(other_times))):
+        if count < end:
+            raise ValueError(f"the {name} run holds {count - first} edges from the step on, {int(after)} needed")
+    if kinds[:end] != other_kinds[:end]:
+        raise ValueError("the two runs' edge kinds differ")
+    moved = max(float(np.max(np.abs(times[:first] - other_times[:first]))),
+                float(np.max(np.abs(offsets[:first] - other_offsets[:first]))))
+    if moved > tolerance:
+        raise ValueError(f"the runs part {moved:.3g} s before the step, more than {tolerance:.3g} s")
+
+    kept = slice(first, end)
+    values = offsets[kept] - other_offsets[kept]
+    held = other_offsets[kept]
+    baseline = {kind: float(np.mean([offset for offset, edge_kind in zip(held, kinds[kept]) if edge_kind == kind]))
+                for kind in KINDS if kind in kinds[kept]}
+    return StepResponse(baseline, kinds[kept], times[kept], values)
+
+
+def decay(response, floor):
+    """Realignment factor of each edge kind implied by a step response, 1 - r[k+1] / r[k] by least squares.
+
+    A pair counts only where |r[k]| is at least floor, so that the tail's residue does not set the fit.
+    """
+    if not isinstance(response, StepResponse):
+        raise ValueError("no step response given")
+    values = check_samples(response.values, "response")
+    kinds = _check_kinds(response.kinds, len(values))
+    floor = float(floor)
+    if not np.isfinite(floor) or floor <= 0:
+        raise ValueError(f"floor {floor} must be positive")
+
+    sums = {kind: [0.0, 0.0, 0] for kind in KINDS}
+    for now, later, kind in zip(values, values[1:], kinds):
+        if abs(now) >= floor:
+            sums[kind][0] += now * later
+            sums[kind][1] += now * now
+            sums[kind][2] += 1
+    if missing := [kind for kind in KINDS if sums[kind][2] == 0]:
+        raise ValueError(f"no {' or '.join(missing)} edge with a response of at least {floor:.3g} s and an edge after it")
+    betas = {kind: 1 - sums[kind][0] / sums[kind][1] for kind in KINDS}
+    both = 1 - sum(sums[kind][0] for kind in KINDS) / sum(sums[kind][1] for kind in KINDS)
+    return Decay(betas["rise"], betas["fall"], both, sum(sums[kind][2] for kind in KINDS))
 
 
 def agreement(first, second, step):

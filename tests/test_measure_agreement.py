@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.agreement import StepResponse, agreement, read_edges, step_response
+from measure.agreement import StepResponse, agreement, decay, paired_response, read_edges, step_response
 
 T_REF = 20e-9
 STEP = 100e-12
@@ -83,6 +83,101 @@ def test_response_refuses_bad_input(change, message):
     times, offsets, kinds = change(*injected(0.5, 0.5))
     with pytest.raises(ValueError, match=message):
         step_response(times, offsets, kinds, step_time(), settled=2, after=2)
+
+
+# paired runs
+
+def drifting(step, drift=2e-12):
+    """The ring of injected(0.5, 0.25) with a slow drift that both runs share."""
+    times, offsets, kinds = injected(0.5, 0.25, step=step)
+    return times, offsets + drift * np.arange(len(offsets)), kinds
+
+
+def test_paired_response_cancels_a_shared_drift():
+    response = paired_response(drifting(STEP), drifting(0.0), step_time(), 4, 1e-15)
+    assert response.values == pytest.approx([-100e-12, -50e-12, -37.5e-12, -18.75e-12])
+    assert response.kinds == ("rise", "fall", "rise", "fall")
+    assert response.times[0] == pytest.approx(drifting(STEP)[0][8])
+    # the single-run form reads six edges of drift past its baseline's middle as response
+    single = step_response(*drifting(STEP), step_time(), settled=3, after=4)
+    assert single.values[3] == pytest.approx(-18.75e-12 + 12e-12)
+
+
+def test_paired_response_follows_the_sign_of_the_step():
+    response = paired_response(drifting(-STEP), drifting(0.0), step_time(), 2, 1e-15)
+    assert response.values == pytest.approx([100e-12, 50e-12])
+
+
+def test_paired_response_baseline_is_the_unstepped_run():
+    response = paired_response(drifting(STEP, 0.0), drifting(0.0, 0.0), step_time(), 4, 1e-15)
+    assert response.baseline == {"rise": pytest.approx(-5e-12), "fall": pytest.approx(3e-12)}
+
+
+def test_paired_runs_must_match_before_the_step():
+    times, offsets, kinds = drifting(0.0)
+    moved = offsets.copy()
+    moved[5] += 2e-12
+    with pytest.raises(ValueError, match="part"):
+        paired_response(drifting(STEP), (times, moved, kinds), step_time(), 4, 1e-12)
+    assert paired_response(drifting(STEP), (times, moved, kinds), step_time(), 4, 3e-12).values[0] == \
+        pytest.approx(-100e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, o, k: (t[:10], o[:10], k[:10]), "unstepped run holds 2 edges"),
+    (lambda t, o, k: (t, o, ("fall",) + k[1:]), "kinds differ"),
+    (lambda t, o, k: (t, o[:-1], k), "offsets for"),
+    (lambda t, o, k: (t, np.where(np.arange(len(o)) == 2, np.nan, o), k), "holds nan"),
+    (lambda t, o, k: (t, o), r"\(times, offsets, kinds\)"),
+])
+def test_paired_response_refuses_bad_runs(change, message):
+    with pytest.raises(ValueError, match=message):
+        paired_response(drifting(STEP), change(*drifting(0.0)), step_time(), 4, 1e-12)
+
+
+def test_paired_response_needs_an_edge_before_the_step():
+    with pytest.raises(ValueError, match="no edge before"):
+        paired_response(drifting(STEP), drifting(0.0), 0.0, 4, 1e-12)
+
+
+# realignment factor of a response
+
+@pytest.mark.parametrize("rise, fall", [(0.5, 0.25), (0.25, 0.5), (0.7, 0.4)])
+def test_decay_gives_each_edge_its_own_factor(rise, fall):
+    times, offsets, kinds = injected(rise, fall)
+    found = decay(step_response(times, offsets, kinds, step_time(), 3, 10), 1e-12)
+    assert found.beta_rise == pytest.approx(rise)
+    assert found.beta_fall == pytest.approx(fall)
+    assert fall < found.beta < rise or rise < found.beta < fall
+
+
+def test_decay_of_one_factor_and_of_a_negative_step():
+    times, offsets, kinds = injected(0.45, 0.45, step=-STEP)
+    found = decay(step_response(times, offsets, kinds, step_time(), 3, 10), 10e-12)
+    assert (found.beta_rise, found.beta_fall, found.beta) == pytest.approx((0.45, 0.45, 0.45))
+    assert found.pairs == 4
+
+
+def test_decay_skips_pairs_below_the_floor():
+    values = [-100, -50, -25, -12.5, 3, -20]
+    found = decay(response(values), 10e-12)
+    assert found.pairs == 4
+    assert found.beta_rise == pytest.approx(0.5)
+    assert decay(response(values), 1e-12).beta_rise != pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("values, floor, message", [
+    ([], 1e-12, "non-empty"),
+    ([-100, 2, 1], 10e-12, "no fall edge"),
+    ([-5, -2, -1], 10e-12, "no rise or fall edge"),
+    ([-100, float("nan"), -25], 1e-12, "holds nan"),
+    ([-100, -50, -25], 0.0, "must be positive"),
+])
+def test_decay_refuses_bad_input(values, floor, message):
+    with pytest.raises(ValueError, match=message):
+        decay(response(values), floor)
+    with pytest.raises(ValueError, match="no step response"):
+        decay(None, 1e-12)
 
 
 # agreement
