@@ -33,26 +33,29 @@ REF_EDGE = loop.REF_EDGE
 STEP = 100e-12
 KEPT = 11
 
-# the step comes at rising reference edge STEP_EDGE, counted from 0
-STEP_EDGE = 8
-AFTER_CYCLES = 6
+# The step comes at rising reference edge STEP_EDGE, counted from 0. The ring starts in lock
+# and whatever it still settles cancels in the pairing, so few cycles precede the step.
+STEP_EDGE = 3
+# a run ends this long after the last kept edge's place, to hold the step and the ring crossing
+STOP_MARGIN = 1e-9
 # the DAC bypass is held closed over the first cycles, as the preset mode skips BIAS_WAIT
 BYPASS_CYCLES = 4
 # the stepped and unstepped runs share their deck up to the step, so their edges before it
 # must agree to well under a picosecond
 PAIRED_TOLERANCE = 0.1e-12
 # edges whose response is below this share of the step do not set the implied beta
-DECAY_FLOOR = 0.1
+DECAY_FLOOR = 0.02
 
-# plan runs: free crossings from RING_START, the probe edge at PROBE
+# plan runs: vring from VRING_FROM, the static run's probe edge at STATIC_PROBE, and the running
+# run's free crossings from RING_START
+VRING_FROM = 4e-9
+STATIC_PROBE = 12e-9
 RING_START = loop.RING_START
-PROBE = loop.PROBE
 RUNNING_STOP = loop.REPLAN_STOP
-# a second running plan only where the ring misses the target by more than this share of the lock range
-PLAN_SHARE = 0.25
+# the ring crossing that the first rising injection meets
+FIRST_CROSSING = 16e-9
 
-# the model's ring takes the injected transistor ring's frequency over the cycles before the step
-INJECTED_CYCLES = 4
+# the model's ring takes the injected transistor ring's frequency between the first injection and the step
 INJECTED_GUARD = 0.2e-9
 
 LEVELS_SAVED = ["v(xtop.xdco.vring)", "v(xtop.xdco.xdac.gate)"]
@@ -131,7 +134,7 @@ def run_model(params, codes, duty_error, band_scale, step, name):
         raise AgreeError(f"{HARNESS} is missing: build it with make model")
     arguments = [str(HARNESS), f"+params={params}", "+scenario=phase_step", f"+n={N}", "+seed=1",
                  f"+band_scale={band_scale:.9f}", f"+duty_error_ps={duty_error * 1e12:.4f}",
-                 f"+step_ps={step * 1e12:g}", f"+step_edge={STEP_EDGE}", f"+after={AFTER_CYCLES + 1}"]
+                 f"+step_ps={step * 1e12:g}", f"+step_edge={STEP_EDGE}", f"+after={KEPT // 2 + 2}"]
     arguments += [f"+{key}={codes[key]}" for key in ("band", "fine", "trim_a", "trim_b", "trim_c", "dcc")]
     done = subprocess.run(arguments, capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -159,47 +162,56 @@ def running_initial(levels):
             ("xtop.xdco.vring", f"{vring:.5f}"), ("xtop.xdco.xdac.gate", f"{gate:.6f}"))
 
 
-def plan(codes, name, levels=None):
-    """The free ring in the transistor top with the reference held low.
+def static_plan(codes):
+    """The transistor top from its static operating point with the reference held low, then one probe edge.
 
-    From the static operating point (levels None) the run goes on through one probe edge and
-    gives the front end's delay, and vring and the DAC gate at their running levels. Started
-    from those levels it stops at RUNNING_STOP, and its crossings are the ones that the first
-    injection of a run from the same start will find.
+    It gives the front end's delay, and vring and the DAC gate at their running levels.
     """
-    vdd = spicerun.corner()["vdd"]
-    record = spicerun.folder() / f"{name}.txt"
-    stop = RUNNING_STOP if levels else PROBE + T_REF / 2 + loop.FRONT_END_DELAY
-    initial = running_initial(levels) if levels else loop.RING_INITIAL
-    values = spicerun.run(name, loop.loop_deck("ilpll", codes, PROBE, stop, record.name,
-                                               loop.TRANSISTOR_SAVED + LEVELS_SAVED, initial=initial,
-                                               startup=PROBE + BYPASS_CYCLES * T_REF))
+    record = spicerun.folder() / "plan.txt"
+    values = spicerun.run("plan", loop.loop_deck("ilpll", codes, STATIC_PROBE, STATIC_PROBE + loop.FRONT_END_DELAY,
+                                                 record.name, loop.TRANSISTOR_SAVED + LEVELS_SAVED,
+                                                 initial=loop.RING_INITIAL, startup=STATIC_PROBE + BYPASS_CYCLES * T_REF))
     data = read_wrdata(record)
     time = data["time"]
     ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
-    free = ring[(ring > RING_START) & (ring < PROBE)]
-    if len(free) < 5:
-        raise spicerun.SimulationError(f"{name}: the ring made {len(free)} cycles before {PROBE * 1e9:.0f} ns")
-    found = {"free": free, "period": float(np.median(np.diff(free))), "cpu": values.cpu_seconds}
-    if levels:
-        return found
-
+    ring = ring[(ring > VRING_FROM) & (ring < STATIC_PROBE)]
+    if len(ring) < 3:
+        raise spicerun.SimulationError(f"plan: the ring made {len(ring)} cycles between {VRING_FROM * 1e9:.0f} and "
+                                       f"{STATIC_PROBE * 1e9:.0f} ns")
     injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "rise")
-    injections = injections[injections > PROBE]
+    injections = injections[injections > STATIC_PROBE]
     if not len(injections):
-        raise spicerun.SimulationError(f"{name}: the probe edge of the reference never reached the injector")
-    clock = crossings(time, data["v(clk_logic)"], vdd / 2, "rise")
-    if not len(clock[clock > injections[0]]):
-        raise spicerun.SimulationError(f"{name}: clk_logic did not rise after the probe edge")
+        raise spicerun.SimulationError("plan: the probe edge of the reference never reached the injector")
 
+    # vring settles within a nanosecond of the start, and is averaged over whole ring cycles.
     # The mirror gate is kicked as the ring starts and relaxes back to its operating point, so
-    # that point is its running level. vring settles within a nanosecond of the start.
-    running = (time > free[1]) & (time < PROBE)
-    found["delay"] = float(injections[0] - (PROBE + REF_EDGE / 2))
-    found["vring"] = float(np.mean(data["v(xtop.xdco.vring)"][running]))
-    found["vring_static"] = float(data["v(xtop.xdco.vring)"][0])
-    found["gate"] = float(data["v(xtop.xdco.xdac.gate)"][0])
-    return found
+    # that point is its running level.
+    cycles = (time >= ring[0]) & (time <= ring[-1])
+    vring = float(np.trapezoid(data["v(xtop.xdco.vring)"][cycles], time[cycles]) / (ring[-1] - ring[0]))
+    return {"delay": float(injections[0] - (STATIC_PROBE + REF_EDGE / 2)), "vring": vring,
+            "vring_static": float(data["v(xtop.xdco.vring)"][0]), "gate": float(data["v(xtop.xdco.xdac.gate)"][0]),
+            "static_hz": 1 / float(np.median(np.diff(ring))), "cpu": values.cpu_seconds}
+
+
+def running_plan(codes, levels):
+    """The free ring in the transistor top from its running levels, with the reference held low.
+
+    Up to RUNNING_STOP this is the step runs' own deck, so its crossings are those that their
+    first injection finds. They come back as a line, crossing k at start + k period.
+    """
+    record = spicerun.folder() / "running_plan.txt"
+    values = spicerun.run("running_plan", loop.loop_deck("ilpll", codes, RUNNING_STOP, RUNNING_STOP, record.name,
+                                                         loop.TRANSISTOR_SAVED, initial=running_initial(levels),
+                                                         startup=RUNNING_STOP + BYPASS_CYCLES * T_REF))
+    data = read_wrdata(record)
+    ring = differential_crossings(data["time"], data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
+    free = ring[ring > RING_START]
+    if len(free) < 5:
+        raise spicerun.SimulationError(f"running_plan: the ring made {len(free)} cycles before "
+                                       f"{RUNNING_STOP * 1e9:.0f} ns")
+    index = np.flatnonzero(ring > RING_START)
+    period, start = np.polyfit(index, free, 1)
+    return {"index": index, "free": free, "start": float(start), "period": float(period), "cpu": values.cpu_seconds}
 
 
 def stepped_reference(ref_start, vdd, cycles, step):
@@ -211,18 +223,16 @@ def stepped_reference(ref_start, vdd, cycles, step):
     return "Vref ref_src 0 PWL(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
 
 
-def transistor_step(codes, running, delay, levels, start_offset, step, name):
+def transistor_step(codes, crossing, delay, levels, start_offset, step, name):
     """The whole transistor deck from the running start with the ring start_offset from the first rising injection.
 
     The unstepped run (step 0) keeps the same PWL reference, so both runs take the same time
     points up to the step.
     """
     vdd = spicerun.corner()["vdd"]
-    free = running["free"]
-    crossing = free[np.argmin(abs(free - 16e-9))]
     ref_start = crossing - start_offset - delay - REF_EDGE / 2
-    cycles = STEP_EDGE + AFTER_CYCLES
-    stop = ref_start + (cycles + 0.6) * T_REF
+    cycles = STEP_EDGE + KEPT // 2 + 1
+    stop = ref_start + (STEP_EDGE + KEPT // 2) * T_REF + delay + STOP_MARGIN
     record = spicerun.folder() / f"{name}.txt"
     deck = loop.loop_deck("ilpll", codes, ref_start, stop, record.name, loop.TRANSISTOR_SAVED,
                           initial=running_initial(levels), startup=ref_start + BYPASS_CYCLES * T_REF)
@@ -248,7 +258,7 @@ def transistor_edges(data):
 
 
 def injected_frequency(data, step_at, codes, kdco):
-    """The transistor ring's own frequency at the preset fine code over the INJECTED_CYCLES before step_at.
+    """The transistor ring's own frequency at the preset fine code from the first injection to step_at.
 
     Only periods that no injection edge pulls count, and each is brought back to the preset
     code with the fitted gain, since the loop may have moved fine.
@@ -257,7 +267,7 @@ def injected_frequency(data, step_at, codes, kdco):
     ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
     injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "both")
     middles, periods = free_periods(ring, injections, INJECTED_GUARD)
-    chosen = (middles > step_at - INJECTED_CYCLES * T_REF) & (middles < step_at)
+    chosen = (middles > injections[0]) & (middles < step_at)
     if np.sum(chosen) < N:
         raise AgreeError(f"{int(np.sum(chosen))} unpulled ring periods before the step, {N} needed")
     fine = np.interp(middles[chosen], time, data["v(fine_code)"])
@@ -304,15 +314,17 @@ def main():
     # static plan for the delay and the running levels, then the ring from those levels
     codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": dcc,
              "crossing": 0}
-    static = plan(codes, "plan")
+    static = static_plan(codes)
     levels = (static["vring"], static["gate"])
-    running = plan(codes, "running_plan", levels)
-    first_running = 1 / running["period"]
-    plan_cpu = static["cpu"] + running["cpu"]
-    if abs(first_running - TARGET) > PLAN_SHARE * response.lock_range_hz:
-        codes["fine"] = min(loop.FINE_TOP, max(0, code.fine + round((TARGET - first_running) / code.kdco_hz_per_code)))
-        running = plan(codes, "step_plan", levels)
-        plan_cpu += running["cpu"]
+    running = running_plan(codes, levels)
+    running_hz = 1 / running["period"]
+
+    # fine brings the running ring to the target by the fitted gain, and the crossing that the
+    # first injection meets moves with the period from the same start
+    codes["fine"] = min(loop.FINE_TOP, max(0, code.fine + round((TARGET - running_hz) / code.kdco_hz_per_code)))
+    step_hz = running_hz + code.kdco_hz_per_code * (codes["fine"] - code.fine)
+    chosen = running["index"][np.argmin(abs(running["free"] - FIRST_CROSSING))]
+    crossing = running["start"] + chosen / step_hz
     codes_minutes = loop.cpu_minutes() - start
 
     print(f"# fits at {corner['name']} ({corner['vdd']} V, {corner['temp']} C), from the schematic")
@@ -324,14 +336,14 @@ def main():
         "fit_lock_offset_fall_ps": response.lock_offset_fall * 1e12,
         "codes_trim": trim, "codes_dcc": dcc, "codes_high_time_error_dcc64_ps": duty_error * 1e12,
         "codes_dcc_step_ps": dcc_step * 1e12,
-        "plan_static_mhz": 1 / static["period"] / 1e6, "plan_vring_static_v": static["vring_static"],
-        "plan_vring_v": static["vring"], "plan_gate_v": static["gate"],
-        "plan_running_mhz_at_fit_fine": first_running / 1e6, "plan_fine": codes["fine"],
-        "plan_running_mhz": 1 / running["period"] / 1e6, "plan_cpu_minutes": plan_cpu / 60,
+        "plan_static_mhz": static["static_hz"] / 1e6, "plan_vring_static_v": static["vring_static"],
+        "plan_vring_v": static["vring"], "plan_gate_v": static["gate"], "plan_delay_ns": static["delay"] * 1e9,
+        "plan_running_mhz": running_hz / 1e6, "step_fine": codes["fine"], "step_planned_mhz": step_hz / 1e6,
+        "plan_cpu_minutes": (static["cpu"] + running["cpu"]) / 60,
     }
 
     # stepped and unstepped transistor runs from the same start, the ring at the injection's null
-    runs = {name: pool.submit(transistor_step, codes, running, static["delay"], levels, response.lock_offset_rise,
+    runs = {name: pool.submit(transistor_step, codes, crossing, static["delay"], levels, response.lock_offset_rise,
                               step, name)
             for name, step in (("step", STEP), ("held", 0.0))}
     (data, step_at, step_cpu), (held_data, _, held_cpu) = runs["step"].result(), runs["held"].result()
@@ -375,8 +387,11 @@ def main():
                             (model_held_times, model_held_offsets, model_held_kinds), model_split, KEPT,
                             PAIRED_TOLERANCE)
     result = agreement(transistor, model, STEP)
-    transistor_decay = decay(transistor, DECAY_FLOOR * STEP)
-    model_decay = decay(model, DECAY_FLOOR * STEP)
+    # the implied beta is taken inside the model's linear range, below its knee
+    knee = response.lock_range_hz / (2 * fit.REF_HZ * max(response.beta_rise, response.beta_fall)) * RING_PERIOD
+    transistor_decay = decay(transistor, DECAY_FLOOR * STEP, knee)
+    model_decay = decay(model, DECAY_FLOOR * STEP, knee)
+    figures["model_knee_ps"] = knee * 1e12
 
     print("# transistor ring against the injection before the step (ps, fine code)")
     for time, offset, kind, code_at in zip(edges, offsets, kinds, fine):

@@ -121,30 +121,32 @@ def paired_response(stepped, unstepped, step_time, after, tolerance):
     return StepResponse(baseline, kinds[kept], times[kept], values)
 
 
-def decay(response, floor):
-    """Realignment factor of each edge kind implied by a step response, 1 - r[k+1] / r[k] by least squares.
+def decay(response, floor, ceiling):
+    """Realignment factor of each edge kind implied by a step response, 1 less the mean of r[k+1] / r[k].
 
-    A pair counts only where |r[k]| is at least floor, so that the tail's residue does not set the fit.
+    A pair counts only where |r[k]| lies between floor and ceiling, so that neither the tail's
+    residue nor the limited correction of a large error sets the factor.  Each pair weighs the same.
     """
     if not isinstance(response, StepResponse):
         raise ValueError("no step response given")
     values = check_samples(response.values, "response")
     kinds = _check_kinds(response.kinds, len(values))
-    floor = float(floor)
+    floor, ceiling = float(floor), float(ceiling)
     if not np.isfinite(floor) or floor <= 0:
         raise ValueError(f"floor {floor} must be positive")
+    if not np.isfinite(ceiling) or ceiling <= floor:
+        raise ValueError(f"ceiling {ceiling} must lie above the floor {floor}")
 
-    sums = {kind: [0.0, 0.0, 0] for kind in KINDS}
+    ratios = {kind: [] for kind in KINDS}
     for now, later, kind in zip(values, values[1:], kinds):
-        if abs(now) >= floor:
-            sums[kind][0] += now * later
-            sums[kind][1] += now * now
-            sums[kind][2] += 1
-    if missing := [kind for kind in KINDS if sums[kind][2] == 0]:
-        raise ValueError(f"no {' or '.join(missing)} edge with a response of at least {floor:.3g} s and an edge after it")
-    betas = {kind: 1 - sums[kind][0] / sums[kind][1] for kind in KINDS}
-    both = 1 - sum(sums[kind][0] for kind in KINDS) / sum(sums[kind][1] for kind in KINDS)
-    return Decay(betas["rise"], betas["fall"], both, sum(sums[kind][2] for kind in KINDS))
+        if floor <= abs(now) <= ceiling:
+            ratios[kind].append(later / now)
+    if missing := [kind for kind in KINDS if not ratios[kind]]:
+        raise ValueError(f"no {' or '.join(missing)} edge with a response between {floor:.3g} and {ceiling:.3g} s "
+                         "and an edge after it")
+    every = ratios["rise"] + ratios["fall"]
+    return Decay(1 - float(np.mean(ratios["rise"])), 1 - float(np.mean(ratios["fall"])), 1 - float(np.mean(every)),
+                 len(every))
 
 
 def agreement(first, second, step):

@@ -145,7 +145,7 @@ def test_paired_response_needs_an_edge_before_the_step():
 @pytest.mark.parametrize("rise, fall", [(0.5, 0.25), (0.25, 0.5), (0.7, 0.4)])
 def test_decay_gives_each_edge_its_own_factor(rise, fall):
     times, offsets, kinds = injected(rise, fall)
-    found = decay(step_response(times, offsets, kinds, step_time(), 3, 10), 1e-12)
+    found = decay(step_response(times, offsets, kinds, step_time(), 3, 10), 1e-12, 200e-12)
     assert found.beta_rise == pytest.approx(rise)
     assert found.beta_fall == pytest.approx(fall)
     assert fall < found.beta < rise or rise < found.beta < fall
@@ -153,31 +153,35 @@ def test_decay_gives_each_edge_its_own_factor(rise, fall):
 
 def test_decay_of_one_factor_and_of_a_negative_step():
     times, offsets, kinds = injected(0.45, 0.45, step=-STEP)
-    found = decay(step_response(times, offsets, kinds, step_time(), 3, 10), 10e-12)
+    found = decay(step_response(times, offsets, kinds, step_time(), 3, 10), 10e-12, 200e-12)
     assert (found.beta_rise, found.beta_fall, found.beta) == pytest.approx((0.45, 0.45, 0.45))
     assert found.pairs == 4
 
 
-def test_decay_skips_pairs_below_the_floor():
-    values = [-100, -50, -25, -12.5, 3, -20]
-    found = decay(response(values), 10e-12)
+def test_decay_keeps_pairs_between_floor_and_ceiling():
+    # a limited first correction, then 0.5 at every edge, then a residue below the floor
+    values = [-100, -80, -40, -20, -10, -5, -2.5, 1, -3]
+    found = decay(response(values), 4e-12, 60e-12)
     assert found.pairs == 4
-    assert found.beta_rise == pytest.approx(0.5)
-    assert decay(response(values), 1e-12).beta_rise != pytest.approx(0.5)
+    assert (found.beta_rise, found.beta_fall) == pytest.approx((0.5, 0.5))
+    assert decay(response(values), 4e-12, 120e-12).beta_rise == pytest.approx((0.2 + 0.5 + 0.5) / 3)
+    assert decay(response(values), 0.5e-12, 60e-12).beta_rise != pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("values, floor, message", [
-    ([], 1e-12, "non-empty"),
-    ([-100, 2, 1], 10e-12, "no fall edge"),
-    ([-5, -2, -1], 10e-12, "no rise or fall edge"),
-    ([-100, float("nan"), -25], 1e-12, "holds nan"),
-    ([-100, -50, -25], 0.0, "must be positive"),
+@pytest.mark.parametrize("values, floor, ceiling, message", [
+    ([], 1e-12, 1e-10, "non-empty"),
+    ([-100, 2, 1], 10e-12, 1e-9, "no fall edge"),
+    ([-5, -2, -1], 10e-12, 1e-9, "no rise or fall edge"),
+    ([-100, -50, -25], 1e-12, 20e-12, "no rise or fall edge"),
+    ([-100, float("nan"), -25], 1e-12, 1e-9, "holds nan"),
+    ([-100, -50, -25], 0.0, 1e-9, "must be positive"),
+    ([-100, -50, -25], 10e-12, 5e-12, "above the floor"),
 ])
-def test_decay_refuses_bad_input(values, floor, message):
+def test_decay_refuses_bad_input(values, floor, ceiling, message):
     with pytest.raises(ValueError, match=message):
-        decay(response(values), floor)
+        decay(response(values), floor, ceiling)
     with pytest.raises(ValueError, match="no step response"):
-        decay(None, 1e-12)
+        decay(None, 1e-12, 1e-9)
 
 
 # agreement
