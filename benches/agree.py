@@ -274,11 +274,6 @@ def injected_frequency(data, step_at, codes, kdco):
     return float(np.mean(1 / periods[chosen] - kdco * (fine - codes["fine"])))
 
 
-def state_time(data, state):
-    entered = np.flatnonzero(np.round(data["v(state)"]) == state)
-    return float(data["time"][entered[0]]) if len(entered) else float("nan")
-
-
 def fit_run_minutes():
     """CPU minutes of the fits' own ngspice runs, which model/fit.py logs in the run folder."""
     log = spicerun.folder() / "fit_cpu.txt"
@@ -357,7 +352,8 @@ def main():
     figures["transistor_count_ok"] = int(all(count == N for count in counts))
     if not figures["transistor_count_ok"]:
         print(f"transistor: ring cycles a reference period {counts}")
-    figures["transistor_inject_ns"] = state_time(data, loop.INJECT) * 1e9
+    # state 0 at the end means that the controller has not yet taken over from the preset codes
+    figures["transistor_final_state"] = int(round(float(data["v(state)"][-1])))
     figures["transistor_step_ns"] = split * 1e9
     figures["transistor_cpu_minutes"] = step_cpu / 60
     figures["transistor_held_cpu_minutes"] = held_cpu / 60
