@@ -33,9 +33,11 @@ REF_EDGE = loop.REF_EDGE
 STEP = 100e-12
 KEPT = 11
 
-# The step comes at rising reference edge STEP_EDGE, counted from 0. The ring starts in lock
-# and whatever it still settles cancels in the pairing, so few cycles precede the step.
-STEP_EDGE = 3
+# The step comes at rising reference edge STEP_EDGE, counted from 0. The ring starts at the
+# injection's null, but at slow the front end's first falling edge after the static start
+# comes about 0.37 ns early and throws the ring out by more than the lock range's knee, which
+# it takes five cycles to pull back in. A drift that remains inside the knee cancels in the pairing.
+STEP_EDGE = 6
 # a run ends this long after the last kept edge's place, to hold the step and the ring crossing
 STOP_MARGIN = 1e-9
 # the DAC bypass is held closed over the first cycles, as the preset mode skips BIAS_WAIT
@@ -55,7 +57,8 @@ RUNNING_STOP = loop.REPLAN_STOP
 # the ring crossing that the first rising injection meets
 FIRST_CROSSING = 16e-9
 
-# the model's ring takes the injected transistor ring's frequency between the first injection and the step
+# the model's ring takes the injected transistor ring's frequency over the cycles before the step
+INJECTED_CYCLES = 4
 INJECTED_GUARD = 0.2e-9
 
 LEVELS_SAVED = ["v(xtop.xdco.vring)", "v(xtop.xdco.xdac.gate)"]
@@ -258,7 +261,7 @@ def transistor_edges(data):
 
 
 def injected_frequency(data, step_at, codes, kdco):
-    """The transistor ring's own frequency at the preset fine code from the first injection to step_at.
+    """The transistor ring's own frequency at the preset fine code over the INJECTED_CYCLES before step_at.
 
     Only periods that no injection edge pulls count, and each is brought back to the preset
     code with the fitted gain, since the loop may have moved fine.
@@ -267,7 +270,7 @@ def injected_frequency(data, step_at, codes, kdco):
     ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
     injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "both")
     middles, periods = free_periods(ring, injections, INJECTED_GUARD)
-    chosen = (middles > injections[0]) & (middles < step_at)
+    chosen = (middles > step_at - INJECTED_CYCLES * T_REF) & (middles < step_at)
     if np.sum(chosen) < N:
         raise AgreeError(f"{int(np.sum(chosen))} unpulled ring periods before the step, {N} needed")
     fine = np.interp(middles[chosen], time, data["v(fine_code)"])
