@@ -56,6 +56,10 @@ RING_START = loop.RING_START
 RUNNING_STOP = loop.REPLAN_STOP
 # the ring crossing that the first rising injection meets
 FIRST_CROSSING = 16e-9
+# The running plan goes on injected for a few cycles, since the injected ring runs 0.04 to 0.22%
+# above the free one at the same code, and fine must hold the injected ring at the target.
+PLAN_INJECTED_CYCLES = 4
+PLAN_MEASURED_CYCLES = 2
 
 # the model's ring takes the injected transistor ring's frequency over the cycles before the step
 INJECTED_CYCLES = 4
@@ -196,25 +200,29 @@ def static_plan(codes):
             "static_hz": 1 / float(np.median(np.diff(ring))), "cpu": values.cpu_seconds}
 
 
-def running_plan(codes, levels):
-    """The free ring in the transistor top from its running levels, with the reference held low.
+def running_plan(codes, levels, kdco):
+    """The ring in the transistor top from its running levels, free up to RUNNING_STOP and injected after.
 
     Up to RUNNING_STOP this is the step runs' own deck, so its crossings are those that their
     first injection finds. They come back as a line, crossing k at start + k period.
     """
     record = spicerun.folder() / "running_plan.txt"
-    values = spicerun.run("running_plan", loop.loop_deck("ilpll", codes, RUNNING_STOP, RUNNING_STOP, record.name,
+    stop = RUNNING_STOP + PLAN_INJECTED_CYCLES * T_REF
+    values = spicerun.run("running_plan", loop.loop_deck("ilpll", codes, RUNNING_STOP, stop, record.name,
                                                          loop.TRANSISTOR_SAVED, initial=running_initial(levels),
-                                                         startup=RUNNING_STOP + BYPASS_CYCLES * T_REF))
+                                                         startup=stop))
     data = read_wrdata(record)
     ring = differential_crossings(data["time"], data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
+    ring = ring[ring < RUNNING_STOP]
     free = ring[ring > RING_START]
     if len(free) < 5:
         raise spicerun.SimulationError(f"running_plan: the ring made {len(free)} cycles before "
                                        f"{RUNNING_STOP * 1e9:.0f} ns")
     index = np.flatnonzero(ring > RING_START)
     period, start = np.polyfit(index, free, 1)
-    return {"index": index, "free": free, "start": float(start), "period": float(period), "cpu": values.cpu_seconds}
+    injected = injected_frequency(data, stop, codes, kdco, PLAN_MEASURED_CYCLES)
+    return {"index": index, "free": free, "start": float(start), "period": float(period), "injected": injected,
+            "cpu": values.cpu_seconds}
 
 
 def stepped_reference(ref_start, vdd, cycles, step):
@@ -260,8 +268,8 @@ def transistor_edges(data):
     return edges, offsets, kinds, fine, rises
 
 
-def injected_frequency(data, step_at, codes, kdco):
-    """The transistor ring's own frequency at the preset fine code over the INJECTED_CYCLES before step_at.
+def injected_frequency(data, step_at, codes, kdco, cycles=INJECTED_CYCLES):
+    """The transistor ring's own frequency at the preset fine code over the cycles before step_at.
 
     Only periods that no injection edge pulls count, and each is brought back to the preset
     code with the fitted gain, since the loop may have moved fine.
@@ -270,7 +278,7 @@ def injected_frequency(data, step_at, codes, kdco):
     ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
     injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "both")
     middles, periods = free_periods(ring, injections, INJECTED_GUARD)
-    chosen = (middles > step_at - INJECTED_CYCLES * T_REF) & (middles < step_at)
+    chosen = (middles > step_at - cycles * T_REF) & (middles < step_at)
     if np.sum(chosen) < N:
         raise AgreeError(f"{int(np.sum(chosen))} unpulled ring periods before the step, {N} needed")
     fine = np.interp(middles[chosen], time, data["v(fine_code)"])
@@ -314,12 +322,12 @@ def main():
              "crossing": 0}
     static = static_plan(codes)
     levels = (static["vring"], static["gate"])
-    running = running_plan(codes, levels)
+    running = running_plan(codes, levels, code.kdco_hz_per_code)
     running_hz = 1 / running["period"]
 
-    # fine brings the running ring to the target by the fitted gain, and the crossing that the
-    # first injection meets moves with the period from the same start
-    codes["fine"] = min(loop.FINE_TOP, max(0, code.fine + round((TARGET - running_hz) / code.kdco_hz_per_code)))
+    # fine brings the injected ring to the target by the fitted gain, and the crossing that the
+    # first injection meets moves with the free ring's period from the same start
+    codes["fine"] = min(loop.FINE_TOP, max(0, code.fine + round((TARGET - running["injected"]) / code.kdco_hz_per_code)))
     step_hz = running_hz + code.kdco_hz_per_code * (codes["fine"] - code.fine)
     chosen = running["index"][np.argmin(abs(running["free"] - FIRST_CROSSING))]
     crossing = running["start"] + chosen / step_hz
@@ -336,7 +344,8 @@ def main():
         "codes_dcc_step_ps": dcc_step * 1e12,
         "plan_static_mhz": static["static_hz"] / 1e6, "plan_vring_static_v": static["vring_static"],
         "plan_vring_v": static["vring"], "plan_gate_v": static["gate"], "plan_delay_ns": static["delay"] * 1e9,
-        "plan_running_mhz": running_hz / 1e6, "step_fine": codes["fine"], "step_planned_mhz": step_hz / 1e6,
+        "plan_running_mhz": running_hz / 1e6, "plan_injected_mhz": running["injected"] / 1e6,
+        "step_fine": codes["fine"], "step_planned_mhz": step_hz / 1e6,
         "plan_cpu_minutes": (static["cpu"] + running["cpu"]) / 60,
     }
 
