@@ -194,7 +194,7 @@ def static_plan(codes):
     # The mirror gate is kicked as the ring starts and relaxes back to its operating point, so
     # that point is its running level.
     cycles = (time >= ring[0]) & (time <= ring[-1])
-    vring = float(np.trapezoid(data["v(xtop.xdco.vring)"][cycles], time[cycles]) / (ring[-1] - ring[0]))
+    vring = float(np.trapezoid(data["v(xtop.xdco.vring)"][cycles], time[cycles]) / np.ptp(time[cycles]))
     return {"delay": float(injections[0] - (STATIC_PROBE + REF_EDGE / 2)), "vring": vring,
             "vring_static": float(data["v(xtop.xdco.vring)"][0]), "gate": float(data["v(xtop.xdco.xdac.gate)"][0]),
             "static_hz": 1 / float(np.median(np.diff(ring))), "cpu": values.cpu_seconds}
