@@ -1486,3 +1486,79 @@ parts side by side.
 Not run: make loop-full and make loop-falling, the agreement bench with this loop.py (its calls keep the static start
 by default), benches/drift.py, and a CI signoff run. The DCC search still loads the front end with three regenerating
 samplers, where the samplers' clock pins would serve.
+
+Agreement bench from the running start
+--------------------------------------
+
+The agreement bench now fits only what the model's phase step reads: the 600 MHz code and its gain, the realignment
+response at that code (beta, lock range and the injector's null) and the sampler. The band table is the fitted gain
+through the fitted code, repeated in every band, since the controller never leaves its preset band in preset mode.
+The fine shape, band table, fine settling, temperature and injection-enable fits are no longer run, and
+inj_off_shift, temp_coeff and tune_tau_ns are zero. dcc_step_ps still comes from the transistor front end's DCC
+search, which sets the DCC code of the transistor runs.
+
+The transistor ring starts with vring and the DAC mirror gate at their running levels, with the ring's high nodes
+at vring. A plan run of 20 ns from the static operating point gives vring averaged over whole ring cycles from 4
+ns, the gate at its operating point (to which it relaxes once the ring runs) and the front end's delay from one
+probe edge. A second plan run starts from those levels, runs free to 20 ns and then injected for four cycles. Its
+free crossings place the ring at the injection's null at the first rising edge, and its injected frequency over the
+last two cycles sets the fine code by the fitted gain. The anchor run is gone. The injection itself still moves the
+ring, which ran 0.04 to 0.22% above the free ring at the same code even from the running start, so fine taken from
+the free ring alone left the injected ring 13 to 59% of the lock range off the target. At slow that gave 24.96%.
+
+The stepped run and an unstepped run start from the same state, and the transistor response is their difference
+edge by edge. Both share one PWL reference up to the step, so their edges before it must agree within 0.1 ps, and
+they did at every corner. The model is run the same way. The step comes at rising reference edge 6. At slow the
+front end's first falling edge after the static start comes about 0.37 ns early (a first high time of 9.63 ns), and
+the ring takes about five cycles to pull back inside the knee of the lock range. With the step at edge 3 slow gave
+21.79%. The bench also prints the beta that each response implies, one less the mean ratio of successive edges of
+each kind between 2 ps and the model's knee (measure/agreement.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - phase_step_error_pct (worst edge)
+     - 6.66% (edge 2, -38.3 against -31.7 ps)
+     - 16.31% (edge 0, -116.3 against -100.0 ps)
+     - 4.02% (edge 3, -28.6 against -24.6 ps)
+   * - beta implied by the transistor response, rise and fall
+     - 0.461, 0.465
+     - 0.489, 0.436
+     - 0.447, 0.429
+   * - beta implied by the model response (fitted beta)
+     - 0.525, 0.504 (0.525, 0.504)
+     - 0.517, 0.526 (0.517, 0.526)
+     - 0.428, 0.438 (0.428, 0.438)
+   * - injected ring before the step, share of the lock range
+     - -2.3% (fine 489)
+     - +0.2% (fine 534)
+     - -3.2% (fine 469)
+   * - CPU minutes: fits, front end, plans, stepped, unstepped
+     - 7.1, 1.2, 3.2, 6.1, 6.7
+     - 8.1, 1.1, 2.3, 4.2, 4.1
+     - 7.6, 0.9, 3.1, 7.3, 7.8
+   * - CPU minutes in all
+     - 24.2
+     - 19.7
+     - 26.7
+
+Every figure of the table is from signoff sim agree at each corner on the schematic with the model fitted on the
+schematic, at slow on f10aca2 and at typical and fast on 04f66cd (the typical and fast runs one ngspice process
+at a time). The slow run started vring 4.5 mV low, from an average that 04f66cd corrected, and was not run again. The CI signoff run of
+d9a6c18 gave 12.00, 15.34 and 15.96% in 24.3, 20.8 and 25.8 CPU minutes at typical, slow and fast.
+
+The controller takes over from the preset codes about 187 ns into a run, so the transistor loop does not act on the
+first kept edges and moves fine by no code over them, while the model's loop moves fine by at most one code. The
+figure therefore compares the injection's response, and the sampler fit (2.4 CPU minutes a corner) acts only
+through that one code of the model. The first edge at slow moves by 116 ps for a 100 ps step, as it did before this
+change.
+
+The bench does not meet its budget of 10 CPU minutes a corner. The fits alone take 7.1 to 8.1 (in the first runs of
+this form code 2.4 to 2.7, realignment 4.0 to 4.2 and sampler 2.3), the plan runs about 3 and the paired transistor
+runs 8.2 to 15.1. The figure is taken over 11 edges (5.5 reference cycles) after the step, not 20 cycles, which
+would need about 30 more transistor cycles a corner. The lock range's fit at fast stays open. No case at the edge
+of the lock range was run.
