@@ -20,36 +20,38 @@ heartbeat-ilpll is the transmit clock of a serial-link PHY on IHP SG13G2 (1.2 V 
 
 ## Results
 
-Figures come from the schematic (leaf cells from xschem with estimated wire loads) or from the real-number model fitted at a corner, as the run column says. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, slow passives) and fast (ff, 1.26 V, −40 °C, fast passives), and the crossings that the limits hold as rows of their own. The worst corner is given. "CI signoff run" is the `signoff run signoff/ilpll.toml` of a clean-clone CI run of this tree, and a bench name alone is a `signoff sim` of that bench. Only the drawn core's own configuration (below) is extracted. CI's own run prints every figure again, and `signoff/pending` gives each open row's reason.
+Figures come from the schematic (leaf cells from xschem with estimated wire loads) or from the real-number model fitted at a corner, as the run column says. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, slow passives) and fast (ff, 1.26 V, −40 °C, fast passives), and the crossings that the limits hold as rows of their own. The worst corner is given. "CI signoff run" is the `signoff run signoff/ilpll.toml` of the clean-clone CI run of 4bff68b (the CI time section below), and a bench name alone is a `signoff sim` of that bench. Only the drawn core's own configuration (below) is extracted. CI's own run prints every figure again, and `signoff/pending` gives each open row's reason.
 
 | row | limit | figure | corner | run | status |
 |---|---|---|---|---|---|
-| lowest frequency (band 31, fine 0) | ≤ 400 MHz | 369.0 MHz | fast | schematic, CI signoff run, dco bench | met |
-| highest frequency (band 0, fine 1023) | ≥ 600 MHz | 744.4 MHz | slow | schematic, CI signoff run, dco bench | met |
-| band overlap | ≥ 10% | 44.2% | slow | schematic, CI signoff run, dco bench | met |
-| realignment factor at 600 MHz | 0.3 to 0.7 | 0.428 (0.43 to 0.53 over the corners) | fast | schematic, CI signoff run, pdr bench | met |
+| lowest frequency (band 31, fine 0) | ≤ 400 MHz | 368.9 MHz | fast | schematic, CI signoff run, dco bench | met |
+| highest frequency (band 0, fine 1023) | ≥ 600 MHz | 744.3 MHz | slow | schematic, CI signoff run, dco bench | met |
+| band overlap | ≥ 10% | 44.1% | slow | schematic, CI signoff run, dco bench | met |
+| highest frequency at ss, 1.14 V, −40 °C | ≥ 600 MHz | 659.0 MHz | crossing | schematic, CI signoff run, dco bench | met |
+| lowest frequency at ff, 1.26 V, 125 °C | ≤ 400 MHz | 402.4 MHz | crossing | schematic, CI signoff run, dco bench | unmet |
+| realignment factor at 600 MHz | 0.3 to 0.7 | 0.426 (0.43 to 0.53 over the corners) | fast | schematic, CI signoff run, pdr bench | met |
 | realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | 0.399 (0.40 to 0.48) | fast | schematic, CI signoff run, pdr bench | met |
-| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 6.33 ps (3.05 fast, 5.67 slow) | typical | schematic, CI signoff run, sampler bench | met |
-| sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | 5.33 ps (worst of 10 samples) | crossing | schematic, CI signoff run, sampler bench | met |
+| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 5.60 ps (5.56 typical, 3.13 fast), from the injection clock's crossing, not yet from the injector's null | slow | schematic, CI signoff run, sampler bench | met |
+| sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | 5.60 ps (worst of 10 samples, from the injection clock's crossing) | crossing | schematic, CI signoff run, sampler bench | met |
 | DCC range, shorten | ≥ 300 ps | 633.7 ps | fast | schematic, CI signoff run, frontend bench | met |
-| DCC range, lengthen | ≥ 300 ps | 525.0 ps | fast | schematic, CI signoff run, frontend bench | met |
-| DCC range at ff, 1.14 V, 125 °C (shorten, lengthen) | ≥ 300 ps | 345.1, 357.5 ps | crossing | schematic, CI signoff run, frontend bench | met |
-| DCC range with skewed passives, −40 and 125 °C (shorten, lengthen) | ≥ 300 ps | 358.8, 401.8 ps (ss with fast passives, 125 °C) | crossing | schematic, CI signoff run, frontend bench | met |
-| DCC largest step | ≤ 20 ps | 18.4 ps (17.8 to 18.4) | fast | schematic, CI signoff run, frontend bench | met |
-| DCC smallest step (monotonic) | ≥ 0 ps | 4.8 ps (4.8 to 6.3) | fast | schematic, CI signoff run, frontend bench | met |
+| DCC range, lengthen | ≥ 300 ps | 524.8 ps | fast | schematic, CI signoff run, frontend bench | met |
+| DCC range at ff, 1.14 V, 125 °C (shorten, lengthen) | ≥ 300 ps | 345.1, 357.6 ps | crossing | schematic, CI signoff run, frontend bench | met |
+| DCC range with skewed passives, −40 and 125 °C (shorten, lengthen) | ≥ 300 ps | 358.9, 401.7 ps (ss with fast passives, 125 °C) | crossing | schematic, CI signoff run, frontend bench | met |
+| DCC largest step | ≤ 20 ps | 18.4 ps (18.1 to 18.4) | fast | schematic, CI signoff run, frontend bench | met |
+| DCC smallest step (monotonic) | ≥ 0 ps | 4.9 ps (4.9 to 6.7) | fast | schematic, CI signoff run, frontend bench | met |
 | bias start-up | ≤ 2 us | 0.95 us | typical | schematic, CI signoff run, bias bench | met |
 | prescaler highest input | ≥ 1500 MHz | 4000 MHz (top of sweep) | every corner | schematic, CI signoff run, prescaler bench | met |
 | prescaler lowest input | ≤ 200 MHz | 25 MHz (bottom of sweep) | every corner | schematic, CI signoff run, prescaler bench | met |
 | output duty (stretch) | 47 to 53% | 50.45 to 50.63% | every corner | schematic, CI signoff run, outbuf bench | met |
 | lock on transistors, typical | lock_held = 1 | 1 (settling run flag at 2.81 us; transistor run with N = 12 cycles in every reference cycle and a correction of the right sign) | typical | schematic, CI signoff run, loop bench (two-run form) | met |
 | lock on transistors, every corner | lock_held = 1 | 1 at typical, fast and slow | every corner | schematic, CI signoff run, loop bench (two-run form) | met |
-| reference spur after offset trim | ≤ −32 dBc | −33.7 dBc at clk_out (p1 − n1 −35.0, p2 − n2 −34.6 dBc) | slow | schematic, CI signoff run, loop bench (40 transistor cycles, spur from the last ten) | met |
-| reference spur (stretch) | ≤ −35 dBc | −33.7 dBc at slow (−38.8 typical, −43.4 fast) | slow | as above | unmet (stretch) |
+| reference spur after offset trim | ≤ −32 dBc | −34.3 dBc at clk_out (p1 − n1 −35.1, p2 − n2 −35.0 dBc) | slow | schematic, CI signoff run, loop bench (40 transistor cycles, spur from the last ten) | met |
+| reference spur (stretch) | ≤ −35 dBc | −34.3 dBc at slow (−37.0 typical, −39.3 fast) | slow | as above | unmet (stretch) |
 | power at 600 MHz, every analog block | ≤ 10 mW | 2.52 mW | typical | schematic, CI signoff run, loop bench (transistor run) | met |
-| lock time from reset | ≤ 20 us | 13.35 us (13.09 typical, 12.85 fast) | slow | model fitted at each corner, CI signoff run, model bench | met |
-| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.12 ps (an estimate) | slow | model/noise.py on fits of the schematic, CI signoff run, model bench | met (estimate) |
-| integrated jitter (stretch) | ≤ 7 ps rms | 3.12 ps (an estimate) | slow | as above | met (estimate) |
-| model against transistors, phase step | ≤ 20% | 15.96% (12.00% typical, 15.34% slow) | fast | schematic against the model fitted at the corner, CI signoff run, agree bench | met |
+| lock time from reset | ≤ 20 us | 13.67 us (13.55 slow, 13.05 fast) | typical | model fitted at each corner, CI signoff run, model bench | met |
+| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.11 ps (an estimate) | slow | model/noise.py on fits of the schematic, CI signoff run, model bench | met (estimate) |
+| integrated jitter (stretch) | ≤ 7 ps rms | 3.11 ps (an estimate) | slow | as above | met (estimate) |
+| model against transistors, phase step | ≤ 20% | 16.37% (6.65% typical, 4.21% fast) | slow | schematic against the model fitted at the corner, CI signoff run, agree bench | met |
 | logic bench failures, cases, reset unknowns | 0, ≥ 6, 0 | 0, 16, 0 | none | model (Verilator) and Icarus, CI signoff run, logic bench | met |
 | logic setup slack, slow | ≥ 0 ns | −3.80 ns (fine search's interpolation divider) | slow | routed and extracted logic, signoff sim flow on e4a85d7 (flow not yet in CI) | unmet |
 | logic hold slack slow, setup and hold fast | ≥ 0 ns | +0.31, +0.83, +0.11 ns | slow, fast | as above | met |
@@ -61,28 +63,26 @@ The DCO ring core with its injectors is drawn in Magic with the kit's device gen
 
 The DCO bench also holds its own goals at every corner (CI signoff run): DNL at most 0.0011 LSB over all 1024 codes, the DAC gate settling within 0.68 to 0.86 us after a vring step, and a ring drift of 0.005 to 0.027% over the first microsecond, so the F1 and F2 repairs hold at the corners. On 10 mismatch samples at typical the DAC stays monotonic with a smallest step of 0.45 LSB and a worst DNL of 0.66 LSB (dac bench, CI signoff run). doc/crossings.rst gives each block's figures at the crossings of the specification's ranges, and doc/design_review.rst the findings with their covering runs.
 
-The model bench fits the real-number model at its corner and runs it from reset: the controller locks in 13.09, 13.35 and 12.85 us at typical, slow and fast (worst of N = 8, 10 and 12 with the target at a band centre and between bands), and the fine search leaves at most 0.06% of frequency error, inside half the injection lock range (CI signoff run, model fitted on the schematic; the residual from signoff sim model at each corner). The agreement bench takes the whole transistor deck and that model through a 100 ps reference phase step from lock, after trimming the fine code from a short injected run so that the ring sits where the integral path would hold it, and the two responses differ by at most 12.00, 15.34 and 15.96% of the step at typical, slow and fast (CI signoff run).
+The model bench fits the real-number model at its corner and runs it from reset: the controller locks in 13.67, 13.55 and 13.05 us at typical, slow and fast (worst of N = 8, 10 and 12 with the target at a band centre and between bands), and the fine search leaves at most 0.06% of frequency error, inside half the injection lock range (CI signoff run, model fitted on the schematic; the residual from signoff sim model at each corner). The agreement bench fits only what the model's phase step reads (the 600 MHz code and gain, the realignment response at that code and the sampler), starts the transistor ring from its running vring and DAC gate, sets the fine code from a short injected run so that the injected ring sits where the integral path would hold it, and takes the responses to a 100 ps reference phase step as the difference between a stepped and an unstepped run from the same state. The two responses differ by at most 6.65, 16.37 and 4.21% of the step at typical, slow and fast, and the transistor response implies a realignment factor of 0.46, 0.48 and 0.43 against the fitted 0.51, 0.52 and 0.43 (CI signoff run). The figure is taken over 11 edges after the step, not 20 reference cycles, and the fitted lock range has not been compared at its edge (signoff/pending, agreement_window and lock_range_fit).
 
-CI also applies three planted faults to copies of the project, and signoff must see each fail its row: a reversed crossing sign in the logic (logic bench), two DCC legs swapped (frontend bench, dcc_monotonic), and the injectors' series switches drawn at a tenth of their width, which lowers the realignment factor from 0.52 to 0.13 and raises the jitter estimate at slow from 3.11 to 10.41 ps (model bench, jitter).
+CI also applies three planted faults to copies of the project, and signoff must see each fail its row: a reversed crossing sign in the logic (logic bench), two DCC legs swapped (frontend bench at typical, on the project's row dcc_monotonic_typical, since a fault reruns its row at every corner of the row; −165.9 ps against a limit of 0, signoff sim frontend at typical with the patch), and the injectors' series switches drawn at a tenth of their width, which lowers the realignment factor from 0.52 to 0.13 and raises the jitter estimate at slow from 3.11 to 10.41 ps (model bench, jitter).
 
 ## The closed loop
 
-The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 12. It first finds its codes at its corner by short runs: the DCC code from the front end loaded by the injector and the samplers, the sampler trim with the inputs shorted (one search serves A, B and C, which are the same cell on the same clock), and the band and fine code for 600 MHz from the DCO alone (model/fit.py). An injected run of the transistor DCO for 16 reference cycles then gives the frequency that the ring settles to once injection starts, about 0.4% below its free-running one. The settling run has the front end, bias and samplers as transistors, ilpll_ctrl acting through d_cosim (Verilator) from INJECT on the preset codes with a 150 ps initial phase error, and the DCO and prescaler as behavioural sources fitted at the corner. The transistor run then starts every block as transistors from the lock that the settling run reached, and judges N ring cycles in each reference cycle, the sign of the correction, the spur at clk_out beside those of p1 − n1 and p2 − n2, and the power. The controller runs at the register default gains (ki_shift 3), since the DAC's mirror gate now settles within a microsecond.
+The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 12. It first finds its codes at its corner by short runs: the DCC code from the front end loaded by the injector and the samplers, the sampler trim with the inputs shorted (one search serves A, B and C, which are the same cell on the same clock), and the band and fine code for 600 MHz from the DCO alone (model/fit.py). A 64 ns start run then takes the whole top from its static operating point with the reference held low and saves every node voltage, with the DAC mirror's gate and input set back to their running levels, and every later transistor run starts from that state. The plan run at the fitted code gives the ring frequency that the behavioural ring of the settling run takes. The settling run has the front end, bias and samplers as transistors, ilpll_ctrl acting through d_cosim (Verilator) from INJECT on the preset codes with a 150 ps initial phase error, and the DCO and prescaler as behavioural sources fitted at the corner. The transistor run then starts every block as transistors from the lock that the settling run reached, and judges N ring cycles in each reference cycle, the sign of the correction, the spur at clk_out beside those of p1 − n1 and p2 − n2, and the power. The controller runs at the register default gains (ki_shift 3).
 
-| figure (loop bench, CI signoff run, schematic) | typical | fast |
-|---|---|---|
-| codes | band 6, fine 468, trim 30, DCC code 61 | band 15, fine 438, trim 30, DCC code 63 |
-| injected ring, 16 reference cycles | 598.12 MHz | 596.84 MHz |
-| settling run | lock flag at 2.81 us, ring held 0.97 ps from the injection crossing | lock flag at 2.81 us, ring held 2.73 ps |
-| transistor run | N cycles in every reference cycle, correction sign right, lock_held 1 | the same, lock_held 1 |
-| static offset of the ring crossing from the injection crossing | −13.6 ps (rising −12.4, falling −14.8) | −10.4 ps (rising −12.8, falling −8.0) |
-| largest reference spur, at twice the reference | −38.8 dBc at clk_out, −39.6 dBc at p1 − n1 and at p2 − n2 | −43.4 dBc at clk_out, −44.0 and −43.9 dBc |
-| injection clock high-time error | −2.34 ps | −5.59 ps |
-| sampler clock pins against the injector's crossing (A, B) | 1.96, −1.01 ps | 0.78, −1.29 ps |
-| power of the analog blocks | 2.52 mW | 3.51 mW |
-| CPU minutes (code search, anchor, settling, transistor) | 8.2, 7.9, 14.5, 9.8 (40.4 in all) | 8.2, 9.1, 16.7, 12.6 (46.5 in all) |
+| figure (loop bench, CI signoff run, schematic) | typical | slow | fast |
+|---|---|---|---|
+| codes | band 6, fine 468, trim 30, DCC code 61 | band 2, fine 528, trim 29, DCC code 55 | band 15, fine 439, trim 30, DCC code 63 |
+| plan run, free ring at the fitted code | 598.15 MHz | 599.73 MHz | 597.07 MHz |
+| settling run | lock flag at 2.81 us, fine held at 478 | lock flag at 3.12 us, fine held at 515 | lock flag at 2.81 us, fine held at 462 |
+| transistor run | N cycles in every reference cycle, correction sign right, lock_held 1 | the same with 40 cycles, lock_held 1 | the same, lock_held 1 |
+| static offset of the ring crossing from the injection crossing (rising, falling) | −7.2 ps (−6.3, −8.0) | −20.1 ps (−15.5, −24.6) | +0.9 ps (−0.9, +2.8) |
+| largest reference spur, at clk_out (p1 − n1, p2 − n2) | −37.0 dBc (−38.1, −37.9) | −34.3 dBc (−35.1, −35.0) | −39.3 dBc (−40.6, −39.9) |
+| power of the analog blocks | 2.52 mW | 1.97 mW | 3.51 mW |
+| CPU minutes (codes with the start and plan runs, settling, transistor) | 9.9, 18.6, 10.3 (38.8 in all) | 9.7, 18.3, 13.7 (41.7) | 10.2, 21.3, 10.6 (42.1) |
 
-At slow the same CI run gives lock_held 1 with 40 transistor cycles, a spur of −33.7 dBc at clk_out (−35.0 dBc at p1 − n1, −34.6 dBc at p2 − n2), a static offset of −11.1 ps and 1.97 mW, in 42.8 CPU minutes. The bench takes 40 to 47 CPU minutes a corner, over the 30 minutes that the two-run form is meant for. `make loop-falling` runs the two-run form with the ring started at the falling crossing of p1 − n1. At typical it gave lock_held 1 with correction sign +1, a static offset of −16.9 ps, a spur of −41.7 dBc at clk_out and 2.52 mW in 39.9 CPU minutes (loop bench, LOOP_CROSSING=falling, typical, schematic). `make loop-full` runs the whole loop on transistors from INJECT with a 150 ps error and keeps its figures in doc/loop_full_typical.txt. At typical the lock flag rose at 2.81 us and lock held for 21 reference cycles, with a phase wander of 1.1 ps peak to peak and a static offset of +2.5 ps, in 77.9 CPU minutes (schematic). Its spur at clk_out was −34.9 dBc (−36.3 dBc at p1 − n1, −35.7 dBc at p2 − n2), 4 dB above the two-run form's −38.8 dBc. The full loop settles where the sampler balances, 51 ps from the injector's null, so the injection does work at every edge, and the two-run form's 20 transistor cycles end before the loop gets there. Its spur at slow is therefore likely optimistic, and moving the sampler's balance to the injector's null is open (signoff/pending, spur_sampler_balance).
+Before the ring was started from its running state, an injected anchor run had to wait out the fall of the ring's frequency after a static start, and the transistor run read a ring whose unpulled frequency was still falling, so its spur was 1.8 dB (typical) and 4.1 dB (fast) more optimistic than now (doc/failures.rst, Loop bench started from the running ring). The bench takes 39 to 42 CPU minutes a corner, over the 30 minutes that the two-run form is meant for. `make loop-falling` runs the two-run form with the ring started at the falling crossing of p1 − n1. At typical, before the running start, it gave lock_held 1 with correction sign +1, a static offset of −16.9 ps, a spur of −41.7 dBc at clk_out and 2.52 mW in 39.9 CPU minutes (loop bench, LOOP_CROSSING=falling, typical, schematic); it was not run again. `make loop-full` runs the whole loop on transistors from INJECT with a 150 ps error and keeps its figures in doc/loop_full_typical.txt. At typical the lock flag rose at 2.81 us and lock held for 21 reference cycles, with a phase wander of 1.1 ps peak to peak and a static offset of +2.5 ps, in 77.9 CPU minutes (schematic, before the running start). Its spur at clk_out was −34.9 dBc (−36.3 dBc at p1 − n1, −35.7 dBc at p2 − n2). The full loop settles where the sampler balances, 51 ps from the injector's null, so the injection does work at every edge, and the two-run form's transistor run ends before the loop gets there. Its spur at slow is therefore still optimistic, and moving the sampler's balance to the injector's null is open (signoff/pending, spur_sampler_balance).
 
 ![lock transient](doc/plots/settling_corners.png)
 
@@ -101,6 +101,26 @@ python3 -m pip install -r requirements.txt && python3 -m pytest -q tests        
 make && signoff sim signoff/ilpll.toml loop --corner typical                    # the closed loop on transistors at typical, prints lock_held
 ```
 
-The loop bench takes about 40 CPU minutes at typical (CI signoff run), two ngspice processes at most. The whole of `.ci/run` on a clean clone of d9a6c18 with an empty HOME passed in 101.1 minutes and 503.0 CPU minutes on 8 cores, with the same figures as the run of c24fd7a that the table quotes; that is well over the 30 minutes aimed at, and on 2 cores it would not finish within CI's 120 (signoff/pending, ci_time).
+The loop bench takes about 40 CPU minutes a corner (CI signoff run), two ngspice processes at most.
+
+## CI time
+
+The whole of `.ci/run` on a clean clone of 4bff68b with an empty HOME passed (exit 0) in 78.5 minutes of wall time and 426.2 CPU minutes on 8 cores (its closing line). signoff/ilpll.toml gave SIGNOFF OPEN with 30 of 36 spec items met and the six others pending, goals 9 of 9 and faults 3 of 3 caught. Every bench prints its own CPU minutes (`cpu_minutes`), and the table puts each beside its line of the budget. The figures are the benches' own from that run, taken while signoff ran up to eight runs side by side.
+
+| part | CPU minutes, budget | CPU minutes, CI run of 4bff68b |
+|---|---|---|
+| loop, three corners | 96 | 122.6 (typical 38.8, slow 41.7, fast 42.1) |
+| model, three corners | 36 | 45.3 (12.2, 20.7, 12.4) |
+| pdr, three corners | 27 | 39.1 (12.9, 13.3, 12.9) |
+| agreement, three corners | 30 | 80.4 (26.5, 24.0, 29.9) |
+| dco, three corners and its two crossing rows | 24 | 33.0 (6.4, 6.2, 6.4, ss cold 7.3, ff hot 6.7) |
+| sampler, all samples and corners | 30 | 42.0 (40 runs of 0.85 to 1.14) |
+| front end, all corners | 8 | 14.1 (full sweeps 4.5, 4.0, 4.5, five crossings 0.2 to 0.3 each) |
+| drawn core configuration | 12 | 15.4 (core bench 5.3, 5.1, 5.1) |
+| faults | 20 | 12.7 (jitter at slow 10.2, DCC at typical 2.4, logic 0.1) |
+| build, pytest, fault-tests, small decks, logic, DAC mismatch | 12 | 21.6 by difference (DAC 4.6, logic 0.1; the bias, prescaler and output-buffer decks print no CPU figure, since ngspice in batch mode has no CPU read-out) |
+| total before the flow | 295 | 426.2 |
+
+Every bench over its line is over it for the same reason: the corners' fits and transistor runs that its own figures need. The loop's settling run (18 to 21 CPU minutes) and transistor run (10 to 14) are serial and take 39 to 42 minutes of wall time a corner. The agreement bench fits only the 600 MHz code, the realignment at that code and the sampler (8 CPU minutes a corner) and pays its paired stepped and unstepped runs (11 to 16). The pdr bench's 22 realignment runs take 8 to 10 CPU minutes of its 13. The sampler's trim is still found by one transient a trial. signoff starts runs in the order of the locked rows, so the loop started 13 minutes into signoff's run, behind the dco, pdr and sampler runs, and the faults start after the last row: the loop and the jitter fault's rerun of the model at slow (about 10 minutes) set the wall time. On 2 cores the run would need about 215 minutes, beyond CI's 120 (signoff/pending, ci_time).
 
 `signoff` is a tool this project needs: it runs every bench at every corner and holds each figure to the specification (`signoff run signoff/ilpll.toml`). Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
