@@ -331,3 +331,51 @@ added 3 to 5 fF a node. Ring tracks at a 1 um pitch, joiners inside each node's 
 Metal2 brought this to 31 to 41 fF. At slow the extracted core needs band 1, fine 719 for 600 MHz, against band 2,
 fine 393 on the schematic, so the DCO's top at slow has little room left once the extracted core is in the loop's
 benches, which it is not yet.
+
+Findings on the calibrating loop
+--------------------------------
+
+The calibrating loop was reviewed from a clean-clone CI run, its netlists, benches, RTL, flow and model, and from
+planted measurement bugs and solver trials on the fits' ring deck and the loop decks. The rows below are those whose
+fixes have landed, in part or in full. The others (the detector at the injector's null, the spur at the loop's
+equilibrium, the drawn core in every bench, the small controller and its hazards, the lock time over every target
+placement) are open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - G8
+     - medium
+     - The agreement figure's worst edge was the last one kept, where the transistor ring still drifted from its
+       static start (+19.2 ps against the model's +3.3 ps at fast), and a model beta anywhere from 0.35 to 0.71
+       passed 20%. The lock range's fit at fast was not compared at its edge.
+     - The transistor ring starts with vring and the DAC mirror gate at their running levels, the anchor run is gone,
+       and the response is the difference between a stepped and an unstepped run from the same state, edge by edge.
+       The bench prints the beta that each response implies. The lock range's fit stays listed (lock_range_fit).
+     - agree bench (CI signoff run of 4bff68b, schematic): 6.65, 16.37 and 4.21% at typical, slow and fast, the
+       worst edge now the first or third after the step; transistor beta 0.46, 0.48 and 0.43 against the model's
+       0.51, 0.52 and 0.43. Not run: a case at the edge of the lock range.
+   * - G9
+     - high
+     - CI took 503 CPU minutes and 101 minutes of wall time on 8 cores, with the flow not yet in it.
+     - The front end is loaded by the samplers' and the injector's clock-pin devices, the DCC fault is aimed at a
+       row at typical alone, the loop and agreement benches start the ring from its running state without an anchor
+       run, the fits' and the DCO bench's reference-free runs leave out static loads, samplers B and C are loads
+       without their latches in the sampler bench, and every bench prints its CPU minutes.
+     - clean-clone CI run of 4bff68b: 78.5 minutes of wall time and 426.2 CPU minutes, against 300 and 50. The
+       budget is not met; README gives the CPU by bench and corner, and signoff/pending (ci_time) what is left. One
+       clean-clone run was made, not three.
+   * - G10
+     - low
+     - Three of 22 planted measurement bugs survived pytest (the crossing level read one sample early, the phase
+       guard widened to half a period, the correction sign judged from edge 0).
+     - A test for each, on a ring with a drifting common mode, on offsets between a quarter and half a period, and
+       on a run whose first edge and first judged edge disagree in sign, with the three bugs as planted patches.
+     - make fault-tests: 13 of 13 caught. The noise budget's missing lines, the flow's slew, capacitance and fanout
+       counts and the power table by supply are not yet done.
