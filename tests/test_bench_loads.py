@@ -1,13 +1,11 @@
-import importlib
+import ast
 import pathlib
-import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+from measure.cells import subcircuit
 
-from measure.cells import subcircuit  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # hand copies of cell devices that the benches use as loads, with the cell each copies
 COPIES = [
@@ -29,6 +27,15 @@ def devices(lines):
     return found
 
 
+def bench_text(bench, name):
+    """A string constant of a bench, read from its source, since importing a bench changes sys.path."""
+    tree = ast.parse((ROOT / "benches" / f"{bench}.py").read_text())
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and any(isinstance(target, ast.Name) and target.id == name for target in node.targets):
+            return ast.literal_eval(node.value)
+    pytest.fail(f"benches/{bench}.py has no {name}")
+
+
 def cell_devices(cell):
     netlist = ROOT / "build" / "netlist" / f"{cell}.spice"
     if not netlist.is_file():
@@ -38,7 +45,7 @@ def cell_devices(cell):
 
 @pytest.mark.parametrize("bench, name, cell", COPIES)
 def test_copy_matches_cell(bench, name, cell):
-    copy = devices(getattr(importlib.import_module(bench), name).splitlines())
+    copy = devices(bench_text(bench, name).splitlines())
     drawn = cell_devices(cell)
     assert copy, f"{bench}.{name} holds no device"
     for instance, (model, parameters) in copy.items():
