@@ -97,7 +97,7 @@ doc/plots/plot_datasheet.py writes the three plots from the CI signoff run of c2
 On a fresh machine with the tools that `.ci/run` checks for (ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`):
 
 ```
-python3 -m pip install -r requirements.txt && python3 -m pytest -q tests        # the tests (they build the co-simulation library)
+python3 -m pip install -r requirements.txt && make netlist && python3 -m pytest -q tests   # the tests (they build the co-simulation library and read the netlisted cells)
 make && signoff sim signoff/ilpll.toml loop --corner typical                    # the closed loop on transistors at typical, prints lock_held
 ```
 
