@@ -11,6 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import dac  # noqa: E402
 import spicerun  # noqa: E402
+from measure.cells import load_copy  # noqa: E402
 from measure.tuning import band_table, frequency, linearity, segment_frequencies, sensitivity  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
@@ -62,42 +63,9 @@ SHORT_WINDOW = (6e-9, 16e-9)
 LOAD = os.environ.get("DCO_LOAD", "static")
 LOADS = ("static", "cells")
 
-SAMPLER_UNCLOCKED = """* sampler cell less its trim bank (MTD0P to MTR2) and output stage (MS1 to MS8)
-.subckt sampler_unclocked vdd vss inp inn clk short
-XMST1 up shortb inp vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XMST2 un shortb inn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XMSH1 up short rep vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMSH2 un short rep vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMI1 shortb short vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMI2 shortb short vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XR1 short rep vss rppd w=0.5e-6 l=30e-6 m=1 b=0
-XR2 rep vss vss rppd w=0.5e-6 l=15e-6 m=1 b=0
-XMG1P gs clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-XMG1N gs clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XMG2P gd gs vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMG2N gd gs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMG3P rb gs vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMG3N rb gs vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMG4P rst rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMG4N rst rb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMSP hp gs up vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMSN hn gs un vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMDP dp gd up vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMDN dn gd un vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMCP vdd dp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMCN vdd dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM1 xa hp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM2 xb hn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XM3 sa sb xa vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XM4 sb sa xb vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XM5 sa sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XM6 sb sa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XM7 sa rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XM8 sb rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XM9 xa rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XM10 xb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-.ends sampler_unclocked
-"""
+# the sampler cell's trim bank and output stage, which carry no signal while the injection clocks are held
+SAMPLER_TRIM_AND_OUTPUT = ([f"XMTD{bit}{side}" for bit in range(6) for side in "PN"] + [f"XMT{bit}" for bit in range(6)]
+                           + ["XMTR1", "XMTR2"] + [f"XMS{number}" for number in range(1, 9)])
 
 
 def pins(name, width):
@@ -147,12 +115,14 @@ def sampler_loads(toggling):
         raise ValueError(f"DCO_LOAD={LOAD} is none of {', '.join(LOADS)}")
     if LOAD == "static" and not toggling:
         # with the clocks held, the trims and the output stage carry no signal and move the ring by under 1e-8
-        return f"""{SAMPLER_UNCLOCKED}
+        unclocked = load_copy(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "sampler", "sampler_unclocked",
+                              SAMPLER_TRIM_AND_OUTPUT)
+        return f"""{unclocked}
 Vshort short_drive 0 0
 Rshort short_drive short {DRIVE_OHMS}
-Xsa vdd 0 p1 n1 inj_a short sampler_unclocked
-Xsb vdd 0 p1 n1 injb_b short sampler_unclocked
-Xsc vdd 0 p2 n2 inj_a short sampler_unclocked"""
+Xsa vdd 0 p1 n1 inj_a short 0 0 0 0 0 0 early_a sampler_unclocked
+Xsb vdd 0 p1 n1 injb_b short 0 0 0 0 0 0 early_b sampler_unclocked
+Xsc vdd 0 p2 n2 inj_a short 0 0 0 0 0 0 early_c sampler_unclocked"""
     return f"""* trims at zero offset
 Vtrim trim_high 0 {spicerun.corner()["vdd"]}
 Vshort short_drive 0 0

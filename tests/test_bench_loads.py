@@ -11,7 +11,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 COPIES = [
     ("frontend", "SAMPLER_PINS", "sampler"),
     ("frontend", "CORE_PINS", "dco_core"),
-    ("dco", "SAMPLER_UNCLOCKED", "sampler"),
 ]
 
 
