@@ -20,7 +20,7 @@ heartbeat-ilpll is the transmit clock of a serial-link PHY on IHP SG13G2 (1.2 V 
 
 ## Results
 
-Figures come from the schematic (leaf cells from xschem with estimated wire loads) or from the real-number model fitted at a corner, as the run column says. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, slow passives) and fast (ff, 1.26 V, −40 °C, fast passives), and the crossings that the limits hold as rows of their own. The worst corner is given. "CI signoff run" is the `signoff run signoff/ilpll.toml` of the clean-clone CI run of 4bff68b (the CI time section below), and a bench name alone is a `signoff sim` of that bench. Only the drawn core's own configuration (below) is extracted. CI's own run prints every figure again, and `signoff/pending` gives each open row's reason.
+Figures come from the schematic (leaf cells from xschem with estimated wire loads) or from the real-number model fitted at a corner, as the run column says. The corners are the specification's: typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, slow passives) and fast (ff, 1.26 V, −40 °C, fast passives), and the crossings that the limits hold as rows of their own. The worst corner is given. "CI signoff run" is the `signoff run signoff/ilpll.toml` of the clean-clone CI run of 4bff68b (the CI time section below; the run of ab404b1 gave the same figures), and a bench name alone is a `signoff sim` of that bench. Only the drawn core's own configuration (below) is extracted. CI's own run prints every figure again, and `signoff/pending` gives each open row's reason.
 
 | row | limit | figure | corner | run | status |
 |---|---|---|---|---|---|
@@ -105,22 +105,22 @@ The loop bench takes about 40 CPU minutes a corner (CI signoff run), two ngspice
 
 ## CI time
 
-The whole of `.ci/run` on a clean clone of 4bff68b with an empty HOME passed (exit 0) in 78.5 minutes of wall time and 426.2 CPU minutes on 8 cores (its closing line). signoff/ilpll.toml gave SIGNOFF OPEN with 30 of 36 spec items met and the six others pending, goals 9 of 9 and faults 3 of 3 caught. Every bench prints its own CPU minutes (`cpu_minutes`), and the table puts each beside its line of the budget. The figures are the benches' own from that run, taken while signoff ran up to eight runs side by side.
+Two clean-clone runs of `.ci/run` with an empty HOME passed (exit 0) on 8 cores, with the same benches: 4bff68b in 78.5 minutes of wall time and 426.2 CPU minutes, and ab404b1 (which changes only tests and documents) in 50.3 minutes and 272.6 CPU minutes (their closing lines). Each gave SIGNOFF PASS for signoff/dco_core.toml and SIGNOFF OPEN for signoff/ilpll.toml with 30 of 36 spec items met and the six others pending, goals 9 of 9 and faults 3 of 3 caught. Every bench of the first run took about 1.5 times the CPU of the second; the cause was not established (the machine may have carried other work during the first). Every bench prints its own CPU minutes (`cpu_minutes`), and the table puts each beside its line of the budget.
 
-| part | CPU minutes, budget | CPU minutes, CI run of 4bff68b |
-|---|---|---|
-| loop, three corners | 96 | 122.6 (typical 38.8, slow 41.7, fast 42.1) |
-| model, three corners | 36 | 45.3 (12.2, 20.7, 12.4) |
-| pdr, three corners | 27 | 39.1 (12.9, 13.3, 12.9) |
-| agreement, three corners | 30 | 80.4 (26.5, 24.0, 29.9) |
-| dco, three corners and its two crossing rows | 24 | 33.0 (6.4, 6.2, 6.4, ss cold 7.3, ff hot 6.7) |
-| sampler, all samples and corners | 30 | 42.0 (40 runs of 0.85 to 1.14) |
-| front end, all corners | 8 | 14.1 (full sweeps 4.5, 4.0, 4.5, five crossings 0.2 to 0.3 each) |
-| drawn core configuration | 12 | 15.4 (core bench 5.3, 5.1, 5.1) |
-| faults | 20 | 12.7 (jitter at slow 10.2, DCC at typical 2.4, logic 0.1) |
-| build, pytest, fault-tests, small decks, logic, DAC mismatch | 12 | 21.6 by difference (DAC 4.6, logic 0.1; the bias, prescaler and output-buffer decks print no CPU figure, since ngspice in batch mode has no CPU read-out) |
-| total before the flow | 295 | 426.2 |
+| part | CPU minutes, budget | CPU minutes, run of ab404b1 | CPU minutes, run of 4bff68b |
+|---|---|---|---|
+| loop, three corners | 96 | 78.2 (typical 24.1, slow 27.5, fast 26.5) | 122.6 |
+| model, three corners | 36 | 29.0 (8.1, 13.1, 7.8) | 45.3 |
+| pdr, three corners | 27 | 25.1 (8.2, 8.2, 8.7) | 39.1 |
+| agreement, three corners | 30 | 51.1 (17.5, 15.2, 18.3) | 80.4 |
+| dco, three corners and its two crossing rows | 24 | 19.3 (3.7, 3.5, 3.8, ss cold 4.6, ff hot 3.7) | 33.0 |
+| sampler, all samples and corners | 30 | 26.2 (40 runs) | 42.0 |
+| front end, all corners | 8 | 8.2 | 14.1 |
+| drawn core configuration | 12 | 9.6 (core bench 3.3, 3.1, 3.2) | 15.4 |
+| faults | 20 | 12.0 (jitter at slow 9.5, DCC at typical 2.4, logic 0.1) | 12.7 |
+| build, pytest, fault-tests, small decks, logic, DAC mismatch | 12 | 13.9 by difference (DAC 2.8; the bias, prescaler and output-buffer decks print no CPU figure, since ngspice in batch mode has no CPU read-out) | 21.6 |
+| total before the flow | 295 | 272.6 | 426.2 |
 
-Every bench over its line is over it for the same reason: the corners' fits and transistor runs that its own figures need. The loop's settling run (18 to 21 CPU minutes) and transistor run (10 to 14) are serial and take 39 to 42 minutes of wall time a corner. The agreement bench fits only the 600 MHz code, the realignment at that code and the sampler (8 CPU minutes a corner) and pays its paired stepped and unstepped runs (11 to 16). The pdr bench's 22 realignment runs take 8 to 10 CPU minutes of its 13. The sampler's trim is still found by one transient a trial. signoff starts runs in the order of the locked rows, so the loop started 13 minutes into signoff's run, behind the dco, pdr and sampler runs, and the faults start after the last row: the loop and the jitter fault's rerun of the model at slow (about 10 minutes) set the wall time. On 2 cores the run would need about 215 minutes, beyond CI's 120 (signoff/pending, ci_time).
+In the run of ab404b1 the agreement bench is over its line, and the small parts, front end and DCO are near theirs, for the same reason: the corners' fits and transistor runs that its own figures need. The agreement bench fits only the 600 MHz code, the realignment at that code and the sampler and pays its paired stepped and unstepped runs. The sampler's trim is still found by one transient a trial. signoff starts runs in the order of the locked rows, so the loop started 13 minutes into signoff's run, behind the dco, pdr and sampler runs, and the faults start after the last row: the loop and the jitter fault's rerun of the model at slow (about 10 minutes) set the wall time. On 2 cores the run of ab404b1 would need about 140 minutes, beyond CI's 120 (signoff/pending, ci_time).
 
 `signoff` is a tool this project needs: it runs every bench at every corner and holds each figure to the specification (`signoff run signoff/ilpll.toml`). Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
