@@ -1,3 +1,4 @@
+import concurrent.futures
 import pathlib
 import sys
 
@@ -10,16 +11,28 @@ TARGETS = {"600": 600e6, "400": 400e6}
 BETA_LOW, BETA_HIGH = 0.3, 0.7
 
 
+def response_at(target):
+    """Code and phase-domain response at a target, or the reason that the target has none."""
+    try:
+        code = fit.find_code(target)
+    except fit.FitError as error:
+        return None, None, error
+    return code, fit.realignment(code.band, code.fine, code.hz), None
+
+
 def main():
+    # the targets' runs share no deck, so both go at once and only the cached free-ring runs wait
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(TARGETS)) as pool:
+        results = {label: pool.submit(response_at, target) for label, target in TARGETS.items()}
+
     figures = {}
-    for label, target in TARGETS.items():
+    for label, result in results.items():
+        code, response, error = result.result()
+
         # a target out of the DCO's range leaves its figures unprinted, so their rows fail
-        try:
-            code = fit.find_code(target)
-        except fit.FitError as error:
+        if error is not None:
             print(f"pdr {label}: {error}")
             continue
-        response = fit.realignment(code.band, code.fine, code.hz)
         for edge, points in (("rise", response.points), ("fall", response.points_fall)):
             for offset, correction in sorted(points):
                 print(f"pdr {label} {edge}: offset {offset * 1e12:8.2f} ps, correction {correction * 1e12:8.2f} ps")

@@ -2,6 +2,7 @@ import functools
 import pathlib
 import re
 import sys
+import threading
 from dataclasses import dataclass
 
 import numpy as np
@@ -256,8 +257,13 @@ def _ring_start(vdd):
     return f".ic v(p1)=0 v(n1)={0.7 * vdd:.4f} v(p2)={0.7 * vdd:.4f} v(n2)=0"
 
 
+# benches that run fits in threads share the cached runs, which must each run once
+_CACHE_LOCK = threading.RLock()
+
+
 def _nodeset(folder, quiet=False):
-    return _saved_op(str(folder), bool(quiet))
+    with _CACHE_LOCK:
+        return _saved_op(str(folder), bool(quiet))
 
 
 @functools.lru_cache(maxsize=None)
@@ -373,8 +379,9 @@ def free_ring(band, fine, step, inj_en=1, temp=None, settle=SETTLE_PERIODS, meas
     from the loaded one at the 600 MHz code at typical, but its crossings must not anchor a run
     with the reference, whose deck has to be the same up to the edge.
     """
-    return _free_ring(int(band), int(fine), round(float(step), 16), int(inj_en), None if temp is None else float(temp),
-                      int(settle), int(measure), bool(quiet))
+    with _CACHE_LOCK:
+        return _free_ring(int(band), int(fine), round(float(step), 16), int(inj_en),
+                          None if temp is None else float(temp), int(settle), int(measure), bool(quiet))
 
 
 @functools.lru_cache(maxsize=None)
