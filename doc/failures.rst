@@ -1562,3 +1562,27 @@ this form code 2.4 to 2.7, realignment 4.0 to 4.2 and sampler 2.3), the plan run
 runs 8.2 to 15.1. The figure is taken over 11 edges (5.5 reference cycles) after the step, not 20 cycles, which
 would need about 30 more transistor cycles a corner. The lock range's fit at fast stays open. No case at the edge
 of the lock range was run.
+
+Wall time behind the loop
+-------------------------
+
+In the clean-clone CI run of ab404b1 the run took 50.3 minutes of wall time. Build, tests and the planted
+measurement bugs took 1.1 minutes, the drawn core's configuration 3.3, and signoff/ilpll.toml 45.8. Within that
+run the loop started 8.5 minutes in, once the pdr runs freed their places, took 27.7 minutes at slow (codes 5.7,
+settling run 12.3, transistor run 9.5), and the faults then took 9.5 minutes, set by the injector fault's rerun of
+the model bench at slow (fits 6.2 minutes, noise runs 3.2). Three changes cut that path without changing a deck.
+
+The pdr bench runs its 600 and 400 MHz targets side by side in two threads. Their runs share no deck except the
+cached free-ring runs and the fixture's operating point, which model/fit.py now runs under one lock so that each
+still runs once. ``signoff sim signoff/ilpll.toml pdr --corner typical`` on 67fa232 printed every response point
+and every figure exactly as the CI signoff run of ab404b1 did (beta_600 0.52542, beta_400 0.45564, schematic), in
+4.2 minutes of wall time against 8.4 and 6.9 CPU minutes against 8.2 (the machine carried two other benches).
+
+The injector fault now fails the project's row realignment_600_typical, the locked realignment_600 row at typical
+alone, rather than the jitter row at slow. Narrow switches show first in the realignment factor, which fell to
+0.178 at typical (``signoff run signoff/ilpll.toml --only faults`` on 67fa232, schematic with the patch), against
+the row's least value of 0.3. The fault's rerun took about 5 minutes of wall time and 8.4 CPU minutes. The jitter
+estimate is no longer rerun with the fault (it rose from 3.11 to 10.45 ps at slow in the CI signoff run of
+ab404b1).
+
+CI runs signoff/dco_core.toml and signoff/ilpll.toml side by side and prints each log whole once both are done.
