@@ -65,7 +65,7 @@ The DCO bench also holds its own goals at every corner (CI signoff run): DNL at 
 
 The model bench fits the real-number model at its corner and runs it from reset: the controller locks in 13.67, 13.55 and 13.05 us at typical, slow and fast (worst of N = 8, 10 and 12 with the target at a band centre and between bands), and the fine search leaves at most 0.06% of frequency error, inside half the injection lock range (CI signoff run, model fitted on the schematic; the residual from signoff sim model at each corner). The agreement bench fits only what the model's phase step reads (the 600 MHz code and gain, the realignment response at that code and the sampler), starts the transistor ring from its running vring and DAC gate, sets the fine code from a short injected run so that the injected ring sits where the integral path would hold it, and takes the responses to a 100 ps reference phase step as the difference between a stepped and an unstepped run from the same state. The two responses differ by at most 6.65, 16.37 and 4.21% of the step at typical, slow and fast, and the transistor response implies a realignment factor of 0.46, 0.48 and 0.43 against the fitted 0.51, 0.52 and 0.43 (CI signoff run). The figure is taken over 11 edges after the step, not 20 reference cycles, and the fitted lock range has not been compared at its edge (signoff/pending, agreement_window and lock_range_fit).
 
-CI also applies three planted faults to copies of the project, and signoff must see each fail its row: a reversed crossing sign in the logic (logic bench), two DCC legs swapped (frontend bench at typical, on the project's row dcc_monotonic_typical, since a fault reruns its row at every corner of the row; −165.9 ps against a limit of 0, signoff sim frontend at typical with the patch), and the injectors' series switches drawn at a tenth of their width, which lowers the realignment factor from 0.52 to 0.13 and raises the jitter estimate at slow from 3.11 to 10.41 ps (model bench, jitter).
+CI also applies three planted faults to copies of the project, and signoff must see each fail its row: a reversed crossing sign in the logic (logic bench), two DCC legs swapped (frontend bench at typical, on the project's row dcc_monotonic_typical, since a fault reruns its row at every corner of the row; −165.9 ps against a limit of 0, signoff sim frontend at typical with the patch), and the injectors' series switches drawn at a tenth of their width, which lowers the realignment factor at typical from 0.53 to 0.18 (pdr bench at typical, on the project's row realignment_600_typical; signoff run --only faults on 67fa232).
 
 ## The closed loop
 
