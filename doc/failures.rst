@@ -1586,3 +1586,113 @@ estimate is no longer rerun with the fault (it rose from 3.11 to 10.45 ps at slo
 ab404b1).
 
 CI runs signoff/dco_core.toml and signoff/ilpll.toml side by side and prints each log whole once both are done.
+
+Sampler trim in one run
+-----------------------
+
+The sampler bench still finds sampler A's trim code by six trials started from the edge run's state. Two ways of
+finding the code in one transient were run by hand on the decks of the ten typical samples of ``signoff sim
+signoff/ilpll.toml sampler --corner typical --samples 10`` (schematic, on this machine, with other runs sharing it).
+Both use the bench's own fixture from its operating point, with the reference running at 50 MHz, the inputs shorted
+and the sine centred again on each injection edge. Neither was kept, because each costs more CPU than the trials.
+
+In the stepped run the control script sets the code msb first, reads the latch nodes 3 ns after each injection edge
+and sets the trim sources for the next edge. In the offset_cal run the controller's own offset_cal (16 decisions a
+bit, two settling cycles) drives the trim bits through d_cosim (Verilator) from clk_logic and early_rise, through
+dac_bridge outputs behind 2 kohm as in the loop bench. Its wrapper ties the votes of B and C to A's, since B and C are
+load copies in this fixture. The trials were timed as the bench's trial deck cut after the trim search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - typical sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - code from the trials (bench)
+     - 20
+     - 27
+     - 35
+     - 32
+     - 18
+     - 23
+     - 33
+     - 30
+     - 36
+     - 34
+   * - code from the stepped run
+     - 20
+     - 27
+     - 34
+     - 32
+     - 18
+     - 23
+     - 33
+     - 30
+     - 36
+     - 34
+   * - code from offset_cal
+     - 20
+     - 27
+     - 35
+     - not run
+     - 18
+     - not run
+     - 33
+     - not run
+     - 36
+     - not run
+   * - CPU seconds, six trials
+     - 8.0
+     - 8.7
+     - 7.5
+     - 8.7
+     - 9.0
+     - 7.5
+     - 9.9
+     - 7.4
+     - 8.5
+     - 8.5
+   * - CPU seconds, stepped run
+     - 29.4
+     - 27.2
+     - 23.3
+     - 24.3
+     - 24.5
+     - 23.4
+     - 22.9
+     - 23.2
+     - 24.2
+     - 21.9
+   * - CPU seconds, offset_cal run
+     - 582.5
+     - 595.5
+     - 554.7
+     - not run
+     - 551.5
+     - not run
+     - 553.1
+     - not run
+     - 557.0
+     - not run
+
+Every CPU figure includes the ngspice start and the operating point. The stepped run costs about three times the
+trials, because a reference period takes about 740 time steps against 190 for a trial. The period's falling edge,
+the duty corrector's recovery and the 50 ps step limit over the rest of the period are paid as well as the rising
+edge. offset_cal needs 127 reference cycles (2.54 us) for one code and costs about 70 times the trials.
+
+offset_cal gave the trials' code on the six samples it was run on. The stepped run gave it on nine of ten, and on
+sample 3 it gave 34 against 35. At their final code samples 1 and 3 decided early on every other edge, eight votes of
+16 in offset_cal's last bit and end check, so a single decision at that code can fall either way. The trials decided
+late at that code in the bench's run, and offset_cal counts a tie of eight votes as late.
+
+The first injection edge after the operating point, which the edge run and the trials use, crosses 52 to 75 ps later
+than the edges of a running reference (stepped runs, first and second crossing). The stepped and offset_cal runs
+centred the sine on the running edges, and the codes above did not depend on it.
