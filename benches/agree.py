@@ -15,9 +15,10 @@ sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
 import spicerun  # noqa: E402
-from measure import (crossings, cycle_counts, differential_crossings, free_periods, phase_offsets,  # noqa: E402
+from measure import (cycle_counts, differential_crossings, free_periods, phase_offsets,  # noqa: E402
                      read_wrdata)
-from measure.agreement import agreement, decay, paired_response, read_edges  # noqa: E402
+from measure.agreement import agreement, decay, joined_record, paired_response, read_edges  # noqa: E402
+from measure.state import read_node_voltages, ripple, running_start  # noqa: E402
 from model import fit, parameters  # noqa: E402
 
 HARNESS = ROOT / "build" / "model" / "harness"
@@ -48,25 +49,28 @@ PAIRED_TOLERANCE = 0.1e-12
 # edges whose response is below this share of the step do not set the implied beta
 DECAY_FLOOR = 0.02
 
-# plan runs: vring from VRING_FROM, the static run's probe edge at STATIC_PROBE, and the running
-# run's free crossings from RING_START
-VRING_FROM = 4e-9
-STATIC_PROBE = 12e-9
+# The start run takes the top from its static operating point as loop.py's start_state does,
+# and its first rising reference edge gives the front end's delay. The plan run goes on free from
+# that state at the fitted code to FREE_STOP.
+START_STOP = loop.START_STOP
+PROBE = loop.PROBE
 RING_START = loop.RING_START
-RUNNING_STOP = loop.REPLAN_STOP
+FREE_STOP = loop.REPLAN_STOP
 # the ring crossing that the first rising injection meets
 FIRST_CROSSING = 16e-9
-# The running plan goes on injected for a few cycles, since the injected ring runs 0.04 to 0.22%
-# above the free one at the same code, and fine must hold the injected ring at the target.
-PLAN_INJECTED_CYCLES = 4
-PLAN_MEASURED_CYCLES = 2
+
+# The stepped and unstepped runs share one run up to SAVE_BEFORE ahead of the moved reference
+# edge, the start of the reference's last falling edge before the step, and each goes on from its
+# node voltages. ref_in is settled there, and the falling injection edge that follows comes before
+# the step, so each run still holds an edge to pair.
+SAVE_BEFORE = T_REF / 2
+SHARED_STATE = "shared.ic"
+# nets of the top level that hold charge, besides the nodes inside the top
+TOP_NETS = ("ref_in", "clk_out", "xcload.1", "clk_logic", "div8", "early_rise", "early_fall", "early_cross")
 
 # the model's ring takes the injected transistor ring's frequency over the cycles before the step
 INJECTED_CYCLES = 4
 INJECTED_GUARD = 0.2e-9
-
-LEVELS_SAVED = ["v(xtop.xdco.vring)", "v(xtop.xdco.xdac.gate)"]
-
 
 class AgreeError(RuntimeError):
     pass
@@ -159,100 +163,128 @@ def run_model(params, codes, duty_error, band_scale, step, name):
 
 # transistor runs
 
-def running_initial(levels):
-    """vring and the DAC gate at their running levels, and the ring's high nodes at vring.
+def start_run(codes):
+    """The top's node voltages START_STOP after a static start, as loop.py's start_state saves them.
 
-    High nodes above vring would drive charge back into it as the ring starts.
+    The mirror's gate and input are put back at their operating point plus the ripple that
+    vring puts on them at the saved instant, and the DAC's switch nodes are left to the
+    operating point of each code. The first rising injection gives the front end's delay.
     """
-    vring, gate = levels
-    return (("xtop.p1", "0"), ("xtop.n1", f"{vring:.5f}"), ("xtop.p2", f"{vring:.5f}"), ("xtop.n2", "0"),
-            ("xtop.xdco.vring", f"{vring:.5f}"), ("xtop.xdco.xdac.gate", f"{gate:.6f}"))
-
-
-def static_plan(codes):
-    """The transistor top from its static operating point with the reference held low, then one probe edge.
-
-    It gives the front end's delay, and vring and the DAC gate at their running levels.
-    """
-    record = spicerun.folder() / "plan.txt"
-    values = spicerun.run("plan", loop.loop_deck("ilpll", codes, STATIC_PROBE, STATIC_PROBE + loop.FRONT_END_DELAY,
-                                                 record.name, loop.TRANSISTOR_SAVED + LEVELS_SAVED,
-                                                 initial=loop.RING_INITIAL, startup=STATIC_PROBE + BYPASS_CYCLES * T_REF))
+    record = spicerun.folder() / "start.txt"
+    saved = [f"v({loop.MIRROR_GATE})", f"v({loop.MIRROR_INPUT})", f"v({loop.RING_SUPPLY})", "v(xtop.p1)", "v(xtop.n1)",
+             "v(xtop.inj)", "v(xtop.injb)"]
+    values = spicerun.run("start", loop.loop_deck("ilpll", codes, PROBE, START_STOP, record.name, saved,
+                                                  initial=loop.RING_INITIAL, startup=PROBE + loop.STARTUP_WAIT,
+                                                  state=loop.START_STATE))
     data = read_wrdata(record)
     time = data["time"]
     ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
-    ring = ring[(ring > VRING_FROM) & (ring < STATIC_PROBE)]
     if len(ring) < 3:
-        raise spicerun.SimulationError(f"plan: the ring made {len(ring)} cycles between {VRING_FROM * 1e9:.0f} and "
-                                       f"{STATIC_PROBE * 1e9:.0f} ns")
+        raise spicerun.SimulationError(f"the ring made {len(ring)} cycles in the start run")
     injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "rise")
-    injections = injections[injections > STATIC_PROBE]
+    injections = injections[injections > PROBE]
     if not len(injections):
-        raise spicerun.SimulationError("plan: the probe edge of the reference never reached the injector")
+        raise spicerun.SimulationError("start: the first rising reference edge never reached the injector")
 
-    # vring settles within a nanosecond of the start, and is averaged over whole ring cycles.
-    # The mirror gate is kicked as the ring starts and relaxes back to its operating point, so
-    # that point is its running level.
-    cycles = (time >= ring[0]) & (time <= ring[-1])
-    vring = float(np.trapezoid(data["v(xtop.xdco.vring)"][cycles], time[cycles]) / np.ptp(time[cycles]))
-    return {"delay": float(injections[0] - (STATIC_PROBE + REF_EDGE / 2)), "vring": vring,
-            "vring_static": float(data["v(xtop.xdco.vring)"][0]), "gate": float(data["v(xtop.xdco.xdac.gate)"][0]),
-            "static_hz": 1 / float(np.median(np.diff(ring))), "cpu": values.cpu_seconds}
+    period = ring[-1] - ring[-2]
+    levels = {node: float(data[f"v({node})"][0]) + ripple(time, data[f"v({node})"], period)
+              for node in (loop.MIRROR_GATE, loop.MIRROR_INPUT)}
+    voltages = read_node_voltages(spicerun.folder() / loop.START_STATE)
+    return {"initial": running_start(voltages, "xtop.", loop.START_EXCLUDED, levels),
+            "vring": voltages[loop.RING_SUPPLY], "vring_static": float(data[f"v({loop.RING_SUPPLY})"][0]),
+            "gate": float(data[f"v({loop.MIRROR_GATE})"][0]),
+            "gate_moved": voltages[loop.MIRROR_GATE] - levels[loop.MIRROR_GATE],
+            "delay": float(injections[0] - (PROBE + REF_EDGE / 2)), "cpu": values.cpu_seconds}
 
 
-def running_plan(codes, levels, kdco):
-    """The ring in the transistor top from its running levels, free up to RUNNING_STOP and injected after.
+def plan_run(codes, initial):
+    """The ring in the top from the start state at the fitted code, free up to FREE_STOP.
 
-    Up to RUNNING_STOP this is the step runs' own deck, so its crossings are those that their
-    first injection finds. They come back as a line, crossing k at start + k period.
+    Up to the shared run's first reference edge this is that run's own deck at another fine
+    code, so its crossings place the first injection. They come back as a line, crossing k at
+    start + k period.
     """
-    record = spicerun.folder() / "running_plan.txt"
-    stop = RUNNING_STOP + PLAN_INJECTED_CYCLES * T_REF
-    values = spicerun.run("running_plan", loop.loop_deck("ilpll", codes, RUNNING_STOP, stop, record.name,
-                                                         loop.TRANSISTOR_SAVED, initial=running_initial(levels),
-                                                         startup=stop))
+    record = spicerun.folder() / "plan.txt"
+    values = spicerun.run("plan", loop.loop_deck("ilpll", codes, FREE_STOP, FREE_STOP, record.name,
+                                                 ["v(xtop.p1)", "v(xtop.n1)"], initial=initial,
+                                                 startup=PROBE + loop.STARTUP_WAIT))
     data = read_wrdata(record)
     ring = differential_crossings(data["time"], data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
-    ring = ring[ring < RUNNING_STOP]
     free = ring[ring > RING_START]
     if len(free) < 5:
-        raise spicerun.SimulationError(f"running_plan: the ring made {len(free)} cycles before "
-                                       f"{RUNNING_STOP * 1e9:.0f} ns")
+        raise spicerun.SimulationError(f"plan: the ring made {len(free)} cycles between {RING_START * 1e9:.0f} and "
+                                       f"{FREE_STOP * 1e9:.0f} ns")
     index = np.flatnonzero(ring > RING_START)
     period, start = np.polyfit(index, free, 1)
-    injected = injected_frequency(data, stop, codes, kdco, PLAN_MEASURED_CYCLES)
-    return {"index": index, "free": free, "start": float(start), "period": float(period), "injected": injected,
-            "cpu": values.cpu_seconds}
+    return {"index": index, "free": free, "start": float(start), "period": float(period), "cpu": values.cpu_seconds}
 
 
-def stepped_reference(ref_start, vdd, cycles, step):
-    """The reference of loop.py as a PWL source, with every edge from rising edge STEP_EDGE on `step` later."""
+def reference_points(ref_start, vdd, cycles, step):
+    """Corners of the reference of loop.py, with every edge from rising edge STEP_EDGE on `step` later."""
     points = [(0.0, 0.0)]
     for cycle in range(cycles + 1):
         rise = ref_start + cycle * T_REF + (step if cycle >= STEP_EDGE else 0.0)
         points += [(rise, 0.0), (rise + REF_EDGE, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + REF_EDGE, 0.0)]
-    return "Vref ref_src 0 PWL(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
+    return points
 
 
-def transistor_step(codes, crossing, delay, levels, start_offset, step, name):
-    """The whole transistor deck from the running start with the ring start_offset from the first rising injection.
+def reference_source(points, since=0.0):
+    """The reference as a PWL source for a run that starts at `since` on the points' time scale."""
+    times, levels = np.array(points).T
+    # a corner within a femtosecond of the start is the start itself
+    later = times > since + 1e-15
+    shifted = [(0.0, float(np.interp(since, times, levels)))] + list(zip(times[later] - since, levels[later]))
+    return "Vref ref_src 0 PWL(" + " ".join(f"{time:.9e} {level:.6g}" for time, level in shifted) + ")"
 
-    The unstepped run (step 0) keeps the same PWL reference, so both runs take the same time
-    points up to the step.
-    """
-    vdd = spicerun.corner()["vdd"]
-    ref_start = crossing - start_offset - delay - REF_EDGE / 2
-    cycles = STEP_EDGE + KEPT // 2 + 1
-    stop = ref_start + (STEP_EDGE + KEPT // 2) * T_REF + delay + STOP_MARGIN
-    record = spicerun.folder() / f"{name}.txt"
-    deck = loop.loop_deck("ilpll", codes, ref_start, stop, record.name, loop.TRANSISTOR_SAVED,
-                          initial=running_initial(levels), startup=ref_start + BYPASS_CYCLES * T_REF)
-    deck, swapped = re.subn(r"(?m)^Vref ref_src 0 PULSE\(.*\)$", stepped_reference(ref_start, vdd, cycles + 1, step),
-                            deck)
+
+def with_reference(deck, source):
+    deck, swapped = re.subn(r"(?m)^Vref ref_src 0 PULSE\(.*\)$", source, deck)
     if swapped != 1:
         raise AgreeError(f"the loop deck holds {swapped} reference sources, not one")
+    return deck
+
+
+def transistor_timing(crossing, delay, start_offset):
+    """Reference start, step instant, saved instant and stop of the paired runs, on the shared run's time scale."""
+    ref_start = crossing - start_offset - delay - REF_EDGE / 2
+    step_at = ref_start + STEP_EDGE * T_REF
+    stop = ref_start + (STEP_EDGE + KEPT // 2) * T_REF + delay + STOP_MARGIN
+    # the deck gives the stop to seven digits, and the saved instant must be the shared run's end
+    save = float(f"{step_at - SAVE_BEFORE:.6e}")
+    return {"ref_start": ref_start, "step_at": step_at, "save": save, "stop": stop}
+
+
+def shared_run(codes, timing, initial):
+    """The whole transistor deck from the start state up to the saved instant, with the ring at the injection's null."""
+    vdd = spicerun.corner()["vdd"]
+    record = spicerun.folder() / "shared.txt"
+    deck = loop.loop_deck("ilpll", codes, timing["ref_start"], timing["save"], record.name, loop.TRANSISTOR_SAVED,
+                          initial=initial, startup=timing["ref_start"] + BYPASS_CYCLES * T_REF, state=SHARED_STATE)
+    deck = with_reference(deck, reference_source(reference_points(timing["ref_start"], vdd, STEP_EDGE, 0.0)))
+    values = spicerun.run("shared", deck)
+    voltages = read_node_voltages(spicerun.folder() / SHARED_STATE)
+    missing = [node for node in TOP_NETS if node not in voltages]
+    if missing:
+        raise AgreeError(f"the shared run saved no voltage of {missing[0]}")
+    state = running_start(voltages, "xtop.") + [(node, voltages[node]) for node in TOP_NETS]
+    return read_wrdata(record), state, values.cpu_seconds
+
+
+def transistor_step(codes, timing, state, step, name):
+    """The deck from the shared run's saved state to the stop, the reference stepped by `step`.
+
+    The unstepped run (step 0) has the same deck up to the step. Times come back on the shared
+    run's scale.
+    """
+    vdd = spicerun.corner()["vdd"]
+    record = spicerun.folder() / f"{name}.txt"
+    length = timing["stop"] - timing["save"]
+    deck = loop.loop_deck("ilpll", codes, 0.0, length, record.name, loop.TRANSISTOR_SAVED,
+                          initial=state)
+    points = reference_points(timing["ref_start"], vdd, STEP_EDGE + KEPT // 2 + 2, step)
+    deck = with_reference(deck, reference_source(points, timing["save"]))
     values = spicerun.run(name, deck)
-    return read_wrdata(record), ref_start + STEP_EDGE * T_REF, values.cpu_seconds
+    return read_wrdata(record), values.cpu_seconds
 
 
 def transistor_edges(data):
@@ -317,20 +349,19 @@ def main():
     values["dcc_step_ps"] = dcc_step * 1e12
     notes.append("dcc_step_ps is the step of the transistor front end in the IP's loads, from the DCC search")
 
-    # static plan for the delay and the running levels, then the ring from those levels
+    # start state and free ring at the fitted code
     codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": dcc,
              "crossing": 0}
-    static = static_plan(codes)
-    levels = (static["vring"], static["gate"])
-    running = running_plan(codes, levels, code.kdco_hz_per_code)
-    running_hz = 1 / running["period"]
+    start_state = start_run(codes)
+    plan = plan_run(codes, start_state["initial"])
+    free_hz = 1 / plan["period"]
 
-    # fine brings the injected ring to the target by the fitted gain, and the crossing that the
-    # first injection meets moves with the free ring's period from the same start
-    codes["fine"] = min(loop.FINE_TOP, max(0, code.fine + round((TARGET - running["injected"]) / code.kdco_hz_per_code)))
-    step_hz = running_hz + code.kdco_hz_per_code * (codes["fine"] - code.fine)
-    chosen = running["index"][np.argmin(abs(running["free"] - FIRST_CROSSING))]
-    crossing = running["start"] + chosen / step_hz
+    # fine brings the ring to the target by the fitted gain, and the crossing that the first
+    # injection meets moves with the free ring's period from the same start
+    codes["fine"] = min(loop.FINE_TOP, max(0, code.fine + round((TARGET - free_hz) / code.kdco_hz_per_code)))
+    step_hz = free_hz + code.kdco_hz_per_code * (codes["fine"] - code.fine)
+    chosen = plan["index"][np.argmin(abs(plan["free"] - FIRST_CROSSING))]
+    crossing = plan["start"] + chosen / step_hz
     codes_minutes = loop.cpu_minutes() - start
 
     print(f"# fits at {corner['name']} ({corner['vdd']} V, {corner['temp']} C), from the schematic")
@@ -342,31 +373,38 @@ def main():
         "fit_lock_offset_fall_ps": response.lock_offset_fall * 1e12,
         "codes_trim": trim, "codes_dcc": dcc, "codes_high_time_error_dcc64_ps": duty_error * 1e12,
         "codes_dcc_step_ps": dcc_step * 1e12,
-        "plan_static_mhz": static["static_hz"] / 1e6, "plan_vring_static_v": static["vring_static"],
-        "plan_vring_v": static["vring"], "plan_gate_v": static["gate"], "plan_delay_ns": static["delay"] * 1e9,
-        "plan_running_mhz": running_hz / 1e6, "plan_injected_mhz": running["injected"] / 1e6,
-        "step_fine": codes["fine"], "step_planned_mhz": step_hz / 1e6,
-        "plan_cpu_minutes": (static["cpu"] + running["cpu"]) / 60,
+        "start_vring_static_v": start_state["vring_static"], "start_vring_v": start_state["vring"],
+        "start_gate_v": start_state["gate"], "start_gate_moved_mv": start_state["gate_moved"] * 1e3,
+        "start_nodes": len(start_state["initial"]), "start_delay_ns": start_state["delay"] * 1e9,
+        "plan_free_running_mhz": free_hz / 1e6, "step_fine": codes["fine"], "step_planned_mhz": step_hz / 1e6,
+        "start_cpu_minutes": start_state["cpu"] / 60, "plan_cpu_minutes": (start_state["cpu"] + plan["cpu"]) / 60,
     }
 
-    # stepped and unstepped transistor runs from the same start, the ring at the injection's null
-    runs = {name: pool.submit(transistor_step, codes, crossing, static["delay"], levels, response.lock_offset_rise,
-                              step, name)
+    # one run up to shortly before the step, then the stepped and unstepped runs from its state
+    timing = transistor_timing(crossing, start_state["delay"], response.lock_offset_rise)
+    shared, state, shared_cpu = shared_run(codes, timing, start_state["initial"])
+    runs = {name: pool.submit(transistor_step, codes, timing, state, step, name)
             for name, step in (("step", STEP), ("held", 0.0))}
-    (data, step_at, step_cpu), (held_data, _, held_cpu) = runs["step"].result(), runs["held"].result()
+    (after, step_cpu), (held_after, held_cpu) = runs["step"].result(), runs["held"].result()
     if not single:
         pool.shutdown()
+    data = joined_record(shared, after, timing["save"])
+    held_data = joined_record(shared, held_after, timing["save"])
+    step_at = timing["step_at"]
     edges, offsets, kinds, fine, rises = transistor_edges(data)
     held_edges, held_offsets, held_kinds, held_fine, _ = transistor_edges(held_data)
-    split = step_at + static["delay"] - T_REF / 8
+    split = step_at + start_state["delay"] - T_REF / 8
     counts = cycle_counts(rises, differential_crossings(data["time"], data["v(xtop.p1)"], data["v(xtop.n1)"], "rise"),
                           len(rises) - 1, offset=-RING_PERIOD / 2)
     figures["transistor_count_ok"] = int(all(count == N for count in counts))
     if not figures["transistor_count_ok"]:
         print(f"transistor: ring cycles a reference period {counts}")
-    # state 0 at the end means that the controller has not yet taken over from the preset codes
+    # The controller starts again from reset in every run and takes over from the preset codes
+    # about 187 ns in, so state 0 at the end means that it held the preset codes throughout.
     figures["transistor_final_state"] = int(round(float(data["v(state)"][-1])))
     figures["transistor_step_ns"] = split * 1e9
+    figures["transistor_saved_ns"] = timing["save"] * 1e9
+    figures["transistor_shared_cpu_minutes"] = shared_cpu / 60
     figures["transistor_cpu_minutes"] = step_cpu / 60
     figures["transistor_held_cpu_minutes"] = held_cpu / 60
     injected = injected_frequency(data, split, codes, code.kdco_hz_per_code)

@@ -191,3 +191,35 @@ def read_edges(text, source="the model's output"):
         raise ValueError(f"{source} holds no edge lines")
     times, offsets, kinds, fines = zip(*rows)
     return np.array(times), np.array(offsets), kinds, np.array(fines)
+
+
+def joined_record(earlier, later, at):
+    """One record from a run that ended at `at` and a run that went on from its state with time from 0.
+
+    Each record is {vector: array} with a "time" vector. The later run's times are moved by `at`,
+    and the earlier run's samples from `at` on are dropped. Both must hold the same vectors.
+    """
+    at = float(at)
+    if not np.isfinite(at) or at <= 0:
+        raise ValueError(f"the joining instant {at} must be finite and positive")
+    for name, record in (("earlier", earlier), ("later", later)):
+        if "time" not in record:
+            raise ValueError(f"the {name} record holds no time vector")
+        times = np.asarray(record["time"], dtype=float)
+        if len(times) < 2 or not np.all(np.diff(times) > 0):
+            raise ValueError(f"the {name} record's times do not increase")
+        if any(len(record[vector]) != len(times) for vector in record):
+            raise ValueError(f"the {name} record's vectors differ in length")
+    if set(earlier) != set(later):
+        different = sorted(set(earlier) ^ set(later))
+        raise ValueError(f"vector {different[0]} is in one record only")
+    if abs(earlier["time"][-1] - at) > 1e-15:
+        raise ValueError(f"the earlier run ends at {earlier['time'][-1]:.6g} s, not at {at:.6g} s")
+    if abs(later["time"][0]) > 1e-15:
+        raise ValueError(f"the later run starts at {later['time'][0]:.6g} s, not at 0")
+
+    kept = np.asarray(earlier["time"]) < at
+    joined = {vector: np.concatenate([np.asarray(earlier[vector])[kept], np.asarray(later[vector])])
+              for vector in earlier}
+    joined["time"] = np.concatenate([np.asarray(earlier["time"])[kept], np.asarray(later["time"]) + at])
+    return joined
