@@ -60,10 +60,11 @@ FREE_STOP = loop.REPLAN_STOP
 FIRST_CROSSING = 16e-9
 
 # The stepped and unstepped runs share one run up to SAVE_BEFORE ahead of the moved reference
-# edge, the start of the reference's last falling edge before the step, and each goes on from its
-# node voltages. ref_in is settled there, and the falling injection edge that follows comes before
-# the step, so each run still holds an edge to pair.
-SAVE_BEFORE = T_REF / 2
+# edge, at the start of a falling reference edge where ref_in is settled, and each goes on from
+# its node voltages. The controller's outputs start at 0 for 100 ps in every run, so every code pin
+# dips and the ring comes back about 14 ps late at typical. The save therefore comes 2.5 reference
+# cycles before the step, and the kick has fallen below a picosecond over the five edges between.
+SAVE_BEFORE = 2.5 * T_REF
 SHARED_STATE = "shared.ic"
 # nets of the top level that hold charge, besides the nodes inside the top
 TOP_NETS = ("ref_in", "clk_out", "xcload.1", "clk_logic", "div8", "early_rise", "early_fall", "early_cross")

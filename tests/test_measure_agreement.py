@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from measure.agreement import StepResponse, agreement, decay, paired_response, read_edges, step_response
+from measure import differential_crossings
+from measure.agreement import (StepResponse, agreement, decay, joined_record, paired_response, read_edges,
+                               step_response)
 
 T_REF = 20e-9
 STEP = 100e-12
@@ -254,3 +256,60 @@ def test_read_edges():
 def test_read_edges_refuses_garbled_lines(text, message):
     with pytest.raises(ValueError, match=message):
         read_edges(text)
+
+
+# a run continued from its saved state
+
+RING = 600e6
+PHASE = 0.3
+
+
+def ring_record(start, stop, count=400):
+    time = np.linspace(start, stop, count)
+    wave = 0.4 * np.sin(2 * np.pi * RING * time - PHASE)
+    return {"time": time, "v(p1)": 0.4 + wave, "v(n1)": 0.4 - wave}
+
+
+def continued(at=10e-9, stop=25e-9):
+    earlier = ring_record(0.0, at)
+    later = ring_record(at, stop)
+    later["time"] = later["time"] - at
+    return earlier, later
+
+
+def test_joined_record_keeps_the_crossings_in_place():
+    joined = joined_record(*continued(), 10e-9)
+    rises = differential_crossings(joined["time"], joined["v(p1)"], joined["v(n1)"], "rise")
+    assert rises == pytest.approx((np.arange(15) + PHASE / (2 * np.pi)) / RING, abs=1e-13)
+    assert joined["time"][-1] == pytest.approx(25e-9)
+    assert np.all(np.diff(joined["time"]) > 0)
+
+
+def test_joined_record_drops_the_earlier_run_from_the_joint():
+    earlier, later = continued()
+    later = {name: values if name == "time" else values + 1.0 for name, values in later.items()}
+    joined = joined_record(earlier, later, 10e-9)
+    assert joined["v(p1)"][joined["time"] >= 10e-9] == pytest.approx(later["v(p1)"])
+    assert joined["v(p1)"][joined["time"] < 10e-9] == pytest.approx(earlier["v(p1)"][:-1])
+
+
+def test_joined_record_refuses_swapped_runs():
+    earlier, later = continued()
+    with pytest.raises(ValueError, match="ends at"):
+        joined_record(later, earlier, 10e-9)
+
+
+@pytest.mark.parametrize("change, at, message", [
+    (lambda earlier, later: later.pop("v(n1)"), 10e-9, "in one record only"),
+    (lambda earlier, later: earlier.pop("time"), 10e-9, "no time vector"),
+    (lambda earlier, later: later.update(time=later["time"] + 1e-12), 10e-9, "not at 0"),
+    (lambda earlier, later: later.update(time=later["time"][::-1]), 10e-9, "do not increase"),
+    (lambda earlier, later: earlier.update({"v(p1)": earlier["v(p1)"][:-1]}), 10e-9, "differ in length"),
+    (lambda earlier, later: None, 9e-9, "not at"),
+    (lambda earlier, later: None, float("nan"), "finite and positive"),
+])
+def test_joined_record_refuses_bad_input(change, at, message):
+    earlier, later = continued()
+    change(earlier, later)
+    with pytest.raises(ValueError, match=message):
+        joined_record(earlier, later, at)
