@@ -62,8 +62,8 @@ FIRST_CROSSING = 16e-9
 # The stepped and unstepped runs share one run up to SAVE_BEFORE ahead of the moved reference
 # edge, at the start of a falling reference edge where ref_in is settled, and each goes on from
 # its node voltages. The controller's outputs start at 0 for 100 ps in every run, so every code pin
-# dips and the ring comes back about 14 ps late at typical. The save therefore comes 2.5 reference
-# cycles before the step, and the kick has fallen below a picosecond over the five edges between.
+# dips and the ring moves by 16 ps at typical. The save therefore comes 2.5 reference cycles
+# before the step, and the ring is within 0.5 ps of an unbroken run at the step.
 SAVE_BEFORE = 2.5 * T_REF
 SHARED_STATE = "shared.ic"
 # nets of the top level that hold charge, besides the nodes inside the top
@@ -252,7 +252,8 @@ def transistor_timing(crossing, delay, start_offset):
     stop = ref_start + (STEP_EDGE + KEPT // 2) * T_REF + delay + STOP_MARGIN
     # the deck gives the stop to seven digits, and the saved instant must be the shared run's end
     save = float(f"{step_at - SAVE_BEFORE:.6e}")
-    return {"ref_start": ref_start, "step_at": step_at, "save": save, "stop": stop}
+    return {"ref_start": ref_start, "step_at": step_at, "save": save, "stop": stop,
+            "startup": ref_start + BYPASS_CYCLES * T_REF}
 
 
 def shared_run(codes, timing, initial):
@@ -260,7 +261,7 @@ def shared_run(codes, timing, initial):
     vdd = spicerun.corner()["vdd"]
     record = spicerun.folder() / "shared.txt"
     deck = loop.loop_deck("ilpll", codes, timing["ref_start"], timing["save"], record.name, loop.TRANSISTOR_SAVED,
-                          initial=initial, startup=timing["ref_start"] + BYPASS_CYCLES * T_REF, state=SHARED_STATE)
+                          initial=initial, startup=timing["startup"], state=SHARED_STATE)
     deck = with_reference(deck, reference_source(reference_points(timing["ref_start"], vdd, STEP_EDGE, 0.0)))
     values = spicerun.run("shared", deck)
     voltages = read_node_voltages(spicerun.folder() / SHARED_STATE)
@@ -280,8 +281,9 @@ def transistor_step(codes, timing, state, step, name):
     vdd = spicerun.corner()["vdd"]
     record = spicerun.folder() / f"{name}.txt"
     length = timing["stop"] - timing["save"]
-    deck = loop.loop_deck("ilpll", codes, 0.0, length, record.name, loop.TRANSISTOR_SAVED,
-                          initial=state)
+    # the DAC bypass opens when it did in the shared run
+    deck = loop.loop_deck("ilpll", codes, 0.0, length, record.name, loop.TRANSISTOR_SAVED, initial=state,
+                          startup=max(0.0, timing["startup"] - timing["save"]))
     points = reference_points(timing["ref_start"], vdd, STEP_EDGE + KEPT // 2 + 2, step)
     deck = with_reference(deck, reference_source(points, timing["save"]))
     values = spicerun.run(name, deck)
