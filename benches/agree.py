@@ -73,6 +73,7 @@ TOP_NETS = ("ref_in", "clk_out", "xcload.1", "clk_logic", "div8", "early_rise", 
 INJECTED_CYCLES = 4
 INJECTED_GUARD = 0.2e-9
 
+
 class AgreeError(RuntimeError):
     pass
 
