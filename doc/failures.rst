@@ -1368,8 +1368,8 @@ Loop bench started from the running ring
 ----------------------------------------
 
 The loop bench's transistor decks (plan, replan, transistor and full runs) start from the node voltages of the whole
-top at the end of a start run, which runs the top for 64 ns from the static operating point with the reference held
-low. The DAC mirror's gate and input (xdco.xdac.gate and iref) are set back to their operating point, which is also
+top at the end of a start run, which runs the top for 64 ns from the static operating point with the reference
+starting at 24 ns, so the saved state follows two reference cycles of injection. The DAC mirror's gate and input (xdco.xdac.gate and iref) are set back to their operating point, which is also
 their mean level in the running ring, plus the ripple that vring puts on them at the saved instant. The DAC's switch
 nodes are left to the operating point, because the later runs use other fine codes. With every other node given, the
 operating point of the plan, replan and transistor runs converges without gmin or source stepping, which only the
@@ -1696,3 +1696,110 @@ late at that code in the bench's run, and offset_cal counts a tie of eight votes
 The first injection edge after the operating point, which the edge run and the trials use, crosses 52 to 75 ps later
 than the edges of a running reference (stepped runs, first and second crossing). The stepped and offset_cal runs
 centred the sine on the running edges, and the codes above did not depend on it.
+
+Agreement bench from a saved state
+----------------------------------
+
+The agreement bench starts its transistor runs as the loop bench does. A 64 ns start run takes the top from its
+static operating point, with the reference starting at 24 ns, and saves every node voltage with the DAC mirror's gate
+and input set back to their operating point plus the ripple of vring at the saved instant. Its first rising
+injection gives the front end's delay. A plan run of 20 ns from that state at the fitted code gives the free ring's
+crossings, and fine is set from the free ring by the fitted gain. The static plan and the injected running plan are
+gone. From the settled start the free ring and the injected ring agree within 0.01% (598.145, 599.734 and
+597.063 MHz free against 598.096, 599.725 and 597.060 MHz injected in the earlier bench at typical, slow and fast),
+and the injected ring before the step ran within 0.03% of the plan at the chosen code. The 0.04 to 0.22% that the
+earlier bench found between the free and the injected ring therefore came with the unsettled plates of the bank and
+not with the injection. Fine came out one code lower at typical (488 against 489) and the same at slow and fast
+(531 and 468).
+
+One shared run goes from the start state to the start of the falling reference edge 2.5 reference cycles before
+the step and saves its node voltages, with the top's own nets (ref_in, clk_out, clk_logic, div8 and the samplers'
+outputs) besides the nodes inside the top. The stepped and unstepped runs each go on from that state for the rest,
+with the same reference, and the bench joins each to the shared run's record (measure/agreement.py, joined_record).
+Only the 155 ns after the saved instant is run twice, against 237 ns before.
+
+Every run of the loop deck starts with the controller's outputs at 0 for the co-simulation's 100 ps delay, so every
+code pin dips through its 2 kohm drive. In a run from a locked ring this kicks the ring by 16 ps at typical, which
+falls by about half at each injection edge. The save therefore comes five injection edges before the step, where the
+ring is within 0.5 ps of an unbroken run. The runs from the saved state must also open the DAC bypass when the
+shared run would have. Opening it at the restart, 10 ns early, moved the lock by 6 ps for the rest of the run and gave
+3.67% at typical. With the save half a cycle before the step the kick was still 14 ps at the last edge before it
+and gave 7.15%. The controller starts again from reset in every run and so never leaves its preset codes in the
+runs from the saved state, where in an unbroken run it takes over about 187 ns in. That moves the unstepped ring by
+0.3 to 0.8 ps over the last kept edges. The edges before the step match exactly between the stepped and unstepped
+runs, since both start from one state with one deck up to the step.
+
+A stepped and an unstepped run straight through from the start state, with the bench's codes and timing at typical,
+gave the response within 0.66 ps of the bench's joined runs at every kept edge. Against the same model response
+the unbroken pair gives 4.80% and the joined pair 4.47%, with implied betas of 0.447 and 0.456 against 0.462 and
+0.493 (hand runs of the bench's decks, typical, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical before
+     - typical after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - phase_step_error_pct (worst edge)
+     - 6.65% (edge 2)
+     - 4.46% (edge 2)
+     - 16.37% (edge 0)
+     - 16.78% (edge 0)
+     - 4.21% (edge 2)
+     - 3.79% (edge 1)
+   * - beta implied by the transistor response, rise and fall
+     - 0.466, 0.459
+     - 0.462, 0.493
+     - 0.525, 0.440
+     - 0.475, 0.388
+     - 0.426, 0.432
+     - 0.486, 0.449
+   * - beta implied by the model response
+     - 0.525, 0.504
+     - 0.525, 0.504
+     - 0.517, 0.526
+     - 0.517, 0.509
+     - 0.426, 0.444
+     - 0.426, 0.444
+   * - injected ring before the step, share of the lock range
+     - -2.3% (fine 489)
+     - +2.0% (fine 488)
+     - -1.4% (fine 531)
+     - +6.6% (fine 531)
+     - -8.8% (fine 468)
+     - -2.3% (fine 468)
+   * - CPU minutes: fits, front end, start and plan, shared, stepped, unstepped
+     - 5.2, 0.9, 2.6, none, 4.4, 4.4
+     - 4.2, 0.7, 1.5, 1.2, 2.3, 2.3
+     - 5.3, 0.8, 1.9, none, 3.6, 3.6
+     - 4.5, 0.6, 1.1, 1.0, 1.9, 2.0
+     - 5.6, 0.7, 2.6, none, 4.9, 4.6
+     - 4.4, 0.5, 1.4, 1.4, 2.5, 2.6
+   * - CPU minutes in all
+     - 17.5
+     - 12.2
+     - 15.2
+     - 11.1
+     - 18.3
+     - 12.7
+
+The "before" columns are the CI signoff run of ab404b1. The "after" columns are signoff sim agree at each corner on
+branch agree2, schematic with the model fitted on the schematic, each run one ngspice process at a time with one
+other bench beside it. A run at typical with two processes beside nothing else took 12.8 CPU minutes, and the
+fits' own runs varied from 4.2 to 4.8 CPU minutes between these runs at the same codes.
+
+The figure moved by 2.2 points at typical. Of that, 1.85 points come with the settled start and the fine code one
+lower, which move the model's response as well as the transistor's, and 0.33 come with the restart. At slow the ring
+is still pulling in from its first falling edge when the save is made, and the kick brings it to its lock point two
+edges earlier than in the unbroken run of the earlier bench, so its unstepped ring no longer drifts over the kept
+edges (-0.03 ps against -0.82 ps) and its response has a tail of -1 ps at the last kept edges. At fast the transistor response moved by at most 0.9 ps
+at every kept edge, but its last edges now end at +0.06 and +0.28 ps where they ended at -0.81 and -0.56 ps, which
+raises the implied beta of rising edges from 0.426 to 0.486. No unbroken pair was run at slow or fast.
+
+The bench takes 11.1 to 12.7 CPU minutes a corner, still over 10. The fits take 4.2 to 4.5 of it (model/fit.py,
+unchanged), the front end 0.5 to 0.7 and the transistor runs 6.0 to 7.9. The figure is still taken over 11 edges after
+the step.

@@ -69,7 +69,7 @@ CI also applies three planted faults to copies of the project, and signoff must 
 
 ## The closed loop
 
-The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 12. It first finds its codes at its corner by short runs: the DCC code from the front end loaded by the injector and the samplers, the sampler trim with the inputs shorted (one search serves A, B and C, which are the same cell on the same clock), and the band and fine code for 600 MHz from the DCO alone (model/fit.py). A 64 ns start run then takes the whole top from its static operating point with the reference held low and saves every node voltage, with the DAC mirror's gate and input set back to their running levels, and every later transistor run starts from that state. The plan run at the fitted code gives the ring frequency that the behavioural ring of the settling run takes. The settling run has the front end, bias and samplers as transistors, ilpll_ctrl acting through d_cosim (Verilator) from INJECT on the preset codes with a 150 ps initial phase error, and the DCO and prescaler as behavioural sources fitted at the corner. The transistor run then starts every block as transistors from the lock that the settling run reached, and judges N ring cycles in each reference cycle, the sign of the correction, the spur at clk_out beside those of p1 − n1 and p2 − n2, and the power. The controller runs at the register default gains (ki_shift 3).
+The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 12. It first finds its codes at its corner by short runs: the DCC code from the front end loaded by the injector and the samplers, the sampler trim with the inputs shorted (one search serves A, B and C, which are the same cell on the same clock), and the band and fine code for 600 MHz from the DCO alone (model/fit.py). A 64 ns start run then takes the whole top from its static operating point, with the reference starting at 24 ns, and saves every node voltage, with the DAC mirror's gate and input set back to their running levels, and every later transistor run starts from that state. The plan run at the fitted code gives the ring frequency that the behavioural ring of the settling run takes. The settling run has the front end, bias and samplers as transistors, ilpll_ctrl acting through d_cosim (Verilator) from INJECT on the preset codes with a 150 ps initial phase error, and the DCO and prescaler as behavioural sources fitted at the corner. The transistor run then starts every block as transistors from the lock that the settling run reached, and judges N ring cycles in each reference cycle, the sign of the correction, the spur at clk_out beside those of p1 − n1 and p2 − n2, and the power. The controller runs at the register default gains (ki_shift 3).
 
 | figure (loop bench, CI signoff run, schematic) | typical | slow | fast |
 |---|---|---|---|
