@@ -63,7 +63,7 @@ The DCO ring core with its injectors is drawn in Magic with the kit's device gen
 
 The DCO bench also holds its own goals at every corner (CI signoff run): DNL at most 0.0011 LSB over all 1024 codes, the DAC gate settling within 0.68 to 0.86 us after a vring step, and a ring drift of 0.005 to 0.027% over the first microsecond, so the F1 and F2 repairs hold at the corners. On 10 mismatch samples at typical the DAC stays monotonic with a smallest step of 0.45 LSB and a worst DNL of 0.66 LSB (dac bench, CI signoff run). doc/crossings.rst gives each block's figures at the crossings of the specification's ranges, and doc/design_review.rst the findings with their covering runs.
 
-The model bench fits the real-number model at its corner and runs it from reset: the controller locks in 13.67, 13.55 and 13.05 us at typical, slow and fast (worst of N = 8, 10 and 12 with the target at a band centre and between bands), and the fine search leaves at most 0.06% of frequency error, inside half the injection lock range (CI signoff run, model fitted on the schematic; the residual from signoff sim model at each corner). The agreement bench fits only what the model's phase step reads (the 600 MHz code and gain, the realignment response at that code and the sampler), starts the transistor ring from its running vring and DAC gate, sets the fine code from a short injected run so that the injected ring sits where the integral path would hold it, and takes the responses to a 100 ps reference phase step as the difference between a stepped and an unstepped run from the same state. The two responses differ by at most 6.65, 16.37 and 4.21% of the step at typical, slow and fast, and the transistor response implies a realignment factor of 0.46, 0.48 and 0.43 against the fitted 0.51, 0.52 and 0.43 (CI signoff run). The figure is taken over 11 edges after the step, not 20 reference cycles, and the fitted lock range has not been compared at its edge (signoff/pending, agreement_window and lock_range_fit).
+The model bench fits the real-number model at its corner and runs it from reset: the controller locks in 13.67, 13.55 and 13.05 us at typical, slow and fast (worst of N = 8, 10 and 12 with the target at a band centre and between bands), and the fine search leaves at most 0.06% of frequency error, inside half the injection lock range (CI signoff run, model fitted on the schematic; the residual from signoff sim model at each corner). The agreement bench fits only what the model's phase step reads (the 600 MHz code and gain, the realignment response at that code and the sampler). It starts the transistor top as the loop bench does, from a 64 ns start run's saved node voltages, sets fine from a short free run by the fitted gain, runs the top once up to 2.5 reference cycles before a 100 ps reference phase step, and continues a stepped and an unstepped run from that saved state. The transistor response is their difference edge by edge, and the model is run the same way. The two responses differ by at most 4.46, 16.78 and 3.79% of the step at typical, slow and fast, and the transistor response implies a realignment factor of 0.46 to 0.49, 0.39 to 0.48 and 0.45 to 0.49 (rising and falling edges) against the fitted 0.50 to 0.53, 0.52 to 0.53 and 0.43 to 0.44 (CI signoff run of 763e076, schematic). The figure is taken over 11 edges after the step, not 20 reference cycles, and the fitted lock range has not been compared at its edge (signoff/pending, agreement_window and lock_range_fit).
 
 CI also applies three planted faults to copies of the project, and signoff must see each fail its row: a reversed crossing sign in the logic (logic bench), two DCC legs swapped (frontend bench at typical, on the project's row dcc_monotonic_typical, since a fault reruns its row at every corner of the row; −165.9 ps against a limit of 0, signoff sim frontend at typical with the patch), and the injectors' series switches drawn at a tenth of their width, which lowers the realignment factor at typical from 0.53 to 0.18 (pdr bench at typical, on the project's row realignment_600_typical; signoff run --only faults on 67fa232).
 
