@@ -1803,3 +1803,19 @@ raises the implied beta of rising edges from 0.426 to 0.486. No unbroken pair wa
 The bench takes 11.1 to 12.7 CPU minutes a corner, still over 10. The fits take 4.2 to 4.5 of it (model/fit.py,
 unchanged), the front end 0.5 to 0.7 and the transistor runs 6.0 to 7.9. The figure is still taken over 11 edges after
 the step.
+
+CI time from run to run
+-----------------------
+
+Two clean-clone runs of 763e076 with an empty HOME, one after the other on the same idle machine, gave the same
+figures for every row and took 46.9 minutes of wall time and 288.4 CPU minutes, then 51.6 and 323.3 (their closing
+lines). Every bench took 5 to 20% more CPU in the second run (loop 86.0 against 94.1, agreement 49.9 against 53.0,
+pdr 26.0 against 31.5, sampler 27.2 against 32.1), so the same work costs a varying amount of CPU on this machine.
+The runs differ from the earlier pair (4bff68b and ab404b1) in the same way. A budget met by 4% in one run is
+therefore missed in another.
+
+The wall time follows the CPU. In both runs the loop started once the runs ahead of it in the order of the locked
+rows had freed their places, 9.9 and 12.0 minutes into signoff's run, and took 30.2 and 32.0 minutes at its slowest
+corner (codes 5.7 to 7.1 minutes, settling run 13.5 to 17.0, transistor run 7.0 to 10.6 over the corners of both
+runs), while other benches ran beside it with more processes than cores. The faults then took 5 minutes. Every bench but the loop now runs at nice 5, so that the loop
+keeps a whole core while it runs.
