@@ -71,7 +71,7 @@ CI also applies three planted faults to copies of the project, and signoff must 
 
 The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 12. It first finds its codes at its corner by short runs: the DCC code from the front end loaded by the injector and the samplers, the sampler trim with the inputs shorted (one search serves A, B and C, which are the same cell on the same clock), and the band and fine code for 600 MHz from the DCO alone (model/fit.py). A 64 ns start run then takes the whole top from its static operating point, with the reference starting at 24 ns, and saves every node voltage, with the DAC mirror's gate and input set back to their running levels, and every later transistor run starts from that state. The plan run at the fitted code gives the ring frequency that the behavioural ring of the settling run takes. The settling run has the front end, bias and samplers as transistors, ilpll_ctrl acting through d_cosim (Verilator) from INJECT on the preset codes with a 150 ps initial phase error, and the DCO and prescaler as behavioural sources fitted at the corner. The transistor run then starts every block as transistors from the lock that the settling run reached, and judges N ring cycles in each reference cycle, the sign of the correction, the spur at clk_out beside those of p1 − n1 and p2 − n2, and the power. The controller runs at the register default gains (ki_shift 3).
 
-| figure (loop bench, CI signoff run, schematic) | typical | slow | fast |
+| figure (loop bench, first CI signoff run of 763e076, schematic) | typical | slow | fast |
 |---|---|---|---|
 | codes | band 6, fine 468, trim 30, DCC code 61 | band 2, fine 528, trim 29, DCC code 55 | band 15, fine 439, trim 30, DCC code 63 |
 | plan run, free ring at the fitted code | 598.15 MHz | 599.73 MHz | 597.07 MHz |
@@ -80,9 +80,9 @@ The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 
 | static offset of the ring crossing from the injection crossing (rising, falling) | −7.2 ps (−6.3, −8.0) | −20.1 ps (−15.5, −24.6) | +0.9 ps (−0.9, +2.8) |
 | largest reference spur, at clk_out (p1 − n1, p2 − n2) | −37.0 dBc (−38.1, −37.9) | −34.3 dBc (−35.1, −35.0) | −39.3 dBc (−40.6, −39.9) |
 | power of the analog blocks | 2.52 mW | 1.97 mW | 3.51 mW |
-| CPU minutes (codes with the start and plan runs, settling, transistor) | 9.9, 18.6, 10.3 (38.8 in all) | 9.7, 18.3, 13.7 (41.7) | 10.2, 21.3, 10.6 (42.1) |
+| CPU minutes (codes with the start and plan runs, settling, transistor) | 7.3, 12.0, 7.4 (26.6 in all) | 7.1, 12.3, 10.7 (30.1) | 7.5, 13.3, 8.4 (29.3) |
 
-Before the ring was started from its running state, an injected anchor run had to wait out the fall of the ring's frequency after a static start, and the transistor run read a ring whose unpulled frequency was still falling, so its spur was 1.8 dB (typical) and 4.1 dB (fast) more optimistic than now (doc/failures.rst, Loop bench started from the running ring). The bench takes 39 to 42 CPU minutes a corner, over the 30 minutes that the two-run form is meant for. `make loop-falling` runs the two-run form with the ring started at the falling crossing of p1 − n1. At typical, before the running start, it gave lock_held 1 with correction sign +1, a static offset of −16.9 ps, a spur of −41.7 dBc at clk_out and 2.52 mW in 39.9 CPU minutes (loop bench, LOOP_CROSSING=falling, typical, schematic); it was not run again. `make loop-full` runs the whole loop on transistors from INJECT with a 150 ps error and keeps its figures in doc/loop_full_typical.txt. At typical the lock flag rose at 2.81 us and lock held for 21 reference cycles, with a phase wander of 1.1 ps peak to peak and a static offset of +2.5 ps, in 77.9 CPU minutes (schematic, before the running start). Its spur at clk_out was −34.9 dBc (−36.3 dBc at p1 − n1, −35.7 dBc at p2 − n2). The full loop settles where the sampler balances, 51 ps from the injector's null, so the injection does work at every edge, and the two-run form's transistor run ends before the loop gets there. Its spur at slow is therefore still optimistic, and moving the sampler's balance to the injector's null is open (signoff/pending, spur_sampler_balance).
+Before the ring was started from its running state, an injected anchor run had to wait out the fall of the ring's frequency after a static start, and the transistor run read a ring whose unpulled frequency was still falling, so its spur was 1.8 dB (typical) and 4.1 dB (fast) more optimistic than now (doc/failures.rst, Loop bench started from the running ring). The bench takes 26.6 to 30.1 CPU minutes a corner in that run and up to 32.9 in the slower runs, at or over the 30 minutes that the two-run form is meant for. `make loop-falling` runs the two-run form with the ring started at the falling crossing of p1 − n1. At typical, before the running start, it gave lock_held 1 with correction sign +1, a static offset of −16.9 ps, a spur of −41.7 dBc at clk_out and 2.52 mW in 39.9 CPU minutes (loop bench, LOOP_CROSSING=falling, typical, schematic); it was not run again. `make loop-full` runs the whole loop on transistors from INJECT with a 150 ps error and keeps its figures in doc/loop_full_typical.txt. At typical the lock flag rose at 2.81 us and lock held for 21 reference cycles, with a phase wander of 1.1 ps peak to peak and a static offset of +2.5 ps, in 77.9 CPU minutes (schematic, before the running start). Its spur at clk_out was −34.9 dBc (−36.3 dBc at p1 − n1, −35.7 dBc at p2 − n2). The full loop settles where the sampler balances, 51 ps from the injector's null, so the injection does work at every edge, and the two-run form's transistor run ends before the loop gets there. Its spur at slow is therefore still optimistic, and moving the sampler's balance to the injector's null is open (signoff/pending, spur_sampler_balance).
 
 ![lock transient](doc/plots/settling_corners.png)
 
@@ -101,26 +101,26 @@ python3 -m pip install -r requirements.txt && make netlist && python3 -m pytest 
 make && signoff sim signoff/ilpll.toml loop --corner typical                    # the closed loop on transistors at typical, prints lock_held
 ```
 
-The loop bench takes about 40 CPU minutes a corner (CI signoff run), two ngspice processes at most.
+The loop bench takes about 27 to 33 CPU minutes a corner (CI signoff runs of 763e076 and a52a444), two ngspice processes at most.
 
 ## CI time
 
-Two clean-clone runs of `.ci/run` with an empty HOME passed (exit 0) on 8 cores, with the same benches: 4bff68b in 78.5 minutes of wall time and 426.2 CPU minutes, and ab404b1 (which changes only tests and documents) in 50.3 minutes and 272.6 CPU minutes (their closing lines). Each gave SIGNOFF PASS for signoff/dco_core.toml and SIGNOFF OPEN for signoff/ilpll.toml with 30 of 36 spec items met and the six others pending, goals 9 of 9 and faults 3 of 3 caught. Every bench of the first run took about 1.5 times the CPU of the second; the cause was not established (the machine may have carried other work during the first). Every bench prints its own CPU minutes (`cpu_minutes`), and the table puts each beside its line of the budget.
+Three clean-clone runs of `.ci/run` with an empty HOME passed (exit 0) on 8 cores: 763e076 twice, in 46.9 minutes of wall time and 288.4 CPU minutes and then in 51.6 and 323.3, and a52a444, which only lowers the priority of every bench but the loop, in 47.9 and 310.8 (their closing lines). Each gave SIGNOFF PASS for signoff/dco_core.toml and SIGNOFF OPEN for signoff/ilpll.toml with 31 of 37 spec items met and the six others pending, goals 9 of 9 and faults 3 of 3 caught, with the same figure for every row. Only the first run is inside both 300 CPU minutes and 50 minutes of wall time. The same benches took 5 to 20% more CPU from one run to the next, as the earlier runs of 4bff68b (426.2) and ab404b1 (272.6) did (doc/failures.rst, CI time from run to run). Every bench prints its own CPU minutes (`cpu_minutes`), and the table puts each beside its line of the budget.
 
-| part | CPU minutes, budget | CPU minutes, run of ab404b1 | CPU minutes, run of 4bff68b |
-|---|---|---|---|
-| loop, three corners | 96 | 78.2 (typical 24.1, slow 27.5, fast 26.5) | 122.6 |
-| model, three corners | 36 | 29.0 (8.1, 13.1, 7.8) | 45.3 |
-| pdr, three corners | 27 | 25.1 (8.2, 8.2, 8.7) | 39.1 |
-| agreement, three corners | 30 | 51.1 (17.5, 15.2, 18.3) | 80.4 |
-| dco, three corners and its two crossing rows | 24 | 19.3 (3.7, 3.5, 3.8, ss cold 4.6, ff hot 3.7) | 33.0 |
-| sampler, all samples and corners | 30 | 26.2 (40 runs) | 42.0 |
-| front end, all corners | 8 | 8.2 | 14.1 |
-| drawn core configuration | 12 | 9.6 (core bench 3.3, 3.1, 3.2) | 15.4 |
-| faults | 20 | 12.0 (jitter at slow 9.5, DCC at typical 2.4, logic 0.1) | 12.7 |
-| build, pytest, fault-tests, small decks, logic, DAC mismatch | 12 | 13.9 by difference (DAC 2.8; the bias, prescaler and output-buffer decks print no CPU figure, since ngspice in batch mode has no CPU read-out) | 21.6 |
-| total before the flow | 295 | 272.6 | 426.2 |
+| part | CPU minutes, budget | first run of 763e076 | second run of 763e076 | run of a52a444 |
+|---|---|---|---|---|
+| loop, three corners | 96 | 86.0 (typical 26.6, slow 30.1, fast 29.3) | 94.1 (29.3, 31.9, 32.9) | 93.7 (28.9, 32.6, 32.2) |
+| model, three corners | 36 | 31.5 (8.2, 14.9, 8.4) | 36.1 (10.1, 16.3, 9.7) | 32.6 (8.8, 14.9, 8.9) |
+| pdr, three corners | 27 | 26.0 (8.5, 8.9, 8.6) | 31.5 (10.2, 10.8, 10.5) | 29.2 (9.5, 10.0, 9.7) |
+| agreement, three corners | 30 | 49.9 (16.6, 15.5, 17.7) | 53.0 (18.1, 16.9, 18.0) | 51.9 (17.3, 15.7, 18.9) |
+| dco, three corners and its two crossing rows | 24 | 22.2 (4.0, 4.2, 4.4, ss cold 4.7, ff hot 4.8) | 24.1 (5.2, 5.0, 5.0, 4.7, 4.1) | 24.2 (4.7, 4.6, 4.7, 5.3, 4.9) |
+| sampler, all samples and corners | 30 | 27.2 (40 runs) | 32.1 | 30.0 |
+| front end, all corners | 8 | 9.3 | 11.2 | 9.7 |
+| drawn core configuration | 12 | 11.5 (core bench 3.9, 3.8, 3.8) | 13.6 (4.8, 4.4, 4.4) | 12.7 (4.3, 4.1, 4.3) |
+| faults | 20 | 10.2 (injector at typical 7.5, DCC at typical 2.6, logic 0.1) | 10.7 (7.8, 2.8, 0.1) | 10.8 (7.8, 2.9, 0.1) |
+| build, pytest, fault-tests, small decks, logic, DAC mismatch | 12 | 14.6 by difference (DAC 2.9; the bias, prescaler and output-buffer decks print no CPU figure, since ngspice in batch mode has no CPU read-out) | 16.9 (DAC 3.1) | 16.0 (DAC 3.0) |
+| total before the flow | 295 | 288.4 | 323.3 | 310.8 |
 
-In the run of ab404b1 the agreement bench is over its line, and the small parts, front end and DCO are near theirs, for the same reason: the corners' fits and transistor runs that its own figures need. The agreement bench fits only the 600 MHz code, the realignment at that code and the sampler and pays its paired stepped and unstepped runs. The sampler's trim is still found by one transient a trial. signoff starts runs in the order of the locked rows, so the loop started 13 minutes into signoff's run, behind the dco, pdr and sampler runs, and the faults start after the last row: the loop and the jitter fault's rerun of the model at slow (about 10 minutes) set the wall time. On 2 cores the run of ab404b1 would need about 140 minutes, beyond CI's 120 (signoff/pending, ci_time).
+The agreement bench is over its line in every run. In the first run its fits of the 600 MHz code, the realignment at that code and the sampler took 5.7 to 6.3 CPU minutes a corner, its start and plan runs 1.9 to 2.1, and its shared run with the stepped and unstepped runs from its saved state 6.9 to 8.7. The front end, the pdr bench and the small parts are over their lines in the slower runs, for the variation above. The sampler's trim is still found by one transient a trial, because both ways of finding it in one run cost more (doc/failures.rst, Sampler trim in one run). signoff starts runs in the order of the locked rows, so the loop starts 10 to 12 minutes into signoff's run, behind the dco, pdr, sampler and front-end runs, and takes 29 to 33 minutes at its slowest corner. The faults start after the last row and take about 5 minutes, set by the injector fault's rerun of the pdr bench at typical. On 2 cores a run would need about 145 to 160 minutes (its CPU minutes over two cores), beyond CI's 120 (signoff/pending, ci_time).
 
 `signoff` is a tool this project needs: it runs every bench at every corner and holds each figure to the specification (`signoff run signoff/ilpll.toml`). Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
