@@ -1819,3 +1819,10 @@ rows had freed their places, 9.9 and 12.0 minutes into signoff's run, and took 3
 corner (codes 5.7 to 7.1 minutes, settling run 13.5 to 17.0, transistor run 7.0 to 10.6 over the corners of both
 runs), while other benches ran beside it with more processes than cores. The faults then took 5 minutes. Every bench but the loop now runs at nice 5, so that the loop
 keeps a whole core while it runs.
+
+A third clean-clone run, of a52a444 with every bench but the loop at nice 5, took 47.9 minutes of wall time and
+310.8 CPU minutes. The loop started 11.2 minutes into signoff's run, its codes took 4.3 to 4.7 minutes against 5.7
+to 7.1 before, and its ngspice runs held 99.8% of a core while the other benches ran. Its transistor run at slow
+still took 12.3 minutes against 10.4 and 10.6, and the loop 93.7 CPU minutes in all, so the machine ran slower in
+that run as well. The lower priority shortens the loop's part of the wall time by about a minute and a half in these
+runs. It does not cut CPU.
