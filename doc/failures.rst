@@ -1824,5 +1824,5 @@ A third clean-clone run, of a52a444 with every bench but the loop at nice 5, too
 310.8 CPU minutes. The loop started 11.2 minutes into signoff's run, its codes took 4.3 to 4.7 minutes against 5.7
 to 7.1 before, and its ngspice runs held 99.8% of a core while the other benches ran. Its transistor run at slow
 still took 12.3 minutes against 10.4 and 10.6, and the loop 93.7 CPU minutes in all, so the machine ran slower in
-that run as well. The lower priority shortens the loop's part of the wall time by about a minute and a half in these
-runs. It does not cut CPU.
+that run as well. The lower priority shortened the loop's codes by about a minute and a half, and the loop as a
+whole took 30.1 minutes at its slowest corner against 30.2 and 32.0 in the two runs before. It does not cut CPU.
