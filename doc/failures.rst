@@ -1826,3 +1826,31 @@ to 7.1 before, and its ngspice runs held 99.8% of a core while the other benches
 still took 12.3 minutes against 10.4 and 10.6, and the loop 93.7 CPU minutes in all, so the machine ran slower in
 that run as well. The lower priority shortened the loop's codes by about a minute and a half, and the loop as a
 whole took 30.1 minutes at its slowest corner against 30.2 and 32.0 in the two runs before. It does not cut CPU.
+
+A fourth run, of 1b7d4fa (documents only since a52a444), took 50.1 minutes of wall time and 334.1 CPU minutes, with
+every bench 12 to 25% above the first run of 763e076 (loop 98.2, agreement 55.9, pdr 32.6, sampler 33.8).
+
+CPU time and the runs beside it
+-------------------------------
+
+On this machine a deck's CPU time grows with the number of decks that run beside it. One of the agreement bench's
+pdr decks at typical (the fixture from its saved state, 22 ns, schematic) took 13.2 to 13.5 CPU seconds alone,
+13.8 to 14.1 with two copies at once, 14.1 to 14.8 with four, 16.4 on average with six and 18.2 and 20.4 on
+average in two trials with eight (hand runs on the idle machine, each copy in its own folder). Twelve copies took
+no more CPU than eight. The 8 cores share one 8 MiB L3 cache, and the cost follows the number of busy cores, not
+the number of processes. A CI run keeps every core busy from start to end, so each bench's CPU minutes in CI are
+about 1.4 times what the same bench takes alone, and the spread between CI runs comes from the same source.
+
+Giving the drawn core's configuration two workers and the top's six (`signoff run -j`, 35c6eb4) was tried as a way
+to keep fewer cores busy. The clean-clone run took 51.9 minutes of wall time and 321.1 CPU minutes. The pdr bench
+took 35.9 CPU minutes against 26.0 to 32.6, because its two threads a corner and the loop's and agreement's two
+search threads keep more runs going than signoff's workers, and the loop started 14.7 minutes into signoff's run
+against 9.9 to 12.0, so the wall time grew. The change was reverted.
+
+Three attempts at the CI budget are now recorded: every bench but the loop at nice 5 (a52a444, 47.9 minutes and
+310.8 CPU minutes), the agreement bench from a saved state with the pdr bench's two targets in two threads (763e076,
+46.9 and 288.4, then 51.6 and 323.3), and the split of the cores between the two configurations (35c6eb4, 51.9 and
+321.1). Only one of five clean-clone runs was inside both 300 CPU minutes and 50 minutes of wall time, so ci_time
+stays in signoff/pending. The loop sets the wall time, since signoff starts it 10 to 15 minutes in behind the rows
+ahead of it in the locked order and its slowest corner then takes 29 to 32 minutes. A transistor run started at the
+loop's equilibrium, which the slow corner's 40 cycles are there to reach, is the next cut of that path.

@@ -105,7 +105,7 @@ The loop bench takes about 27 to 33 CPU minutes a corner (CI signoff runs of 763
 
 ## CI time
 
-Three clean-clone runs of `.ci/run` with an empty HOME passed (exit 0) on 8 cores: 763e076 twice, in 46.9 minutes of wall time and 288.4 CPU minutes and then in 51.6 and 323.3, and a52a444, which only lowers the priority of every bench but the loop, in 47.9 and 310.8 (their closing lines). Each gave SIGNOFF PASS for signoff/dco_core.toml and SIGNOFF OPEN for signoff/ilpll.toml with 31 of 37 spec items met and the six others pending, goals 9 of 9 and faults 3 of 3 caught, with the same figure for every row. A fourth run, of 1b7d4fa (documents only since a52a444), took 50.1 minutes and 334.1 CPU minutes with the same verdicts (loop 98.2, agreement 55.9, model 36.2, sampler 33.8, pdr 32.6, dco 25.3 CPU minutes). Only the first run is inside both 300 CPU minutes and 50 minutes of wall time. The same benches took 5 to 20% more CPU from one run to the next, as the earlier runs of 4bff68b (426.2) and ab404b1 (272.6) did (doc/failures.rst, CI time from run to run). Every bench prints its own CPU minutes (`cpu_minutes`), and the table puts each beside its line of the budget.
+Three clean-clone runs of `.ci/run` with an empty HOME passed (exit 0) on 8 cores: 763e076 twice, in 46.9 minutes of wall time and 288.4 CPU minutes and then in 51.6 and 323.3, and a52a444, which only lowers the priority of every bench but the loop, in 47.9 and 310.8 (their closing lines). Each gave SIGNOFF PASS for signoff/dco_core.toml and SIGNOFF OPEN for signoff/ilpll.toml with 31 of 37 spec items met and the six others pending, goals 9 of 9 and faults 3 of 3 caught, with the same figure for every row. A fourth run, of 1b7d4fa (documents only since a52a444), took 50.1 minutes and 334.1 CPU minutes with the same verdicts (loop 98.2, agreement 55.9, model 36.2, sampler 33.8, pdr 32.6, dco 25.3 CPU minutes), and a fifth, of 35c6eb4, which gave the drawn core's configuration two of signoff's workers and the top's six (since reverted), took 51.9 and 321.1. Only the first run is inside both 300 CPU minutes and 50 minutes of wall time. The same benches took 5 to 25% more CPU from one run to the next, as the earlier runs of 4bff68b (426.2) and ab404b1 (272.6) did (doc/failures.rst, CI time from run to run). A deck's CPU time on this machine grows with the number of busy cores: one pdr deck took 13.2 CPU seconds alone and 18.2 to 20.4 with eight copies at once, so every bench costs about 1.4 times in CI what it costs alone (doc/failures.rst, CPU time and the runs beside it). Every bench prints its own CPU minutes (`cpu_minutes`), and the table puts each beside its line of the budget.
 
 | part | CPU minutes, budget | first run of 763e076 | second run of 763e076 | run of a52a444 |
 |---|---|---|---|---|
@@ -121,6 +121,6 @@ Three clean-clone runs of `.ci/run` with an empty HOME passed (exit 0) on 8 core
 | build, pytest, fault-tests, small decks, logic, DAC mismatch | 12 | 14.6 by difference (DAC 2.9; the bias, prescaler and output-buffer decks print no CPU figure, since ngspice in batch mode has no CPU read-out) | 16.9 (DAC 3.1) | 16.0 (DAC 3.0) |
 | total before the flow | 295 | 288.4 | 323.3 | 310.8 |
 
-The agreement bench is over its line in every run. In the first run its fits of the 600 MHz code, the realignment at that code and the sampler took 5.7 to 6.3 CPU minutes a corner, its start and plan runs 1.9 to 2.1, and its shared run with the stepped and unstepped runs from its saved state 6.9 to 8.7. The front end, the pdr bench and the small parts are over their lines in the slower runs, for the variation above. The sampler's trim is still found by one transient a trial, because both ways of finding it in one run cost more (doc/failures.rst, Sampler trim in one run). signoff starts runs in the order of the locked rows, so the loop starts 10 to 12 minutes into signoff's run, behind the dco, pdr, sampler and front-end runs, and takes 29 to 33 minutes at its slowest corner. The faults start after the last row and take about 5 minutes, set by the injector fault's rerun of the pdr bench at typical. On 2 cores a run would need about 145 to 160 minutes (its CPU minutes over two cores), beyond CI's 120 (signoff/pending, ci_time).
+The agreement bench is over its line in every run. In the first run its fits of the 600 MHz code, the realignment at that code and the sampler took 5.7 to 6.3 CPU minutes a corner, its start and plan runs 1.9 to 2.1, and its shared run with the stepped and unstepped runs from its saved state 6.9 to 8.7. The front end, the pdr bench and the small parts are over their lines in the slower runs, for the variation above. The sampler's trim is still found by one transient a trial, because both ways of finding it in one run cost more (doc/failures.rst, Sampler trim in one run). signoff starts runs in the order of the locked rows, so the loop starts 10 to 12 minutes into signoff's run, behind the dco, pdr, sampler and front-end runs, and takes 29 to 33 minutes at its slowest corner. The faults start after the last row and take about 5 minutes, set by the injector fault's rerun of the pdr bench at typical. On 2 cores a run would need about 110 to 125 minutes, an estimate from these runs' CPU minutes at the rate of two busy cores, against CI's 120 (signoff/pending, ci_time).
 
 `signoff` is a tool this project needs: it runs every bench at every corner and holds each figure to the specification (`signoff run signoff/ilpll.toml`). Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
