@@ -18,7 +18,7 @@ import spicerun  # noqa: E402
 from measure import (cycle_counts, differential_crossings, free_periods, phase_offsets,  # noqa: E402
                      read_wrdata)
 from measure.agreement import agreement, decay, joined_record, paired_response, read_edges  # noqa: E402
-from measure.state import read_node_voltages, ripple, running_start  # noqa: E402
+from measure.state import read_node_voltages, running_start  # noqa: E402
 from model import fit, parameters  # noqa: E402
 
 HARNESS = ROOT / "build" / "model" / "harness"
@@ -49,10 +49,8 @@ PAIRED_TOLERANCE = 0.1e-12
 # edges whose response is below this share of the step do not set the implied beta
 DECAY_FLOOR = 0.02
 
-# The start run takes the top from its static operating point as loop.py's start_state does,
-# and its first rising reference edge gives the front end's delay. The plan run goes on free from
-# that state at the fitted code to FREE_STOP.
-START_STOP = loop.START_STOP
+# The start run is loop.py's start_state, whose first rising reference edge gives the front
+# end's delay. The plan run goes on free from that state at the fitted code to FREE_STOP.
 PROBE = loop.PROBE
 RING_START = loop.RING_START
 FREE_STOP = loop.REPLAN_STOP
@@ -164,40 +162,6 @@ def run_model(params, codes, duty_error, band_scale, step, name):
 
 
 # transistor runs
-
-def start_run(codes):
-    """The top's node voltages START_STOP after a static start, as loop.py's start_state saves them.
-
-    The mirror's gate and input are put back at their operating point plus the ripple that
-    vring puts on them at the saved instant, and the DAC's switch nodes are left to the
-    operating point of each code. The first rising injection gives the front end's delay.
-    """
-    record = spicerun.folder() / "start.txt"
-    saved = [f"v({loop.MIRROR_GATE})", f"v({loop.MIRROR_INPUT})", f"v({loop.RING_SUPPLY})", "v(xtop.p1)", "v(xtop.n1)",
-             "v(xtop.inj)", "v(xtop.injb)"]
-    values = spicerun.run("start", loop.loop_deck("ilpll", codes, PROBE, START_STOP, record.name, saved,
-                                                  initial=loop.RING_INITIAL, startup=PROBE + loop.STARTUP_WAIT,
-                                                  state=loop.START_STATE))
-    data = read_wrdata(record)
-    time = data["time"]
-    ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
-    if len(ring) < 3:
-        raise spicerun.SimulationError(f"the ring made {len(ring)} cycles in the start run")
-    injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "rise")
-    injections = injections[injections > PROBE]
-    if not len(injections):
-        raise spicerun.SimulationError("start: the first rising reference edge never reached the injector")
-
-    period = ring[-1] - ring[-2]
-    levels = {node: float(data[f"v({node})"][0]) + ripple(time, data[f"v({node})"], period)
-              for node in (loop.MIRROR_GATE, loop.MIRROR_INPUT)}
-    voltages = read_node_voltages(spicerun.folder() / loop.START_STATE)
-    return {"initial": running_start(voltages, "xtop.", loop.START_EXCLUDED, levels),
-            "vring": voltages[loop.RING_SUPPLY], "vring_static": float(data[f"v({loop.RING_SUPPLY})"][0]),
-            "gate": float(data[f"v({loop.MIRROR_GATE})"][0]),
-            "gate_moved": voltages[loop.MIRROR_GATE] - levels[loop.MIRROR_GATE],
-            "delay": float(injections[0] - (PROBE + REF_EDGE / 2)), "cpu": values.cpu_seconds}
-
 
 def plan_run(codes, initial):
     """The ring in the top from the start state at the fitted code, free up to FREE_STOP.
@@ -356,7 +320,7 @@ def main():
     # start state and free ring at the fitted code
     codes = {"band": code.band, "fine": code.fine, "trim_a": trim, "trim_b": trim, "trim_c": trim, "dcc": dcc,
              "crossing": 0}
-    start_state = start_run(codes)
+    start_state = loop.start_state(codes)
     plan = plan_run(codes, start_state["initial"])
     free_hz = 1 / plan["period"]
 

@@ -408,24 +408,32 @@ def start_state(codes, name="start"):
     The mirror's gate and input are put back at their operating point, which is their mean
     level in the running ring too, plus the ripple that vring puts on them at the saved instant.
     The DAC's switch nodes are left to the operating point of each code. Returns the
-    (node, volts) start, vring and the gate's level, and the run's CPU seconds.
+    (node, volts) start, vring at the start and at the static operating point, the gate's level,
+    the front end's delay from the first rising reference edge to the injection clock's
+    crossing, and the run's CPU seconds.
     """
     record = spicerun.folder() / f"{name}.txt"
-    saved = [f"v({MIRROR_GATE})", f"v({MIRROR_INPUT})", f"v({RING_SUPPLY})", "v(xtop.p1)", "v(xtop.n1)"]
+    saved = [f"v({MIRROR_GATE})", f"v({MIRROR_INPUT})", f"v({RING_SUPPLY})", "v(xtop.p1)", "v(xtop.n1)",
+             "v(xtop.inj)", "v(xtop.injb)"]
     values = spicerun.run(name, loop_deck("ilpll", codes, PROBE, START_STOP, record.name, saved,
                                             initial=RING_INITIAL, startup=PROBE + STARTUP_WAIT, state=START_STATE))
     data = read_wrdata(record)
-    ring = differential_crossings(data["time"], data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
+    time = data["time"]
+    ring = differential_crossings(time, data["v(xtop.p1)"], data["v(xtop.n1)"], "rise")
     if len(ring) < 3:
         raise spicerun.SimulationError(f"the ring made {len(ring)} cycles in the start run")
+    injections = differential_crossings(time, data["v(xtop.inj)"], data["v(xtop.injb)"], "rise")
+    injections = injections[injections > PROBE]
+    if not len(injections):
+        raise spicerun.SimulationError(f"{name}: the first rising reference edge never reached the injector")
     period = ring[-1] - ring[-2]
-    levels = {node: float(data[f"v({node})"][0]) + ripple(data["time"], data[f"v({node})"], period)
+    levels = {node: float(data[f"v({node})"][0]) + ripple(time, data[f"v({node})"], period)
               for node in (MIRROR_GATE, MIRROR_INPUT)}
     voltages = read_node_voltages(spicerun.folder() / START_STATE)
     initial = running_start(voltages, "xtop.", START_EXCLUDED, levels)
-    gate = float(data[f"v({MIRROR_GATE})"][0])
-    return {"initial": initial, "vring": voltages[RING_SUPPLY], "gate": gate,
-            "gate_moved": voltages[MIRROR_GATE] - levels[MIRROR_GATE], "cpu": values.cpu_seconds}
+    return {"initial": initial, "vring": voltages[RING_SUPPLY], "vring_static": float(data[f"v({RING_SUPPLY})"][0]),
+            "gate": float(data[f"v({MIRROR_GATE})"][0]), "gate_moved": voltages[MIRROR_GATE] - levels[MIRROR_GATE],
+            "delay": float(injections[0] - (PROBE + REF_EDGE / 2)), "cpu": values.cpu_seconds}
 
 
 def plan(codes, name="plan", initial=RING_INITIAL):
