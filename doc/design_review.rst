@@ -368,9 +368,11 @@ placement) are open in signoff/pending.
        row at typical alone, the loop and agreement benches start the ring from its running state without an anchor
        run, the fits' and the DCO bench's reference-free runs leave out static loads, samplers B and C are loads
        without their latches in the sampler bench, and every bench prints its CPU minutes.
-     - clean-clone CI run of 4bff68b: 78.5 minutes of wall time and 426.2 CPU minutes, against 300 and 50. The
-       budget is not met; README gives the CPU by bench and corner, and signoff/pending (ci_time) what is left. One
-       clean-clone run was made, not three.
+     - clean-clone CI runs of 763e076 (twice), a52a444, 1b7d4fa and 35c6eb4: 46.9 to 51.9 minutes of wall time and
+       288.4 to 334.1 CPU minutes, against 50 and 300, with the same figure for every row. One of the five is inside
+       both. A deck takes about 1.4 times the CPU with every core busy that it takes alone, and the spread between
+       runs comes from the same source. The budget is not met after three recorded attempts; README gives the CPU by
+       bench and corner, and signoff/pending (ci_time) what is left.
    * - G10
      - low
      - Three of 22 planted measurement bugs survived pytest (the crossing level read one sample early, the phase
