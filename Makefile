@@ -72,20 +72,25 @@ $(MODEL): $(MODEL_SOURCES)
 logic-bench: $(MODEL)
 	python3 benches/logic.py
 
-# closed loop: planted measurement bugs, and the full transistor loop at typical
-.PHONY: fault-tests loop-full loop-falling
+# closed loop: planted measurement bugs, and the full transistor loop at typical and slow
+.PHONY: fault-tests loop-full loop-full-typical loop-full-slow loop-falling
 
 fault-tests:
 	tests/faults/pytest_faults.sh
 
-# about 78 CPU minutes on one core, near the bench's 90-minute limit; the figures of the last run are kept in doc/
-loop-full: all
+# The full loop takes about 78 CPU minutes at typical and over three hours at slow, beyond the
+# loop bench's 90-minute time-out, so it runs through a configuration that includes the project's
+# own and only multiplies its time-outs. The figures of each corner's last run are kept in doc/.
+loop-full: loop-full-typical loop-full-slow
+
+loop-full-typical loop-full-slow: loop-full-%: all
 	@mkdir -p build
-	LOOP_FORM=full signoff sim signoff/ilpll.toml loop --corner typical --out build/loop_full > build/loop_full.log 2>&1; \
-	status=$$?; cat build/loop_full.log; \
-	{ echo "Written by make loop-full (LOOP_FORM=full signoff sim signoff/ilpll.toml loop --corner typical), exit $$status."; \
-	  echo; cat build/loop_full.log; echo; echo "The bench's own log (spec/loop/typical/command.log):"; echo; \
-	  cat build/loop_full/spec/loop/typical/command.log; } > doc/loop_full_typical.txt; \
+	printf 'include = "signoff/ilpll.toml"\nname = "ilpll"\npatience = 4\n' > build/loop_full_$*.toml
+	LOOP_FORM=full signoff sim build/loop_full_$*.toml loop --corner $* --out build/loop_full_$* > build/loop_full_$*.log 2>&1; \
+	status=$$?; cat build/loop_full_$*.log; \
+	{ echo "Written by make loop-full-$* (LOOP_FORM=full signoff sim loop --corner $* with the time-outs multiplied by 4), exit $$status."; \
+	  echo; cat build/loop_full_$*.log; echo; echo "The bench's own log (spec/loop/$*/command.log):"; echo; \
+	  cat build/loop_full_$*/spec/loop/$*/command.log; } > doc/loop_full_$*.txt; \
 	exit $$status
 
 # the two-run form at typical with the ring started at the falling crossing of p1 - n1 (preset crossing 1)

@@ -14,9 +14,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import spicerun  # noqa: E402
-from measure import (SPUR_PERIODS, average_power, correction_sign, crossings, cycle_counts,  # noqa: E402
-                     differential_crossings, high_time_error, lock_held, lock_offset, period_pattern,
-                     phase_offsets, pulse_areas, read_wrdata, reference_spur, skew)
+from measure import (SPUR_PERIODS, average_current, average_power, block_power, correction_sign,  # noqa: E402
+                     crossings, cycle_counts, differential_crossings, equilibrium_frequency, held_drift,
+                     high_time_error, lock_held, lock_offset, offset_from_null, period_pattern, phase_offsets,
+                     pulse_areas, read_wrdata, reference_spur, skew)
 from measure.state import read_node_voltages, ripple, running_start  # noqa: E402
 from model import fit  # noqa: E402
 
@@ -40,15 +41,19 @@ WINDOW_SPAN = 0.3e-9
 HELD_CYCLES = 20
 
 # full transistor loop, a make target: as the settling run, on transistors
-FULL_STOP = 4e-6
+# At slow the lock flag rose at 3.91 us, so 4 us left too few cycles to judge.
+FULL_STOP = {"slow": 5e-6}
+FULL_STOP_DEFAULT = 4e-6
 
-# transistor run: from the settled lock with the ring early, the last ten cycles judged
-# The controller reaches INJECT about nine cycles after the first reference edge, so
-# the run holds ten more, and at slow enough to settle before the spur's ten.
+# transistor run: at the loop's equilibrium with the ring early, the last ten cycles judged
+# The fine code is preloaded so that injection alone holds the ring where the settling run's
+# samplers balanced, and the ring starts TRANSISTOR_ERROR from there, so the detector's
+# sign is still judged on a known error. Injection halves that error at every edge.
 TRANSISTOR_ERROR = -40e-12
-TRANSISTOR_CYCLES = {"slow": 40}
 JUDGED_CYCLES = 10
 PRESET_CYCLES = 10
+# one code moves the held crossing by about 3 ps, and the first estimate is seldom more than a code off
+EQUILIBRIUM_REPLANS = 3
 # The controller skips BIAS_WAIT in preset mode, so the bench holds the DAC bypass closed over the
 # preset cycles, as the controller would after a reset.
 STARTUP_WAIT = PRESET_CYCLES * T_REF
@@ -399,6 +404,38 @@ def sharpness(gradient, amplitude, frequency):
 TRANSISTOR_SAVED = ["v(xtop.p1)", "v(xtop.n1)", "v(xtop.p2)", "v(xtop.n2)", "v(xtop.inj)", "v(xtop.injb)",
                     "v(xtop.inj_a)", "v(xtop.injb_b)", "v(clk_out)", "v(clk_logic)", "v(l_locked)",
                     "v(fine_code)", "v(state)", "v(early_rise)", "vdd#branch"]
+
+# supply sense of each block in the analog top
+BLOCK_SENSES = {"bias": "bias", "dcc": "dcc", "s2d": "s2d", "dco": "dco", "sampler_a": "sa", "sampler_b": "sb",
+                "sampler_c": "sc", "outbuf": "ob", "prescaler": "ps"}
+
+
+def sense_vector(block):
+    return f"v.xtop.vsense_{BLOCK_SENSES[block]}#branch"
+
+
+def dump_vectors():
+    """Drain current of every dump switch of the fine DAC, found in the run's netlist.
+
+    The dump switches are the PMOS devices of dco_dac that drain to vss, so their
+    current is what the DAC's legs take from vdd and do not give the ring.
+    """
+    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+dco_dac\s+(.*?)$(.*?)^\.ends", text)
+    if not body:
+        raise spicerun.SimulationError("no dco_dac in the netlist, so the DAC's dump switches are unknown")
+    switches = []
+    for line in body.group(2).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "Xx" and fields[5].endswith("pmos") and fields[1] == "vss":
+            switches.append(f"@n.xtop.xdco.xdac.{fields[0].lower()}.n{fields[5].lower()}[ids]")
+    if not switches:
+        raise spicerun.SimulationError("no PMOS of dco_dac drains to vss, so the DAC's dumped current is unknown")
+    return switches
+
+
+def power_saved():
+    return [sense_vector(block) for block in BLOCK_SENSES] + dump_vectors()
 RING_INITIAL = (("xtop.p1", "0"), ("xtop.n1", "{0.7*vdd}"), ("xtop.p2", "{0.7*vdd}"), ("xtop.n2", "0"))
 
 
@@ -527,7 +564,7 @@ def transistor_run(codes, plan_figures, cycles, start_offset, name="transistor",
     ref_start = crossing - start_offset - plan_figures["delay"] - REF_EDGE / 2
     stop = ref_start + (cycles + 0.6) * T_REF
     record = spicerun.folder() / f"{name}.txt"
-    values = spicerun.run(name, loop_deck("ilpll", codes, ref_start, stop, record.name, TRANSISTOR_SAVED,
+    values = spicerun.run(name, loop_deck("ilpll", codes, ref_start, stop, record.name, TRANSISTOR_SAVED + power_saved(),
                                           initial=plan_figures.get("initial", RING_INITIAL), hold=hold,
                                           startup=ref_start + STARTUP_WAIT))
     return read_wrdata(record), values.cpu_seconds
@@ -586,7 +623,8 @@ def settle_figures(data, run="settle"):
     return {f"{run}_{name}": value for name, value in figures.items()}, (rises, rising)
 
 
-def transistor_figures(data, lock_point, run="transistor"):
+def transistor_figures(data, lock_point, nulls, run="transistor"):
+    """The transistor run's figures, with nulls the fitted (rising, falling) lock offsets."""
     vdd = spicerun.corner()["vdd"]
     time = data["time"]
     p1, n1, p2, n2 = (data[f"v(xtop.{node})"] for node in ("p1", "n1", "p2", "n2"))
@@ -625,6 +663,17 @@ def transistor_figures(data, lock_point, run="transistor"):
         figures[f"period_{index}_ps"] = period * 1e12
     figures["period_spread_ps"] = float(np.ptp(pattern)) * 1e12
 
+    # held offset from the fitted null, and whether the loop was at rest while judged
+    held = (figures["static_offset_rise_ps"] * 1e-12, figures["static_offset_fall_ps"] * 1e-12)
+    worst, distance = offset_from_null(held, nulls)
+    figures["offset_from_null_rise_ps"] = (held[0] - nulls[0]) * 1e12
+    figures["offset_from_null_fall_ps"] = (held[1] - nulls[1]) * 1e12
+    figures["held_offset_from_null_ps"] = abs(distance) * 1e12
+    figures["held_drift_ps"] = held_drift(offsets, JUDGED_CYCLES) * 1e12
+    judged_fine = fine[-JUDGED_CYCLES:]
+    figures["fine_judged_min"] = float(np.min(judged_fine))
+    figures["fine_judged_max"] = float(np.max(judged_fine))
+
     # injection clock and sampler clocks
     figures["inj_high_time_error_ps"] = high_time_error(rises, falls, T_REF) * 1e12
     pin_a = crossings(time, data["v(xtop.inj_a)"], vdd / 2, "rise")
@@ -643,7 +692,21 @@ def transistor_figures(data, lock_point, run="transistor"):
             figures[f"spur_{name}_dbc"] = math.nan
 
     stop = float(time[-1])
-    figures["power_mw"] = average_power(time, data["vdd#branch"], vdd, stop - JUDGED_CYCLES * T_REF, stop) * 1e3
+    start = stop - JUDGED_CYCLES * T_REF
+    figures["power_mw"] = average_power(time, data["vdd#branch"], vdd, start, stop) * 1e3
+
+    # power by block, and the DAC's dumped current
+    missing = [vector for vector in power_saved() if vector not in data]
+    if missing:
+        raise spicerun.SimulationError(f"{run}: the run saved no {', '.join(missing[:3])}")
+    blocks, unattributed = block_power(time, data["vdd#branch"], {block: data[sense_vector(block)] for block in BLOCK_SENSES},
+                                       vdd, start, stop)
+    for block, power in blocks.items():
+        figures[f"power_{block}_mw"] = power * 1e3
+    figures["power_unattributed_uw"] = unattributed * 1e6
+    dumped = sum(average_current(time, data[vector], start, stop) for vector in dump_vectors())
+    figures["dac_dumped_ua"] = dumped * 1e6
+    figures["power_dac_dumped_mw"] = dumped * vdd * 1e3
     figures["cycles"] = len(rises)
     return {f"{run}_{name}": value for name, value in figures.items()}
 
@@ -712,44 +775,80 @@ def corner_codes(figures):
     return codes, parameters, plan_figures
 
 
+def equilibrium(codes, parameters, plan_figures, balance):
+    """The fine code at which injection alone holds the transistor ring at the balance, with its plan.
+
+    The free frequency that this needs comes from the fitted realignment and null of
+    each edge. The first code is taken from the plan run's frequency and the fitted
+    gain, and each replan at a code measures the ring there and moves the code by
+    what is left, up to EQUILIBRIUM_REPLANS runs.
+    """
+    betas = [1 - math.exp(-parameters[f"ring_pull_{edge}"]) for edge in ("rise", "fall")]
+    nulls = [parameters[f"ring_instant_{edge}"] for edge in ("rise", "fall")]
+    target = equilibrium_frequency(N, T_REF, betas, balance, nulls)
+    kdco = parameters["ring_kdco"]
+    fine = min(FINE_TOP, max(0, parameters["ring_finecode"] + round((target - parameters["ring_fcode"]) / kdco)))
+    plans = {}
+    while len(plans) < EQUILIBRIUM_REPLANS and fine not in plans:
+        plans[fine] = replan(dict(codes, fine=fine), plan_figures, f"transistor_plan_{fine}")
+        fine = min(FINE_TOP, max(0, fine + round((target - 1 / plans[fine]["period"]) / kdco)))
+    # a code that moves by one either way is left at the nearer of the two
+    fine = min(plans, key=lambda code: abs(1 / plans[code]["period"] - target))
+    cpu = sum(found["cpu"] for found in plans.values())
+    return fine, dict(plans[fine], cpu=cpu), {"target_mhz": target / 1e6, "free_mhz": 1e-6 / plans[fine]["period"],
+                                               "replans": len(plans)}
+
+
 def two_runs(codes, parameters, plan_figures, figures):
-    """The settling run, then a transistor run from the lock that it reached."""
+    """The settling run, then a transistor run at the equilibrium that it found."""
     settle_data, settle_cpu = settle_run(codes, parameters, plan_figures)
     settle, phase = settle_figures(settle_data)
     figures.update(settle, settle_cpu_minutes=settle_cpu / 60)
 
-    # the settled fine code and the offset at which the rising edges held the ring
+    # the settled fine code and the offsets at which both edges held the ring
     edges, offsets = phase
     held = edges > edges[-1] - HELD_CYCLES * T_REF
     fine = int(round(float(np.mean(np.interp(edges[held], settle_data["time"], settle_data["v(fine_code)"])))))
     lock_point = float(np.mean(offsets[held]))
-    figures.update(settle_fine_held=fine, settle_held_offset_rise_ps=lock_point * 1e12)
+    ring_both = differential_crossings(settle_data["time"], settle_data["v(xtop.p1)"], settle_data["v(xtop.n1)"], "both")
+    _, falls = injection_edges(settle_data)
+    falls = falls[falls > edges[-1] - HELD_CYCLES * T_REF]
+    fall_point = float(np.mean(phase_offsets(falls, ring_both, RING_PERIOD)))
+    figures.update(settle_fine_held=fine, settle_held_offset_rise_ps=lock_point * 1e12,
+                   settle_held_offset_fall_ps=fall_point * 1e12)
 
-    cycles = TRANSISTOR_CYCLES.get(spicerun.corner()["name"], PRESET_CYCLES + JUDGED_CYCLES)
-    held_codes = dict(codes, fine=fine)
-    transistor_plan = replan(held_codes, plan_figures)
-    data, cpu = transistor_run(held_codes, transistor_plan, cycles, lock_point + TRANSISTOR_ERROR)
-    figures.update(transistor_figures(data, lock_point),
+    # The settling run's ring is behavioural, so its held code does not hold the transistor
+    # ring at the same place. The preload is found from the transistor ring itself.
+    preload, transistor_plan, found = equilibrium(codes, parameters, plan_figures, (lock_point, fall_point))
+    figures.update(transistor_fine_preload=preload, transistor_equilibrium_mhz=found["target_mhz"],
+                   transistor_free_mhz=found["free_mhz"], transistor_equilibrium_replans=found["replans"])
+    held_codes = dict(codes, fine=preload)
+    nulls = (parameters["ring_instant_rise"], parameters["ring_instant_fall"])
+    data, cpu = transistor_run(held_codes, transistor_plan, PRESET_CYCLES + JUDGED_CYCLES, lock_point + TRANSISTOR_ERROR)
+    figures.update(transistor_figures(data, lock_point, nulls),
                    transistor_cpu_minutes=(cpu + transistor_plan["cpu"]) / 60)
     figures["lock_held"] = int(settle["settle_lock_held"] == 1 and figures["transistor_count_ok"] == 1
                                and figures["transistor_correction_sign"] == 1)
     figures["spur_dbc"] = figures["transistor_spur_clk_out_dbc"]
     figures["power_mw"] = figures["transistor_power_mw"]
+    figures["held_offset_from_null_ps"] = figures["transistor_held_offset_from_null_ps"]
     return settle_data, phase
 
 
 def full_run(codes, parameters, plan_figures, figures):
     """Every analog block as transistors from INJECT with the settling run's error, until lock is held."""
-    cycles = int(FULL_STOP / T_REF)
+    cycles = int(FULL_STOP.get(spicerun.corner()["name"], FULL_STOP_DEFAULT) / T_REF)
     null = parameters["ring_instant_rise"]
+    nulls = (null, parameters["ring_instant_fall"])
     full_plan = plan(codes, "full_plan", plan_figures["initial"])
     data, cpu = transistor_run(codes, full_plan, cycles, null + SETTLE_ERROR, "full", (HELD_CYCLES + 1.5) * T_REF)
     held, phase = settle_figures(data, "full")
-    figures.update(held, **transistor_figures(data, held["full_held_offset_ps"] * 1e-12, "full"),
+    figures.update(held, **transistor_figures(data, held["full_held_offset_ps"] * 1e-12, nulls, "full"),
                    full_cpu_minutes=cpu / 60)
     figures["lock_held"] = held["full_lock_held"]
     figures["spur_dbc"] = figures["full_spur_clk_out_dbc"]
     figures["power_mw"] = figures["full_power_mw"]
+    figures["held_offset_from_null_ps"] = figures["full_held_offset_from_null_ps"]
     return data, phase
 
 

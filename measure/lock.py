@@ -219,3 +219,53 @@ def correction_sign(offsets, decisions, lock_offset, threshold):
     if np.any(decisions[judged] != (errors[judged] < 0)):
         return -1
     return 1 if abs(errors[-1]) < abs(errors[judged[0]]) else -1
+
+
+def equilibrium_frequency(n, ref_period, betas, offsets, nulls):
+    """Free ring frequency at which injection alone holds the ring at the given offsets, in hertz.
+
+    Each injection edge k of a reference period pulls the ring by
+    betas[k] * (offsets[k] - nulls[k]) towards its null, and the ring's n free
+    periods must lose exactly that much against the reference period, so
+    n / f = ref_period + sum(pulls).  Offsets and nulls are ring crossing minus
+    injection crossing, as phase_offsets gives them.
+    """
+    betas, offsets, nulls = (check_samples(values, name) for values, name in
+                             ((betas, "betas"), (offsets, "offsets"), (nulls, "nulls")))
+    if not len(betas) == len(offsets) == len(nulls):
+        raise ValueError(f"{len(betas)} betas, {len(offsets)} offsets and {len(nulls)} nulls")
+    if np.any((betas <= 0) | (betas >= 1)):
+        raise ValueError(f"realignment factors {betas.tolist()} must lie between 0 and 1")
+    if isinstance(n, bool) or int(n) != n or n < 1:
+        raise ValueError(f"n = {n} must be a whole number of at least 1")
+    ref_period = float(ref_period)
+    if not np.isfinite(ref_period) or ref_period <= 0:
+        raise ValueError(f"reference period {ref_period} must be positive")
+    lost = float(np.sum(betas * (offsets - nulls)))
+    if abs(lost) >= ref_period / 2:
+        raise ValueError(f"the injection would pull {lost:.6g} s a reference period, beyond any ring")
+    return int(n) / (ref_period + lost)
+
+
+def offset_from_null(offsets, nulls):
+    """The held offset furthest from its null, as (index, signed offset from the null)."""
+    offsets = check_samples(offsets, "offsets")
+    nulls = check_samples(nulls, "nulls")
+    if len(offsets) != len(nulls):
+        raise ValueError(f"{len(offsets)} offsets for {len(nulls)} nulls")
+    distances = offsets - nulls
+    worst = int(np.argmax(np.abs(distances)))
+    return worst, float(distances[worst])
+
+
+def held_drift(offsets, edges):
+    """Mean of the last half of the last `edges` offsets less the mean of the first half, in seconds."""
+    offsets = check_samples(offsets, "offsets")
+    if isinstance(edges, bool) or int(edges) != edges or edges < 2:
+        raise ValueError(f"edges = {edges} must be a whole number of at least 2")
+    edges = int(edges)
+    if edges > len(offsets):
+        raise ValueError(f"{edges} edges asked for, {len(offsets)} given")
+    window = offsets[-edges:]
+    half = edges // 2
+    return float(np.mean(window[-half:]) - np.mean(window[:half]))
