@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure import correction_sign, cycle_counts, free_periods, lock_held, lock_offset, period_pattern, phase_offsets
+from measure import (correction_sign, cycle_counts, equilibrium_frequency, free_periods, held_drift, lock_held, lock_offset,
+                     offset_from_null, period_pattern, phase_offsets)
 
 T_REF = 20e-9
 N = 12
@@ -420,3 +421,89 @@ def test_free_periods_garbled():
         free_periods([2e-9, 1e-9], [1e-9], 0.1e-9)
     with pytest.raises(ValueError, match="guard"):
         free_periods([1e-9, 2e-9], [1e-9], -1e-12)
+
+
+# equilibrium of injection alone
+
+def test_equilibrium_pulls_a_slow_ring():
+    # 20 ps and 10 ps pulled at the two edges: twelve periods of 20.03 ns / 12
+    frequency = equilibrium_frequency(N, T_REF, [0.5, 0.25], [2e-12, 2e-12], [-38e-12, -38e-12])
+    assert frequency == pytest.approx(N / 20.03e-9, rel=1e-12)
+    assert frequency < N / T_REF
+
+
+def test_equilibrium_ring_before_its_null_runs_fast():
+    frequency = equilibrium_frequency(N, T_REF, [0.5, 0.5], [-60e-12, -60e-12], [-40e-12, -40e-12])
+    assert frequency == pytest.approx(N / (T_REF - 20e-12), rel=1e-12)
+
+
+def test_equilibrium_at_the_null_is_the_target():
+    assert equilibrium_frequency(N, T_REF, [0.5, 0.4], [-45e-12, -40e-12], [-45e-12, -40e-12]) == pytest.approx(N / T_REF)
+
+
+def test_equilibrium_edges_weighted_by_their_own_beta():
+    first = equilibrium_frequency(N, T_REF, [0.6, 0.2], [10e-12, -40e-12], [-40e-12, -40e-12])
+    second = equilibrium_frequency(N, T_REF, [0.2, 0.6], [10e-12, -40e-12], [-40e-12, -40e-12])
+    assert first == pytest.approx(N / (T_REF + 30e-12), rel=1e-12)
+    assert second == pytest.approx(N / (T_REF + 10e-12), rel=1e-12)
+
+
+def test_equilibrium_bad_inputs():
+    with pytest.raises(ValueError, match="2 betas, 1 offsets and 2 nulls"):
+        equilibrium_frequency(N, T_REF, [0.5, 0.5], [0.0], [0.0, 0.0])
+    with pytest.raises(ValueError, match="must lie between 0 and 1"):
+        equilibrium_frequency(N, T_REF, [0.5, 1.2], [0.0, 0.0], [0.0, 0.0])
+    with pytest.raises(ValueError, match="offsets holds nan at sample 1"):
+        equilibrium_frequency(N, T_REF, [0.5, 0.5], [0.0, np.nan], [0.0, 0.0])
+    with pytest.raises(ValueError, match="n = 0"):
+        equilibrium_frequency(0, T_REF, [0.5], [0.0], [0.0])
+    with pytest.raises(ValueError, match="reference period"):
+        equilibrium_frequency(N, -T_REF, [0.5], [0.0], [0.0])
+    with pytest.raises(ValueError, match="beyond any ring"):
+        equilibrium_frequency(N, T_REF, [0.5], [25e-9], [0.0])
+
+
+# held offset from the null
+
+@pytest.mark.parametrize("offsets, nulls, expected", [
+    ((2e-12, -8e-12), (-48e-12, -45e-12), (0, 50e-12)),
+    ((-8e-12, 2e-12), (-45e-12, -48e-12), (1, 50e-12)),
+    ((-60e-12, -44e-12), (-48e-12, -45e-12), (0, -12e-12)),
+])
+def test_offset_from_null_worst_edge(offsets, nulls, expected):
+    index, distance = offset_from_null(offsets, nulls)
+    assert index == expected[0]
+    assert distance == pytest.approx(expected[1], abs=1e-18)
+
+
+def test_offset_from_null_bad_inputs():
+    with pytest.raises(ValueError, match="2 offsets for 1 nulls"):
+        offset_from_null([0.0, 1e-12], [0.0])
+    with pytest.raises(ValueError, match="nulls holds nan at sample 0"):
+        offset_from_null([0.0], [np.nan])
+    with pytest.raises(ValueError, match="offsets must be a non-empty list"):
+        offset_from_null([], [])
+
+
+# drift over the judged edges
+
+def test_held_drift_of_a_ramp():
+    # 1 ps an edge over ten edges: the last five sit 5 ps after the first five
+    offsets = np.r_[np.full(6, -40e-12), 1e-12 * np.arange(10)]
+    assert held_drift(offsets, 10) == pytest.approx(5e-12, rel=1e-9)
+    falling = np.r_[np.full(6, -40e-12), 1e-12 * np.arange(10)[::-1]]
+    assert held_drift(falling, 10) == pytest.approx(-5e-12, rel=1e-9)
+
+
+def test_held_drift_at_rest():
+    offsets = np.r_[-40e-12, -10e-12, np.tile([1e-12, -1e-12], 5)]
+    assert held_drift(offsets, 10) == pytest.approx(0.0, abs=0.5e-12)
+
+
+def test_held_drift_bad_inputs():
+    with pytest.raises(ValueError, match="12 edges asked for, 10 given"):
+        held_drift(np.zeros(10), 12)
+    with pytest.raises(ValueError, match="at least 2"):
+        held_drift(np.zeros(10), 1)
+    with pytest.raises(ValueError, match="offsets holds inf at sample 2"):
+        held_drift([0.0, 0.0, np.inf], 2)
