@@ -436,6 +436,8 @@ def dump_vectors():
 
 def power_saved():
     return [sense_vector(block) for block in BLOCK_SENSES] + dump_vectors()
+
+
 RING_INITIAL = (("xtop.p1", "0"), ("xtop.n1", "{0.7*vdd}"), ("xtop.p2", "{0.7*vdd}"), ("xtop.n2", "0"))
 
 
@@ -665,7 +667,7 @@ def transistor_figures(data, lock_point, nulls, run="transistor"):
 
     # held offset from the fitted null, and whether the loop was at rest while judged
     held = (figures["static_offset_rise_ps"] * 1e-12, figures["static_offset_fall_ps"] * 1e-12)
-    worst, distance = offset_from_null(held, nulls)
+    _, distance = offset_from_null(held, nulls)
     figures["offset_from_null_rise_ps"] = (held[0] - nulls[0]) * 1e12
     figures["offset_from_null_fall_ps"] = (held[1] - nulls[1]) * 1e12
     figures["held_offset_from_null_ps"] = abs(distance) * 1e12
