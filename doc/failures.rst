@@ -1854,3 +1854,160 @@ Three attempts at the CI budget are now recorded: every bench but the loop at ni
 stays in signoff/pending. The loop sets the wall time, since signoff starts it 10 to 15 minutes in behind the rows
 ahead of it in the locked order and its slowest corner then takes 29 to 32 minutes. A transistor run started at the
 loop's equilibrium, which the slow corner's 40 cycles are there to reach, is the next cut of that path.
+
+Loop spur at the equilibrium
+----------------------------
+
+The loop bench's transistor run used to start from the settling run's held fine code with the ring 40 ps early and
+ended, after 20 reference cycles (40 at slow), between the injector's null and the samplers' balance, so its spur was
+1 to 4 dB better than that of the full transistor loop. The transistor run now starts at the loop's equilibrium. The
+settling run gives the offsets at which its transistor samplers held the behavioural ring, for the rising and the
+falling edge, over its 20 held cycles. From the fitted realignment factor and null of each edge follows the free ring
+frequency at which injection alone holds the ring at those offsets (measure.lock.equilibrium_frequency). The fine code
+for that frequency is estimated from the plan run and the fitted gain, and a 20 ns replan of the transistor top at
+that code measures its ring. The code then moves by what is left, up to three replans. At every corner the first code
+was kept, after one replan.
+
+The transistor run starts from that code with the ring 40 ps early from the rising balance, as before. The correction
+sign is therefore still judged on its first edges, where the error is known, and lock_held keeps its three parts: the
+settling run's lock, N ring cycles in each of the transistor run's last ten reference cycles, and a correction of the
+right sign. Injection alone takes the ring back to the balance within about three reference cycles, so every corner
+now runs 20 cycles and judges the last ten. The bench prints the held offset of each edge from its fitted null, the
+drift of the held offset over the judged edges and the range of fine over them.
+
+.. list-table:: Loop bench, schematic; before from the CI run of 35c6eb4, after from signoff sim loop on c661082
+   :header-rows: 1
+
+   * - figure
+     - typical before
+     - typical after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - lock_held
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - fine (settling run, transistor run)
+     - 478, 478 to 477
+     - 478, 472 to 473
+     - 515, 515 to 511
+     - 515, 509 to 508
+     - 462, 462 to 461
+     - 462, 459 to 460
+   * - held offset from the injection crossing, rising and falling (settling run's balance)
+     - −6.3, −8.0 ps (+2.1)
+     - +6.4, +5.3 ps (+1.9, −0.4)
+     - −15.5, −24.6 ps (+2.5)
+     - −0.2, −10.8 ps (+2.2, −13.1)
+     - −0.9, +2.8 ps (+0.5)
+     - +5.0, +8.2 ps (0.0, +5.7)
+   * - held_offset_from_null_ps (rising, falling)
+     - 41.6 (41.6, 36.6)
+     - 54.4 (54.4, 49.9)
+     - 50.8 (50.8, 41.1)
+     - 66.1 (66.1, 54.9)
+     - 37.2 (33.5, 37.2)
+     - 42.6 (39.5, 42.6)
+   * - drift of the held offset over the judged edges
+     - not printed
+     - −0.7 ps
+     - not printed
+     - +2.5 ps
+     - not printed
+     - −0.5 ps
+   * - spur_dbc at clk_out (p1 − n1, p2 − n2)
+     - −37.0 (−38.1, −37.9) dBc
+     - −34.2 (−35.8, −35.1) dBc
+     - −34.3 (−35.1, −35.0) dBc
+     - −32.9 (−34.3, −33.9) dBc
+     - −39.3 (−40.6, −39.9) dBc
+     - −37.5 (−39.2, −38.2) dBc
+   * - power_mw
+     - 2.52
+     - 2.52
+     - 1.97
+     - 1.97
+     - 3.51
+     - 3.51
+   * - transistor run with its replans, CPU minutes
+     - 8.0
+     - 7.4
+     - 13.1
+     - 6.0
+     - 10.1
+     - 9.5
+   * - bench, CPU minutes
+     - 27.1
+     - 26.9
+     - 32.4
+     - 24.8
+     - 30.9
+     - 29.9
+
+The offsets from the null are taken from the nulls that the bench fits at its corner (−48.0 and −44.6 ps at typical,
+−66.3 and −65.7 ps at slow, −34.5 and −34.4 ps at fast). The new row loop_held_offset holds the worse edge's magnitude to 10 ps at every
+corner, and it fails at all three until the samplers balance at the injector's null. The ring held 2 to 6 ps away
+from the settling run's balance, later at typical and fast and earlier on the rising edge at slow, and fine moved by
+one code during each run. The equilibrium is therefore met within about two fine codes (one code moves the held
+crossing by about 3 ps), and the loop was still drifting by 2.5 ps over the judged edges at slow. The spur is now
+within 0.7 dB of the full transistor loop: −34.2 against −34.9 dBc at typical (make loop-full before the running start)
+and −32.9 against −32.56 dBc at slow (a hand run of the full loop to 4.7 us). The slow run no longer crosses fine 512,
+so the 98 ps step at the DAC's major carry is not in its judged cycles. That step is still unexamined.
+
+In the transistor run at the equilibrium every block now has its own supply sense source in the analog top, and the
+blocks account for the whole supply (less than 0.001 µW left at every corner). The DCO includes the DAC's mirror
+branch, which carries the bias current iref, and the current that the fine DAC's legs dump to ground, found from the
+drain current of every dump switch.
+
+.. list-table:: Power by block over the judged cycles, signoff sim loop on c661082, schematic
+   :header-rows: 1
+
+   * - block
+     - typical
+     - slow
+     - fast
+   * - DCO (ring, bank, DAC)
+     - 1.469 mW
+     - 1.109 mW
+     - 2.179 mW
+   * - of which dumped by the fine DAC
+     - 0.128 mW (106.5 µA)
+     - 0.083 mW (73.2 µA)
+     - 0.214 mW (170.0 µA)
+   * - output buffer
+     - 0.394 mW
+     - 0.346 mW
+     - 0.465 mW
+   * - duty corrector
+     - 0.203 mW
+     - 0.187 mW
+     - 0.206 mW
+   * - bias
+     - 0.197 mW
+     - 0.152 mW
+     - 0.275 mW
+   * - samplers A, B and C
+     - 0.066, 0.066, 0.064 mW
+     - 0.042, 0.042, 0.041 mW
+     - 0.105, 0.105, 0.103 mW
+   * - single-to-differential stage
+     - 0.049 mW
+     - 0.043 mW
+     - 0.057 mW
+   * - prescaler
+     - 0.012 mW
+     - 0.011 mW
+     - 0.014 mW
+   * - every analog block
+     - 2.520 mW
+     - 1.973 mW
+     - 3.510 mW
+
+Typical and slow ran side by side with one search process each, and fast ran alone with two. Not run: make
+loop-full at either corner (at slow it takes several hours), the agreement bench, whose decks include the analog top
+with its new sense sources, and a CI run.
