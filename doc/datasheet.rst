@@ -673,13 +673,13 @@ drawn.
      - loop (two-run form), met
    * - reference spur after offset trim, 600 MHz
      - ≤ −32 dBc
-     - −33.7 dBc
+     - −32.9 dBc
      - slow
      - schematic
      - loop, met
    * - reference spur (stretch)
      - ≤ −35 dBc
-     - −33.7 dBc
+     - −32.9 dBc
      - slow
      - schematic
      - loop, not met
@@ -856,10 +856,12 @@ The first transistor loop from preset codes to a held lock took 36 to 50 CPU min
 the specification's two-run form at N = 12. The settling run starts in INJECT with a 150 ps phase error, with the front
 end, bias and samplers as transistors, the controller in d_cosim (Verilator), and the DCO and prescaler as
 behavioural sources fitted at the corner. The transistor run then starts every analog block from the lock that the
-settling run reached and judges N ring cycles in each reference cycle, the sign of the correction, the spur and the
-power. At slow the spur comes from the last ten of 40 transistor cycles.
+settling run reached, at the loop's equilibrium (fine preloaded so that injection alone holds the ring at the
+settling run's balance, the ring 40 ps early), and judges N ring cycles in each reference cycle, the sign of the
+correction, the spur, the held offset from the fitted injector null and the power by block over the last ten of 20
+cycles at every corner.
 
-.. list-table:: Loop bench, CI signoff run, schematic
+.. list-table:: Loop bench, signoff sim loop on c661082, schematic
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -870,35 +872,31 @@ power. At slow the spur comes from the last ten of 40 transistor cycles.
    * - band, fine, trim, duty code found at the corner
      - 6, 468, 30, 61
      - 2, 528, 29, 55
-     - 15, 438, 30, 63
-   * - realignment factor, rising and falling edge
-     - 0.525, 0.504
-     - 0.517, 0.526
-     - 0.428, 0.438
-   * - injection lock range
-     - 0.37%
-     - 0.37%
-     - 0.29%
+     - 15, 439, 30, 63
    * - lock flag in the settling run
      - 2.81 us
-     - 3.08 us
+     - 3.10 us
      - 2.81 us
    * - transistor run, N ring cycles a reference cycle and correction sign
      - both right, lock_held 1
      - both right, lock_held 1
      - both right, lock_held 1
    * - static offset of the ring crossing from the injection crossing
-     - −13.6 ps
-     - −11.1 ps
-     - −10.5 ps
+     - +5.9 ps
+     - −5.5 ps
+     - +6.6 ps
+   * - held offset from the fitted injector null, worse edge
+     - 54.4 ps
+     - 66.1 ps
+     - 42.6 ps
    * - largest spur at clk_out, at twice the reference
-     - −38.8 dBc
-     - −33.7 dBc
-     - −43.4 dBc
+     - −34.2 dBc
+     - −32.9 dBc
+     - −37.5 dBc
    * - the same at p1 − n1 and p2 − n2
-     - −39.6, −39.6 dBc
-     - −35.0, −34.6 dBc
-     - −44.0, −44.0 dBc
+     - −35.8, −35.1 dBc
+     - −34.3, −33.9 dBc
+     - −39.2, −38.2 dBc
 
 The logic bench (Verilator around the model with the typical set) relocks 11.9 us after the reference returns from a
 2 us stop and 11.8 us after N changes from 12 to 10. Its 16 cases include a sampler offset beyond the trim range,
@@ -1001,51 +999,59 @@ CI signoff run at slow, which gave the same five lines and total to four digits.
 Power
 ~~~~~
 
-The specification's power row is judged on the loop bench's transistor run, which feeds every analog block from one
-supply, so it gives no split by block. Two block benches print the supply power of their own block at their own
-operating point. Those figures are listed below. They are not a split of the loop's figure and are not subtracted
-from it. The bias, the front end and the samplers have no power figure of their own, and the logic's power comes from
-the flow with OpenSTA's default activity on every clock.
+The specification's power row is judged on the loop bench's transistor run, in which every analog block draws its
+supply through a sense source of its own, so the blocks account for the whole figure (less than 0.001 µW left at every
+corner). The DCO includes the DAC's mirror branch, and the current that the fine DAC's legs dump to ground is shown on
+its own. The logic's power comes from the flow with OpenSTA's default activity on every clock.
 
-.. list-table:: Supply power, CI signoff run, schematic
+.. list-table:: Supply power over the judged cycles in lock at 600 MHz, signoff sim loop on c661082, schematic
    :header-rows: 1
-   :widths: 46 12 12 12 18
+   :widths: 46 18 18 18
 
-   * - block and condition
+   * - block
      - typical
      - slow
      - fast
-     - run
-   * - every analog block, locked at 600 MHz
-     - 2.52 mW
-     - 1.97 mW
-     - 3.51 mW
-     - loop, transistor run
-   * - DCO (ring with injectors, bank, DAC), free-running at its 600 MHz code, injection disabled
-     - 1.48 mW
-     - 1.10 mW
-     - 2.21 mW
-     - dco
-   * - output buffer into 200 fF, driven by a 600 MHz pair
-     - 0.38 mW
-     - 0.33 mW
-     - 0.45 mW
-     - outbuf
-   * - prescaler on the output buffer's clk_div
+   * - DCO (ring with injectors, bank, DAC)
+     - 1.469 mW
+     - 1.109 mW
+     - 2.179 mW
+   * - of which the fine DAC dumps
+     - 0.128 mW
+     - 0.083 mW
+     - 0.214 mW
+   * - output buffer
+     - 0.394 mW
+     - 0.346 mW
+     - 0.465 mW
+   * - duty corrector
+     - 0.203 mW
+     - 0.187 mW
+     - 0.206 mW
+   * - bias
+     - 0.197 mW
+     - 0.152 mW
+     - 0.275 mW
+   * - samplers A, B and C
+     - 0.196 mW
+     - 0.125 mW
+     - 0.313 mW
+   * - single-to-differential stage
+     - 0.049 mW
+     - 0.043 mW
+     - 0.057 mW
+   * - prescaler
      - 0.012 mW
      - 0.011 mW
      - 0.014 mW
-     - outbuf
-   * - bias, front end, samplers
-     - not measured
-     - not measured
-     - not measured
-     -
+   * - every analog block
+     - 2.520 mW
+     - 1.973 mW
+     - 3.510 mW
    * - logic, every clock running at OpenSTA's default activity
      - 10.1 mW
      - not run
      - not run
-     - flow
 
 Crossings
 ---------

@@ -45,9 +45,10 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | output duty (stretch) | 47 to 53% | 50.45 to 50.63% | every corner | schematic, CI signoff run, outbuf bench | met |
 | lock on transistors, typical | lock_held = 1 | 1 (settling run flag at 2.81 us; transistor run with N = 12 cycles in every reference cycle and a correction of the right sign) | typical | schematic, CI signoff run, loop bench (two-run form) | met |
 | lock on transistors, every corner | lock_held = 1 | 1 at typical, fast and slow | every corner | schematic, CI signoff run, loop bench (two-run form) | met |
-| reference spur after offset trim | ≤ −32 dBc | −34.3 dBc at clk_out (p1 − n1 −35.1, p2 − n2 −35.0 dBc) | slow | schematic, CI signoff run, loop bench (40 transistor cycles, spur from the last ten) | met |
-| reference spur (stretch) | ≤ −35 dBc | −34.3 dBc at slow (−37.0 typical, −39.3 fast) | slow | as above | unmet (stretch) |
-| power at 600 MHz, every analog block | ≤ 10 mW | 2.52 mW | typical | schematic, CI signoff run, loop bench (transistor run) | met |
+| reference spur after offset trim | ≤ −32 dBc | −32.9 dBc at clk_out (p1 − n1 −34.3, p2 − n2 −33.9 dBc) | slow | schematic, loop bench on c661082 (transistor run at the loop's equilibrium, spur from the last ten of 20 cycles) | met |
+| reference spur (stretch) | ≤ −35 dBc | −32.9 dBc at slow (−34.2 typical, −37.5 fast) | slow | as above | unmet (stretch) |
+| held offset of the ring from the injector's null (project row) | ≤ 10 ps | 66.1 ps (54.4 typical, 42.6 fast) | slow | schematic, loop bench on c661082 | unmet |
+| power at 600 MHz, every analog block | ≤ 10 mW | 2.52 mW | typical | schematic, loop bench on c661082 (transistor run) | met |
 | lock time from reset | ≤ 20 us | 13.67 us (13.55 slow, 13.05 fast) | typical | model fitted at each corner, CI signoff run, model bench | met |
 | integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.11 ps (an estimate) | slow | model/noise.py on fits of the schematic, CI signoff run, model bench | met (estimate) |
 | integrated jitter (stretch) | ≤ 7 ps rms | 3.11 ps (an estimate) | slow | as above | met (estimate) |
@@ -69,20 +70,37 @@ CI also applies three planted faults to copies of the project, and signoff must 
 
 ## The closed loop
 
-The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 12. It first finds its codes at its corner by short runs: the DCC code from the front end loaded by the injector and the samplers, the sampler trim with the inputs shorted (one search serves A, B and C, which are the same cell on the same clock), and the band and fine code for 600 MHz from the DCO alone (model/fit.py). A 64 ns start run then takes the whole top from its static operating point, with the reference starting at 24 ns, and saves every node voltage, with the DAC mirror's gate and input set back to their running levels, and every later transistor run starts from that state. The plan run at the fitted code gives the ring frequency that the behavioural ring of the settling run takes. The settling run has the front end, bias and samplers as transistors, ilpll_ctrl acting through d_cosim (Verilator) from INJECT on the preset codes with a 150 ps initial phase error, and the DCO and prescaler as behavioural sources fitted at the corner. The transistor run then starts every block as transistors from the lock that the settling run reached, and judges N ring cycles in each reference cycle, the sign of the correction, the spur at clk_out beside those of p1 − n1 and p2 − n2, and the power. The controller runs at the register default gains (ki_shift 3).
+The loop bench (`benches/loop.py`) runs the specification's two-run form at N = 12. It first finds its codes at its corner by short runs: the DCC code from the front end loaded by the injector and the samplers, the sampler trim with the inputs shorted (one search serves A, B and C, which are the same cell on the same clock), and the band and fine code for 600 MHz from the DCO alone (model/fit.py). A 64 ns start run then takes the whole top from its static operating point, with the reference starting at 24 ns, and saves every node voltage, with the DAC mirror's gate and input set back to their running levels, and every later transistor run starts from that state. The plan run at the fitted code gives the ring frequency that the behavioural ring of the settling run takes. The settling run has the front end, bias and samplers as transistors, ilpll_ctrl acting through d_cosim (Verilator) from INJECT on the preset codes with a 150 ps initial phase error, and the DCO and prescaler as behavioural sources fitted at the corner. The transistor run then starts every block as transistors at the loop's equilibrium: the settling run gives the offsets at which its samplers held the ring, the fitted realignment factor and null of each edge give the free ring frequency at which injection alone holds the ring there, and a short replan of the top fixes the fine code for it. The ring starts 40 ps early from that balance, so the correction's sign is judged on the first edges, and injection brings it back within about three reference cycles. The run lasts 20 reference cycles at every corner and judges N ring cycles in each of the last ten, the sign of the correction, the spur at clk_out beside those of p1 − n1 and p2 − n2, the held offset of the ring from the fitted null, and the power of every block through a sense source in each block's supply. The controller runs at the register default gains (ki_shift 3).
 
-| figure (loop bench, first CI signoff run of 763e076, schematic) | typical | slow | fast |
+| figure (loop bench, signoff sim loop on c661082, schematic) | typical | slow | fast |
 |---|---|---|---|
 | codes | band 6, fine 468, trim 30, DCC code 61 | band 2, fine 528, trim 29, DCC code 55 | band 15, fine 439, trim 30, DCC code 63 |
-| plan run, free ring at the fitted code | 598.15 MHz | 599.73 MHz | 597.07 MHz |
-| settling run | lock flag at 2.81 us, fine held at 478 | lock flag at 3.12 us, fine held at 515 | lock flag at 2.81 us, fine held at 462 |
-| transistor run | N cycles in every reference cycle, correction sign right, lock_held 1 | the same with 40 cycles, lock_held 1 | the same, lock_held 1 |
-| static offset of the ring crossing from the injection crossing (rising, falling) | −7.2 ps (−6.3, −8.0) | −20.1 ps (−15.5, −24.6) | +0.9 ps (−0.9, +2.8) |
-| largest reference spur, at clk_out (p1 − n1, p2 − n2) | −37.0 dBc (−38.1, −37.9) | −34.3 dBc (−35.1, −35.0) | −39.3 dBc (−40.6, −39.9) |
+| plan run, free ring at the fitted code | 598.15 MHz | 599.71 MHz | 597.06 MHz |
+| settling run | lock flag at 2.81 us, fine held at 478 | lock flag at 3.10 us, fine held at 515 | lock flag at 2.81 us, fine held at 462 |
+| transistor run | from fine 472, N cycles in every reference cycle, correction sign right, lock_held 1 | from fine 509, the same | from fine 459, the same |
+| static offset of the ring crossing from the injection crossing (rising, falling) | +5.9 ps (+6.4, +5.3) | −5.5 ps (−0.2, −10.8) | +6.6 ps (+5.0, +8.2) |
+| held offset from the fitted null, worse edge | 54.4 ps | 66.1 ps | 42.6 ps |
+| largest reference spur, at clk_out (p1 − n1, p2 − n2) | −34.2 dBc (−35.8, −35.1) | −32.9 dBc (−34.3, −33.9) | −37.5 dBc (−39.2, −38.2) |
 | power of the analog blocks | 2.52 mW | 1.97 mW | 3.51 mW |
-| CPU minutes (codes with the start and plan runs, settling, transistor) | 7.3, 12.0, 7.4 (26.6 in all) | 7.1, 12.3, 10.7 (30.1) | 7.5, 13.3, 8.4 (29.3) |
+| CPU minutes (codes with the start and plan runs, settling, transistor with its replans) | 8.2, 11.3, 7.4 (26.9 in all) | 7.9, 10.9, 6.0 (24.8) | 8.0, 12.5, 9.5 (29.9) |
 
-Before the ring was started from its running state, an injected anchor run had to wait out the fall of the ring's frequency after a static start, and the transistor run read a ring whose unpulled frequency was still falling, so its spur was 1.8 dB (typical) and 4.1 dB (fast) more optimistic than now (doc/failures.rst, Loop bench started from the running ring). The bench takes 26.6 to 30.1 CPU minutes a corner in that run and up to 32.9 in the slower runs, at or over the 30 minutes that the two-run form is meant for. `make loop-falling` runs the two-run form with the ring started at the falling crossing of p1 − n1. At typical, before the running start, it gave lock_held 1 with correction sign +1, a static offset of −16.9 ps, a spur of −41.7 dBc at clk_out and 2.52 mW in 39.9 CPU minutes (loop bench, LOOP_CROSSING=falling, typical, schematic); it was not run again. `make loop-full` runs the whole loop on transistors from INJECT with a 150 ps error and keeps its figures in doc/loop_full_typical.txt. At typical the lock flag rose at 2.81 us and lock held for 21 reference cycles, with a phase wander of 1.1 ps peak to peak and a static offset of +2.5 ps, in 77.9 CPU minutes (schematic, before the running start). Its spur at clk_out was −34.9 dBc (−36.3 dBc at p1 − n1, −35.7 dBc at p2 − n2). The full loop settles where the sampler balances, 51 ps from the injector's null, so the injection does work at every edge, and the two-run form's transistor run ends before the loop gets there. Its spur at slow is therefore still optimistic, and moving the sampler's balance to the injector's null is open (signoff/pending, spur_sampler_balance).
+Power by block over the judged cycles (same runs):
+
+| block | typical | slow | fast |
+|---|---|---|---|
+| DCO (ring, bank, DAC) | 1.469 mW | 1.109 mW | 2.179 mW |
+| of which the fine DAC dumps | 0.128 mW (106.5 µA) | 0.083 mW (73.2 µA) | 0.214 mW (170.0 µA) |
+| output buffer | 0.394 mW | 0.346 mW | 0.465 mW |
+| duty corrector | 0.203 mW | 0.187 mW | 0.206 mW |
+| bias | 0.197 mW | 0.152 mW | 0.275 mW |
+| samplers A, B and C | 0.066, 0.066, 0.064 mW | 0.042, 0.042, 0.041 mW | 0.105, 0.105, 0.103 mW |
+| single-to-differential stage | 0.049 mW | 0.043 mW | 0.057 mW |
+| prescaler | 0.012 mW | 0.011 mW | 0.014 mW |
+| every analog block | 2.520 mW | 1.973 mW | 3.510 mW |
+
+Typical and slow ran side by side and fast alone. Until c661082 the transistor run started from the settling run's held fine code and ended, after 20 cycles (40 at slow), between the injector's null and the samplers' balance, so its spur read −37.0, −34.3 and −39.3 dBc, 1 to 4 dB better than the full loop (doc/failures.rst, Loop spur at the equilibrium).
+
+Before the ring was started from its running state, an injected anchor run had to wait out the fall of the ring's frequency after a static start, and the transistor run read a ring whose unpulled frequency was still falling, so its spur was 1.8 dB (typical) and 4.1 dB (fast) more optimistic than now (doc/failures.rst, Loop bench started from the running ring). The bench took 26.6 to 32.9 CPU minutes a corner in the CI runs before the equilibrium start, at or over the 30 minutes that the two-run form is meant for, and 24.8 to 29.9 in the runs above. `make loop-falling` runs the two-run form with the ring started at the falling crossing of p1 − n1. At typical, before the running start, it gave lock_held 1 with correction sign +1, a static offset of −16.9 ps, a spur of −41.7 dBc at clk_out and 2.52 mW in 39.9 CPU minutes (loop bench, LOOP_CROSSING=falling, typical, schematic); it was not run again. `make loop-full` runs the whole loop on transistors from INJECT with a 150 ps error at typical and at slow (make loop-full-typical, loop-full-slow) and keeps each run's figures in doc/loop_full_typical.txt and doc/loop_full_slow.txt. Neither has been run since the running start and the equilibrium start, and the slow one takes several hours. At typical the lock flag rose at 2.81 us and lock held for 21 reference cycles, with a phase wander of 1.1 ps peak to peak and a static offset of +2.5 ps, in 77.9 CPU minutes (schematic, before the running start). Its spur at clk_out was −34.9 dBc (−36.3 dBc at p1 − n1, −35.7 dBc at p2 − n2). The full loop settles where the sampler balances, 51 ps from the injector's null, so the injection does work at every edge. The two-run form's transistor run now starts at that equilibrium and reads −34.2 dBc at typical, within 0.7 dB of the full loop, and −32.9 dBc at slow against −32.56 dBc from a hand run of the full loop. Moving the samplers' balance to the injector's null is open (signoff/pending, spur_sampler_balance and loop_held_offset).
 
 ![lock transient](doc/plots/settling_corners.png)
 
@@ -101,7 +119,7 @@ python3 -m pip install -r requirements.txt && make netlist && python3 -m pytest 
 make && signoff sim signoff/ilpll.toml loop --corner typical                    # the closed loop on transistors at typical, prints lock_held
 ```
 
-The loop bench takes about 27 to 33 CPU minutes a corner (CI signoff runs of 763e076 and a52a444), two ngspice processes at most.
+The loop bench takes about 25 to 30 CPU minutes a corner (signoff sim loop on c661082), two ngspice processes at most.
 
 ## CI time
 
