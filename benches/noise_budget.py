@@ -47,14 +47,18 @@ def main():
     print(f"# corner {spicerun.corner()['name']}, band {fits.band}, fine {fits.fine}, beta {fits.beta:.3f}, "
           f"kdco {fits.kdco_hz_per_code / 1e3:.1f} kHz a code")
     print(result.table())
-    for name in ("ring_mhz", "vring_v", "dac_step_na", "kick_spread_ps", "isf_fit_error", "front_end_repeat_ps", "cpu_minutes"):
+    for name in ("ring_mhz", "vring_v", "dac_step_na", "kick_spread_ps", "isf_fit_error", "front_end_repeat_ps",
+                 "sampler_level_v", "sampler_noise_mv", "sampler_left_out", "crossing_slope_v_per_ns", "sampler_noise_ps",
+                 "outbuf_repeat_ps", "cpu_minutes"):
         print(f"{name} = {result.details[name]:.4g}")
     print(f"detector_rms_ps = {result.detector_rms_ps:.4g}")
 
     # the same sources under other integral gains of the loop
     for shift in (1, 2, 4, 5):
         other = noise.assemble(dataclasses.replace(fits, ki_shift=shift), result.offset_hz,
-                               result.details["oscillator_phase"], result.details["edge_timing"])
+                               result.details["oscillator_phase"], result.details["edge_timing"],
+                               detector_timing=result.details["detector_timing"],
+                               output_timing=result.details["output_timing"])
         print(f"jitter_ki_shift{shift}_ps = {other.total_ps:.4g}")
 
     table = np.column_stack([result.offset_hz] + [noise.ssb_dbc(result.phase_psd[source]) for source in noise.SOURCES])

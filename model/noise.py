@@ -20,7 +20,21 @@ ESTIMATE = ("random jitter estimate: ngspice has no periodic noise analysis and 
 LOW_HZ = 10e3
 HIGH_HZ = 25e6
 REFERENCE_FLOOR_DBC = -150.0
-SOURCES = ("reference", "front_end", "ring", "bias_dac", "quantisation")
+SOURCES = ("reference", "front_end", "ring", "bias_dac", "quantisation", "sampler", "output_buffer")
+ORIGINS = {
+    "reference": ("a flat floor of -150 dBc/Hz at the reference, assumed", "no deck"),
+    "front_end": ("dcc and s2d devices at the injection edge, kicked sensitivity and .noise across each transition",
+                  "noise_front_end, noise_front_end_kicks, noise_front_end_bias"),
+    "ring": ("ring core and band bank devices through the impulse sensitivity",
+             "noise_ring_start, noise_ring_kicks, noise_ring_bias"),
+    "bias_dac": ("bias cell and fine DAC current noise into vring", "noise_dac"),
+    "quantisation": ("fine code rounding and the bang-bang decisions, from the fitted DCO gain", "no deck"),
+    "sampler": ("sampler A's switch channels and input devices in track, .noise at its input over the ring's "
+                "crossing slope, as detector noise", "noise_sampler, noise_ring_kicks"),
+    "output_buffer": ("output buffer devices at clk_out, kicked sensitivity and .noise across each transition",
+                      "noise_ring_start, noise_ring_kicks, noise_outbuf_bias"),
+}
+SAMPLER_BAND_DB = 20.0
 POINTS_PER_DECADE = 40
 FINE_FRACTION_BITS = 8
 
@@ -352,6 +366,70 @@ def edge_timing_noise(frequency, edges, grid, injection_hz):
     return 2 * np.mean(variance) / injection_hz + (slow[0] + slow[1]) / 4
 
 
+def held_variance(frequency, output_psd, gain, band_db=SAMPLER_BAND_DB):
+    """Variance (V^2) at a sampler's input of the noise that its hold node carries in track.
+
+    output_psd: one-sided density at the hold node (V^2/Hz); gain: magnitude of the transfer from
+    the input to the hold node at the same frequencies. The density is integrated up to the
+    frequency where the gain has fallen band_db below its lowest-frequency value and divided by
+    that gain squared. Above that frequency the switch passes little of its input, and the
+    transistor model's induced gate noise keeps growing, so the rest is left out; the share left
+    out is returned with the variance.
+    """
+    frequency, output_psd = check_spectrum(frequency, output_psd, "hold node noise")
+    gain = np.asarray(gain, dtype=float)
+    if gain.shape != frequency.shape or not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise ValueError("hold node gain: not a positive finite value at every frequency")
+    low = gain[0]
+    fallen = np.nonzero(gain < low * 10 ** (-band_db / 20))[0]
+    if len(fallen) == 0:
+        raise ValueError(f"the hold node gain never falls {band_db:g} dB below {low:.4g} up to {frequency[-1]:.4g} Hz")
+    stop = fallen[0]
+    ratio = (low * 10 ** (-band_db / 20) - gain[stop - 1]) / (gain[stop] - gain[stop - 1])
+    top = math.exp(math.log(frequency[stop - 1]) + ratio * (math.log(frequency[stop]) - math.log(frequency[stop - 1])))
+    grid = np.logspace(math.log10(frequency[0]), math.log10(top), max(int(math.log10(top / frequency[0]) * 200), 2) + 1)
+    kept = float(np.trapezoid(resample(frequency, output_psd, grid, "hold node noise"), grid))
+    whole = float(np.trapezoid(output_psd, frequency))
+    return kept / low ** 2, max(1 - kept / whole, 0.0) if whole > 0 else 0.0
+
+
+def crossing_slopes(time, positive, negative):
+    """Slopes (V/s) of positive - negative at its rising and its falling crossings, each the median
+    over the crossings found, from the neighbouring samples of each crossing."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
+    if time.ndim != 1 or difference.shape != time.shape or len(time) < 3:
+        raise ValueError(f"{difference.shape} differences for {time.shape} times")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(difference)) or np.any(np.diff(time) <= 0):
+        raise ValueError("times must be finite and rise, and every voltage finite")
+    slopes = {}
+    for direction, sign in (("rise", 1), ("fall", -1)):
+        where = np.nonzero((sign * difference[:-1] < 0) & (sign * difference[1:] >= 0))[0]
+        if len(where) == 0:
+            raise ValueError(f"no {direction} crossing of the difference")
+        slopes[direction] = float(np.median(np.abs(difference[where + 1] - difference[where]) / (time[where + 1] - time[where])))
+    return slopes
+
+
+def decision_sigma(variance, slopes):
+    """Timing error (s rms) of a decision from the voltage variance at the sampler's input (V^2),
+    through the shallower of the crossing slopes (V/s)."""
+    if not (math.isfinite(variance) and variance >= 0):
+        raise ValueError(f"sampler variance {variance} V^2 is not a variance")
+    if set(slopes) != {"rise", "fall"} or not all(math.isfinite(value) and value > 0 for value in slopes.values()):
+        raise ValueError(f"crossing slopes {slopes} must be a positive rise and fall")
+    return math.sqrt(variance) / min(slopes.values())
+
+
+def detector_noise(frequency, sigma_s, decision_hz):
+    """One-sided timing density (s^2/Hz) of independent decisions at decision_hz, each with sigma_s
+    of timing error: white up to half the decision rate, where its variance is all used."""
+    frequency = _frequency(frequency)
+    if not (sigma_s >= 0 and math.isfinite(sigma_s)) or not decision_hz > 0:
+        raise ValueError(f"sampler noise {sigma_s} s at {decision_hz} Hz is not a timing error at a rate")
+    return np.where(frequency <= decision_hz / 2, 2 * sigma_s ** 2 / decision_hz, 0.0)
+
+
 def frequency_to_phase(frequency, fractional_psd, carrier_hz):
     """Phase density (rad^2/Hz) at carrier_hz from a fractional frequency density."""
     frequency = _frequency(frequency)
@@ -394,7 +472,11 @@ class Budget:
 
     def table(self):
         lines = [f"# {self.note}",
-                 f"# integrated {LOW_HZ / 1e3:g} kHz to {HIGH_HZ / 1e6:g} MHz at {self.carrier_hz / 1e6:g} MHz"]
+                 f"# integrated {LOW_HZ / 1e3:g} kHz to {HIGH_HZ / 1e6:g} MHz at {self.carrier_hz / 1e6:g} MHz",
+                 "# line, source and the decks of this run that made it"]
+        for source in SOURCES:
+            origin, decks = ORIGINS[source]
+            lines.append(f"#   jitter_{source}_ps: {origin} ({decks})")
         for source in SOURCES:
             lines.append(f"jitter_{source}_ps = {self.jitter_ps[source]:.4g}")
         lines.append(f"jitter_ps = {self.total_ps:.4g}")
@@ -408,11 +490,14 @@ def offsets(low=LOW_HZ, high=None, fits=None):
     return np.logspace(math.log10(low / 10), math.log10(high), int(math.log10(high / low * 10) * POINTS_PER_DECADE) + 1)
 
 
-def combine(fits, offset, oscillator_phase, edge_timing, iterations=60):
+def combine(fits, offset, oscillator_phase, edge_timing, detector_timing=None, output_timing=None, iterations=60):
     """Output phase density by source through the locked loop, and the detector's rms phase error.
 
     oscillator_phase: {source: free-running ring phase density, rad^2/Hz at the carrier}.
     edge_timing: {source: injection edge timing density, s^2/Hz}.
+    detector_timing: {source: timing density at the detector's input, s^2/Hz}, which the loop
+    follows as if the reference had moved but the injection never sees.
+    output_timing: {source: timing density added after the ring, s^2/Hz}, outside the loop.
     The bang-bang detector's gain depends on the rms phase error that it sees, which depends on
     the gain, so the two are found together over the whole offset grid. The detector's own
     quantisation comes out as the source "detector".
@@ -420,14 +505,17 @@ def combine(fits, offset, oscillator_phase, edge_timing, iterations=60):
     carrier = fits.carrier_hz
     quantisation = 2 * (1 - 2 / np.pi) / fits.ref_hz
     edge_phase = {source: timing_to_phase(psd, carrier) for source, psd in edge_timing.items()}
+    detector_phase = {source: timing_to_phase(psd, carrier) for source, psd in (detector_timing or {}).items()}
 
     def error(sigma):
         gain = detector_gain(sigma)
+        loop = open_loop(offset, fits, gain)
         oscillator = np.abs(oscillator_transfer(offset, fits, gain)) ** 2
         residual = np.abs(reference_transfer(offset, fits, gain) - 1) ** 2
         detector = np.abs(detector_transfer(offset, fits, gain)) ** 2
         density = sum(oscillator * psd for psd in oscillator_phase.values()) + detector * quantisation
         density = density + sum(residual * psd for psd in edge_phase.values())
+        density = density + sum(np.abs(1 / (1 + loop)) ** 2 * psd for psd in detector_phase.values())
         return math.sqrt(np.trapezoid(density, offset))
 
     sigma = 2 * np.pi * carrier * 1e-12
@@ -443,15 +531,22 @@ def combine(fits, offset, oscillator_phase, edge_timing, iterations=60):
     reference = np.abs(reference_transfer(offset, fits, gain)) ** 2
     output = {source: oscillator * psd for source, psd in oscillator_phase.items()}
     output.update({source: reference * psd for source, psd in edge_phase.items()})
+    loop = open_loop(offset, fits, gain)
+    output.update({source: np.abs(loop / (1 + loop)) ** 2 * psd for source, psd in detector_phase.items()})
+    output.update({source: timing_to_phase(psd, carrier) for source, psd in (output_timing or {}).items()})
     output["detector"] = np.abs(detector_transfer(offset, fits, gain)) ** 2 * quantisation
     return output, sigma
 
 
-def assemble(fits, offset, oscillator_phase, edge_timing, details=None):
-    """A Budget from free-running ring sources and edge timing sources, each named in SOURCES;
-    the detector's quantisation is added to the quantisation line."""
+def assemble(fits, offset, oscillator_phase, edge_timing, details=None, detector_timing=None, output_timing=None):
+    """A Budget from free-running ring sources, edge timing sources, detector input sources and
+    sources after the ring, each named in SOURCES; the detector's quantisation is added to the
+    quantisation line."""
     fits = Fits.take(fits)
-    output, sigma = combine(fits, offset, oscillator_phase, edge_timing)
+    named = [*oscillator_phase, *edge_timing, *(detector_timing or {}), *(output_timing or {})]
+    if len(named) != len(set(named)):
+        raise ValueError(f"a source is given twice among {sorted(named)}")
+    output, sigma = combine(fits, offset, oscillator_phase, edge_timing, detector_timing, output_timing)
     detector = output.pop("detector")
     output["quantisation"] = output.get("quantisation", 0 * offset) + detector
     unknown = set(output) - set(SOURCES)

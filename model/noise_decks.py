@@ -22,6 +22,7 @@ STAGES = (("p1", "n1"), ("p2", "n2"), ("p3", "n3"))
 KICKED = ("stage1_", "stage2_", "stage3_")
 QUIET = "quiet_"
 QUIET_VRING = "xquiet_ring.xdco.vring"
+OUTBUF = "outbuf_"
 
 SETTLE_PERIODS = 6
 KICK_SPACING = 3
@@ -43,6 +44,12 @@ SHORTEST_TRANSITION = 150e-12
 FRONT_END_INSTANTS = 5
 FRONT_END_SETTLE = 1
 BIT_OHMS = 2000
+SAMPLER_FREQUENCIES = "dec 20 1k 10t"
+OUTBUF_KICK = 0.2e-15
+OUTBUF_KICK_SPACING = 2
+OUTBUF_SWING = 0.1
+OUTBUF_INSTANTS = 5
+WIRE_CLK_OUT = "10f"
 
 
 class NoiseRunError(RuntimeError):
@@ -87,6 +94,7 @@ def ring_cell(band, fine):
               "* output buffer, serializer pin and prescaler",
               "Xob vdd 0 p2 n2 clk_out clk_div outbuf",
               "Xload clk_out 0 cap_cmim w=11.55u l=11.55u",
+              f"Xw_clk_out clk_out 0 cparasitic c={WIRE_CLK_OUT}",
               "Xw_clk_div clk_div 0 cparasitic c=4f",
               "Xps vdd 0 clk_div div8 prescaler",
               "Xw_div8 div8 0 cparasitic c=10f",
@@ -106,7 +114,7 @@ def _kick_sources(kicks):
     return lines
 
 
-def _ring_deck(name, band, fine, stop, step, copies, kicks=()):
+def _ring_deck(name, band, fine, stop, step, copies, kicks=(), extra=()):
     vdd = spicerun.corner()["vdd"]
     start, vectors, lines = [], [], [ring_cell(band, fine)]
     for prefix in copies:
@@ -114,8 +122,10 @@ def _ring_deck(name, band, fine, stop, step, copies, kicks=()):
         lines.append(f"X{prefix}ring vdd {' '.join(nodes)} noise_ring")
         start += [f"v({prefix}{node})={level:.3f}" for node, level in (("p1", 0), ("n1", 0.7 * vdd), ("p2", 0.7 * vdd), ("n2", 0))]
         vectors += [f"v({node})" for node in nodes]
+        if prefix in (QUIET, OUTBUF):
+            vectors += [f"v({outbuf_node(prefix, net)})" for net in outbuf_path()]
     vectors.append(f"v({QUIET_VRING})")
-    return "\n".join(lines + ["* kicks"] + _kick_sources(kicks) + [
+    return "\n".join(lines + ["* kicks"] + _kick_sources(kicks) + list(extra) + [
         ".ic " + " ".join(start),
         ".control",
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -135,7 +145,7 @@ def ring_start(band, fine, period_guess):
     rising = times[~falling]
     if len(rising) < 4:
         raise NoiseRunError(f"the ring made only {len(rising)} cycles in {SETTLE_PERIODS + 1} expected periods")
-    return float(np.median(np.diff(rising[-4:]))), float(rising[-1])
+    return float(np.median(np.diff(rising[-4:]))), float(rising[-1]), wave
 
 
 def kick_plan(period, start):
@@ -153,13 +163,16 @@ def kick_plan(period, start):
 def ring_kicked(band, fine, period_guess):
     """A quiet copy of the ring and one kicked copy a stage, in one transient from the same start,
     so that every copy shares every time step and the quiet one gives the unkicked crossings."""
-    period, start = ring_start(band, fine, period_guess)
+    period, start, start_wave = ring_start(band, fine, period_guess)
     plan = kick_plan(period, start)
-    stop = plan[-1][2] + (KICK_SPACING + 2) * period
+    outbuf_plan = outbuf_kick_plan(outbuf_transitions(start_wave, period), period, start)
+    stop = max(plan[-1][2], outbuf_plan[-1][3]) + (KICK_SPACING + 2) * period
     sources = [(prefix + node, time) for prefix, node, time in plan]
-    deck = _ring_deck("noise_ring_kicks", band, fine, stop, period / STEPS_PER_PERIOD, list(KICKED) + [QUIET], sources)
+    extra = _outbuf_kick_sources(outbuf_plan)
+    deck = _ring_deck("noise_ring_kicks", band, fine, stop, period / STEPS_PER_PERIOD, list(KICKED) + [QUIET, OUTBUF],
+                      sources, extra)
     spicerun.run("noise_ring_kicks", deck)
-    return plan, read_wrdata(spicerun.folder() / "noise_ring_kicks.txt")
+    return plan, outbuf_plan, read_wrdata(spicerun.folder() / "noise_ring_kicks.txt")
 
 
 def _column(wave, node):
@@ -186,9 +199,10 @@ def isf_kicks(band, fine, period_guess):
 
     Returns the period, a list of (node, phase in cycles from the rising crossing of p1 - n1,
     lasting delay of the crossings per kick charge in s/C, time), the largest spread of the delay
-    between two kicks (s), and the waveform for the bias points."""
-    plan, wave = ring_kicked(band, fine, period_guess)
-    return kick_response(plan, wave)
+    between two kicks (s), the waveform for the bias points, and the output buffer's kicks, which
+    the same run carries on a copy of its own."""
+    plan, outbuf_plan, wave = ring_kicked(band, fine, period_guess)
+    return (*kick_response(plan, wave), outbuf_plan)
 
 
 def kick_response(plan, wave):
@@ -637,6 +651,243 @@ def ring_isf(kicks, phases):
     return isf, residual
 
 
+def cell_devices(cell):
+    """Devices of a cell in the netlist that signoff gives, as (name, model, terminals)."""
+    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    devices, inside = [], False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == cell
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            break
+        if inside and words[0][0].lower() == "x":
+            terminals = [word.lower() for word in words[1:] if "=" not in word]
+            devices.append((words[0].lower(), terminals[-1], terminals[:-1]))
+    if not devices:
+        raise NoiseRunError(f"no devices of {cell} in {os.environ['SIGNOFF_NETLIST']}")
+    return devices
+
+
+def outbuf_path(output="clk_out"):
+    """Nets of the output buffer that can move the edge at output: from output back through the
+    gates and channels that drive it and the plates that couple it, to the buffer's inputs."""
+    ports, _ = subcircuit_nets("outbuf")
+    if output not in ports:
+        raise NoiseRunError(f"the output buffer has no port {output}")
+    stops = set(ports) - {output}
+    path = [output]
+    grown = True
+    while grown:
+        grown = False
+        for _, model, terminals in cell_devices("outbuf"):
+            if "mos" in model:
+                drain, gate, source = terminals[:3]
+                reached = [gate, source] if drain in path else [gate, drain] if source in path else []
+            else:
+                reached = [net for net in terminals if net not in path] if any(net in path for net in terminals) else []
+            for net in reached:
+                if net not in stops and net not in path:
+                    path.append(net)
+                    grown = True
+    return path
+
+
+def outbuf_node(prefix, net):
+    """Node of an output buffer net inside the ring copy prefix."""
+    return f"x{prefix}ring.{net}" if net == "clk_out" else f"x{prefix}ring.xob.{net}"
+
+
+def _transition(time, values, direction, around, period):
+    """Times where values pass 10%, 50% and 90% of its swing in its direction transition nearest
+    after around - period / 2, or None."""
+    window = (time >= around - period) & (time <= around + period)
+    low, high = float(values[window].min()), float(values[window].max())
+    marks = []
+    for share in (0.1, 0.5, 0.9):
+        found = crossings(time[window], values[window], low + share * (high - low), direction)
+        marks.append(found)
+    middles = marks[1][marks[1] >= around - period / 2]
+    if len(middles) == 0:
+        return None
+    middle = middles[0]
+    before = marks[0 if direction == "rise" else 2]
+    after = marks[2 if direction == "rise" else 0]
+    before, after = before[before <= middle], after[after >= middle]
+    if len(before) == 0 or len(after) == 0 or after[0] - before[-1] > period / 2:
+        return None
+    return float(before[-1]), float(middle), float(after[0])
+
+
+def outbuf_transitions(wave, period):
+    """Each transition of the buffer's path nets in the quiet ring's last whole cycle, as
+    (net, direction, phase of its middle in cycles from the rising crossing of p1 - n1).
+    Nets that swing less than OUTBUF_SWING of the supply, or not once each way, are left out."""
+    vdd = spicerun.corner()["vdd"]
+    times, falling = ring_crossings(wave, QUIET)
+    rising = times[~falling]
+    if len(rising) < 3:
+        raise NoiseRunError("the quiet ring made fewer than 3 cycles")
+    start = rising[-2]
+    time = wave["time"]
+    found = []
+    for net in outbuf_path():
+        values = _column(wave, outbuf_node(QUIET, net))
+        cycle = (time >= start - period) & (time <= start + period)
+        if np.ptp(values[cycle]) < OUTBUF_SWING * vdd:
+            continue
+        for direction in ("rise", "fall"):
+            marks = _transition(time, values, direction, start + period / 2, period)
+            if marks is not None:
+                found.append((net, direction, ((marks[1] - start) / period) % 1.0))
+    if not any(net == "clk_out" for net, _, _ in found):
+        raise NoiseRunError("clk_out does not switch in the quiet ring's last cycle")
+    return found
+
+
+def outbuf_kick_plan(transitions, period, start):
+    """Kick times on the buffer copy, one transition every OUTBUF_KICK_SPACING cycles from the
+    second cycle after start, centred on its middle. Returns (net, direction, phase, time)."""
+    return [(net, direction, phase, start + (2 + OUTBUF_KICK_SPACING * index + phase) * period - KICK_WIDTH / 2)
+            for index, (net, direction, phase) in enumerate(transitions)]
+
+
+def _outbuf_kick_sources(plan):
+    peak = 2 * OUTBUF_KICK / KICK_WIDTH
+    return [f"Ikick_outbuf{index} 0 {outbuf_node(OUTBUF, net)} PWL(0 0 {time:.6e} 0 {time + KICK_WIDTH / 2:.6e} "
+            f"{peak:.6e} {time + KICK_WIDTH:.6e} 0)" for index, (net, _, _, time) in enumerate(plan)]
+
+
+def outbuf_sensitivity(plan, wave, period):
+    """Delay of the next clk_out edge per kick charge (s/C) for each kick of the buffer copy, against
+    the quiet copy in the same run, each less the two copies' difference at the same edge a cycle
+    before. Returns ([(net, edge direction, s/C, (10%, 50%, 90%) times of the kicked transition)],
+    largest change of that difference over a cycle without a kick)."""
+    vdd = spicerun.corner()["vdd"]
+    time = wave["time"]
+    edges = {}
+    for direction in ("rise", "fall"):
+        quiet = crossings(time, _column(wave, outbuf_node(QUIET, "clk_out")), vdd / 2, direction, hysteresis=0.1 * vdd)
+        kicked = crossings(time, _column(wave, outbuf_node(OUTBUF, "clk_out")), vdd / 2, direction, hysteresis=0.1 * vdd)
+        if len(quiet) != len(kicked) or np.max(np.abs(quiet - kicked)) > period / 4:
+            raise NoiseRunError(f"clk_out of the buffer copy and the quiet one do not {direction} together")
+        edges[direction] = (quiet, kicked - quiet)
+
+    result, touched = [], {"rise": set(), "fall": set()}
+    for net, _, _, kick in plan:
+        after = {direction: np.nonzero(edges[direction][0] > kick + KICK_WIDTH)[0] for direction in edges}
+        if not len(after["rise"]) or not len(after["fall"]):
+            raise NoiseRunError(f"no clk_out edge after the kick on {net} at {kick:.4e} s")
+        direction = min(edges, key=lambda name: edges[name][0][after[name][0]])
+        index = int(after[direction][0])
+        if index == 0:
+            raise NoiseRunError(f"no clk_out {direction} edge before the kick on {net} at {kick:.4e} s")
+        difference = edges[direction][1]
+        touched[direction].add(index)
+        values = _column(wave, outbuf_node(QUIET, net))
+        marks = None
+        for net_direction in ("rise", "fall"):
+            candidate = _transition(time, values, net_direction, kick, period)
+            if candidate and candidate[0] - KICK_WIDTH <= kick + KICK_WIDTH / 2 <= candidate[2] + KICK_WIDTH:
+                marks = candidate
+        if marks is None:
+            raise NoiseRunError(f"the kick on {net} at {kick:.4e} s missed its transition")
+        result.append((net, direction, (difference[index] - difference[index - 1]) / OUTBUF_KICK, marks))
+
+    repeat = 0.0
+    first = min(kick for _, _, _, kick in plan)
+    for direction, (quiet, difference) in edges.items():
+        for index in range(1, len(quiet)):
+            if quiet[index - 1] > first and index not in touched[direction]:
+                repeat = max(repeat, abs(difference[index] - difference[index - 1]))
+    largest = max(abs(value) for _, _, value, _ in result) * OUTBUF_KICK
+    if largest < 10 * repeat:
+        raise NoiseRunError(f"the largest buffer kick moved clk_out by {largest * 1e12:.3f} ps, within ten times "
+                            f"the {repeat * 1e12:.3f} ps that it moves between unkicked edges")
+    return result, repeat
+
+
+def outbuf_noise(wave, kicks, instants=OUTBUF_INSTANTS):
+    """Noise current of every buffer device into each kicked net at instants across its transition,
+    with p2, n2 and every path net held where the quiet ring copy had them, and the buffer loaded
+    as in the top. Returns (frequency, {edge direction: [(times, sensitivities, density
+    [instant, frequency]), ...]}), one entry for each kicked transition and device."""
+    vdd = spicerun.corner()["vdd"]
+    path = outbuf_path()
+    names = {net: f"n{index}" for index, net in enumerate(path)}
+    circuit = [spicerun.includes(), "* output buffer held at points of its edges", f"Vdd vdd 0 {vdd}",
+               "Vhold_p2 p2 0 0 ac 1", "Vhold_n2 n2 0 0",
+               "Xob vdd 0 p2 n2 clk_out clk_div outbuf",
+               f"Xw_clk_out clk_out 0 cparasitic c={WIRE_CLK_OUT}",
+               "Xload clk_out 0 cap_cmim w=11.55u l=11.55u",
+               "Xw_clk_div clk_div 0 cparasitic c=4f",
+               "Xps vdd 0 clk_div div8 prescaler",
+               "Xw_div8 div8 0 cparasitic c=10f"]
+    for net, name in names.items():
+        node = net if net == "clk_out" else f"xob.{net}"
+        circuit += [f"Vhold_{name} hold_{name} 0 0", f"Vsense_{name} hold_{name} {node} 0",
+                    f"Hsense_{name} sense_{name} 0 Vsense_{name} 1"]
+
+    time = wave["time"]
+    jobs = []
+    for index, (net, _, _, marks) in enumerate(kicks):
+        for step, instant in enumerate(np.linspace(marks[0], marks[2], instants)):
+            levels = {f"Vhold_{node}": float(np.interp(instant, time, _column(wave, QUIET + node))) for node in ("p2", "n2")}
+            levels.update({f"Vhold_{name}": float(np.interp(instant, time, _column(wave, outbuf_node(QUIET, held))))
+                           for held, name in names.items()})
+            jobs.append(((index, step), levels, f"sense_{names[net]}", "Vhold_p2"))
+    frequency, found = held_noise("noise_outbuf_bias", circuit, jobs)
+
+    result = {"rise": [], "fall": []}
+    for index, (_, direction, sensitivity, marks) in enumerate(kicks):
+        times = np.linspace(marks[0], marks[2], instants)
+        for device in found[index, 0]:
+            psd = np.array([found[index, step][device] for step in range(instants)])
+            if np.any(psd > 0) and ".xob." in device:
+                result[direction].append((times, np.full(instants, sensitivity), psd))
+    return frequency, result
+
+
+def sampler_noise(level):
+    """Noise of sampler A's devices at its hold nodes in track (clock low, inputs not shorted), with
+    p1 and n1 held at the ring's crossing level, loaded as in the top. Returns (frequency, density
+    at hp - hn in V^2/Hz, magnitude of the gain from p1 - n1 to hp - hn)."""
+    vdd = spicerun.corner()["vdd"]
+    lines = [spicerun.includes(), "* sampler a in track at the ring crossing", f"Vdd vdd 0 {vdd}",
+             "Vclk clk_drive 0 0", f"Rclk clk_drive clk {SOURCE_OHMS}",
+             "Vshort short_drive 0 0", f"Rshort short_drive short {BIT_OHMS}",
+             "Vtrim trim_drive 0 0", f"Rtrim trim_drive trim {BIT_OHMS}",
+             f"Vlevel level 0 {level:.6f}",
+             "* p1 - n1 is twice the source's value",
+             "Vin p1 level dc 0 ac 1", "Eneg n1 level p1 level -1",
+             "Xsa vdd 0 p1 n1 clk short trim trim trim trim trim trim early sampler",
+             "Xw_early early 0 cparasitic c=10f"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"noise v(xsa.hp,xsa.hn) Vin {SAMPLER_FREQUENCIES}",
+               "setplot previous",
+               "wrdata noise_sampler.txt onoise_spectrum inoise_spectrum",
+               ".endc"]
+    _run_noise("noise_sampler", "\n".join(lines + control))
+    columns = _noise_table(spicerun.folder() / "noise_sampler.txt")
+    output, referred = columns["onoise_spectrum"], columns["inoise_spectrum"]
+    if np.any(referred <= 0) or np.any(output <= 0):
+        raise NoiseRunError("noise_sampler: the hold nodes carry no noise or see no input")
+    return columns["frequency"], output ** 2, output / referred / 2
+
+
+def crossing_level(wave, prefix=QUIET):
+    """Common-mode level of p1 and n1 at their crossings, the median over the run."""
+    times, _ = ring_crossings(wave, prefix)
+    if len(times) == 0:
+        raise NoiseRunError("p1 and n1 never cross")
+    time = wave["time"]
+    levels = (np.interp(times, time, _column(wave, prefix + "p1")) + np.interp(times, time, _column(wave, prefix + "n1"))) / 2
+    return float(np.median(levels))
+
+
 def measure_budget(fits):
     """Every deck of the budget at the corner that signoff gives, joined by model.noise."""
     import resource
@@ -648,7 +899,7 @@ def measure_budget(fits):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # ring kicks and bias points
-    period, kicks, spread, wave = isf_kicks(fits.band, fits.fine, 1 / fits.carrier_hz)
+    period, kicks, spread, wave, outbuf_plan = isf_kicks(fits.band, fits.fine, 1 / fits.carrier_hz)
     ring_hz = 1 / period
     phases, points = bias_points(wave, period, min(kick[3] for kick in kicks))
     isf, fit_error = ring_isf(kicks, phases)
@@ -667,14 +918,32 @@ def measure_budget(fits):
     frequency, front = front_end_noise(fits, front_wave, edges, sensitivity)
     front_end = noise.edge_timing_noise(frequency, front, grid, 2 * fits.ref_hz)
 
+    # sampler a at the crossing, one decision a reference cycle
+    level = crossing_level(wave)
+    frequency, held, hold_gain = sampler_noise(level)
+    variance, left_out = noise.held_variance(frequency, held, hold_gain)
+    slopes = noise.crossing_slopes(wave["time"], _column(wave, QUIET + "p1"), _column(wave, QUIET + "n1"))
+    sigma = noise.decision_sigma(variance, slopes)
+    sampler = noise.detector_noise(grid, sigma, fits.ref_hz)
+
+    # output buffer at clk_out, both edges
+    buffer_kicks, buffer_repeat = outbuf_sensitivity(outbuf_plan, wave, period)
+    frequency, buffer_edges = outbuf_noise(wave, buffer_kicks)
+    output_buffer = noise.edge_timing_noise(frequency, buffer_edges, grid, 2 * fits.carrier_hz)
+
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     details = {"ring_mhz": ring_hz / 1e6, "kick_spread_ps": spread * 1e12, "isf_fit_error": fit_error,
                "kicks": kicks, "vring_v": vring, "dac_step_na": step * 1e9,
                "front_end_repeat_ps": repeat * 1e12, "front_end_nets": {key: len(value) for key, value in edges.items()},
+               "sampler_level_v": level, "sampler_noise_mv": 1e3 * np.sqrt(variance), "sampler_left_out": left_out,
+               "crossing_slope_v_per_ns": min(slopes.values()) * 1e-9, "sampler_noise_ps": 1e12 * sigma,
+               "outbuf_kicks": buffer_kicks, "outbuf_repeat_ps": buffer_repeat * 1e12,
                "cpu_minutes": (used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime) / 60}
     oscillator = {"ring": noise.frequency_to_phase(grid, ring, fits.carrier_hz),
                   "bias_dac": noise.frequency_to_phase(grid, bias_dac, fits.carrier_hz),
                   "quantisation": noise.frequency_to_phase(grid, noise.code_quantisation(grid, fits), fits.carrier_hz)}
     timing = {"reference": noise.reference_timing(grid, fits), "front_end": front_end}
-    details.update(oscillator_phase=oscillator, edge_timing=timing)
-    return noise.assemble(fits, grid, oscillator, timing, details)
+    detector = {"sampler": sampler}
+    output = {"output_buffer": output_buffer}
+    details.update(oscillator_phase=oscillator, edge_timing=timing, detector_timing=detector, output_timing=output)
+    return noise.assemble(fits, grid, oscillator, timing, details, detector, output)

@@ -341,7 +341,7 @@ def test_unknown_source_fails():
     taken = fits()
     grid = noise.offsets(fits=taken)
     with pytest.raises(ValueError, match="none of"):
-        noise.assemble(taken, grid, {"sampler": 1e-4 / grid ** 2}, {})
+        noise.assemble(taken, grid, {"mains": 1e-4 / grid ** 2}, {})
 
 
 def test_bang_bang_gain_falls_as_ring_noise_grows():
@@ -429,3 +429,178 @@ def test_noise_table_fails_on_a_short_file(tmp_path):
     path.write_text(" frequency onoise_spectrum\n 1e3 1e-12\n")
     with pytest.raises(noise_decks.NoiseRunError, match="no noise spectrum"):
         noise_decks._noise_table(path)
+
+
+# sampler as detector noise
+
+BOLTZMANN_T = 1.380649e-23 * 398.15
+
+
+def _rc_hold(resistance=20e3, capacitance=1e-15, gain=1.0):
+    frequency = np.logspace(3, 13, 401)
+    pole = 1 / (2 * math.pi * resistance * capacitance)
+    response = gain / np.sqrt(1 + (frequency / pole) ** 2)
+    density = 4 * BOLTZMANN_T * resistance * (response / gain) ** 2
+    return frequency, density, response
+
+
+def test_held_variance_of_a_switch_is_kt_over_c_inside_its_band():
+    frequency, density, response = _rc_hold()
+    variance, left_out = noise.held_variance(frequency, density, response)
+    share = 2 / math.pi * math.atan(math.sqrt(10 ** 2 - 1))
+    assert variance == pytest.approx(share * BOLTZMANN_T / 1e-15, rel=0.01)
+    assert left_out == pytest.approx(1 - share, abs=0.01)
+
+
+def test_held_variance_is_referred_through_the_gain():
+    frequency, density, response = _rc_hold(gain=2.0)
+    referred, _ = noise.held_variance(frequency, density, response)
+    direct, _ = noise.held_variance(*_rc_hold(gain=1.0))
+    assert referred == pytest.approx(direct / 4, rel=1e-6)
+
+
+def test_held_variance_fails_on_garbled_input():
+    frequency, density, response = _rc_hold()
+    with pytest.raises(ValueError, match="never falls"):
+        noise.held_variance(frequency[:100], density[:100], response[:100])
+    with pytest.raises(ValueError, match="gain"):
+        noise.held_variance(frequency, density, response[:-1])
+    with pytest.raises(ValueError, match="gain"):
+        noise.held_variance(frequency, density, -response)
+    with pytest.raises(ValueError, match="not finite"):
+        noise.held_variance(frequency, np.where(frequency > 1e9, np.nan, density), response)
+
+
+def _ring_difference(rise_slope, fall_slope, cycles=4):
+    # a triangle between -0.4 and 0.4 V that rises and falls at the given rates
+    rise_time, fall_time = 0.8 / rise_slope, 0.8 / fall_slope
+    corners, levels, now = [0.0], [-0.4], 0.0
+    for _ in range(cycles):
+        now += rise_time
+        corners.append(now)
+        levels.append(0.4)
+        now += fall_time
+        corners.append(now)
+        levels.append(-0.4)
+    time = np.linspace(0, now, 4001)
+    return time, np.interp(time, corners, levels)
+
+
+def test_crossing_slopes_keep_rise_and_fall_apart():
+    time, difference = _ring_difference(6e9, 3e9)
+    slopes = noise.crossing_slopes(time, difference / 2 + 0.3, -difference / 2 + 0.3)
+    assert slopes["rise"] == pytest.approx(6e9, rel=1e-6)
+    assert slopes["fall"] == pytest.approx(3e9, rel=1e-6)
+
+
+def test_sine_crossing_slope():
+    time = np.linspace(0, 5e-9, 20001)
+    amplitude, frequency = 0.8, 600e6
+    difference = amplitude * np.sin(2 * math.pi * frequency * time)
+    slopes = noise.crossing_slopes(time, difference, 0 * time)
+    assert slopes["rise"] == pytest.approx(2 * math.pi * frequency * amplitude, rel=1e-3)
+    assert slopes["fall"] == pytest.approx(2 * math.pi * frequency * amplitude, rel=1e-3)
+
+
+@pytest.mark.parametrize("rise, fall", [(6e9, 3e9), (3e9, 6e9)])
+def test_decision_sigma_takes_the_shallower_crossing(rise, fall):
+    assert noise.decision_sigma(9e-6, {"rise": rise, "fall": fall}) == pytest.approx(3e-3 / 3e9)
+
+
+def test_crossing_slopes_and_decision_sigma_fail_on_garbled_input():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="no rise crossing"):
+        noise.crossing_slopes(time, 0 * time - 0.1, 0 * time)
+    with pytest.raises(ValueError, match="differences"):
+        noise.crossing_slopes(time, time[:-1], time[:-1])
+    with pytest.raises(ValueError, match="finite"):
+        noise.crossing_slopes(time, np.where(time > 5e-10, np.nan, time), 0 * time)
+    with pytest.raises(ValueError, match="rise and fall"):
+        noise.decision_sigma(1e-6, {"rise": 1e9})
+    with pytest.raises(ValueError, match="variance"):
+        noise.decision_sigma(float("nan"), {"rise": 1e9, "fall": 1e9})
+
+
+def test_detector_noise_holds_each_decision_variance_below_half_the_rate():
+    grid = np.logspace(3, math.log10(50e6), 2001)
+    density = noise.detector_noise(grid, 1e-12, 50e6)
+    below = grid <= 25e6
+    assert np.trapezoid(density[below], grid[below]) == pytest.approx(1e-24, rel=0.01)
+    assert np.all(density[~below] == 0)
+    with pytest.raises(ValueError, match="rate"):
+        noise.detector_noise(grid, -1e-12, 50e6)
+    with pytest.raises(ValueError, match="rate"):
+        noise.detector_noise(grid, 1e-12, 0)
+
+
+def test_detector_noise_is_followed_inside_the_loop_and_the_buffer_passes_everywhere():
+    taken = fits()
+    grid = noise.offsets(fits=taken)
+    timing = noise.detector_noise(grid, 1e-12, taken.ref_hz)
+    flat = np.full(grid.shape, 1e-30)
+    result = noise.assemble(taken, grid, {"ring": 6e8 / grid ** 3}, {}, detector_timing={"sampler": timing},
+                            output_timing={"output_buffer": flat})
+    phase = noise.timing_to_phase(timing, taken.carrier_hz)
+    assert result.phase_psd["sampler"][0] == pytest.approx(phase[0], rel=0.02)
+    assert result.phase_psd["sampler"][-20] < 0.05 * phase[-20]
+    assert result.phase_psd["output_buffer"] == pytest.approx(noise.timing_to_phase(flat, taken.carrier_hz))
+    expected = math.sqrt(1e-30 * (25e6 - 10e3))
+    assert result.jitter_ps["output_buffer"] == pytest.approx(1e12 * expected, rel=0.01)
+
+
+def test_sampler_noise_lowers_the_detector_gain():
+    taken = fits()
+    grid = noise.offsets(fits=taken)
+    quiet = noise.assemble(taken, grid, {"ring": 6e8 / grid ** 3}, {})
+    noisy = noise.assemble(taken, grid, {"ring": 6e8 / grid ** 3}, {},
+                           detector_timing={"sampler": noise.detector_noise(grid, 2e-12, taken.ref_hz)})
+    assert noisy.detector_rms_ps > quiet.detector_rms_ps
+    assert noisy.jitter_ps["ring"] > quiet.jitter_ps["ring"]
+
+
+def test_a_source_given_twice_fails():
+    taken = fits()
+    grid = noise.offsets(fits=taken)
+    with pytest.raises(ValueError, match="twice"):
+        noise.assemble(taken, grid, {"ring": 6e8 / grid ** 3}, {}, output_timing={"ring": 0 * grid})
+
+
+def test_table_names_the_origin_of_every_line():
+    taken = fits()
+    grid = noise.offsets(fits=taken)
+    table = noise.assemble(taken, grid, {"ring": 6e8 / grid ** 3}, {}).table()
+    for source in noise.SOURCES:
+        assert f"#   jitter_{source}_ps: " in table
+        assert f"\njitter_{source}_ps = " in table
+
+
+# output buffer path
+
+BUFFER_CELL = """.subckt outbuf vdd vss inp inn clk_out clk_div
+XMT tail vss vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+XMP1 mirror inp tail vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMP2 follow inn tail vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMM1 mirror mirror vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=1
+XMM2 follow mirror vss vss sg13_lv_nmos w=1u l=0.26u ng=1 m=1
+XC follow sense cap_cmim w=3.2u l=3.2u m=1
+XMF gain vdd sense vss sg13_lv_nmos w=0.15u l=6u ng=1 m=1
+XMA gain sense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMB clk_out gain vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMN other inp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XME clk_div other vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_buffer_path_runs_back_from_clk_out_to_the_inputs(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BUFFER_CELL)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    path = noise_decks.outbuf_path()
+    assert path[0] == "clk_out"
+    assert set(path) == {"clk_out", "gain", "sense", "follow", "mirror", "tail"}
+    with pytest.raises(noise_decks.NoiseRunError, match="no port"):
+        noise_decks.outbuf_path("clk_serial")
+    netlist.write_text(BUFFER_CELL.replace("outbuf", "inbuf"))
+    with pytest.raises(noise_decks.NoiseRunError):
+        noise_decks.outbuf_path()
