@@ -29,12 +29,13 @@ ORIGINS = {
              "noise_ring_start, noise_ring_kicks, noise_ring_bias"),
     "bias_dac": ("bias cell and fine DAC current noise into vring", "noise_dac"),
     "quantisation": ("fine code rounding and the bang-bang decisions, from the fitted DCO gain", "no deck"),
-    "sampler": ("sampler A's switch channels and input devices in track, .noise at its input over the ring's "
-                "crossing slope, as detector noise", "noise_sampler, noise_ring_kicks"),
-    "output_buffer": ("output buffer devices at clk_out, kicked sensitivity and .noise across each transition",
-                      "noise_ring_start, noise_ring_kicks, noise_outbuf_bias"),
+    "sampler": ("sampler A's switch channels in track and its input pair at the decision, .noise referred to its "
+                "input over the ring's crossing slope, as detector noise", "noise_sampler, noise_ring_kicks, noise_front_end"),
+    "output_buffer": ("output buffer devices at clk_out, kicked sensitivity on two buffer copies and .noise across "
+                      "each transition", "noise_ring_start, noise_ring_kicks, noise_outbuf_bias"),
 }
 SAMPLER_BAND_DB = 20.0
+REGENERATION_SHARE = 1 / 3
 POINTS_PER_DECADE = 40
 FINE_FRACTION_BITS = 8
 
@@ -411,6 +412,42 @@ def crossing_slopes(time, positive, negative):
     return slopes
 
 
+def integration_time(time, reset, positive, negative, vdd, share=REGENERATION_SHARE):
+    """Time from the latch's reset falling through half the supply to its outputs' common mode
+    rising through share of the supply, after which regeneration outruns the input pair."""
+    time = np.asarray(time, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in (reset, positive, negative)]
+    if time.ndim != 1 or any(wave.shape != time.shape for wave in waves) or len(time) < 2:
+        raise ValueError("latch waveforms do not match the time axis")
+    if not all(np.all(np.isfinite(wave)) for wave in [time, *waves]) or np.any(np.diff(time) <= 0):
+        raise ValueError("latch waveforms: times must rise and every value be finite")
+    reset, positive, negative = waves
+    falls = np.nonzero((reset[:-1] >= vdd / 2) & (reset[1:] < vdd / 2))[0]
+    if len(falls) == 0:
+        raise ValueError("the latch's reset never falls")
+    index = falls[0]
+    start = time[index] + (reset[index] - vdd / 2) / (reset[index] - reset[index + 1]) * (time[index + 1] - time[index])
+    common = (positive + negative) / 2
+    rises = np.nonzero((time[:-1] >= start) & (common[:-1] < share * vdd) & (common[1:] >= share * vdd))[0]
+    if len(rises) == 0:
+        raise ValueError(f"the latch's outputs never reach {share:.3g} of the supply after its reset falls")
+    index = rises[0]
+    stop = time[index] + (share * vdd - common[index]) / (common[index + 1] - common[index]) * (time[index + 1] - time[index])
+    return float(stop - start)
+
+
+def latch_noise(frequency, density, integration_s):
+    """Input-referred noise of a latch's input pair (V^2/Hz at the sampler's input, one-sided) split
+    into the variance of one decision from its white level (the top frequency's), integrated over
+    integration_s, and the slower excess over that level, which moves the balance point as an offset.
+    Returns (variance in V^2, excess density in V^2/Hz)."""
+    frequency, density = check_spectrum(frequency, density, "latch input noise")
+    if not integration_s > 0:
+        raise ValueError(f"integration time {integration_s} s is not positive")
+    white = density[-1]
+    return white / (2 * integration_s), np.maximum(density - white, 0.0)
+
+
 def decision_sigma(variance, slopes):
     """Timing error (s rms) of a decision from the voltage variance at the sampler's input (V^2),
     through the shallower of the crossing slopes (V/s)."""
@@ -428,6 +465,42 @@ def detector_noise(frequency, sigma_s, decision_hz):
     if not (sigma_s >= 0 and math.isfinite(sigma_s)) or not decision_hz > 0:
         raise ValueError(f"sampler noise {sigma_s} s at {decision_hz} Hz is not a timing error at a rate")
     return np.where(frequency <= decision_hz / 2, 2 * sigma_s ** 2 / decision_hz, 0.0)
+
+
+def clock_timing_noise(frequency, transitions, grid, clock_hz):
+    """One-sided timing density (s^2/Hz) on grid of a clock's mean edge, from noise at the nets
+    that drive its edges.
+
+    transitions: (net, device, edge direction, times in s, sensitivity of that edge in s/C at each
+    time, noise [time, frequency] in A^2/Hz), one entry for each transition of a net and each device
+    noisy there. White noise makes each edge an independent sample of variance
+    integral(isf^2 * white / 2), two edges a cycle. Slower noise from one device into one net moves
+    the rising and the falling edges together, so their shifts integral(isf * sqrt(excess)) add
+    with their signs before the mean of the two edges is taken: an offset that moves the two edges
+    apart changes the duty cycle, not the phase.
+    """
+    if not clock_hz > 0:
+        raise ValueError(f"clock {clock_hz} Hz is not positive")
+    variance = {"rise": 0.0, "fall": 0.0}
+    slow = {}
+    for net, device, direction, times, sensitivity, psd in transitions:
+        if direction not in variance:
+            raise ValueError(f"{net}, {device}: edge direction {direction!r} is neither rise nor fall")
+        times = np.asarray(times, dtype=float)
+        sensitivity = np.asarray(sensitivity, dtype=float)
+        if len(times) < 2 or np.any(np.diff(times) <= 0) or sensitivity.shape != times.shape:
+            raise ValueError(f"{net}, {device}: times must rise and match the sensitivities")
+        white, moved = device_spectra(frequency, psd, grid)
+        if moved.shape[0] != len(times):
+            raise ValueError(f"{net}, {device}: noise at {moved.shape[0]} times for {len(times)} sensitivities")
+        variance[direction] += np.trapezoid(sensitivity ** 2 * white / 2, times)
+        excess = np.sqrt(np.maximum(moved - white[:, None], 0.0))
+        shift = np.trapezoid(sensitivity[:, None] * excess, times, axis=0)
+        slow[net, device] = slow.get((net, device), 0.0) + shift
+    if not slow:
+        raise ValueError("no noisy transition of the clock")
+    white_part = 2 * (variance["rise"] + variance["fall"]) / 2 / (2 * clock_hz)
+    return white_part + sum((shift / 2) ** 2 for shift in slow.values())
 
 
 def frequency_to_phase(frequency, fractional_psd, carrier_hz):

@@ -22,7 +22,7 @@ STAGES = (("p1", "n1"), ("p2", "n2"), ("p3", "n3"))
 KICKED = ("stage1_", "stage2_", "stage3_")
 QUIET = "quiet_"
 QUIET_VRING = "xquiet_ring.xdco.vring"
-OUTBUF = "outbuf_"
+OUTBUFS = ("outbuf_a_", "outbuf_b_")
 
 SETTLE_PERIODS = 6
 KICK_SPACING = 3
@@ -46,7 +46,7 @@ FRONT_END_SETTLE = 1
 BIT_OHMS = 2000
 SAMPLER_FREQUENCIES = "dec 20 1k 10t"
 OUTBUF_KICK = 0.2e-15
-OUTBUF_KICK_SPACING = 2
+OUTBUF_KICK_SPACING = 4
 OUTBUF_SWING = 0.1
 OUTBUF_INSTANTS = 5
 WIRE_CLK_OUT = "10f"
@@ -122,7 +122,7 @@ def _ring_deck(name, band, fine, stop, step, copies, kicks=(), extra=()):
         lines.append(f"X{prefix}ring vdd {' '.join(nodes)} noise_ring")
         start += [f"v({prefix}{node})={level:.3f}" for node, level in (("p1", 0), ("n1", 0.7 * vdd), ("p2", 0.7 * vdd), ("n2", 0))]
         vectors += [f"v({node})" for node in nodes]
-        if prefix in (QUIET, OUTBUF):
+        if prefix == QUIET or prefix in OUTBUFS:
             vectors += [f"v({outbuf_node(prefix, net)})" for net in outbuf_path()]
     vectors.append(f"v({QUIET_VRING})")
     return "\n".join(lines + ["* kicks"] + _kick_sources(kicks) + list(extra) + [
@@ -137,7 +137,8 @@ def _ring_deck(name, band, fine, stop, step, copies, kicks=(), extra=()):
 
 def ring_start(band, fine, period_guess):
     """The ring alone from the start that the kicked run uses, to time the kicks.
-    Returns the period over its last cycles and the time of its last rising crossing."""
+    Returns the period over its last cycles, the time of its last rising crossing, its last
+    cycle, and the waveform."""
     step = period_guess / STEPS_PER_PERIOD
     spicerun.run("noise_ring_start", _ring_deck("noise_ring_start", band, fine, (SETTLE_PERIODS + 1) * period_guess, step, [QUIET]))
     wave = read_wrdata(spicerun.folder() / "noise_ring_start.txt")
@@ -145,7 +146,7 @@ def ring_start(band, fine, period_guess):
     rising = times[~falling]
     if len(rising) < 4:
         raise NoiseRunError(f"the ring made only {len(rising)} cycles in {SETTLE_PERIODS + 1} expected periods")
-    return float(np.median(np.diff(rising[-4:]))), float(rising[-1]), wave
+    return float(np.median(np.diff(rising[-4:]))), float(rising[-1]), float(rising[-1] - rising[-2]), wave
 
 
 def kick_plan(period, start):
@@ -163,13 +164,13 @@ def kick_plan(period, start):
 def ring_kicked(band, fine, period_guess):
     """A quiet copy of the ring and one kicked copy a stage, in one transient from the same start,
     so that every copy shares every time step and the quiet one gives the unkicked crossings."""
-    period, start, start_wave = ring_start(band, fine, period_guess)
+    period, start, last, start_wave = ring_start(band, fine, period_guess)
     plan = kick_plan(period, start)
-    outbuf_plan = outbuf_kick_plan(outbuf_transitions(start_wave, period), period, start)
-    stop = max(plan[-1][2], outbuf_plan[-1][3]) + (KICK_SPACING + 2) * period
+    outbuf_plan = outbuf_kick_plan(outbuf_transitions(start_wave, last), last, start)
+    stop = max(plan[-1][2], max(kick for *_, kick in outbuf_plan)) + (KICK_SPACING + 2) * period
     sources = [(prefix + node, time) for prefix, node, time in plan]
     extra = _outbuf_kick_sources(outbuf_plan)
-    deck = _ring_deck("noise_ring_kicks", band, fine, stop, period / STEPS_PER_PERIOD, list(KICKED) + [QUIET, OUTBUF],
+    deck = _ring_deck("noise_ring_kicks", band, fine, stop, period / STEPS_PER_PERIOD, list(KICKED) + [QUIET, *OUTBUFS],
                       sources, extra)
     spicerun.run("noise_ring_kicks", deck)
     return plan, outbuf_plan, read_wrdata(spicerun.folder() / "noise_ring_kicks.txt")
@@ -724,8 +725,9 @@ def _transition(time, values, direction, around, period):
 
 def outbuf_transitions(wave, period):
     """Each transition of the buffer's path nets in the quiet ring's last whole cycle, as
-    (net, direction, phase of its middle in cycles from the rising crossing of p1 - n1).
-    Nets that swing less than OUTBUF_SWING of the supply, or not once each way, are left out."""
+    (net, direction, phase of its middle in cycles from the rising crossing of p1 - n1), the
+    shortest from 10% to 90% first. Nets that swing less than OUTBUF_SWING of the supply, or not
+    once each way, are left out."""
     vdd = spicerun.corner()["vdd"]
     times, falling = ring_crossings(wave, QUIET)
     rising = times[~falling]
@@ -742,67 +744,83 @@ def outbuf_transitions(wave, period):
         for direction in ("rise", "fall"):
             marks = _transition(time, values, direction, start + period / 2, period)
             if marks is not None:
-                found.append((net, direction, ((marks[1] - start) / period) % 1.0))
-    if not any(net == "clk_out" for net, _, _ in found):
+                found.append((marks[2] - marks[0], net, direction, ((marks[1] - start) / period) % 1.0))
+    if not any(net == "clk_out" for _, net, _, _ in found):
         raise NoiseRunError("clk_out does not switch in the quiet ring's last cycle")
-    return found
+    return [(net, direction, phase) for _, net, direction, phase in sorted(found)]
 
 
 def outbuf_kick_plan(transitions, period, start):
-    """Kick times on the buffer copy, one transition every OUTBUF_KICK_SPACING cycles from the
-    second cycle after start, centred on its middle. Returns (net, direction, phase, time)."""
-    return [(net, direction, phase, start + (2 + OUTBUF_KICK_SPACING * index + phase) * period - KICK_WIDTH / 2)
-            for index, (net, direction, phase) in enumerate(transitions)]
+    """Kick times on the buffer copies, which take the transitions in turn, each copy one every
+    OUTBUF_KICK_SPACING cycles from the second cycle after start, centred on its middle.
+    Returns (copy, net, direction, phase, time).
+
+    A kick on a net ahead of the buffer's coupling capacitor leaves an offset that decays by about
+    half a cycle, so kicks on one copy are spaced far enough for it to fade. The ring is still
+    slowing as the kicked run goes on, so the shortest transitions, which a kick misses most
+    easily, are kicked first and period should be the last cycle's."""
+    plan = []
+    for index, (net, direction, phase) in enumerate(transitions):
+        copy, slot = OUTBUFS[index % len(OUTBUFS)], index // len(OUTBUFS)
+        plan.append((copy, net, direction, phase, start + (2 + OUTBUF_KICK_SPACING * slot + phase) * period - KICK_WIDTH / 2))
+    return plan
 
 
 def _outbuf_kick_sources(plan):
     peak = 2 * OUTBUF_KICK / KICK_WIDTH
-    return [f"Ikick_outbuf{index} 0 {outbuf_node(OUTBUF, net)} PWL(0 0 {time:.6e} 0 {time + KICK_WIDTH / 2:.6e} "
-            f"{peak:.6e} {time + KICK_WIDTH:.6e} 0)" for index, (net, _, _, time) in enumerate(plan)]
+    return [f"Ikick_outbuf{index} 0 {outbuf_node(copy, net)} PWL(0 0 {time:.6e} 0 {time + KICK_WIDTH / 2:.6e} "
+            f"{peak:.6e} {time + KICK_WIDTH:.6e} 0)" for index, (copy, net, _, _, time) in enumerate(plan)]
 
 
 def outbuf_sensitivity(plan, wave, period):
-    """Delay of the next clk_out edge per kick charge (s/C) for each kick of the buffer copy, against
-    the quiet copy in the same run, each less the two copies' difference at the same edge a cycle
-    before. Returns ([(net, edge direction, s/C, (10%, 50%, 90%) times of the kicked transition)],
-    largest change of that difference over a cycle without a kick)."""
+    """Delay of the clk_out edge that each kick of the buffer copies drives, per kick charge (s/C),
+    against the quiet copy in the same run, each less the two copies' difference at the same edge a
+    cycle before. Returns ([(net, edge direction, s/C, (10%, 50%, 90%) times of the kicked
+    transition)], largest change of that difference from cycle to cycle before the first kick)."""
     vdd = spicerun.corner()["vdd"]
     time = wave["time"]
-    edges = {}
-    for direction in ("rise", "fall"):
-        quiet = crossings(time, _column(wave, outbuf_node(QUIET, "clk_out")), vdd / 2, direction, hysteresis=0.1 * vdd)
-        kicked = crossings(time, _column(wave, outbuf_node(OUTBUF, "clk_out")), vdd / 2, direction, hysteresis=0.1 * vdd)
-        if len(quiet) != len(kicked) or np.max(np.abs(quiet - kicked)) > period / 4:
-            raise NoiseRunError(f"clk_out of the buffer copy and the quiet one do not {direction} together")
-        edges[direction] = (quiet, kicked - quiet)
+    quiet = {direction: crossings(time, _column(wave, outbuf_node(QUIET, "clk_out")), vdd / 2, direction,
+                                  hysteresis=0.1 * vdd) for direction in ("rise", "fall")}
+    result, repeat = [], 0.0
+    for copy in OUTBUFS:
+        mine = [(net, kick) for kicked_copy, net, _, _, kick in plan if kicked_copy == copy]
+        if not mine:
+            continue
+        edges = {}
+        for direction in ("rise", "fall"):
+            kicked = crossings(time, _column(wave, outbuf_node(copy, "clk_out")), vdd / 2, direction, hysteresis=0.1 * vdd)
+            if len(quiet[direction]) != len(kicked) or np.max(np.abs(quiet[direction] - kicked)) > period / 4:
+                raise NoiseRunError(f"clk_out of the buffer copy {copy} and the quiet one do not {direction} together")
+            difference = kicked - quiet[direction]
+            edges[direction] = difference
+            before = np.nonzero(quiet[direction] < mine[0][1])[0]
+            if len(before) > 1:
+                repeat = max(repeat, float(np.max(np.abs(np.diff(difference[before])))))
 
-    result, touched = [], {"rise": set(), "fall": set()}
-    for net, _, _, kick in plan:
-        after = {direction: np.nonzero(edges[direction][0] > kick + KICK_WIDTH)[0] for direction in edges}
-        if not len(after["rise"]) or not len(after["fall"]):
-            raise NoiseRunError(f"no clk_out edge after the kick on {net} at {kick:.4e} s")
-        direction = min(edges, key=lambda name: edges[name][0][after[name][0]])
-        index = int(after[direction][0])
-        if index == 0:
-            raise NoiseRunError(f"no clk_out {direction} edge before the kick on {net} at {kick:.4e} s")
-        difference = edges[direction][1]
-        touched[direction].add(index)
-        values = _column(wave, outbuf_node(QUIET, net))
-        marks = None
-        for net_direction in ("rise", "fall"):
-            candidate = _transition(time, values, net_direction, kick, period)
-            if candidate and candidate[0] - KICK_WIDTH <= kick + KICK_WIDTH / 2 <= candidate[2] + KICK_WIDTH:
-                marks = candidate
-        if marks is None:
-            raise NoiseRunError(f"the kick on {net} at {kick:.4e} s missed its transition")
-        result.append((net, direction, (difference[index] - difference[index - 1]) / OUTBUF_KICK, marks))
+        for net, kick in mine:
+            values = _column(wave, outbuf_node(QUIET, net))
+            marks = None
+            for net_direction in ("rise", "fall"):
+                candidate = _transition(time, values, net_direction, kick, period)
+                if candidate and candidate[0] - KICK_WIDTH <= kick + KICK_WIDTH / 2 <= candidate[2] + KICK_WIDTH:
+                    marks = candidate
+            if marks is None:
+                raise NoiseRunError(f"the kick on {net} at {kick:.4e} s missed its transition")
 
-    repeat = 0.0
-    first = min(kick for _, _, _, kick in plan)
-    for direction, (quiet, difference) in edges.items():
-        for index in range(1, len(quiet)):
-            if quiet[index - 1] > first and index not in touched[direction]:
-                repeat = max(repeat, abs(difference[index] - difference[index - 1]))
+            # a net early in the chain drives an edge after the next one, so the kick's edge is
+            # whichever of the next rising and falling edges it moved more
+            moved = {}
+            for direction in quiet:
+                after = np.nonzero(quiet[direction] > kick)[0]
+                if len(after) == 0 or after[0] == 0:
+                    raise NoiseRunError(f"no clk_out {direction} edge on both sides of the kick on {net} at {kick:.4e} s")
+                index = int(after[0])
+                moved[direction] = edges[direction][index] - edges[direction][index - 1]
+            direction = max(moved, key=lambda name: abs(moved[name]))
+            result.append((net, direction, moved[direction] / OUTBUF_KICK, marks))
+
+    if not result:
+        raise NoiseRunError("no kick on the output buffer")
     largest = max(abs(value) for _, _, value, _ in result) * OUTBUF_KICK
     if largest < 10 * repeat:
         raise NoiseRunError(f"the largest buffer kick moved clk_out by {largest * 1e12:.3f} ps, within ten times "
@@ -812,20 +830,20 @@ def outbuf_sensitivity(plan, wave, period):
 
 def outbuf_noise(wave, kicks, instants=OUTBUF_INSTANTS):
     """Noise current of every buffer device into each kicked net at instants across its transition,
-    with p2, n2 and every path net held where the quiet ring copy had them, and the buffer loaded
-    as in the top. Returns (frequency, {edge direction: [(times, sensitivities, density
-    [instant, frequency]), ...]}), one entry for each kicked transition and device."""
+    with p2, n2 and every path net held where the quiet ring copy had them, and clk_out loaded as in
+    the top. Returns (frequency, [(net, device, edge direction, times, sensitivities, density
+    [instant, frequency])]), one entry for each kicked transition and device."""
     vdd = spicerun.corner()["vdd"]
     path = outbuf_path()
     names = {net: f"n{index}" for index, net in enumerate(path)}
+    # with every path net held the prescaler on clk_div moves none of them, and its dividers need
+    # gmin stepping at every bias point, so it is left out here (the kicked run has it)
     circuit = [spicerun.includes(), "* output buffer held at points of its edges", f"Vdd vdd 0 {vdd}",
-               "Vhold_p2 p2 0 0 ac 1", "Vhold_n2 n2 0 0",
+               "Vring_p2 p2 0 0 ac 1", "Vring_n2 n2 0 0",
                "Xob vdd 0 p2 n2 clk_out clk_div outbuf",
                f"Xw_clk_out clk_out 0 cparasitic c={WIRE_CLK_OUT}",
                "Xload clk_out 0 cap_cmim w=11.55u l=11.55u",
-               "Xw_clk_div clk_div 0 cparasitic c=4f",
-               "Xps vdd 0 clk_div div8 prescaler",
-               "Xw_div8 div8 0 cparasitic c=10f"]
+               "Xw_clk_div clk_div 0 cparasitic c=4f"]
     for net, name in names.items():
         node = net if net == "clk_out" else f"xob.{net}"
         circuit += [f"Vhold_{name} hold_{name} 0 0", f"Vsense_{name} hold_{name} {node} 0",
@@ -835,29 +853,34 @@ def outbuf_noise(wave, kicks, instants=OUTBUF_INSTANTS):
     jobs = []
     for index, (net, _, _, marks) in enumerate(kicks):
         for step, instant in enumerate(np.linspace(marks[0], marks[2], instants)):
-            levels = {f"Vhold_{node}": float(np.interp(instant, time, _column(wave, QUIET + node))) for node in ("p2", "n2")}
+            levels = {f"Vring_{node}": float(np.interp(instant, time, _column(wave, QUIET + node))) for node in ("p2", "n2")}
             levels.update({f"Vhold_{name}": float(np.interp(instant, time, _column(wave, outbuf_node(QUIET, held))))
                            for held, name in names.items()})
-            jobs.append(((index, step), levels, f"sense_{names[net]}", "Vhold_p2"))
+            jobs.append(((index, step), levels, f"sense_{names[net]}", "Vring_p2"))
     frequency, found = held_noise("noise_outbuf_bias", circuit, jobs)
 
-    result = {"rise": [], "fall": []}
-    for index, (_, direction, sensitivity, marks) in enumerate(kicks):
+    result = []
+    for index, (net, direction, sensitivity, marks) in enumerate(kicks):
         times = np.linspace(marks[0], marks[2], instants)
         for device in found[index, 0]:
             psd = np.array([found[index, step][device] for step in range(instants)])
             if np.any(psd > 0) and ".xob." in device:
-                result[direction].append((times, np.full(instants, sensitivity), psd))
+                result.append((net, device, direction, times, np.full(instants, sensitivity), psd))
     return frequency, result
 
 
-def sampler_noise(level):
-    """Noise of sampler A's devices at its hold nodes in track (clock low, inputs not shorted), with
-    p1 and n1 held at the ring's crossing level, loaded as in the top. Returns (frequency, density
-    at hp - hn in V^2/Hz, magnitude of the gain from p1 - n1 to hp - hn)."""
+def sampler_noise(level, edge):
+    """Sampler A at the ring crossing, loaded as in the top, with p1 and n1 held at the crossing's
+    level and its clock low (track) for .noise, then clocked once with edges of edge seconds.
+
+    Returns a dict: frequency and hold (density at hp - hn in V^2/Hz in track) with hold_gain (from
+    p1 - n1 to hp - hn), latch_frequency and latch (density of the input pair M1 and M2 alone,
+    referred to p1 - n1), and integration_s (from the latch's reset to regeneration)."""
+    from model import noise
+
     vdd = spicerun.corner()["vdd"]
-    lines = [spicerun.includes(), "* sampler a in track at the ring crossing", f"Vdd vdd 0 {vdd}",
-             "Vclk clk_drive 0 0", f"Rclk clk_drive clk {SOURCE_OHMS}",
+    lines = [spicerun.includes(), "* sampler a at the ring crossing", f"Vdd vdd 0 {vdd}",
+             f"Vclk clk_drive 0 PULSE(0 {vdd} 0.2n {edge:.4e} {edge:.4e} 1n 4n)", f"Rclk clk_drive clk {SOURCE_OHMS}",
              "Vshort short_drive 0 0", f"Rshort short_drive short {BIT_OHMS}",
              "Vtrim trim_drive 0 0", f"Rtrim trim_drive trim {BIT_OHMS}",
              f"Vlevel level 0 {level:.6f}",
@@ -866,16 +889,47 @@ def sampler_noise(level):
              "Xsa vdd 0 p1 n1 clk short trim trim trim trim trim trim early sampler",
              "Xw_early early 0 cparasitic c=10f"]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"noise v(xsa.hp,xsa.hn) Vin {SAMPLER_FREQUENCIES}",
-               "setplot previous",
-               "wrdata noise_sampler.txt onoise_spectrum inoise_spectrum",
+               "* hold nodes in track, and the latch's input pair as its reset leaves it",
+               f"noise v(xsa.hp,xsa.hn) Vin {SAMPLER_FREQUENCIES}", "setplot previous",
+               "wrdata noise_sampler_hold.txt onoise_spectrum inoise_spectrum", "destroy all",
+               f"noise v(xsa.xa,xsa.xb) Vin {NOISE_FREQUENCIES} 1", "setplot previous",
+               "wrdata noise_sampler_latch.txt all", "destroy all",
+               "tran 1p 1.2n 0 2p",
+               "wrdata noise_sampler_decision.txt v(xsa.rst) v(xsa.sa) v(xsa.sb)",
                ".endc"]
     _run_noise("noise_sampler", "\n".join(lines + control))
-    columns = _noise_table(spicerun.folder() / "noise_sampler.txt")
-    output, referred = columns["onoise_spectrum"], columns["inoise_spectrum"]
+
+    hold = _noise_table(spicerun.folder() / "noise_sampler_hold.txt")
+    output, referred = hold["onoise_spectrum"], hold["inoise_spectrum"]
     if np.any(referred <= 0) or np.any(output <= 0):
         raise NoiseRunError("noise_sampler: the hold nodes carry no noise or see no input")
-    return columns["frequency"], output ** 2, output / referred / 2
+
+    latch = _noise_table(spicerun.folder() / "noise_sampler_latch.txt")
+    pair = [name for name in element_totals(latch) if re.search(r"\.xsa\.xm[12]\.", name)]
+    if len(pair) != 2 or np.any(latch["inoise_spectrum"] <= 0):
+        raise NoiseRunError(f"noise_sampler: the latch's input pair is {pair}, not M1 and M2 with a gain")
+    gain = latch["onoise_spectrum"] / latch["inoise_spectrum"] / 2
+
+    wave = read_wrdata(spicerun.folder() / "noise_sampler_decision.txt")
+    try:
+        integration = noise.integration_time(wave["time"], _column(wave, "xsa.rst"), _column(wave, "xsa.sa"),
+                                             _column(wave, "xsa.sb"), vdd)
+    except ValueError as error:
+        raise NoiseRunError(f"noise_sampler: {error}") from None
+    return {"frequency": hold["frequency"], "hold": output ** 2, "hold_gain": output / referred / 2,
+            "latch_frequency": latch["frequency"], "latch": sum(latch[name] ** 2 for name in pair) / gain ** 2,
+            "integration_s": integration}
+
+
+def clock_edge(wave, net, vdd):
+    """10% to 90% time of the first rising edge of net in a waveform."""
+    time, values = wave["time"], _column(wave, net)
+    for low in crossings(time, values, 0.1 * vdd, "rise"):
+        high = crossings(time, values, 0.9 * vdd, "rise")
+        high = high[high > low]
+        if len(high):
+            return float(high[0] - low)
+    raise NoiseRunError(f"{net} never rises from 10% to 90% of the supply")
 
 
 def crossing_level(wave, prefix=QUIET):
@@ -920,22 +974,27 @@ def measure_budget(fits):
 
     # sampler a at the crossing, one decision a reference cycle
     level = crossing_level(wave)
-    frequency, held, hold_gain = sampler_noise(level)
-    variance, left_out = noise.held_variance(frequency, held, hold_gain)
+    edge = clock_edge(front_wave, _front_net("quiet", "inj"), vdd)
+    found = sampler_noise(level, edge)
+    held, left_out = noise.held_variance(found["frequency"], found["hold"], found["hold_gain"])
+    latched, offset = noise.latch_noise(found["latch_frequency"], found["latch"], found["integration_s"])
     slopes = noise.crossing_slopes(wave["time"], _column(wave, QUIET + "p1"), _column(wave, QUIET + "n1"))
-    sigma = noise.decision_sigma(variance, slopes)
-    sampler = noise.detector_noise(grid, sigma, fits.ref_hz)
+    sigma = noise.decision_sigma(held + latched, slopes)
+    drift = noise.resample(found["latch_frequency"], offset, grid, "latch offset noise") / min(slopes.values()) ** 2
+    sampler = noise.detector_noise(grid, sigma, fits.ref_hz) + drift
 
     # output buffer at clk_out, both edges
     buffer_kicks, buffer_repeat = outbuf_sensitivity(outbuf_plan, wave, period)
-    frequency, buffer_edges = outbuf_noise(wave, buffer_kicks)
-    output_buffer = noise.edge_timing_noise(frequency, buffer_edges, grid, 2 * fits.carrier_hz)
+    frequency, buffer_transitions = outbuf_noise(wave, buffer_kicks)
+    output_buffer = noise.clock_timing_noise(frequency, buffer_transitions, grid, fits.carrier_hz)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     details = {"ring_mhz": ring_hz / 1e6, "kick_spread_ps": spread * 1e12, "isf_fit_error": fit_error,
                "kicks": kicks, "vring_v": vring, "dac_step_na": step * 1e9,
                "front_end_repeat_ps": repeat * 1e12, "front_end_nets": {key: len(value) for key, value in edges.items()},
-               "sampler_level_v": level, "sampler_noise_mv": 1e3 * np.sqrt(variance), "sampler_left_out": left_out,
+               "sampler_level_v": level, "sampler_clock_edge_ps": edge * 1e12, "sampler_hold_mv": 1e3 * np.sqrt(held),
+               "sampler_hold_left_out": left_out, "sampler_latch_mv": 1e3 * np.sqrt(latched),
+               "sampler_integration_ps": found["integration_s"] * 1e12,
                "crossing_slope_v_per_ns": min(slopes.values()) * 1e-9, "sampler_noise_ps": 1e12 * sigma,
                "outbuf_kicks": buffer_kicks, "outbuf_repeat_ps": buffer_repeat * 1e12,
                "cpu_minutes": (used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime) / 60}

@@ -604,3 +604,88 @@ def test_buffer_path_runs_back_from_clk_out_to_the_inputs(tmp_path, monkeypatch)
     netlist.write_text(BUFFER_CELL.replace("outbuf", "inbuf"))
     with pytest.raises(noise_decks.NoiseRunError):
         noise_decks.outbuf_path()
+
+
+def _latch_waves(reset_fall=100e-12, rate=1.2e9, start_delay=20e-12):
+    time = np.linspace(0, 1e-9, 2001)
+    reset = np.clip(1.2 - (time - reset_fall + 10e-12) / 20e-12 * 1.2, 0, 1.2)
+    common = np.clip((time - reset_fall - start_delay) * rate, 0, 1.2)
+    return time, reset, common + 0.01, common - 0.01
+
+
+def test_integration_time_runs_from_reset_to_a_third_of_the_supply():
+    time, reset, positive, negative = _latch_waves()
+    expected = 20e-12 + 0.4 / 1.2e9
+    assert noise.integration_time(time, reset, positive, negative, 1.2) == pytest.approx(expected, rel=0.01)
+    slower = noise.integration_time(*_latch_waves(rate=0.6e9), 1.2)
+    assert slower == pytest.approx(20e-12 + 0.4 / 0.6e9, rel=0.01)
+
+
+def test_integration_time_fails_without_reset_or_regeneration():
+    time, reset, positive, negative = _latch_waves()
+    with pytest.raises(ValueError, match="never falls"):
+        noise.integration_time(time, 0 * reset + 1.2, positive, negative, 1.2)
+    with pytest.raises(ValueError, match="never reach"):
+        noise.integration_time(time, reset, 0 * positive, 0 * negative, 1.2)
+    with pytest.raises(ValueError, match="match"):
+        noise.integration_time(time, reset[:-1], positive, negative, 1.2)
+
+
+def test_latch_white_noise_over_its_integration_and_the_flicker_kept_apart():
+    frequency = np.logspace(3, 9, 7)
+    white, flicker = 4e-16, 4e-8 / frequency
+    variance, excess = noise.latch_noise(frequency, white + flicker, 200e-12)
+    assert variance == pytest.approx((white + flicker[-1]) / 400e-12, rel=1e-6)
+    assert excess[:-1] == pytest.approx(flicker[:-1] - flicker[-1], rel=1e-6)
+    assert excess[-1] == 0
+    with pytest.raises(ValueError, match="integration"):
+        noise.latch_noise(frequency, white + flicker, 0.0)
+    with pytest.raises(ValueError, match="negative"):
+        noise.latch_noise(frequency, -flicker, 200e-12)
+
+
+def test_buffer_kicks_are_spaced_and_centred_on_each_transition():
+    transitions = [("clk_out", "rise", 0.2), ("drive", "fall", 0.1), ("gain_p", "rise", 0.9)]
+    plan = noise_decks.outbuf_kick_plan(transitions, 1.6e-9, 10e-9)
+    centres = [time + noise_decks.KICK_WIDTH / 2 for *_, time in plan]
+    cycles = [(centre - 10e-9) / 1.6e-9 for centre in centres]
+    spacing = noise_decks.OUTBUF_KICK_SPACING
+    assert cycles == pytest.approx([2.2, 2.1, 2.9 + spacing])
+    assert [copy for copy, *_ in plan] == [noise_decks.OUTBUFS[0], noise_decks.OUTBUFS[1], noise_decks.OUTBUFS[0]]
+    assert [(net, direction) for _, net, direction, _, _ in plan] == [(net, direction) for net, direction, _ in transitions]
+
+
+def _transition_entry(net, device, direction, sensitivity, white, flicker_at_1k=0.0):
+    times, sensitivities, psd = _edge(sensitivity, white, flicker_at_1k)
+    return net, device, direction, times, sensitivities, psd
+
+
+def test_clock_timing_of_white_noise_two_edges_a_cycle():
+    entries = [_transition_entry("drive", "m1", "rise", 1e4, 1e-22), _transition_entry("drive", "m2", "fall", 2e4, 1e-22)]
+    result = noise.clock_timing_noise(NOISE_FREQUENCY, entries, GRID, 600e6)
+    variances = [1e8 * 1e-22 / 2 * 100e-12, 4e8 * 1e-22 / 2 * 100e-12]
+    assert result == pytest.approx(np.full(GRID.shape, 2 * np.mean(variances) / 1.2e9))
+
+
+@pytest.mark.parametrize("fall_sign, expected", [(1, 1.0), (-1, 0.0)])
+def test_clock_timing_of_flicker_keeps_the_sign_of_each_edge(fall_sign, expected):
+    # an offset that moves both edges the same way moves the phase, one that moves them apart only the duty
+    entries = [_transition_entry("sense", "m1", "rise", 1e4, 0.0, 1e-18),
+               _transition_entry("sense", "m1", "fall", fall_sign * 1e4, 0.0, 1e-18)]
+    for entry in entries:
+        entry[5][:, -1] = 0.0
+    result = noise.clock_timing_noise(NOISE_FREQUENCY, entries, GRID, 600e6)
+    single = (1e4 * 100e-12) ** 2 * 1e-18 * 1e3 / GRID
+    assert result == pytest.approx(expected * single, rel=1e-6, abs=1e-60)
+
+
+def test_clock_timing_fails_on_garbled_input():
+    with pytest.raises(ValueError, match="neither"):
+        noise.clock_timing_noise(NOISE_FREQUENCY, [_transition_entry("a", "m", "both", 1.0, 1e-22)], GRID, 600e6)
+    with pytest.raises(ValueError, match="no noisy"):
+        noise.clock_timing_noise(NOISE_FREQUENCY, [], GRID, 600e6)
+    net, device, direction, times, sensitivity, psd = _transition_entry("a", "m", "rise", 1.0, 1e-22)
+    with pytest.raises(ValueError, match="times must rise"):
+        noise.clock_timing_noise(NOISE_FREQUENCY, [(net, device, direction, times[::-1], sensitivity, psd)], GRID, 600e6)
+    with pytest.raises(ValueError, match="clock"):
+        noise.clock_timing_noise(NOISE_FREQUENCY, [_transition_entry("a", "m", "rise", 1.0, 1e-22)], GRID, 0.0)
