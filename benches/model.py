@@ -97,7 +97,8 @@ def main():
                                          kdco_hz_per_code=fits.code.kdco_hz_per_code, n=12, ref_hz=REF_HZ))
         table = budget.table()
         print(table)
-        for name in ("sampler_noise_ps", "sampler_hold_mv", "sampler_latch_mv", "crossing_slope_v_per_ns", "outbuf_repeat_ps"):
+        for name in ("sampler_noise_ps", "sampler_hold_mv", "sampler_latch_mv", "crossing_slope_v_per_ns",
+                     "outbuf_repeat_ps", "outbuf_white_ps"):
             print(f"{name} = {budget.details[name]:.4g}")
         print(f"detector_rms_ps = {budget.detector_rms_ps:.4g}")
         print(f"noise_cpu_minutes = {budget.details['cpu_minutes']:.3g}")

@@ -50,7 +50,7 @@ def main():
     for name in ("ring_mhz", "vring_v", "dac_step_na", "kick_spread_ps", "isf_fit_error", "front_end_repeat_ps",
                  "sampler_level_v", "sampler_clock_edge_ps", "sampler_hold_mv", "sampler_hold_left_out",
                  "sampler_latch_mv", "sampler_integration_ps", "crossing_slope_v_per_ns", "sampler_noise_ps",
-                 "outbuf_repeat_ps", "cpu_minutes"):
+                 "outbuf_repeat_ps", "outbuf_white_ps", "cpu_minutes"):
         print(f"{name} = {result.details[name]:.4g}")
     print(f"detector_rms_ps = {result.detector_rms_ps:.4g}")
 

@@ -467,7 +467,7 @@ def detector_noise(frequency, sigma_s, decision_hz):
     return np.where(frequency <= decision_hz / 2, 2 * sigma_s ** 2 / decision_hz, 0.0)
 
 
-def clock_timing_noise(frequency, transitions, grid, clock_hz):
+def clock_timing_noise(frequency, transitions, grid, clock_hz, slow=True):
     """One-sided timing density (s^2/Hz) on grid of a clock's mean edge, from noise at the nets
     that drive its edges.
 
@@ -477,12 +477,12 @@ def clock_timing_noise(frequency, transitions, grid, clock_hz):
     integral(isf^2 * white / 2), two edges a cycle. Slower noise from one device into one net moves
     the rising and the falling edges together, so their shifts integral(isf * sqrt(excess)) add
     with their signs before the mean of the two edges is taken: an offset that moves the two edges
-    apart changes the duty cycle, not the phase.
+    apart changes the duty cycle, not the phase. With slow False only the white part is returned.
     """
     if not clock_hz > 0:
         raise ValueError(f"clock {clock_hz} Hz is not positive")
     variance = {"rise": 0.0, "fall": 0.0}
-    slow = {}
+    shifts = {}
     for net, device, direction, times, sensitivity, psd in transitions:
         if direction not in variance:
             raise ValueError(f"{net}, {device}: edge direction {direction!r} is neither rise nor fall")
@@ -496,11 +496,12 @@ def clock_timing_noise(frequency, transitions, grid, clock_hz):
         variance[direction] += np.trapezoid(sensitivity ** 2 * white / 2, times)
         excess = np.sqrt(np.maximum(moved - white[:, None], 0.0))
         shift = np.trapezoid(sensitivity[:, None] * excess, times, axis=0)
-        slow[net, device] = slow.get((net, device), 0.0) + shift
-    if not slow:
+        shifts[net, device] = shifts.get((net, device), 0.0) + shift
+    if not shifts:
         raise ValueError("no noisy transition of the clock")
     white_part = 2 * (variance["rise"] + variance["fall"]) / 2 / (2 * clock_hz)
-    return white_part + sum((shift / 2) ** 2 for shift in slow.values())
+    density = np.full(len(grid), white_part)
+    return density + sum((shift / 2) ** 2 for shift in shifts.values()) if slow else density
 
 
 def frequency_to_phase(frequency, fractional_psd, carrier_hz):

@@ -987,6 +987,7 @@ def measure_budget(fits):
     buffer_kicks, buffer_repeat = outbuf_sensitivity(outbuf_plan, wave, period)
     frequency, buffer_transitions = outbuf_noise(wave, buffer_kicks)
     output_buffer = noise.clock_timing_noise(frequency, buffer_transitions, grid, fits.carrier_hz)
+    buffer_white = noise.clock_timing_noise(frequency, buffer_transitions, grid, fits.carrier_hz, slow=False)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     details = {"ring_mhz": ring_hz / 1e6, "kick_spread_ps": spread * 1e12, "isf_fit_error": fit_error,
@@ -997,6 +998,7 @@ def measure_budget(fits):
                "sampler_integration_ps": found["integration_s"] * 1e12,
                "crossing_slope_v_per_ns": min(slopes.values()) * 1e-9, "sampler_noise_ps": 1e12 * sigma,
                "outbuf_kicks": buffer_kicks, "outbuf_repeat_ps": buffer_repeat * 1e12,
+               "outbuf_white_ps": 1e12 * noise.jitter(grid, noise.timing_to_phase(buffer_white, fits.carrier_hz), fits.carrier_hz),
                "cpu_minutes": (used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime) / 60}
     oscillator = {"ring": noise.frequency_to_phase(grid, ring, fits.carrier_hz),
                   "bias_dac": noise.frequency_to_phase(grid, bias_dac, fits.carrier_hz),

@@ -677,6 +677,7 @@ def test_clock_timing_of_flicker_keeps_the_sign_of_each_edge(fall_sign, expected
     result = noise.clock_timing_noise(NOISE_FREQUENCY, entries, GRID, 600e6)
     single = (1e4 * 100e-12) ** 2 * 1e-18 * 1e3 / GRID
     assert result == pytest.approx(expected * single, rel=1e-6, abs=1e-60)
+    assert np.all(noise.clock_timing_noise(NOISE_FREQUENCY, entries, GRID, 600e6, slow=False) == 0)
 
 
 def test_clock_timing_fails_on_garbled_input():
