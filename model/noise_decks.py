@@ -755,8 +755,8 @@ def outbuf_kick_plan(transitions, period, start):
     OUTBUF_KICK_SPACING cycles from the second cycle after start, centred on its middle.
     Returns (copy, net, direction, phase, time).
 
-    A kick on a net ahead of the buffer's coupling capacitor leaves an offset that decays by about
-    half a cycle, so kicks on one copy are spaced far enough for it to fade. The ring is still
+    A kick on a net ahead of the buffer's coupling capacitor leaves an offset that loses a little
+    under half of itself each cycle, so kicks on one copy are spaced far enough for it to fade. The ring is still
     slowing as the kicked run goes on, so the shortest transitions, which a kick misses most
     easily, are kicked first and period should be the last cycle's."""
     plan = []
