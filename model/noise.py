@@ -20,7 +20,22 @@ ESTIMATE = ("random jitter estimate: ngspice has no periodic noise analysis and 
 LOW_HZ = 10e3
 HIGH_HZ = 25e6
 REFERENCE_FLOOR_DBC = -150.0
-SOURCES = ("reference", "front_end", "ring", "bias_dac", "quantisation")
+SOURCES = ("reference", "front_end", "ring", "bias_dac", "quantisation", "sampler", "output_buffer")
+ORIGINS = {
+    "reference": ("a flat floor of -150 dBc/Hz at the reference, assumed", "no deck"),
+    "front_end": ("dcc and s2d devices at the injection edge, kicked sensitivity and .noise across each transition",
+                  "noise_front_end, noise_front_end_kicks, noise_front_end_bias"),
+    "ring": ("ring core and band bank devices through the impulse sensitivity",
+             "noise_ring_start, noise_ring_kicks, noise_ring_bias"),
+    "bias_dac": ("bias cell and fine DAC current noise into vring", "noise_dac"),
+    "quantisation": ("fine code rounding and the bang-bang decisions, from the fitted DCO gain", "no deck"),
+    "sampler": ("sampler A's switch channels in track and its input pair at the decision, .noise referred to its "
+                "input over the ring's crossing slope, as detector noise", "noise_sampler, noise_ring_kicks, noise_front_end"),
+    "output_buffer": ("output buffer devices at clk_out, kicked sensitivity on two buffer copies and .noise across "
+                      "each transition", "noise_ring_start, noise_ring_kicks, noise_outbuf_bias"),
+}
+SAMPLER_BAND_DB = 20.0
+REGENERATION_SHARE = 1 / 3
 POINTS_PER_DECADE = 40
 FINE_FRACTION_BITS = 8
 
@@ -352,6 +367,143 @@ def edge_timing_noise(frequency, edges, grid, injection_hz):
     return 2 * np.mean(variance) / injection_hz + (slow[0] + slow[1]) / 4
 
 
+def held_variance(frequency, output_psd, gain, band_db=SAMPLER_BAND_DB):
+    """Variance (V^2) at a sampler's input of the noise that its hold node carries in track.
+
+    output_psd: one-sided density at the hold node (V^2/Hz); gain: magnitude of the transfer from
+    the input to the hold node at the same frequencies. The density is integrated up to the
+    frequency where the gain has fallen band_db below its lowest-frequency value and divided by
+    that gain squared. Above that frequency the switch passes little of its input, and the
+    transistor model's induced gate noise keeps growing, so the rest is left out; the share left
+    out is returned with the variance.
+    """
+    frequency, output_psd = check_spectrum(frequency, output_psd, "hold node noise")
+    gain = np.asarray(gain, dtype=float)
+    if gain.shape != frequency.shape or not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise ValueError("hold node gain: not a positive finite value at every frequency")
+    low = gain[0]
+    fallen = np.nonzero(gain < low * 10 ** (-band_db / 20))[0]
+    if len(fallen) == 0:
+        raise ValueError(f"the hold node gain never falls {band_db:g} dB below {low:.4g} up to {frequency[-1]:.4g} Hz")
+    stop = fallen[0]
+    ratio = (low * 10 ** (-band_db / 20) - gain[stop - 1]) / (gain[stop] - gain[stop - 1])
+    top = math.exp(math.log(frequency[stop - 1]) + ratio * (math.log(frequency[stop]) - math.log(frequency[stop - 1])))
+    grid = np.logspace(math.log10(frequency[0]), math.log10(top), max(int(math.log10(top / frequency[0]) * 200), 2) + 1)
+    kept = float(np.trapezoid(resample(frequency, output_psd, grid, "hold node noise"), grid))
+    whole = float(np.trapezoid(output_psd, frequency))
+    return kept / low ** 2, max(1 - kept / whole, 0.0) if whole > 0 else 0.0
+
+
+def crossing_slopes(time, positive, negative):
+    """Slopes (V/s) of positive - negative at its rising and its falling crossings, each the median
+    over the crossings found, from the neighbouring samples of each crossing."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
+    if time.ndim != 1 or difference.shape != time.shape or len(time) < 3:
+        raise ValueError(f"{difference.shape} differences for {time.shape} times")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(difference)) or np.any(np.diff(time) <= 0):
+        raise ValueError("times must be finite and rise, and every voltage finite")
+    slopes = {}
+    for direction, sign in (("rise", 1), ("fall", -1)):
+        where = np.nonzero((sign * difference[:-1] < 0) & (sign * difference[1:] >= 0))[0]
+        if len(where) == 0:
+            raise ValueError(f"no {direction} crossing of the difference")
+        slopes[direction] = float(np.median(np.abs(difference[where + 1] - difference[where]) / (time[where + 1] - time[where])))
+    return slopes
+
+
+def integration_time(time, reset, positive, negative, vdd, share=REGENERATION_SHARE):
+    """Time from the latch's reset falling through half the supply to its outputs' common mode
+    rising through share of the supply, after which regeneration outruns the input pair."""
+    time = np.asarray(time, dtype=float)
+    waves = [np.asarray(wave, dtype=float) for wave in (reset, positive, negative)]
+    if time.ndim != 1 or any(wave.shape != time.shape for wave in waves) or len(time) < 2:
+        raise ValueError("latch waveforms do not match the time axis")
+    if not all(np.all(np.isfinite(wave)) for wave in [time, *waves]) or np.any(np.diff(time) <= 0):
+        raise ValueError("latch waveforms: times must rise and every value be finite")
+    reset, positive, negative = waves
+    falls = np.nonzero((reset[:-1] >= vdd / 2) & (reset[1:] < vdd / 2))[0]
+    if len(falls) == 0:
+        raise ValueError("the latch's reset never falls")
+    index = falls[0]
+    start = time[index] + (reset[index] - vdd / 2) / (reset[index] - reset[index + 1]) * (time[index + 1] - time[index])
+    common = (positive + negative) / 2
+    rises = np.nonzero((time[:-1] >= start) & (common[:-1] < share * vdd) & (common[1:] >= share * vdd))[0]
+    if len(rises) == 0:
+        raise ValueError(f"the latch's outputs never reach {share:.3g} of the supply after its reset falls")
+    index = rises[0]
+    stop = time[index] + (share * vdd - common[index]) / (common[index + 1] - common[index]) * (time[index + 1] - time[index])
+    return float(stop - start)
+
+
+def latch_noise(frequency, density, integration_s):
+    """Input-referred noise of a latch's input pair (V^2/Hz at the sampler's input, one-sided) split
+    into the variance of one decision from its white level (the top frequency's), integrated over
+    integration_s, and the slower excess over that level, which moves the balance point as an offset.
+    Returns (variance in V^2, excess density in V^2/Hz)."""
+    frequency, density = check_spectrum(frequency, density, "latch input noise")
+    if not integration_s > 0:
+        raise ValueError(f"integration time {integration_s} s is not positive")
+    white = density[-1]
+    return white / (2 * integration_s), np.maximum(density - white, 0.0)
+
+
+def decision_sigma(variance, slopes):
+    """Timing error (s rms) of a decision from the voltage variance at the sampler's input (V^2),
+    through the shallower of the crossing slopes (V/s)."""
+    if not (math.isfinite(variance) and variance >= 0):
+        raise ValueError(f"sampler variance {variance} V^2 is not a variance")
+    if set(slopes) != {"rise", "fall"} or not all(math.isfinite(value) and value > 0 for value in slopes.values()):
+        raise ValueError(f"crossing slopes {slopes} must be a positive rise and fall")
+    return math.sqrt(variance) / min(slopes.values())
+
+
+def detector_noise(frequency, sigma_s, decision_hz):
+    """One-sided timing density (s^2/Hz) of independent decisions at decision_hz, each with sigma_s
+    of timing error: white up to half the decision rate, where its variance is all used."""
+    frequency = _frequency(frequency)
+    if not (sigma_s >= 0 and math.isfinite(sigma_s)) or not decision_hz > 0:
+        raise ValueError(f"sampler noise {sigma_s} s at {decision_hz} Hz is not a timing error at a rate")
+    return np.where(frequency <= decision_hz / 2, 2 * sigma_s ** 2 / decision_hz, 0.0)
+
+
+def clock_timing_noise(frequency, transitions, grid, clock_hz, slow=True):
+    """One-sided timing density (s^2/Hz) on grid of a clock's mean edge, from noise at the nets
+    that drive its edges.
+
+    transitions: (net, device, edge direction, times in s, sensitivity of that edge in s/C at each
+    time, noise [time, frequency] in A^2/Hz), one entry for each transition of a net and each device
+    noisy there. White noise makes each edge an independent sample of variance
+    integral(isf^2 * white / 2), two edges a cycle. Slower noise from one device into one net moves
+    the rising and the falling edges together, so their shifts integral(isf * sqrt(excess)) add
+    with their signs before the mean of the two edges is taken: an offset that moves the two edges
+    apart changes the duty cycle, not the phase. With slow False only the white part is returned.
+    """
+    if not clock_hz > 0:
+        raise ValueError(f"clock {clock_hz} Hz is not positive")
+    variance = {"rise": 0.0, "fall": 0.0}
+    shifts = {}
+    for net, device, direction, times, sensitivity, psd in transitions:
+        if direction not in variance:
+            raise ValueError(f"{net}, {device}: edge direction {direction!r} is neither rise nor fall")
+        times = np.asarray(times, dtype=float)
+        sensitivity = np.asarray(sensitivity, dtype=float)
+        if len(times) < 2 or np.any(np.diff(times) <= 0) or sensitivity.shape != times.shape:
+            raise ValueError(f"{net}, {device}: times must rise and match the sensitivities")
+        white, moved = device_spectra(frequency, psd, grid)
+        if moved.shape[0] != len(times):
+            raise ValueError(f"{net}, {device}: noise at {moved.shape[0]} times for {len(times)} sensitivities")
+        variance[direction] += np.trapezoid(sensitivity ** 2 * white / 2, times)
+        excess = np.sqrt(np.maximum(moved - white[:, None], 0.0))
+        shift = np.trapezoid(sensitivity[:, None] * excess, times, axis=0)
+        shifts[net, device] = shifts.get((net, device), 0.0) + shift
+    if not shifts:
+        raise ValueError("no noisy transition of the clock")
+    white_part = 2 * (variance["rise"] + variance["fall"]) / 2 / (2 * clock_hz)
+    density = np.full(len(grid), white_part)
+    return density + sum((shift / 2) ** 2 for shift in shifts.values()) if slow else density
+
+
 def frequency_to_phase(frequency, fractional_psd, carrier_hz):
     """Phase density (rad^2/Hz) at carrier_hz from a fractional frequency density."""
     frequency = _frequency(frequency)
@@ -394,7 +546,11 @@ class Budget:
 
     def table(self):
         lines = [f"# {self.note}",
-                 f"# integrated {LOW_HZ / 1e3:g} kHz to {HIGH_HZ / 1e6:g} MHz at {self.carrier_hz / 1e6:g} MHz"]
+                 f"# integrated {LOW_HZ / 1e3:g} kHz to {HIGH_HZ / 1e6:g} MHz at {self.carrier_hz / 1e6:g} MHz",
+                 "# line, source and the decks of this run that made it"]
+        for source in SOURCES:
+            origin, decks = ORIGINS[source]
+            lines.append(f"#   jitter_{source}_ps: {origin} ({decks})")
         for source in SOURCES:
             lines.append(f"jitter_{source}_ps = {self.jitter_ps[source]:.4g}")
         lines.append(f"jitter_ps = {self.total_ps:.4g}")
@@ -408,11 +564,14 @@ def offsets(low=LOW_HZ, high=None, fits=None):
     return np.logspace(math.log10(low / 10), math.log10(high), int(math.log10(high / low * 10) * POINTS_PER_DECADE) + 1)
 
 
-def combine(fits, offset, oscillator_phase, edge_timing, iterations=60):
+def combine(fits, offset, oscillator_phase, edge_timing, detector_timing=None, output_timing=None, iterations=60):
     """Output phase density by source through the locked loop, and the detector's rms phase error.
 
     oscillator_phase: {source: free-running ring phase density, rad^2/Hz at the carrier}.
     edge_timing: {source: injection edge timing density, s^2/Hz}.
+    detector_timing: {source: timing density at the detector's input, s^2/Hz}, which the loop
+    follows as if the reference had moved but the injection never sees.
+    output_timing: {source: timing density added after the ring, s^2/Hz}, outside the loop.
     The bang-bang detector's gain depends on the rms phase error that it sees, which depends on
     the gain, so the two are found together over the whole offset grid. The detector's own
     quantisation comes out as the source "detector".
@@ -420,14 +579,17 @@ def combine(fits, offset, oscillator_phase, edge_timing, iterations=60):
     carrier = fits.carrier_hz
     quantisation = 2 * (1 - 2 / np.pi) / fits.ref_hz
     edge_phase = {source: timing_to_phase(psd, carrier) for source, psd in edge_timing.items()}
+    detector_phase = {source: timing_to_phase(psd, carrier) for source, psd in (detector_timing or {}).items()}
 
     def error(sigma):
         gain = detector_gain(sigma)
+        loop = open_loop(offset, fits, gain)
         oscillator = np.abs(oscillator_transfer(offset, fits, gain)) ** 2
         residual = np.abs(reference_transfer(offset, fits, gain) - 1) ** 2
         detector = np.abs(detector_transfer(offset, fits, gain)) ** 2
         density = sum(oscillator * psd for psd in oscillator_phase.values()) + detector * quantisation
         density = density + sum(residual * psd for psd in edge_phase.values())
+        density = density + sum(np.abs(1 / (1 + loop)) ** 2 * psd for psd in detector_phase.values())
         return math.sqrt(np.trapezoid(density, offset))
 
     sigma = 2 * np.pi * carrier * 1e-12
@@ -443,15 +605,22 @@ def combine(fits, offset, oscillator_phase, edge_timing, iterations=60):
     reference = np.abs(reference_transfer(offset, fits, gain)) ** 2
     output = {source: oscillator * psd for source, psd in oscillator_phase.items()}
     output.update({source: reference * psd for source, psd in edge_phase.items()})
+    loop = open_loop(offset, fits, gain)
+    output.update({source: np.abs(loop / (1 + loop)) ** 2 * psd for source, psd in detector_phase.items()})
+    output.update({source: timing_to_phase(psd, carrier) for source, psd in (output_timing or {}).items()})
     output["detector"] = np.abs(detector_transfer(offset, fits, gain)) ** 2 * quantisation
     return output, sigma
 
 
-def assemble(fits, offset, oscillator_phase, edge_timing, details=None):
-    """A Budget from free-running ring sources and edge timing sources, each named in SOURCES;
-    the detector's quantisation is added to the quantisation line."""
+def assemble(fits, offset, oscillator_phase, edge_timing, details=None, detector_timing=None, output_timing=None):
+    """A Budget from free-running ring sources, edge timing sources, detector input sources and
+    sources after the ring, each named in SOURCES; the detector's quantisation is added to the
+    quantisation line."""
     fits = Fits.take(fits)
-    output, sigma = combine(fits, offset, oscillator_phase, edge_timing)
+    named = [*oscillator_phase, *edge_timing, *(detector_timing or {}), *(output_timing or {})]
+    if len(named) != len(set(named)):
+        raise ValueError(f"a source is given twice among {sorted(named)}")
+    output, sigma = combine(fits, offset, oscillator_phase, edge_timing, detector_timing, output_timing)
     detector = output.pop("detector")
     output["quantisation"] = output.get("quantisation", 0 * offset) + detector
     unknown = set(output) - set(SOURCES)

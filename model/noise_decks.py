@@ -22,6 +22,7 @@ STAGES = (("p1", "n1"), ("p2", "n2"), ("p3", "n3"))
 KICKED = ("stage1_", "stage2_", "stage3_")
 QUIET = "quiet_"
 QUIET_VRING = "xquiet_ring.xdco.vring"
+OUTBUFS = ("outbuf_a_", "outbuf_b_")
 
 SETTLE_PERIODS = 6
 KICK_SPACING = 3
@@ -43,6 +44,12 @@ SHORTEST_TRANSITION = 150e-12
 FRONT_END_INSTANTS = 5
 FRONT_END_SETTLE = 1
 BIT_OHMS = 2000
+SAMPLER_FREQUENCIES = "dec 20 1k 10t"
+OUTBUF_KICK = 0.2e-15
+OUTBUF_KICK_SPACING = 4
+OUTBUF_SWING = 0.1
+OUTBUF_INSTANTS = 5
+WIRE_CLK_OUT = "10f"
 
 
 class NoiseRunError(RuntimeError):
@@ -87,6 +94,7 @@ def ring_cell(band, fine):
               "* output buffer, serializer pin and prescaler",
               "Xob vdd 0 p2 n2 clk_out clk_div outbuf",
               "Xload clk_out 0 cap_cmim w=11.55u l=11.55u",
+              f"Xw_clk_out clk_out 0 cparasitic c={WIRE_CLK_OUT}",
               "Xw_clk_div clk_div 0 cparasitic c=4f",
               "Xps vdd 0 clk_div div8 prescaler",
               "Xw_div8 div8 0 cparasitic c=10f",
@@ -106,7 +114,7 @@ def _kick_sources(kicks):
     return lines
 
 
-def _ring_deck(name, band, fine, stop, step, copies, kicks=()):
+def _ring_deck(name, band, fine, stop, step, copies, kicks=(), extra=()):
     vdd = spicerun.corner()["vdd"]
     start, vectors, lines = [], [], [ring_cell(band, fine)]
     for prefix in copies:
@@ -114,8 +122,10 @@ def _ring_deck(name, band, fine, stop, step, copies, kicks=()):
         lines.append(f"X{prefix}ring vdd {' '.join(nodes)} noise_ring")
         start += [f"v({prefix}{node})={level:.3f}" for node, level in (("p1", 0), ("n1", 0.7 * vdd), ("p2", 0.7 * vdd), ("n2", 0))]
         vectors += [f"v({node})" for node in nodes]
+        if prefix == QUIET or prefix in OUTBUFS:
+            vectors += [f"v({outbuf_node(prefix, net)})" for net in outbuf_path()]
     vectors.append(f"v({QUIET_VRING})")
-    return "\n".join(lines + ["* kicks"] + _kick_sources(kicks) + [
+    return "\n".join(lines + ["* kicks"] + _kick_sources(kicks) + list(extra) + [
         ".ic " + " ".join(start),
         ".control",
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -127,7 +137,8 @@ def _ring_deck(name, band, fine, stop, step, copies, kicks=()):
 
 def ring_start(band, fine, period_guess):
     """The ring alone from the start that the kicked run uses, to time the kicks.
-    Returns the period over its last cycles and the time of its last rising crossing."""
+    Returns the period over its last cycles, the time of its last rising crossing, its last
+    cycle, and the waveform."""
     step = period_guess / STEPS_PER_PERIOD
     spicerun.run("noise_ring_start", _ring_deck("noise_ring_start", band, fine, (SETTLE_PERIODS + 1) * period_guess, step, [QUIET]))
     wave = read_wrdata(spicerun.folder() / "noise_ring_start.txt")
@@ -135,7 +146,7 @@ def ring_start(band, fine, period_guess):
     rising = times[~falling]
     if len(rising) < 4:
         raise NoiseRunError(f"the ring made only {len(rising)} cycles in {SETTLE_PERIODS + 1} expected periods")
-    return float(np.median(np.diff(rising[-4:]))), float(rising[-1])
+    return float(np.median(np.diff(rising[-4:]))), float(rising[-1]), float(rising[-1] - rising[-2]), wave
 
 
 def kick_plan(period, start):
@@ -153,13 +164,16 @@ def kick_plan(period, start):
 def ring_kicked(band, fine, period_guess):
     """A quiet copy of the ring and one kicked copy a stage, in one transient from the same start,
     so that every copy shares every time step and the quiet one gives the unkicked crossings."""
-    period, start = ring_start(band, fine, period_guess)
+    period, start, last, start_wave = ring_start(band, fine, period_guess)
     plan = kick_plan(period, start)
-    stop = plan[-1][2] + (KICK_SPACING + 2) * period
+    outbuf_plan = outbuf_kick_plan(outbuf_transitions(start_wave, last), last, start)
+    stop = max(plan[-1][2], max(kick for *_, kick in outbuf_plan)) + (KICK_SPACING + 2) * period
     sources = [(prefix + node, time) for prefix, node, time in plan]
-    deck = _ring_deck("noise_ring_kicks", band, fine, stop, period / STEPS_PER_PERIOD, list(KICKED) + [QUIET], sources)
+    extra = _outbuf_kick_sources(outbuf_plan)
+    deck = _ring_deck("noise_ring_kicks", band, fine, stop, period / STEPS_PER_PERIOD, list(KICKED) + [QUIET, *OUTBUFS],
+                      sources, extra)
     spicerun.run("noise_ring_kicks", deck)
-    return plan, read_wrdata(spicerun.folder() / "noise_ring_kicks.txt")
+    return plan, outbuf_plan, read_wrdata(spicerun.folder() / "noise_ring_kicks.txt")
 
 
 def _column(wave, node):
@@ -186,9 +200,10 @@ def isf_kicks(band, fine, period_guess):
 
     Returns the period, a list of (node, phase in cycles from the rising crossing of p1 - n1,
     lasting delay of the crossings per kick charge in s/C, time), the largest spread of the delay
-    between two kicks (s), and the waveform for the bias points."""
-    plan, wave = ring_kicked(band, fine, period_guess)
-    return kick_response(plan, wave)
+    between two kicks (s), the waveform for the bias points, and the output buffer's kicks, which
+    the same run carries on a copy of its own."""
+    plan, outbuf_plan, wave = ring_kicked(band, fine, period_guess)
+    return (*kick_response(plan, wave), outbuf_plan)
 
 
 def kick_response(plan, wave):
@@ -637,6 +652,296 @@ def ring_isf(kicks, phases):
     return isf, residual
 
 
+def cell_devices(cell):
+    """Devices of a cell in the netlist that signoff gives, as (name, model, terminals)."""
+    text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    devices, inside = [], False
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == cell
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            break
+        if inside and words[0][0].lower() == "x":
+            terminals = [word.lower() for word in words[1:] if "=" not in word]
+            devices.append((words[0].lower(), terminals[-1], terminals[:-1]))
+    if not devices:
+        raise NoiseRunError(f"no devices of {cell} in {os.environ['SIGNOFF_NETLIST']}")
+    return devices
+
+
+def outbuf_path(output="clk_out"):
+    """Nets of the output buffer that can move the edge at output: from output back through the
+    gates and channels that drive it and the plates that couple it, to the buffer's inputs."""
+    ports, _ = subcircuit_nets("outbuf")
+    if output not in ports:
+        raise NoiseRunError(f"the output buffer has no port {output}")
+    stops = set(ports) - {output}
+    path = [output]
+    grown = True
+    while grown:
+        grown = False
+        for _, model, terminals in cell_devices("outbuf"):
+            if "mos" in model:
+                drain, gate, source = terminals[:3]
+                reached = [gate, source] if drain in path else [gate, drain] if source in path else []
+            else:
+                reached = [net for net in terminals if net not in path] if any(net in path for net in terminals) else []
+            for net in reached:
+                if net not in stops and net not in path:
+                    path.append(net)
+                    grown = True
+    return path
+
+
+def outbuf_node(prefix, net):
+    """Node of an output buffer net inside the ring copy prefix."""
+    return f"x{prefix}ring.{net}" if net == "clk_out" else f"x{prefix}ring.xob.{net}"
+
+
+def _transition(time, values, direction, around, period):
+    """Times where values pass 10%, 50% and 90% of its swing in its direction transition nearest
+    after around - period / 2, or None."""
+    window = (time >= around - period) & (time <= around + period)
+    low, high = float(values[window].min()), float(values[window].max())
+    marks = []
+    for share in (0.1, 0.5, 0.9):
+        found = crossings(time[window], values[window], low + share * (high - low), direction)
+        marks.append(found)
+    middles = marks[1][marks[1] >= around - period / 2]
+    if len(middles) == 0:
+        return None
+    middle = middles[0]
+    before = marks[0 if direction == "rise" else 2]
+    after = marks[2 if direction == "rise" else 0]
+    before, after = before[before <= middle], after[after >= middle]
+    if len(before) == 0 or len(after) == 0 or after[0] - before[-1] > period / 2:
+        return None
+    return float(before[-1]), float(middle), float(after[0])
+
+
+def outbuf_transitions(wave, period):
+    """Each transition of the buffer's path nets in the quiet ring's last whole cycle, as
+    (net, direction, phase of its middle in cycles from the rising crossing of p1 - n1), the
+    shortest from 10% to 90% first. Nets that swing less than OUTBUF_SWING of the supply, or not
+    once each way, are left out."""
+    vdd = spicerun.corner()["vdd"]
+    times, falling = ring_crossings(wave, QUIET)
+    rising = times[~falling]
+    if len(rising) < 3:
+        raise NoiseRunError("the quiet ring made fewer than 3 cycles")
+    start = rising[-2]
+    time = wave["time"]
+    found = []
+    for net in outbuf_path():
+        values = _column(wave, outbuf_node(QUIET, net))
+        cycle = (time >= start - period) & (time <= start + period)
+        if np.ptp(values[cycle]) < OUTBUF_SWING * vdd:
+            continue
+        for direction in ("rise", "fall"):
+            marks = _transition(time, values, direction, start + period / 2, period)
+            if marks is not None:
+                found.append((marks[2] - marks[0], net, direction, ((marks[1] - start) / period) % 1.0))
+    if not any(net == "clk_out" for _, net, _, _ in found):
+        raise NoiseRunError("clk_out does not switch in the quiet ring's last cycle")
+    return [(net, direction, phase) for _, net, direction, phase in sorted(found)]
+
+
+def outbuf_kick_plan(transitions, period, start):
+    """Kick times on the buffer copies, which take the transitions in turn, each copy one every
+    OUTBUF_KICK_SPACING cycles from the second cycle after start, centred on its middle.
+    Returns (copy, net, direction, phase, time).
+
+    A kick on a net ahead of the buffer's coupling capacitor leaves an offset that loses a little
+    under half of itself each cycle, so kicks on one copy are spaced far enough for it to fade. The ring is still
+    slowing as the kicked run goes on, so the shortest transitions, which a kick misses most
+    easily, are kicked first and period should be the last cycle's."""
+    plan = []
+    for index, (net, direction, phase) in enumerate(transitions):
+        copy, slot = OUTBUFS[index % len(OUTBUFS)], index // len(OUTBUFS)
+        plan.append((copy, net, direction, phase, start + (2 + OUTBUF_KICK_SPACING * slot + phase) * period - KICK_WIDTH / 2))
+    return plan
+
+
+def _outbuf_kick_sources(plan):
+    peak = 2 * OUTBUF_KICK / KICK_WIDTH
+    return [f"Ikick_outbuf{index} 0 {outbuf_node(copy, net)} PWL(0 0 {time:.6e} 0 {time + KICK_WIDTH / 2:.6e} "
+            f"{peak:.6e} {time + KICK_WIDTH:.6e} 0)" for index, (copy, net, _, _, time) in enumerate(plan)]
+
+
+def outbuf_sensitivity(plan, wave, period):
+    """Delay of the clk_out edge that each kick of the buffer copies drives, per kick charge (s/C),
+    against the quiet copy in the same run, each less the two copies' difference at the same edge a
+    cycle before. Returns ([(net, edge direction, s/C, (10%, 50%, 90%) times of the kicked
+    transition)], largest change of that difference from cycle to cycle before the first kick)."""
+    vdd = spicerun.corner()["vdd"]
+    time = wave["time"]
+    quiet = {direction: crossings(time, _column(wave, outbuf_node(QUIET, "clk_out")), vdd / 2, direction,
+                                  hysteresis=0.1 * vdd) for direction in ("rise", "fall")}
+    result, repeat = [], 0.0
+    for copy in OUTBUFS:
+        mine = [(net, kick) for kicked_copy, net, _, _, kick in plan if kicked_copy == copy]
+        if not mine:
+            continue
+        edges = {}
+        for direction in ("rise", "fall"):
+            kicked = crossings(time, _column(wave, outbuf_node(copy, "clk_out")), vdd / 2, direction, hysteresis=0.1 * vdd)
+            if len(quiet[direction]) != len(kicked) or np.max(np.abs(quiet[direction] - kicked)) > period / 4:
+                raise NoiseRunError(f"clk_out of the buffer copy {copy} and the quiet one do not {direction} together")
+            difference = kicked - quiet[direction]
+            edges[direction] = difference
+            before = np.nonzero(quiet[direction] < mine[0][1])[0]
+            if len(before) > 1:
+                repeat = max(repeat, float(np.max(np.abs(np.diff(difference[before])))))
+
+        for net, kick in mine:
+            values = _column(wave, outbuf_node(QUIET, net))
+            marks = None
+            for net_direction in ("rise", "fall"):
+                candidate = _transition(time, values, net_direction, kick, period)
+                if candidate and candidate[0] - KICK_WIDTH <= kick + KICK_WIDTH / 2 <= candidate[2] + KICK_WIDTH:
+                    marks = candidate
+            if marks is None:
+                raise NoiseRunError(f"the kick on {net} at {kick:.4e} s missed its transition")
+
+            # a net early in the chain drives an edge after the next one, so the kick's edge is
+            # whichever of the next rising and falling edges it moved more
+            moved = {}
+            for direction in quiet:
+                after = np.nonzero(quiet[direction] > kick)[0]
+                if len(after) == 0 or after[0] == 0:
+                    raise NoiseRunError(f"no clk_out {direction} edge on both sides of the kick on {net} at {kick:.4e} s")
+                index = int(after[0])
+                moved[direction] = edges[direction][index] - edges[direction][index - 1]
+            direction = max(moved, key=lambda name: abs(moved[name]))
+            result.append((net, direction, moved[direction] / OUTBUF_KICK, marks))
+
+    if not result:
+        raise NoiseRunError("no kick on the output buffer")
+    largest = max(abs(value) for _, _, value, _ in result) * OUTBUF_KICK
+    if largest < 10 * repeat:
+        raise NoiseRunError(f"the largest buffer kick moved clk_out by {largest * 1e12:.3f} ps, within ten times "
+                            f"the {repeat * 1e12:.3f} ps that it moves between unkicked edges")
+    return result, repeat
+
+
+def outbuf_noise(wave, kicks, instants=OUTBUF_INSTANTS):
+    """Noise current of every buffer device into each kicked net at instants across its transition,
+    with p2, n2 and every path net held where the quiet ring copy had them, and clk_out loaded as in
+    the top. Returns (frequency, [(net, device, edge direction, times, sensitivities, density
+    [instant, frequency])]), one entry for each kicked transition and device."""
+    vdd = spicerun.corner()["vdd"]
+    path = outbuf_path()
+    names = {net: f"n{index}" for index, net in enumerate(path)}
+    # with every path net held the prescaler on clk_div moves none of them, and its dividers need
+    # gmin stepping at every bias point, so it is left out here (the kicked run has it)
+    circuit = [spicerun.includes(), "* output buffer held at points of its edges", f"Vdd vdd 0 {vdd}",
+               "Vring_p2 p2 0 0 ac 1", "Vring_n2 n2 0 0",
+               "Xob vdd 0 p2 n2 clk_out clk_div outbuf",
+               f"Xw_clk_out clk_out 0 cparasitic c={WIRE_CLK_OUT}",
+               "Xload clk_out 0 cap_cmim w=11.55u l=11.55u",
+               "Xw_clk_div clk_div 0 cparasitic c=4f"]
+    for net, name in names.items():
+        node = net if net == "clk_out" else f"xob.{net}"
+        circuit += [f"Vhold_{name} hold_{name} 0 0", f"Vsense_{name} hold_{name} {node} 0",
+                    f"Hsense_{name} sense_{name} 0 Vsense_{name} 1"]
+
+    time = wave["time"]
+    jobs = []
+    for index, (net, _, _, marks) in enumerate(kicks):
+        for step, instant in enumerate(np.linspace(marks[0], marks[2], instants)):
+            levels = {f"Vring_{node}": float(np.interp(instant, time, _column(wave, QUIET + node))) for node in ("p2", "n2")}
+            levels.update({f"Vhold_{name}": float(np.interp(instant, time, _column(wave, outbuf_node(QUIET, held))))
+                           for held, name in names.items()})
+            jobs.append(((index, step), levels, f"sense_{names[net]}", "Vring_p2"))
+    frequency, found = held_noise("noise_outbuf_bias", circuit, jobs)
+
+    result = []
+    for index, (net, direction, sensitivity, marks) in enumerate(kicks):
+        times = np.linspace(marks[0], marks[2], instants)
+        for device in found[index, 0]:
+            psd = np.array([found[index, step][device] for step in range(instants)])
+            if np.any(psd > 0) and ".xob." in device:
+                result.append((net, device, direction, times, np.full(instants, sensitivity), psd))
+    return frequency, result
+
+
+def sampler_noise(level, edge):
+    """Sampler A at the ring crossing, loaded as in the top, with p1 and n1 held at the crossing's
+    level and its clock low (track) for .noise, then clocked once with edges of edge seconds.
+
+    Returns a dict: frequency and hold (density at hp - hn in V^2/Hz in track) with hold_gain (from
+    p1 - n1 to hp - hn), latch_frequency and latch (density of the input pair M1 and M2 alone,
+    referred to p1 - n1), and integration_s (from the latch's reset to regeneration)."""
+    from model import noise
+
+    vdd = spicerun.corner()["vdd"]
+    lines = [spicerun.includes(), "* sampler a at the ring crossing", f"Vdd vdd 0 {vdd}",
+             f"Vclk clk_drive 0 PULSE(0 {vdd} 0.2n {edge:.4e} {edge:.4e} 1n 4n)", f"Rclk clk_drive clk {SOURCE_OHMS}",
+             "Vshort short_drive 0 0", f"Rshort short_drive short {BIT_OHMS}",
+             "Vtrim trim_drive 0 0", f"Rtrim trim_drive trim {BIT_OHMS}",
+             f"Vlevel level 0 {level:.6f}",
+             "* p1 - n1 is twice the source's value",
+             "Vin p1 level dc 0 ac 1", "Eneg n1 level p1 level -1",
+             "Xsa vdd 0 p1 n1 clk short trim trim trim trim trim trim early sampler",
+             "Xw_early early 0 cparasitic c=10f"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "* hold nodes in track, and the latch's input pair as its reset leaves it",
+               f"noise v(xsa.hp,xsa.hn) Vin {SAMPLER_FREQUENCIES}", "setplot previous",
+               "wrdata noise_sampler_hold.txt onoise_spectrum inoise_spectrum", "destroy all",
+               f"noise v(xsa.xa,xsa.xb) Vin {NOISE_FREQUENCIES} 1", "setplot previous",
+               "wrdata noise_sampler_latch.txt all", "destroy all",
+               "tran 1p 1.2n 0 2p",
+               "wrdata noise_sampler_decision.txt v(xsa.rst) v(xsa.sa) v(xsa.sb)",
+               ".endc"]
+    _run_noise("noise_sampler", "\n".join(lines + control))
+
+    hold = _noise_table(spicerun.folder() / "noise_sampler_hold.txt")
+    output, referred = hold["onoise_spectrum"], hold["inoise_spectrum"]
+    if np.any(referred <= 0) or np.any(output <= 0):
+        raise NoiseRunError("noise_sampler: the hold nodes carry no noise or see no input")
+
+    latch = _noise_table(spicerun.folder() / "noise_sampler_latch.txt")
+    pair = [name for name in element_totals(latch) if re.search(r"\.xsa\.xm[12]\.", name)]
+    if len(pair) != 2 or np.any(latch["inoise_spectrum"] <= 0):
+        raise NoiseRunError(f"noise_sampler: the latch's input pair is {pair}, not M1 and M2 with a gain")
+    gain = latch["onoise_spectrum"] / latch["inoise_spectrum"] / 2
+
+    wave = read_wrdata(spicerun.folder() / "noise_sampler_decision.txt")
+    try:
+        integration = noise.integration_time(wave["time"], _column(wave, "xsa.rst"), _column(wave, "xsa.sa"),
+                                             _column(wave, "xsa.sb"), vdd)
+    except ValueError as error:
+        raise NoiseRunError(f"noise_sampler: {error}") from None
+    return {"frequency": hold["frequency"], "hold": output ** 2, "hold_gain": output / referred / 2,
+            "latch_frequency": latch["frequency"], "latch": sum(latch[name] ** 2 for name in pair) / gain ** 2,
+            "integration_s": integration}
+
+
+def clock_edge(wave, net, vdd):
+    """10% to 90% time of the first rising edge of net in a waveform."""
+    time, values = wave["time"], _column(wave, net)
+    for low in crossings(time, values, 0.1 * vdd, "rise"):
+        high = crossings(time, values, 0.9 * vdd, "rise")
+        high = high[high > low]
+        if len(high):
+            return float(high[0] - low)
+    raise NoiseRunError(f"{net} never rises from 10% to 90% of the supply")
+
+
+def crossing_level(wave, prefix=QUIET):
+    """Common-mode level of p1 and n1 at their crossings, the median over the run."""
+    times, _ = ring_crossings(wave, prefix)
+    if len(times) == 0:
+        raise NoiseRunError("p1 and n1 never cross")
+    time = wave["time"]
+    levels = (np.interp(times, time, _column(wave, prefix + "p1")) + np.interp(times, time, _column(wave, prefix + "n1"))) / 2
+    return float(np.median(levels))
+
+
 def measure_budget(fits):
     """Every deck of the budget at the corner that signoff gives, joined by model.noise."""
     import resource
@@ -648,7 +953,7 @@ def measure_budget(fits):
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # ring kicks and bias points
-    period, kicks, spread, wave = isf_kicks(fits.band, fits.fine, 1 / fits.carrier_hz)
+    period, kicks, spread, wave, outbuf_plan = isf_kicks(fits.band, fits.fine, 1 / fits.carrier_hz)
     ring_hz = 1 / period
     phases, points = bias_points(wave, period, min(kick[3] for kick in kicks))
     isf, fit_error = ring_isf(kicks, phases)
@@ -667,14 +972,39 @@ def measure_budget(fits):
     frequency, front = front_end_noise(fits, front_wave, edges, sensitivity)
     front_end = noise.edge_timing_noise(frequency, front, grid, 2 * fits.ref_hz)
 
+    # sampler a at the crossing, one decision a reference cycle
+    level = crossing_level(wave)
+    edge = clock_edge(front_wave, _front_net("quiet", "inj"), vdd)
+    found = sampler_noise(level, edge)
+    held, left_out = noise.held_variance(found["frequency"], found["hold"], found["hold_gain"])
+    latched, offset = noise.latch_noise(found["latch_frequency"], found["latch"], found["integration_s"])
+    slopes = noise.crossing_slopes(wave["time"], _column(wave, QUIET + "p1"), _column(wave, QUIET + "n1"))
+    sigma = noise.decision_sigma(held + latched, slopes)
+    drift = noise.resample(found["latch_frequency"], offset, grid, "latch offset noise") / min(slopes.values()) ** 2
+    sampler = noise.detector_noise(grid, sigma, fits.ref_hz) + drift
+
+    # output buffer at clk_out, both edges
+    buffer_kicks, buffer_repeat = outbuf_sensitivity(outbuf_plan, wave, period)
+    frequency, buffer_transitions = outbuf_noise(wave, buffer_kicks)
+    output_buffer = noise.clock_timing_noise(frequency, buffer_transitions, grid, fits.carrier_hz)
+    buffer_white = noise.clock_timing_noise(frequency, buffer_transitions, grid, fits.carrier_hz, slow=False)
+
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     details = {"ring_mhz": ring_hz / 1e6, "kick_spread_ps": spread * 1e12, "isf_fit_error": fit_error,
                "kicks": kicks, "vring_v": vring, "dac_step_na": step * 1e9,
                "front_end_repeat_ps": repeat * 1e12, "front_end_nets": {key: len(value) for key, value in edges.items()},
+               "sampler_level_v": level, "sampler_clock_edge_ps": edge * 1e12, "sampler_hold_mv": 1e3 * np.sqrt(held),
+               "sampler_hold_left_out": left_out, "sampler_latch_mv": 1e3 * np.sqrt(latched),
+               "sampler_integration_ps": found["integration_s"] * 1e12,
+               "crossing_slope_v_per_ns": min(slopes.values()) * 1e-9, "sampler_noise_ps": 1e12 * sigma,
+               "outbuf_kicks": buffer_kicks, "outbuf_repeat_ps": buffer_repeat * 1e12,
+               "outbuf_white_ps": 1e12 * noise.jitter(grid, noise.timing_to_phase(buffer_white, fits.carrier_hz), fits.carrier_hz),
                "cpu_minutes": (used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime) / 60}
     oscillator = {"ring": noise.frequency_to_phase(grid, ring, fits.carrier_hz),
                   "bias_dac": noise.frequency_to_phase(grid, bias_dac, fits.carrier_hz),
                   "quantisation": noise.frequency_to_phase(grid, noise.code_quantisation(grid, fits), fits.carrier_hz)}
     timing = {"reference": noise.reference_timing(grid, fits), "front_end": front_end}
-    details.update(oscillator_phase=oscillator, edge_timing=timing)
-    return noise.assemble(fits, grid, oscillator, timing, details)
+    detector = {"sampler": sampler}
+    output = {"output_buffer": output_buffer}
+    details.update(oscillator_phase=oscillator, edge_timing=timing, detector_timing=detector, output_timing=output)
+    return noise.assemble(fits, grid, oscillator, timing, details, detector, output)
