@@ -379,5 +379,8 @@ placement) are open in signoff/pending.
        guard widened to half a period, the correction sign judged from edge 0).
      - A test for each, on a ring with a drifting common mode, on offsets between a quarter and half a period, and
        on a run whose first edge and first judged edge disagree in sign, with the three bugs as planted patches.
-     - make fault-tests: 13 of 13 caught. The noise budget's missing lines, the flow's slew, capacitance and fanout
-       counts and the power table by supply are not yet done.
+     - make fault-tests: 13 of 13 caught. The samplers as detector noise and the output buffer at clk_out are lines
+       of the budget (signoff sim model at slow on 0555723: 0.125 and 0.547 ps, 3.167 ps in all, an estimate), and
+       the loop deck gives each block its own supply (signoff sim loop on c661082). The reference floor is still a
+       constant, the fine code's limit cycle is still taken as white quantisation, and the flow's slew, capacitance
+       and fanout counts are not yet done.

@@ -2011,3 +2011,33 @@ drain current of every dump switch.
 Typical and slow ran side by side with one search process each, and fast ran alone with two. Not run: make
 loop-full at either corner (at slow it takes several hours), the agreement bench, whose decks include the analog top
 with its new sense sources, and a CI run.
+
+Noise budget without the detector and the output buffer
+-------------------------------------------------------
+
+The first jitter budget held the reference, the front end, the ring, the bias and DAC and the code quantisation, so
+its 3.114 ps was the jitter of the ring and not of clk_out, and it took the bang-bang detector as noiseless
+(signoff sim model at slow, schematic). Two lines were added, and the budget now gives 3.167 ps (signoff sim model
+at slow on 0555723, schematic).
+
+The sampler line is sampler A's noise referred to p1 − n1 and turned into timing by the ring's slope at the
+crossing (5.07 V/ns). In track, .noise at the hold nodes gives 2.69 mV rms, integrated up to the frequency where the
+gain from the input has fallen by 20 dB (about 70 GHz). That leaves out 56% of the hold nodes' noise, most of it the
+latch input pair's noise coupled onto them, where the switch passes little of its input. The input pair as the
+latch's reset leaves it, referred to the input and integrated over the 428 ps from the reset to the outputs' common
+mode at a third of the supply, adds 0.81 mV, and its flicker moves the balance point as a slow offset. Together this
+is 0.55 ps for each decision. It enters the loop as detector noise at the reference rate, which the loop follows and
+the injection never sees, and it lowers the detector's gain. The line is 0.125 ps.
+
+The output buffer line comes from kicks on each switching net of the buffer's clk_out path, on two buffer copies in
+the ring's kicked run, and from .noise of the buffer's devices across each transition with the path held. It is
+0.547 ps, of which the white part alone gives 0.316 ps. The rest is flicker of the AC-coupled stage, gain_p's PMOS
+above all. The held analysis freezes that stage's self-bias loop, which would turn part of a slow offset into
+duty-cycle noise, so this part is likely high. A kick ahead of the coupling capacitor leaves an offset that loses a
+little under half of itself each cycle and moves the rising and the falling edges apart, and only the edge that a kick moves most is
+taken as its sensitivity.
+
+Only the slow corner was run. The latch's regeneration after that third of the supply, the hold nodes' drop of
+about 0.2 V at the hold instant (a hand run of the clocked sampler at slow) and the kickback onto them during the
+decision were not simulated, nor were samplers B and C, which do not decide in lock. The two lines add about
+2.2 CPU minutes to the model bench at slow, almost all of it the two buffer copies in the kicked run.

@@ -50,8 +50,8 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | held offset of the ring from the injector's null (project row) | ≤ 10 ps | 66.1 ps (54.4 typical, 42.6 fast) | slow | schematic, loop bench on c661082 | unmet |
 | power at 600 MHz, every analog block | ≤ 10 mW | 2.52 mW | typical | schematic, loop bench on c661082 (transistor run) | met |
 | lock time from reset | ≤ 20 us | 13.67 us (13.55 slow, 13.05 fast) | typical | model fitted at each corner, CI signoff run, model bench | met |
-| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.11 ps (an estimate) | slow | model/noise.py on fits of the schematic, CI signoff run, model bench | met (estimate) |
-| integrated jitter (stretch) | ≤ 7 ps rms | 3.11 ps (an estimate) | slow | as above | met (estimate) |
+| integrated jitter, 10 kHz to 25 MHz | ≤ 9 ps rms | 3.17 ps at clk_out (an estimate) | slow | model/noise.py on fits of the schematic, with the sampler as detector noise and the output buffer at clk_out, signoff sim model on 0555723 | met (estimate) |
+| integrated jitter (stretch) | ≤ 7 ps rms | 3.17 ps (an estimate) | slow | as above | met (estimate) |
 | model against transistors, phase step | ≤ 20% | 16.37% (6.65% typical, 4.21% fast) | slow | schematic against the model fitted at the corner, CI signoff run, agree bench | met |
 | logic bench failures, cases, reset unknowns | 0, ≥ 6, 0 | 0, 16, 0 | none | model (Verilator) and Icarus, CI signoff run, logic bench | met |
 | logic setup slack, slow | ≥ 0 ns | −3.80 ns (fine search's interpolation divider) | slow | routed and extracted logic, signoff sim flow on e4a85d7 (flow not yet in CI) | unmet |
