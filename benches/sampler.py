@@ -10,7 +10,8 @@ sys.path.insert(0, str(HERE.parent))
 import spicerun  # noqa: E402
 from measure import read_wrdata  # noqa: E402
 from measure.cells import load_copy  # noqa: E402
-from measure.offset import flip_point, read_trials, ring_crossing, worst  # noqa: E402
+from measure.offset import (flip_point, null_point, offset_from_null, read_charges, read_trials,  # noqa: E402
+                            ring_crossing)
 
 TARGET_HZ = 600e6
 RING_BAND = 4
@@ -33,8 +34,19 @@ FIRST_STOP = 10e-9
 PIN_WINDOW = (3.8e-9, 4.2e-9)
 RESOLVE_TIME = 3e-9
 HISTORY_PERIODS = 0.5
-START_MARGIN = 0.15e-9
+START_MARGIN = 0.3e-9
 RESTART_TOLERANCE = 0.1
+
+# the injector's null, in ps of input crossing against the injection clock's crossing: two first points,
+# then two secant steps, each run held at rest long enough after the sine for the injector to settle
+NULL_FIRST = (-90.0, -30.0)
+NULL_RANGE = (-150.0, 60.0)
+NULL_SETTLE = 0.4e-9
+
+# the ring and its dummies leave the core, so that its injector alone loads the clocks and the input pair
+RING_DEVICES = ([f"XM{kind}{side}{stage}" for kind in ("P", "N", "XP", "XN") for side in "pn" for stage in (1, 2, 3)]
+                + [f"XMND{path}{stage}{part}" for path in "ab" for stage in (2, 3) for part in ("s1", "1", "2", "s2")]
+                + [f"XCD{path}{stage}" for path in "ab" for stage in (2, 3)])
 
 # the sampler cell's latch, trim and output stage, which a sampler that only loads its clock and inputs leaves out
 SAMPLER_CORE = (["XM3", "XM4", "XM5", "XM6", "XMTR1", "XMTR2"]
@@ -63,6 +75,11 @@ def bus(name, width):
 def sampler_load():
     """The sampler cell as a load on its clock, short line and inputs, without its latch, trim and output stage."""
     return load_copy(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "sampler", "sampler_load", SAMPLER_CORE)
+
+
+def injector():
+    """The core without its ring and dummies, as the injector on the input pair and the load on the clocks."""
+    return load_copy(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "dco_core", "injector", RING_DEVICES)
 
 
 def nominal_header():
@@ -232,6 +249,48 @@ def search(name, polarity, span, steps, vdd, centre="0"):
     return "\n".join(lines)
 
 
+def charge_run(name, index, stop):
+    """One run with the input crossing at $point (ps from the clock), printed as 'NAME = PS CHARGE'.
+
+    The charge (fC) is what the injector takes in at inj_p less inj_n over the whole run, from rest to rest.
+    """
+    return f"""let skew_value = $centre_ns + ($point + $offset)*1e-3
+set skew_text = "$&skew_value"
+alter vcentre dc = $skew_text
+tran {STEP} {stop:.6f}n 0 {MAX_STEP}
+meas tran input_cross when v(ringp)=v(ringn) cross=1 from=$window_from
+meas tran clock_at when v(inj)=v(injb) rise=1
+meas tran charge_p integ i(vcharge_p) from=0 to={stop:.6f}n
+meas tran charge_n integ i(vcharge_n) from=0 to={stop:.6f}n
+let point_ps = (input_cross - clock_at)*1e12
+let charge_fc = (charge_p - charge_n)*1e15
+echo "{name} = $&point_ps $&charge_fc"
+set null_t{index} = "$&point_ps"
+set null_q{index} = "$&charge_fc"
+destroy all"""
+
+
+def null_search(name, polarity, stop):
+    """Four runs about the injector's null: two first points, then two secant steps within NULL_RANGE."""
+
+    def secant(early, late):
+        return [f"let next_value = ($null_t{late}) - ($null_q{late})*(($null_t{late}) - ($null_t{early}))"
+                f"/(($null_q{late}) - ($null_q{early}))",
+                f"if next_value lt {NULL_RANGE[0]}", f"  let next_value = {NULL_RANGE[0]}", "end",
+                f"if next_value gt {NULL_RANGE[1]}", f"  let next_value = {NULL_RANGE[1]}", "end",
+                'set point = "$&next_value"']
+
+    lines = [f"alter vpolarity dc = {polarity}"]
+    for index, point in enumerate(NULL_FIRST, 1):
+        lines += [f'set point = "{point}"', charge_run(name, index, stop)]
+    lines += secant(1, 2) + [charge_run(name, 3, stop)]
+
+    # the fourth point goes between the third and whichever first point lies across the null from it
+    lines += ["let across = ($null_q3)*($null_q1)", "if across lt 0"] + secant(1, 3) + ["else"] + secant(2, 3) + ["end"]
+    lines += [charge_run(name, 4, stop)]
+    return "\n".join(lines)
+
+
 def trim_code(text, vdd):
     """Lines that set the trim sources of sampler A to the code held in the variable TEXT."""
     lines = []
@@ -251,6 +310,7 @@ def sampler_circuit(vdd, ring, reference):
     amplitude = ring["swing"] / 2
     frequency = sine_frequency(ring)
     phase = f"6.283185*{frequency:.6g}*(time - v(centre)*1e-9)"
+    swing = f"sin(max({-6.283185 * HISTORY_PERIODS:.6g}, min(3.141593, {phase})))"
     return f"""{spicerun.includes()}
 
 * the same shunt as in the ring deck, since at ss and -40 C the edge and trial runs failed their operating points too
@@ -277,15 +337,21 @@ Xw_inj_a inj_a 0 cparasitic c=3f
 Xw_injb_b injb_b 0 cparasitic c=3f
 Ven inj_en 0 {vdd}
 Vring vring 0 0
-Xcore vring 0 p1 n1 p2 n2 p3 n3 inj injb inj_en vdd dco_core
+{injector()}
+Xcore vring 0 inj_p inj_n p2 n2 p3 n3 inj injb inj_en vdd injector
+
+* the injector's pin currents, for its net charge at the edge
+Vcharge_p ringp inj_p 0
+Vcharge_n ringn inj_n 0
 
 * ring-like pair, the ring's crossing level and swing, behind a ring stage's drive
-* the sine runs for a period before the sampling edge so that the hold nodes have a ring's history
+* the sine runs for half a period before the sampling edge so that the hold nodes have a ring's history,
+* and rests at the crossing level half a period after it, so that the injector's net charge is read from rest to rest
 * its centre (ns) and sense are node voltages, so that a trial alters a source and needs no reset
 Vcentre centre 0 4
 Vpolarity polarity 0 1
-Bringp sourcep 0 V = {ring["level"]:.4f} + v(polarity)*{amplitude:.4f}*sin(max({-6.283185 * HISTORY_PERIODS:.6g}, {phase}))
-Bringn sourcen 0 V = {ring["level"]:.4f} - v(polarity)*{amplitude:.4f}*sin(max({-6.283185 * HISTORY_PERIODS:.6g}, {phase}))
+Bringp sourcep 0 V = {ring["level"]:.4f} + v(polarity)*{amplitude:.4f}*{swing}
+Bringn sourcen 0 V = {ring["level"]:.4f} - v(polarity)*{amplitude:.4f}*{swing}
 Rringp sourcep ringp 400
 Rringn sourcen ringn 400
 Xw_ringp ringp 0 cparasitic c=60f
@@ -388,6 +454,7 @@ def trial_deck(vdd, ring, edge, start, state):
     # the search window opens a quarter sine period before the clock, since at ss and -40 C a fixed
     # 0.4 ns took in the previous crossing of the faster sine
     window = 0.25e9 / sine_frequency(ring)
+    null_stop = clock + (NULL_RANGE[1] * 1e-12 + 0.5 / sine_frequency(ring) + NULL_SETTLE) * 1e9 - edge["pin_delay_ps"] * 1e-3
     return f"""{sampler_circuit(vdd, ring, vdd)}
 
 * front end where the edge run left it, every other node from there as a first guess
@@ -399,16 +466,21 @@ Blatch latch_difference 0 V = v(xsa.sa) - v(xsa.sb)
 .control
 set num_threads=1
 option reltol=1e-4 trtol=1 noopiter
-save v(xsa.sa) v(xsa.sb) v(latch_difference) v(ringp) v(ringn) v(inj) v(injb)
+save v(xsa.sa) v(xsa.sb) v(latch_difference) v(ringp) v(ringn) v(inj) v(injb) vcharge_p#branch vcharge_n#branch
+set window_from = "{(clock - window):.6f}n"
+set centre_ns = "{clock:.6f}"
+set offset = "{-edge["pin_delay_ps"]:.4f}"
+
+* injector's net charge about its null, with the input rising and falling through the edge, ahead of the
+* latch stops since these runs go on after the decision
+{null_search("null_rise", 1, null_stop)}
+{null_search("null_fall", -1, null_stop)}
 
 * a stop met at the run's last point stays pending and ends the next run at its first point, so the
 * conditions leave out the last picosecond
 stop when v(latch_difference) > {0.5 * vdd:.4g} when time < {(clock + RESOLVE_TIME * 1e9 - 1e-3):.6f}n
 stop when v(latch_difference) < {-0.5 * vdd:.4g} when time < {(clock + RESOLVE_TIME * 1e9 - 1e-3):.6f}n
 set tstop = "{(clock + RESOLVE_TIME * 1e9):.6f}n"
-set window_from = "{(clock - window):.6f}n"
-set centre_ns = "{clock:.6f}"
-set offset = "{-edge["pin_delay_ps"]:.4f}"
 alter vcentre dc = $centre_ns
 echo "restart_clock_ns = {clock:.6f}"
 
@@ -475,8 +547,9 @@ def main():
     for name, before in (("rise", 1), ("fall", 0)):
         for stage in ("raw", "trimmed"):
             flips[name, stage] = flip_point(read_trials(text, f"trial_{name}_{stage}"), before).time
-    raw = worst([flips["rise", "raw"], flips["fall", "raw"]])
-    trimmed = worst([flips["rise", "trimmed"], flips["fall", "trimmed"]])
+    nulls = {name: null_point(read_charges(text, f"null_{name}")) for name in ("rise", "fall")}
+    raw = offset_from_null({name: flips[name, "raw"] for name in nulls}, nulls)
+    trimmed = offset_from_null({name: flips[name, "trimmed"] for name in nulls}, nulls)
 
     figures = {
         "ring_f_mhz": ring["frequency"] / 1e6,
@@ -489,6 +562,8 @@ def main():
         "flip_rise_trimmed_ps": flips["rise", "trimmed"],
         "flip_fall_trimmed_ps": flips["fall", "trimmed"],
         "sampling_instant_ps": (flips["rise", "trimmed"] + flips["fall", "trimmed"]) / 2,
+        "null_rise_ps": nulls["rise"],
+        "null_fall_ps": nulls["fall"],
         "offset_raw_ps": abs(raw),
         "offset_trimmed_ps": abs(trimmed),
         "unresolved_trials": text.count("unresolved decision"),

@@ -85,6 +85,61 @@ def read_trials(text, name):
     return trials
 
 
+def read_charges(text, name):
+    """Runs printed by a bench as lines 'NAME = TIME CHARGE'.
+
+    A line that names the search but does not hold two numbers is an error.
+    """
+    points = []
+    for line in text.splitlines():
+        match = re.match(rf"\s*{re.escape(name)}\s*=(.*)$", line)
+        if not match:
+            continue
+        fields = match.group(1).split()
+        if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise ValueError(f"garbled charge line for {name}: {line.strip()!r}")
+        points.append((float(fields[0]), float(fields[1])))
+    if not points:
+        raise ValueError(f"no runs named {name}")
+    return points
+
+
+def null_point(points):
+    """Input crossing time at which the injector's net charge changes sign, from (time, charge) points.
+
+    The charge must change sign once along the sorted times. The null is taken on the line
+    through the two points on either side of the change that lie closest to it.
+    """
+    points = sorted(check_point(point) for point in points)
+    if len(points) < 2:
+        raise ValueError(f"{len(points)} points, at least 2 are needed")
+    times = [time for time, _ in points]
+    if len(set(times)) != len(times):
+        raise ValueError("two runs at the same input crossing")
+    for time, charge in points:
+        if charge == 0:
+            return time
+    signs = [charge > 0 for _, charge in points]
+    changes = [index for index in range(len(signs) - 1) if signs[index] != signs[index + 1]]
+    if not changes:
+        raise ValueError(f"null not bracketed: the charge keeps its sign from {times[0]:.4g} to {times[-1]:.4g}")
+    if len(changes) > 1:
+        raise ValueError(f"the charge changes sign {len(changes)} times from {times[0]:.4g} to {times[-1]:.4g}")
+    (early, early_charge), (late, late_charge) = points[changes[0]], points[changes[0] + 1]
+    return early - early_charge * (late - early) / (late_charge - early_charge)
+
+
+def check_point(point):
+    try:
+        time, charge = point
+    except (TypeError, ValueError):
+        raise ValueError(f"point {point!r} is not a (time, charge) pair") from None
+    for value in (time, charge):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"point value {value!r} is not a finite number")
+    return float(time), float(charge)
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = list(values)
@@ -94,6 +149,13 @@ def worst(values):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"value {value!r} is not a finite number")
     return max(values, key=abs)
+
+
+def offset_from_null(flips, nulls):
+    """Worst of flip minus null, each flip against the null of its own input sense ({sense: time})."""
+    if set(flips) != set(nulls):
+        raise ValueError(f"flips for {sorted(flips)} and nulls for {sorted(nulls)}")
+    return worst(flips[sense] - nulls[sense] for sense in sorted(flips))
 
 
 @dataclass

@@ -4,7 +4,7 @@ import random
 import numpy as np
 import pytest
 
-from measure.offset import flip_point, read_trials, ring_crossing, worst
+from measure.offset import flip_point, null_point, offset_from_null, read_charges, read_trials, ring_crossing, worst
 
 
 def ladder(flip, before, times):
@@ -198,3 +198,79 @@ def test_ring_crossing_rejects_bad_input():
     broken[10] = np.nan
     with pytest.raises(ValueError):
         ring_crossing(time, broken, negative)
+
+
+# injector's null from net charge
+
+def charges(null, slope, times):
+    return [(time, slope * (time - null)) for time in times]
+
+
+def test_null_of_a_falling_charge():
+    # about 0.55 fC a picosecond, falling as the input crosses later
+    points = charges(-48.0, -0.55, [-90, -30, -52, -47])
+    assert null_point(points) == pytest.approx(-48.0)
+
+
+def test_null_of_a_rising_charge_in_both_orders():
+    points = charges(-66.3, 0.4, [-110, -20, -70, -60])
+    assert null_point(points) == pytest.approx(-66.3)
+    assert null_point(list(reversed(points))) == pytest.approx(-66.3)
+
+
+def test_null_uses_the_points_nearest_the_sign_change():
+    # a curved charge; the far points alone would put the null 6 ps off
+    points = [(time, (time + 40.0) + 0.01 * (time + 40.0) ** 2) for time in (-100, -42, -39, 10)]
+    far = null_point([points[0], points[-1]])
+    near = null_point(points)
+    assert abs(far + 40.0) > 5
+    assert near == pytest.approx(-40.0, abs=0.05)
+
+
+def test_null_on_a_point():
+    assert null_point([(-60.0, 2.0), (-50.0, 0.0), (-40.0, -2.0)]) == -50.0
+
+
+def test_null_not_bracketed():
+    with pytest.raises(ValueError, match="not bracketed"):
+        null_point(charges(-48.0, -0.55, [-30, -20, -10]))
+    with pytest.raises(ValueError, match="at least 2"):
+        null_point([(-48.0, 1.0)])
+
+
+def test_null_with_two_sign_changes():
+    with pytest.raises(ValueError, match="changes sign 2 times"):
+        null_point([(-90.0, 1.0), (-60.0, -1.0), (-30.0, 1.0)])
+
+
+def test_null_garbled_points():
+    with pytest.raises(ValueError, match="finite"):
+        null_point([(-90.0, 1.0), (-30.0, math.nan)])
+    with pytest.raises(ValueError, match="pair"):
+        null_point([(-90.0, 1.0), (-30.0,)])
+    with pytest.raises(ValueError, match="same input crossing"):
+        null_point([(-90.0, 1.0), (-90.0, -1.0)])
+
+
+def test_charge_lines():
+    text = "null_rise = -90.5 12.25\nother = 1\nnull_rise = -30 -3.5e-1\nnull_fall = -80 2\n"
+    assert read_charges(text, "null_rise") == [(-90.5, 12.25), (-30.0, -0.35)]
+    with pytest.raises(ValueError, match="no runs"):
+        read_charges(text, "null_cross")
+    with pytest.raises(ValueError, match="garbled"):
+        read_charges("null_rise = -90.5\n", "null_rise")
+    with pytest.raises(ValueError, match="garbled"):
+        read_charges("null_rise = -90.5 nan\n", "null_rise")
+
+
+def test_offset_from_null_pairs_each_sense():
+    flips = {"rise": 2.0, "fall": -1.0}
+    nulls = {"rise": -48.0, "fall": -44.0}
+    assert offset_from_null(flips, nulls) == pytest.approx(50.0)
+    # the nulls swapped between senses would give 46 and 47
+    assert offset_from_null(flips, {"rise": -44.0, "fall": -48.0}) == pytest.approx(47.0)
+    assert offset_from_null({"rise": -50.0, "fall": -41.0}, nulls) == pytest.approx(3.0)
+    assert offset_from_null({"rise": -41.0, "fall": -50.0}, nulls) == pytest.approx(7.0)
+    assert offset_from_null({"rise": -50.0, "fall": -50.0}, nulls) == pytest.approx(-6.0)
+    with pytest.raises(ValueError, match="flips for"):
+        offset_from_null({"rise": 2.0}, nulls)
