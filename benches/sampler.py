@@ -264,17 +264,23 @@ meas tran charge_p integ i(vcharge_p) from=0 to={stop:.6f}n
 meas tran charge_n integ i(vcharge_n) from=0 to={stop:.6f}n
 let point_ps = (input_cross - clock_at)*1e12
 let charge_fc = (charge_p - charge_n)*1e15
+let clock_ns = clock_at*1e9
 echo "{name} = $&point_ps $&charge_fc"
-set null_t{index} = "$&point_ps"
+echo "null_clock_ns = $&clock_ns"
+set null_r{index} = "$point"
 set null_q{index} = "$&charge_fc"
 destroy all"""
 
 
 def null_search(name, polarity, stop):
-    """Four runs about the injector's null: two first points, then two secant steps within NULL_RANGE."""
+    """Four runs about the injector's null: two first points, then two secant steps within NULL_RANGE.
+
+    The secant steps work on the requested crossing, not the measured one, since the two can differ by
+    10 ps (fast corner) and the next run can only be requested.
+    """
 
     def secant(early, late):
-        return [f"let next_value = ($null_t{late}) - ($null_q{late})*(($null_t{late}) - ($null_t{early}))"
+        return [f"let next_value = ($null_r{late}) - ($null_q{late})*(($null_r{late}) - ($null_r{early}))"
                 f"/(($null_q{late}) - ($null_q{early}))",
                 f"if next_value lt {NULL_RANGE[0]}", f"  let next_value = {NULL_RANGE[0]}", "end",
                 f"if next_value gt {NULL_RANGE[1]}", f"  let next_value = {NULL_RANGE[1]}", "end",
@@ -533,9 +539,11 @@ def main():
     start, state = read_state(spicerun.folder() / "state.txt", edge["clock_cross_ns"] * 1e-9 - lead)
     values = spicerun.run("sampler", trial_deck(vdd, ring, edge, start, state), may_fail=["input_cross"])
     text = (spicerun.folder() / "sampler.log").read_text()
-    restart = re.findall(rf"(?m)^trim_clock_ns = ({spicerun.NUMBER})", text)
+    # the first run has the inputs live, as the edge run had them, since the shorted inputs load the clocks
+    # through the hold switches' gates differently
+    restart = re.findall(rf"(?m)^null_clock_ns = ({spicerun.NUMBER})", text)
     if not restart:
-        raise spicerun.SimulationError("the trim search printed no clock crossing")
+        raise spicerun.SimulationError("the null search printed no clock crossing")
     moved = abs(float(restart[0]) - (edge["clock_cross_ns"] - start * 1e9)) * 1e3
     if moved > RESTART_TOLERANCE:
         raise spicerun.SimulationError(f"started from the edge run's state, the clock crossed {moved:.3g} ps away from the edge run's crossing")
