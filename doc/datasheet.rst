@@ -599,12 +599,12 @@ drawn.
      - fast
      - schematic
      - pdr, met
-   * - sampler timing offset after trim, from the injector's crossing, worst of 10 mismatch samples
+   * - sampler timing offset after trim, from the injector's null, worst of the mismatch samples
      - ≤ 10 ps
-     - 6.33 ps (5.67 slow, 3.05 fast)
-     - typical
+     - 64.9 ps (44.8 typical, 31.1 fast), two samples each
+     - slow
      - schematic
-     - sampler, met
+     - sampler on dcb4c3b, not met
    * - sampler timing offset before trim, reported
      - none
      - 10.58 ps
@@ -761,12 +761,12 @@ drawn.
      - none
      - routed, extracted
      - flow, met
-   * - sampler timing offset after trim at ss, 1.14 V, −40 °C, worst of 10 samples
+   * - sampler timing offset after trim from the injector's null at ss, 1.14 V, −40 °C
      - ≤ 10 ps
-     - 5.33 ps
+     - 61.1 ps, two samples
      - slow at −40 °C
      - schematic
-     - sampler, met
+     - sampler on dcb4c3b, not met
    * - duty corrector range at ff, 1.14 V, 125 °C (reduction, increase)
      - ≥ 300 ps
      - 345.1, 357.5 ps

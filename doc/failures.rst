@@ -2041,3 +2041,126 @@ Only the slow corner was run. The latch's regeneration after that third of the s
 about 0.2 V at the hold instant (a hand run of the clocked sampler at slow) and the kickback onto them during the
 decision were not simulated, nor were samplers B and C, which do not decide in lock. The two lines add about
 2.2 CPU minutes to the model bench at slow, almost all of it the two buffer copies in the kicked run.
+
+Sampler balance against the injector's null
+-------------------------------------------
+
+The samplers balanced 31 to 65 ps after the injector's null at every corner, so the loop held the ring where
+injection does work at every edge. The null was measured three ways, each from the injection clock's crossing
+(inj rising through injb). The pdr bench gives the ring crossing at which a rising injection moves the ring's phase
+by nothing (lock_offset_600_rise_ps and _fall_ps), the core bench the same on the drawn core, and the sampler bench
+now the input crossing at which the injector takes no net charge from its input pair over one edge, read from rest to
+rest on its own ring-like input. The sampler's balance is the mean of its rising and falling flips after trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pdr null (schematic)
+     - core null (drawn core)
+     - charge null (sampler bench)
+     - sampler balance
+   * - typical
+     - −48.0, −44.6 ps
+     - −52.8 ps
+     - −41.4 to −41.8 ps
+     - +2.9 to +3.2 ps
+   * - slow
+     - −66.3, −65.7 ps
+     - −70.5 ps
+     - −61.4 to −62.1 ps
+     - +2.7 to +3.1 ps
+   * - fast
+     - −34.5, −34.4 ps
+     - −39.1 ps
+     - −28.8 to −29.4 ps
+     - +1.5 to +1.7 ps
+   * - ss, 1.14 V, −40 °C
+     - −62.9, −59.7 ps
+     - not measured
+     - −57.5 to −58.4 ps
+     - +2.7 ps
+
+The pdr and core columns at the three corners are the last CI signoff run's (schematic and extracted core). At ss,
+1.14 V, −40 °C the pdr column is ``signoff sim signoff/ilpll.toml pdr --corner slow --at temp=-40`` (schematic). The
+core bench did not run there, because the drawn core does not reach 600 MHz in band 0 at that crossing (``signoff
+sim signoff/dco_core.toml core --corner slow --at temp=-40``). The charge null and the balance come from ``signoff
+sim signoff/ilpll.toml sampler`` with two mismatch samples at each corner, with the injector on the bench's input
+(schematic). The charge null lies 4 to 7 ps after the pdr null at every corner. The bench's sine has the ring's
+slope at its source but only 4.2 to 4.7 mV/ps of p − n at the pins, against 5.5 to 6.4 mV/ps in the ring, and the
+ring's phase also weighs when the charge arrives, so the two are not expected to agree exactly.
+
+Each injector path holds one ring node on its 49 fF capacitor through two series 8 um NMOS switches and later shares
+that charge onto the other node. On the rising injection edge the hold is made by the switches on injb, which stop
+conducting while injb falls through the node's level plus a threshold, before the clock crossing. The capacitor
+lags the node by the RC of the two switches. Over a whole edge the net charge moved between p1 and n1 is set by the
+difference of the two held values, so the charge null is the instant at which the held p − n is zero. The split
+below comes from one run at the bench's null and one with the input crossing 160 to 180 ps earlier, where the lag
+is read at the crossing level with the switches fully on (hand runs of the bench's decks, sample 1 of each corner,
+schematic, 2 ps maximum step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - from the injection clock's crossing
+     - typical
+     - slow
+     - fast
+     - ss, 1.14 V, −40 °C
+   * - injb 80 to 20%
+     - −11.4 to +6.1 ps
+     - −16.3 to +8.5 ps
+     - −7.8 to +5.2 ps
+     - −14.0 to +7.7 ps
+   * - injector hold switches open (held p − n read back by the lag)
+     - −11.8 ps
+     - −17.1 ps
+     - −7.8 ps
+     - −15.6 ps
+   * - tracking lag of the 49 fF capacitor at the crossing level
+     - 30.5 ps
+     - 45.4 ps
+     - 21.9 ps
+     - 43.0 ps
+   * - injector's held p − n zero (hold instant)
+     - −42.3 ps
+     - −62.6 ps
+     - −29.7 ps
+     - −58.6 ps
+   * - charge null
+     - −41.2 ps
+     - −61.1 ps
+     - −27.7 ps
+     - −57.2 ps
+   * - closing switches on inj move the held nodes by 5 mV
+     - +9.7 to +17.2 ps
+     - +14.3 to +17.3 ps
+     - +6.7 to +7.7 ps
+     - +13.9 to +17.5 ps
+   * - sampler's switch gate at half supply
+     - +22.5 ps
+     - +31.8 ps
+     - +16.1 ps
+     - +30.0 ps
+   * - sampler's tracking lag
+     - 8.1 ps
+     - 12.5 ps
+     - 6.1 ps
+     - 14.1 ps
+
+So the gap is made of the injector's hold opening 8 to 17 ps before the clock crossing while the sampler's switch
+gate, an inverter from the clock, falls through half supply 16 to 32 ps after it, and of the injector's 22 to 45 ps
+of tracking lag against the sampler's 6 to 14 ps. The closing switches and the charge they bring add only 1.2 to 2.0 ps to the
+charge null, so at no corner does the charge null sit near the middle of the open-and-close interval. The sampler's
+own decision lands 1.5 to 3 ps after the clock crossing. Its hold node of about 1 fF takes the latch's kickback
+within tens of picoseconds, so its split into switch timing and sense amplifier timing was not made finer.
+
+The sampler bench now finds the null for every mismatch sample with the injector itself on its input pair. The core
+without its ring and dummies (a load copy of the netlisted cell) sits on the input through two zero-volt sources,
+and the sine rests at the crossing level before and after its period, so the charge is read from rest to rest. Four
+runs for each input sense place the null (two first points, then two secant steps) and the null is taken from the
+pair of points around the sign change. offset_raw_ps and offset_trimmed_ps are the worst of flip minus null over the
+two senses. With the old sampler they read 43.9 to 46.2 ps at typical, 64.0 to 65.8 ps at slow, 30.8 to 31.1 ps at
+fast and 60.3 to 63.5 ps at ss, 1.14 V, −40 °C (two samples each, schematic). The eight null runs take about as much
+CPU as the core's idle ring did before it left the fixture, so a sample still takes 0.57 to 1.01 CPU minutes, against
+0.58 to 1.03 in the last CI signoff run.

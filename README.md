@@ -31,8 +31,8 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | lowest frequency at ff, 1.26 V, 125 °C | ≤ 400 MHz | 402.4 MHz | crossing | schematic, CI signoff run, dco bench | unmet |
 | realignment factor at 600 MHz | 0.3 to 0.7 | 0.426 (0.43 to 0.53 over the corners) | fast | schematic, CI signoff run, pdr bench | met |
 | realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | 0.399 (0.40 to 0.48) | fast | schematic, CI signoff run, pdr bench | met |
-| sampler offset after trim, worst of 10 samples | ≤ 10 ps | 5.60 ps (5.56 typical, 3.13 fast), from the injection clock's crossing, not yet from the injector's null | slow | schematic, CI signoff run, sampler bench | met |
-| sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | 5.60 ps (worst of 10 samples, from the injection clock's crossing) | crossing | schematic, CI signoff run, sampler bench | met |
+| sampler offset after trim from the injector's null, worst of the samples | ≤ 10 ps | 64.9 ps (44.8 typical, 31.1 fast), two samples each; a sampler holding on the injector's own clock gave 3.50 ps worst of 10 in the sampler bench but is not yet in the other benches | slow | schematic, signoff sim sampler on dcb4c3b | unmet |
+| sampler offset after trim at ss, 1.14 V, −40 °C | ≤ 10 ps | 61.1 ps from the null (two samples) | crossing | schematic, signoff sim sampler on dcb4c3b | unmet |
 | DCC range, shorten | ≥ 300 ps | 633.7 ps | fast | schematic, CI signoff run, frontend bench | met |
 | DCC range, lengthen | ≥ 300 ps | 524.8 ps | fast | schematic, CI signoff run, frontend bench | met |
 | DCC range at ff, 1.14 V, 125 °C (shorten, lengthen) | ≥ 300 ps | 345.1, 357.6 ps | crossing | schematic, CI signoff run, frontend bench | met |
