@@ -123,7 +123,7 @@ The loop bench takes about 25 to 30 CPU minutes a corner (signoff sim loop on c6
 
 ## CI time
 
-Three clean-clone runs of `.ci/run` with an empty HOME passed (exit 0) on 8 cores: 763e076 twice, in 46.9 minutes of wall time and 288.4 CPU minutes and then in 51.6 and 323.3, and a52a444, which only lowers the priority of every bench but the loop, in 47.9 and 310.8 (their closing lines). Each gave SIGNOFF PASS for signoff/dco_core.toml and SIGNOFF OPEN for signoff/ilpll.toml with 31 of 37 spec items met and the six others pending, goals 9 of 9 and faults 3 of 3 caught, with the same figure for every row. A fourth run, of 1b7d4fa (documents only since a52a444), took 50.1 minutes and 334.1 CPU minutes with the same verdicts (loop 98.2, agreement 55.9, model 36.2, sampler 33.8, pdr 32.6, dco 25.3 CPU minutes), and a fifth, of 35c6eb4, which gave the drawn core's configuration two of signoff's workers and the top's six (since reverted), took 51.9 and 321.1. Only the first run is inside both 300 CPU minutes and 50 minutes of wall time. The same benches took 5 to 25% more CPU from one run to the next, as the earlier runs of 4bff68b (426.2) and ab404b1 (272.6) did (doc/failures.rst, CI time from run to run). A deck's CPU time on this machine grows with the number of busy cores: one pdr deck took 13.2 CPU seconds alone and 18.2 to 20.4 with eight copies at once, so every bench costs about 1.4 times in CI what it costs alone (doc/failures.rst, CPU time and the runs beside it). Every bench prints its own CPU minutes (`cpu_minutes`), and the table puts each beside its line of the budget.
+Three clean-clone runs of `.ci/run` with an empty HOME passed (exit 0) on 8 cores: 763e076 twice, in 46.9 minutes of wall time and 288.4 CPU minutes and then in 51.6 and 323.3, and a52a444, which only lowers the priority of every bench but the loop, in 47.9 and 310.8 (their closing lines). Each gave SIGNOFF PASS for signoff/dco_core.toml and SIGNOFF OPEN for signoff/ilpll.toml with 31 of 37 spec items met and the six others pending, goals 9 of 9 and faults 3 of 3 caught, with the same figure for every row. A fourth run, of 1b7d4fa (documents only since a52a444), took 50.1 minutes and 334.1 CPU minutes with the same verdicts (loop 98.2, agreement 55.9, model 36.2, sampler 33.8, pdr 32.6, dco 25.3 CPU minutes), and a fifth, of 35c6eb4, which gave the drawn core's configuration two of signoff's workers and the top's six (since reverted), took 51.9 and 321.1. A sixth run, of ca59354, with the loop's transistor run at its equilibrium and 20 cycles at every corner, took 54.6 minutes and 315.2 CPU minutes with a helper's two ngspice runs beside it, so it is no measure of the budget; its loop took 25.9 CPU minutes at slow against 30.1 to 34.1 before, and fast (34.6) is now its slowest corner. Only the first run is inside both 300 CPU minutes and 50 minutes of wall time. The same benches took 5 to 25% more CPU from one run to the next, as the earlier runs of 4bff68b (426.2) and ab404b1 (272.6) did (doc/failures.rst, CI time from run to run). A deck's CPU time on this machine grows with the number of busy cores: one pdr deck took 13.2 CPU seconds alone and 18.2 to 20.4 with eight copies at once, so every bench costs about 1.4 times in CI what it costs alone (doc/failures.rst, CPU time and the runs beside it). Every bench prints its own CPU minutes (`cpu_minutes`), and the table puts each beside its line of the budget.
 
 | part | CPU minutes, budget | first run of 763e076 | second run of 763e076 | run of a52a444 |
 |---|---|---|---|---|
