@@ -335,6 +335,20 @@ def fractional_frequency_noise(frequency, sources, grid):
     return total
 
 
+def transition_noise(frequency, times, sensitivity, psd, grid, label):
+    """White variance integral(isf^2 * white / 2) and slow shift integral(isf * sqrt(excess)) on grid
+    of one switching net, from its sensitivity (s/C) and noise [time, frequency] (A^2/Hz) over times."""
+    times = np.asarray(times, dtype=float)
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    if len(times) < 2 or np.any(np.diff(times) <= 0) or sensitivity.shape != times.shape:
+        raise ValueError(f"{label}: times must rise and match the sensitivities")
+    white, moved = device_spectra(frequency, psd, grid)
+    if moved.shape[0] != len(times):
+        raise ValueError(f"{label}: noise at {moved.shape[0]} times for {len(times)} sensitivities")
+    excess = np.sqrt(np.maximum(moved - white[:, None], 0.0))
+    return np.trapezoid(sensitivity ** 2 * white / 2, times), np.trapezoid(sensitivity[:, None] * excess, times, axis=0)
+
+
 def edge_timing_noise(frequency, edges, grid, injection_hz):
     """One-sided timing density (s^2/Hz) of the injection edges on grid.
 
@@ -352,16 +366,9 @@ def edge_timing_noise(frequency, edges, grid, injection_hz):
             raise ValueError(f"no switching net in the {direction} edge")
         total_variance, total_slow = 0.0, np.zeros(len(grid))
         for times, sensitivity, psd in edges[direction]:
-            times = np.asarray(times, dtype=float)
-            sensitivity = np.asarray(sensitivity, dtype=float)
-            if len(times) < 2 or np.any(np.diff(times) <= 0) or sensitivity.shape != times.shape:
-                raise ValueError(f"{direction} edge: times must rise and match the sensitivities")
-            white, moved = device_spectra(frequency, psd, grid)
-            if moved.shape[0] != len(times):
-                raise ValueError(f"{direction} edge: noise at {moved.shape[0]} times for {len(times)} sensitivities")
-            total_variance += np.trapezoid(sensitivity ** 2 * white / 2, times)
-            excess = np.sqrt(np.maximum(moved - white[:, None], 0.0))
-            total_slow += np.trapezoid(sensitivity[:, None] * excess, times, axis=0) ** 2
+            edge_variance, shift = transition_noise(frequency, times, sensitivity, psd, grid, f"{direction} edge")
+            total_variance += edge_variance
+            total_slow += shift ** 2
         variance.append(total_variance)
         slow.append(total_slow)
     return 2 * np.mean(variance) / injection_hz + (slow[0] + slow[1]) / 4
@@ -486,16 +493,8 @@ def clock_timing_noise(frequency, transitions, grid, clock_hz, slow=True):
     for net, device, direction, times, sensitivity, psd in transitions:
         if direction not in variance:
             raise ValueError(f"{net}, {device}: edge direction {direction!r} is neither rise nor fall")
-        times = np.asarray(times, dtype=float)
-        sensitivity = np.asarray(sensitivity, dtype=float)
-        if len(times) < 2 or np.any(np.diff(times) <= 0) or sensitivity.shape != times.shape:
-            raise ValueError(f"{net}, {device}: times must rise and match the sensitivities")
-        white, moved = device_spectra(frequency, psd, grid)
-        if moved.shape[0] != len(times):
-            raise ValueError(f"{net}, {device}: noise at {moved.shape[0]} times for {len(times)} sensitivities")
-        variance[direction] += np.trapezoid(sensitivity ** 2 * white / 2, times)
-        excess = np.sqrt(np.maximum(moved - white[:, None], 0.0))
-        shift = np.trapezoid(sensitivity[:, None] * excess, times, axis=0)
+        edge_variance, shift = transition_noise(frequency, times, sensitivity, psd, grid, f"{net}, {device}")
+        variance[direction] += edge_variance
         shifts[net, device] = shifts.get((net, device), 0.0) + shift
     if not shifts:
         raise ValueError("no noisy transition of the clock")
