@@ -706,7 +706,8 @@ def transistor_figures(data, lock_point, nulls, run="transistor"):
     figures["power_mw"] = average_power(time, data["vdd#branch"], vdd, start, stop) * 1e3
 
     # power by block, and the DAC's dumped current
-    missing = [vector for vector in power_saved() if vector not in data]
+    dumps = dump_vectors()
+    missing = [vector for vector in [sense_vector(block) for block in BLOCK_SENSES] + dumps if vector not in data]
     if missing:
         raise spicerun.SimulationError(f"{run}: the run saved no {', '.join(missing[:3])}")
     blocks, unattributed = block_power(time, data["vdd#branch"], {block: data[sense_vector(block)] for block in BLOCK_SENSES},
@@ -714,7 +715,7 @@ def transistor_figures(data, lock_point, nulls, run="transistor"):
     for block, power in blocks.items():
         figures[f"power_{block}_mw"] = power * 1e3
     figures["power_unattributed_uw"] = unattributed * 1e6
-    dumped = sum(average_current(time, data[vector], start, stop) for vector in dump_vectors())
+    dumped = sum(average_current(time, data[vector], start, stop) for vector in dumps)
     figures["dac_dumped_ua"] = dumped * 1e6
     figures["power_dac_dumped_mw"] = dumped * vdd * 1e3
     figures["cycles"] = len(rises)
