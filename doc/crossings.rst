@@ -342,9 +342,8 @@ starts at 377.3 MHz, because the lower supply cuts the current.
 
 At ss cold the bias gives 54.8 uA, 15% less than at the slow corner, and f_max falls to 658.9 MHz, below the 690 MHz
 that the slow corner keeps for extraction. The locked row dco_high_end is met, and the goal is held at the slow corner
-alone. This crossing leaves the least room for the extracted ring and must be run on the extracted core once it is
-drawn. 600 MHz still falls in band 0, although the bench's run at its 600 MHz code (band 0, fine 387) read 585.4 MHz,
-so the figures taken at that code are for a ring 2.4% slow.
+alone. On the drawn core the row is missed there. 600 MHz still falls in band 0, although the bench's run at its
+600 MHz code (band 0, fine 387) read 585.4 MHz, so the figures taken at that code are for a ring 2.4% slow.
 
 With ss transistors against fast passives at 125 °C the bias current is high against the weakest devices, and the
 DAC header keeps only 0.038 V of saturation margin at band 0 and the top fine code (973 MHz). The 600 MHz code sits

@@ -1142,8 +1142,8 @@ smallest step of at least 0.999 LSB on nominal devices. At ss cold the realignme
 0.635 (rising, falling), within its row.
 
 At ff hot the lowest band starts at 402.4 MHz, so N = 8 cannot reach 400 MHz at ff, 1.26 V and 125 °C on the
-schematic. At ss cold the top reaches 658.9 MHz, which meets the 600 MHz row but leaves less room for the slowdown
-after extraction than the slow corner's 690 MHz goal. This crossing must be run again on the extracted core.
+schematic. At ss cold the top reaches 658.9 MHz on the schematic. On the drawn core band 0 at fine 1023 stays below
+600 MHz there, so N = 12 is not available at ss, 1.14 V and −40 °C.
 
 DCO core layout
 ---------------
@@ -1217,6 +1217,9 @@ reason, and no release is cut while one does.
        are not yet judged on the extracted core.
    * - 400 MHz at ff, 1.26 V, 125 °C
      - The lowest band reaches only 402.4 MHz there (schematic), so N = 8 is not available at that crossing.
+   * - 600 MHz at ss, 1.14 V, −40 °C
+     - On the drawn core band 0 at fine 1023 stays below 600 MHz there, so N = 12 is not available at ss, 1.14 V
+       and −40 °C.
    * - reference spur stretch
      - −33.7 dBc at slow against the −35 dBc stretch goal. The −32 dBc row is met.
    * - reference spur at the sampler's balance

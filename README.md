@@ -27,7 +27,7 @@ Figures come from the schematic (leaf cells from xschem with estimated wire load
 | lowest frequency (band 31, fine 0) | ≤ 400 MHz | 368.9 MHz | fast | schematic, CI signoff run, dco bench | met |
 | highest frequency (band 0, fine 1023) | ≥ 600 MHz | 744.3 MHz | slow | schematic, CI signoff run, dco bench | met |
 | band overlap | ≥ 10% | 44.1% | slow | schematic, CI signoff run, dco bench | met |
-| highest frequency at ss, 1.14 V, −40 °C | ≥ 600 MHz | 659.0 MHz | crossing | schematic, CI signoff run, dco bench | met |
+| highest frequency at ss, 1.14 V, −40 °C | ≥ 600 MHz | 659.0 MHz on the schematic, missed on the drawn core (band 0 at fine 1023 stays below 600 MHz) | crossing | schematic, CI signoff run, dco bench | unmet |
 | lowest frequency at ff, 1.26 V, 125 °C | ≤ 400 MHz | 402.4 MHz | crossing | schematic, CI signoff run, dco bench | unmet |
 | realignment factor at 600 MHz | 0.3 to 0.7 | 0.426 (0.43 to 0.53 over the corners) | fast | schematic, CI signoff run, pdr bench | met |
 | realignment factor at 400 MHz (stretch) | 0.3 to 0.7 | 0.399 (0.40 to 0.48) | fast | schematic, CI signoff run, pdr bench | met |
